@@ -1,0 +1,118 @@
+# -----------------------------------------------------------------------------
+# lib.tcl         shared procedures of the bench drivers
+# -----------------------------------------------------------------------------
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# -----------------------------------------------------------------------------
+# Environment
+# -----------------------------------------------------------------------------
+
+proc bench::need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        bench::fail "$name is not set; run the bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc bench::header  {} { bench::need SIGNOFF_HEADER }
+proc bench::netlist {} { bench::need SIGNOFF_NETLIST }
+proc bench::corner  {} { bench::need SIGNOFF_CORNER }
+proc bench::vdd     {} { bench::need SIGNOFF_VDD }
+
+proc bench::workdir {} {
+    set dir [bench::need SIGNOFF_DIR]
+    file mkdir $dir
+    return $dir
+}
+
+proc bench::seed {} {
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        return $::env(SIGNOFF_SEED)
+    }
+    return 1
+}
+
+proc bench::path {relative} {
+    variable root
+    return [file join $root $relative]
+}
+
+proc bench::fail {message} {
+    puts stderr "bench: $message"
+    exit 1
+}
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+# Lines every deck starts with, after its title
+proc bench::preamble {} {
+    set lines [list ".include [bench::header]" ".include [bench::netlist]"]
+    return [join $lines \n]
+}
+
+proc bench::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc bench::read {path} {
+    if {![file readable $path]} { bench::fail "missing file $path" }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# Runs one deck in batch mode and returns its log. A non-zero exit, an error
+# line or a failed measure ends the bench.
+proc bench::ngspice {deck {log ""}} {
+    if {$log eq ""} { set log [file rootname $deck].log }
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b -o $log [file tail $deck] < /dev/null 2>@1} result]
+    cd $here
+    set text [expr {[file exists $log] ? [bench::read $log] : ""}]
+    if {$status} { bench::fail "ngspice failed on $deck: $result" }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+            bench::fail "ngspice error in $deck: $line"
+        }
+        if {[regexp -nocase {measure .* failed|failed to meas|no such vector} $line]} {
+            bench::fail "measure failed in $deck: $line"
+        }
+    }
+    return $text
+}
+
+# Value of "name = number" in a log; a missing or unparsed value ends the bench
+proc bench::value {log name} {
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    if {![regexp -line "^\\s*[string map {. \\.} $name]\\s*=\\s*($number)\\s*$" $log -> value]} {
+        bench::fail "no value for $name"
+    }
+    return $value
+}
+
+proc bench::figure {name value} {
+    puts "$name = $value"
+}
+
+# Runs a measurement of measure.py and returns its number
+proc bench::measure {args} {
+    set script [bench::path bench/measure.py]
+    if {[catch {exec python3 $script {*}$args 2>@1} result]} {
+        bench::fail "measure $args: $result"
+    }
+    set result [string trim $result]
+    if {![string is double -strict $result]} {
+        bench::fail "measure $args gave '$result'"
+    }
+    return $result
+}
