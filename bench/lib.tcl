@@ -104,15 +104,18 @@ proc bench::figure {name value} {
     puts "$name = $value"
 }
 
-# Runs a measurement of measure.py and returns its number
+# Runs a measurement of measure.py and returns its numbers, one a line
 proc bench::measure {args} {
     set script [bench::path bench/measure.py]
     if {[catch {exec python3 $script {*}$args 2>@1} result]} {
         bench::fail "measure $args: $result"
     }
-    set result [string trim $result]
-    if {![string is double -strict $result]} {
-        bench::fail "measure $args gave '$result'"
+    set numbers [split [string trim $result] \n]
+    if {![llength $numbers]} { bench::fail "measure $args gave nothing" }
+    foreach number $numbers {
+        if {![string is double -strict [string trim $number]]} {
+            bench::fail "measure $args gave '$number'"
+        }
     }
-    return $result
+    return [lmap number $numbers {string trim $number}]
 }
