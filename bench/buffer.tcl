@@ -1,0 +1,183 @@
+# -----------------------------------------------------------------------------
+# buffer.tcl      duty cycle of the output clock buffer
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+
+set target  800e6
+set fine    64
+set load    150f
+set vdd     [bench::vdd]
+set dir     [bench::workdir]
+
+# Search windows: start-up, then one window a band
+set start_time   10e-9
+set band_window  8e-9
+set band_settle  3e-9
+
+# Duty run: settling, then the measured cycles
+set duty_settle  15e-9
+set duty_cycles  20
+
+set includes [list \
+    [bench::header] \
+    [bench::netlist] \
+    [bench::path spice/wires_dco.spice] \
+    [bench::path spice/dco_core.spice] \
+]
+
+# -----------------------------------------------------------------------------
+# Netlist
+# -----------------------------------------------------------------------------
+
+# Ports of a subcircuit, read from the file that defines it
+proc ports {file cell} {
+    set text [string map [list "\n+" " "] [bench::read $file]]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lsearch -all -inline -not [lrange $words 2 end] *=*]
+        }
+    }
+    bench::fail "no subcircuit $cell in $file"
+}
+
+# Instance whose ports join the nets of the same name, with VSS on ground
+proc instance {name file cell} {
+    set nets [lmap port [ports $file $cell] {expr {$port eq "VSS" ? 0 : $port}}]
+    return "$name [join $nets] $cell"
+}
+
+# PWL of one code bit, band by band. Band k starts at start_time + k
+# band_window, the first from time zero, and every step has a 100 ps edge.
+proc bit_pwl {bands bit} {
+    global start_time band_window vdd
+    set level [expr {(([lindex $bands 0] >> $bit) & 1) * $vdd}]
+    set points [list 0 $level]
+    for {set index 1} {$index < [llength $bands]} {incr index} {
+        set next [expr {(([lindex $bands $index] >> $bit) & 1) * $vdd}]
+        set time [expr {$start_time + $index * $band_window}]
+        lappend points [format %.4e $time] $level [format %.4e [expr {$time + 100e-12}]] $next
+        set level $next
+    }
+    return "pwl([join $points])"
+}
+
+# Oscillator with bias, both clock buffers and their loads. The codes and the
+# enable come through 1 kOhm with finite edges, as from the top's drivers.
+proc circuit {bands} {
+    global includes vdd fine load
+    set lines [lmap file $includes {string cat ".include " $file}]
+    lappend lines "" "Vsupply VDD 0 {vdd}" "Vbuffer VDD_BUFFER 0 {vdd}"
+
+    lappend lines "" "* Enable and codes"
+    lappend lines "Ven en_source 0 pwl(0 0 1n 0 1.1n $vdd)" "Ren en_source en 1k"
+    foreach bit {0 1 2 3 4} {
+        lappend lines "Vb$bit b${bit}_source 0 [bit_pwl $bands $bit]" "Rb$bit b${bit}_source b$bit 1k"
+    }
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend lines "Vf$bit f${bit}_source 0 [expr {(($fine >> $bit) & 1) * $vdd}]" "Rf$bit f${bit}_source f$bit 1k"
+    }
+
+    lappend lines "" "* Oscillator"
+    lappend lines [instance xbias [bench::netlist] bias_gen]
+    lappend lines [instance xdco [bench::path spice/dco_core.spice] dco_core]
+
+    # Tap loads stand in for the phase samplers
+    foreach tap {0 1 2 3 4 5 6 7} { lappend lines "Ctap$tap tap$tap 0 10f" }
+
+    lappend lines "" "* Clock buffers"
+    lappend lines "xout cka_p cka_n vbn out VDD_BUFFER 0 clock_buffer" "Cout out 0 $load"
+    lappend lines "xinternal ckb_p ckb_n vbn clock VDD 0 clock_buffer" "Cinternal clock 0 $load"
+    return $lines
+}
+
+proc run {name title bands stop step vectors} {
+    global dir
+    set lines [list "* $title"]
+    lappend lines {*}[circuit $bands]
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran $step $stop 0 $step" "wrdata $dir/$name.txt $vectors" ".endc" ".end"
+    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
+    return $dir/$name.txt
+}
+
+# -----------------------------------------------------------------------------
+# Band search
+# -----------------------------------------------------------------------------
+
+# Frequency of each band in turn, one transient for the whole list
+proc frequencies {name bands} {
+    global start_time band_window band_settle target
+    set stop [expr {$start_time + [llength $bands] * $band_window}]
+    set wave [run $name "clock buffer bench, bands $bands at fine 64" $bands $stop \
+        [expr {1.0 / $target / 50}] "v(cka_p) v(cka_n)"]
+    set result {}
+    for {set index 0} {$index < [llength $bands]} {incr index} {
+        set end [expr {$start_time + ($index + 1) * $band_window}]
+        lassign [bench::measure frequency $wave --column v(cka_p) --minus v(cka_n) \
+            --start [expr {$end - $band_window + $band_settle}] --stop $end] hertz
+        lappend result [lindex $bands $index] $hertz
+    }
+    return $result
+}
+
+# The period grows about linearly with the bank, so bands 0 and 16 give a
+# first guess. Neighbours are then measured until the target is bracketed.
+set measured [frequencies search_0 {0 16}]
+set period_0  [expr {1.0 / [dict get $measured 0]}]
+set period_16 [expr {1.0 / [dict get $measured 16]}]
+if {$period_16 <= $period_0} { bench::fail "band 16 is not slower than band 0" }
+set guess [expr {round((1.0 / $target - $period_0) / (($period_16 - $period_0) / 16.0))}]
+set guess [expr {min(max($guess, 0), 31)}]
+
+# Band whose frequency is nearest the target
+proc nearest {measured} {
+    global target
+    set best [lindex [dict keys $measured] 0]
+    dict for {band hertz} $measured {
+        if {abs($hertz - $target) < abs([dict get $measured $best] - $target)} { set best $band }
+    }
+    return $best
+}
+
+# Bands not yet measured among the candidates
+proc unmeasured {measured candidates} {
+    lmap band $candidates {
+        if {$band < 0 || $band > 31 || [dict exists $measured $band]} continue
+        set band
+    }
+}
+
+# Later trials measure the guess and then the neighbours of the nearest band
+# until both are known, which the monotonic tuning makes sufficient.
+set bands [unmeasured $measured [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]]
+for {set trial 1} {[llength $bands]} {incr trial} {
+    if {$trial > 4} { bench::fail "band search did not settle after [dict keys $measured]" }
+    set measured [dict merge $measured [frequencies search_$trial $bands]]
+    set best [nearest $measured]
+    set bands [unmeasured $measured [list [expr {$best - 1}] [expr {$best + 1}]]]
+}
+set band [nearest $measured]
+
+# -----------------------------------------------------------------------------
+# Duty cycle
+# -----------------------------------------------------------------------------
+
+set period  [expr {1.0 / [dict get $measured $band]}]
+set first   $duty_settle
+set last    [expr {$first + ($duty_cycles + 0.5) * $period}]
+set wave [run duty "clock buffer bench, duty cycle at band $band" [list $band] [expr {$last + $period}] \
+    [expr {$period / 100}] "v(out) v(clock) v(cka_p) v(cka_n) i(Vbuffer)"]
+
+set level [expr {$vdd / 2}]
+lassign [bench::measure duty $wave --column v(out) --level $level --start $first --stop $last] duty
+lassign [bench::measure duty $wave --column v(clock) --level $level --start $first --stop $last] internal
+lassign [bench::measure frequency $wave --column v(out) --level $level --start $first --stop $last] hertz
+lassign [bench::measure power $wave --current i(Vbuffer) --vdd $vdd --start $first --stop $last] power
+
+bench::figure band $band
+bench::figure frequency_mhz [format %.1f [expr {$hertz / 1e6}]]
+bench::figure duty_pct [format %.3f $duty]
+bench::figure duty_internal_pct [format %.3f $internal]
+bench::figure buffer_power_mw [format %.3f $power]

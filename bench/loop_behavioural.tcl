@@ -1,0 +1,105 @@
+# -----------------------------------------------------------------------------
+# loop_behavioural.tcl   loop with behavioural oscillator and detector
+# -----------------------------------------------------------------------------
+#
+# tclsh bench/loop_behavioural.tcl ?word? ?clock_delay_ps?
+
+source [file join [file dirname [info script]] loop_lib.tcl]
+
+set word        [expr {$argc > 0 ? [lindex $argv 0] : 8}]
+set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : 0.0}]
+
+# Oscillator model
+set ftop  890e6
+set step  0.06
+set gain  0.63e6
+set vdd   1.8
+
+# -----------------------------------------------------------------------------
+# Presets
+# -----------------------------------------------------------------------------
+
+set target [expr {$word * 100e6}]
+set best {}
+for {set band 0} {$band < 32} {incr band} {
+    set centre [expr {$ftop / (1 + $step * $band)}]
+    set fine [expr {round(64 + ($target - $centre) / $gain)}]
+    if {$fine < 0 || $fine > 127} continue
+    set distance [expr {abs($fine - 64)}]
+    if {$best eq "" || $distance < [lindex $best 2]} { set best [list $band $fine $distance] }
+}
+if {$best eq ""} { bench::fail "no band reaches [expr {$target / 1e6}] MHz" }
+lassign $best band fine
+
+if {[catch {exec python3 [bench::path model/fit_gains.py] --terms $gain} terms]} {
+    bench::fail "coefficient terms: $terms"
+}
+set terms [split [string trim $terms] \n]
+if {[llength $terms] != 12} { bench::fail "expected 12 coefficient terms, got '$terms'" }
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+set dir [bench::path build/loop_behavioural]
+file mkdir $dir
+set writes [loop::writes $word $band $fine $terms]
+set enable [loop::enable_cycle $writes]
+set step_cycle [expr {$enable + 4}]
+set cycles [expr {$step_cycle + 84}]
+set stop [expr {($cycles + 0.9) * $loop::period}]
+set ui [expr {1.0 / $target}]
+
+bench::write $dir/registers.txt [loop::register_table $writes $enable]
+
+set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
+if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
+
+set dut ""
+for {set bit 0} {$bit < 5} {incr bit} { append dut " b$bit" }
+for {set bit 0} {$bit < 7} {incr bit} { append dut " f$bit" }
+set taps [lmap j {0 1 2 3 4 5 6 7} {string cat tapd $j}]
+set phases [lmap j {0 1 2 3 4 5 6 7} {string cat ph_d $j}]
+set counts [lmap j {0 1 2 3 4} {string cat cnt_d $j}]
+set codes [concat [lmap j {0 1 2 3 4} {string cat b_d $j}] [lmap j {0 1 2 3 4 5 6} {string cat f_d $j}]]
+
+bench::write $dir/loop.cir [join [list \
+    "* VINTAP loop, behavioural oscillator and detector" \
+    ".include [bench::path spice/loop_model.spice]" \
+    "" \
+    "* Reference through 50 ohm" \
+    "Vfref fref_source 0 [loop::fref_pwl $cycles $step_cycle [expr {0.4 * $ui}] $vdd]" \
+    "Rfref fref_source fref 50" \
+    "Cfref fref 0 20f" \
+    "afref \[fref\] \[fref_d\] threshold" \
+    ".model threshold adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)" \
+    "" \
+    [loop::logic_lines $vvp $dir/registers.txt] \
+    "" \
+    "* Codes to the oscillator" \
+    "acodes \[$codes\] \[[join [concat [lmap j {0 1 2 3 4} {string cat b $j}] [lmap j {0 1 2 3 4 5 6} {string cat f $j}]]]\] code" \
+    ".model code dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)" \
+    "xdco$dut dco $taps dclk_d dco_model ftop=$ftop step=$step gain=$gain clock_delay=$clock_delay" \
+    "xdetector fref_d dclk_d $taps $phases $counts detector_model" \
+    "" \
+    ".control" \
+    "set num_threads=1" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "tran [expr {$ui / 200}] $stop 0 [expr {$ui / 200}]" \
+    "let phase_error = [loop::phase_error_expression]" \
+    "wrdata $dir/loop.txt v(fref) v(dco) phase_error v(v_gear)" \
+    ".endc" \
+    ".end" \
+] \n]\n
+
+set log [bench::ngspice $dir/loop.cir]
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+bench::figure band $band
+bench::figure fine_preset $fine
+lassign [bench::measure wander $dir/loop.txt --ref v(fref) --dco v(dco) --ratio $word --cycles 20 --level 0.9] wander
+bench::figure wander_steps $wander

@@ -1,0 +1,48 @@
+// -----------------------------------------------------------------------------
+// vintap_capture_cosim.sv   d_cosim wrapper of the phase capture
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+// d_cosim hands the first node of a vector to its leftmost bit, so the ports
+// are declared ascending and a deck lists its nodes from bit 0 upwards.
+module vintap_capture_cosim (
+  input  logic [0:14] din,
+  output logic [0:8]  dout
+);
+
+  logic [14:0] inputs;
+  logic [8:0]  rv;
+  logic [1:0]  reset_pipe;
+  logic [7:0]  bubbles;
+
+  for (genvar b = 0; b < 15; b++) begin : input_bits
+    assign inputs[b] = din[b];
+  end
+
+  for (genvar b = 0; b < 9; b++) begin : output_bits
+    assign dout[b] = rv[b];
+  end
+
+  // reset release
+  always_ff @(negedge inputs[0] or negedge inputs[1]) begin
+    if (!inputs[1])
+      reset_pipe <= '0;
+    else
+      reset_pipe <= {reset_pipe[0], 1'b1};
+  end
+
+  vintap_capture capture (
+    .fref          (inputs[0]),
+    .rst_n         (reset_pipe[1]),
+    .history_clear (1'b0),
+    .phase         (inputs[9:2]),
+    .count         (inputs[14:10]),
+    .rv            (rv),
+    .bubbles       (bubbles)
+  );
+
+endmodule
+
+`default_nettype wire

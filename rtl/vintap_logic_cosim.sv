@@ -1,0 +1,46 @@
+// -----------------------------------------------------------------------------
+// vintap_logic_cosim.sv   d_cosim wrapper of the loop logic
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+// d_cosim hands the first node of a vector to its leftmost bit, so the ports
+// are declared ascending and a deck lists its nodes from bit 0 upwards.
+module vintap_logic_cosim (
+  input  logic [0:26] din,
+  output logic [0:31] dout
+);
+
+  logic [26:0] inputs;
+  logic [31:0] outputs;
+
+  for (genvar b = 0; b < 27; b++) begin : input_bits
+    assign inputs[b] = din[b];
+  end
+
+  for (genvar b = 0; b < 32; b++) begin : output_bits
+    assign dout[b] = outputs[b];
+  end
+
+  vintap_logic core (
+    .fref        (inputs[0]),
+    .rst_n       (inputs[1]),
+    .phase       (inputs[9:2]),
+    .count       (inputs[14:10]),
+    .reg_addr    (inputs[17:15]),
+    .reg_wdata   (inputs[25:18]),
+    .reg_we      (inputs[26]),
+    .reg_rdata   (outputs[22:15]),
+    .band        (outputs[4:0]),
+    .fine        (outputs[11:5]),
+    .dco_en      (outputs[12]),
+    .lock        (outputs[13]),
+    .cal_fail    (outputs[14]),
+    .phase_error (outputs[30:23]),
+    .gear        (outputs[31])
+  );
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,208 @@
+// -----------------------------------------------------------------------------
+// capture_test.sv   variable phase across FREF arrival sweeps
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module capture_test;
+
+  import vintap_pkg::*;
+
+  localparam real PERIOD = 10.0;
+
+  logic                   fref = 1'b0;
+  logic                   rst_n = 1'b0;
+  logic                   history_clear = 1'b0;
+  logic [7:0]             phase = '0;
+  logic [4:0]             count = '0;
+  logic [PHASE_WIDTH-1:0] rv;
+  logic [7:0]             bubbles;
+
+  int passed = 0;
+  int failed = 0;
+
+  vintap_capture dut (
+    .fref          (fref),
+    .rst_n         (rst_n),
+    .history_clear (history_clear),
+    .phase         (phase),
+    .count         (count),
+    .rv            (rv),
+    .bubbles       (bubbles)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Sampler and counter models
+  // ---------------------------------------------------------------------------
+
+  // fixed-seed xorshift, so every simulator draws the same sequence
+  int unsigned seed = 32'h2545_F491;
+
+  function automatic bit coin();
+    seed ^= seed << 13;
+    seed ^= seed >> 17;
+    seed ^= seed << 5;
+    return seed[16];
+  endfunction
+
+  function automatic real frac(input real x);
+    return x - $floor(x);
+  endfunction
+
+  function automatic logic [7:0] sampler_code(input real theta);
+    logic [7:0] code;
+    real        f;
+    for (int j = 0; j < 8; j++) begin
+      f       = frac(theta - j / 8.0);
+      code[j] = (f > 0.0) && (f < 0.5);
+    end
+    return code;
+  endfunction
+
+  // Inside the ambiguity window the retime flop may resolve either way.
+  function automatic logic [4:0] edge_count(input real theta, input int offset, input bit random_late);
+    int segment;
+    int value;
+    segment = int'($floor(8.0 * frac(theta)));
+    value   = int'($floor(theta)) + offset;
+    if (random_late && segment >= RETIME_CODE - 1 && segment <= RETIME_CODE + 1)
+      value = value + int'(coin());
+    else if (frac(theta) > 0.5)
+      value = value + 1;
+    return 5'(value);
+  endfunction
+
+  function automatic logic [PHASE_WIDTH-1:0] expected_rv(input real theta, input int offset);
+    return PHASE_WIDTH'(2 * int'($floor(8.0 * theta)) + 16 * offset);
+  endfunction
+
+  function automatic int wrapped(input int value);
+    value = value % 512;
+    if (value >= 256)
+      value -= 512;
+    else if (value < -256)
+      value += 512;
+    return value;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Clock and checks
+  // ---------------------------------------------------------------------------
+
+  always #(PERIOD / 2) fref = ~fref;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  task automatic restart_capture();
+    rst_n = 1'b0;
+    @(negedge fref);
+    @(posedge fref);
+    rst_n = 1'b1;
+  endtask
+
+  // One FREF period per step. The phase is driven on the rising edge and
+  // captured on the falling edge, then checked. The retime flop resolves
+  // cleanly for the first two captures because the capture has no history
+  // to choose with until then.
+  task automatic sweep(input int ratio_whole, input real ratio_frac, input real theta_start,
+                       input int offset, input int cycles, input string name);
+    real theta;
+    int  errors;
+    int  jumps;
+    int  step;
+    restart_capture();
+    theta  = theta_start;
+    errors = 0;
+    jumps  = 0;
+    for (int k = 0; k < cycles; k++) begin
+      if (k > 0)
+        @(posedge fref);
+      phase = sampler_code(theta);
+      count = edge_count(theta, offset, k >= 2);
+      @(negedge fref);
+      #1;
+      if (rv !== expected_rv(theta, offset)) begin
+        errors++;
+        step = wrapped(int'(rv) - int'(expected_rv(theta, offset)));
+        if (step >= 14 || step <= -14)
+          jumps++;
+        if (errors <= 3)
+          $display("  %s cycle %0d theta %0.4f rv %0d expected %0d", name, k, theta, rv,
+                   expected_rv(theta, offset));
+      end
+      theta = theta + ratio_whole + ratio_frac;
+    end
+    check(errors == 0, $sformatf("%s: %0d wrong captures, %0d whole-cycle jumps", name, errors, jumps));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Bubbled codes
+  // ---------------------------------------------------------------------------
+
+  task automatic decode_case(input logic [7:0] code, input int segment, input bit bubbled);
+    logic [7:0] bubbles_before;
+    restart_capture();
+    phase = 8'b0000_1111;
+    count = 5'd10;
+    repeat (3) @(negedge fref);
+    #1;
+    bubbles_before = bubbles;
+    @(posedge fref);
+    phase = code;
+    @(negedge fref);
+    #1;
+    check(!$isunknown(rv) && rv[3:0] == 4'(2 * segment),
+          $sformatf("code %08b decodes to segment %0d (rv %0d)", code, segment, rv));
+    @(posedge fref);
+    phase = 8'b0000_1111;
+    @(negedge fref);
+    #1;
+    check((bubbles - bubbles_before) == 8'(bubbled),
+          $sformatf("code %08b bubble count step %0d", code, bubbles - bubbles_before));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    // sweeps of two DCO periods in 1/64 steps, both directions
+    for (int n = 4; n <= 8; n++) begin
+      sweep(n,  1.0 / 64, 0.3 / 64,          3 * n,  130, $sformatf("N=%0d +1/64", n));
+      sweep(n, -1.0 / 64, 0.3 / 64 + 0.125,  31,     130, $sformatf("N=%0d -1/64", n));
+      sweep(n - 1, 1.0 - 1.0 / 64, 0.3 / 64, 0,      130, $sformatf("N=%0d-1/64 as %0d+63/64", n, n - 1));
+    end
+
+    // off-grid frequencies
+    for (int n = 4; n <= 8; n++) begin
+      sweep(n,  0.3719, 0.02,  n,      200, $sformatf("N=%0d +0.3719", n));
+      sweep(n, -0.4432, 0.07,  17,     200, $sformatf("N=%0d -0.4432", n));
+      sweep(n,  0.5,    0.09,  5,      200, $sformatf("N=%0d +0.5", n));
+      sweep(n,  0.0077, 0.04,  29,     400, $sformatf("N=%0d +0.0077", n));
+    end
+
+    // clean codes, the three-bit boundary code and bubbles
+    decode_case(8'b0000_1111, 3, 1'b0);
+    decode_case(8'b1000_0111, 2, 1'b0);
+    decode_case(8'b0001_1110, 4, 1'b0);
+    decode_case(8'b0000_0111, 2, 1'b0);
+    decode_case(8'b0001_0110, 4, 1'b1);
+    decode_case(8'b0101_1110, 4, 1'b1);
+    decode_case(8'b1111_0010, 7, 1'b1);
+    decode_case(8'b0000_0000, 0, 1'b1);
+    decode_case(8'b1111_1111, 0, 1'b1);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "capture_test failed");
+    $finish;
+  end
+
+endmodule

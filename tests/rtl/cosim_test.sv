@@ -1,0 +1,151 @@
+// -----------------------------------------------------------------------------
+// cosim_test.sv   bit map of the d_cosim wrappers
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module cosim_test;
+
+  localparam real PERIOD = 10.0;
+
+  logic       fref = 1'b0;
+  logic       rst_n = 1'b0;
+  logic [7:0] phase = '0;
+  logic [4:0] count = '0;
+  logic [2:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic       reg_we = 1'b0;
+
+  int passed = 0;
+  int failed = 0;
+
+  // ---------------------------------------------------------------------------
+  // Wrappers against the bare blocks
+  // ---------------------------------------------------------------------------
+
+  // The wrapper ports are ascending, so bits are copied by index. A plain
+  // assignment would reverse them.
+  logic [26:0] logic_inputs;
+  logic [14:0] capture_inputs;
+  logic [0:26] logic_din;
+  logic [0:14] capture_din;
+  logic [0:31] logic_port;
+  logic [0:8]  capture_port;
+  logic [31:0] logic_dout;
+  logic [8:0]  capture_dout;
+
+  assign logic_inputs   = {reg_we, reg_wdata, reg_addr, count, phase, rst_n, fref};
+  assign capture_inputs = {count, phase, rst_n, fref};
+
+  for (genvar b = 0; b < 27; b++) begin : logic_in
+    assign logic_din[b] = logic_inputs[b];
+  end
+  for (genvar b = 0; b < 15; b++) begin : capture_in
+    assign capture_din[b] = capture_inputs[b];
+  end
+  for (genvar b = 0; b < 32; b++) begin : logic_out
+    assign logic_dout[b] = logic_port[b];
+  end
+  for (genvar b = 0; b < 9; b++) begin : capture_out
+    assign capture_dout[b] = capture_port[b];
+  end
+
+  vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_port));
+  vintap_capture_cosim capture_wrapper (.din(capture_din), .dout(capture_port));
+
+  logic [7:0] reg_rdata;
+  logic [4:0] band;
+  logic [6:0] fine;
+  logic       dco_en;
+  logic       lock;
+  logic       cal_fail;
+  logic [7:0] phase_error;
+  logic       gear;
+
+  vintap_logic bare_logic (.*);
+
+  logic [1:0] reset_pipe;
+  logic [8:0] rv;
+  logic [7:0] bubbles;
+
+  always_ff @(negedge fref or negedge rst_n)
+    if (!rst_n)
+      reset_pipe <= '0;
+    else
+      reset_pipe <= {reset_pipe[0], 1'b1};
+
+  vintap_capture bare_capture (
+    .fref          (fref),
+    .rst_n         (reset_pipe[1]),
+    .history_clear (1'b0),
+    .phase         (phase),
+    .count         (count),
+    .rv            (rv),
+    .bubbles       (bubbles)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Random stimulus, compared on both edges
+  // ---------------------------------------------------------------------------
+
+  int unsigned seed = 32'h6C07_8E29;
+
+  function automatic int unsigned draw();
+    seed ^= seed << 13;
+    seed ^= seed >> 17;
+    seed ^= seed << 5;
+    return seed;
+  endfunction
+
+  task automatic compare(input string when);
+    logic [31:0] expected_logic;
+    expected_logic = {gear, phase_error, reg_rdata, cal_fail, lock, dco_en, fine, band};
+    if (logic_dout === expected_logic && capture_dout === rv) begin
+      passed++;
+    end else begin
+      failed++;
+      if (failed <= 5)
+        $display("FAIL %s: logic dout %h expected %h, capture dout %h expected %h", when,
+                 logic_dout, expected_logic, capture_dout, rv);
+    end
+  endtask
+
+  always #(PERIOD / 2) fref = ~fref;
+
+  initial begin
+    int unsigned value;
+    repeat (2) @(negedge fref);
+    rst_n = 1'b1;
+    repeat (3) @(posedge fref);
+
+    // preset start in tracking so lock is high, then random traffic
+    @(posedge fref);
+    {reg_we, reg_addr, reg_wdata} = {1'b1, 3'd6, 8'h03};
+    @(posedge fref);
+    {reg_we, reg_addr, reg_wdata} = {1'b1, 3'd0, 8'h01};
+    @(posedge fref);
+    reg_we = 1'b0;
+    repeat (3) @(posedge fref);
+    #1 compare("tracking");
+    if (!lock)
+      $fatal(1, "cosim_test did not reach tracking");
+    for (int k = 0; k < 3000; k++) begin
+      @(posedge fref);
+      value = draw();
+      phase = value[7:0];
+      count = value[12:8];
+      reg_addr  = value[15:13];
+      reg_wdata = value[23:16];
+      reg_we    = (value[31:28] == 4'd0) && (value[15:13] != 3'd0 || value[16]);
+      #1 compare($sformatf("cycle %0d after the rising edge", k));
+      @(negedge fref);
+      #1 compare($sformatf("cycle %0d after the falling edge", k));
+    end
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "cosim_test failed");
+    $finish;
+  end
+
+endmodule
