@@ -17,6 +17,7 @@ set includes [list \
     [bench::path spice/wires_dco.spice] \
     [bench::path spice/dco_core.spice] \
     [bench::path spice/wires_top.spice] \
+    [bench::path spice/vintap_detector.spice] \
     [bench::path spice/vintap_analog.spice] \
 ]
 

@@ -229,6 +229,16 @@ def spur(time, value, fref, cycles=16):
     return 20.0 * np.log10(side / amplitude[carrier])
 
 
+def jumps(time, ref, phase, ratio, skip=4, ref_level=0.9, modulus=32.0):
+    """Whole-cycle jumps of a total phase word read at each reference edge."""
+    edges = crossings(time, ref, ref_level)
+    need(edges, skip + 2, "reference rising crossings")
+    words = np.interp(edges[skip:], time, phase)
+    step = np.diff(words) - ratio
+    error = (step + modulus / 2) % modulus - modulus / 2
+    return int(np.count_nonzero(np.abs(error) >= 0.5))
+
+
 def power(time, current, vdd, start=None, stop=None):
     """mW, vdd times the mean current delivered by the supply."""
     start, stop = window(time, start, stop)
@@ -293,6 +303,13 @@ def parser():
     command.add_argument("--fref", type=float, required=True)
     command.add_argument("--cycles", type=int, default=16)
 
+    command = wave_command("jumps")
+    command.add_argument("--ref", required=True)
+    command.add_argument("--phase", required=True)
+    command.add_argument("--ratio", type=float, required=True)
+    command.add_argument("--skip", type=int, default=4)
+    command.add_argument("--ref-level", type=float, default=0.9)
+
     command = wave_command("power")
     command.add_argument("--current", required=True)
     command.add_argument("--vdd", type=float, required=True)
@@ -322,6 +339,10 @@ def run(options):
     if options.command == "spur":
         value = column(wave, options.column, options.minus)
         return [spur(time, value, options.fref, options.cycles)]
+    if options.command == "jumps":
+        ref = column(wave, options.ref)
+        phase = column(wave, options.phase)
+        return [jumps(time, ref, phase, options.ratio, options.skip, options.ref_level)]
     if options.command == "power":
         current = column(wave, options.current)
         return [power(time, current, options.vdd, options.start, options.stop)]

@@ -2,9 +2,28 @@
 * wires_top.spice   estimated wire loads of the analog top
 * -----------------------------------------------------------------------------
 
-.subckt wires_top fref_i dclk dclk_b ckr c0 c1 c2 c3 c4 cnt0 cnt1 cnt2 cnt3 cnt4
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 en vbn VSS
+.subckt wires_top b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 en vbn VSS
+
+* Code lines from the drivers
+Cb0  b0  VSS 15f
+Cb1  b1  VSS 15f
+Cb2  b2  VSS 15f
+Cb3  b3  VSS 15f
+Cb4  b4  VSS 15f
+Cf0  f0  VSS 15f
+Cf1  f1  VSS 15f
+Cf2  f2  VSS 15f
+Cf3  f3  VSS 15f
+Cf4  f4  VSS 15f
+Cf5  f5  VSS 15f
+Cf6  f6  VSS 15f
+Cen  en  VSS 15f
+Cvbn vbn VSS 10f
+.ends wires_top
+
+.subckt wires_detector fref_i dclk dclk_b ckr c0 c1 c2 c3 c4 cnt0 cnt1 cnt2
++ cnt3 cnt4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6
++ tap7 VSS
 
 * Reference across eight samplers and the retime flop
 Cfref  fref_i VSS 30f
@@ -45,20 +64,4 @@ Ctap4 tap4 VSS 6f
 Ctap5 tap5 VSS 6f
 Ctap6 tap6 VSS 6f
 Ctap7 tap7 VSS 6f
-
-* Code lines from the drivers
-Cb0 b0 VSS 15f
-Cb1 b1 VSS 15f
-Cb2 b2 VSS 15f
-Cb3 b3 VSS 15f
-Cb4 b4 VSS 15f
-Cf0 f0 VSS 15f
-Cf1 f1 VSS 15f
-Cf2 f2 VSS 15f
-Cf3 f3 VSS 15f
-Cf4 f4 VSS 15f
-Cf5 f5 VSS 15f
-Cf6 f6 VSS 15f
-Cen en VSS 15f
-Cvbn vbn VSS 10f
-.ends wires_top
+.ends wires_detector

@@ -292,6 +292,43 @@ def test_spur_unlocked_or_short_fails(tmp_path, capsys):
 # Power
 # -----------------------------------------------------------------------------
 
+def jumps_file(path, ratio, error_at=None, error=0.0):
+    """Phase word stepping by ratio per 10 ns reference cycle, quantised to 1/8."""
+    time = np.arange(0, 1.3e-6, 0.05e-9)
+    ref = trapezoid(time, 10e-9, 5e-9, delay=1e-9)
+    cycle = np.floor((time - 6.5e-9) / 10e-9)
+    word = np.floor(8 * ((cycle * ratio) % 32)) / 8
+    if error_at is not None:
+        word = np.where(cycle == error_at, (word + error) % 32, word)
+    return write_wave(path, time, fref=ref, rv=word)
+
+
+def test_jumps_none_across_wrap(tmp_path, capsys):
+    path = jumps_file(tmp_path / "w.txt", 8 + 1 / 64)
+    assert cli("jumps", path, "--ref", "fref", "--phase", "rv", "--ratio", 8 + 1 / 64) == 0
+    assert numbers(capsys) == [0]
+
+
+@pytest.mark.parametrize("error", [1.0, -1.0])
+def test_jumps_counts_a_misread_cycle(tmp_path, capsys, error):
+    path = jumps_file(tmp_path / "w.txt", 8 + 1 / 64, error_at=60, error=error)
+    assert cli("jumps", path, "--ref", "fref", "--phase", "rv", "--ratio", 8 + 1 / 64) == 0
+    assert numbers(capsys) == [2]
+
+
+def test_jumps_wrong_ratio_counts_every_cycle(tmp_path, capsys):
+    path = jumps_file(tmp_path / "w.txt", 4 + 1 / 64)
+    assert cli("jumps", path, "--ref", "fref", "--phase", "rv", "--ratio", 8 + 1 / 64) == 0
+    assert numbers(capsys)[0] > 100
+
+
+def test_jumps_too_few_edges_fail(tmp_path, capsys):
+    time = np.arange(0, 30e-9, 0.05e-9)
+    path = write_wave(tmp_path / "w.txt", time, fref=trapezoid(time, 10e-9, 5e-9, delay=1e-9),
+                      rv=np.zeros_like(time))
+    fails(capsys, "jumps", path, "--ref", "fref", "--phase", "rv", "--ratio", 8)
+
+
 def test_power_known_current(tmp_path, capsys):
     # Supply current ramps from 1 to 2 mA on an uneven time axis, name in any case
     time = np.sort(np.concatenate(([0, 1e-6], np.random.default_rng(1).uniform(0, 1e-6, 400))))
