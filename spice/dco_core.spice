@@ -1,0 +1,155 @@
+* -----------------------------------------------------------------------------
+* dco_core.spice  four-stage CML ring oscillator with band bank and fine DAC
+* -----------------------------------------------------------------------------
+
+.subckt dco_core en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 vbn vbd
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 cka_p cka_n ckb_p ckb_n VDD VSS
+
+* -----------------------------------------------------------------------------
+* Ring
+* -----------------------------------------------------------------------------
+
+* Stage j drives (pj, nj), one eighth of a period after stage j-1. The
+* crossed inputs of stage 0 close the ring with an odd inversion.
+
+xstage0  n3 p3 p0 n0 vbn vfine vlatch VDD VSS cml_stage
+xstage1  p0 n0 p1 n1 vbn vfine vlatch VDD VSS cml_stage
+xstage2  p1 n1 p2 n2 vbn vfine vlatch VDD VSS cml_stage
+xstage3  p2 n2 p3 n3 vbn vfine vlatch VDD VSS cml_stage
+
+* -----------------------------------------------------------------------------
+* Band bank
+* -----------------------------------------------------------------------------
+
+* node p0
+xband_p0_0  p0 b0 VSS band_cell m=1
+xband_p0_1  p0 b1 VSS band_cell m=2
+xband_p0_2  p0 b2 VSS band_cell m=4
+xband_p0_3  p0 b3 VSS band_cell m=8
+xband_p0_4  p0 b4 VSS band_cell m=16
+
+* node p1
+xband_p1_0  p1 b0 VSS band_cell m=1
+xband_p1_1  p1 b1 VSS band_cell m=2
+xband_p1_2  p1 b2 VSS band_cell m=4
+xband_p1_3  p1 b3 VSS band_cell m=8
+xband_p1_4  p1 b4 VSS band_cell m=16
+
+* node p2
+xband_p2_0  p2 b0 VSS band_cell m=1
+xband_p2_1  p2 b1 VSS band_cell m=2
+xband_p2_2  p2 b2 VSS band_cell m=4
+xband_p2_3  p2 b3 VSS band_cell m=8
+xband_p2_4  p2 b4 VSS band_cell m=16
+
+* node p3
+xband_p3_0  p3 b0 VSS band_cell m=1
+xband_p3_1  p3 b1 VSS band_cell m=2
+xband_p3_2  p3 b2 VSS band_cell m=4
+xband_p3_3  p3 b3 VSS band_cell m=8
+xband_p3_4  p3 b4 VSS band_cell m=16
+
+* node n0
+xband_n0_0  n0 b0 VSS band_cell m=1
+xband_n0_1  n0 b1 VSS band_cell m=2
+xband_n0_2  n0 b2 VSS band_cell m=4
+xband_n0_3  n0 b3 VSS band_cell m=8
+xband_n0_4  n0 b4 VSS band_cell m=16
+
+* node n1
+xband_n1_0  n1 b0 VSS band_cell m=1
+xband_n1_1  n1 b1 VSS band_cell m=2
+xband_n1_2  n1 b2 VSS band_cell m=4
+xband_n1_3  n1 b3 VSS band_cell m=8
+xband_n1_4  n1 b4 VSS band_cell m=16
+
+* node n2
+xband_n2_0  n2 b0 VSS band_cell m=1
+xband_n2_1  n2 b1 VSS band_cell m=2
+xband_n2_2  n2 b2 VSS band_cell m=4
+xband_n2_3  n2 b3 VSS band_cell m=8
+xband_n2_4  n2 b4 VSS band_cell m=16
+
+* node n3
+xband_n3_0  n3 b0 VSS band_cell m=1
+xband_n3_1  n3 b1 VSS band_cell m=2
+xband_n3_2  n3 b2 VSS band_cell m=4
+xband_n3_3  n3 b3 VSS band_cell m=8
+xband_n3_4  n3 b4 VSS band_cell m=16
+
+* -----------------------------------------------------------------------------
+* Tap buffers
+* -----------------------------------------------------------------------------
+
+* Every stage carries three buffers so that the ring nodes see equal
+* loads. Stage 0 feeds the samplers and both clock buffers, the other
+* stages feed their samplers and two dummies.
+
+xtap0       p0 n0 tap0 tap4 vbn VDD VSS tap_buffer
+xtap1       p1 n1 tap1 tap5 vbn VDD VSS tap_buffer
+xtap2       p2 n2 tap2 tap6 vbn VDD VSS tap_buffer
+xtap3       p3 n3 tap3 tap7 vbn VDD VSS tap_buffer
+xclock_a    p0 n0 cka_p cka_n vbn VDD VSS tap_buffer
+xclock_b    p0 n0 ckb_p ckb_n vbn VDD VSS tap_buffer
+xdummy1a    p1 n1 dummy1a_p dummy1a_n vbn VDD VSS tap_buffer
+xdummy1b    p1 n1 dummy1b_p dummy1b_n vbn VDD VSS tap_buffer
+xdummy2a    p2 n2 dummy2a_p dummy2a_n vbn VDD VSS tap_buffer
+xdummy2b    p2 n2 dummy2b_p dummy2b_n vbn VDD VSS tap_buffer
+xdummy3a    p3 n3 dummy3a_p dummy3a_n vbn VDD VSS tap_buffer
+xdummy3b    p3 n3 dummy3b_p dummy3b_n vbn VDD VSS tap_buffer
+
+* -----------------------------------------------------------------------------
+* Fine DAC
+* -----------------------------------------------------------------------------
+
+* Each unit steers its current to fine_sum (input pairs) or fine_dump
+* (latches), so a higher code moves tail current from the latches to the
+* input pairs and the total stays fixed. Both sides are mirrored 7:1 into
+* the stage tails. The keep-alive sources hold both mirrors on at the code
+* ends, which keeps their settling near 1 ns.
+
+xdac0  f0 fine_sum fine_dump vbd VDD VSS dac_cell m=1
+xdac1  f1 fine_sum fine_dump vbd VDD VSS dac_cell m=2
+xdac2  f2 fine_sum fine_dump vbd VDD VSS dac_cell m=4
+xdac3  f3 fine_sum fine_dump vbd VDD VSS dac_cell m=8
+xdac4  f4 fine_sum fine_dump vbd VDD VSS dac_cell m=16
+xdac5  f5 fine_sum fine_dump vbd VDD VSS dac_cell m=32
+xdac6  f6 fine_sum fine_dump vbd VDD VSS dac_cell m=64
+
+* Keep-alive currents
+xkeep_sum     fine_sum vbd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xkeep_dump    fine_dump vbd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* Mirrors to the input-pair tails
+xsum_diode    fine_sum fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 m=7
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xsum_mirror   vfine fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 m=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xfine_diode   vfine vfine VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* Mirrors to the latch tails
+xdump_diode   fine_dump fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 m=7
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xdump_mirror  vlatch fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 m=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xlatch_diode  vlatch vlatch VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* Disable
+xsum_off      fine_sum en VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xdump_off     fine_dump en VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+xwires p0 p1 p2 p3 n0 n1 n2 n3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ cka_p cka_n ckb_p ckb_n dummy1a_p dummy1a_n dummy1b_p dummy1b_n dummy2a_p dummy2a_n dummy2b_p dummy2b_n
++ dummy3a_p dummy3a_n dummy3b_p dummy3b_n
++ vbn vbd vfine vlatch fine_sum fine_dump VSS wires_dco
+.ends dco_core
