@@ -34,7 +34,7 @@ proc sweep {word} {
         ".include [bench::path spice/vintap_detector.spice]" \
         "" \
         "Vsupply VDD 0 $vdd" \
-        "xbias VDD vbn VDD 0 bias_gen"]
+        "xbias VDD vbn vbd VDD 0 bias_gen"]
 
     # Taps through the tap buffers' output resistance
     lappend lines "" "* Taps"

@@ -7,7 +7,8 @@ source [file join [file dirname [info script]] lib.tcl]
 set target       800e6
 set fine         64
 set load         150f
-set tap_load     10f
+set tap_load     30f
+set enable       1e-9
 set vdd          [bench::vdd]
 set dir          [bench::workdir]
 
@@ -17,7 +18,7 @@ set band_window  10e-9
 set band_settle  3e-9
 
 # Duty run: settling, then the measured cycles
-set duty_settle  15e-9
+set duty_settle  20e-9
 set duty_cycles  20
 
 set includes [list \
@@ -68,12 +69,12 @@ proc bit_pwl {bands bit} {
 # Oscillator with its bias, both clock buffers and their loads. Enable and
 # codes come through 1 kOhm, as from the top's code drivers.
 proc circuit {bands} {
-    global includes vdd fine load tap_load
+    global includes vdd fine load tap_load enable
     set lines [lmap file $includes {string cat ".include " $file}]
     lappend lines "" "Vsupply VDD 0 {vdd}" "Vbuffer VDD_BUFFER 0 {vdd}"
 
     lappend lines "" "* Enable and codes"
-    lappend lines "Ven en_source 0 pwl(0 0 1n 0 1.1n $vdd)" "Ren en_source en 1k"
+    lappend lines "Ven en_source 0 pwl(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)" "Ren en_source en 1k"
     foreach bit {0 1 2 3 4} {
         lappend lines "Vb$bit b${bit}_source 0 [bit_pwl $bands $bit]" "Rb$bit b${bit}_source b$bit 1k"
     }
@@ -82,7 +83,13 @@ proc circuit {bands} {
             "Rf$bit f${bit}_source f$bit 1k"
     }
 
-    lappend lines "" "* Oscillator, taps loaded as by two samplers and their wire"
+    # With some mismatch samples the operating point solver puts every p
+    # node of the ring below ground, and the ring never starts. The enable
+    # is low at time zero, so the ring nodes are steered to the supply.
+    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" $vdd}]
+    lappend lines ".nodeset [join $nodes]"
+
+    lappend lines "" "* Oscillator, each tap loaded as by two samplers (clk low) and a wire"
     lappend lines [instance xbias [bench::netlist] bias_gen]
     lappend lines [instance xdco [bench::path spice/dco_core.spice] dco_core]
     foreach tap {0 1 2 3 4 5 6 7} { lappend lines "Ctap$tap tap$tap 0 $tap_load" }

@@ -1,3 +1,243 @@
-foreach v [lsort [array names ::env]] { if {[string match -nocase *spice* $v] || $v in {HOME PWD}} { puts "$v=$::env($v)" } }
-if {[info exists ::env(HOME)] && [file exists $::env(HOME)/.spiceinit]} { puts [exec cat $::env(HOME)/.spiceinit] }
-exit 1
+# -----------------------------------------------------------------------------
+# dco.tcl         band and fine range of the ring oscillator
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+
+set vdd           [bench::vdd]
+set dir           [bench::workdir]
+
+# Run timing
+set start_time    20e-9
+set settle        4e-9
+set tail          1e-9
+set cycles        20
+set steps         50
+set step_margin   1.1
+set window_margin 1.05
+
+# Probe run, before the band and fine steps are known
+set probe_step    12.5e-12
+set probe_window  30e-9
+
+# Target of the fine LSB figure
+set target        800e6
+
+set includes [list \
+    [bench::header] \
+    [bench::netlist] \
+    [bench::path spice/wires_dco.spice] \
+    [bench::path spice/dco_core.spice] \
+]
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+# PWL of one code bit over a list of {band fine} points. Point k starts at
+# the k-th entry of starts, with a 50 ps edge.
+proc bit_pwl {points starts field bit} {
+    global vdd
+    set level [expr {(([lindex $points 0 $field] >> $bit) & 1) * $vdd}]
+    set pwl [list 0 $level]
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        set next [expr {(([lindex $points $index $field] >> $bit) & 1) * $vdd}]
+        if {$next == $level} continue
+        set time [lindex $starts $index]
+        lappend pwl [format %.5e $time] $level [format %.5e [expr {$time + 50e-12}]] $next
+        set level $next
+    }
+    return "pwl([join $pwl])"
+}
+
+# Oscillator and bias on their own supplies. Each tap carries two sampler
+# input devices, held as in the sampler's precharge phase. Each clock output
+# carries one clock_buffer input device.
+proc circuit {points starts} {
+    global includes vdd
+    set lines [lmap file $includes {string cat ".include " $file}]
+    lappend lines "" "Vcore VDD 0 {vdd}" "Vbias VDD_BIAS 0 {vdd}"
+
+    lappend lines "" "* Enable and codes through 1 kOhm"
+    lappend lines "Ven en_source 0 pwl(0 0 1n 0 1.05n $vdd)" "Ren en_source en 1k"
+    foreach bit {0 1 2 3 4} {
+        lappend lines "Vb$bit b${bit}_source 0 [bit_pwl $points $starts 0 $bit]" \
+            "Rb$bit b${bit}_source b$bit 1k"
+    }
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend lines "Vf$bit f${bit}_source 0 [bit_pwl $points $starts 1 $bit]" \
+            "Rf$bit f${bit}_source f$bit 1k"
+    }
+
+    lappend lines "" "* Oscillator"
+    lappend lines "xbias en vbn vbd VDD_BIAS 0 bias_gen"
+    lappend lines "xdco en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 vbn vbd" \
+        "+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 cka_p cka_n ckb_p ckb_n VDD 0 dco_core"
+
+    # The operating point with the enable low can land on a false solution
+    # with the ring nodes far below ground. Steer it to the supply, where the
+    # idle ring rests.
+    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" $vdd}]
+    lappend lines ".nodeset [join $nodes]"
+
+    lappend lines "" "* Sampler and clock buffer inputs"
+    foreach tap {0 1 2 3 4 5 6 7} {
+        foreach side {p n} {
+            lappend lines "xsampler$tap$side VDD tap$tap VDD 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 m=1"
+        }
+    }
+    foreach clock {cka_p cka_n ckb_p ckb_n} {
+        lappend lines "xbuffer_$clock 0 $clock 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1"
+    }
+    return $lines
+}
+
+# One transient over the points, written to NAME.txt
+proc run {name title points starts stop step} {
+    global dir
+    set lines [list "* $title"]
+    lappend lines {*}[circuit $points $starts]
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran $step $stop 0 $step" \
+        "wrdata $dir/$name.txt v(tap0) v(tap4) i(Vcore) i(Vbias)" ".endc" ".end"
+    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
+    return $dir/$name.txt
+}
+
+# Frequency in one window; too few cycles or time steps end the bench
+proc frequency {wave start stop step} {
+    global cycles steps
+    lassign [bench::measure frequency $wave --column v(tap0) --minus v(tap4) \
+        --start $start --stop $stop] hertz
+    set hertz [expr {double($hertz)}]
+    if {$hertz * ($stop - $start) < $cycles} {
+        bench::fail "$wave: [format %.1f [expr {$hertz * ($stop - $start)}]] cycles from $start to $stop"
+    }
+    if {$hertz * $step * $steps > 1.0} {
+        bench::fail "$wave: [format %.1f [expr {1.0 / $hertz / $step}]] steps a cycle at [format %.4g $hertz] Hz"
+    }
+    return $hertz
+}
+
+# -----------------------------------------------------------------------------
+# Probe
+# -----------------------------------------------------------------------------
+
+# Three points bound the periods of every band, which sizes the windows
+# and time steps of the band runs.
+set points  [list {0 127} {0 0} {31 0}]
+set second  [expr {$start_time + $probe_window}]
+set third   [expr {$second + $probe_window}]
+set starts  [list 0 $second $third]
+set windows [list [list $start_time $second] \
+                  [list [expr {$second + $settle}] $third] \
+                  [list [expr {$third + $settle}] [expr {$third + 2 * $probe_window}]]]
+set stop    [expr {[lindex $windows end 1] + $tail}]
+set wave [run probe "oscillator bench, probe" $points $starts $stop $probe_step]
+
+set probe {}
+foreach window $windows {
+    lassign $window first last
+    lassign [bench::measure frequency $wave --column v(tap0) --minus v(tap4) \
+        --start $first --stop $last] hertz
+    lappend probe [expr {double($hertz)}]
+}
+lassign $probe f_fast f_band0 f_band31
+if {$f_fast * $probe_step * $steps > 1.0} {
+    bench::fail "band 0 runs at [format %.4g $f_fast] Hz, beyond the probe step"
+}
+if {$f_band31 >= $f_band0 || $f_band0 >= $f_fast} {
+    bench::fail "probe frequencies out of order: $probe"
+}
+set period_0  [expr {1.0 / $f_band0}]
+set period_31 [expr {1.0 / $f_band31}]
+set speedup   [expr {$f_fast / $f_band0}]
+
+# -----------------------------------------------------------------------------
+# Band runs
+# -----------------------------------------------------------------------------
+
+# Eight bands a run, fine 0 and 127 in alternating order so that every
+# other step changes only the band. The first run ends at band 0 fine 64
+# for the power figure.
+set table {}
+for {set group 0} {$group < 4} {incr group} {
+    set points {}
+    for {set band [expr {8 * $group}]} {$band < 8 * $group + 8} {incr band} {
+        if {$band % 2} {
+            lappend points [list $band 127] [list $band 0]
+        } else {
+            lappend points [list $band 0] [list $band 127]
+        }
+    }
+    if {$group == 0} { lappend points {0 64} }
+
+    set lowest [lindex $points 0 0]
+    set fastest [expr {($period_0 + $lowest * ($period_31 - $period_0) / 31.0) / $speedup}]
+    set step [expr {$fastest / $steps / $step_margin}]
+
+    set starts {}
+    set windows {}
+    set time $start_time
+    foreach point $points {
+        set slowest [expr {$period_0 + [lindex $point 0] * ($period_31 - $period_0) / 31.0}]
+        set length [expr {$settle + ($cycles + 1) * $slowest * $window_margin}]
+        lappend starts [expr {[llength $starts] ? $time : 0}]
+        lappend windows [list [expr {$time + $settle}] [expr {$time + $length}]]
+        set time [expr {$time + $length}]
+    }
+
+    set wave [run bands_$group "oscillator bench, bands [expr {8 * $group}] to [expr {8 * $group + 7}]" \
+        $points $starts [expr {$time + $tail}] $step]
+    foreach point $points window $windows {
+        lassign $window first last
+        dict set table {*}$point [frequency $wave $first $last $step]
+    }
+
+    if {$group == 0} {
+        lassign [lindex $windows end] first last
+        lassign [bench::measure power $wave --current i(Vcore) --vdd $vdd --start $first --stop $last] core
+        lassign [bench::measure power $wave --current i(Vbias) --vdd $vdd --start $first --stop $last] bias
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+proc mhz {hertz} { format %.2f [expr {$hertz / 1e6}] }
+
+set rows {}
+for {set band 0} {$band < 32} {incr band} {
+    lappend rows "$band [mhz [dict get $table $band 0]] [mhz [dict get $table $band 127]]"
+}
+bench::write $dir/bands.txt [join $rows \n]\n
+
+bench::figure f_lowest_mhz       [mhz [dict get $table 31 0]]
+bench::figure f_highest_mhz      [mhz [dict get $table 0 127]]
+foreach value [bench::measure overlap $dir/bands.txt] {
+    bench::figure overlap_pct [format %.1f $value]
+}
+
+# Fine LSB in the band whose fine range centre lies nearest the target
+set best 0
+for {set band 0} {$band < 32} {incr band} {
+    set centre [expr {([dict get $table $band 0] + [dict get $table $band 127]) / 2}]
+    set best_centre [expr {([dict get $table $best 0] + [dict get $table $best 127]) / 2}]
+    if {abs($centre - $target) < abs($best_centre - $target)} { set best $band }
+}
+set lsb [expr {([dict get $table $best 127] - [dict get $table $best 0]) / 127.0}]
+
+set range 100.0
+for {set band 0} {$band < 32} {incr band} {
+    set span [expr {100.0 * ([dict get $table $band 127] / [dict get $table $band 0] - 1)}]
+    set range [expr {min($range, $span)}]
+}
+
+bench::figure fine_lsb_mhz       [format %.3f [expr {$lsb / 1e6}]]
+bench::figure fine_lsb_band      $best
+bench::figure fine_range_pct     [format %.2f $range]
+bench::figure band0_step_pct     [format %.2f [expr {100.0 * ([dict get $table 0 0] / [dict get $table 1 0] - 1)}]]
+bench::figure f_band0_fine64_mhz [mhz [dict get $table 0 64]]
+bench::figure power_mw           [format %.3f [expr {$core + $bias}]]
+bench::figure bias_power_mw      [format %.3f $bias]

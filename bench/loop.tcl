@@ -155,7 +155,8 @@ bench::ngspice [bench::write $dir/loop.cir [join $lines \n]\n]
 # Figures
 # -----------------------------------------------------------------------------
 
-set last [expr {($cycles + 0.9) * $loop::period}]
+# Stop 1 ps short of the end, so rounding never puts it past the data
+set last [expr {$stop - 1e-12}]
 set first [expr {$last - 20 * $loop::period}]
 lassign [bench::measure wander $dir/loop.txt --ref v(fref) --dco v(clk_out) \
     --ratio $word --cycles 20 --level [expr {$vdd / 2}] --ref-level [expr {$vdd / 2}]] wander

@@ -21,8 +21,8 @@ xf5  fi5   VSS VSS VDD VDD f5 sky130_fd_sc_hd__buf_2
 xf6  fi6   VSS VSS VDD VDD f6 sky130_fd_sc_hd__buf_2
 
 * Bias and oscillator
-xbias en vbn VDD VSS bias_gen
-xdco en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 vbn
+xbias en vbn vbd VDD VSS bias_gen
+xdco en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 vbn vbd
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 cka_p cka_n ckb_p ckb_n VDD VSS dco_core
 
 * Detector

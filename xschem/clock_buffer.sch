@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 -560 0 0 {name=R1 L=4 model=res_high_po_
 C {lab_pin.sym} 0 -590 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -530 0 0 {name=l2 sig_type=std_logic lab=pn}
 C {lab_pin.sym} -20 -560 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {2 kOhm: gain 2, input pair stays saturated at 1.4 V} 60 -580 0 0 0.2 0.2 {}
+T {2 kOhm: gain 2, 0.4 V swing on each side} 60 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 420 -560 0 0 {name=R2 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -590 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -530 0 0 {name=l5 sig_type=std_logic lab=pp}

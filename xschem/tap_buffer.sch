@@ -41,7 +41,7 @@ C {lab_pin.sym} 250 -200 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {same as R1} 240 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1
 L=0.15
-W=4
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,7 +64,7 @@ C {lab_pin.sym} 50 100 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {min L for speed, W part of ring load} -60 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2
 L=0.15
-W=4
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
