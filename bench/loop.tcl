@@ -32,6 +32,11 @@ proc top_lines {} {
     foreach bit {0 1 2 3 4 5 6 7} { append pins " ph$bit" }
     foreach bit {0 1 2 3 4} { append pins " cnt$bit" }
     lappend lines "xtop $pins clk_out VDD 0 vintap_analog"
+
+    # The operating point is taken with the oscillator disabled, and can land
+    # on a false state of the ring; the ring nodes are steered to the supply.
+    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xtop.xdco." $node ")=" $vdd}]
+    lappend lines ".nodeset [join $nodes]"
     return $lines
 }
 

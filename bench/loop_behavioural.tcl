@@ -2,12 +2,16 @@
 # loop_behavioural.tcl   loop with behavioural oscillator and detector
 # -----------------------------------------------------------------------------
 #
-# tclsh bench/loop_behavioural.tcl ?word? ?clock_delay_ps?
+# tclsh bench/loop_behavioural.tcl ?word? ?clock_delay_ps? ?detector?
+#
+# detector "transistor" swaps the behavioural detector for the transistor
+# samplers, counter, retime flops and clock buffer at the typical corner.
 
 source [file join [file dirname [info script]] loop_lib.tcl]
 
 set word        [expr {$argc > 0 ? [lindex $argv 0] : 8}]
 set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : 0.0}]
+set detector    [expr {$argc > 2 ? [lindex $argv 2] : "behavioural"}]
 
 # Oscillator model
 set ftop  890e6
@@ -41,7 +45,7 @@ if {[llength $terms] != 12} { bench::fail "expected 12 coefficient terms, got '$
 # Deck
 # -----------------------------------------------------------------------------
 
-set dir [bench::path build/loop_behavioural]
+set dir [bench::path build/loop_behavioural/$detector]
 file mkdir $dir
 set writes [loop::writes $word $band $fine $terms]
 set enable [loop::enable_cycle $writes]
@@ -51,6 +55,38 @@ set stop [expr {($cycles + 0.9) * $loop::period}]
 set ui [expr {1.0 / $target}]
 
 bench::write $dir/registers.txt [loop::register_table $writes $enable]
+
+# Fine steps keep the behavioural crossings sharp; transistors take 50 a cycle
+set steps [expr {$detector eq "behavioural" ? 200 : 50}]
+set analog_taps [lmap j {0 1 2 3 4 5 6 7} {string cat tap $j}]
+
+# Behavioural detector, or the transistor detector through the tap buffers'
+# output resistance
+proc detector_lines {detector} {
+    global taps phases counts analog_taps
+    if {$detector eq "behavioural"} {
+        return [list "xdetector fref_d dclk_d $taps $phases $counts detector_model"]
+    }
+    if {$detector ne "transistor"} { bench::fail "unknown detector $detector" }
+    set pdk $::env(PDK_ROOT)/sky130A
+    set lines [list ".lib $pdk/libs.tech/combined/sky130.lib.spice tt" \
+        ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    foreach cell {bias_gen phase_sampler edge_counter retime_flop clock_buffer} {
+        set netlist [bench::path build/netlist/$cell.spice]
+        if {![file exists $netlist]} { bench::fail "missing $netlist; run make netlists" }
+        lappend lines ".include $netlist"
+    }
+    lappend lines ".include [bench::path spice/wires_top.spice]" \
+        ".include [bench::path spice/vintap_detector.spice]" \
+        "Vsupply VDD 0 1.8" \
+        "xbias VDD vbn vbd VDD 0 bias_gen"
+    set resistive [lmap j {0 1 2 3 4 5 6 7} {string cat tap_r $j}]
+    foreach tap $analog_taps r $resistive { lappend lines "R$tap $tap $r 2k" }
+    lappend lines "Rck_p ck_p ck_rp 2k" "Rck_n ck_n ck_rn 2k" \
+        "xdetector fref ck_rp ck_rn vbn $resistive [lmap j $phases {string map {_d {}} $j}] [lmap j $counts {string map {_d {}} $j}] VDD 0 vintap_detector" \
+        "aoutputs \[[lmap j $phases {string map {_d {}} $j}] [lmap j $counts {string map {_d {}} $j}]\] \[$phases $counts\] threshold"
+    return $lines
+}
 
 set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
 if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
@@ -79,14 +115,14 @@ bench::write $dir/loop.cir [join [list \
     "* Codes to the oscillator" \
     "acodes \[$codes\] \[[join [concat [lmap j {0 1 2 3 4} {string cat b $j}] [lmap j {0 1 2 3 4 5 6} {string cat f $j}]]]\] code" \
     ".model code dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)" \
-    "xdco$dut dco $taps dclk_d dco_model ftop=$ftop step=$step gain=$gain clock_delay=$clock_delay" \
-    "xdetector fref_d dclk_d $taps $phases $counts detector_model" \
+    "xdco$dut dco $taps dclk_d $analog_taps ck_p ck_n dco_model ftop=$ftop step=$step gain=$gain clock_delay=$clock_delay" \
+    {*}[detector_lines $detector] \
     "" \
     ".control" \
     "set num_threads=1" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "tran [expr {$ui / 200}] $stop 0 [expr {$ui / 200}]" \
+    "tran [expr {$ui / $steps}] $stop 0 [expr {$ui / $steps}]" \
     "let phase_error = [loop::phase_error_expression]" \
     "wrdata $dir/loop.txt v(fref) v(dco) phase_error v(v_gear)" \
     ".endc" \

@@ -7,7 +7,8 @@
 * of a period apart. Band steps divide the frequency at fine 64 by
 * (1 + step*band).
 .subckt dco_model b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 dco tapd0 tapd1 tapd2 tapd3
-+ tapd4 tapd5 tapd6 tapd7 dclk_d ftop=890e6 step=0.06 gain=0.63e6 clock_delay=0
++ tapd4 tapd5 tapd6 tapd7 dclk_d tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ck_p ck_n
++ ftop=890e6 step=0.06 gain=0.63e6 clock_delay=0 common=1.3 swing=0.25
 
 * Code to frequency
 * The phase starts at zero; the current starts after the operating point
@@ -32,6 +33,18 @@ acomplement1 tapd1 tapd5 complement
 acomplement2 tapd2 tapd6 complement
 acomplement3 tapd3 tapd7 complement
 .model complement d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+
+* Analog taps at the levels of the tap buffers
+Btap0 tap0 0 V = {common} + {swing}*sin(2*pi*v(phase))
+Btap1 tap1 0 V = {common} + {swing}*sin(2*pi*(v(phase) - 0.125))
+Btap2 tap2 0 V = {common} + {swing}*sin(2*pi*(v(phase) - 0.25))
+Btap3 tap3 0 V = {common} + {swing}*sin(2*pi*(v(phase) - 0.375))
+Btap4 tap4 0 V = {common} - {swing}*sin(2*pi*v(phase))
+Btap5 tap5 0 V = {common} - {swing}*sin(2*pi*(v(phase) - 0.125))
+Btap6 tap6 0 V = {common} - {swing}*sin(2*pi*(v(phase) - 0.25))
+Btap7 tap7 0 V = {common} - {swing}*sin(2*pi*(v(phase) - 0.375))
+Bck_p ck_p 0 V = {common} + {swing}*sin(2*pi*v(phase))
+Bck_n ck_n 0 V = {common} - {swing}*sin(2*pi*v(phase))
 
 * Clock to the counter
 aclock tapd0 dclk_d clock

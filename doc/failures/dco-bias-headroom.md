@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The first bias_gen set its current as the gate-source voltage of an NMOS over a res_xhigh_po resistor. At tt it settled in a second state with the mirror output at the supply and the cascaded NMOS in triode, giving 11 uA instead of 20 uA, and the state moved with the resistor value.
+The first bias_gen set its current as the gate-source voltage of an NMOS over a res_xhigh_po resistor. At tt it settled in a second state with the drain of the reference NMOS at the supply and the second NMOS in triode, giving 11 uA instead of 20 uA, and the state moved with the resistor value.
 
 ## 2. Cause
 

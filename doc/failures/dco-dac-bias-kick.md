@@ -10,4 +10,4 @@ vbn carries about 2 pF of gate (ring tails, tap buffers and 127 DAC units). The 
 
 ## 3. Fix
 
-bias_gen got a second output, vbd, with its own mirror and diode, for the DAC units and the keep-alive sources of the fine mirrors. The ring tails and tap buffers stay on vbn. The same steps now settle within 2% of the step in 2.0 to 2.7 ns, of which one period is the cycle already under way when the code changes.
+bias_gen got a second output, vbd, with its own mirror and diode, for the DAC units and the keep-alive sources of the fine mirrors. The ring tails and tap buffers stay on vbn, and the slow tail is gone. The PMOS mirror diodes were then shrunk to W 6 / L 0.35 and the NMOS diodes doubled, which moved both mirror poles near 0.25 ns. At tt, band 3, a step of 8 codes and a step of 127 codes are now within 2% of the step in the period that ends 3.5 ns after the code change, about one period of which is the cycle already under way.

@@ -10,4 +10,4 @@ The threshold of pfet_01v8 is near 0.95 V at L 0.3 and above. A W 8 / L 0.3 diod
 
 ## 3. Fix
 
-The loads became res_xhigh_po resistors and each stage got a cross-coupled NMOS latch on its own tail. The fine DAC steers a fixed total current between the input-pair tails and the latch tails, so a higher code weakens the latch and shortens the delay while the swing stays put. The ring now reaches 1 GHz at band 0 at tt.
+The loads became res_xhigh_po resistors and each stage got a cross-coupled NMOS latch on its own tail. The fine DAC steers a fixed total current between the input-pair tails and the latch tails, so a higher code weakens the latch and shortens the delay while the swing stays put. At tt the ring now spans 311 MHz (band 31, fine 0) to 998 MHz (band 0, fine 127).
