@@ -168,6 +168,39 @@ module capture_test;
           $sformatf("code %08b bubble count step %0d", code, bubbles - bubbles_before));
   endtask
 
+  // The counter's clock comes through a buffer, so the retiming edge sits at
+  // 1/2 + delay UI of sampler phase. After the first three captures no
+  // capture may step by a whole cycle more or less than the DCO moved.
+  task automatic sweep_delayed(input int ratio_whole, input real ratio_frac, input real delay,
+                               input int cycles, input string name);
+    real                    theta;
+    int                     jumps;
+    int                     step;
+    int                     moved;
+    logic [PHASE_WIDTH-1:0] last;
+    restart_capture();
+    theta = 0.3 / 64;
+    jumps = 0;
+    last  = '0;
+    for (int k = 0; k < cycles; k++) begin
+      if (k > 0)
+        @(posedge fref);
+      phase = sampler_code(theta);
+      count = 5'(int'($floor(theta)) + int'(frac(theta) > 0.5 + delay));
+      @(negedge fref);
+      #1;
+      if (k > 3) begin
+        moved = int'($floor(8.0 * theta)) - int'($floor(8.0 * (theta - ratio_whole - ratio_frac)));
+        step  = wrapped(int'(rv) - int'(last) - 2 * moved);
+        if (step >= 8 || step <= -8)
+          jumps++;
+      end
+      last  = rv;
+      theta = theta + ratio_whole + ratio_frac;
+    end
+    check(jumps == 0, $sformatf("%s: %0d whole-cycle jumps", name, jumps));
+  endtask
+
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
@@ -186,6 +219,13 @@ module capture_test;
       sweep(n, -0.4432, 0.07,  17,     200, $sformatf("N=%0d -0.4432", n));
       sweep(n,  0.5,    0.09,  5,      200, $sformatf("N=%0d +0.5", n));
       sweep(n,  0.0077, 0.04,  29,     400, $sformatf("N=%0d +0.0077", n));
+    end
+
+    // retiming edge moved by the clock buffer's delay
+    for (int n = 4; n <= 8; n++) begin
+      sweep_delayed(n, 1.0 / 64, 0.20, 140, $sformatf("N=%0d delay 0.20 UI", n));
+      sweep_delayed(n, 1.0 / 64, 0.35, 140, $sformatf("N=%0d delay 0.35 UI", n));
+      sweep_delayed(n, 1.0 / 64, 0.45, 140, $sformatf("N=%0d delay 0.45 UI", n));
     end
 
     // clean codes, the three-bit boundary code and bubbles
