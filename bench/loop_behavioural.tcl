@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] loop_lib.tcl]
 
 set word        [expr {$argc > 0 ? [lindex $argv 0] : 8}]
-set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : 0.0}]
+set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : 150e-12}]
 set detector    [expr {$argc > 2 ? [lindex $argv 2] : "behavioural"}]
 
 # Oscillator model

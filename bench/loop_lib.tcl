@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] lib.tcl]
 namespace eval loop {
     variable period      10e-9
     variable edge        100e-12
-    variable first_write 2
+    variable first_write 4
     variable settle_gap  3
 }
 
@@ -25,7 +25,9 @@ proc loop::writes {word band fine terms} {
 }
 
 # d_source table of rst_n, reg_addr, reg_wdata and reg_we. Every write is set
-# up 1 ns after a FREF rising edge and taken on the falling edge.
+# up 1 ns after a FREF rising edge and taken on the falling edge. Writes start
+# at cycle 4 because the logic releases its reset two falling edges after
+# rst_n rises.
 proc loop::register_table {writes enable_cycle} {
     variable period
     variable first_write

@@ -7,6 +7,9 @@
 
 // d_cosim hands the first node of a vector to its leftmost bit, so the ports
 // are declared ascending and a deck lists its nodes from bit 0 upwards.
+// An input flop resolves a level between the thresholds, so an unknown bit
+// from the simulator's bridges is read as 0 rather than carried into the
+// registers.
 module vintap_capture_cosim (
   input  logic [0:14] din,
   output logic [0:8]  dout
@@ -18,7 +21,7 @@ module vintap_capture_cosim (
   logic [7:0]  bubbles;
 
   for (genvar b = 0; b < 15; b++) begin : input_bits
-    assign inputs[b] = din[b];
+    assign inputs[b] = din[b] === 1'b1;
   end
 
   for (genvar b = 0; b < 9; b++) begin : output_bits

@@ -17,5 +17,19 @@ bench.
 | first run | failed: the logic was clocked twice by every FREF falling edge (doc/failures/loop-cosim-double-clock.md) |
 | equal bridge thresholds, N = 8, band 2, fine preset 73 | locked: 0.4 UI step settled within 12 reference cycles, gear shift after 48 quiet cycles, phase error +-1/16 UI afterwards, wander 0.20 steps over the last 20 cycles |
 
+| N = 4, 150 ps counter clock delay | failed: the first register write fell inside the logic's synchronous reset release and was lost, so the word stayed 8; writes now start at cycle 4 |
+| N = 4, after that fix | failed after lock: an XSPICE sampler flop clocked exactly on its data edge gave an unknown bit, which Verilog carried into every register; the co-simulation wrappers now read an unknown input as 0, as an input flop would resolve it |
+| N = 4, 5, 6, 7, 8, 150 ps counter clock delay | locked: wander 0.17, 0.00, 0.20, 0.27 and 0.35 steps over the last 20 cycles |
+
 The signs and word widths of the detector, the filter and the code bits were
-settled by this run.
+settled by these runs.
+
+## 2. Transistor blocks
+
+The transistor cells were returned to the loop in two steps.
+
+| Run | Blocks on transistors | Result |
+|---|---|---|
+| `tclsh bench/loop_behavioural.tcl 8 150 transistor`, tt | samplers, edge counter, retime and count flops, internal clock buffer, bias; oscillator behavioural with taps through 2 kOhm | see below |
+| `make loop` (bench/loop.tcl), tt | every analog block: bias_gen, dco_core, samplers, counter, retime flops, both clock buffers, kit code drivers and FREF buffer | locked on the first run: preset band 3, fine 57, K 0.762 MHz per LSB; the 0.4 UI step settled within 10 reference cycles, gear shift at 790 ns, phase error +-1/16 UI afterwards; wander 0.41 steps, reference spur -42.1 dBc, power 7.76 mW (about 15 minutes for the loop run) |
+
