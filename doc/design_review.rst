@@ -65,3 +65,58 @@ signoff/pending under which it is still open.
      - duty_cycle row as written.
      - 20 fixed-seed samples at each corner.
      - Run here: duty_cycle row of signoff/vintap.toml.
+
+2. Second review
+================
+
+A second reading of the plan found four more cases. Each was checked against
+the design as built, as far as the built parts allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The counter and retime flop see the DCO through the internal
+       clock_buffer, the samplers see the taps. The retiming edge moves
+       against the sampler code with frequency and corner, so a fixed
+       correction window around code 4 misreads whole cycles at some of them.
+       This was seen on transistors at tt: two jumps at N = 4 and none at
+       N = 8 with the window rule.
+     - Drives the loop away from lock.
+     - Once three captures from a running DCO exist, the capture takes
+       whichever of count - 1, count and count + 1 lies nearest the predicted
+       phase at every sampler code (doc/failures/logic-retime-window.md).
+       No replica delay was added.
+     - Run here: tests/rtl/capture_test.sv with the retiming edge 0.20, 0.35
+       and 0.45 UI late at N = 4 to 8, and the arrival bench at 401.6 and
+       801.6 MHz at every corner (row arrival_jumps).
+   * - R2-2
+     - After the nearer band is kept, the fine code has little range left
+       for temperature and supply drift, so the code reaches a rail when a
+       locked part warms.
+     - Loss of lock in operation.
+     - Budget the drift at a fixed band and size the fine range to half a
+       band step plus that drift.
+     - Pending: ``review_fine_drift`` (no fixed-band drift bench yet). The
+       dco bench measures a fine range of 11.96%, 10.13% and 13.74% of
+       frequency at tt, ss_hot and ff_cold.
+   * - R2-3
+     - In tracking the detector output is only +-1/16 UI, a relay, so the
+       small-signal bandwidth and peaking differ from the linear loop's.
+     - bw_tracking and peaking_tracking describe the wrong loop.
+     - Dither the samplers' FREF edge over one detector step, and measure
+       bandwidth and peaking on the quantised model.
+     - Pending: ``review_relay_detector`` (the model is not built yet).
+   * - R2-4
+     - power_mw comes from the transistor loop run, where the logic is
+       co-simulated and draws no current.
+     - power can pass while the IP exceeds 16 mW.
+     - Add the routed logic's power from OpenROAD to power_mw.
+     - Pending: ``review_logic_power`` (the flow is not built yet). The
+       loop bench's power_mw is the analog top and its kit cells only.
