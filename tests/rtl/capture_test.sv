@@ -8,18 +8,13 @@ module capture_test;
 
   import vintap_pkg::*;
 
-  localparam real PERIOD = 10.0;
+  `include "harness.svh"
 
-  logic                   fref = 1'b0;
-  logic                   rst_n = 1'b0;
   logic                   history_clear = 1'b0;
   logic [7:0]             phase = '0;
   logic [4:0]             count = '0;
   logic [PHASE_WIDTH-1:0] rv;
   logic [7:0]             bubbles;
-
-  int passed = 0;
-  int failed = 0;
 
   vintap_capture dut (
     .fref          (fref),
@@ -31,46 +26,11 @@ module capture_test;
     .bubbles       (bubbles)
   );
 
+  initial seed = 32'h2545_F491;
+
   // ---------------------------------------------------------------------------
-  // Sampler and counter models
+  // Expected captures
   // ---------------------------------------------------------------------------
-
-  // fixed-seed xorshift, so every simulator draws the same sequence
-  int unsigned seed = 32'h2545_F491;
-
-  function automatic bit coin();
-    seed ^= seed << 13;
-    seed ^= seed >> 17;
-    seed ^= seed << 5;
-    return seed[16];
-  endfunction
-
-  function automatic real frac(input real x);
-    return x - $floor(x);
-  endfunction
-
-  function automatic logic [7:0] sampler_code(input real theta);
-    logic [7:0] code;
-    real        f;
-    for (int j = 0; j < 8; j++) begin
-      f       = frac(theta - j / 8.0);
-      code[j] = (f > 0.0) && (f < 0.5);
-    end
-    return code;
-  endfunction
-
-  // Inside the ambiguity window the retime flop may resolve either way.
-  function automatic logic [4:0] edge_count(input real theta, input int offset, input bit random_late);
-    int segment;
-    int value;
-    segment = int'($floor(8.0 * frac(theta)));
-    value   = int'($floor(theta)) + offset;
-    if (random_late && segment >= RETIME_CODE - 1 && segment <= RETIME_CODE + 1)
-      value = value + int'(coin());
-    else if (frac(theta) > 0.5)
-      value = value + 1;
-    return 5'(value);
-  endfunction
 
   function automatic logic [PHASE_WIDTH-1:0] expected_rv(input real theta, input int offset);
     return PHASE_WIDTH'(2 * int'($floor(8.0 * theta)) + 16 * offset);
@@ -86,26 +46,8 @@ module capture_test;
   endfunction
 
   // ---------------------------------------------------------------------------
-  // Clock and checks
+  // Sweeps
   // ---------------------------------------------------------------------------
-
-  always #(PERIOD / 2) fref = ~fref;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
-
-  task automatic restart_capture();
-    rst_n = 1'b0;
-    @(negedge fref);
-    @(posedge fref);
-    rst_n = 1'b1;
-  endtask
 
   // One FREF period per step. The phase is driven on the rising edge and
   // captured on the falling edge, then checked. The retime flop resolves
@@ -117,7 +59,7 @@ module capture_test;
     int  errors;
     int  jumps;
     int  step;
-    restart_capture();
+    pulse_reset();
     theta  = theta_start;
     errors = 0;
     jumps  = 0;
@@ -148,7 +90,7 @@ module capture_test;
 
   task automatic decode_case(input logic [7:0] code, input int segment, input bit bubbled);
     logic [7:0] bubbles_before;
-    restart_capture();
+    pulse_reset();
     phase = 8'b0000_1111;
     count = 5'd10;
     repeat (3) @(negedge fref);
@@ -178,7 +120,7 @@ module capture_test;
     int                     step;
     int                     moved;
     logic [PHASE_WIDTH-1:0] last;
-    restart_capture();
+    pulse_reset();
     theta = 0.3 / 64;
     jumps = 0;
     last  = '0;
@@ -239,9 +181,7 @@ module capture_test;
     decode_case(8'b0000_0000, 0, 1'b1);
     decode_case(8'b1111_1111, 0, 1'b1);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "capture_test failed");
+    report("capture_test");
     $finish;
   end
 

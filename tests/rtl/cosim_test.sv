@@ -6,18 +6,11 @@
 
 module cosim_test;
 
-  localparam real PERIOD = 10.0;
+  `define HARNESS_LOGIC_PORTS
+  `include "harness.svh"
 
-  logic       fref = 1'b0;
-  logic       rst_n = 1'b0;
   logic [7:0] phase = '0;
   logic [4:0] count = '0;
-  logic [2:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0;
-  logic       reg_we = 1'b0;
-
-  int passed = 0;
-  int failed = 0;
 
   // ---------------------------------------------------------------------------
   // Wrappers against the bare blocks
@@ -53,15 +46,6 @@ module cosim_test;
   vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_port));
   vintap_capture_cosim capture_wrapper (.din(capture_din), .dout(capture_port));
 
-  logic [7:0] reg_rdata;
-  logic [4:0] band;
-  logic [6:0] fine;
-  logic       dco_en;
-  logic       lock;
-  logic       cal_fail;
-  logic [7:0] phase_error;
-  logic       gear;
-
   vintap_logic bare_logic (.*);
 
   logic [1:0] reset_pipe;
@@ -88,34 +72,19 @@ module cosim_test;
   // Random stimulus, compared on both edges
   // ---------------------------------------------------------------------------
 
-  int unsigned seed = 32'h6C07_8E29;
-
-  function automatic int unsigned draw();
-    seed ^= seed << 13;
-    seed ^= seed >> 17;
-    seed ^= seed << 5;
-    return seed;
-  endfunction
-
   task automatic compare(input string when);
     logic [31:0] expected_logic;
     expected_logic = {gear, phase_error, reg_rdata, cal_fail, lock, dco_en, fine, band};
-    if (logic_dout === expected_logic && capture_dout === rv) begin
-      passed++;
-    end else begin
-      failed++;
-      if (failed <= 5)
-        $display("FAIL %s: logic dout %h expected %h, capture dout %h expected %h", when,
-                 logic_dout, expected_logic, capture_dout, rv);
-    end
+    check(logic_dout === expected_logic && capture_dout === rv,
+          $sformatf("%s: logic dout %h expected %h, capture dout %h expected %h", when,
+                    logic_dout, expected_logic, capture_dout, rv));
   endtask
-
-  always #(PERIOD / 2) fref = ~fref;
 
   initial begin
     int unsigned value;
-    repeat (2) @(negedge fref);
-    rst_n = 1'b1;
+    seed          = 32'h6C07_8E29;
+    failure_limit = 5;
+    release_reset();
     repeat (3) @(posedge fref);
 
     // preset start in tracking so lock is high, then random traffic
@@ -131,7 +100,7 @@ module cosim_test;
       $fatal(1, "cosim_test did not reach tracking");
     for (int k = 0; k < 3000; k++) begin
       @(posedge fref);
-      value = draw();
+      value = random_word();
       phase = value[7:0];
       count = value[12:8];
       reg_addr  = value[15:13];
@@ -142,9 +111,7 @@ module cosim_test;
       #1 compare($sformatf("cycle %0d after the falling edge", k));
     end
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "cosim_test failed");
+    report("cosim_test");
     $finish;
   end
 

@@ -8,7 +8,7 @@ module filter_test;
 
   import vintap_pkg::*;
 
-  localparam real PERIOD = 10.0;
+  `include "harness.svh"
 
   // alpha_acq 1.25, rho_acq 0.1875, alpha_trk 0.5, rho_trk 0.0625 codes per 1/16 UI
   localparam logic [8*COEFF_BYTES-1:0] TEST_COEFFS = {
@@ -26,8 +26,6 @@ module filter_test;
   localparam longint LEVEL_MAX       = longint'(LEVEL_HIGH);
   localparam longint LEVEL_MIN       = longint'(LEVEL_LOW);
 
-  logic                          fref = 1'b0;
-  logic                          rst_n = 1'b0;
   logic                          load = 1'b1;
   logic                          load_gear = 1'b0;
   logic                          hold_gear = 1'b0;
@@ -37,9 +35,6 @@ module filter_test;
   logic [6:0]                    fine;
   logic                          gear;
   logic                          gear_shift;
-
-  int passed = 0;
-  int failed = 0;
 
   vintap_filter dut (
     .fref         (fref),
@@ -54,8 +49,6 @@ module filter_test;
     .gear         (gear),
     .gear_shift   (gear_shift)
   );
-
-  always #(PERIOD / 2) fref = ~fref;
 
   // ---------------------------------------------------------------------------
   // Reference model in units of 2^-14 fine codes
@@ -119,15 +112,6 @@ module filter_test;
   // Stimulus helpers
   // ---------------------------------------------------------------------------
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
-
   task automatic start_loop(input int start, input bit start_gear);
     @(posedge fref);
     load        = 1'b1;
@@ -167,21 +151,17 @@ module filter_test;
   // Sequence
   // ---------------------------------------------------------------------------
 
-  int          code;
-  longint      sum;
-  longint      sum_before;
-  int unsigned seed = 32'h1F12_3457;
+  int     code;
+  longint sum;
+  longint sum_before;
 
   function automatic int draw(input int low, input int high);
-    seed ^= seed << 13;
-    seed ^= seed >> 17;
-    seed ^= seed << 5;
-    return low + int'(seed % (high - low + 1));
+    return low + int'(random_word() % (high - low + 1));
   endfunction
 
   initial begin
-    repeat (2) @(negedge fref);
-    rst_n = 1'b1;
+    seed = 32'h1F12_3457;
+    release_reset();
 
     // hand-worked: 64 + I + 1.25 phi with I += 0.1875 phi
     start_loop(64, 1'b0);
@@ -285,9 +265,7 @@ module filter_test;
     step(-1, code, sum);
     check(sum == 64 * ONE - (longint'(1) << 20), $sformatf("shift 31 acts as 20: y %0d", sum));
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "filter_test failed");
+    report("filter_test");
     $finish;
   end
 

@@ -8,60 +8,34 @@ module loop_test;
 
   import vintap_pkg::*;
 
-  localparam real PERIOD      = 10.0;
+  `define HARNESS_LOGIC_PORTS
+  `include "harness.svh"
+
   localparam real HALF_PERIOD = 5.0e-9;
   localparam real GAIN_HZ     = 0.63e6;
   localparam int  LOCK_WITHIN = 40;
   localparam int  LOCK_RUN    = 20;
   localparam int  RUN_CYCLES  = 400;
 
-  logic       fref = 1'b0;
-  logic       rst_n = 1'b0;
   logic [7:0] phase = '0;
   logic [4:0] count = '0;
-  logic [2:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0;
-  logic       reg_we = 1'b0;
-  logic [7:0] reg_rdata;
-  logic [4:0] band;
-  logic [6:0] fine;
-  logic       dco_en;
-  logic       lock;
-  logic       cal_fail;
-  logic [7:0] phase_error;
-  logic       gear;
-
-  int passed = 0;
-  int failed = 0;
 
   vintap_logic dut (.*);
-
-  always #(PERIOD / 2) fref = ~fref;
 
   // ---------------------------------------------------------------------------
   // Behavioural DCO, samplers and counter
   // ---------------------------------------------------------------------------
 
-  real         theta;
-  real         free_running;
-  int          count_offset;
-  bit          random_late;
-  int          running_samples;
-  real         kick;
-  real         true_error;
-  int          word_in_use;
-  int unsigned seed = 32'h0BAD_CAFE;
+  real theta;
+  real free_running;
+  int  count_offset;
+  bit  random_late;
+  int  running_samples;
+  real kick;
+  real true_error;
+  int  word_in_use;
 
-  function automatic bit coin();
-    seed ^= seed << 13;
-    seed ^= seed >> 17;
-    seed ^= seed << 5;
-    return seed[16];
-  endfunction
-
-  function automatic real frac(input real x);
-    return x - $floor(x);
-  endfunction
+  initial seed = 32'h0BAD_CAFE;
 
   function automatic real frequency(input logic [6:0] code);
     return free_running + GAIN_HZ * code;
@@ -74,8 +48,6 @@ module loop_test;
       theta = theta + frequency(fine) * HALF_PERIOD;
 
   always @(posedge fref) begin
-    int segment;
-    int edges;
     if (dco_en)
       theta = theta + frequency(fine) * HALF_PERIOD;
 
@@ -84,16 +56,8 @@ module loop_test;
       kick  = 0.0;
     end
 
-    for (int j = 0; j < 8; j++)
-      phase[j] = (frac(theta - j / 8.0) > 0.0) && (frac(theta - j / 8.0) < 0.5);
-
-    segment = int'($floor(8.0 * frac(theta)));
-    edges   = int'($floor(theta)) + count_offset;
-    if (random_late && running_samples >= 2 && segment >= RETIME_CODE - 1 && segment <= RETIME_CODE + 1)
-      edges = edges + int'(coin());
-    else if (frac(theta) > 0.5)
-      edges = edges + 1;
-    count = 5'(edges);
+    phase = sampler_code(theta);
+    count = edge_count(theta, count_offset, random_late && running_samples >= 2);
 
     running_samples = dco_en ? running_samples + 1 : 0;
 
@@ -101,28 +65,6 @@ module loop_test;
     true_error = theta + count_offset - ((int'(dut.rr_now) + 16 * word_in_use) % 512) / 16.0 - 0.125;
     true_error = true_error - 32.0 * $floor((true_error + 16.0) / 32.0);
   end
-
-  // ---------------------------------------------------------------------------
-  // Helpers
-  // ---------------------------------------------------------------------------
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
-
-  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
-    @(posedge fref);
-    reg_addr  = address;
-    reg_wdata = data;
-    reg_we    = 1'b1;
-    @(posedge fref);
-    reg_we    = 1'b0;
-  endtask
 
   // ---------------------------------------------------------------------------
   // One closed-loop run
@@ -154,10 +96,7 @@ module loop_test;
     kick            = kick_ui;
     word_in_use     = word;
 
-    rst_n = 1'b0;
-    @(negedge fref);
-    @(posedge fref);
-    rst_n = 1'b1;
+    pulse_reset();
     repeat (3) @(posedge fref);
 
     write_register(ADDR_WORD, 8'(word));
@@ -242,9 +181,7 @@ module loop_test;
     run_loop(4,  2.2,  0.4, 0.10, 11, 1'b0, "N=4 400 MHz +2.2 codes, +0.4 UI");
     run_loop(4, -2.8, -0.4, 0.45, 3,  1'b1, "N=4 400 MHz -2.8 codes, -0.4 UI");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "loop_test failed");
+    report("loop_test");
     $finish;
   end
 

@@ -8,52 +8,17 @@ module regs_test;
 
   import vintap_pkg::*;
 
-  localparam real PERIOD = 10.0;
+  `define HARNESS_LOGIC_PORTS
+  `include "harness.svh"
 
-  logic       fref = 1'b0;
-  logic       rst_n = 1'b0;
   logic [7:0] phase = 8'b0000_1111;
   logic [4:0] count = '0;
-  logic [2:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0;
-  logic       reg_we = 1'b0;
-  logic [7:0] reg_rdata;
-  logic [4:0] band;
-  logic [6:0] fine;
-  logic       dco_en;
-  logic       lock;
-  logic       cal_fail;
-  logic [7:0] phase_error;
-  logic       gear;
-
-  int passed = 0;
-  int failed = 0;
 
   vintap_logic dut (.*);
-
-  always #(PERIOD / 2) fref = ~fref;
 
   // ---------------------------------------------------------------------------
   // Access helpers
   // ---------------------------------------------------------------------------
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
-
-  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
-    @(posedge fref);
-    reg_addr  = address;
-    reg_wdata = data;
-    reg_we    = 1'b1;
-    @(posedge fref);
-    reg_we    = 1'b0;
-  endtask
 
   task automatic read_register(input logic [2:0] address, output logic [7:0] data);
     @(posedge fref);
@@ -79,8 +44,7 @@ module regs_test;
     for (int b = 0; b < COEFF_BYTES; b++)
       reset_bytes[b] = COEFF_RESET[8*b +: 8];
 
-    repeat (2) @(negedge fref);
-    rst_n = 1'b1;
+    release_reset();
     repeat (3) @(posedge fref);
 
     // reset values
@@ -174,9 +138,7 @@ module regs_test;
     write_register(ADDR_WORD, 8'd2);
     expect_register(ADDR_STATUS, {STATE_ACQUIRE, 4'b0100}, "word_error while running");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "regs_test failed");
+    report("regs_test");
     $finish;
   end
 

@@ -51,7 +51,7 @@ for source in "${TESTS[@]}"; do
     image="$BUILD/$name.vvp"
     log="$BUILD/$name.log"
 
-    if ! "$IVERILOG" -g2012 -Wall -I "$INCLUDE" -s "$name" -o "$image" "${RTL[@]}" "$source" \
+    if ! "$IVERILOG" -g2012 -Wall -I "$INCLUDE" -I tests/rtl -s "$name" -o "$image" "${RTL[@]}" "$source" \
             > "$BUILD/$name.compile.log" 2>&1; then
         cat "$BUILD/$name.compile.log"
         summary+=("$(printf '%-18s compile error' "$name")")

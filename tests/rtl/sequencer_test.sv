@@ -8,30 +8,13 @@ module sequencer_test;
 
   import vintap_pkg::*;
 
-  localparam real PERIOD = 10.0;
+  `define HARNESS_LOGIC_PORTS
+  `include "harness.svh"
 
-  logic       fref = 1'b0;
-  logic       rst_n = 1'b0;
   logic [7:0] phase = 8'b0000_1111;
   logic [4:0] count = '0;
-  logic [2:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0;
-  logic       reg_we = 1'b0;
-  logic [7:0] reg_rdata;
-  logic [4:0] band;
-  logic [6:0] fine;
-  logic       dco_en;
-  logic       lock;
-  logic       cal_fail;
-  logic [7:0] phase_error;
-  logic       gear;
-
-  int passed = 0;
-  int failed = 0;
 
   vintap_logic dut (.*);
-
-  always #(PERIOD / 2) fref = ~fref;
 
   // The capture sees a DCO at exactly N times FREF, so phi_E stays at +1/16.
   always @(posedge fref)
@@ -46,24 +29,6 @@ module sequencer_test;
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
-
-  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
-    @(posedge fref);
-    reg_addr  = address;
-    reg_wdata = data;
-    reg_we    = 1'b1;
-    @(posedge fref);
-    reg_we    = 1'b0;
-  endtask
 
   // state after the next falling edge
   task automatic next_state(output state_t value);
@@ -93,8 +58,7 @@ module sequencer_test;
   bit     held;
 
   initial begin
-    repeat (2) @(negedge fref);
-    rst_n = 1'b1;
+    release_reset();
     repeat (3) @(posedge fref);
     check(dut.state == STATE_IDLE && !dco_en && !lock && band == 5'd16 && fine == 7'd64,
           "idle after reset with band 16 and fine 64");
@@ -189,9 +153,7 @@ module sequencer_test;
     repeat (2) next_state(value);
     check(value == STATE_TRACK && gear, "release of hold shifts");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "sequencer_test failed");
+    report("sequencer_test");
     $finish;
   end
 
