@@ -2,15 +2,15 @@
 # buffer.tcl      duty cycle of the output clock buffer
 # -----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] oscillator.tcl]
 
 set target       800e6
 set fine         64
 set load         150f
 set tap_load     30f
 set enable       1e-9
+set edge         100e-12
 set vdd          [bench::vdd]
-set dir          [bench::workdir]
 
 # Band search: start-up, then one window a band
 set start_time   10e-9
@@ -21,77 +21,28 @@ set band_settle  3e-9
 set duty_settle  20e-9
 set duty_cycles  20
 
-set includes [list \
-    [bench::header] \
-    [bench::netlist] \
-    [bench::path spice/wires_dco.spice] \
-    [bench::path spice/dco_core.spice] \
-]
-
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 
-# Ports of a subcircuit, read from the file that defines it
-proc ports {file cell} {
-    set text [string map [list "\n+" " "] [bench::read $file]]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
-            return [lsearch -all -inline -not [lrange $words 2 end] *=*]
-        }
-    }
-    bench::fail "no subcircuit $cell in $file"
-}
-
-# Instance whose ports join the nets of the same name, with VSS on ground.
-# Extra bias outputs of bias_gen (vb*) thus reach dco_core by name.
-proc instance {name file cell} {
-    set nets [lmap port [ports $file $cell] {expr {$port eq "VSS" ? 0 : $port}}]
-    return "$name [join $nets] $cell"
-}
-
-# PWL of one band bit. Band k of the list starts at start_time + k
-# band_window (the first at time zero) with a 100 ps edge.
-proc bit_pwl {bands bit} {
-    global start_time band_window vdd
-    set level [expr {(([lindex $bands 0] >> $bit) & 1) * $vdd}]
-    set points [list 0 $level]
-    for {set index 1} {$index < [llength $bands]} {incr index} {
-        set next [expr {(([lindex $bands $index] >> $bit) & 1) * $vdd}]
-        set time [expr {$start_time + $index * $band_window}]
-        lappend points [format %.4e $time] $level [format %.4e [expr {$time + 100e-12}]] $next
-        set level $next
-    }
-    return "pwl([join $points])"
-}
-
-# Oscillator with its bias, both clock buffers and their loads. Enable and
-# codes come through 1 kOhm, as from the top's code drivers.
+# Oscillator with its bias, both clock buffers and their loads. Band k of
+# the list starts at start_time + k band_window (the first at time zero).
 proc circuit {bands} {
-    global includes vdd fine load tap_load enable
-    set lines [lmap file $includes {string cat ".include " $file}]
+    global start_time band_window fine load tap_load enable edge
+    set starts {}
+    for {set index 0} {$index < [llength $bands]} {incr index} {
+        lappend starts [expr {$start_time + $index * $band_window}]
+    }
+    set lines [oscillator::includes]
     lappend lines "" "Vsupply VDD 0 {vdd}" "Vbuffer VDD_BUFFER 0 {vdd}"
 
     lappend lines "" "* Enable and codes"
-    lappend lines "Ven en_source 0 pwl(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)" "Ren en_source en 1k"
-    foreach bit {0 1 2 3 4} {
-        lappend lines "Vb$bit b${bit}_source 0 [bit_pwl $bands $bit]" "Rb$bit b${bit}_source b$bit 1k"
-    }
-    foreach bit {0 1 2 3 4 5 6} {
-        lappend lines "Vf$bit f${bit}_source 0 [expr {(($fine >> $bit) & 1) * $vdd}]" \
-            "Rf$bit f${bit}_source f$bit 1k"
-    }
-
-    # With some mismatch samples the operating point solver puts every p
-    # node of the ring below ground, and the ring never starts. The enable
-    # is low at time zero, so the ring nodes are steered to the supply.
-    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" $vdd}]
-    lappend lines ".nodeset [join $nodes]"
+    lappend lines {*}[oscillator::inputs [oscillator::enable $enable [expr {$enable + $edge}]] \
+        [lmap bit {0 1 2 3 4} {oscillator::bit_pwl $bands $starts $bit $edge}] \
+        [lmap bit {0 1 2 3 4 5 6} {oscillator::level $fine $bit}]]
 
     lappend lines "" "* Oscillator, each tap loaded as by two samplers (clk low) and a wire"
-    lappend lines [instance xbias [bench::netlist] bias_gen]
-    lappend lines [instance xdco [bench::path spice/dco_core.spice] dco_core]
+    lappend lines {*}[oscillator::core VDD]
     foreach tap {0 1 2 3 4 5 6 7} { lappend lines "Ctap$tap tap$tap 0 $tap_load" }
 
     lappend lines "" "* Output and internal clock buffers"
@@ -102,14 +53,8 @@ proc circuit {bands} {
 
 # One transient, written to NAME.txt
 proc run {name title bands stop step vectors} {
-    global dir
-    set lines [list "* $title"]
-    lappend lines {*}[circuit $bands]
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran $step $stop 0 $step" "let cka = v(cka_p) - v(cka_n)" \
-        "wrdata $dir/$name.txt $vectors" ".endc" ".end"
-    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
-    return $dir/$name.txt
+    bench::transient $name $title [circuit $bands] $step $stop $vectors \
+        [list "let cka = v(cka_p) - v(cka_n)"]
 }
 
 # -----------------------------------------------------------------------------
@@ -125,8 +70,8 @@ proc frequencies {name bands} {
     set result {}
     for {set index 0} {$index < [llength $bands]} {incr index} {
         set end [expr {$start_time + ($index + 1) * $band_window}]
-        lassign [bench::measure frequency $wave --column cka \
-            --start [expr {$end - $band_window + $band_settle}] --stop $end] hertz
+        set hertz [oscillator::frequency $wave [expr {$end - $band_window + $band_settle}] $end \
+            {--column cka}]
         lappend result [lindex $bands $index] $hertz
     }
     return $result

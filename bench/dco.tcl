@@ -2,7 +2,7 @@
 # dco.tcl         band and fine range of the ring oscillator
 # -----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] oscillator.tcl]
 
 set vdd           [bench::vdd]
 set dir           [bench::workdir]
@@ -23,62 +23,26 @@ set probe_window  30e-9
 # Target of the fine LSB figure
 set target        800e6
 
-set includes [list \
-    [bench::header] \
-    [bench::netlist] \
-    [bench::path spice/wires_dco.spice] \
-    [bench::path spice/dco_core.spice] \
-]
-
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 
-# PWL of one code bit over a list of {band fine} points. Point k starts at
-# the k-th entry of starts, with a 50 ps edge.
-proc bit_pwl {points starts field bit} {
-    global vdd
-    set level [expr {(([lindex $points 0 $field] >> $bit) & 1) * $vdd}]
-    set pwl [list 0 $level]
-    for {set index 1} {$index < [llength $points]} {incr index} {
-        set next [expr {(([lindex $points $index $field] >> $bit) & 1) * $vdd}]
-        if {$next == $level} continue
-        set time [lindex $starts $index]
-        lappend pwl [format %.5e $time] $level [format %.5e [expr {$time + 50e-12}]] $next
-        set level $next
-    }
-    return "pwl([join $pwl])"
-}
-
 # Oscillator and bias on their own supplies. Each tap carries two sampler
 # input devices, held as in the sampler's precharge phase. Each clock output
-# carries one clock_buffer input device.
+# carries one clock_buffer input device. Code bits switch with 50 ps edges.
 proc circuit {points starts} {
-    global includes vdd
-    set lines [lmap file $includes {string cat ".include " $file}]
+    set bands [lmap point $points {lindex $point 0}]
+    set fines [lmap point $points {lindex $point 1}]
+    set lines [oscillator::includes]
     lappend lines "" "Vcore VDD 0 {vdd}" "Vbias VDD_BIAS 0 {vdd}"
 
     lappend lines "" "* Enable and codes through 1 kOhm"
-    lappend lines "Ven en_source 0 pwl(0 0 1n 0 1.05n $vdd)" "Ren en_source en 1k"
-    foreach bit {0 1 2 3 4} {
-        lappend lines "Vb$bit b${bit}_source 0 [bit_pwl $points $starts 0 $bit]" \
-            "Rb$bit b${bit}_source b$bit 1k"
-    }
-    foreach bit {0 1 2 3 4 5 6} {
-        lappend lines "Vf$bit f${bit}_source 0 [bit_pwl $points $starts 1 $bit]" \
-            "Rf$bit f${bit}_source f$bit 1k"
-    }
+    lappend lines {*}[oscillator::inputs [oscillator::enable 1n 1.05n] \
+        [lmap bit {0 1 2 3 4} {oscillator::bit_pwl $bands $starts $bit 50e-12}] \
+        [lmap bit {0 1 2 3 4 5 6} {oscillator::bit_pwl $fines $starts $bit 50e-12}]]
 
     lappend lines "" "* Oscillator"
-    lappend lines "xbias en vbn vbd VDD_BIAS 0 bias_gen"
-    lappend lines "xdco en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 vbn vbd" \
-        "+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 cka_p cka_n ckb_p ckb_n VDD 0 dco_core"
-
-    # The operating point with the enable low can land on a false solution
-    # with the ring nodes far below ground. Steer it to the supply, where the
-    # idle ring rests.
-    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" $vdd}]
-    lappend lines ".nodeset [join $nodes]"
+    lappend lines {*}[oscillator::core VDD_BIAS]
 
     lappend lines "" "* Sampler and clock buffer inputs"
     foreach tap {0 1 2 3 4 5 6 7} {
@@ -94,22 +58,14 @@ proc circuit {points starts} {
 
 # One transient over the points, written to NAME.txt
 proc run {name title points starts stop step} {
-    global dir
-    set lines [list "* $title"]
-    lappend lines {*}[circuit $points $starts]
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran $step $stop 0 $step" \
-        "wrdata $dir/$name.txt v(tap0) v(tap4) i(Vcore) i(Vbias)" ".endc" ".end"
-    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
-    return $dir/$name.txt
+    bench::transient $name $title [circuit $points $starts] $step $stop \
+        "v(tap0) v(tap4) i(Vcore) i(Vbias)"
 }
 
 # Frequency in one window; too few cycles or time steps end the bench
 proc frequency {wave start stop step} {
     global cycles steps
-    lassign [bench::measure frequency $wave --column v(tap0) --minus v(tap4) \
-        --start $start --stop $stop] hertz
-    set hertz [expr {double($hertz)}]
+    set hertz [oscillator::frequency $wave $start $stop]
     if {$hertz * ($stop - $start) < $cycles} {
         bench::fail "$wave: [format %.1f [expr {$hertz * ($stop - $start)}]] cycles from $start to $stop"
     }
@@ -138,9 +94,7 @@ set wave [run probe "oscillator bench, probe" $points $starts $stop $probe_step]
 set probe {}
 foreach window $windows {
     lassign $window first last
-    lassign [bench::measure frequency $wave --column v(tap0) --minus v(tap4) \
-        --start $first --stop $last] hertz
-    lappend probe [expr {double($hertz)}]
+    lappend probe [oscillator::frequency $wave $first $last]
 }
 lassign $probe f_fast f_band0 f_band31
 if {$f_fast * $probe_step * $steps > 1.0} {

@@ -70,6 +70,28 @@ proc bench::read {path} {
     return $text
 }
 
+# Ports of a subcircuit, read from the file that defines it
+proc bench::ports {file cell} {
+    set text [string map [list "\n+" " "] [bench::read $file]]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lsearch -all -inline -not [lrange $words 2 end] *=*]
+        }
+    }
+    bench::fail "no subcircuit $cell in $file"
+}
+
+# Instance whose ports join the nets of the same name, with VSS on ground.
+# Nets can map a port to a net of another name.
+proc bench::instance {name file cell {nets {}}} {
+    set nets [dict merge {VSS 0} $nets]
+    set list [lmap port [bench::ports $file $cell] {
+        if {[dict exists $nets $port]} { dict get $nets $port } else { set port }
+    }]
+    return "$name [join $list] $cell"
+}
+
 # Runs one deck in batch mode and returns its log. A non-zero exit, an error
 # line or a failed measure ends the bench.
 proc bench::ngspice {deck {log ""}} {
@@ -89,6 +111,17 @@ proc bench::ngspice {deck {log ""}} {
         }
     }
     return $text
+}
+
+# Transient at a fixed step, with the vectors written to NAME.txt in the work
+# folder. Commands run between the transient and the write.
+proc bench::transient {name title circuit step stop vectors {commands {}}} {
+    set dir [bench::workdir]
+    set lines [list "* $title" {*}$circuit]
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran $step $stop 0 $step" {*}$commands "wrdata $dir/$name.txt $vectors" ".endc" ".end"
+    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
+    return $dir/$name.txt
 }
 
 # Value of "name = number" in a log; a missing or unparsed value ends the bench

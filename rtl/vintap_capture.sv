@@ -76,16 +76,22 @@ module vintap_capture
   logic [PHASE_WIDTH-1:0] rv_prev;
   logic [PHASE_WIDTH-1:0] rv_prev2;
   logic [PHASE_WIDTH-1:0] predicted;
-  logic [PHASE_WIDTH-1:0] candidate;
+  logic [PHASE_WIDTH-1:0] candidate_high;
   logic [PHASE_WIDTH-1:0] offset;
   logic [1:0]             history;
   logic                   trusted;
+  logic                   in_window;
   logic                   take_low;
-  logic                   take_high;
 
-  assign candidate = {count_in, segment, 1'b0};
-  assign predicted = (rv_prev << 1) - rv_prev2;
-  assign offset    = candidate - predicted;
+  assign candidate_high = {count_in, segment, 1'b0};
+  assign predicted      = (rv_prev << 1) - rv_prev2;
+  assign offset         = candidate_high - predicted;
+
+  // The counter and the retime flop are clocked through the clock buffer,
+  // so the retiming edge sits at 1/2 UI plus that delay in sampler phase,
+  // a different share of the period at every frequency and corner. The
+  // window therefore runs from one code below RETIME_CODE to the top code.
+  assign in_window      = segment >= RETIME_CODE - 3'd1;
 
   // The prediction needs two captures a full period apart from a running
   // DCO. The history is cleared while the DCO is off, and the first capture
@@ -93,25 +99,17 @@ module vintap_capture
   // for three captures.
   assign trusted = history == 2'd3;
 
-  // Once trusted, the candidate one cycle below, at or above the count that
-  // is nearest the prediction is taken, whatever the sampler code. The delay
-  // of the counter's clock buffer moves the retiming edge against the
-  // sampler code with frequency and corner, so a fixed window around
-  // RETIME_CODE misreads whole cycles at some of them. Offsets are in 1/16
-  // UI on the 32 UI circle, so 9 to 255 steps above the prediction take the
-  // lower candidate and 9 to 256 below take the higher one.
+  // The low candidate sits 16 steps below the high one, so it is the nearer
+  // one on the 32 UI circle when the high one is 9 to 263 steps above the
+  // prediction. Ties at 8 and 264 fall back to the fixed rule.
   always_comb begin
-    take_low  = 1'b0;
-    take_high = 1'b0;
-    if (trusted) begin
-      take_low  = (offset > 9'd8) && (offset < 9'd256);
-      take_high = (offset >= 9'd256) && (offset < 9'd504);
-    end else begin
-      take_low  = segment >= RETIME_CODE;
-    end
+    if (in_window && trusted && offset != 9'd8 && offset != 9'd264)
+      take_low = (offset > 9'd8) && (offset < 9'd264);
+    else
+      take_low = segment >= RETIME_CODE;
   end
 
-  assign rv = {count_in - 5'(take_low) + 5'(take_high), segment, 1'b0};
+  assign rv = {count_in - 5'(take_low), segment, 1'b0};
 
   // ---------------------------------------------------------------------------
   // Registers

@@ -14,7 +14,8 @@ package vintap_pkg;
   // 5 integer bits and 4 fractional bits of a DCO period, modulo 32 UI
   localparam int         PHASE_WIDTH  = 9;
 
-  // sampler code of the retiming edge, and the ambiguity window around it
+  // sampler code of the retiming edge without clock-buffer delay; the
+  // ambiguity window runs from one code below it to the top code
   localparam logic [2:0] RETIME_CODE  = 3'd4;
 
   // ---------------------------------------------------------------------------

@@ -1,0 +1,90 @@
+# -----------------------------------------------------------------------------
+# oscillator.tcl  bias and ring oscillator in the DCO decks
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+
+namespace eval oscillator {}
+
+# -----------------------------------------------------------------------------
+# Circuit
+# -----------------------------------------------------------------------------
+
+proc oscillator::includes {} {
+    return [list [bench::preamble] \
+        ".include [bench::path spice/wires_dco.spice]" \
+        ".include [bench::path spice/dco_core.spice]"]
+}
+
+# Bias and oscillator, the bias fed from its own supply net. Ports join by
+# name, so any further vb* output of bias_gen reaches dco_core.
+#
+# With the enable low the operating point can land on a false solution with
+# the ring nodes far below ground, and the ring never starts. The nodeset
+# steers them to the supply, where the idle ring rests.
+proc oscillator::core {bias_supply} {
+    set lines [list \
+        [bench::instance xbias [bench::netlist] bias_gen [list VDD $bias_supply]] \
+        [bench::instance xdco [bench::path spice/dco_core.spice] dco_core]]
+    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" [bench::vdd]}]
+    lappend lines ".nodeset [join $nodes]"
+    return $lines
+}
+
+# -----------------------------------------------------------------------------
+# Enable and codes
+# -----------------------------------------------------------------------------
+
+# Source of one CMOS input, through 1 kOhm as from the top's code drivers
+proc oscillator::drive {net value} {
+    return [list "V$net ${net}_source 0 $value" "R$net ${net}_source $net 1k"]
+}
+
+# Band and fine hold one source value a bit, LSB first
+proc oscillator::inputs {enable band fine} {
+    if {[llength $band] != 5 || [llength $fine] != 7} {
+        bench::fail "oscillator inputs need 5 band and 7 fine sources"
+    }
+    set lines [oscillator::drive en $enable]
+    foreach bit {0 1 2 3 4} value $band {
+        lappend lines {*}[oscillator::drive b$bit $value]
+    }
+    foreach bit {0 1 2 3 4 5 6} value $fine {
+        lappend lines {*}[oscillator::drive f$bit $value]
+    }
+    return $lines
+}
+
+proc oscillator::enable {start end} {
+    return "pwl(0 0 $start 0 $end [bench::vdd])"
+}
+
+proc oscillator::level {code bit} {
+    expr {(($code >> $bit) & 1) * [bench::vdd]}
+}
+
+# PWL of one bit over a list of codes. Code k takes over at the k-th entry of
+# starts (the first holds from time zero). A bit that keeps its level adds no
+# corner.
+proc oscillator::bit_pwl {codes starts bit edge} {
+    set level [oscillator::level [lindex $codes 0] $bit]
+    set pwl [list 0 $level]
+    for {set index 1} {$index < [llength $codes]} {incr index} {
+        set next [oscillator::level [lindex $codes $index] $bit]
+        if {$next == $level} continue
+        set time [lindex $starts $index]
+        lappend pwl [format %.5e $time] $level [format %.5e [expr {$time + $edge}]] $next
+        set level $next
+    }
+    return "pwl([join $pwl])"
+}
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+
+# Frequency in one window, from the tap0 and tap4 pair unless columns are given
+proc oscillator::frequency {wave start stop {columns {--column v(tap0) --minus v(tap4)}}} {
+    lassign [bench::measure frequency $wave {*}$columns --start $start --stop $stop] hertz
+    return [expr {double($hertz)}]
+}

@@ -17,10 +17,12 @@ A fixed window around code 4 missed the boundary where it had moved.
 
 ## 3. Fix
 
-Once three captures from a running DCO exist, the capture takes whichever of
-the count minus one, the count and the count plus one lies nearest the phase
-predicted from the last two captures, for every sampler code. The fixed rule
-serves only for the first three captures, which the alignment of the
-reference absorbs. tests/rtl/capture_test.sv sweeps the retiming edge at
-0.20, 0.35 and 0.45 UI of delay for N = 4 to 8; the earlier logic fails the
-last two.
+The window in which the count is checked against the phase predicted from
+the last two captures now runs from code 3 to code 7, so it holds the
+retiming edge for any buffer delay up to almost half a period. Outside it
+the count is taken as it is. A first attempt used the prediction at every
+code. It misread more, because one wrong count at the wrap from code 7 to
+code 0 entered the prediction and the next captures followed it, 14 jumps
+at N = 4. tests/rtl/capture_test.sv sweeps the retiming edge at 0.20, 0.35
+and 0.45 UI of delay for N = 4 to 8, which the window of codes 3 to 5
+fails.
