@@ -89,10 +89,10 @@ the design as built, as far as the built parts allow.
        This was seen on transistors at tt: two jumps at N = 4 and none at
        N = 8 with the window rule.
      - Drives the loop away from lock.
-     - Once three captures from a running DCO exist, the capture takes
-       whichever of count - 1, count and count + 1 lies nearest the predicted
-       phase at every sampler code (doc/failures/logic-retime-window.md).
-       No replica delay was added.
+     - The window in which the count is checked against the predicted phase
+       runs from code 3 to code 7, so it holds the retiming edge for any
+       buffer delay up to almost half a period
+       (doc/failures/logic-retime-window.md). No replica delay was added.
      - Run here: tests/rtl/capture_test.sv with the retiming edge 0.20, 0.35
        and 0.45 UI late at N = 4 to 8, and the arrival bench at 401.6 and
        801.6 MHz at every corner (row arrival_jumps).
