@@ -37,14 +37,49 @@ MIM band bank and a current DAC.
 
 ## 2. Results
 
-The table below gives every figure that has been run. Each names its run:
-bench, corner, and whether it comes from the schematic (transistors), the
-behavioural loop or the model. Rows that are not met or not built are listed in
-signoff/pending with their reason.
+Every figure below comes from a transistor-level schematic run (xschem
+netlists with the kit's junction-area formulas and estimated wire loads, no
+layout yet) unless it says otherwise. The run is named beside each figure:
+the bench of signoff/vintap.toml and its corners. Rows that are not met or
+not built are listed in signoff/pending with their reason.
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| loop wander, N = 8, 800 MHz | at most 2 steps | pending | loop bench, tt, schematic |
+The specification's rows that have a figure are listed below.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| range_low (f_lowest_mhz) | at most 400 MHz | 310.69 | 228.33 | 436.95 (missed) | dco bench |
+| range_high (f_highest_mhz) | at least 800 MHz | 997.90 | 815.59 | 1210.72 | dco bench |
+| band_overlap (smallest overlap_pct) | at least 10% | 108.2 | 56.4 | 199.9 | dco bench |
+| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.95 to 52.34 | 49.81 to 52.60 | 47.86 to 52.56 | buffer bench |
+| lock_tt (wander_steps) | at most 2 steps | 0.41 | | | loop bench, tt |
+| ref_spur (ref_spur_dbc) | at most -35 dBc | -42.1 | not measured | no figure | loop bench |
+| power (power_mw) | at most 16 mW | 7.76 | | | loop bench, tt, analog top only |
+| logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus) |
+
+The project's own row and the figures that no row holds are listed below.
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| whole-cycle jumps of the arrival sweep, N = 8 / N = 4 (limit 0) | 0 / 2 | 0 / see pending | 0 / see pending | arrival bench |
+| band-0 step | 5.80% | 6.46% | 4.55% | dco bench |
+| fine range, smallest band | 11.96% | 10.13% | 13.74% | dco bench |
+| fine LSB near 800 MHz | 0.759 MHz | 0.591 MHz | 0.896 MHz | dco bench |
+| dco_core and bias_gen power, band 0, fine 64 | 5.15 mW | 5.24 mW | 5.17 mW | dco bench |
+| loop preset: band, fine, K | 3, 57, 0.762 MHz | | | loop bench, tt |
+| wander, behavioural loop, N = 4 to 8 | 0.17 to 0.35 steps | | | make loop-behavioural (model of oscillator and detector) |
+
+The loop bench at tt takes about 5 minutes for its oscillator measurements and
+15 minutes for the closed-loop run on one thread on an unloaded machine. The
+power figure is the supply of the analog top with its kit code drivers. The
+logic runs in co-simulation and draws no current there, so its power is not
+included (signoff/pending, review_logic_power). Random jitter and phase noise
+have not been estimated yet: ngspice devices are silent in transient, and the
+loop runs above are noiseless.
+
+The transistor deck holds about 700 device instances (oscillator and bias 243,
+samplers 152, edge counter 95, retime and count flops 66, two clock buffers
+54, kit cells). That is more than the 400 planned, mostly because every ring
+node carries three tap buffers for equal loading.
 
 ## 3. Use
 
