@@ -40,8 +40,9 @@ MIM band bank and a current DAC.
 Every figure below comes from a transistor-level schematic run (xschem
 netlists with the kit's junction-area formulas and estimated wire loads, no
 layout yet) unless it says otherwise. The run is named beside each figure:
-the bench of signoff/vintap.toml and its corners. Rows that are not met or
-not built are listed in signoff/pending with their reason.
+the bench of signoff/vintap.toml and its corners, all from one `signoff run
+signoff/vintap.toml` in a fresh clone through .ci/run. Rows that are not met
+or not built are listed in signoff/pending with their reason.
 
 The specification's rows that have a figure are listed below.
 
@@ -51,25 +52,28 @@ The specification's rows that have a figure are listed below.
 | range_high (f_highest_mhz) | at least 800 MHz | 997.90 | 815.59 | 1210.72 | dco bench |
 | band_overlap (smallest overlap_pct) | at least 10% | 108.2 | 56.4 | 199.9 | dco bench |
 | duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.95 to 52.34 | 49.81 to 52.60 | 47.86 to 52.56 | buffer bench |
-| lock_tt (wander_steps) | at most 2 steps | 0.41 | | | loop bench, tt |
-| ref_spur (ref_spur_dbc) | at most -35 dBc | -42.1 | not measured | no figure | loop bench |
-| power (power_mw) | at most 16 mW | 7.76 | | | loop bench, tt, analog top only |
+| lock_tt, lock_corners (wander_steps) | at most 2 steps | 0.32 | 0.34 | no figure | loop bench |
+| ref_spur (ref_spur_dbc) | at most -35 dBc | -42.1 | -42.9 | no figure | loop bench |
+| power (power_mw) | at most 16 mW | 7.81 | | | loop bench, tt, analog top only |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus) |
 
 The project's own row and the figures that no row holds are listed below.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| whole-cycle jumps of the arrival sweep, N = 8 / N = 4 (limit 0) | 0 / 2 | 0 / see pending | 0 / see pending | arrival bench |
+| whole-cycle jumps of the arrival sweep, N = 8 / N = 4 (project row, limit 0) | 0 / 2 | 0 / 2 | 0 / 2 | arrival bench |
 | band-0 step | 5.80% | 6.46% | 4.55% | dco bench |
 | fine range, smallest band | 11.96% | 10.13% | 13.74% | dco bench |
 | fine LSB near 800 MHz | 0.759 MHz | 0.591 MHz | 0.896 MHz | dco bench |
 | dco_core and bias_gen power, band 0, fine 64 | 5.15 mW | 5.24 mW | 5.17 mW | dco bench |
-| loop preset: band, fine, K | 3, 57, 0.762 MHz | | | loop bench, tt |
+| loop preset: band, fine, K (MHz per LSB) | 3, 56, 0.751 | 0, 101, 0.581 | 9, 51, 0.796 | loop bench |
 | wander, behavioural loop, N = 4 to 8 | 0.17 to 0.35 steps | | | make loop-behavioural (model of oscillator and detector) |
 
-The loop bench at tt takes about 5 minutes for its oscillator measurements and
-15 minutes for the closed-loop run on one thread on an unloaded machine. The
+At ff_cold the loop deck's operating point does not converge and the
+oscillator never starts, so that corner has no loop figure. The loop bench at
+tt takes about 5 minutes for its oscillator measurements and 15 minutes for
+the closed-loop run on one thread on an otherwise idle machine, and 32
+minutes in all when CI runs eight benches side by side. The
 power figure is the supply of the analog top with its kit code drivers. The
 logic runs in co-simulation and draws no current there, so its power is not
 included (signoff/pending, review_logic_power). Random jitter and phase noise
