@@ -22,10 +22,10 @@ set includes [list \
 ]
 
 # Analog top with its output load and supply
-proc top_lines {} {
+proc top_lines {supply} {
     global includes vdd
     set lines [lmap file $includes {string cat ".include " $file}]
-    lappend lines "" "Vsupply VDD 0 $vdd" "Cload clk_out 0 150f"
+    lappend lines "" "Vsupply VDD 0 $supply" "Cload clk_out 0 150f"
     set pins "fref en_in"
     foreach bit {0 1 2 3 4} { append pins " bi$bit" }
     foreach bit {0 1 2 3 4 5 6} { append pins " fi$bit" }
@@ -50,7 +50,7 @@ proc frequency {band fine} {
     global dir vdd
     set name osc_b${band}_f${fine}
     set lines [list "* VINTAP oscillator at band $band, fine $fine"]
-    lappend lines {*}[top_lines]
+    lappend lines {*}[top_lines $vdd]
     lappend lines "Vfref fref 0 0"
     lappend lines "Ven en_source 0 pwl(0 0 1n 0 1.05n $vdd)" "Ren en_source en_in 1k"
     foreach bit {0 1 2 3 4} {
@@ -125,8 +125,11 @@ set counts  [lmap j {0 1 2 3 4} {string cat cnt $j}]
 set codes_d [concat dco_en_d [lmap j {0 1 2 3 4} {string cat b_d $j}] [lmap j {0 1 2 3 4 5 6} {string cat f_d $j}]]
 set codes   [concat en_in [lmap j {0 1 2 3 4} {string cat bi $j}] [lmap j {0 1 2 3 4 5 6} {string cat fi $j}]]
 
+# The supply ramps up in 2 ns. At ff_cold the operating point of the whole
+# loop deck at full supply did not converge, and the transient operating
+# point that ngspice fell back to left the oscillator stopped.
 set lines [list "* VINTAP closed loop on transistors"]
-lappend lines {*}[top_lines]
+lappend lines {*}[top_lines "pwl(0 0 2n $vdd)"]
 lappend lines \
     "" \
     "* Reference through 50 ohm" \
