@@ -52,9 +52,9 @@ The specification's rows that have a figure are listed below.
 | range_high (f_highest_mhz) | at least 800 MHz | 997.90 | 815.59 | 1210.72 | dco bench |
 | band_overlap (smallest overlap_pct) | at least 10% | 108.2 | 56.4 | 199.9 | dco bench |
 | duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.95 to 52.34 | 49.81 to 52.60 | 47.86 to 52.56 | buffer bench |
-| lock_tt, lock_corners (wander_steps) | at most 2 steps | 0.32 | 0.34 | no figure | loop bench |
-| ref_spur (ref_spur_dbc) | at most -35 dBc | -42.1 | -42.9 | no figure | loop bench |
-| power (power_mw) | at most 16 mW | 7.81 | | | loop bench, tt, analog top only |
+| lock_tt, lock_corners (wander_steps) | at most 2 steps | 0.69 | 1.63 | 0.44 | loop bench |
+| ref_spur (ref_spur_dbc) | at most -35 dBc | -41.9 | -38.7 | -41.2 | loop bench |
+| power (power_mw) | at most 16 mW | 7.82 | | | loop bench, tt, analog top only |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus) |
 
 The project's own row and the figures that no row holds are listed below.
@@ -69,11 +69,12 @@ The project's own row and the figures that no row holds are listed below.
 | loop preset: band, fine, K (MHz per LSB) | 3, 56, 0.751 | 0, 101, 0.581 | 9, 51, 0.796 | loop bench |
 | wander, behavioural loop, N = 4 to 8 | 0.17 to 0.35 steps | | | make loop-behavioural (model of oscillator and detector) |
 
-At ff_cold the loop deck's operating point does not converge and the
-oscillator never starts, so that corner has no loop figure. The loop bench at
+The loop deck powers up from a 2 ns supply ramp
+(doc/failures/loop-ff-cold-operating-point.md). The loop bench at
 tt takes about 5 minutes for its oscillator measurements and 15 minutes for
 the closed-loop run on one thread on an otherwise idle machine, and 32
-minutes in all when CI runs eight benches side by side. The
+minutes in all when CI runs eight benches side by side (about 35 minutes
+at ff_cold). The
 power figure is the supply of the analog top with its kit code drivers. The
 logic runs in co-simulation and draws no current there, so its power is not
 included (signoff/pending, review_logic_power). Random jitter and phase noise

@@ -34,11 +34,15 @@ The transistor cells were returned to the loop in two steps.
 | `signoff sim signoff/vintap.toml loop --corner tt` (bench/loop.tcl), first run | every analog block: bias_gen, dco_core, samplers, counter, retime flops, both clock buffers, kit code drivers and FREF buffer | locked on the first run: preset band 3, fine 57, K 0.762 MHz per LSB; the 0.4 UI step settled within 10 reference cycles, gear shift at 790 ns, phase error +-1/16 UI afterwards; wander 0.41 steps, reference spur -42.1 dBc, power 7.76 mW (about 15 minutes for the loop run) |
 
 
-The final sign-off run (`signoff run signoff/vintap.toml` through .ci/run in a
-fresh clone) gave the figures below for the same deck.
+The sign-off run before the supply ramp (`signoff run signoff/vintap.toml`
+through .ci/run in a fresh clone) locked at tt (0.32 steps, -42.1 dBc,
+7.81 mW) and ss_hot (0.34 steps, -42.9 dBc), and gave no figure at ff_cold,
+where the operating point failed and the oscillator did not start
+(doc/failures/loop-ff-cold-operating-point.md). With the loop deck powered up
+from a 2 ns supply ramp, the final sign-off run gave the figures below.
 
 | Corner | Preset band, fine, K | Wander | Reference spur | Power |
 |---|---|---|---|---|
-| tt | 3, 56, 0.751 MHz | 0.32 steps | -42.1 dBc | 7.81 mW |
-| ss_hot | 0, 101, 0.581 MHz | 0.34 steps | -42.9 dBc | 7.71 mW |
-| ff_cold | 9, 51, 0.796 MHz | no figure: the operating point failed and the oscillator did not start | | |
+| tt | 3, 56, 0.751 MHz | 0.69 steps | -41.9 dBc | 7.82 mW |
+| ss_hot | 0, 101, 0.581 MHz | 1.63 steps | -38.7 dBc | 7.72 mW |
+| ff_cold | 9, 51, 0.796 MHz | 0.44 steps | -41.2 dBc | 8.23 mW |
