@@ -96,11 +96,7 @@ if {$gain <= 0} { bench::fail "fine code does not raise the frequency at band $b
 set fine [expr {round(64 + ($target - [dict get $measured $band]) / $gain)}]
 if {$fine < 0 || $fine > 127} { bench::fail "band $band needs fine code $fine" }
 
-if {[catch {exec python3 [bench::path model/fit_gains.py] --terms $gain} terms]} {
-    bench::fail "coefficient terms: $terms"
-}
-set terms [split [string trim $terms] \n]
-if {[llength $terms] != 12} { bench::fail "expected 12 coefficient terms, got '$terms'" }
+set terms [loop::terms $gain]
 
 bench::figure preset_band $band
 bench::figure preset_fine $fine

@@ -35,11 +35,7 @@ for {set band 0} {$band < 32} {incr band} {
 if {$best eq ""} { bench::fail "no band reaches [expr {$target / 1e6}] MHz" }
 lassign $best band fine
 
-if {[catch {exec python3 [bench::path model/fit_gains.py] --terms $gain} terms]} {
-    bench::fail "coefficient terms: $terms"
-}
-set terms [split [string trim $terms] \n]
-if {[llength $terms] != 12} { bench::fail "expected 12 coefficient terms, got '$terms'" }
+set terms [loop::terms $gain]
 
 # -----------------------------------------------------------------------------
 # Deck

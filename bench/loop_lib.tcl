@@ -64,6 +64,16 @@ proc loop::enable_cycle {writes} {
     return [expr {$first_write + [llength $writes] + $settle_gap}]
 }
 
+# Coefficient term bytes of model/fit_gains.py for a measured gain
+proc loop::terms {gain} {
+    if {[catch {exec python3 [bench::path model/fit_gains.py] --terms $gain} terms]} {
+        bench::fail "coefficient terms: $terms"
+    }
+    set terms [split [string trim $terms] \n]
+    if {[llength $terms] != 12} { bench::fail "expected 12 coefficient terms, got '$terms'" }
+    return $terms
+}
+
 # -----------------------------------------------------------------------------
 # Reference
 # -----------------------------------------------------------------------------
