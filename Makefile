@@ -15,20 +15,9 @@ CONFIGS     := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 # xschem wants a writable .xschem folder under HOME
 export HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all schematics netlists rtl test loop signoff clean
+.PHONY: all netlists rtl test loop signoff clean
 
 all: netlists rtl
-
-# -----------------------------------------------------------------------------
-# Schematics
-# -----------------------------------------------------------------------------
-
-# Overwrites the drawn schematics in xschem. Changes belong in the device
-# tables of xschem/draw.
-schematics:
-	$(PYTHON) xschem/draw/draw_detector.py xschem
-	$(PYTHON) xschem/draw/draw_oscillator.py xschem
-	$(PYTHON) xschem/draw/draw_buffer.py xschem
 
 # -----------------------------------------------------------------------------
 # Netlists

@@ -8,7 +8,6 @@ E {}
 T {------------------------------------------------------------
 band_cell.sch   switched MIM unit of the band bank
 ------------------------------------------------------------} 0 -420 0 0 0.3 0.3 {font=monospace}
-T {Drawn by xschem/draw/draw_oscillator.py from its device table in oscillator_cells.py. Change the table there, not this file.} 0 -350 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=node sim_pinnumber=1}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=bit sim_pinnumber=2}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=VSS sim_pinnumber=3}

@@ -7,7 +7,6 @@ E {}
 T {-----------------------------------------------------------------------------
 clock_buffer.sch   CML to CMOS converter and 150 fF clock driver
 -----------------------------------------------------------------------------} -400 -900 0 0 0.3 0.3 {font=monospace}
-T {Drawn by xschem/draw/draw_buffer.py from its device table in buffer_cells.py. Change the table there, not this file.} -400 -830 0 0 0.25 0.25 {}
 T {Preamplifier} -40 -760 0 0 0.5 0.5 {}
 T {AC coupling and self-biased slicers} 800 -760 0 0 0.5 0.5 {}
 T {Edge alignment} 1640 -760 0 0 0.5 0.5 {}

@@ -8,7 +8,6 @@ E {}
 T {------------------------------------------------------------
 cml_stage.sch   differential CML delay stage of the ring
 ------------------------------------------------------------} 0 -420 0 0 0.3 0.3 {font=monospace}
-T {Drawn by xschem/draw/draw_oscillator.py from its device table in oscillator_cells.py. Change the table there, not this file.} 0 -350 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp sim_pinnumber=1}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=inn sim_pinnumber=2}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=outp sim_pinnumber=3}

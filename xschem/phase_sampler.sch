@@ -7,7 +7,6 @@ E {}
 T {-----------------------------------------------------------------------------
 phase_sampler.sch  StrongARM phase sampler and NAND latch
 -----------------------------------------------------------------------------} -400 -640 0 0 0.3 0.3 {font=monospace}
-T {Drawn by xschem/draw/draw_detector.py from its device table in detector_cells.py. Change the table there, not this file.} -400 -570 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=inp}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=inn}

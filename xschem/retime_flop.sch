@@ -7,7 +7,6 @@ E {}
 T {-----------------------------------------------------------------------------
 retime_flop.sch    TSPC positive-edge D flop
 -----------------------------------------------------------------------------} -400 -640 0 0 0.3 0.3 {font=monospace}
-T {Drawn by xschem/draw/draw_detector.py from its device table in detector_cells.py. Change the table there, not this file.} -400 -570 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=clk}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=q}

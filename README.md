@@ -104,7 +104,6 @@ The Makefile holds the targets below.
 
 | Target | Action |
 |---|---|
-| `schematics` | redraws the leaf schematics from their device tables in xschem/draw |
 | `netlists` | xschem netlists of every leaf cell into build/netlist |
 | `rtl` | co-simulation images of the logic into build/rtl |
 | `gains` | refits the loop gains and rewrites rtl/vintap_gains.svh |
