@@ -15,9 +15,16 @@ CONFIGS     := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 # xschem wants a writable .xschem folder under HOME
 export HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all netlists rtl test loop signoff clean
+.PHONY: all packages netlists rtl timing test loop arrival-full loop-behavioural signoff clean
 
 all: netlists rtl
+
+# -----------------------------------------------------------------------------
+# Python packages
+# -----------------------------------------------------------------------------
+
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # -----------------------------------------------------------------------------
 # Netlists
@@ -25,11 +32,18 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-$(BUILD)/netlist/%.spice: xschem/%.sch
+# The project's own symbols sit next to their schematics, outside the kit's
+# search path. For a symbol it cannot find, xschem logs nothing and leaves a
+# comment in the netlist, which a later make would take as up to date, so
+# such a netlist is shown and removed.
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< > $(@D)/$*.log 2>&1
+	    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o $(@D) $< > $(@D)/$*.log 2>&1 || \
+	    { cat $(@D)/$*.log; grep -s 'IS MISSING' $@; rm -f $@; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 
 # -----------------------------------------------------------------------------
 # Logic
@@ -47,6 +61,11 @@ $(BUILD)/rtl/%.vvp: rtl/%.sv $(RTL_SOURCES) rtl/vintap_gains.svh
 gains:
 	$(PYTHON) model/fit_gains.py --write rtl/vintap_gains.svh
 
+# Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, without the flow
+timing:
+	@mkdir -p $(BUILD)/timing
+	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/timing PDK_ROOT=$(PDK_ROOT) tclsh bench/timing.tcl
+
 # -----------------------------------------------------------------------------
 # Tests and runs
 # -----------------------------------------------------------------------------
@@ -55,8 +74,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run.sh
 
-loop: netlists rtl
+loop: packages netlists rtl
 	signoff sim signoff/vintap.toml loop --corner tt
+
+# Two periods in 1/64 steps at every corner, about 40 minutes a corner at tt
+# and well over an hour at ff_cold, so it runs outside sign-off
+arrival-full: netlists rtl
+	@for corner in tt ss_hot ff_cold; do \
+	    ARRIVAL_RESOLUTION=64 ARRIVAL_PERIODS=2 \
+	        signoff sim signoff/vintap.toml arrival --corner $$corner || exit 1; \
+	done
 
 loop-behavioural: rtl
 	tclsh bench/loop_behavioural.tcl 8

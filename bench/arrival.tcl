@@ -7,21 +7,67 @@ source [file join [file dirname [info script]] lib.tcl]
 set vdd    [bench::vdd]
 set dir    [bench::workdir]
 set period 10e-9
-set cycles 136
+set words  {4 5 6 7 8}
 set skip   6
+
+# Sweep resolution in steps a DCO period, and periods swept. Sign-off runs
+# one period in 1/32 steps at every N to stay within the CI time; make
+# arrival-full sets 64 and 2 through the environment.
+set resolution [expr {[info exists ::env(ARRIVAL_RESOLUTION)] ? $::env(ARRIVAL_RESOLUTION) : 32}]
+set periods    [expr {[info exists ::env(ARRIVAL_PERIODS)] ? $::env(ARRIVAL_PERIODS) : 1}]
+if {![string is integer -strict $resolution] || $resolution < 8 ||
+    ![string is integer -strict $periods] || $periods < 1} {
+    bench::fail "sweep of $periods periods in 1/$resolution steps"
+}
+set steps  [expr {$resolution * $periods}]
+set cycles [expr {$skip + $steps + 1}]
 
 # Tap levels of the oscillator's tap buffers
 set common 1.30
 set swing  0.25
 
-set vvp [bench::path build/rtl/vintap_capture_cosim.vvp]
-if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
+# Time steps a DCO period at most, and the relative tolerance. The taps
+# behind 2 kOhm are stiff nodes, and at 15 steps a period the sampler code
+# stepped back near code edges. At 25 steps the code and count sequences of
+# a 76-cycle sweep at N = 4 equal those at 50 steps, also at 3e-3.
+set points 25
+set reltol 3e-3
 
-# The oscillator runs 1/64 of its period faster than N times FREF, so FREF
-# arrives 1/64 period earlier in every cycle and 128 cycles sweep two periods.
+# Reset of the capture logic
+set release 15.1e-9
+
+# -----------------------------------------------------------------------------
+# Capture logic
+# -----------------------------------------------------------------------------
+
+# The capture wrapper runs in Icarus on the sampler code and count read at
+# every FREF falling edge of the transient. Its outputs feed nothing back, so
+# this equals co-simulation in d_cosim, which triples the time points of the
+# transient (every XSPICE bridge does). The replay module wires the wrapper
+# by position, so its vector widths are checked against the source.
+set wrapper [bench::read [bench::path rtl/vintap_capture_cosim.sv]]
+if {![regexp {input\s+logic\s+\[0:14\]\s+din\M} $wrapper] ||
+    ![regexp {output\s+logic\s+\[0:8\]\s+dout\M} $wrapper]} {
+    bench::fail "vintap_capture_cosim no longer has din\[0:14\] and dout\[0:8\]"
+}
+
+set replay $dir/arrival_replay.vvp
+set sources [lmap file {rtl/vintap_pkg.sv rtl/vintap_capture.sv rtl/vintap_capture_cosim.sv
+                        bench/arrival_replay.sv} {bench::path $file}]
+if {[catch {exec iverilog -g2012 -I [bench::path rtl] -s arrival_replay -o $replay \
+        {*}$sources 2>@1} result]} {
+    bench::fail "iverilog: $result"
+}
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+# The oscillator runs one sweep step of its period faster than N times
+# FREF, so FREF arrives one step later in DCO phase every cycle.
 proc sweep {word} {
-    global vdd dir period cycles common swing vvp
-    set ratio [expr {$word + 1.0 / 64}]
+    global vdd dir period cycles common swing points reltol resolution
+    set ratio [expr {$word + 1.0 / $resolution}]
     set frequency [expr {$ratio / $period}]
     set ui [expr {1.0 / $frequency}]
     set name arrival_n$word
@@ -51,33 +97,21 @@ proc sweep {word} {
     set taps [lmap j {0 1 2 3 4 5 6 7} {string cat tap $j}]
     set phases [lmap j {0 1 2 3 4 5 6 7} {string cat ph $j}]
     set counts [lmap j {0 1 2 3 4} {string cat cnt $j}]
-    set rv [lmap j {0 1 2 3 4 5 6 7 8} {string cat rv $j}]
-    set rv_levels [lmap j {0 1 2 3 4 5 6 7 8} {string cat rv_level $j}]
-    set weights [lmap j {0 1 2 3 4 5 6 7 8} {format "v(rv_level%d)*%g" $j [expr {(1 << $j) / 16.0}]}]
     set start [expr {$period + 1e-9}]
 
     lappend lines "" "* Reference through 50 ohm" \
         "Vfref fref_source 0 pulse(0 $vdd $start 100p 100p [expr {$period / 2 - 100e-12}] $period)" \
         "Rfref fref_source fref 50" \
-        "Vreset reset 0 pwl(0 0 15n 0 15.1n $vdd)" \
         "" \
         "xdetector fref ck_p ck_n vbn $taps $phases $counts VDD 0 vintap_detector" \
         "" \
-        "* Count and code combination of the logic" \
-        "ainputs \[fref reset $phases $counts\] \[fref_d reset_d [lmap j $phases {string cat $j _d}] [lmap j $counts {string cat $j _d}]\] threshold" \
-        ".model threshold adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)" \
-        "acapture \[fref_d reset_d [lmap j $phases {string cat $j _d}] [lmap j $counts {string cat $j _d}]\] \[$rv\] null capture" \
-        ".model capture d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p" \
-        "alevels \[$rv\] \[$rv_levels\] level" \
-        ".model level dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)" \
-        "" \
+        ".options reltol=$reltol" \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "tran [expr {$ui / 50}] [expr {($cycles + 1.5) * $period}] 0 [expr {$ui / 50}]" \
-        "let rv = [join $weights +]" \
-        "wrdata $dir/$name.txt v(fref) rv" \
+        "tran [expr {$ui / $points}] [expr {($cycles + 1.5) * $period}] 0 [expr {$ui / $points}]" \
+        "wrdata $dir/$name.txt v(fref) [lmap j [concat $phases $counts] {string cat v( $j )}]" \
         ".endc" \
         ".end"
     bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
@@ -85,12 +119,57 @@ proc sweep {word} {
 }
 
 # -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+set phases [lmap j {0 1 2 3 4 5 6 7} {format v(ph%d) $j}]
+set counts [lmap j {0 1 2 3 4} {format v(cnt%d) $j}]
+
+# Numbers printed by one command of detector.py
+proc detector {count args} {
+    if {[catch {exec python3 [bench::path bench/detector.py] {*}$args 2>@1} result]} {
+        bench::fail "detector.py: $result"
+    }
+    set numbers [split [string trim $result] \n]
+    if {[llength $numbers] != $count} { bench::fail "detector.py gave '$result'" }
+    foreach number $numbers {
+        if {![string is double -strict $number]} { bench::fail "detector.py gave '$number'" }
+    }
+    return $numbers
+}
+
+# Total phase of the capture logic, replayed from the sweep of one word
+proc capture {word} {
+    global dir vdd release replay phases counts
+    set wave $dir/arrival_n$word.txt
+    detector 1 stimulus $wave --ref v(fref) --phases {*}$phases --counts {*}$counts \
+        --level [expr {$vdd / 2}] --release $release --out $dir/stimulus_n$word.txt
+    if {[catch {exec vvp -n $replay +stimulus=$dir/stimulus_n$word.txt \
+            +result=$dir/capture_n$word.txt 2>@1} result]} {
+        bench::fail "vvp: $result"
+    }
+    return $dir/capture_n$word.txt
+}
+
+# -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
 
-foreach word {8 4} {
+# The replica path's coupling capacitors settle over the first cycles after
+# FREF starts, and the capture logic needs two captures for its prediction.
+bench::figure sweep_steps_per_period $resolution
+bench::figure sweep_periods $periods
+foreach word $words {
     set ratio [sweep $word]
-    lassign [bench::measure jumps $dir/arrival_n$word.txt --ref v(fref) --phase rv \
-        --ratio $ratio --skip $skip --ref-level [expr {$vdd / 2}]] count
-    bench::figure whole_cycle_jumps $count
+    set wave $dir/arrival_n$word.txt
+    set level [expr {$vdd / 2}]
+    lassign [detector 1 jumps $wave --ref v(fref) --result [capture $word] --ratio $ratio \
+        --skip $skip --level $level] count
+    lassign [detector 4 retime $wave --ref v(fref) --phases {*}$phases --counts {*}$counts \
+        --word $word --level $level --skip $skip] lowest highest odd bubbles
+    bench::figure whole_cycle_jumps [expr {int($count)}]
+    bench::figure retime_code_min [format %.2f $lowest]
+    bench::figure retime_code_max [format %.2f $highest]
+    bench::figure count_odd_steps [expr {int($odd)}]
+    bench::figure sampler_bubbles [expr {int($bubbles)}]
 }

@@ -38,8 +38,8 @@ proc circuit {bands} {
 
     lappend lines "" "* Enable and codes"
     lappend lines {*}[oscillator::inputs [oscillator::enable $enable [expr {$enable + $edge}]] \
-        [lmap bit {0 1 2 3 4} {oscillator::bit_pwl $bands $starts $bit $edge}] \
-        [lmap bit {0 1 2 3 4 5 6} {oscillator::level $fine $bit}]]
+        [lmap bit [oscillator::bits $oscillator::band_bits] {oscillator::bit_pwl $bands $starts $bit $edge}] \
+        [lmap bit [oscillator::bits $oscillator::fine_bits] {oscillator::level $fine $bit}]]
 
     lappend lines "" "* Oscillator, each tap loaded as by two samplers (clk low) and a wire"
     lappend lines {*}[oscillator::core VDD]
@@ -88,7 +88,7 @@ proc nearest {measured} {
 
 proc unmeasured {measured candidates} {
     lmap band $candidates {
-        if {$band < 0 || $band > 31 || [dict exists $measured $band]} continue
+        if {$band < 0 || $band >= [oscillator::bands] || [dict exists $measured $band]} continue
         set band
     }
 }
@@ -102,7 +102,7 @@ set period_12 [expr {1.0 / [dict get $measured 12]}]
 if {$period_12 <= $period_4} { bench::fail "band 12 is not slower than band 4" }
 set step  [expr {($period_12 - $period_4) / 8.0}]
 set guess [expr {round(4 + (1.0 / $target - $period_4) / $step)}]
-set guess [expr {min(max($guess, 0), 31)}]
+set guess [expr {min(max($guess, 0), [oscillator::bands] - 1)}]
 
 set bands [unmeasured $measured [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]]
 for {set trial 1} {[llength $bands]} {incr trial} {

@@ -14,8 +14,8 @@ set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : 150e-12}]
 set detector    [expr {$argc > 2 ? [lindex $argv 2] : "behavioural"}]
 
 # Oscillator model
-set ftop  890e6
-set step  0.06
+set ftop  1000e6
+set step  0.03
 set gain  0.63e6
 set vdd   1.8
 
@@ -25,7 +25,7 @@ set vdd   1.8
 
 set target [expr {$word * 100e6}]
 set best {}
-for {set band 0} {$band < 32} {incr band} {
+for {set band 0} {$band < 64} {incr band} {
     set centre [expr {$ftop / (1 + $step * $band)}]
     set fine [expr {round(64 + ($target - $centre) / $gain)}]
     if {$fine < 0 || $fine > 127} continue
@@ -35,7 +35,8 @@ for {set band 0} {$band < 32} {incr band} {
 if {$best eq ""} { bench::fail "no band reaches [expr {$target / 1e6}] MHz" }
 lassign $best band fine
 
-set terms [loop::terms $gain]
+# gain_count that the logic would measure on this oscillator
+set gain_count [expr {round($gain * 64 * 8 * 24 * $loop::period)}]
 
 # -----------------------------------------------------------------------------
 # Deck
@@ -43,14 +44,14 @@ set terms [loop::terms $gain]
 
 set dir [bench::path build/loop_behavioural/$detector]
 file mkdir $dir
-set writes [loop::writes $word $band $fine $terms]
-set enable [loop::enable_cycle $writes]
+set writes [loop::writes $word $band $fine $gain_count]
+set enable [loop::ready_cycle $writes]
 set step_cycle [expr {$enable + 4}]
 set cycles [expr {$step_cycle + 84}]
 set stop [expr {($cycles + 0.9) * $loop::period}]
 set ui [expr {1.0 / $target}]
 
-bench::write $dir/registers.txt [loop::register_table $writes $enable]
+bench::write $dir/registers.txt [loop::register_table $writes [list [list $enable 0 1]]]
 
 # Fine steps keep the behavioural crossings sharp; transistors take 50 a cycle
 set steps [expr {$detector eq "behavioural" ? 200 : 50}]
@@ -88,12 +89,12 @@ set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
 if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
 
 set dut ""
-for {set bit 0} {$bit < 5} {incr bit} { append dut " b$bit" }
+for {set bit 0} {$bit < 6} {incr bit} { append dut " b$bit" }
 for {set bit 0} {$bit < 7} {incr bit} { append dut " f$bit" }
 set taps [lmap j {0 1 2 3 4 5 6 7} {string cat tapd $j}]
 set phases [lmap j {0 1 2 3 4 5 6 7} {string cat ph_d $j}]
 set counts [lmap j {0 1 2 3 4} {string cat cnt_d $j}]
-set codes [concat [lmap j {0 1 2 3 4} {string cat b_d $j}] [lmap j {0 1 2 3 4 5 6} {string cat f_d $j}]]
+set codes [concat [lmap j {0 1 2 3 4 5} {string cat b_d $j}] [lmap j {0 1 2 3 4 5 6} {string cat f_d $j}]]
 
 bench::write $dir/loop.cir [join [list \
     "* VINTAP loop, behavioural oscillator and detector" \
@@ -109,7 +110,7 @@ bench::write $dir/loop.cir [join [list \
     [loop::logic_lines $vvp $dir/registers.txt] \
     "" \
     "* Codes to the oscillator" \
-    "acodes \[$codes\] \[[join [concat [lmap j {0 1 2 3 4} {string cat b $j}] [lmap j {0 1 2 3 4 5 6} {string cat f $j}]]]\] code" \
+    "acodes \[$codes\] \[[join [concat [lmap j {0 1 2 3 4 5} {string cat b $j}] [lmap j {0 1 2 3 4 5 6} {string cat f $j}]]]\] code" \
     ".model code dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)" \
     "xdco$dut dco $taps dclk_d $analog_taps ck_p ck_n dco_model ftop=$ftop step=$step gain=$gain clock_delay=$clock_delay" \
     {*}[detector_lines $detector] \

@@ -5,45 +5,52 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval loop {
-    variable period      10e-9
-    variable edge        100e-12
-    variable first_write 4
-    variable settle_gap  3
+    variable period          10e-9
+    variable edge            100e-12
+    variable first_write     4
+    variable settle_gap      5         ;# cycles from the oscillator start to the enable
+    variable clock_to_output 300e-12   ;# co-simulated logic, as a kit flop
+    variable band_bits       6
 }
 
 # -----------------------------------------------------------------------------
 # Register writes
 # -----------------------------------------------------------------------------
 
-# Writes of one loop run: word, band, fine, preset mode, coefficient terms,
-# then the oscillator is started and the loop enabled after a short gap.
-proc loop::writes {word band fine terms} {
-    set writes [list [list 1 $word] [list 3 $band] [list 4 $fine] [list 6 0x01]]
-    foreach term $terms { lappend writes [list 7 $term] }
-    lappend writes [list 6 0x09]
-    return $writes
+# Writes of the preset: word, band, fine, gain_count, then the test register
+# with preset mode and the oscillator on
+proc loop::writes {word band fine gain} {
+    return [list [list 1 $word] [list 3 $band] [list 4 $fine] [list 5 $gain] [list 6 0x09]]
+}
+
+# Cycle after the oscillator start at which the loop may be enabled
+proc loop::ready_cycle {writes} {
+    variable first_write
+    variable settle_gap
+    return [expr {$first_write + [llength $writes] + $settle_gap}]
 }
 
 # d_source table of rst_n, reg_addr, reg_wdata and reg_we. Every write is set
-# up 1 ns after a FREF rising edge and taken on the falling edge. Writes start
-# at cycle 4 because the logic releases its reset two falling edges after
-# rst_n rises.
-proc loop::register_table {writes enable_cycle} {
+# up 1 ns after a FREF rising edge and taken on the falling edge. The preset
+# writes start at cycle 4 because the logic releases its reset two falling
+# edges after rst_n rises. Later writes are {cycle address data}.
+proc loop::register_table {writes later} {
     variable period
     variable first_write
-    set rows {}
-    lappend rows [loop::register_row 0 0 0 0 0]
-    lappend rows [loop::register_row [expr {1.2 * $period}] 1 0 0 0]
+    set rows [list [loop::register_row 0 0 0 0 0] [loop::register_row [expr {1.2 * $period}] 1 0 0 0]]
     set cycle $first_write
     foreach write $writes {
-        lassign $write address data
-        lappend rows [loop::register_row [expr {($cycle + 0.2) * $period}] 1 $address $data 1]
+        lappend rows [loop::register_row [expr {($cycle + 0.2) * $period}] 1 {*}$write 1]
         incr cycle
     }
+    foreach write $later {
+        lassign $write at address data
+        if {$at < $cycle} { bench::fail "write at cycle $at overlaps the writes before it" }
+        if {$at > $cycle} { lappend rows [loop::register_row [expr {($cycle + 0.2) * $period}] 1 0 0 0] }
+        lappend rows [loop::register_row [expr {($at + 0.2) * $period}] 1 $address $data 1]
+        set cycle [expr {$at + 1}]
+    }
     lappend rows [loop::register_row [expr {($cycle + 0.2) * $period}] 1 0 0 0]
-    if {$enable_cycle < $cycle + 1} { bench::fail "enable at cycle $enable_cycle overlaps the writes" }
-    lappend rows [loop::register_row [expr {($enable_cycle + 0.2) * $period}] 1 0 1 1]
-    lappend rows [loop::register_row [expr {($enable_cycle + 1.2) * $period}] 1 0 0 0]
     return [join $rows \n]\n
 }
 
@@ -57,36 +64,20 @@ proc loop::register_row {time rst_n address data we} {
 
 proc loop::state {bit} { expr {$bit ? "1s" : "0s"} }
 
-# Cycle of the enable write, after the oscillator has started
-proc loop::enable_cycle {writes} {
-    variable first_write
-    variable settle_gap
-    return [expr {$first_write + [llength $writes] + $settle_gap}]
-}
-
-# Coefficient term bytes of model/fit_gains.py for a measured gain
-proc loop::terms {gain} {
-    if {[catch {exec python3 [bench::path model/fit_gains.py] --terms $gain} terms]} {
-        bench::fail "coefficient terms: $terms"
-    }
-    set terms [split [string trim $terms] \n]
-    if {[llength $terms] != 12} { bench::fail "expected 12 coefficient terms, got '$terms'" }
-    return $terms
-}
-
 # -----------------------------------------------------------------------------
 # Reference
 # -----------------------------------------------------------------------------
 
 # PWL of FREF with rising edges at k*period + 1 ns. From cycle step_cycle on,
-# every edge comes later by step_time, which sets the starting phase error.
-proc loop::fref_pwl {cycles step_cycle step_time vdd} {
+# every edge moves by shift (negative is earlier), which sets the starting
+# phase error.
+proc loop::fref_pwl {cycles step_cycle shift vdd} {
     variable period
     variable edge
     set points [list 0 0]
     for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
-        set shift [expr {$cycle >= $step_cycle ? $step_time : 0.0}]
-        set rise [expr {$cycle * $period + 1e-9 + $shift}]
+        set moved [expr {$cycle >= $step_cycle ? $shift : 0.0}]
+        set rise [expr {$cycle * $period + 1e-9 + $moved}]
         set fall [expr {$rise + $period / 2}]
         lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge}]] $vdd
         lappend points [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge}]] 0
@@ -98,26 +89,31 @@ proc loop::fref_pwl {cycles step_cycle step_time vdd} {
 # Logic
 # -----------------------------------------------------------------------------
 
+proc loop::names {prefix count} {
+    set names {}
+    for {set bit 0} {$bit < $count} {incr bit} { lappend names $prefix$bit }
+    return $names
+}
+
 # Co-simulated logic with its digital ports. The wrapper declares its
 # vectors ascending, so d_cosim takes bit 0 first.
 proc loop::logic_lines {vvp table} {
-    set registers [list rst_n a0 a1 a2 w0 w1 w2 w3 w4 w5 w6 w7 we]
-    set din [concat fref_d [lindex $registers 0] \
-        [lmap bit {0 1 2 3 4 5 6 7} {string cat ph_d $bit}] \
-        [lmap bit {0 1 2 3 4} {string cat cnt_d $bit}] [lrange $registers 1 end]]
-    set debug [concat [lmap bit {0 1 2 3 4 5 6 7} {string cat pe $bit}] gear]
-    set dout [concat [lmap bit {0 1 2 3 4} {string cat b_d $bit}] \
-        [lmap bit {0 1 2 3 4 5 6} {string cat f_d $bit}] dco_en_d lock cal_fail \
-        [lmap bit {0 1 2 3 4 5 6 7} {string cat rd $bit}] $debug]
+    variable band_bits
+    variable clock_to_output
+    set registers [concat rst_n [loop::names a 3] [loop::names w 8] we]
+    set din [concat fref_d rst_n [loop::names ph_d 8] [loop::names cnt_d 5] [lrange $registers 1 end]]
+    set dout [concat [loop::names b_d $band_bits] [loop::names f_d 7] dco_en_d lock cal_fail \
+        [loop::names rd 8] [loop::names pe 8] gear]
+    set debug [concat [loop::names pe 8] gear lock]
 
     return [join [list \
         "* Register stimulus" \
         "aregisters \[[join $registers]\] registers" \
         ".model registers d_source(input_file=\"$table\")" \
         "" \
-        "* Logic, 300 ps clock to output" \
+        "* Logic" \
         "alogic \[[join $din]\] \[[join $dout]\] null logic" \
-        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p" \
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=$clock_to_output" \
         "" \
         "* Debug outputs" \
         "adebug \[[join $debug]\] \[[join [lmap name $debug {string cat v_ $name}]]\] debug" \
@@ -130,4 +126,73 @@ proc loop::phase_error_expression {} {
     set terms {}
     for {set bit 0} {$bit < 7} {incr bit} { lappend terms "v(v_pe$bit)*[expr {1 << $bit}]" }
     return "([join $terms +]-v(v_pe7)*128)"
+}
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+proc loop::includes {} {
+    return [list [bench::header] [bench::netlist] \
+        $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+        [bench::path spice/wires_dco.spice] \
+        [bench::path spice/dco_core.spice] \
+        [bench::path spice/wires_top.spice] \
+        [bench::path spice/vintap_detector.spice] \
+        [bench::path spice/vintap_analog.spice]]
+}
+
+# Whole transistor deck around the co-simulated logic: analog top with its
+# output load, FREF through 50 Ohm and the logic between them. The supply
+# ramps up in 2 ns. At ff_cold the operating point of the whole deck at full
+# supply did not converge, and the transient operating point that ngspice
+# fell back to left the oscillator stopped.
+proc loop::deck {title fref table wave vectors stop step} {
+    variable band_bits
+    set vdd [bench::vdd]
+    set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
+    if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
+
+    set top [bench::path spice/vintap_analog.spice]
+    set bands [lsearch -all -inline -regexp [bench::ports $top vintap_analog] {^bi[0-9]+$}]
+    if {[llength $bands] != $band_bits} {
+        bench::fail "vintap_analog has [llength $bands] band inputs, the logic drives $band_bits"
+    }
+    set codes [concat en_in $bands [loop::names fi 7]]
+    set codes_d [concat dco_en_d [loop::names b_d $band_bits] [loop::names f_d 7]]
+
+    set lines [list "* $title"]
+    foreach file [loop::includes] { lappend lines ".include $file" }
+    lappend lines \
+        "" \
+        "Vsupply VDD 0 pwl(0 0 2n $vdd)" \
+        "Cload clk_out 0 150f" \
+        [bench::instance xtop $top vintap_analog] \
+        "" \
+        "* Reference through 50 ohm" \
+        "Vfref fref_source 0 $fref" \
+        "Rfref fref_source fref 50" \
+        "" \
+        "* Logic inputs" \
+        "afref \[fref\] \[fref_d\] threshold" \
+        "aphases \[[loop::names ph 8]\] \[[loop::names ph_d 8]\] threshold" \
+        "acounts \[[loop::names cnt 5]\] \[[loop::names cnt_d 5]\] threshold" \
+        ".model threshold adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)" \
+        "" \
+        [loop::logic_lines $vvp $table] \
+        "" \
+        "* Logic outputs, level only; the kit buffers in the top give the edges" \
+        "acodes \[$codes_d\] \[$codes\] level" \
+        ".model level dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $step $stop 0 $step" \
+        "let phase_error = [loop::phase_error_expression]" \
+        "wrdata $wave $vectors" \
+        ".endc" \
+        ".end"
+    return $lines
 }

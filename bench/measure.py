@@ -6,6 +6,7 @@
 import argparse
 import sys
 import warnings
+from pathlib import Path
 
 import numpy as np
 
@@ -180,14 +181,19 @@ def overlap(rows):
     return result
 
 
-def wander(time, ref, dco, ratio, cycles=20, ref_level=0.9, level=0.0):
-    """Peak-to-peak DCO phase against the reference, in sampler steps."""
+def wander(time, ref, dco, ratio, cycles=20, ref_level=0.9, level=0.0, start=None):
+    """Peak-to-peak DCO phase against the reference, in sampler steps.
+
+    The last cycles reference edges are counted, and none may lie before start.
+    """
     if cycles < 2:
         raise MeasureError("wander needs at least two reference cycles")
     ref_edges = crossings(time, ref, ref_level)
     dco_edges = crossings(time, dco, level)
     need(ref_edges, cycles, "reference rising crossings")
     counted = ref_edges[-cycles:]
+    if start is not None and counted[0] < start:
+        raise MeasureError(f"the last {cycles} reference edges begin at {counted[0]:g}, before {start:g}")
 
     # DCO phase in UI, counted from the first DCO crossing in the file
     last = np.searchsorted(dco_edges, counted, side="right") - 1
@@ -202,14 +208,16 @@ def wander(time, ref, dco, ratio, cycles=20, ref_level=0.9, level=0.0):
     return STEPS_PER_UI * np.ptp(deviation)
 
 
-def spur(time, value, fref, cycles=16):
-    """dBc of the larger reference sideband, FFT of the last cycles."""
+def spur(time, value, fref, cycles=16, start=None):
+    """dBc of the larger reference sideband, FFT of the last cycles, none before start."""
     if fref <= 0 or cycles < 1:
         raise MeasureError("spur needs fref > 0 and at least one cycle")
     span = cycles / fref
     begin = time[-1] - span
     if begin < time[0]:
         raise MeasureError(f"waveform is shorter than {cycles} reference periods")
+    if start is not None and begin < start:
+        raise MeasureError(f"the last {cycles} reference periods begin at {begin:g}, before {start:g}")
 
     # Rectangular window, so the span must hold whole carrier periods (lock)
     count = cycles * POINTS_PER_REF
@@ -259,6 +267,212 @@ def power(time, current, vdd, start=None, stop=None):
     return 1e3 * vdd * delivered
 
 
+def mean(time, value, start=None, stop=None):
+    """Time average of value over the window."""
+    start, stop = window(time, start, stop)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} is outside the data")
+    middle = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[middle], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[middle], [np.interp(stop, time, value)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def frequencies(time, value, windows, level=0.0):
+    """Hz in each (start, stop) window, in the order given."""
+    return [frequency(time, value, level, start, stop) for start, stop in windows]
+
+
+def settle(time, value, after, tolerance, stop=None):
+    """Seconds from after until value stays within tolerance of its final value.
+
+    The final value is the mean of the last tenth of the data up to stop;
+    tolerance is a share of it.
+    """
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= after < stop <= time[-1]:
+        raise MeasureError(f"{after:g} to {stop:g} is not a window of the data")
+    chosen = time <= stop
+    time, value = time[chosen], value[chosen]
+    final = np.mean(value[time >= stop - 0.1 * (stop - after)])
+    if final == 0:
+        raise MeasureError("final value is zero, so a relative tolerance means nothing")
+    outside = np.flatnonzero((time >= after) & (np.abs(value - final) > tolerance * abs(final)))
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise MeasureError("value has not settled by the end of the window")
+    if not len(outside):
+        return 0.0
+    return time[outside[-1] + 1] - after
+
+
+def start_up(time, value, after, share=0.9, level=0.0):
+    """Seconds from after to the rising crossing that opens the first full-swing cycle.
+
+    A cycle is full-swing when its peak-to-peak reaches share of the median
+    of the last five cycles.
+    """
+    rises = crossings(time, value, level)
+    rises = rises[rises >= after]
+    need(rises, 7, "rising crossings after the start")
+    swings = np.array([np.ptp(value[(time >= first) & (time <= last)])
+                       for first, last in zip(rises[:-1], rises[1:])])
+    final = np.median(swings[-5:])
+    full = np.flatnonzero(swings >= share * final)
+    return rises[full[0]] - after
+
+
+def step_delay(time, value, at, before, after, level=0.0):
+    """Seconds from at to where the phase lines before and after a frequency step meet.
+
+    Each line is fitted to the rising crossings in its window, numbered
+    through, so a step that takes effect later gives a larger delay.
+    """
+    rises = crossings(time, value, level)
+    lines = []
+    for first, last in (before, after):
+        chosen = (rises >= first) & (rises <= last)
+        if np.count_nonzero(chosen) < 4:
+            raise MeasureError(f"fewer than four rising crossings from {first:g} to {last:g}")
+        slope, intercept = np.polyfit(rises[chosen], np.flatnonzero(chosen), 1)
+        lines.append((slope, intercept))
+    (f_before, n_before), (f_after, n_after) = lines
+    if abs(f_after / f_before - 1) < 1e-3:
+        raise MeasureError("frequencies before and after the step are equal")
+    return (n_before - n_after) / (f_after - f_before) - at
+
+
+def offsets(time, taps, start=None, stop=None, level=0.0):
+    """Sampler offsets in UI from eight tap waveforms, sampler 0 first.
+
+    Sampler j compares tap j with tap j+4. Its decision is high for the share
+    1/2 - 2 o_j of each period, so o_j is half the shortfall of that high time.
+    """
+    if len(taps) != 8:
+        raise MeasureError(f"eight taps needed, got {len(taps)}")
+    result = []
+    for j in range(8):
+        difference = taps[j] - taps[(j + 4) % 8]
+        first, last = window(time, start, stop)
+        rises = inside(crossings(time, difference, level), first, last)
+        falls = inside(crossings(time, difference, level, rising=False), first, last)
+        need(rises, 3, f"rising crossings of sampler {j}")
+        index = np.searchsorted(falls, rises[:-1])
+        if np.any(index >= len(falls)) or np.any(falls[np.minimum(index, len(falls) - 1)] > rises[1:]):
+            raise MeasureError(f"sampler {j}: a period without a falling crossing")
+        high = (falls[index] - rises[:-1]) / np.diff(rises)
+        result.append(float(np.mean(0.5 - high) / 2))
+    return result
+
+
+def threshold(time, clock, value, output, clock_level, output_level):
+    """Input at the middle of the band where the clocked decisions turn.
+
+    The decision of each clock rising edge is read just before the next one.
+    Near the threshold a sampler can decide either way on the same input, so
+    the band runs from the lowest input decided high to the highest input
+    decided low, and it must be narrower than a tenth of the input's span.
+    """
+    edges = crossings(time, clock, clock_level)
+    need(edges, 4, "clock rising crossings")
+    inputs = np.interp(edges[:-1], time, value)
+    decisions = np.interp(edges[1:] - 0.02 * np.diff(edges), time, output) > output_level
+    if np.all(decisions) or not np.any(decisions):
+        raise MeasureError("the decision never turns over the input's span")
+    low, high = np.min(inputs[decisions]), np.max(inputs[~decisions])
+    if abs(high - low) > 0.1 * np.ptp(inputs):
+        raise MeasureError(f"decisions turn over {abs(high - low):g} of an input span of {np.ptp(inputs):g}")
+    return float((low + high) / 2)
+
+
+# -----------------------------------------------------------------------------
+# Locked loop
+# -----------------------------------------------------------------------------
+
+def locked(time, ref, lock, gear, minimum=20, ref_level=0.9, level=0.5):
+    """Reference cycles at the end of the run with lock and the tracking gear.
+
+    Lock and gear are read at every reference rising edge. Returns the number
+    of trailing edges at which both are high, and the first and last of them.
+    """
+    edges = crossings(time, ref, ref_level)
+    need(edges, 2, "reference rising crossings")
+    held = (np.interp(edges, time, lock) > level) & (np.interp(edges, time, gear) > level)
+    lost = np.flatnonzero(~held)
+    first = lost[-1] + 1 if len(lost) else 0
+    count = len(edges) - first
+    if count < minimum:
+        raise MeasureError(f"{count} reference cycles end the run locked in the tracking gear, "
+                           f"{minimum} needed")
+    return [count, edges[first], edges[-1]]
+
+
+def per_cycle(time, ref, value, ref_level=0.9, later=0.0):
+    """Value at every reference rising edge, or later by a fixed time."""
+    edges = crossings(time, ref, ref_level) + later
+    edges = edges[edges <= time[-1]]
+    need(edges, 1, "reference rising crossings")
+    return edges, np.interp(edges, time, value)
+
+
+def code(time, ref, bits, start=None, stop=None, ref_level=0.9, level=0.9):
+    """Mean code of the bit columns (LSB first) over the reference edges in the window."""
+    edges = crossings(time, ref, ref_level)
+    first, last = window(time, start, stop)
+    edges = inside(edges, first, last)
+    need(edges, 1, "reference rising crossings in the window")
+    values = sum((np.interp(edges, time, bit) > level).astype(int) << j for j, bit in enumerate(bits))
+    return float(np.mean(values))
+
+
+def read_response(path):
+    """Cycle and phi_E (1/16 UI) columns of a model step-response file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        try:
+            cycle, phi = int(fields[0]), float(fields[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: not a step-response row: {line.strip()!r}")
+        if cycle != len(rows):
+            raise MeasureError(f"{path}:{number}: cycle {cycle} out of order")
+        rows.append(phi)
+    if not rows:
+        raise MeasureError(f"{path} holds no cycles")
+    return np.array(rows)
+
+
+def model_error(measured, model, cycles=40):
+    """Largest |measured - model| over the cycles after the step, percent of the step.
+
+    Both runs start at their first cycle whose phi_E reaches half the model's
+    first value, which is the step.
+    """
+    step = model[0]
+    if step == 0:
+        raise MeasureError("model step response starts at zero")
+
+    def begin(values, what):
+        reached = np.flatnonzero(np.sign(values) * np.sign(step) * np.abs(values) >= abs(step) / 2)
+        if not len(reached):
+            raise MeasureError(f"{what} phase error never reaches half the step of {step:g}")
+        return reached[0]
+
+    model = model[begin(model, "model"):]
+    measured = measured[begin(measured, "transistor"):]
+    if len(model) < cycles or len(measured) < cycles:
+        raise MeasureError(f"{cycles} cycles after the step needed, model has {len(model)}, "
+                           f"transistors {len(measured)}")
+    return 100.0 * float(np.max(np.abs(measured[:cycles] - model[:cycles]))) / abs(step)
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -278,6 +492,7 @@ def parser():
     command.add_argument("--level", type=float, default=0.0)
     command.add_argument("--start", type=float)
     command.add_argument("--stop", type=float)
+    command.add_argument("--window", type=float, nargs=2, action="append", metavar=("START", "STOP"))
 
     command = wave_command("duty")
     command.add_argument("--column", required=True)
@@ -296,12 +511,14 @@ def parser():
     command.add_argument("--cycles", type=int, default=20)
     command.add_argument("--ref-level", type=float, default=0.9)
     command.add_argument("--level", type=float, default=0.0)
+    command.add_argument("--start", type=float)
 
     command = wave_command("spur")
     command.add_argument("--column", required=True)
     command.add_argument("--minus")
     command.add_argument("--fref", type=float, required=True)
     command.add_argument("--cycles", type=int, default=16)
+    command.add_argument("--start", type=float)
 
     command = wave_command("jumps")
     command.add_argument("--ref", required=True)
@@ -316,6 +533,68 @@ def parser():
     command.add_argument("--start", type=float)
     command.add_argument("--stop", type=float)
 
+    command = wave_command("mean")
+    command.add_argument("--column", required=True)
+    command.add_argument("--start", type=float)
+    command.add_argument("--stop", type=float)
+
+    command = wave_command("settle")
+    command.add_argument("--column", required=True)
+    command.add_argument("--after", type=float, required=True)
+    command.add_argument("--tolerance", type=float, default=0.01)
+    command.add_argument("--stop", type=float)
+
+    command = wave_command("start")
+    command.add_argument("--column", required=True)
+    command.add_argument("--minus")
+    command.add_argument("--after", type=float, required=True)
+    command.add_argument("--share", type=float, default=0.9)
+
+    command = wave_command("delay")
+    command.add_argument("--column", required=True)
+    command.add_argument("--minus")
+    command.add_argument("--at", type=float, required=True)
+    command.add_argument("--before", type=float, nargs=2, required=True, metavar=("START", "STOP"))
+    command.add_argument("--after", type=float, nargs=2, required=True, metavar=("START", "STOP"))
+
+    command = wave_command("offsets")
+    command.add_argument("--taps", nargs=8, required=True)
+    command.add_argument("--start", type=float)
+    command.add_argument("--stop", type=float)
+    command.add_argument("--level", type=float, default=0.0)
+
+    command = wave_command("threshold")
+    command.add_argument("--clock", required=True)
+    command.add_argument("--column", required=True)
+    command.add_argument("--minus")
+    command.add_argument("--output", required=True)
+    command.add_argument("--clock-level", type=float, default=0.9)
+    command.add_argument("--output-level", type=float, default=0.9)
+
+    command = wave_command("locked")
+    command.add_argument("--ref", required=True)
+    command.add_argument("--lock", required=True)
+    command.add_argument("--gear", required=True)
+    command.add_argument("--cycles", type=int, default=20)
+    command.add_argument("--ref-level", type=float, default=0.9)
+    command.add_argument("--level", type=float, default=0.5)
+
+    command = wave_command("code")
+    command.add_argument("--ref", required=True)
+    command.add_argument("--bits", nargs="+", required=True)
+    command.add_argument("--start", type=float)
+    command.add_argument("--stop", type=float)
+    command.add_argument("--ref-level", type=float, default=0.9)
+    command.add_argument("--level", type=float, default=0.9)
+
+    command = wave_command("model-error")
+    command.add_argument("--ref", required=True)
+    command.add_argument("--phase", required=True)
+    command.add_argument("--model", required=True)
+    command.add_argument("--cycles", type=int, default=40)
+    command.add_argument("--ref-level", type=float, default=0.9)
+    command.add_argument("--later", type=float, default=0.0)
+
     return top
 
 
@@ -327,6 +606,10 @@ def run(options):
     time = wave["time"]
     if options.command == "frequency":
         value = column(wave, options.column, options.minus)
+        if options.window:
+            if options.start is not None or options.stop is not None:
+                raise MeasureError("give either --window or --start and --stop")
+            return frequencies(time, value, options.window, options.level)
         return [frequency(time, value, options.level, options.start, options.stop)]
     if options.command == "duty":
         value = column(wave, options.column)
@@ -335,10 +618,10 @@ def run(options):
         ref = column(wave, options.ref)
         dco = column(wave, options.dco, options.dco_minus)
         return [wander(time, ref, dco, options.ratio, options.cycles,
-                       options.ref_level, options.level)]
+                       options.ref_level, options.level, options.start)]
     if options.command == "spur":
         value = column(wave, options.column, options.minus)
-        return [spur(time, value, options.fref, options.cycles)]
+        return [spur(time, value, options.fref, options.cycles, options.start)]
     if options.command == "jumps":
         ref = column(wave, options.ref)
         phase = column(wave, options.phase)
@@ -346,6 +629,34 @@ def run(options):
     if options.command == "power":
         current = column(wave, options.current)
         return [power(time, current, options.vdd, options.start, options.stop)]
+    if options.command == "mean":
+        return [mean(time, column(wave, options.column), options.start, options.stop)]
+    if options.command == "settle":
+        return [settle(time, column(wave, options.column), options.after, options.tolerance,
+                       options.stop)]
+    if options.command == "start":
+        value = column(wave, options.column, options.minus)
+        return [start_up(time, value, options.after, options.share)]
+    if options.command == "delay":
+        value = column(wave, options.column, options.minus)
+        return [step_delay(time, value, options.at, options.before, options.after)]
+    if options.command == "offsets":
+        taps = [column(wave, name) for name in options.taps]
+        return offsets(time, taps, options.start, options.stop, options.level)
+    if options.command == "threshold":
+        return [threshold(time, column(wave, options.clock), column(wave, options.column, options.minus),
+                          column(wave, options.output), options.clock_level, options.output_level)]
+    if options.command == "locked":
+        return locked(time, column(wave, options.ref), column(wave, options.lock),
+                      column(wave, options.gear), options.cycles, options.ref_level, options.level)
+    if options.command == "code":
+        bits = [column(wave, name) for name in options.bits]
+        return [code(time, column(wave, options.ref), bits, options.start, options.stop,
+                     options.ref_level, options.level)]
+    if options.command == "model-error":
+        _, measured = per_cycle(time, column(wave, options.ref), column(wave, options.phase),
+                                options.ref_level, options.later)
+        return [model_error(measured, read_response(options.model), options.cycles)]
     raise MeasureError(f"unknown command {options.command}")
 
 

@@ -4,7 +4,30 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 
-namespace eval oscillator {}
+namespace eval oscillator {
+    variable band_bits 6
+    variable fine_bits 7
+    variable supply    ""
+}
+
+# Supply of the codes and nodesets: the corner's, unless a deck sets its own
+proc oscillator::supply {} {
+    variable supply
+    if {$supply ne ""} { return $supply }
+    return [bench::vdd]
+}
+
+proc oscillator::bands {} {
+    variable band_bits
+    expr {1 << $band_bits}
+}
+
+# Bit indices 0 to count - 1
+proc oscillator::bits {count} {
+    set list {}
+    for {set bit 0} {$bit < $count} {incr bit} { lappend list $bit }
+    return $list
+}
 
 # -----------------------------------------------------------------------------
 # Circuit
@@ -26,7 +49,7 @@ proc oscillator::core {bias_supply} {
     set lines [list \
         [bench::instance xbias [bench::netlist] bias_gen [list VDD $bias_supply]] \
         [bench::instance xdco [bench::path spice/dco_core.spice] dco_core]]
-    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" [bench::vdd]}]
+    set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" [oscillator::supply]}]
     lappend lines ".nodeset [join $nodes]"
     return $lines
 }
@@ -42,25 +65,27 @@ proc oscillator::drive {net value} {
 
 # Band and fine hold one source value a bit, LSB first
 proc oscillator::inputs {enable band fine} {
-    if {[llength $band] != 5 || [llength $fine] != 7} {
-        bench::fail "oscillator inputs need 5 band and 7 fine sources"
+    variable band_bits
+    variable fine_bits
+    if {[llength $band] != $band_bits || [llength $fine] != $fine_bits} {
+        bench::fail "oscillator inputs need $band_bits band and $fine_bits fine sources"
     }
     set lines [oscillator::drive en $enable]
-    foreach bit {0 1 2 3 4} value $band {
+    foreach bit [oscillator::bits $band_bits] value $band {
         lappend lines {*}[oscillator::drive b$bit $value]
     }
-    foreach bit {0 1 2 3 4 5 6} value $fine {
+    foreach bit [oscillator::bits $fine_bits] value $fine {
         lappend lines {*}[oscillator::drive f$bit $value]
     }
     return $lines
 }
 
 proc oscillator::enable {start end} {
-    return "pwl(0 0 $start 0 $end [bench::vdd])"
+    return "pwl(0 0 $start 0 $end [oscillator::supply])"
 }
 
 proc oscillator::level {code bit} {
-    expr {(($code >> $bit) & 1) * [bench::vdd]}
+    expr {(($code >> $bit) & 1) * [oscillator::supply]}
 }
 
 # PWL of one bit over a list of codes. Code k takes over at the k-th entry of

@@ -120,3 +120,93 @@ the design as built, as far as the built parts allow.
      - Add the routed logic's power from OpenROAD to power_mw.
      - Pending: ``review_logic_power`` (the flow is not built yet). The
        loop bench's power_mw is the analog top and its kit cells only.
+
+3. Review after the first closed loop
+=====================================
+
+The first loop was built and run on transistors at three corners. Its
+netlists, logic, benches and run records were then read against the plan, the
+logic was synthesised and timed, and the loop was stepped in a time-domain
+model of the quantised detector. Nine faults were shown. R3-9 was read from the
+waveforms of the landed loop runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Yosys and OpenSTA at ss_100C_1v60 with a 5% derate put the
+       capture-to-code path at 46 ns against 10 ns. Programmable barrel
+       shifters fed a seven-operand 33-bit sum.
+     - Blocks flow_setup_slack.
+     - Narrow datapath: clipped phi_E, short coefficient words, one
+       carry-save sum, prediction registered a cycle early, integrator used
+       one period later.
+     - TIMING_R31
+   * - R3-2
+     - Dithering the samplers over one step linearises the detector but
+       raises the jitter from 9.4 to 18.7 ps at 2 MHz.
+     - Would fail jitter.
+     - No dither. Bandwidth and peaking are judged as the worse of the
+       linearised loop and the quantised loop under reference modulation of
+       2 and 4 steps. The response below one step is printed.
+     - MODEL_R32
+   * - R3-3
+     - Band 0 at fine 127 reached only 815.6 MHz at ss_hot, 2% above
+       800 MHz, so any slowdown from extraction drops range_high and lock.
+       Added load cannot raise the top.
+     - range_high and lock at ss_hot after layout, range_low at ff_cold.
+     - Top raised by the ring to at least 880 MHz at the slowest corner, a
+       coarse range for the low end to at most 360 MHz at the fastest.
+     - DCO_R33
+   * - R3-4
+     - The loop run started 0.4 UI off, 3.2 sampler steps, so one quantiser
+       decision that differs between model and transistors is 31% of the
+       step against the 20% limit.
+     - model_agreement can fail on one decision.
+     - Start error of at least one UI.
+     - LOOP_R34
+   * - R3-5
+     - The leaf schematics were drawn by scripts from device tables, and
+       dco_core.spice was written by a script.
+     - Style of the IP.
+     - The .sch files and the SPICE compositions are the sources, edited as
+       text. The scripts were removed.
+     - SOURCES_R35
+   * - R3-6
+     - The retiming edge sits about 1.25 ns behind the sampling instant
+       through the internal clock_buffer, at code 0 at 400 MHz and codes 1
+       and 2 at 500 and 600 MHz, outside the window of codes 3 to 7.
+     - lock and cold_start at N = 5 and 6, band choice and K there.
+     - FREF reaches the retime flop through a replica of the clock_buffer
+       path, so the edge stays at code 4.
+     - ARRIVAL_R36
+   * - R3-7
+     - The count choice extrapolated the last two captures, so a one-UI
+       reference step in lock read as -33/16 UI, past the 2 UI rule.
+     - DR-3 fix fails, model_agreement on a one-UI step.
+     - Prediction from the previous phase plus N, not trusted for two
+       captures after a band or code step or a start.
+     - CAPTURE_R37
+   * - R3-8
+     - Registering the code half a period later to meet timing raises the
+       jitter to 14.1 ps on average and past 15 ps for 12 of 20 positions of
+       the needed code between two fine codes.
+     - jitter at tt.
+     - Latency stays 1.5 periods. Jitter is judged across the code
+       fraction.
+     - JITTER_R38
+   * - R3-9
+     - In the landed loop runs the DCO at its preset code ran about 2.4%
+       fast, the loop spent the run pulling that in, the gear never shifted
+       and lock never rose, so the loop figures were taken outside lock.
+     - lock_tt, lock_corners, ref_spur and power met outside lock.
+     - Preset measured under the loop deck's own conditions, within two
+       fine codes of where the loop settles. Figures only from at least 20
+       cycles with lock asserted in the tracking gear.
+     - LOOP_R39

@@ -2,16 +2,18 @@
 # -----------------------------------------------------------------------------
 # fit_gains.py    loop filter gains fitted on the sampled loop
 # -----------------------------------------------------------------------------
-"""Proportional-integral gains of the sampled loop and their RTL encoding.
+"""Proportional-integral gains of the sampled loop as built, and their
+numerators in the RTL gain package.
 
 Polynomials are NumPy ascending coefficient arrays in x = z^-1. The filter
-updates its integrator before the sum, y[k] = alpha phi_E[k] + I[k] with
-I[k] = I[k-1] + rho phi_E[k], so its transfer is alpha + rho / (1 - z^-1).
+output is y[k] = alpha p[k] + I[k - D] with I[k] = I[k-1] + rho p[k], so its
+transfer is alpha + rho x^D / (1 - x), where D is INTEGRATOR_DELAY of the
+RTL package. The code reaches the DCO 1.5 reference periods after its
+sample, plus the driver and DAC delay.
 """
 
 import argparse
 import functools
-import itertools
 import re
 import sys
 from dataclasses import dataclass
@@ -21,13 +23,11 @@ import numpy as np
 from numpy.polynomial import polynomial as P
 from scipy.optimize import brentq, minimize_scalar
 
+ROOT         = Path(__file__).resolve().parent.parent
+PACKAGE      = ROOT / "rtl" / "vintap_pkg.sv"
 F_REF        = 100e6      # Hz
-K_NOMINAL    = 0.63e6     # Hz per fine LSB at 800 MHz
 LATENCY      = 1.5        # reference periods, sampling edge to new code
 STEPS_PER_UI = 16         # phi_E LSB is 1/16 UI
-TERM_UNIT    = 2.0 ** -14 # fine codes per phi_E step, term of shift 0
-TERMS        = 3
-MAX_SHIFT    = 31
 HALF_POWER   = 1 / np.sqrt(2)
 
 
@@ -58,16 +58,57 @@ GEARS = (
     Gear("trk", "tracking",    2e6, 1.4, 1.5),
 )
 
+NAMES = ("INTEGRATOR_DELAY", "COEFF_FRAC", "GAIN_CYCLES", "GAIN_FINE_LOW", "GAIN_FINE_HIGH")
+
+
+# -----------------------------------------------------------------------------
+# RTL package
+# -----------------------------------------------------------------------------
+
+def read_localparams(path):
+    """Integer localparams of a SystemVerilog file, one a line."""
+    values = {}
+    pattern = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;")
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            values[match.group(1)] = int(match.group(2))
+    return values
+
+
+@functools.lru_cache(maxsize=None)
+def package(path=PACKAGE):
+    """Constants of the RTL package that the fit and the numerators use."""
+    try:
+        values = read_localparams(path)
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error.strerror}")
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise FitError(f"{path} has no {', '.join(missing)}")
+    if values["INTEGRATOR_DELAY"] < 0:
+        raise FitError(f"INTEGRATOR_DELAY {values['INTEGRATOR_DELAY']} is negative")
+    return {name: values[name] for name in NAMES}
+
+
+def code_span(constants):
+    """Phase advance in 1/8 UI per (UI per cycle per code) over the gain count."""
+    return 8 * constants["GAIN_CYCLES"] * (constants["GAIN_FINE_HIGH"] - constants["GAIN_FINE_LOW"])
+
 
 # -----------------------------------------------------------------------------
 # Sampled loop
 # -----------------------------------------------------------------------------
 
-def filter_polynomials(alpha, rho):
-    """y / phi_E = alpha + rho / (1 - x) as numerator, denominator."""
+def filter_polynomials(alpha, rho, integrator_delay):
+    """y / phi_E = alpha + rho x^D / (1 - x) as numerator, denominator."""
     if rho == 0:
         return np.array([alpha]), np.array([1.0])
-    return np.array([alpha + rho, -alpha]), np.array([1.0, -1.0])
+    numerator = np.zeros(max(integrator_delay, 1) + 1)
+    numerator[0] += alpha
+    numerator[1] -= alpha
+    numerator[integrator_delay] += rho
+    return numerator, np.array([1.0, -1.0])
 
 
 def plant_polynomials(delay=0.0, fref=F_REF):
@@ -89,35 +130,35 @@ def plant_polynomials(delay=0.0, fref=F_REF):
     return numerator, np.array([1.0, -1.0])
 
 
-def loop_polynomials(alpha, rho, delay=0.0, fref=F_REF):
+def loop_polynomials(alpha, rho, integrator_delay, delay=0.0, fref=F_REF):
     """Numerator and characteristic polynomial of phi / phi_R = L / (1 + L)."""
-    filter_num, filter_den = filter_polynomials(alpha, rho)
+    filter_num, filter_den = filter_polynomials(alpha, rho, integrator_delay)
     plant_num, plant_den = plant_polynomials(delay, fref)
     open_num = P.polymul(filter_num, plant_num)
     open_den = P.polymul(filter_den, plant_den)
     return open_num, P.polyadd(open_den, open_num)
 
 
-def closed_loop(frequency, alpha, rho, delay=0.0, fref=F_REF):
+def closed_loop(frequency, alpha, rho, integrator_delay, delay=0.0, fref=F_REF):
     """Complex phi / phi_R at frequency (Hz)."""
-    numerator, characteristic = loop_polynomials(alpha, rho, delay, fref)
+    numerator, characteristic = loop_polynomials(alpha, rho, integrator_delay, delay, fref)
     x = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / fref)
     return P.polyval(x, numerator) / P.polyval(x, characteristic)
 
 
-def poles(alpha, rho, delay=0.0, fref=F_REF):
+def poles(alpha, rho, integrator_delay, delay=0.0, fref=F_REF):
     """Closed-loop poles in z (ascending x coefficients are descending z)."""
-    _, characteristic = loop_polynomials(alpha, rho, delay, fref)
-    return np.roots(characteristic)
+    _, characteristic = loop_polynomials(alpha, rho, integrator_delay, delay, fref)
+    return np.roots(np.trim_zeros(characteristic, "b"))
 
 
-def response(alpha, rho, delay=0.0, fref=F_REF):
+def response(alpha, rho, integrator_delay, delay=0.0, fref=F_REF):
     """-3 dB bandwidth (Hz) and peaking (dB) of the closed loop."""
-    if np.max(np.abs(poles(alpha, rho, delay, fref))) >= 1:
+    if np.max(np.abs(poles(alpha, rho, integrator_delay, delay, fref))) >= 1:
         raise FitError(f"loop unstable at alpha {alpha:g}, rho {rho:g}")
 
     def magnitude(frequency):
-        return np.abs(closed_loop(frequency, alpha, rho, delay, fref))
+        return np.abs(closed_loop(frequency, alpha, rho, integrator_delay, delay, fref))
 
     grid = np.geomspace(1e-5 * fref, 0.5 * fref, 4001)
     values = magnitude(grid)
@@ -149,10 +190,10 @@ def gear_gains(alpha, gear):
 
 
 @functools.lru_cache(maxsize=None)
-def fit(gear, delay=0.0, fref=F_REF):
+def fit(gear, integrator_delay, delay=0.0, fref=F_REF):
     """Gains that put the gear's bandwidth on target at its damping."""
     def error(alpha):
-        return response(*gear_gains(alpha, gear), delay, fref)[0] - gear.bandwidth
+        return response(*gear_gains(alpha, gear), integrator_delay, delay, fref)[0] - gear.bandwidth
 
     low, high = 1e-3, 2e-3
     while error(high) < 0:
@@ -161,96 +202,60 @@ def fit(gear, delay=0.0, fref=F_REF):
             raise FitError(f"{gear.label}: no gain reaches {gear.bandwidth / 1e6:g} MHz")
     alpha = brentq(error, low, high, xtol=1e-9)
     alpha, rho = gear_gains(alpha, gear)
-    bandwidth, peaking = response(alpha, rho, delay, fref)
+    bandwidth, peaking = response(alpha, rho, integrator_delay, delay, fref)
     if peaking > gear.peaking:
         raise FitError(f"{gear.label}: peaking {peaking:.2f} dB above {gear.peaking:g} dB")
     return Gains(gear, alpha, rho, bandwidth, peaking)
 
 
-def fit_all(delay=0.0, fref=F_REF):
-    return [fit(gear, delay, fref) for gear in GEARS]
+def fit_all(integrator_delay, delay=0.0, fref=F_REF):
+    return [fit(gear, integrator_delay, delay, fref) for gear in GEARS]
 
 
 # -----------------------------------------------------------------------------
-# Term encoding
+# Numerators
 # -----------------------------------------------------------------------------
 
-@functools.lru_cache(maxsize=None)
-def signed_digit_table():
-    """Every sum of up to three signed powers of two with distinct shifts.
-
-    Values are sorted and unique, and each keeps its shortest form.
-    """
-    values, forms = [0], [()]
-    for count in range(1, TERMS + 1):
-        for shifts in itertools.combinations(range(MAX_SHIFT, -1, -1), count):
-            for signs in itertools.product((1, -1), repeat=count):
-                values.append(sum(sign << shift for sign, shift in zip(signs, shifts)))
-                forms.append(tuple(zip(signs, shifts)))
-    values = np.array(values, dtype=np.int64)
-    order = np.argsort(values, kind="stable")
-    unique, first = np.unique(values[order], return_index=True)
-    return unique, [forms[order[index]] for index in first]
+def numerator(gain, constants):
+    """NUM of a gain in UI per cycle per UI, so that NUM / gain_count is the
+    coefficient in 2^-COEFF_FRAC fine codes per 1/16 UI of phase error."""
+    if not np.isfinite(gain) or gain <= 0:
+        raise FitError(f"gain {gain!r} is not positive")
+    return round(gain * code_span(constants) / STEPS_PER_UI * 2 ** constants["COEFF_FRAC"])
 
 
-def encode(value):
-    """Three term bytes nearest to value (units of TERM_UNIT)."""
-    table, forms = signed_digit_table()
-    if not np.isfinite(value) or abs(value) > table[-1]:
-        raise FitError(f"coefficient {value:g} is outside the term range")
-    index = int(np.searchsorted(table, value))
-    candidates = [i for i in (index - 1, index) if 0 <= i < len(table)]
-    best = min(candidates, key=lambda i: abs(table[i] - value))
-    terms = [0x80 | (0x40 if sign < 0 else 0) | shift for sign, shift in forms[best]]
-    return terms + [0] * (TERMS - len(terms))
+def numerators(fits, constants):
+    """Numerator names and values: alpha and rho of each gear."""
+    values = {}
+    for gains in fits:
+        values[f"ALPHA_{gains.gear.name.upper()}_NUM"] = numerator(gains.alpha, constants)
+        values[f"RHO_{gains.gear.name.upper()}_NUM"] = numerator(gains.rho, constants)
+    return values
 
 
-def decode(terms):
-    """Value of term bytes in units of TERM_UNIT."""
-    value = 0
-    for term in terms:
-        if term & 0x80:
-            magnitude = 1 << (term & 0x1F)
-            value += -magnitude if term & 0x40 else magnitude
-    return value
-
-
-def normalised(coefficient, k_hz, fref=F_REF):
-    """Coefficient in UI per cycle per UI as TERM_UNIT steps per phi_E step."""
+def gain_count(k_hz, constants, fref=F_REF):
+    """Gain register value for a DCO gain in Hz per fine LSB."""
     if not np.isfinite(k_hz) or k_hz <= 0:
         raise FitError(f"DCO gain {k_hz!r} Hz per LSB is not positive")
-    return coefficient * fref / k_hz / STEPS_PER_UI / TERM_UNIT
-
-
-def term_bytes(k_hz, delay=0.0, fref=F_REF):
-    """Twelve term bytes: alpha_acq, rho_acq, alpha_trk, rho_trk, T0 first."""
-    terms = []
-    for gains in fit_all(delay, fref):
-        terms += encode(normalised(gains.alpha, k_hz, fref))
-        terms += encode(normalised(gains.rho, k_hz, fref))
-    return terms
+    return round(k_hz / fref * code_span(constants))
 
 
 # -----------------------------------------------------------------------------
-# RTL package
+# Gain package
 # -----------------------------------------------------------------------------
 
-def term_text(term):
-    if not term & 0x80:
-        return "off"
-    return f"{'-' if term & 0x40 else '+'}2^{term & 0x1F}"
-
-
-def package_text(delay=0.0, k_hz=K_NOMINAL, fref=F_REF):
+def package_text(delay=0.0, path=PACKAGE, fref=F_REF):
+    constants = package(path)
+    fits = fit_all(constants["INTEGRATOR_DELAY"], delay, fref)
     rule = "// " + "-" * 77
-    fits = fit_all(delay, fref)
-    terms = term_bytes(k_hz, delay, fref)
     lines = [
         rule,
-        "// vintap_gains.svh   loop gains, generated by model/fit_gains.py",
+        "// vintap_gains.svh   loop gain numerators, written by fit_gains.py",
         rule,
-        "// Generated file, do not edit by hand. Rewrite it with",
-        "//   python3 model/fit_gains.py --write rtl/vintap_gains.svh",
+        "// Generated by model/fit_gains.py from the sampled loop as built; do not",
+        "// edit by hand. Rewrite it with",
+        "//   python3 model/fit_gains.py --write rtl/vintap_gains.svh --delay SECONDS",
+        "// where SECONDS is the measured code driver and DAC delay.",
         "",
         "`ifndef VINTAP_GAINS_SVH",
         "`define VINTAP_GAINS_SVH",
@@ -258,58 +263,24 @@ def package_text(delay=0.0, k_hz=K_NOMINAL, fref=F_REF):
         rule,
         "// Fitted gains",
         rule,
-        f"// Sampled loop, latency {LATENCY:g} reference periods plus {delay * 1e9:g} ns of driver",
-        "// and DAC delay. Gains in UI per reference cycle per UI of phase error.",
+        f"// Proportional latency {LATENCY:g} reference periods plus {delay * 1e9:g} ns of driver",
+        f"// and DAC delay, integrator {constants['INTEGRATOR_DELAY']} cycles behind its sample. Gains in UI",
+        "// per reference cycle per UI of phase error.",
         "//",
         "// gear          alpha       rho         bandwidth   peaking",
     ]
     for gains in fits:
         lines.append(f"// {gains.gear.label:<13} {gains.alpha:<11.6f} {gains.rho:<11.4e} "
                      f"{gains.bandwidth / 1e6:5.3f} MHz   {gains.peaking:4.2f} dB")
-    lines.append("")
-    for gains in fits:
-        for name, value in (("ALPHA", gains.alpha), ("RHO", gains.rho)):
-            label = f"{name}_{gains.gear.name.upper()}_PPM"
-            lines.append(f"localparam int {label:<18} = {round(value * 1e6)};")
     lines += [
-        "",
-        rule,
-        f"// Normalised coefficients at K {k_hz / 1e6:g} MHz per fine LSB, f_ref {fref / 1e6:g} MHz",
-        rule,
-        "// Term byte: bit 7 enable, bit 6 negative, bits 4:0 shift s. A term is",
-        "// +-2^s * 2^-14 fine codes per 1/16 UI of phase error, and a coefficient",
-        "// is the sum of its three terms.",
+        "//",
+        "// NUM = round(g * 8 GAIN_CYCLES (GAIN_FINE_HIGH - GAIN_FINE_LOW) / 16 * 2^COEFF_FRAC)",
         "",
     ]
-    index = 0
-    for gains in fits:
-        for name, value in (("ALPHA", gains.alpha), ("RHO", gains.rho)):
-            target = normalised(value, k_hz, fref)
-            group = terms[index:index + TERMS]
-            index += TERMS
-            error = 100 * (decode(group) - target) / target
-            lines.append(f"// {name.lower()} {gains.gear.label}: {target:.1f} wanted, "
-                         f"{decode(group)} encoded ({error:+.2f}%)")
-            for position, term in enumerate(group):
-                label = f"{name}_{gains.gear.name.upper()}_T{position}"
-                lines.append(f"localparam logic [7:0] {label:<12} = 8'h{term:02x};  "
-                             f"// {term_text(term)}")
-            lines.append("")
-    lines.append("`endif")
+    for name, value in numerators(fits, constants).items():
+        lines.append(f"localparam int {name:<13} = {value};")
+    lines += ["", "`endif"]
     return "\n".join(lines) + "\n"
-
-
-def read_package(path):
-    """localparam values of a written package, by name."""
-    values = {}
-    pattern = re.compile(r"^\s*localparam\s+(?:int|logic\s*\[7:0\])\s+(\w+)\s*=\s*"
-                         r"(?:8'h([0-9a-fA-F]+)|(-?\d+))\s*;")
-    for line in Path(path).read_text().splitlines():
-        match = pattern.match(line)
-        if match:
-            name, hexadecimal, decimal = match.groups()
-            values[name] = int(hexadecimal, 16) if hexadecimal else int(decimal)
-    return values
 
 
 # -----------------------------------------------------------------------------
@@ -338,25 +309,28 @@ def delay_seconds(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fit_gains.py",
-                                     description="loop filter gains of the sampled loop")
+                                     description="loop filter gains of the sampled loop as built")
     action = parser.add_mutually_exclusive_group()
     action.add_argument("--write", metavar="SVH", help="write the RTL gain package")
-    action.add_argument("--terms", metavar="K_HZ", type=positive_number,
-                        help="print the 12 term bytes for a DCO gain in Hz per LSB")
+    action.add_argument("--gain-count", metavar="K_HZ", type=positive_number,
+                        help="print the gain register value for a DCO gain in Hz per LSB")
     parser.add_argument("--delay", metavar="SECONDS", type=delay_seconds, default=0.0,
                         help="driver and DAC delay added to the latency")
     options = parser.parse_args(argv)
 
     try:
+        constants = package()
         if options.write:
             Path(options.write).write_text(package_text(options.delay))
-        elif options.terms:
-            for term in term_bytes(options.terms, options.delay):
-                print(term)
+        elif options.gain_count:
+            print(gain_count(options.gain_count, constants))
         else:
-            for gains in fit_all(options.delay):
+            fits = fit_all(constants["INTEGRATOR_DELAY"], options.delay)
+            for gains in fits:
                 print(f"{gains.gear.label:<12} alpha {gains.alpha:.6f}  rho {gains.rho:.4e}  "
                       f"bandwidth {gains.bandwidth / 1e6:.3f} MHz  peaking {gains.peaking:.2f} dB")
+            for name, value in numerators(fits, constants).items():
+                print(f"{name} = {value}")
     except (FitError, OSError) as error:
         print(f"fit_gains: {error}", file=sys.stderr)
         return 1

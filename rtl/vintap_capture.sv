@@ -10,11 +10,21 @@ module vintap_capture
 (
   input  logic                   fref,
   input  logic                   rst_n,
-  input  logic                   history_clear,
+  input  logic                   step,
+  input  logic                   word_rate,
+  input  logic [3:0]             word,
   input  logic [7:0]             phase,
   input  logic [4:0]             count,
   output logic [PHASE_WIDTH-1:0] rv,
-  output logic [7:0]             bubbles
+  output logic [PHASE_WIDTH-1:0] predicted,
+  output logic [2:0]             segment,
+  output logic [7:0]             edge_mark,
+  output logic [4:0]             count_held,
+  output logic                   take_low,
+  output logic [7:0]             take_low_of,
+  output logic                   trusted,
+  output logic                   clean,
+  output logic [5:0]             bubbles
 );
 
   // ---------------------------------------------------------------------------
@@ -22,8 +32,7 @@ module vintap_capture
   // ---------------------------------------------------------------------------
 
   // The samplers settle 3 ns after the FREF rising edge, which leaves 2 ns to
-  // the falling edge. Code and count are therefore registered as they come,
-  // and everything below runs in the following full period.
+  // the falling edge, so code and count are registered as they come.
   logic [7:0] code_in;
   logic [4:0] count_in;
 
@@ -31,85 +40,75 @@ module vintap_capture
   // Sampler code
   // ---------------------------------------------------------------------------
 
-  logic [7:0] edge_mark;
-  logic [2:0] edge_code;
-  logic       clean;
-
-  logic [2:0] window_ones [8];
-  logic [2:0] window_code;
-  logic [2:0] best_ones;
-  logic [2:0] segment;
-
-  // run of ones ending at bit k
+  // falling end of the run of ones
   always_comb begin
-    edge_code = '0;
-    for (int j = 0; j < 8; j++) begin
+    for (int j = 0; j < 8; j++)
       edge_mark[j] = code_in[j] & ~code_in[(j + 1) % 8];
-      if (edge_mark[j])
-        edge_code = 3'(j);
+  end
+
+  assign clean   = (edge_mark != '0) && ((edge_mark & (edge_mark - 8'd1)) == '0);
+  assign segment = {edge_mark[4] | edge_mark[5] | edge_mark[6] | edge_mark[7],
+                    edge_mark[2] | edge_mark[3] | edge_mark[6] | edge_mark[7],
+                    edge_mark[1] | edge_mark[3] | edge_mark[5] | edge_mark[7]};
+
+  // ---------------------------------------------------------------------------
+  // Count choice
+  // ---------------------------------------------------------------------------
+
+  // The count is one too high when FREF came after the retime edge. Inside
+  // the ambiguity window the candidate nearest the prediction is taken,
+  // elsewhere and while the prediction is not trusted the fixed rule. The
+  // choice is formed for every sampler edge from registers, and the edge
+  // found in the code picks one.
+  logic [2:0] untrusted;
+  logic [4:0] count_lead;
+  logic [2:0] low_from_lead;
+
+  assign trusted    = !untrusted[1] && !untrusted[2];
+  assign count_lead = count_in - predicted[8:4];
+
+  // low when the count leads the predicted integer part by 1 to 15
+  for (genvar d = 0; d < 3; d++) begin : lead
+    logic [4:0] lead;
+    assign lead             = count_lead - 5'(d - 1);
+    assign low_from_lead[d] = (lead != 5'd0) && !lead[4];
+  end
+
+  // The predicted integer part is the prediction less the sampled fraction,
+  // rounded. Ties between the two candidates take the fixed rule.
+  for (genvar e = 0; e < 8; e++) begin : edge_choice
+    if (e >= RETIME_CODE - 1 && e <= RETIME_CODE + 1) begin : window
+      logic signed [3:0] fraction_lead;
+      logic              tie;
+      logic              predicted_low;
+      assign fraction_lead  = $signed({1'b0, predicted[3:1]}) - $signed(4'(e));
+      assign tie            = (fraction_lead == 4'sd4) || (fraction_lead == -4'sd4);
+      assign predicted_low  = (fraction_lead > 4'sd4)  ? low_from_lead[2]
+                            : (fraction_lead < -4'sd4) ? low_from_lead[0]
+                            :                            low_from_lead[1];
+      assign take_low_of[e] = (trusted && !tie) ? predicted_low : (e >= RETIME_CODE);
+    end else begin : fixed
+      assign take_low_of[e] = e >= RETIME_CODE;
     end
   end
 
-  assign clean = (edge_mark != '0) && ((edge_mark & (edge_mark - 8'd1)) == '0);
+  assign take_low = |(edge_mark & take_low_of);
 
-  // A bubbled code takes the four-bit window with the most ones. Ties go to
-  // the lowest window, so an all-zero or all-one code still decodes.
-  always_comb begin
-    window_code = '0;
-    best_ones   = '0;
-    for (int c = 0; c < 8; c++) begin
-      window_ones[c] = 3'(code_in[c]) + 3'(code_in[(c + 7) % 8])
-                     + 3'(code_in[(c + 6) % 8]) + 3'(code_in[(c + 5) % 8]);
-      if (c == 0 || window_ones[c] > best_ones) begin
-        window_code = 3'(c);
-        best_ones   = window_ones[c];
-      end
-    end
-  end
-
-  assign segment = clean ? edge_code : window_code;
+  // a bubbled code takes the prediction
+  assign rv         = clean ? {count_in - 5'(take_low), segment, 1'b0} : predicted;
+  assign count_held = count_in;
 
   // ---------------------------------------------------------------------------
-  // Integer part
+  // Prediction
   // ---------------------------------------------------------------------------
 
-  logic [PHASE_WIDTH-1:0] rv_prev;
-  logic [PHASE_WIDTH-1:0] rv_prev2;
-  logic [PHASE_WIDTH-1:0] predicted;
-  logic [PHASE_WIDTH-1:0] candidate_high;
-  logic [PHASE_WIDTH-1:0] offset;
-  logic [1:0]             history;
-  logic                   trusted;
-  logic                   in_window;
-  logic                   take_low;
+  // In the loop the DCO runs at N times FREF, so the next phase is this one
+  // plus N. Open loop it is this one plus the last increment. A reference
+  // step must not be extrapolated, because it would read as two UI.
+  logic [PHASE_WIDTH-1:0] rv_previous;
+  logic [PHASE_WIDTH-1:0] predicted_next;
 
-  assign candidate_high = {count_in, segment, 1'b0};
-  assign predicted      = (rv_prev << 1) - rv_prev2;
-  assign offset         = candidate_high - predicted;
-
-  // The counter and the retime flop are clocked through the clock buffer,
-  // so the retiming edge sits at 1/2 UI plus that delay in sampler phase,
-  // a different share of the period at every frequency and corner. The
-  // window therefore runs from one code below RETIME_CODE to the top code.
-  assign in_window      = segment >= RETIME_CODE - 3'd1;
-
-  // The prediction needs two captures a full period apart from a running
-  // DCO. The history is cleared while the DCO is off, and the first capture
-  // after it starts has seen only half a period, so the fixed rule is used
-  // for three captures.
-  assign trusted = history == 2'd3;
-
-  // The low candidate sits 16 steps below the high one, so it is the nearer
-  // one on the 32 UI circle when the high one is 9 to 263 steps above the
-  // prediction. Ties at 8 and 264 fall back to the fixed rule.
-  always_comb begin
-    if (in_window && trusted && offset != 9'd8 && offset != 9'd264)
-      take_low = (offset > 9'd8) && (offset < 9'd264);
-    else
-      take_low = segment >= RETIME_CODE;
-  end
-
-  assign rv = {count_in - 5'(take_low), segment, 1'b0};
+  assign predicted_next = word_rate ? rv + {1'b0, word, 4'd0} : (rv << 1) - rv_previous;
 
   // ---------------------------------------------------------------------------
   // Registers
@@ -117,25 +116,24 @@ module vintap_capture
 
   always_ff @(negedge fref or negedge rst_n) begin
     if (!rst_n) begin
-      code_in  <= '0;
-      count_in <= '0;
-      rv_prev  <= '0;
-      rv_prev2 <= '0;
-      history  <= '0;
-      bubbles  <= '0;
+      code_in     <= '0;
+      count_in    <= '0;
+      rv_previous <= '0;
+      predicted   <= '0;
+      untrusted   <= '1;
+      bubbles     <= '0;
     end else begin
-      code_in  <= phase;
-      count_in <= count;
-      rv_prev  <= rv;
-      rv_prev2 <= rv_prev;
+      code_in     <= phase;
+      count_in    <= count;
+      rv_previous <= rv;
+      predicted   <= predicted_next;
 
-      if (history_clear)
-        history <= '0;
-      else if (!trusted)
-        history <= history + 2'd1;
+      // the two captures after a step are not trusted
+      untrusted   <= {untrusted[1:0], step};
 
-      if (!clean && (bubbles != 8'hFF))
-        bubbles <= bubbles + 8'd1;
+      // a stopped DCO leaves a flat code, which is not counted
+      if (!clean && code_in != '0 && code_in != '1 && bubbles != '1)
+        bubbles <= bubbles + 6'd1;
     end
   end
 

@@ -18,7 +18,9 @@ module vintap_capture_cosim (
   logic [14:0] inputs;
   logic [8:0]  rv;
   logic [1:0]  reset_pipe;
-  logic [7:0]  bubbles;
+  logic [8:0]  predicted;
+  logic        clean;
+  logic [5:0]  bubbles;
 
   for (genvar b = 0; b < 15; b++) begin : input_bits
     assign inputs[b] = din[b] === 1'b1;
@@ -36,14 +38,19 @@ module vintap_capture_cosim (
       reset_pipe <= {reset_pipe[0], 1'b1};
   end
 
+  // open loop, so the prediction extrapolates the last increment
   vintap_capture capture (
     .fref          (inputs[0]),
-    .rst_n         (reset_pipe[1]),
-    .history_clear (1'b0),
-    .phase         (inputs[9:2]),
-    .count         (inputs[14:10]),
-    .rv            (rv),
-    .bubbles       (bubbles)
+    .rst_n     (reset_pipe[1]),
+    .step      (1'b0),
+    .word_rate (1'b0),
+    .word      (4'd0),
+    .phase     (inputs[9:2]),
+    .count     (inputs[14:10]),
+    .rv        (rv),
+    .predicted (predicted),
+    .clean     (clean),
+    .bubbles   (bubbles)
   );
 
 endmodule

@@ -12,17 +12,17 @@
 // registers.
 module vintap_logic_cosim (
   input  logic [0:26] din,
-  output logic [0:31] dout
+  output logic [0:32] dout
 );
 
   logic [26:0] inputs;
-  logic [31:0] outputs;
+  logic [32:0] outputs;
 
   for (genvar b = 0; b < 27; b++) begin : input_bits
     assign inputs[b] = din[b] === 1'b1;
   end
 
-  for (genvar b = 0; b < 32; b++) begin : output_bits
+  for (genvar b = 0; b < 33; b++) begin : output_bits
     assign dout[b] = outputs[b];
   end
 
@@ -34,14 +34,14 @@ module vintap_logic_cosim (
     .reg_addr    (inputs[17:15]),
     .reg_wdata   (inputs[25:18]),
     .reg_we      (inputs[26]),
-    .reg_rdata   (outputs[22:15]),
-    .band        (outputs[4:0]),
-    .fine        (outputs[11:5]),
-    .dco_en      (outputs[12]),
-    .lock        (outputs[13]),
-    .cal_fail    (outputs[14]),
-    .phase_error (outputs[30:23]),
-    .gear        (outputs[31])
+    .reg_rdata   (outputs[23:16]),
+    .band        (outputs[5:0]),
+    .fine        (outputs[12:6]),
+    .dco_en      (outputs[13]),
+    .lock        (outputs[14]),
+    .cal_fail    (outputs[15]),
+    .phase_error (outputs[31:24]),
+    .gear        (outputs[32])
   );
 
 endmodule

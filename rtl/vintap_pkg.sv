@@ -11,28 +11,63 @@ package vintap_pkg;
   // Phase words
   // ---------------------------------------------------------------------------
 
-  // 5 integer bits and 4 fractional bits of a DCO period, modulo 32 UI
-  localparam int         PHASE_WIDTH  = 9;
+  // 5 integer and 4 fractional bits of a DCO period, modulo 32 UI
+  localparam int PHASE_WIDTH        = 9;
 
-  // sampler code of the retiming edge without clock-buffer delay; the
-  // ambiguity window runs from one code below it to the top code
-  localparam logic [2:0] RETIME_CODE  = 3'd4;
+  // |p| limit of the filter input in 1/16 UI, so p fits 6 bits
+  localparam int PHI_CLIP           = 31;
+
+  // sampler code at which the retime flop takes FREF
+  localparam int RETIME_CODE        = 4;
 
   // ---------------------------------------------------------------------------
-  // Sequencer and gears
+  // Filter words
   // ---------------------------------------------------------------------------
 
-  localparam int         BIAS_CYCLES  = 50;
-  // 16 cycles shift before the acquisition integrator has settled
-  localparam int         GEAR_CYCLES  = 48;
-  localparam int         GEAR_WINDOW  = 3;      // |phi_E| in 1/16 UI
+  // Coefficients are in 2^-COEFF_FRAC fine codes per 1/16 UI. The integrator
+  // reaches the code INTEGRATOR_DELAY cycles after its sample.
+  localparam int COEFF_FRAC         = 12;
+  localparam int INTEGRATOR_DELAY   = 2;
 
-  // codes 2 and 3 are kept for band search and gain measurement
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+
+  // A trial counts BAND_TRIAL_CYCLES increments from the cycle that lies
+  // BAND_SETTLE_CYCLES after a band or code change, and is judged two cycles
+  // after its last increment. GAIN counts GAIN_CYCLES the same way.
+  localparam int BIAS_CYCLES        = 50;
+  localparam int BAND_BITS          = 6;
+  localparam int BAND_TRIAL_CYCLES  = 8;
+  localparam int BAND_SETTLE_CYCLES = 4;
+  localparam int BAND_START         = 32;
+  localparam int FINE_START         = 64;
+  localparam int GAIN_CYCLES        = 24;
+  localparam int GAIN_FINE_LOW      = 32;
+  localparam int GAIN_FINE_HIGH     = 96;
+  localparam int GAIN_COUNT_MIN     = 24;
+  localparam int GAIN_COUNT_MAX     = 240;
+  localparam int DIVIDE_CYCLES      = 16;
+
+  // windows and limits in 1/16 UI
+  localparam int GEAR_CYCLES        = 48;
+  localparam int GEAR_WINDOW        = 3;
+  localparam int LOCK_CYCLES        = 32;
+  localparam int LOCK_WINDOW        = 3;
+  localparam int UNLOCK_CYCLES      = 16;
+  localparam int UNLOCK_WINDOW      = 8;
+  localparam int UNLOCK_LIMIT       = 32;
+  localparam int RAIL_CYCLES        = 16;
+  localparam int RESTART_LIMIT      = 3;
+
   typedef enum logic [3:0] {
     STATE_IDLE    = 4'd0,
     STATE_BIAS    = 4'd1,
+    STATE_BAND    = 4'd2,
+    STATE_GAIN    = 4'd3,
     STATE_ACQUIRE = 4'd4,
     STATE_TRACK   = 4'd5,
+    STATE_DIVIDE  = 4'd6,
     STATE_FAIL    = 4'd15
   } state_t;
 
@@ -47,78 +82,79 @@ package vintap_pkg;
   localparam logic [2:0] ADDR_FINE    = 3'd4;
   localparam logic [2:0] ADDR_GAIN    = 3'd5;
   localparam logic [2:0] ADDR_TEST    = 3'd6;
-  localparam logic [2:0] ADDR_COEFF   = 3'd7;
+  localparam logic [2:0] ADDR_RESTART = 3'd7;
 
-  localparam logic [3:0] WORD_MIN     = 4'd4;
-  localparam logic [3:0] WORD_MAX     = 4'd8;
-  localparam logic [3:0] WORD_RESET   = 4'd8;
-  localparam logic [4:0] BAND_RESET   = 5'd16;
-  localparam logic [6:0] FINE_RESET   = 7'd64;
-  localparam logic [7:0] GAIN_RESET   = 8'd0;
+  localparam int WORD_MIN           = 4;
+  localparam int WORD_MAX           = 8;
+  localparam int WORD_RESET         = 8;
+  localparam int GAIN_RESET         = 77;
 
   // ---------------------------------------------------------------------------
-  // Filter gains
+  // Gain numerators
   // ---------------------------------------------------------------------------
 
-  // Each gain is three term bytes: bit 7 enable, bit 6 negative, bits 4:0 the
-  // shift s. A term is worth 2^s units of 2^-14 fine codes per 1/16 UI of phi_E.
+  // Each coefficient is NUM / gain_count, rounded half up, in 2^-COEFF_FRAC
+  // fine codes per 1/16 UI.
   `include "vintap_gains.svh"
 
-  localparam int         FINE_FRAC       = 14;
-  localparam int         COEFF_BYTES     = 12;
-  localparam int         ALPHA_ACQ       = 0;
-  localparam int         RHO_ACQ         = 3;
-  localparam int         ALPHA_TRK       = 6;
-  localparam int         RHO_TRK         = 9;
-
-  localparam logic [8*COEFF_BYTES-1:0] COEFF_RESET = {
-    RHO_TRK_T2,   RHO_TRK_T1,   RHO_TRK_T0,
-    ALPHA_TRK_T2, ALPHA_TRK_T1, ALPHA_TRK_T0,
-    RHO_ACQ_T2,   RHO_ACQ_T1,   RHO_ACQ_T0,
-    ALPHA_ACQ_T2, ALPHA_ACQ_T1, ALPHA_ACQ_T0
-  };
-
-  // Shifts above 20 are taken as 20. That is 64 codes per 1/16 UI, far above
-  // any loop gain, and it keeps every sum exact in 33 bits.
-  localparam int         SHIFT_LIMIT     = 20;
-  localparam int         TERM_WIDTH      = PHASE_WIDTH + SHIFT_LIMIT + 1;
-  localparam int         SUM_WIDTH       = TERM_WIDTH + 3;
-
-  // The level holds fine_start + I + 1/2 code and saturates at -128 and
-  // +256 codes, well outside the 0 to 127 output range.
-  localparam int         LEVEL_WIDTH     = 9 + FINE_FRAC;
-  localparam logic signed [SUM_WIDTH-1:0] LEVEL_LOW  = -(SUM_WIDTH'(1) <<< (FINE_FRAC + 7));
-  localparam logic signed [SUM_WIDTH-1:0] LEVEL_HIGH =  (SUM_WIDTH'(1) <<< (FINE_FRAC + 8)) - 1;
+  localparam int NUM_WIDTH          = 21;
 
   // ---------------------------------------------------------------------------
-  // Shift-add arithmetic
+  // Filter arithmetic
   // ---------------------------------------------------------------------------
 
-  function automatic logic signed [TERM_WIDTH-1:0] gain_term(
-    input logic        [7:0]             code,
-    input logic signed [PHASE_WIDTH-1:0] phi
-  );
-    logic signed [TERM_WIDTH-1:0] value;
-    logic        [4:0]            shift;
-    shift = (code[4:0] > 5'(SHIFT_LIMIT)) ? 5'(SHIFT_LIMIT) : code[4:0];
-    value = {{(TERM_WIDTH-PHASE_WIDTH){phi[PHASE_WIDTH-1]}}, phi};
-    value = value <<< shift;
-    if (!code[7])
-      value = '0;
-    else if (code[6])
-      value = -value;
-    return value;
+  localparam int SUM_BITS           = 24;
+
+  // carry-save step: sum row, then carry row
+  function automatic logic [2*SUM_BITS-1:0] compress(input logic [SUM_BITS-1:0] a,
+                                                     input logic [SUM_BITS-1:0] b,
+                                                     input logic [SUM_BITS-1:0] c);
+    return {(a & b | a & c | b & c) << 1, a ^ b ^ c};
   endfunction
 
-  function automatic logic signed [LEVEL_WIDTH-1:0] saturate_level(
-    input logic signed [SUM_WIDTH-1:0] value
-  );
-    if (value > LEVEL_HIGH)
-      return LEVEL_HIGH[LEVEL_WIDTH-1:0];
-    else if (value < LEVEL_LOW)
-      return LEVEL_LOW[LEVEL_WIDTH-1:0];
-    else
-      return value[LEVEL_WIDTH-1:0];
+  // Kogge-Stone sum, written out so that synthesis keeps the log-depth carry
+  function automatic logic [SUM_BITS-1:0] fast_sum(input logic [SUM_BITS-1:0] a,
+                                                   input logic [SUM_BITS-1:0] b);
+    logic [SUM_BITS-1:0] generate_bits;
+    logic [SUM_BITS-1:0] propagate_bits;
+    logic [SUM_BITS-1:0] carry_generate;
+    logic [SUM_BITS-1:0] carry_propagate;
+    generate_bits   = a & b;
+    propagate_bits  = a ^ b;
+    carry_generate  = generate_bits;
+    carry_propagate = propagate_bits;
+    for (int span = 1; span < SUM_BITS; span = span * 2) begin
+      carry_generate  = carry_generate | (carry_propagate & (carry_generate << span));
+      carry_propagate = carry_propagate & ((carry_propagate << span) | ((SUM_BITS'(1) << span) - 1'b1));
+    end
+    return propagate_bits ^ (carry_generate << 1);
+  endfunction
+
+  // a - b in the same form, with a borrow-free flag: no_borrow is a >= b
+  function automatic logic [SUM_BITS:0] fast_difference(input logic [SUM_BITS-1:0] a,
+                                                        input logic [SUM_BITS-1:0] b);
+    logic [SUM_BITS-1:0] generate_bits;
+    logic [SUM_BITS-1:0] propagate_bits;
+    logic [SUM_BITS-1:0] carry_generate;
+    logic [SUM_BITS-1:0] carry_propagate;
+    logic [SUM_BITS:0]   carry;
+    generate_bits   = a & ~b;
+    propagate_bits  = a ^ ~b;
+    carry_generate  = generate_bits;
+    carry_propagate = propagate_bits;
+    for (int span = 1; span < SUM_BITS; span = span * 2) begin
+      carry_generate  = carry_generate | (carry_propagate & (carry_generate << span));
+      carry_propagate = carry_propagate & ((carry_propagate << span) | ((SUM_BITS'(1) << span) - 1'b1));
+    end
+    carry = {carry_generate | carry_propagate, 1'b1};
+    return {carry[SUM_BITS], propagate_bits ^ carry[SUM_BITS-1:0]};
+  endfunction
+
+  function automatic logic [SUM_BITS-1:0] fast_minus(input logic [SUM_BITS-1:0] a,
+                                                     input logic [SUM_BITS-1:0] b);
+    logic [SUM_BITS:0] difference;
+    difference = fast_difference(a, b);
+    return difference[SUM_BITS-1:0];
   endfunction
 
 endpackage

@@ -8,98 +8,115 @@
 module vintap_regs
   import vintap_pkg::*;
 (
-  input  logic                     fref,
-  input  logic                     rst_n,
+  input  logic       fref,
+  input  logic       rst_n,
 
-  input  logic [2:0]               reg_addr,
-  input  logic [7:0]               reg_wdata,
-  input  logic                     reg_we,
-  output logic [7:0]               reg_rdata,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
 
-  input  logic                     lock,
-  input  logic                     cal_fail,
-  input  logic                     gear,
-  input  logic [3:0]               state,
-  input  logic [4:0]               band_active,
-  input  logic [6:0]               fine_active,
+  input  logic       lock,
+  input  logic       cal_fail,
+  input  logic       gear,
+  input  logic [3:0] state,
+  input  logic [5:0] band_active,
+  input  logic [6:0] fine_active,
+  input  logic [7:0] gain_active,
+  input  logic [1:0] restarts,
+  input  logic [5:0] bubbles,
 
-  output logic                     enable,
-  output logic                     restart,
-  output logic [3:0]               word,
-  output logic                     word_changed,
-  output logic [4:0]               band_preset,
-  output logic [6:0]               fine_preset,
-  output logic [7:0]               gain,
-  output logic                     preset_mode,
-  output logic                     start_track,
-  output logic                     hold_gear,
-  output logic                     oscillator_on,
-  output logic [8*COEFF_BYTES-1:0] coefficients
+  output logic       enable,
+  output logic       restart,
+  output logic [3:0] word,
+  output logic       word_changed,
+  output logic [5:0] band_preset,
+  output logic [6:0] fine_preset,
+  output logic       gain_write,
+  output logic [7:0] gain_preset,
+  output logic       preset_mode,
+  output logic       start_track,
+  output logic       hold_gear,
+  output logic       oscillator_on
 );
 
   logic       word_error;
-  logic [3:0] pointer;
   logic       word_legal;
+  logic [2:0] address;
+  logic [7:0] data;
+  logic       write;
 
-  assign word_legal = (reg_wdata[3:0] >= WORD_MIN) && (reg_wdata[3:0] <= WORD_MAX);
+  assign word_legal = (data >= 8'(WORD_MIN)) && (data <= 8'(WORD_MAX));
 
   // ---------------------------------------------------------------------------
   // Writes
   // ---------------------------------------------------------------------------
 
+  // The bus is registered as it comes and written a cycle later, so no
+  // decoding sits between the pins and the first registers.
   always_ff @(negedge fref or negedge rst_n) begin
     if (!rst_n) begin
-      enable       <= 1'b0;
-      restart      <= 1'b0;
-      word         <= WORD_RESET;
-      word_changed <= 1'b0;
-      word_error   <= 1'b0;
-      band_preset  <= BAND_RESET;
-      fine_preset  <= FINE_RESET;
-      gain         <= GAIN_RESET;
-      preset_mode  <= 1'b0;
-      start_track  <= 1'b0;
-      hold_gear    <= 1'b0;
+      address <= '0;
+      data    <= '0;
+      write   <= 1'b0;
+    end else begin
+      address <= reg_addr;
+      data    <= reg_wdata;
+      write   <= reg_we;
+    end
+  end
+
+  always_ff @(negedge fref or negedge rst_n) begin
+    if (!rst_n) begin
+      enable        <= 1'b0;
+      restart       <= 1'b0;
+      word          <= 4'(WORD_RESET);
+      word_changed  <= 1'b0;
+      word_error    <= 1'b0;
+      band_preset   <= 6'(BAND_START);
+      fine_preset   <= 7'(FINE_START);
+      gain_write    <= 1'b0;
+      gain_preset   <= 8'(GAIN_RESET);
+      preset_mode   <= 1'b0;
+      start_track   <= 1'b0;
+      hold_gear     <= 1'b0;
       oscillator_on <= 1'b0;
-      pointer      <= '0;
-      coefficients <= COEFF_RESET;
     end else begin
       restart      <= 1'b0;
       word_changed <= 1'b0;
+      gain_write   <= 1'b0;
 
-      if (reg_we) begin
-        case (reg_addr)
+      if (write) begin
+        case (address)
           ADDR_CONTROL: begin
-            enable  <= reg_wdata[0];
-            restart <= reg_wdata[1];
+            enable  <= data[0];
+            restart <= data[1];
           end
 
-          // refused words leave N alone and raise word_error
+          // a refused word leaves N and the loop alone
           ADDR_WORD: begin
             if (word_legal) begin
-              word         <= reg_wdata[3:0];
-              word_changed <= reg_wdata[3:0] != word;
+              word         <= data[3:0];
+              word_changed <= data[3:0] != word;
               word_error   <= 1'b0;
             end else begin
               word_error   <= 1'b1;
             end
           end
 
-          ADDR_BAND: band_preset <= reg_wdata[4:0];
-          ADDR_FINE: fine_preset <= reg_wdata[6:0];
-          ADDR_GAIN: gain        <= reg_wdata;
+          ADDR_BAND: band_preset <= data[5:0];
+          ADDR_FINE: fine_preset <= data[6:0];
 
-          ADDR_TEST: begin
-            preset_mode   <= reg_wdata[0];
-            start_track   <= reg_wdata[1];
-            hold_gear     <= reg_wdata[2];
-            oscillator_on <= reg_wdata[3];
-            pointer       <= '0;
+          ADDR_GAIN: begin
+            gain_write  <= 1'b1;
+            gain_preset <= data;
           end
 
-          ADDR_COEFF: begin
-            coefficients[8*pointer +: 8] <= reg_wdata;
-            pointer <= (pointer == 4'(COEFF_BYTES - 1)) ? '0 : pointer + 4'd1;
+          ADDR_TEST: begin
+            preset_mode   <= data[0];
+            start_track   <= data[1];
+            hold_gear     <= data[2];
+            oscillator_on <= data[3];
           end
 
           default: ;
@@ -117,11 +134,11 @@ module vintap_regs
       ADDR_CONTROL: reg_rdata = {6'd0, restart, enable};
       ADDR_WORD:    reg_rdata = {4'd0, word};
       ADDR_STATUS:  reg_rdata = {state, gear, word_error, cal_fail, lock};
-      ADDR_BAND:    reg_rdata = {3'd0, band_active};
+      ADDR_BAND:    reg_rdata = {2'd0, band_active};
       ADDR_FINE:    reg_rdata = {1'b0, fine_active};
-      ADDR_GAIN:    reg_rdata = gain;
+      ADDR_GAIN:    reg_rdata = gain_active;
       ADDR_TEST:    reg_rdata = {4'd0, oscillator_on, hold_gear, start_track, preset_mode};
-      default:      reg_rdata = coefficients[8*pointer +: 8];
+      default:      reg_rdata = {restarts, bubbles};
     endcase
   end
 

@@ -2,7 +2,7 @@
 * dco_core.spice  four-stage CML ring oscillator with band bank and fine DAC
 * -----------------------------------------------------------------------------
 
-.subckt dco_core en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 vbn vbd
+.subckt dco_core en b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 vbn vbd
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 cka_p cka_n ckb_p ckb_n VDD VSS
 
 * -----------------------------------------------------------------------------
@@ -21,61 +21,17 @@ xstage3  p2 n2 p3 n3 vbn vfine vlatch VDD VSS cml_stage
 * Band bank
 * -----------------------------------------------------------------------------
 
-* node p0
-xband_p0_0  p0 b0 VSS band_cell m=1
-xband_p0_1  p0 b1 VSS band_cell m=2
-xband_p0_2  p0 b2 VSS band_cell m=4
-xband_p0_3  p0 b3 VSS band_cell m=8
-xband_p0_4  p0 b4 VSS band_cell m=16
+* band = {b5..b0} adds that many MIM units to every ring node, so the
+* frequency falls monotonically with the code. b5 is the coarse range.
 
-* node p1
-xband_p1_0  p1 b0 VSS band_cell m=1
-xband_p1_1  p1 b1 VSS band_cell m=2
-xband_p1_2  p1 b2 VSS band_cell m=4
-xband_p1_3  p1 b3 VSS band_cell m=8
-xband_p1_4  p1 b4 VSS band_cell m=16
-
-* node p2
-xband_p2_0  p2 b0 VSS band_cell m=1
-xband_p2_1  p2 b1 VSS band_cell m=2
-xband_p2_2  p2 b2 VSS band_cell m=4
-xband_p2_3  p2 b3 VSS band_cell m=8
-xband_p2_4  p2 b4 VSS band_cell m=16
-
-* node p3
-xband_p3_0  p3 b0 VSS band_cell m=1
-xband_p3_1  p3 b1 VSS band_cell m=2
-xband_p3_2  p3 b2 VSS band_cell m=4
-xband_p3_3  p3 b3 VSS band_cell m=8
-xband_p3_4  p3 b4 VSS band_cell m=16
-
-* node n0
-xband_n0_0  n0 b0 VSS band_cell m=1
-xband_n0_1  n0 b1 VSS band_cell m=2
-xband_n0_2  n0 b2 VSS band_cell m=4
-xband_n0_3  n0 b3 VSS band_cell m=8
-xband_n0_4  n0 b4 VSS band_cell m=16
-
-* node n1
-xband_n1_0  n1 b0 VSS band_cell m=1
-xband_n1_1  n1 b1 VSS band_cell m=2
-xband_n1_2  n1 b2 VSS band_cell m=4
-xband_n1_3  n1 b3 VSS band_cell m=8
-xband_n1_4  n1 b4 VSS band_cell m=16
-
-* node n2
-xband_n2_0  n2 b0 VSS band_cell m=1
-xband_n2_1  n2 b1 VSS band_cell m=2
-xband_n2_2  n2 b2 VSS band_cell m=4
-xband_n2_3  n2 b3 VSS band_cell m=8
-xband_n2_4  n2 b4 VSS band_cell m=16
-
-* node n3
-xband_n3_0  n3 b0 VSS band_cell m=1
-xband_n3_1  n3 b1 VSS band_cell m=2
-xband_n3_2  n3 b2 VSS band_cell m=4
-xband_n3_3  n3 b3 VSS band_cell m=8
-xband_n3_4  n3 b4 VSS band_cell m=16
+xband_p0  p0 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_p1  p1 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_p2  p2 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_p3  p3 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_n0  n0 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_n1  n1 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_n2  n2 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_n3  n3 b0 b1 b2 b3 b4 b5 VSS band_cell
 
 * -----------------------------------------------------------------------------
 * Tap buffers

@@ -2,8 +2,8 @@
 * vintap_analog.spice   analog top of the VINTAP clock generator
 * -----------------------------------------------------------------------------
 
-.subckt vintap_analog fref en_in bi0 bi1 bi2 bi3 bi4 fi0 fi1 fi2 fi3 fi4 fi5 fi6
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 clk_out VDD VSS
+.subckt vintap_analog fref en_in bi0 bi1 bi2 bi3 bi4 bi5 fi0 fi1 fi2 fi3 fi4 fi5
++ fi6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt0 cnt1 cnt2 cnt3 cnt4 clk_out VDD VSS
 
 * Code drivers
 xen  en_in VSS VSS VDD VDD en sky130_fd_sc_hd__buf_2
@@ -12,6 +12,7 @@ xb1  bi1   VSS VSS VDD VDD b1 sky130_fd_sc_hd__buf_2
 xb2  bi2   VSS VSS VDD VDD b2 sky130_fd_sc_hd__buf_2
 xb3  bi3   VSS VSS VDD VDD b3 sky130_fd_sc_hd__buf_2
 xb4  bi4   VSS VSS VDD VDD b4 sky130_fd_sc_hd__buf_2
+xb5  bi5   VSS VSS VDD VDD b5 sky130_fd_sc_hd__buf_2
 xf0  fi0   VSS VSS VDD VDD f0 sky130_fd_sc_hd__buf_2
 xf1  fi1   VSS VSS VDD VDD f1 sky130_fd_sc_hd__buf_2
 xf2  fi2   VSS VSS VDD VDD f2 sky130_fd_sc_hd__buf_2
@@ -22,7 +23,7 @@ xf6  fi6   VSS VSS VDD VDD f6 sky130_fd_sc_hd__buf_2
 
 * Bias and oscillator
 xbias en vbn vbd VDD VSS bias_gen
-xdco en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 vbn vbd
+xdco en b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 vbn vbd
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 cka_p cka_n ckb_p ckb_n VDD VSS dco_core
 
 * Detector
@@ -33,5 +34,5 @@ xdetector fref ckb_p ckb_n vbn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 xclk_out cka_p cka_n vbn clk_out VDD VSS clock_buffer
 
 * Wire loads
-xwires b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 en vbn VSS wires_top
+xwires b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 en vbn VSS wires_top
 .ends vintap_analog

@@ -22,9 +22,20 @@ xs7 fref_i tap7 tap3 ph7 VDD VSS phase_sampler
 xclock   ck_p ck_n vbn dclk VDD VSS clock_buffer
 xdclk_b  dclk VSS VSS VDD VDD dclk_b sky130_fd_sc_hd__inv_2
 
+* Reference replica of the counter clock path
+* FREF reaches the retime flop through the same buffer and inverter as the
+* counter clock, so the retiming edge keeps its place in sampler phase (code 4)
+* at every DCO frequency and corner. The inputs are crossed so that every
+* stage switches in the same direction as on the dclk_b rising edge.
+* inv_2 gives the complement for the preamplifier, and the second inv_2 is
+* the cell of xdclk_b.
+xfref_b   fref_i VSS VSS VDD VDD fref_b sky130_fd_sc_hd__inv_2
+xreplica  fref_b fref_i vbn replica VDD VSS replica_buffer
+xfref_r   replica VSS VSS VDD VDD fref_r sky130_fd_sc_hd__inv_2
+
 * Edge count and retiming
 xcount  dclk c0 c1 c2 c3 c4 VDD VSS edge_counter
-xretime fref_i dclk_b ckr VDD VSS retime_flop
+xretime fref_r dclk_b ckr VDD VSS retime_flop
 xr0 c0 ckr cnt0 VDD VSS retime_flop
 xr1 c1 ckr cnt1 VDD VSS retime_flop
 xr2 c2 ckr cnt2 VDD VSS retime_flop
@@ -34,5 +45,5 @@ xr4 c4 ckr cnt4 VDD VSS retime_flop
 * Wire loads
 xwires fref_i dclk dclk_b ckr c0 c1 c2 c3 c4 cnt0 cnt1 cnt2 cnt3 cnt4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ VSS wires_detector
++ fref_b replica fref_r VSS wires_detector
 .ends vintap_detector

@@ -2,7 +2,7 @@
 * wires_top.spice   estimated wire loads of the analog top
 * -----------------------------------------------------------------------------
 
-.subckt wires_top b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 en vbn VSS
+.subckt wires_top b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 en vbn VSS
 
 * Code lines from the drivers
 Cb0  b0  VSS 15f
@@ -10,6 +10,7 @@ Cb1  b1  VSS 15f
 Cb2  b2  VSS 15f
 Cb3  b3  VSS 15f
 Cb4  b4  VSS 15f
+Cb5  b5  VSS 15f
 Cf0  f0  VSS 15f
 Cf1  f1  VSS 15f
 Cf2  f2  VSS 15f
@@ -23,7 +24,7 @@ Cvbn vbn VSS 10f
 
 .subckt wires_detector fref_i dclk dclk_b ckr c0 c1 c2 c3 c4 cnt0 cnt1 cnt2
 + cnt3 cnt4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6
-+ tap7 VSS
++ tap7 fref_b replica fref_r VSS
 
 * Reference across eight samplers and the retime flop
 Cfref  fref_i VSS 30f
@@ -32,6 +33,11 @@ Cfref  fref_i VSS 30f
 Cdclk  dclk   VSS 8f
 Cdclkb dclk_b VSS 4f
 Cckr   ckr    VSS 8f
+
+* Reference replica path, laid out as the internal clock
+Cfref_b  fref_b  VSS 4f
+Creplica replica VSS 8f
+Cfref_r  fref_r  VSS 4f
 
 * Counter to count register
 Cc0 c0 VSS 3f

@@ -349,3 +349,292 @@ def test_power_wrong_sign_or_window_fails(tmp_path, capsys):
     fails(capsys, "power", path, "--current", "i(vdd)", "--vdd", 1.8, "--stop", 2e-6)
     fails(capsys, "power", path, "--current", "i(vdd)", "--vdd", 1.8,
           "--start", 0.8e-6, "--stop", 0.2e-6)
+
+
+# -----------------------------------------------------------------------------
+# Windows, settling and start-up
+# -----------------------------------------------------------------------------
+
+def step_file(path):
+    """400 MHz up to 20 ns, then 700 MHz, phase continuous."""
+    time = np.arange(0, 40e-9, 5e-12)
+    hertz = np.where(time < 20e-9, 400e6, 700e6)
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(hertz[:-1] * np.diff(time))))
+    return write_wave(path, time, **{"v(a)": np.sin(phase)})
+
+
+def test_frequency_windows_in_given_order(tmp_path, capsys):
+    path = step_file(tmp_path / "w.dat")
+    assert cli("frequency", path, "--column", "v(a)", "--window", 21e-9, 39e-9,
+               "--window", 1e-9, 19e-9) == 0
+    assert numbers(capsys) == [pytest.approx(700e6, rel=1e-5), pytest.approx(400e6, rel=1e-5)]
+    assert cli("frequency", path, "--column", "v(a)", "--window", 1e-9, 19e-9,
+               "--window", 21e-9, 39e-9) == 0
+    assert numbers(capsys) == [pytest.approx(400e6, rel=1e-5), pytest.approx(700e6, rel=1e-5)]
+    fails(capsys, "frequency", path, "--column", "v(a)", "--window", 1e-9, 19e-9, "--start", 0)
+    fails(capsys, "frequency", path, "--column", "v(a)", "--window", 1e-9, 1.5e-9)
+
+
+def test_settle_of_an_exponential(tmp_path, capsys):
+    # 1% of the final value is reached 4.6 time constants after the start;
+    # a dip after the window is not seen
+    time = np.linspace(0, 200e-9, 20001)
+    value = 0.9 * (1 - np.exp(-np.clip(time - 10e-9, 0, None) / 8e-9))
+    value[(time > 150e-9) & (time < 152e-9)] = 0.8
+    path = write_wave(tmp_path / "w.dat", time, **{"v(vbn)": value})
+    assert cli("settle", path, "--column", "v(vbn)", "--after", 10e-9, "--stop", 140e-9) == 0
+    assert cli("settle", path, "--column", "v(vbn)", "--after", 10e-9, "--tolerance", 0.1, "--stop", 140e-9) == 0
+    assert cli("settle", path, "--column", "v(vbn)", "--after", 10e-9) == 0
+    assert numbers(capsys) == [pytest.approx(8e-9 * np.log(100), rel=0.01),
+                               pytest.approx(8e-9 * np.log(10), rel=0.01),
+                               pytest.approx(142e-9, abs=0.1e-9)]
+
+
+def test_settle_needs_a_final_value(tmp_path, capsys):
+    time = np.linspace(0, 100e-9, 1001)
+    path = write_wave(tmp_path / "w.dat", time, **{"v(a)": time / 100e-9})
+    assert "not settled" in fails(capsys, "settle", path, "--column", "v(a)", "--after", 0)
+    path = write_wave(tmp_path / "z.dat", time, **{"v(a)": np.zeros_like(time)})
+    fails(capsys, "settle", path, "--column", "v(a)", "--after", 0)
+
+
+def test_start_of_a_growing_ring(tmp_path, capsys):
+    # 1 GHz whose swing grows linearly over 20 ns from 5 ns: the cycle that
+    # opens at 23 ns is the first whose middle lies past 90% of the swing
+    time = np.arange(0, 60e-9, 2e-12)
+    swing = np.clip((time - 5e-9) / 20e-9, 0.02, 1)
+    path = write_wave(tmp_path / "w.dat", time, **{"v(p)": swing * np.sin(2e9 * np.pi * time)})
+    assert cli("start", path, "--column", "v(p)", "--after", 5e-9) == 0
+    assert numbers(capsys) == [pytest.approx(18e-9, abs=0.5e-9)]
+    fails(capsys, "start", path, "--column", "v(p)", "--after", 57e-9)
+
+
+# -----------------------------------------------------------------------------
+# Code-to-frequency delay
+# -----------------------------------------------------------------------------
+
+def delay_file(path, before, after, change):
+    time = np.arange(0, 60e-9, 5e-12)
+    hertz = np.where(time < change, before, after)
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(hertz[:-1] * np.diff(time))))
+    return write_wave(path, time, **{"v(p)": np.sin(phase + 0.4), "v(n)": -np.sin(phase + 0.4)})
+
+
+@pytest.mark.parametrize("before, after", [(800e6, 830e6), (830e6, 800e6)])
+def test_delay_of_a_frequency_step(tmp_path, capsys, before, after):
+    path = delay_file(tmp_path / "w.dat", before, after, 30.7e-9)
+    windows = ["--before", 5e-9, 29e-9, "--after", 33e-9, 58e-9]
+    assert cli("delay", path, "--column", "v(p)", "--minus", "v(n)", "--at", 30e-9, *windows) == 0
+    assert cli("delay", path, "--column", "v(p)", "--minus", "v(n)", "--at", 31e-9, *windows) == 0
+    assert numbers(capsys) == [pytest.approx(0.7e-9, abs=5e-12), pytest.approx(-0.3e-9, abs=5e-12)]
+
+
+def test_delay_without_a_step_fails(tmp_path, capsys):
+    path = delay_file(tmp_path / "w.dat", 800e6, 800e6, 30e-9)
+    fails(capsys, "delay", path, "--column", "v(p)", "--at", 30e-9,
+          "--before", 5e-9, 29e-9, "--after", 33e-9, 58e-9)
+    fails(capsys, "delay", path, "--column", "v(p)", "--at", 30e-9,
+          "--before", 5e-9, 6e-9, "--after", 33e-9, 58e-9)
+
+
+# -----------------------------------------------------------------------------
+# Sampler offsets and threshold
+# -----------------------------------------------------------------------------
+
+def tap_file(path, shifts):
+    """Eight taps one eighth of a period apart at 800 MHz, tap j moved up by shifts[j]."""
+    time = np.arange(0, 30e-9, 5e-12)
+    taps = {f"v(tap{j})": np.sin(2 * np.pi * (8e8 * time - j / 8)) + shifts[j] for j in range(8)}
+    return write_wave(path, time, **taps)
+
+
+def test_offsets_from_tap_levels(tmp_path, capsys):
+    # A difference raised by d passes zero early going up and late going down:
+    # the high time grows by 2 asin(d / 2) / (2 pi), so o = -asin(d / 2) / (2 pi)
+    shifts = [0.2, 0, 0, 0, 0, 0, -0.1, 0]
+    path = tap_file(tmp_path / "w.dat", shifts)
+    taps = [f"v(tap{j})" for j in range(8)]
+    assert cli("offsets", path, "--taps", *taps) == 0
+    expected = [-np.arcsin((shifts[j] - shifts[(j + 4) % 8]) / 2) / (2 * np.pi) for j in range(8)]
+    assert numbers(capsys) == pytest.approx(expected, abs=2e-4)
+    assert expected[0] == pytest.approx(-0.0159, abs=1e-4) and expected[2] == pytest.approx(-0.0080, abs=1e-4)
+
+
+def test_offsets_need_eight_taps(tmp_path, capsys):
+    path = tap_file(tmp_path / "w.dat", [0] * 8)
+    with pytest.raises(SystemExit):
+        cli("offsets", path, "--taps", *[f"v(tap{j})" for j in range(7)])
+    fails(capsys, "offsets", path, "--taps", *[f"v(tap{j})" for j in range(7)], "v(tap9)")
+
+
+def threshold_file(path, offset, flips=()):
+    """Sampler clocked at 200 MHz on a triangle of +-3 mV; it decides high above offset.
+
+    The decisions of the clock edges in flips are inverted, as a sampler near
+    its threshold can do.
+    """
+    time = np.arange(0, 400e-9, 20e-12)
+    clock = trapezoid(time, 5e-9, 2.4e-9, delay=1e-9)
+    ramp = 3e-3 * (1 - np.abs(time - 200e-9) / 100e-9)
+    edges = measure.crossings(time, clock, 0.9)
+    decided = np.interp(edges, time, ramp) > offset
+    decided[list(flips)] = ~decided[list(flips)]
+    last = np.searchsorted(edges, time - 1e-9) - 1
+    held = np.where(last >= 0, decided[np.maximum(last, 0)], False)
+    return write_wave(path, time, clk=clock, inp=ramp, out=1.8 * held)
+
+
+@pytest.mark.parametrize("offset", [0.7e-3, -1.1e-3])
+def test_threshold_both_directions(tmp_path, capsys, offset):
+    path = threshold_file(tmp_path / "w.dat", offset)
+    assert cli("threshold", path, "--clock", "clk", "--column", "inp", "--output", "out") == 0
+    assert numbers(capsys) == [pytest.approx(offset, abs=0.1e-3)]
+
+
+def test_threshold_with_mixed_decisions(tmp_path, capsys):
+    # Edges 23 and 56 lie next to the threshold of 0.5 mV on the way up and
+    # down; flipping them widens the band on either side of it alike
+    edges = measure.crossings(np.arange(0, 400e-9, 20e-12),
+                              trapezoid(np.arange(0, 400e-9, 20e-12), 5e-9, 2.4e-9, delay=1e-9), 0.9)
+    ramp = 3e-3 * (1 - np.abs(edges - 200e-9) / 100e-9)
+    up = int(np.flatnonzero(np.diff((ramp > 0.5e-3).astype(int)) > 0)[0])
+    down = int(np.flatnonzero(np.diff((ramp > 0.5e-3).astype(int)) < 0)[0])
+    path = threshold_file(tmp_path / "w.dat", 0.5e-3, flips=(up + 1, down + 1))
+    assert cli("threshold", path, "--clock", "clk", "--column", "inp", "--output", "out") == 0
+    assert numbers(capsys) == [pytest.approx(0.5e-3, abs=0.1e-3)]
+
+
+def test_threshold_without_a_turn_fails(tmp_path, capsys):
+    path = threshold_file(tmp_path / "w.dat", 5e-3)
+    assert "never turns" in fails(capsys, "threshold", path, "--clock", "clk", "--column", "inp",
+                                  "--output", "out")
+
+    # Decisions that scatter over the whole ramp give no threshold
+    path = threshold_file(tmp_path / "s.dat", 0.5e-3, flips=range(0, 80, 7))
+    fails(capsys, "threshold", path, "--clock", "clk", "--column", "inp", "--output", "out")
+
+
+# -----------------------------------------------------------------------------
+# Locked window, code and model comparison
+# -----------------------------------------------------------------------------
+
+def status_file(path, lock_from, gear_from, cycles=60, dropped=(), **extra):
+    """100 MHz reference, edge k at k * 10 ns + 1 ns up to cycles - 1; flags set on falling edges."""
+    time = np.arange(0, cycles * 10e-9 - 4e-9, 50e-12)
+    ref = trapezoid(time, 10e-9, 5e-9, delay=1e-9)
+    cycle = np.floor((time - 6e-9) / 10e-9) + 1
+    lock = (cycle >= lock_from) & ~np.isin(cycle, dropped)
+    gear = cycle >= gear_from
+    columns = {"v(fref)": ref, "v(v_lock)": 1.0 * lock, "v(v_gear)": 1.0 * gear}
+    columns.update({name: function(cycle) for name, function in extra.items()})
+    return write_wave(path, time, **columns)
+
+
+@pytest.mark.parametrize("lock_from, gear_from", [(30, 25), (25, 30)])
+def test_locked_window_takes_the_later_flag(tmp_path, capsys, lock_from, gear_from):
+    path = status_file(tmp_path / "w.dat", lock_from, gear_from)
+    assert cli("locked", path, "--ref", "v(fref)", "--lock", "v(v_lock)", "--gear", "v(v_gear)") == 0
+    count, first, last = numbers(capsys)
+    assert count == 30
+    assert first == pytest.approx(30 * 10e-9 + 1.05e-9, abs=0.1e-9)
+    assert last == pytest.approx(59 * 10e-9 + 1.05e-9, abs=0.1e-9)
+
+
+def test_locked_window_restarts_after_a_drop(tmp_path, capsys):
+    path = status_file(tmp_path / "w.dat", 10, 10, dropped=(35, 36))
+    assert cli("locked", path, "--ref", "v(fref)", "--lock", "v(v_lock)", "--gear", "v(v_gear)") == 0
+    assert numbers(capsys)[0] == 23
+    path = status_file(tmp_path / "l.dat", 10, 10, dropped=(40, 41))
+    assert "20 needed" in fails(capsys, "locked", path, "--ref", "v(fref)", "--lock", "v(v_lock)",
+                                "--gear", "v(v_gear)")
+
+
+def test_locked_window_missing_flag_fails(tmp_path, capsys):
+    path = status_file(tmp_path / "w.dat", 10, 10)
+    assert "no column v(lock)" in fails(capsys, "locked", path, "--ref", "v(fref)", "--lock", "v(lock)",
+                                        "--gear", "v(v_gear)")
+    path = status_file(tmp_path / "n.dat", 50, 10)
+    fails(capsys, "locked", path, "--ref", "v(fref)", "--lock", "v(v_lock)", "--gear", "v(v_gear)")
+
+
+def test_code_mean_in_window(tmp_path, capsys):
+    # code 37 up to cycle 39, then 40
+    bits = {f"v(fi{j})": (lambda cycle, j=j: 1.8 * ((np.where(cycle < 40, 37, 40) >> j) & 1))
+            for j in range(7)}
+    path = status_file(tmp_path / "w.dat", 10, 10, **bits)
+    names = [f"v(fi{j})" for j in range(7)]
+    assert cli("code", path, "--ref", "v(fref)", "--bits", *names, "--start", 300e-9) == 0
+    assert cli("code", path, "--ref", "v(fref)", "--bits", *names, "--start", 300e-9, "--stop", 395e-9) == 0
+    assert cli("code", path, "--ref", "v(fref)", "--bits", *reversed(names), "--stop", 100e-9) == 0
+    assert numbers(capsys) == [pytest.approx((10 * 37 + 20 * 40) / 30), 37.0, 82.0]
+    fails(capsys, "code", path, "--ref", "v(fref)", "--bits", *names, "--start", 700e-9)
+
+
+def response_file(path, values):
+    lines = ["# cycle  time_ns  phi_e_16ths  error_ui  fine  gear  lock"]
+    lines += [f"{k:5d}  {k * 10.0:9.3f}  {value:4d}  0.0  64  0  0" for k, value in enumerate(values)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def decay(step, cycles=60):
+    return [int(round(step * 0.85 ** k)) for k in range(cycles)]
+
+
+@pytest.mark.parametrize("cycle, change", [(3, 3), (30, -3), (5, 2)])
+def test_model_error_known_difference(tmp_path, capsys, cycle, change):
+    # The transistor run starts five cycles into the file, after zeros
+    model = decay(17)
+    measured = list(model)
+    measured[cycle] += change
+    measured = [0] * 5 + measured
+    path = status_file(tmp_path / "w.dat", 0, 0, cycles=70,
+                       **{"phase_error": lambda k: np.array(measured + [1] * 10)[np.clip(k, 0, 74).astype(int)]})
+    model_path = response_file(tmp_path / "model.txt", model)
+    assert cli("model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--model", model_path) == 0
+    assert numbers(capsys) == [pytest.approx(100 * abs(change) / 17)]
+
+
+def test_model_error_negative_step(tmp_path, capsys):
+    model = decay(-17)
+    measured = [0] * 3 + [value + (2 if k == 10 else 0) for k, value in enumerate(model)]
+    path = status_file(tmp_path / "w.dat", 0, 0, cycles=70,
+                       **{"phase_error": lambda k: np.array(measured + [0] * 20)[np.clip(k, 0, 70).astype(int)]})
+    assert cli("model-error", path, "--ref", "v(fref)", "--phase", "phase_error",
+               "--model", response_file(tmp_path / "model.txt", model)) == 0
+    assert numbers(capsys) == [pytest.approx(200 / 17)]
+
+    # A transistor step of the other sign never reaches half of the model's
+    flipped = [-value for value in measured]
+    path = status_file(tmp_path / "f.dat", 0, 0, cycles=70,
+                       **{"phase_error": lambda k: np.array(flipped + [0] * 20)[np.clip(k, 0, 70).astype(int)]})
+    assert "never reaches" in fails(capsys, "model-error", path, "--ref", "v(fref)", "--phase", "phase_error",
+                                    "--model", tmp_path / "model.txt")
+
+
+def test_model_error_bad_inputs_fail(tmp_path, capsys):
+    model = decay(17)
+    path = status_file(tmp_path / "w.dat", 0, 0, cycles=70,
+                       **{"phase_error": lambda k: np.array(model + [0] * 20)[np.clip(k, 0, 70).astype(int)]})
+    good = response_file(tmp_path / "model.txt", model)
+    arguments = ["model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--model"]
+    assert cli(*arguments, good) == 0
+    assert numbers(capsys) == [0.0]
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(good.read_text().replace("   12  ", "   1x  ", 1))
+    assert ":" in fails(capsys, *arguments, garbled)
+    fails(capsys, *arguments, tmp_path / "none.txt")
+    fails(capsys, *arguments, response_file(tmp_path / "zero.txt", [0] + model))
+    fails(capsys, *arguments, response_file(tmp_path / "short.txt", model[:30]))
+
+
+def test_mean_over_a_window(tmp_path, capsys):
+    # Triangle from 0 to 1 V over 10 ns and back: 0.5 V over the whole, 0.25 V over the first quarter
+    time = np.sort(np.concatenate(([0, 20e-9], np.random.default_rng(2).uniform(0, 20e-9, 500))))
+    path = write_wave(tmp_path / "w.dat", time, **{"v(a)": 1 - np.abs(time - 10e-9) / 10e-9})
+    assert cli("mean", path, "--column", "v(a)") == 0
+    assert cli("mean", path, "--column", "v(a)", "--stop", 5e-9) == 0
+    assert numbers(capsys) == [pytest.approx(0.5, abs=1e-3), pytest.approx(0.25, abs=2e-3)]
+    fails(capsys, "mean", path, "--column", "v(a)", "--start", 5e-9, "--stop", 4e-9)
+    fails(capsys, "mean", path, "--column", "v(a)", "--stop", 30e-9)

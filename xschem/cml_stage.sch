@@ -18,7 +18,7 @@ C {ipin.sym} -400 -60 0 0 {name=p7 lab=vlatch sim_pinnumber=7}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VDD sim_pinnumber=8}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=VSS sim_pinnumber=9}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 -200 0 0 {name=R1
-L=0.87
+L=0.80
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -28,9 +28,9 @@ N 0 -170 0 -140 {lab=outp}
 C {lab_pin.sym} 0 -140 0 1 {name=l13 sig_type=std_logic lab=outp}
 N -20 -200 -50 -200 {lab=VSS}
 C {lab_pin.sym} -50 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {2.7 k, sets the band-0 speed} -60 -120 0 0 0.25 0.25 {}
+T {2.5 k, sets the band-0 speed} -60 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 -200 0 0 {name=R2
-L=0.87
+L=0.80
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}

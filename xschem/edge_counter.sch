@@ -15,1276 +15,43 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=q3}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=q4}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
-T {bit 0 flop} -260 -470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -240 0 0 {name=M0p1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N -260 -240 -220 -240 {lab=qb0}
-C {lab_pin.sym} -260 -240 0 0 {name=l1 sig_type=std_logic lab=qb0}
-N -180 -270 -140 -270 {lab=VDD}
-C {lab_pin.sym} -140 -270 0 1 {name=l2 sig_type=std_logic lab=VDD}
-N -180 -210 -140 -210 {lab=top0}
-C {lab_pin.sym} -140 -210 0 1 {name=l3 sig_type=std_logic lab=top0}
-N -180 -240 -160 -240 {lab=VDD}
-C {lab_pin.sym} -160 -240 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {W 1: series PMOS sets fall setup} -30 -250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -80 0 0 {name=M0p2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N -260 -80 -220 -80 {lab=clk}
-C {lab_pin.sym} -260 -80 0 0 {name=l5 sig_type=std_logic lab=clk}
-N -180 -110 -140 -110 {lab=top0}
-C {lab_pin.sym} -140 -110 0 1 {name=l6 sig_type=std_logic lab=top0}
-N -180 -50 -140 -50 {lab=first0}
-C {lab_pin.sym} -140 -50 0 1 {name=l7 sig_type=std_logic lab=first0}
-N -180 -80 -160 -80 {lab=VDD}
-C {lab_pin.sym} -160 -80 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {W 1: same as input pull-up} -30 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 80 0 0 {name=M0n1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -260 80 -220 80 {lab=qb0}
-C {lab_pin.sym} -260 80 0 0 {name=l9 sig_type=std_logic lab=qb0}
-N -180 50 -140 50 {lab=first0}
-C {lab_pin.sym} -140 50 0 1 {name=l10 sig_type=std_logic lab=first0}
-N -180 110 -140 110 {lab=VSS}
-C {lab_pin.sym} -140 110 0 1 {name=l11 sig_type=std_logic lab=VSS}
-N -180 80 -160 80 {lab=VSS}
-C {lab_pin.sym} -160 80 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {W 0.5: single NMOS, half the stack} -30 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 240 0 0 {name=M0p3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N -260 240 -220 240 {lab=clk}
-C {lab_pin.sym} -260 240 0 0 {name=l13 sig_type=std_logic lab=clk}
-N -180 210 -140 210 {lab=VDD}
-C {lab_pin.sym} -140 210 0 1 {name=l14 sig_type=std_logic lab=VDD}
-N -180 270 -140 270 {lab=second0}
-C {lab_pin.sym} -140 270 0 1 {name=l15 sig_type=std_logic lab=second0}
-N -180 240 -160 240 {lab=VDD}
-C {lab_pin.sym} -160 240 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {precharges second in clk low} -30 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=M0n2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -260 400 -220 400 {lab=first0}
-C {lab_pin.sym} -260 400 0 0 {name=l17 sig_type=std_logic lab=first0}
-N -180 370 -140 370 {lab=second0}
-C {lab_pin.sym} -140 370 0 1 {name=l18 sig_type=std_logic lab=second0}
-N -180 430 -140 430 {lab=mid0}
-C {lab_pin.sym} -140 430 0 1 {name=l19 sig_type=std_logic lab=mid0}
-N -180 400 -160 400 {lab=VSS}
-C {lab_pin.sym} -160 400 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} -30 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 560 0 0 {name=M0n3
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -260 560 -220 560 {lab=clk}
-C {lab_pin.sym} -260 560 0 0 {name=l21 sig_type=std_logic lab=clk}
-N -180 530 -140 530 {lab=mid0}
-C {lab_pin.sym} -140 530 0 1 {name=l22 sig_type=std_logic lab=mid0}
-N -180 590 -140 590 {lab=VSS}
-C {lab_pin.sym} -140 590 0 1 {name=l23 sig_type=std_logic lab=VSS}
-N -180 560 -160 560 {lab=VSS}
-C {lab_pin.sym} -160 560 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} -30 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 720 0 0 {name=M0p4
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N -260 720 -220 720 {lab=second0}
-C {lab_pin.sym} -260 720 0 0 {name=l25 sig_type=std_logic lab=second0}
-N -180 690 -140 690 {lab=VDD}
-C {lab_pin.sym} -140 690 0 1 {name=l26 sig_type=std_logic lab=VDD}
-N -180 750 -140 750 {lab=qb0}
-C {lab_pin.sym} -140 750 0 1 {name=l27 sig_type=std_logic lab=qb0}
-N -180 720 -160 720 {lab=VDD}
-C {lab_pin.sym} -160 720 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {W 1: qb rise within tcq} -30 710 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 880 0 0 {name=M0n5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -260 880 -220 880 {lab=second0}
-C {lab_pin.sym} -260 880 0 0 {name=l29 sig_type=std_logic lab=second0}
-N -180 850 -140 850 {lab=qb0}
-C {lab_pin.sym} -140 850 0 1 {name=l30 sig_type=std_logic lab=qb0}
-N -180 910 -140 910 {lab=low0}
-C {lab_pin.sym} -140 910 0 1 {name=l31 sig_type=std_logic lab=low0}
-N -180 880 -160 880 {lab=VSS}
-C {lab_pin.sym} -160 880 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} -30 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1040 0 0 {name=M0n4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -260 1040 -220 1040 {lab=clk}
-C {lab_pin.sym} -260 1040 0 0 {name=l33 sig_type=std_logic lab=clk}
-N -180 1010 -140 1010 {lab=low0}
-C {lab_pin.sym} -140 1010 0 1 {name=l34 sig_type=std_logic lab=low0}
-N -180 1070 -140 1070 {lab=VSS}
-C {lab_pin.sym} -140 1070 0 1 {name=l35 sig_type=std_logic lab=VSS}
-N -180 1040 -160 1040 {lab=VSS}
-C {lab_pin.sym} -160 1040 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} -30 1030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1200 0 0 {name=M0p6
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N -260 1200 -220 1200 {lab=qb0}
-C {lab_pin.sym} -260 1200 0 0 {name=l37 sig_type=std_logic lab=qb0}
-N -180 1170 -140 1170 {lab=VDD}
-C {lab_pin.sym} -140 1170 0 1 {name=l38 sig_type=std_logic lab=VDD}
-N -180 1230 -140 1230 {lab=q0}
-C {lab_pin.sym} -140 1230 0 1 {name=l39 sig_type=std_logic lab=q0}
-N -180 1200 -160 1200 {lab=VDD}
-C {lab_pin.sym} -160 1200 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {W 1/0.5: logic and one flop load} -30 1190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1360 0 0 {name=M0n6
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -260 1360 -220 1360 {lab=qb0}
-C {lab_pin.sym} -260 1360 0 0 {name=l41 sig_type=std_logic lab=qb0}
-N -180 1330 -140 1330 {lab=q0}
-C {lab_pin.sym} -140 1330 0 1 {name=l42 sig_type=std_logic lab=q0}
-N -180 1390 -140 1390 {lab=VSS}
-C {lab_pin.sym} -140 1390 0 1 {name=l43 sig_type=std_logic lab=VSS}
-N -180 1360 -160 1360 {lab=VSS}
-C {lab_pin.sym} -160 1360 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {W 1/0.5: logic and one flop load} -30 1350 0 0 0.25 0.25 {}
-T {bit 1 flop} 300 -470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -240 0 0 {name=M1p1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 300 -240 340 -240 {lab=d1}
-C {lab_pin.sym} 300 -240 0 0 {name=l45 sig_type=std_logic lab=d1}
-N 380 -270 420 -270 {lab=VDD}
-C {lab_pin.sym} 420 -270 0 1 {name=l46 sig_type=std_logic lab=VDD}
-N 380 -210 420 -210 {lab=top1}
-C {lab_pin.sym} 420 -210 0 1 {name=l47 sig_type=std_logic lab=top1}
-N 380 -240 400 -240 {lab=VDD}
-C {lab_pin.sym} 400 -240 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {W 1: series PMOS sets fall setup} 530 -250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -80 0 0 {name=M1p2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 300 -80 340 -80 {lab=clk}
-C {lab_pin.sym} 300 -80 0 0 {name=l49 sig_type=std_logic lab=clk}
-N 380 -110 420 -110 {lab=top1}
-C {lab_pin.sym} 420 -110 0 1 {name=l50 sig_type=std_logic lab=top1}
-N 380 -50 420 -50 {lab=first1}
-C {lab_pin.sym} 420 -50 0 1 {name=l51 sig_type=std_logic lab=first1}
-N 380 -80 400 -80 {lab=VDD}
-C {lab_pin.sym} 400 -80 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {W 1: same as input pull-up} 530 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 80 0 0 {name=M1n1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 300 80 340 80 {lab=d1}
-C {lab_pin.sym} 300 80 0 0 {name=l53 sig_type=std_logic lab=d1}
-N 380 50 420 50 {lab=first1}
-C {lab_pin.sym} 420 50 0 1 {name=l54 sig_type=std_logic lab=first1}
-N 380 110 420 110 {lab=VSS}
-C {lab_pin.sym} 420 110 0 1 {name=l55 sig_type=std_logic lab=VSS}
-N 380 80 400 80 {lab=VSS}
-C {lab_pin.sym} 400 80 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {W 0.5: single NMOS, half the stack} 530 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 240 0 0 {name=M1p3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 300 240 340 240 {lab=clk}
-C {lab_pin.sym} 300 240 0 0 {name=l57 sig_type=std_logic lab=clk}
-N 380 210 420 210 {lab=VDD}
-C {lab_pin.sym} 420 210 0 1 {name=l58 sig_type=std_logic lab=VDD}
-N 380 270 420 270 {lab=second1}
-C {lab_pin.sym} 420 270 0 1 {name=l59 sig_type=std_logic lab=second1}
-N 380 240 400 240 {lab=VDD}
-C {lab_pin.sym} 400 240 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {precharges second in clk low} 530 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 400 0 0 {name=M1n2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 300 400 340 400 {lab=first1}
-C {lab_pin.sym} 300 400 0 0 {name=l61 sig_type=std_logic lab=first1}
-N 380 370 420 370 {lab=second1}
-C {lab_pin.sym} 420 370 0 1 {name=l62 sig_type=std_logic lab=second1}
-N 380 430 420 430 {lab=mid1}
-C {lab_pin.sym} 420 430 0 1 {name=l63 sig_type=std_logic lab=mid1}
-N 380 400 400 400 {lab=VSS}
-C {lab_pin.sym} 400 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 530 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 560 0 0 {name=M1n3
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 300 560 340 560 {lab=clk}
-C {lab_pin.sym} 300 560 0 0 {name=l65 sig_type=std_logic lab=clk}
-N 380 530 420 530 {lab=mid1}
-C {lab_pin.sym} 420 530 0 1 {name=l66 sig_type=std_logic lab=mid1}
-N 380 590 420 590 {lab=VSS}
-C {lab_pin.sym} 420 590 0 1 {name=l67 sig_type=std_logic lab=VSS}
-N 380 560 400 560 {lab=VSS}
-C {lab_pin.sym} 400 560 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 530 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 720 0 0 {name=M1p4
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 300 720 340 720 {lab=second1}
-C {lab_pin.sym} 300 720 0 0 {name=l69 sig_type=std_logic lab=second1}
-N 380 690 420 690 {lab=VDD}
-C {lab_pin.sym} 420 690 0 1 {name=l70 sig_type=std_logic lab=VDD}
-N 380 750 420 750 {lab=qb1}
-C {lab_pin.sym} 420 750 0 1 {name=l71 sig_type=std_logic lab=qb1}
-N 380 720 400 720 {lab=VDD}
-C {lab_pin.sym} 400 720 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {W 1: qb rise within tcq} 530 710 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 880 0 0 {name=M1n5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 300 880 340 880 {lab=second1}
-C {lab_pin.sym} 300 880 0 0 {name=l73 sig_type=std_logic lab=second1}
-N 380 850 420 850 {lab=qb1}
-C {lab_pin.sym} 420 850 0 1 {name=l74 sig_type=std_logic lab=qb1}
-N 380 910 420 910 {lab=low1}
-C {lab_pin.sym} 420 910 0 1 {name=l75 sig_type=std_logic lab=low1}
-N 380 880 400 880 {lab=VSS}
-C {lab_pin.sym} 400 880 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 530 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1040 0 0 {name=M1n4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 300 1040 340 1040 {lab=clk}
-C {lab_pin.sym} 300 1040 0 0 {name=l77 sig_type=std_logic lab=clk}
-N 380 1010 420 1010 {lab=low1}
-C {lab_pin.sym} 420 1010 0 1 {name=l78 sig_type=std_logic lab=low1}
-N 380 1070 420 1070 {lab=VSS}
-C {lab_pin.sym} 420 1070 0 1 {name=l79 sig_type=std_logic lab=VSS}
-N 380 1040 400 1040 {lab=VSS}
-C {lab_pin.sym} 400 1040 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 530 1030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1200 0 0 {name=M1p6
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 300 1200 340 1200 {lab=qb1}
-C {lab_pin.sym} 300 1200 0 0 {name=l81 sig_type=std_logic lab=qb1}
-N 380 1170 420 1170 {lab=VDD}
-C {lab_pin.sym} 420 1170 0 1 {name=l82 sig_type=std_logic lab=VDD}
-N 380 1230 420 1230 {lab=q1}
-C {lab_pin.sym} 420 1230 0 1 {name=l83 sig_type=std_logic lab=q1}
-N 380 1200 400 1200 {lab=VDD}
-C {lab_pin.sym} 400 1200 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {W 1/0.5: logic and one flop load} 530 1190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1360 0 0 {name=M1n6
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 300 1360 340 1360 {lab=qb1}
-C {lab_pin.sym} 300 1360 0 0 {name=l85 sig_type=std_logic lab=qb1}
-N 380 1330 420 1330 {lab=q1}
-C {lab_pin.sym} 420 1330 0 1 {name=l86 sig_type=std_logic lab=q1}
-N 380 1390 420 1390 {lab=VSS}
-C {lab_pin.sym} 420 1390 0 1 {name=l87 sig_type=std_logic lab=VSS}
-N 380 1360 400 1360 {lab=VSS}
-C {lab_pin.sym} 400 1360 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {W 1/0.5: logic and one flop load} 530 1350 0 0 0.25 0.25 {}
-T {bit 2 flop} 860 -470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -240 0 0 {name=M2p1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 -240 900 -240 {lab=d2}
-C {lab_pin.sym} 860 -240 0 0 {name=l89 sig_type=std_logic lab=d2}
-N 940 -270 980 -270 {lab=VDD}
-C {lab_pin.sym} 980 -270 0 1 {name=l90 sig_type=std_logic lab=VDD}
-N 940 -210 980 -210 {lab=top2}
-C {lab_pin.sym} 980 -210 0 1 {name=l91 sig_type=std_logic lab=top2}
-N 940 -240 960 -240 {lab=VDD}
-C {lab_pin.sym} 960 -240 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {W 1: series PMOS sets fall setup} 1090 -250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -80 0 0 {name=M2p2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 -80 900 -80 {lab=clk}
-C {lab_pin.sym} 860 -80 0 0 {name=l93 sig_type=std_logic lab=clk}
-N 940 -110 980 -110 {lab=top2}
-C {lab_pin.sym} 980 -110 0 1 {name=l94 sig_type=std_logic lab=top2}
-N 940 -50 980 -50 {lab=first2}
-C {lab_pin.sym} 980 -50 0 1 {name=l95 sig_type=std_logic lab=first2}
-N 940 -80 960 -80 {lab=VDD}
-C {lab_pin.sym} 960 -80 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {W 1: same as input pull-up} 1090 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 80 0 0 {name=M2n1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 80 900 80 {lab=d2}
-C {lab_pin.sym} 860 80 0 0 {name=l97 sig_type=std_logic lab=d2}
-N 940 50 980 50 {lab=first2}
-C {lab_pin.sym} 980 50 0 1 {name=l98 sig_type=std_logic lab=first2}
-N 940 110 980 110 {lab=VSS}
-C {lab_pin.sym} 980 110 0 1 {name=l99 sig_type=std_logic lab=VSS}
-N 940 80 960 80 {lab=VSS}
-C {lab_pin.sym} 960 80 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {W 0.5: single NMOS, half the stack} 1090 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 240 0 0 {name=M2p3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 240 900 240 {lab=clk}
-C {lab_pin.sym} 860 240 0 0 {name=l101 sig_type=std_logic lab=clk}
-N 940 210 980 210 {lab=VDD}
-C {lab_pin.sym} 980 210 0 1 {name=l102 sig_type=std_logic lab=VDD}
-N 940 270 980 270 {lab=second2}
-C {lab_pin.sym} 980 270 0 1 {name=l103 sig_type=std_logic lab=second2}
-N 940 240 960 240 {lab=VDD}
-C {lab_pin.sym} 960 240 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {precharges second in clk low} 1090 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 400 0 0 {name=M2n2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 400 900 400 {lab=first2}
-C {lab_pin.sym} 860 400 0 0 {name=l105 sig_type=std_logic lab=first2}
-N 940 370 980 370 {lab=second2}
-C {lab_pin.sym} 980 370 0 1 {name=l106 sig_type=std_logic lab=second2}
-N 940 430 980 430 {lab=mid2}
-C {lab_pin.sym} 980 430 0 1 {name=l107 sig_type=std_logic lab=mid2}
-N 940 400 960 400 {lab=VSS}
-C {lab_pin.sym} 960 400 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 1090 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 560 0 0 {name=M2n3
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 560 900 560 {lab=clk}
-C {lab_pin.sym} 860 560 0 0 {name=l109 sig_type=std_logic lab=clk}
-N 940 530 980 530 {lab=mid2}
-C {lab_pin.sym} 980 530 0 1 {name=l110 sig_type=std_logic lab=mid2}
-N 940 590 980 590 {lab=VSS}
-C {lab_pin.sym} 980 590 0 1 {name=l111 sig_type=std_logic lab=VSS}
-N 940 560 960 560 {lab=VSS}
-C {lab_pin.sym} 960 560 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 1090 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 720 0 0 {name=M2p4
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 720 900 720 {lab=second2}
-C {lab_pin.sym} 860 720 0 0 {name=l113 sig_type=std_logic lab=second2}
-N 940 690 980 690 {lab=VDD}
-C {lab_pin.sym} 980 690 0 1 {name=l114 sig_type=std_logic lab=VDD}
-N 940 750 980 750 {lab=qb2}
-C {lab_pin.sym} 980 750 0 1 {name=l115 sig_type=std_logic lab=qb2}
-N 940 720 960 720 {lab=VDD}
-C {lab_pin.sym} 960 720 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {W 1: qb rise within tcq} 1090 710 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 880 0 0 {name=M2n5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 880 900 880 {lab=second2}
-C {lab_pin.sym} 860 880 0 0 {name=l117 sig_type=std_logic lab=second2}
-N 940 850 980 850 {lab=qb2}
-C {lab_pin.sym} 980 850 0 1 {name=l118 sig_type=std_logic lab=qb2}
-N 940 910 980 910 {lab=low2}
-C {lab_pin.sym} 980 910 0 1 {name=l119 sig_type=std_logic lab=low2}
-N 940 880 960 880 {lab=VSS}
-C {lab_pin.sym} 960 880 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 1090 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1040 0 0 {name=M2n4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 1040 900 1040 {lab=clk}
-C {lab_pin.sym} 860 1040 0 0 {name=l121 sig_type=std_logic lab=clk}
-N 940 1010 980 1010 {lab=low2}
-C {lab_pin.sym} 980 1010 0 1 {name=l122 sig_type=std_logic lab=low2}
-N 940 1070 980 1070 {lab=VSS}
-C {lab_pin.sym} 980 1070 0 1 {name=l123 sig_type=std_logic lab=VSS}
-N 940 1040 960 1040 {lab=VSS}
-C {lab_pin.sym} 960 1040 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 1090 1030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 1200 0 0 {name=M2p6
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 1200 900 1200 {lab=qb2}
-C {lab_pin.sym} 860 1200 0 0 {name=l125 sig_type=std_logic lab=qb2}
-N 940 1170 980 1170 {lab=VDD}
-C {lab_pin.sym} 980 1170 0 1 {name=l126 sig_type=std_logic lab=VDD}
-N 940 1230 980 1230 {lab=q2}
-C {lab_pin.sym} 980 1230 0 1 {name=l127 sig_type=std_logic lab=q2}
-N 940 1200 960 1200 {lab=VDD}
-C {lab_pin.sym} 960 1200 0 1 {name=l128 sig_type=std_logic lab=VDD}
-T {W 1/0.5: logic and one flop load} 1090 1190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1360 0 0 {name=M2n6
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 1360 900 1360 {lab=qb2}
-C {lab_pin.sym} 860 1360 0 0 {name=l129 sig_type=std_logic lab=qb2}
-N 940 1330 980 1330 {lab=q2}
-C {lab_pin.sym} 980 1330 0 1 {name=l130 sig_type=std_logic lab=q2}
-N 940 1390 980 1390 {lab=VSS}
-C {lab_pin.sym} 980 1390 0 1 {name=l131 sig_type=std_logic lab=VSS}
-N 940 1360 960 1360 {lab=VSS}
-C {lab_pin.sym} 960 1360 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {W 1/0.5: logic and one flop load} 1090 1350 0 0 0.25 0.25 {}
-T {bit 3 flop} 1420 -470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -240 0 0 {name=M3p1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1420 -240 1460 -240 {lab=d3}
-C {lab_pin.sym} 1420 -240 0 0 {name=l133 sig_type=std_logic lab=d3}
-N 1500 -270 1540 -270 {lab=VDD}
-C {lab_pin.sym} 1540 -270 0 1 {name=l134 sig_type=std_logic lab=VDD}
-N 1500 -210 1540 -210 {lab=top3}
-C {lab_pin.sym} 1540 -210 0 1 {name=l135 sig_type=std_logic lab=top3}
-N 1500 -240 1520 -240 {lab=VDD}
-C {lab_pin.sym} 1520 -240 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {W 1: series PMOS sets fall setup} 1650 -250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -80 0 0 {name=M3p2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1420 -80 1460 -80 {lab=clk}
-C {lab_pin.sym} 1420 -80 0 0 {name=l137 sig_type=std_logic lab=clk}
-N 1500 -110 1540 -110 {lab=top3}
-C {lab_pin.sym} 1540 -110 0 1 {name=l138 sig_type=std_logic lab=top3}
-N 1500 -50 1540 -50 {lab=first3}
-C {lab_pin.sym} 1540 -50 0 1 {name=l139 sig_type=std_logic lab=first3}
-N 1500 -80 1520 -80 {lab=VDD}
-C {lab_pin.sym} 1520 -80 0 1 {name=l140 sig_type=std_logic lab=VDD}
-T {W 1: same as input pull-up} 1650 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 80 0 0 {name=M3n1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 80 1460 80 {lab=d3}
-C {lab_pin.sym} 1420 80 0 0 {name=l141 sig_type=std_logic lab=d3}
-N 1500 50 1540 50 {lab=first3}
-C {lab_pin.sym} 1540 50 0 1 {name=l142 sig_type=std_logic lab=first3}
-N 1500 110 1540 110 {lab=VSS}
-C {lab_pin.sym} 1540 110 0 1 {name=l143 sig_type=std_logic lab=VSS}
-N 1500 80 1520 80 {lab=VSS}
-C {lab_pin.sym} 1520 80 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {W 0.5: single NMOS, half the stack} 1650 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 240 0 0 {name=M3p3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1420 240 1460 240 {lab=clk}
-C {lab_pin.sym} 1420 240 0 0 {name=l145 sig_type=std_logic lab=clk}
-N 1500 210 1540 210 {lab=VDD}
-C {lab_pin.sym} 1540 210 0 1 {name=l146 sig_type=std_logic lab=VDD}
-N 1500 270 1540 270 {lab=second3}
-C {lab_pin.sym} 1540 270 0 1 {name=l147 sig_type=std_logic lab=second3}
-N 1500 240 1520 240 {lab=VDD}
-C {lab_pin.sym} 1520 240 0 1 {name=l148 sig_type=std_logic lab=VDD}
-T {precharges second in clk low} 1650 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 400 0 0 {name=M3n2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 400 1460 400 {lab=first3}
-C {lab_pin.sym} 1420 400 0 0 {name=l149 sig_type=std_logic lab=first3}
-N 1500 370 1540 370 {lab=second3}
-C {lab_pin.sym} 1540 370 0 1 {name=l150 sig_type=std_logic lab=second3}
-N 1500 430 1540 430 {lab=mid3}
-C {lab_pin.sym} 1540 430 0 1 {name=l151 sig_type=std_logic lab=mid3}
-N 1500 400 1520 400 {lab=VSS}
-C {lab_pin.sym} 1520 400 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 1650 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 560 0 0 {name=M3n3
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 560 1460 560 {lab=clk}
-C {lab_pin.sym} 1420 560 0 0 {name=l153 sig_type=std_logic lab=clk}
-N 1500 530 1540 530 {lab=mid3}
-C {lab_pin.sym} 1540 530 0 1 {name=l154 sig_type=std_logic lab=mid3}
-N 1500 590 1540 590 {lab=VSS}
-C {lab_pin.sym} 1540 590 0 1 {name=l155 sig_type=std_logic lab=VSS}
-N 1500 560 1520 560 {lab=VSS}
-C {lab_pin.sym} 1520 560 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 1650 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 720 0 0 {name=M3p4
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1420 720 1460 720 {lab=second3}
-C {lab_pin.sym} 1420 720 0 0 {name=l157 sig_type=std_logic lab=second3}
-N 1500 690 1540 690 {lab=VDD}
-C {lab_pin.sym} 1540 690 0 1 {name=l158 sig_type=std_logic lab=VDD}
-N 1500 750 1540 750 {lab=qb3}
-C {lab_pin.sym} 1540 750 0 1 {name=l159 sig_type=std_logic lab=qb3}
-N 1500 720 1520 720 {lab=VDD}
-C {lab_pin.sym} 1520 720 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {W 1: qb rise within tcq} 1650 710 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 880 0 0 {name=M3n5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 880 1460 880 {lab=second3}
-C {lab_pin.sym} 1420 880 0 0 {name=l161 sig_type=std_logic lab=second3}
-N 1500 850 1540 850 {lab=qb3}
-C {lab_pin.sym} 1540 850 0 1 {name=l162 sig_type=std_logic lab=qb3}
-N 1500 910 1540 910 {lab=low3}
-C {lab_pin.sym} 1540 910 0 1 {name=l163 sig_type=std_logic lab=low3}
-N 1500 880 1520 880 {lab=VSS}
-C {lab_pin.sym} 1520 880 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 1650 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1040 0 0 {name=M3n4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 1040 1460 1040 {lab=clk}
-C {lab_pin.sym} 1420 1040 0 0 {name=l165 sig_type=std_logic lab=clk}
-N 1500 1010 1540 1010 {lab=low3}
-C {lab_pin.sym} 1540 1010 0 1 {name=l166 sig_type=std_logic lab=low3}
-N 1500 1070 1540 1070 {lab=VSS}
-C {lab_pin.sym} 1540 1070 0 1 {name=l167 sig_type=std_logic lab=VSS}
-N 1500 1040 1520 1040 {lab=VSS}
-C {lab_pin.sym} 1520 1040 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 1650 1030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 1200 0 0 {name=M3p6
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1420 1200 1460 1200 {lab=qb3}
-C {lab_pin.sym} 1420 1200 0 0 {name=l169 sig_type=std_logic lab=qb3}
-N 1500 1170 1540 1170 {lab=VDD}
-C {lab_pin.sym} 1540 1170 0 1 {name=l170 sig_type=std_logic lab=VDD}
-N 1500 1230 1540 1230 {lab=q3}
-C {lab_pin.sym} 1540 1230 0 1 {name=l171 sig_type=std_logic lab=q3}
-N 1500 1200 1520 1200 {lab=VDD}
-C {lab_pin.sym} 1520 1200 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {W 1/0.5: logic and one flop load} 1650 1190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1360 0 0 {name=M3n6
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 1360 1460 1360 {lab=qb3}
-C {lab_pin.sym} 1420 1360 0 0 {name=l173 sig_type=std_logic lab=qb3}
-N 1500 1330 1540 1330 {lab=q3}
-C {lab_pin.sym} 1540 1330 0 1 {name=l174 sig_type=std_logic lab=q3}
-N 1500 1390 1540 1390 {lab=VSS}
-C {lab_pin.sym} 1540 1390 0 1 {name=l175 sig_type=std_logic lab=VSS}
-N 1500 1360 1520 1360 {lab=VSS}
-C {lab_pin.sym} 1520 1360 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {W 1/0.5: logic and one flop load} 1650 1350 0 0 0.25 0.25 {}
-T {bit 4 flop} 1980 -470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -240 0 0 {name=M4p1
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1980 -240 2020 -240 {lab=d4}
-C {lab_pin.sym} 1980 -240 0 0 {name=l177 sig_type=std_logic lab=d4}
-N 2060 -270 2100 -270 {lab=VDD}
-C {lab_pin.sym} 2100 -270 0 1 {name=l178 sig_type=std_logic lab=VDD}
-N 2060 -210 2100 -210 {lab=top4}
-C {lab_pin.sym} 2100 -210 0 1 {name=l179 sig_type=std_logic lab=top4}
-N 2060 -240 2080 -240 {lab=VDD}
-C {lab_pin.sym} 2080 -240 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {W 1: series PMOS sets fall setup} 2210 -250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -80 0 0 {name=M4p2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1980 -80 2020 -80 {lab=clk}
-C {lab_pin.sym} 1980 -80 0 0 {name=l181 sig_type=std_logic lab=clk}
-N 2060 -110 2100 -110 {lab=top4}
-C {lab_pin.sym} 2100 -110 0 1 {name=l182 sig_type=std_logic lab=top4}
-N 2060 -50 2100 -50 {lab=first4}
-C {lab_pin.sym} 2100 -50 0 1 {name=l183 sig_type=std_logic lab=first4}
-N 2060 -80 2080 -80 {lab=VDD}
-C {lab_pin.sym} 2080 -80 0 1 {name=l184 sig_type=std_logic lab=VDD}
-T {W 1: same as input pull-up} 2210 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 80 0 0 {name=M4n1
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1980 80 2020 80 {lab=d4}
-C {lab_pin.sym} 1980 80 0 0 {name=l185 sig_type=std_logic lab=d4}
-N 2060 50 2100 50 {lab=first4}
-C {lab_pin.sym} 2100 50 0 1 {name=l186 sig_type=std_logic lab=first4}
-N 2060 110 2100 110 {lab=VSS}
-C {lab_pin.sym} 2100 110 0 1 {name=l187 sig_type=std_logic lab=VSS}
-N 2060 80 2080 80 {lab=VSS}
-C {lab_pin.sym} 2080 80 0 1 {name=l188 sig_type=std_logic lab=VSS}
-T {W 0.5: single NMOS, half the stack} 2210 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 240 0 0 {name=M4p3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1980 240 2020 240 {lab=clk}
-C {lab_pin.sym} 1980 240 0 0 {name=l189 sig_type=std_logic lab=clk}
-N 2060 210 2100 210 {lab=VDD}
-C {lab_pin.sym} 2100 210 0 1 {name=l190 sig_type=std_logic lab=VDD}
-N 2060 270 2100 270 {lab=second4}
-C {lab_pin.sym} 2100 270 0 1 {name=l191 sig_type=std_logic lab=second4}
-N 2060 240 2080 240 {lab=VDD}
-C {lab_pin.sym} 2080 240 0 1 {name=l192 sig_type=std_logic lab=VDD}
-T {precharges second in clk low} 2210 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 400 0 0 {name=M4n2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1980 400 2020 400 {lab=first4}
-C {lab_pin.sym} 1980 400 0 0 {name=l193 sig_type=std_logic lab=first4}
-N 2060 370 2100 370 {lab=second4}
-C {lab_pin.sym} 2100 370 0 1 {name=l194 sig_type=std_logic lab=second4}
-N 2060 430 2100 430 {lab=mid4}
-C {lab_pin.sym} 2100 430 0 1 {name=l195 sig_type=std_logic lab=mid4}
-N 2060 400 2080 400 {lab=VSS}
-C {lab_pin.sym} 2080 400 0 1 {name=l196 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 2210 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 560 0 0 {name=M4n3
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1980 560 2020 560 {lab=clk}
-C {lab_pin.sym} 1980 560 0 0 {name=l197 sig_type=std_logic lab=clk}
-N 2060 530 2100 530 {lab=mid4}
-C {lab_pin.sym} 2100 530 0 1 {name=l198 sig_type=std_logic lab=mid4}
-N 2060 590 2100 590 {lab=VSS}
-C {lab_pin.sym} 2100 590 0 1 {name=l199 sig_type=std_logic lab=VSS}
-N 2060 560 2080 560 {lab=VSS}
-C {lab_pin.sym} 2080 560 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {W 1: second falls before qb dips} 2210 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 720 0 0 {name=M4p4
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1980 720 2020 720 {lab=second4}
-C {lab_pin.sym} 1980 720 0 0 {name=l201 sig_type=std_logic lab=second4}
-N 2060 690 2100 690 {lab=VDD}
-C {lab_pin.sym} 2100 690 0 1 {name=l202 sig_type=std_logic lab=VDD}
-N 2060 750 2100 750 {lab=qb4}
-C {lab_pin.sym} 2100 750 0 1 {name=l203 sig_type=std_logic lab=qb4}
-N 2060 720 2080 720 {lab=VDD}
-C {lab_pin.sym} 2080 720 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {W 1: qb rise within tcq} 2210 710 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 880 0 0 {name=M4n5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1980 880 2020 880 {lab=second4}
-C {lab_pin.sym} 1980 880 0 0 {name=l205 sig_type=std_logic lab=second4}
-N 2060 850 2100 850 {lab=qb4}
-C {lab_pin.sym} 2100 850 0 1 {name=l206 sig_type=std_logic lab=qb4}
-N 2060 910 2100 910 {lab=low4}
-C {lab_pin.sym} 2100 910 0 1 {name=l207 sig_type=std_logic lab=low4}
-N 2060 880 2080 880 {lab=VSS}
-C {lab_pin.sym} 2080 880 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 2210 870 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 1040 0 0 {name=M4n4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1980 1040 2020 1040 {lab=clk}
-C {lab_pin.sym} 1980 1040 0 0 {name=l209 sig_type=std_logic lab=clk}
-N 2060 1010 2100 1010 {lab=low4}
-C {lab_pin.sym} 2100 1010 0 1 {name=l210 sig_type=std_logic lab=low4}
-N 2060 1070 2100 1070 {lab=VSS}
-C {lab_pin.sym} 2100 1070 0 1 {name=l211 sig_type=std_logic lab=VSS}
-N 2060 1040 2080 1040 {lab=VSS}
-C {lab_pin.sym} 2080 1040 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {W 0.42: limits qb dip at clk rise} 2210 1030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 1200 0 0 {name=M4p6
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1980 1200 2020 1200 {lab=qb4}
-C {lab_pin.sym} 1980 1200 0 0 {name=l213 sig_type=std_logic lab=qb4}
-N 2060 1170 2100 1170 {lab=VDD}
-C {lab_pin.sym} 2100 1170 0 1 {name=l214 sig_type=std_logic lab=VDD}
-N 2060 1230 2100 1230 {lab=q4}
-C {lab_pin.sym} 2100 1230 0 1 {name=l215 sig_type=std_logic lab=q4}
-N 2060 1200 2080 1200 {lab=VDD}
-C {lab_pin.sym} 2080 1200 0 1 {name=l216 sig_type=std_logic lab=VDD}
-T {W 1/0.5: logic and one flop load} 2210 1190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 1360 0 0 {name=M4n6
-W=0.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1980 1360 2020 1360 {lab=qb4}
-C {lab_pin.sym} 1980 1360 0 0 {name=l217 sig_type=std_logic lab=qb4}
-N 2060 1330 2100 1330 {lab=q4}
-C {lab_pin.sym} 2100 1330 0 1 {name=l218 sig_type=std_logic lab=q4}
-N 2060 1390 2100 1390 {lab=VSS}
-C {lab_pin.sym} 2100 1390 0 1 {name=l219 sig_type=std_logic lab=VSS}
-N 2060 1360 2080 1360 {lab=VSS}
-C {lab_pin.sym} 2080 1360 0 1 {name=l220 sig_type=std_logic lab=VSS}
-T {W 1/0.5: logic and one flop load} 2210 1350 0 0 0.25 0.25 {}
+T {bit flops} -260 -470 0 0 0.4 0.4 {}
+T {Bit 0 toggles from its own qb. The others take the increment d1 to d4.} -260 -435 0 0 0.25 0.25 {}
+C {tspc_flop.sym} -100 -240 0 0 {name=xbit0}
+C {lab_pin.sym} -180 -270 0 0 {name=lf1 sig_type=std_logic lab=qb0}
+C {lab_pin.sym} -180 -230 0 0 {name=lf2 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -20 -270 0 1 {name=lf3 sig_type=std_logic lab=q0}
+C {lab_pin.sym} -20 -230 0 1 {name=lf4 sig_type=std_logic lab=qb0}
+C {lab_pin.sym} -100 -310 0 0 {name=lf5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -100 -170 0 0 {name=lf6 sig_type=std_logic lab=VSS}
+C {tspc_flop.sym} 380 -240 0 0 {name=xbit1}
+C {lab_pin.sym} 300 -270 0 0 {name=lf7 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 300 -230 0 0 {name=lf8 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 460 -270 0 1 {name=lf9 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 460 -230 0 1 {name=lf10 sig_type=std_logic lab=qb1}
+C {lab_pin.sym} 380 -310 0 0 {name=lf11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 -170 0 0 {name=lf12 sig_type=std_logic lab=VSS}
+C {tspc_flop.sym} 860 -240 0 0 {name=xbit2}
+C {lab_pin.sym} 780 -270 0 0 {name=lf13 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 780 -230 0 0 {name=lf14 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 940 -270 0 1 {name=lf15 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 940 -230 0 1 {name=lf16 sig_type=std_logic lab=qb2}
+C {lab_pin.sym} 860 -310 0 0 {name=lf17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -170 0 0 {name=lf18 sig_type=std_logic lab=VSS}
+C {tspc_flop.sym} 1340 -240 0 0 {name=xbit3}
+C {lab_pin.sym} 1260 -270 0 0 {name=lf19 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1260 -230 0 0 {name=lf20 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1420 -270 0 1 {name=lf21 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 1420 -230 0 1 {name=lf22 sig_type=std_logic lab=qb3}
+C {lab_pin.sym} 1340 -310 0 0 {name=lf23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1340 -170 0 0 {name=lf24 sig_type=std_logic lab=VSS}
+C {tspc_flop.sym} 1820 -240 0 0 {name=xbit4}
+C {lab_pin.sym} 1740 -270 0 0 {name=lf25 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 1740 -230 0 0 {name=lf26 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1900 -270 0 1 {name=lf27 sig_type=std_logic lab=q4}
+C {lab_pin.sym} 1900 -230 0 1 {name=lf28 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} 1820 -310 0 0 {name=lf29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -170 0 0 {name=lf30 sig_type=std_logic lab=VSS}
 T {increment, bits 1 and 2} 2540 -470 0 0 0.4 0.4 {}
 T {Pass gates carry driven nodes only. qb floats while clk is low,
 so it is used as a gate control and never passed.} 2540 -435 0 0 0.25 0.25 {}

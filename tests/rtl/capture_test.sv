@@ -10,21 +10,23 @@ module capture_test;
 
   `include "harness.svh"
 
-  logic                   history_clear = 1'b0;
+  logic                   step = 1'b0;
+  logic                   word_rate = 1'b0;
+  logic [3:0]             word = 4'd8;
   logic [7:0]             phase = '0;
   logic [4:0]             count = '0;
   logic [PHASE_WIDTH-1:0] rv;
-  logic [7:0]             bubbles;
+  logic [PHASE_WIDTH-1:0] predicted;
+  logic [2:0]             segment;
+  logic [7:0]             edge_mark;
+  logic [4:0]             count_held;
+  logic                   take_low;
+  logic [7:0]             take_low_of;
+  logic                   trusted;
+  logic                   clean;
+  logic [5:0]             bubbles;
 
-  vintap_capture dut (
-    .fref          (fref),
-    .rst_n         (rst_n),
-    .history_clear (history_clear),
-    .phase         (phase),
-    .count         (count),
-    .rv            (rv),
-    .bubbles       (bubbles)
-  );
+  vintap_capture dut (.*);
 
   initial seed = 32'h2545_F491;
 
@@ -88,26 +90,137 @@ module capture_test;
   // Bubbled codes
   // ---------------------------------------------------------------------------
 
-  task automatic decode_case(input logic [7:0] code, input int segment, input bit bubbled);
-    logic [7:0] bubbles_before;
+  // A steady open-loop DCO at 8 UI and 3/8 UI a cycle, so the prediction is
+  // exact when the code under test arrives.
+  task automatic decode_case(input logic [7:0] code, input int segment_expected, input bit bubbled,
+                             input bit counted);
+    logic [5:0]             bubbles_before;
+    logic [PHASE_WIDTH-1:0] expected;
+    real                    theta;
     pulse_reset();
-    phase = 8'b0000_1111;
-    count = 5'd10;
-    repeat (3) @(negedge fref);
+    word_rate = 1'b0;
+    theta = 0.3 / 64;
+    for (int k = 0; k < 6; k++) begin
+      if (k > 0)
+        @(posedge fref);
+      phase = sampler_code(theta);
+      count = edge_count(theta, 0, 1'b0);
+      theta = theta + 8.375;
+    end
+    @(negedge fref);
     #1;
     bubbles_before = bubbles;
+    expected       = expected_rv(theta, 0);
     @(posedge fref);
     phase = code;
+    count = edge_count(theta, 0, 1'b0);
     @(negedge fref);
     #1;
-    check(!$isunknown(rv) && rv[3:0] == 4'(2 * segment),
-          $sformatf("code %08b decodes to segment %0d (rv %0d)", code, segment, rv));
+    if (bubbled)
+      check(!clean && rv == predicted && predicted == expected,
+            $sformatf("code %08b takes the prediction (rv %0d, prediction %0d, phase %0d)", code, rv, predicted, expected));
+    else
+      check(clean && rv[3:0] == 4'(2 * segment_expected),
+            $sformatf("code %08b decodes to segment %0d (rv %0d)", code, segment_expected, rv));
     @(posedge fref);
     phase = 8'b0000_1111;
     @(negedge fref);
     #1;
-    check((bubbles - bubbles_before) == 8'(bubbled),
+    check((bubbles - bubbles_before) == 6'(counted),
           $sformatf("code %08b bubble count step %0d", code, bubbles - bubbles_before));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Reference steps and first captures
+  // ---------------------------------------------------------------------------
+
+  // In lock the DCO advances exactly N UI a cycle at a fixed sampler code.
+  // A one-UI reference step moves the sampled phase by one UI. A reading may
+  // then lag by one UI toward the prediction, only inside the retiming
+  // window, never by two, and must be right again within 20 cycles.
+  task automatic reference_step(input int n, input int code, input int direction, input string name);
+    real theta;
+    int  error;
+    int  worst;
+    int  wrong_outside;
+    int  wrong_late;
+    bit  in_window;
+    pulse_reset();
+    word_rate     = 1'b1;
+    word          = 4'(n);
+    theta         = code / 8.0 + 1.0 / 16;
+    worst         = 0;
+    wrong_outside = 0;
+    wrong_late    = 0;
+    in_window     = code >= RETIME_CODE - 1 && code <= RETIME_CODE + 1;
+    for (int k = 0; k < 48; k++) begin
+      if (k > 0)
+        @(posedge fref);
+      if (k == 16)
+        theta = theta + direction;
+      phase = sampler_code(theta);
+      count = edge_count(theta, 7, k >= 3);
+      @(negedge fref);
+      #1;
+      error = wrapped(int'(rv) - int'(expected_rv(theta, 7)));
+      if (k >= 3) begin
+        worst = (error > worst) ? error : (-error > worst) ? -error : worst;
+        if (error != 0 && !in_window)
+          wrong_outside++;
+        if (error != 0 && (k >= 36 || error == 16 * direction))
+          wrong_late++;
+      end
+      theta = theta + n;
+    end
+    check(worst <= 16 && wrong_outside == 0 && wrong_late == 0,
+          $sformatf("%s: worst reading error %0d/16 UI, %0d wrong outside the window, %0d wrong late or away from the prediction",
+                    name, worst, wrong_outside, wrong_late));
+    word_rate = 1'b0;
+  endtask
+
+  // The first captures after a start are not trusted, and the counter settles
+  // on its clean edge for them. From the fourth capture on the retime flop
+  // resolves at random inside its window, and every reading must be right.
+  task automatic first_captures(input int n, input int code, input bit loop, input string name);
+    real theta;
+    int  errors;
+    pulse_reset();
+    word_rate = loop;
+    word      = 4'(n);
+    theta     = code / 8.0 + 1.0 / 16 + 0.3 / 64;
+    errors    = 0;
+    for (int k = 0; k < 40; k++) begin
+      if (k > 0)
+        @(posedge fref);
+      phase = sampler_code(theta);
+      count = edge_count(theta, 3, k >= 3);
+      @(negedge fref);
+      #1;
+      if (rv !== expected_rv(theta, 3))
+        errors++;
+      theta = theta + n + (loop ? 0.0 : 1.0 / 64);
+    end
+    check(errors == 0, $sformatf("%s: %0d wrong captures", name, errors));
+    word_rate = 1'b0;
+  endtask
+
+  task automatic step_distrust();
+    bit pattern [6];
+    pulse_reset();
+    phase = 8'b0000_1111;
+    repeat (6) @(negedge fref);
+    @(posedge fref);
+    step = 1'b1;
+    @(posedge fref);
+    step = 1'b0;
+    for (int k = 0; k < 6; k++) begin
+      @(negedge fref);
+      #1;
+      pattern[k] = trusted;
+    end
+    check(!pattern[0] && !pattern[1] && pattern[2] && pattern[3] && pattern[4],
+          $sformatf("step distrusts exactly two captures (%b%b%b%b%b)", pattern[0], pattern[1], pattern[2],
+                    pattern[3], pattern[4]));
   endtask
 
   // The counter's clock comes through a buffer, so the retiming edge sits at
@@ -163,23 +276,41 @@ module capture_test;
       sweep(n,  0.0077, 0.04,  29,     400, $sformatf("N=%0d +0.0077", n));
     end
 
-    // retiming edge moved by the clock buffer's delay
+    // retiming edge moved off code 4 by the residual skew of the replica
+    // clock path, up to one code either way
     for (int n = 4; n <= 8; n++) begin
-      sweep_delayed(n, 1.0 / 64, 0.20, 140, $sformatf("N=%0d delay 0.20 UI", n));
-      sweep_delayed(n, 1.0 / 64, 0.35, 140, $sformatf("N=%0d delay 0.35 UI", n));
-      sweep_delayed(n, 1.0 / 64, 0.45, 140, $sformatf("N=%0d delay 0.45 UI", n));
+      sweep_delayed(n, 1.0 / 64, -0.12, 140, $sformatf("N=%0d edge -0.12 UI", n));
+      sweep_delayed(n, 1.0 / 64,  0.06, 140, $sformatf("N=%0d edge +0.06 UI", n));
+      sweep_delayed(n, 1.0 / 64,  0.12, 140, $sformatf("N=%0d edge +0.12 UI", n));
     end
 
-    // clean codes, the three-bit boundary code and bubbles
-    decode_case(8'b0000_1111, 3, 1'b0);
-    decode_case(8'b1000_0111, 2, 1'b0);
-    decode_case(8'b0001_1110, 4, 1'b0);
-    decode_case(8'b0000_0111, 2, 1'b0);
-    decode_case(8'b0001_0110, 4, 1'b1);
-    decode_case(8'b0101_1110, 4, 1'b1);
-    decode_case(8'b1111_0010, 7, 1'b1);
-    decode_case(8'b0000_0000, 0, 1'b1);
-    decode_case(8'b1111_1111, 0, 1'b1);
+    // one-UI reference steps in the loop, from every lock code
+    for (int n = 4; n <= 8; n += 2)
+      for (int code = 0; code < 8; code++) begin
+        reference_step(n, code, +1, $sformatf("N=%0d code %0d step +1 UI", n, code));
+        reference_step(n, code, -1, $sformatf("N=%0d code %0d step -1 UI", n, code));
+      end
+
+    // first captures after a start, at every code, open loop and in the loop
+    for (int n = 4; n <= 8; n++)
+      for (int code = 0; code < 8; code++) begin
+        first_captures(n, code, 1'b0, $sformatf("N=%0d first capture at code %0d", n, code));
+        first_captures(n, code, 1'b1, $sformatf("N=%0d first capture at code %0d in the loop", n, code));
+      end
+
+    // a step input distrusts the next two captures
+    step_distrust();
+
+    // clean codes, the three-bit boundary code, bubbles and flat codes
+    decode_case(8'b0000_1111, 3, 1'b0, 1'b0);
+    decode_case(8'b1000_0111, 2, 1'b0, 1'b0);
+    decode_case(8'b0001_1110, 4, 1'b0, 1'b0);
+    decode_case(8'b0000_0111, 2, 1'b0, 1'b0);
+    decode_case(8'b0001_0110, 4, 1'b1, 1'b1);
+    decode_case(8'b0101_1110, 4, 1'b1, 1'b1);
+    decode_case(8'b1111_0010, 7, 1'b1, 1'b1);
+    decode_case(8'b0000_0000, 0, 1'b1, 1'b0);
+    decode_case(8'b1111_1111, 0, 1'b1, 1'b0);
 
     report("capture_test");
     $finish;

@@ -22,9 +22,9 @@ module cosim_test;
   logic [14:0] capture_inputs;
   logic [0:26] logic_din;
   logic [0:14] capture_din;
-  logic [0:31] logic_port;
+  logic [0:32] logic_port;
   logic [0:8]  capture_port;
-  logic [31:0] logic_dout;
+  logic [32:0] logic_dout;
   logic [8:0]  capture_dout;
 
   assign logic_inputs   = {reg_we, reg_wdata, reg_addr, count, phase, rst_n, fref};
@@ -36,7 +36,7 @@ module cosim_test;
   for (genvar b = 0; b < 15; b++) begin : capture_in
     assign capture_din[b] = capture_inputs[b];
   end
-  for (genvar b = 0; b < 32; b++) begin : logic_out
+  for (genvar b = 0; b < 33; b++) begin : logic_out
     assign logic_dout[b] = logic_port[b];
   end
   for (genvar b = 0; b < 9; b++) begin : capture_out
@@ -50,7 +50,15 @@ module cosim_test;
 
   logic [1:0] reset_pipe;
   logic [8:0] rv;
-  logic [7:0] bubbles;
+  logic [8:0] predicted;
+  logic [2:0] segment;
+  logic [7:0] edge_mark;
+  logic [4:0] count_held;
+  logic       take_low;
+  logic [7:0] take_low_of;
+  logic       trusted;
+  logic       clean;
+  logic [5:0] bubbles;
 
   always_ff @(negedge fref or negedge rst_n)
     if (!rst_n)
@@ -59,13 +67,23 @@ module cosim_test;
       reset_pipe <= {reset_pipe[0], 1'b1};
 
   vintap_capture bare_capture (
-    .fref          (fref),
-    .rst_n         (reset_pipe[1]),
-    .history_clear (1'b0),
-    .phase         (phase),
-    .count         (count),
-    .rv            (rv),
-    .bubbles       (bubbles)
+    .fref        (fref),
+    .rst_n       (reset_pipe[1]),
+    .step        (1'b0),
+    .word_rate   (1'b0),
+    .word        (4'd0),
+    .phase       (phase),
+    .count       (count),
+    .rv          (rv),
+    .predicted   (predicted),
+    .segment     (segment),
+    .edge_mark   (edge_mark),
+    .count_held  (count_held),
+    .take_low    (take_low),
+    .take_low_of (take_low_of),
+    .trusted     (trusted),
+    .clean       (clean),
+    .bubbles     (bubbles)
   );
 
   // ---------------------------------------------------------------------------
@@ -73,7 +91,7 @@ module cosim_test;
   // ---------------------------------------------------------------------------
 
   task automatic compare(input string when);
-    logic [31:0] expected_logic;
+    logic [32:0] expected_logic;
     expected_logic = {gear, phase_error, reg_rdata, cal_fail, lock, dco_en, fine, band};
     check(logic_dout === expected_logic && capture_dout === rv,
           $sformatf("%s: logic dout %h expected %h, capture dout %h expected %h", when,
@@ -87,17 +105,17 @@ module cosim_test;
     release_reset();
     repeat (3) @(posedge fref);
 
-    // preset start in tracking so lock is high, then random traffic
+    // preset start in tracking so gear is high, then random traffic
     @(posedge fref);
     {reg_we, reg_addr, reg_wdata} = {1'b1, 3'd6, 8'h03};
     @(posedge fref);
     {reg_we, reg_addr, reg_wdata} = {1'b1, 3'd0, 8'h01};
     @(posedge fref);
     reg_we = 1'b0;
-    repeat (3) @(posedge fref);
+    repeat (24) @(posedge fref);
     #1 compare("tracking");
-    if (!lock)
-      $fatal(1, "cosim_test did not reach tracking");
+    if (!gear)
+      $fatal(1, "cosim_test did not reach tracking (state %0d)", bare_logic.state);
     for (int k = 0; k < 3000; k++) begin
       @(posedge fref);
       value = random_word();

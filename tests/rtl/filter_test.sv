@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// filter_test.sv   loop filter arithmetic, gear shift and clamps
+// filter_test.sv   loop equations, coefficient division and gear shift
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,262 +8,283 @@ module filter_test;
 
   import vintap_pkg::*;
 
+  `define HARNESS_LOGIC_PORTS
   `include "harness.svh"
 
-  // alpha_acq 1.25, rho_acq 0.1875, alpha_trk 0.5, rho_trk 0.0625 codes per 1/16 UI
-  localparam logic [8*COEFF_BYTES-1:0] TEST_COEFFS = {
-    8'h00, 8'h00, 8'h8A,
-    8'hC0, 8'h80, 8'h8D,
-    8'h00, 8'hCA, 8'h8C,
-    8'h00, 8'h8C, 8'h8E
-  };
+  logic [7:0] phase = 8'b0000_1111;
+  logic [4:0] count = '0;
 
-  localparam longint ALPHA_ACQ_UNITS = 20480;
-  localparam longint RHO_ACQ_UNITS   = 3072;
-  localparam longint ALPHA_TRK_UNITS = 8192;
-  localparam longint RHO_TRK_UNITS   = 1024;
-  localparam longint ONE             = 1 << FINE_FRAC;
-  localparam longint LEVEL_MAX       = longint'(LEVEL_HIGH);
-  localparam longint LEVEL_MIN       = longint'(LEVEL_LOW);
+  vintap_logic dut (.*);
 
-  logic                          load = 1'b1;
-  logic                          load_gear = 1'b0;
-  logic                          hold_gear = 1'b0;
-  logic [6:0]                    fine_preset = 7'd64;
-  logic signed [PHASE_WIDTH-1:0] phase_error = '0;
-  logic [8*COEFF_BYTES-1:0]      coefficients = TEST_COEFFS;
-  logic [6:0]                    fine;
-  logic                          gear;
-  logic                          gear_shift;
+  initial seed = 32'h5EED_F117;
 
-  vintap_filter dut (
-    .fref         (fref),
-    .rst_n        (rst_n),
-    .load         (load),
-    .load_gear    (load_gear),
-    .hold_gear    (hold_gear),
-    .fine_preset  (fine_preset),
-    .phase_error  (phase_error),
-    .coefficients (coefficients),
-    .fine         (fine),
-    .gear         (gear),
-    .gear_shift   (gear_shift)
+  // ---------------------------------------------------------------------------
+  // Divider by hand
+  // ---------------------------------------------------------------------------
+
+  logic [NUM_WIDTH-1:0] numerator = '0;
+  logic [7:0]           divisor = '0;
+  logic                 start = 1'b0;
+  logic [15:0]          quotient;
+  logic                 busy;
+
+  vintap_divider divider (
+    .fref      (fref),
+    .rst_n     (rst_n),
+    .start     (start),
+    .numerator (numerator),
+    .divisor   (divisor),
+    .quotient  (quotient),
+    .busy      (busy)
   );
 
-  // ---------------------------------------------------------------------------
-  // Reference model in units of 2^-14 fine codes
-  // ---------------------------------------------------------------------------
-
-  // The level is fine_start + I + 1/2 code, saturated between LEVEL_LOW and
-  // LEVEL_HIGH, and the output adds the new rho term to the stored level.
-  longint model_level;
-  longint model_output;
-  int     model_fine;
-  bit     model_gear;
-  int     model_settle;
-
-  function automatic longint saturate(input longint value);
-    if (value > LEVEL_MAX)
-      return LEVEL_MAX;
-    if (value < LEVEL_MIN)
-      return LEVEL_MIN;
-    return value;
-  endfunction
-
-  function automatic longint floor_div(input longint value, input longint divisor);
-    longint quotient;
-    quotient = value / divisor;
-    if ((value % divisor != 0) && (value < 0))
-      quotient -= 1;
-    return quotient;
-  endfunction
-
-  task automatic model_load(input int start, input bit start_gear);
-    model_level    = start * ONE + ONE / 2;
-    model_fine     = start;
-    model_gear     = start_gear;
-    model_settle   = 0;
+  task automatic divide_case(input int value, input int by, input int expected);
+    @(posedge fref);
+    numerator = NUM_WIDTH'(value);
+    divisor   = 8'(by);
+    start     = 1'b1;
+    @(posedge fref);
+    start = 1'b0;
+    repeat (DIVIDE_CYCLES + 1) @(posedge fref);
+    check(!busy && quotient == 16'(expected), $sformatf("%0d / %0d gives %0d (%0d)", value, by, expected, quotient));
   endtask
 
-  task automatic model_step(input int phi);
+  // ---------------------------------------------------------------------------
+  // Reference model of the loop equations
+  // ---------------------------------------------------------------------------
+
+  longint alpha_acq;
+  longint alpha_trk;
+  longint rho_acq;
+  longint rho_trk;
+  longint handover;
+
+  longint level_now;      // V[k-1]
+  longint level_before;   // V[k-2]
+  int     fine_model;
+  bit     gear_model;
+  bit     gear_before;
+  bit     shift_model;
+  int     settle_model;
+  bit     full_model;
+
+  function automatic longint coefficient(input longint value, input int gain);
+    return (value + gain / 2) / gain;
+  endfunction
+
+  task automatic model_start(input int gain, input int start_fine);
+    alpha_acq    = coefficient(ALPHA_ACQ_NUM / 16, gain);
+    alpha_trk    = coefficient(ALPHA_TRK_NUM / 16, gain);
+    rho_acq      = coefficient(RHO_ACQ_NUM, gain);
+    rho_trk      = coefficient(RHO_TRK_NUM, gain);
+    handover     = rho_acq + 16 * (alpha_acq - alpha_trk);
+    level_now    = longint'(start_fine) * 4096 + 2048;
+    level_before = level_now;
+    fine_model   = start_fine;
+    gear_model   = 1'b0;
+    gear_before  = 1'b0;
+    shift_model  = 1'b0;
+    settle_model = 0;
+    full_model   = 1'b0;
+  endtask
+
+  // one sample; a bubbled code holds the code and the integrator
+  task automatic model_step(input int phi, input bit bubbled);
     longint alpha;
-    longint rho;
-    longint rounded;
-    bit     shift;
-    alpha  = model_gear ? ALPHA_TRK_UNITS : ALPHA_ACQ_UNITS;
-    rho    = model_gear ? RHO_TRK_UNITS   : RHO_ACQ_UNITS;
-    shift  = !model_gear && !hold_gear && (phi >= -3) && (phi <= 3) && (model_settle == GEAR_CYCLES - 1);
+    longint eta;
+    longint y;
+    longint code;
+    int     p;
+    bit     running;
+    bit     quiet;
+    bit     due;
+    int     settle_next;
 
-    model_output = model_level + rho * phi + alpha * phi - ONE / 2;
-    rounded      = floor_div(model_output + ONE / 2, ONE);
-    model_fine   = (rounded < 0) ? 0 : (rounded > 127) ? 127 : int'(rounded);
-    model_level  = saturate(model_level + rho * phi
-                            + (shift ? (ALPHA_ACQ_UNITS - ALPHA_TRK_UNITS) * phi : 0));
-    if (shift)
-      model_gear = 1'b1;
+    p       = (phi > PHI_CLIP) ? PHI_CLIP : (phi < -PHI_CLIP) ? -PHI_CLIP : phi;
+    alpha   = gear_before ? alpha_trk : alpha_acq;
+    eta     = shift_model ? handover : gear_model ? rho_trk : rho_acq;
+    running = gear_model || shift_model;
+    quiet   = phi >= -GEAR_WINDOW && phi <= GEAR_WINDOW;
 
-    if (model_gear || phi < -3 || phi > 3)
-      model_settle = 0;
-    else if (model_settle < GEAR_CYCLES - 1)
-      model_settle++;
+    y    = (level_before >>> 4) + alpha * p;
+    code = y >>> 8;
+    code = (code < 0) ? 0 : (code > 127) ? 127 : code;
+
+    level_before = level_now;
+    if (!bubbled && !(p > 0 && fine_model == 127) && !(p < 0 && fine_model == 0))
+      level_now = level_now + eta * p;
+    if (!bubbled)
+      fine_model = int'(code);
+
+    settle_next  = (running || !quiet) ? 0 : (settle_model == GEAR_CYCLES) ? settle_model : settle_model + 1;
+    due          = full_model && !running;
+    gear_before  = gear_model;
+    gear_model   = running;
+    shift_model  = due;
+    settle_model = settle_next;
+    full_model   = settle_next == GEAR_CYCLES;
   endtask
 
   // ---------------------------------------------------------------------------
-  // Stimulus helpers
+  // Stimulus
   // ---------------------------------------------------------------------------
 
-  task automatic start_loop(input int start, input bit start_gear);
-    @(posedge fref);
-    load        = 1'b1;
-    load_gear   = start_gear;
-    fine_preset = 7'(start);
-    @(negedge fref);
-    #1;
-    model_load(start, start_gear);
-    check(fine == 7'(start) && gear == start_gear && longint'(dut.level) == model_level,
-          $sformatf("load to fine %0d gear %0d", start, start_gear));
-    @(posedge fref);
-    load = 1'b0;
+  // A capture with variable phase rv. Sampler edges outside the retiming
+  // window take the fixed count rule, so the count is set for the phase alone.
+  task automatic drive_phase(input logic [PHASE_WIDTH-1:0] phase_word, input bit bubbled);
+    int edge_index;
+    edge_index = phase_word[3:1];
+    count = phase_word[8:4] + 5'(edge_index >= RETIME_CODE);
+    phase = '0;
+    for (int j = 0; j < 4; j++)
+      phase[(edge_index - j + 8) % 8] = 1'b1;
+    if (bubbled)
+      phase = 8'b0101_0101;
   endtask
 
-  // phi is applied for one cycle and the code is checked after the falling edge
-  task automatic step(input int phi, output int code, output longint sum);
-    phase_error = PHASE_WIDTH'(phi);
-    #1;
-    sum = longint'(dut.output_sum) - ONE / 2;
-    @(negedge fref);
-    model_step(phi);
-    #1;
-    code = int'(fine);
-    @(posedge fref);
+  function automatic bit outside_window(input logic [PHASE_WIDTH-1:0] phase_word);
+    return phase_word[3:1] < RETIME_CODE - 1 || phase_word[3:1] > RETIME_CODE + 1;
+  endfunction
+
+  // a phase error near the wanted one whose capture lies outside the window
+  function automatic int usable(input int wanted, input logic [PHASE_WIDTH-1:0] reference_next);
+    int found;
+    int candidate;
+    found = wanted;
+    for (int offset = 14; offset >= 0; offset -= 2) begin
+      candidate = wanted - offset;
+      if (outside_window(reference_next - PHASE_WIDTH'(candidate)))
+        found = candidate;
+      candidate = wanted + offset;
+      if (outside_window(reference_next - PHASE_WIDTH'(candidate)))
+        found = candidate;
+    end
+    return found;
+  endfunction
+
+  function automatic int draw_odd(input int limit);
+    int value;
+    value = int'(random_word() % (2 * limit + 1)) - limit;
+    return (value % 2 == 0) ? value + 1 : value;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // One run in preset mode with steered phase errors
+  // ---------------------------------------------------------------------------
+
+  task automatic run_equations(input int gain, input int start_fine, input int word, input string name);
+    logic [PHASE_WIDTH-1:0] reference_next;
+    logic [PHASE_WIDTH-1:0] start_word;
+    int                     phi;
+    int                     mismatches;
+    int                     level_mismatches;
+    int                     shift_cycle;
+    int                     waited;
+    bit                     stopped;
+    bit                     bubbled;
+    longint                 level_expected;
+
+    pulse_reset();
+    repeat (3) @(posedge fref);
+    write_register(ADDR_GAIN, 8'(gain));
+    write_register(ADDR_WORD, 8'(word));
+    write_register(ADDR_FINE, 8'(start_fine));
+    write_register(ADDR_TEST, 8'h09);
+    repeat (2 * DIVIDE_CYCLES + 8) @(posedge fref);
+
+    // coefficients against the package formula
+    check(dut.filter.alpha_acq == alpha_of(ALPHA_ACQ_NUM, gain) && dut.filter.alpha_trk == alpha_of(ALPHA_TRK_NUM, gain)
+          && dut.filter.rho_acq == rho_of(RHO_ACQ_NUM, gain) && dut.filter.rho_trk == rho_of(RHO_TRK_NUM, gain),
+          $sformatf("%s: coefficients divided at gain %0d", name, gain));
+
+    // steady DCO at N UI a cycle until the aligning cycle
+    start_word = 9'd16 * 9'd3 + 9'd4;
+    write_register(ADDR_CONTROL, 8'h01);
+    waited = 0;
+    while (!dut.aligning && waited < 100) begin
+      start_word = start_word + PHASE_WIDTH'(16 * word);
+      @(posedge fref);
+      drive_phase(start_word, 1'b0);
+      @(negedge fref);
+      #1;
+      waited++;
+    end
+    check(dut.aligning, $sformatf("%s: loop aligned", name));
+    model_start(gain, start_fine);
+
+    mismatches       = 0;
+    level_mismatches = 0;
+    shift_cycle      = -1;
+    phi              = 1;
+    bubbled          = 1'b0;
+    stopped = 1'b0;
+    for (int k = 0; k < 150 && !stopped; k++) begin
+      // the aligning cycle reads +1 by construction
+      model_step(k == 0 ? 1 : phi, bubbled);
+      level_expected = level_before;
+
+      // next capture: wild errors before lock, small ones for the shift,
+      // moderate ones in tracking
+      @(posedge fref);
+      if (k == 0)
+        reference_next = start_word + PHASE_WIDTH'(1 + 16 * word);
+      else
+        reference_next = dut.reference + PHASE_WIDTH'(16 * word);
+      if (k < 24)
+        phi = usable(draw_odd(44), reference_next);
+      else if (k < 100)
+        phi = usable(draw_odd(3), reference_next);
+      else
+        phi = usable(draw_odd(7), reference_next);
+      bubbled = (k == 7 || k == 15 || k == 120);
+      drive_phase(reference_next - PHASE_WIDTH'(phi), bubbled);
+
+      @(negedge fref);
+      #1;
+      if (fine !== 7'(fine_model)) begin
+        mismatches++;
+        if (mismatches <= 3)
+          $display("  %s cycle %0d: fine %0d, model %0d", name, k, fine, fine_model);
+      end
+      if (longint'(dut.filter.level) != level_expected)
+        level_mismatches++;
+      if (gear && shift_cycle < 0)
+        shift_cycle = k;
+      stopped = dut.state != STATE_ACQUIRE && dut.state != STATE_TRACK;
+    end
+
+    check(mismatches == 0 && level_mismatches == 0,
+          $sformatf("%s: %0d code and %0d integrator mismatches against the equations", name, mismatches,
+                    level_mismatches));
+    check(shift_cycle > 24 + GEAR_CYCLES && gear && lock, $sformatf("%s: shifted at cycle %0d with lock", name, shift_cycle));
+    write_register(ADDR_CONTROL, 8'h00);
   endtask
 
-  task automatic step_checked(input int phi, input string name);
-    int     code;
-    longint sum;
-    step(phi, code, sum);
-    check(code == model_fine && gear == model_gear && longint'(dut.level) == model_level,
-          $sformatf("%s: phi %0d fine %0d expected %0d, gear %0d/%0d, level %0d/%0d", name, phi,
-                    code, model_fine, gear, model_gear, dut.level, model_level));
-  endtask
+  function automatic longint alpha_of(input int value, input int gain);
+    return coefficient(value / 16, gain);
+  endfunction
+
+  function automatic longint rho_of(input int value, input int gain);
+    return coefficient(value, gain);
+  endfunction
 
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
-  int     code;
-  longint sum;
-  longint sum_before;
-
-  function automatic int draw(input int low, input int high);
-    return low + int'(random_word() % (high - low + 1));
-  endfunction
-
   initial begin
-    seed = 32'h1F12_3457;
     release_reset();
 
-    // hand-worked: 64 + I + 1.25 phi with I += 0.1875 phi
-    start_loop(64, 1'b0);
-    step(3, code, sum);
-    check(code == 68 && sum == 68 * ONE + ONE * 5 / 16, $sformatf("step +3 gives 68 (fine %0d, y %0d)", code, sum));
-    step(3, code, sum);
-    check(code == 69 && sum == 68 * ONE + ONE * 14 / 16, $sformatf("step +3 gives 69 (fine %0d, y %0d)", code, sum));
-    step(-1, code, sum);
-    check(code == 64 && sum == 63 * ONE + ONE * 11 / 16, $sformatf("step -1 gives 64 (fine %0d, y %0d)", code, sum));
+    // floor((N + floor(g / 2)) / g) worked by hand
+    divide_case(34654, 77, 450);
+    divide_case(24417, 77, 317);
+    divide_case(1000, 24, 41);
+    divide_case(255, 240, 1);
+    divide_case(0, 200, 0);
 
-    // I returns to zero after +2, -2, so y = 61.5 exactly and rounds up
-    start_loop(64, 1'b0);
-    step(2, code, sum);
-    check(code == 67 && sum == 66 * ONE + ONE * 14 / 16, $sformatf("step +2 gives 67 (fine %0d)", code));
-    step(-2, code, sum);
-    check(code == 62 && sum == 61 * ONE + ONE * 8 / 16, $sformatf("y 61.5 rounds to 62 (fine %0d)", code));
-
-    // random phi against the model, acquisition and tracking
-    start_loop(40, 1'b0);
-    for (int k = 0; k < 300; k++)
-      step_checked(draw(-12, 12), "random acquisition");
-    start_loop(90, 1'b1);
-    for (int k = 0; k < 300; k++)
-      step_checked(draw(-12, 12), "random tracking");
-
-    // gear shift after GEAR_CYCLES small cycles, output continuous
-    start_loop(64, 1'b0);
-    step_checked(9, "before shift");
-    for (int k = 0; k < GEAR_CYCLES - 1; k++) begin
-      step_checked(-2 + (k % 5), "settling");
-      check(gear == 1'b0, $sformatf("acquisition after %0d small cycles", k + 1));
-    end
-    phase_error = 9'sd3;
-    #1;
-    check(gear_shift == 1'b1, "gear_shift asserted in the 16th small cycle");
-    step(3, code, sum);
-    check(gear == 1'b1 && code == model_fine && sum == model_output
-          && longint'(dut.level) == model_level,
-          $sformatf("shift cycle keeps the acquisition output: y %0d expected %0d", sum, model_output));
-    sum_before = sum;
-    step(3, code, sum);
-    check(sum == sum_before + RHO_TRK_UNITS * 3,
-          $sformatf("no jump after the shift: y %0d, previous %0d", sum, sum_before));
-    for (int k = 0; k < 50; k++)
-      step_checked(draw(-6, 6), "after shift");
-
-    // hold keeps acquisition, release shifts on the next small cycle
-    hold_gear = 1'b1;
-    start_loop(64, 1'b0);
-    for (int k = 0; k < GEAR_CYCLES + 8; k++)
-      step_checked(1, "held");
-    check(gear == 1'b0, "hold keeps acquisition");
-    hold_gear = 1'b0;
-    step_checked(-1, "released");
-    check(gear == 1'b1, "release shifts at once");
-
-    // a large phase error breaks the count
-    start_loop(64, 1'b0);
-    for (int k = 0; k < GEAR_CYCLES - 1; k++)
-      step_checked(1, "count");
-    step_checked(5, "break");
-    for (int k = 0; k < GEAR_CYCLES - 1; k++)
-      step_checked(-3, "recount");
-    check(gear == 1'b0, "no shift after a broken run");
-    step_checked(3, "sixteenth");
-    check(gear == 1'b1, "shift after GEAR_CYCLES small cycles");
-
-    // clamps and integrator saturation
-    start_loop(120, 1'b0);
-    for (int k = 0; k < 40; k++)
-      step_checked(100, "high clamp");
-    check(fine == 7'd127 && dut.level == LEVEL_MAX, $sformatf("clamp at 127, level %0d", dut.level));
-    for (int k = 0; k < 40; k++)
-      step_checked(-255, "low clamp");
-    check(fine == 7'd0 && dut.level == LEVEL_MIN, $sformatf("clamp at 0, level %0d", dut.level));
-    step_checked(-256, "most negative phi");
-    step_checked(255, "most positive phi");
-
-    // widest exact terms: shift 20 against a cancelling pair
-    coefficients = {8'h00, 8'h00, 8'h80, 8'h00, 8'h00, 8'h80,
-                    8'h00, 8'h00, 8'h80, 8'hD3, 8'hD3, 8'h94};
-    start_loop(64, 1'b0);
-    step(-1, code, sum);
-    check(code == 64 && sum == 64 * ONE - 1, $sformatf("2^20 - 2^19 - 2^19 at phi -1 gives y %0d", sum));
-    step(-256, code, sum);
-    check(code == 64 && sum == 64 * ONE - 257, $sformatf("2^20 - 2^19 - 2^19 at phi -256 gives y %0d", sum));
-
-    // a lone 2^20 term must not wrap at either end of phi
-    coefficients = {8'h00, 8'h00, 8'h80, 8'h00, 8'h00, 8'h80,
-                    8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h94};
-    start_loop(64, 1'b0);
-    step(-256, code, sum);
-    check(code == 0 && sum == 64 * ONE - (longint'(1) << 28), $sformatf("2^20 at phi -256 gives y %0d", sum));
-    step(255, code, sum);
-    check(code == 127 && sum == 64 * ONE + 255 * (longint'(1) << 20), $sformatf("2^20 at phi 255 gives y %0d", sum));
-
-    // shifts above the limit act as the limit
-    coefficients = {8'h00, 8'h00, 8'h80, 8'h00, 8'h00, 8'h80,
-                    8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h9F};
-    start_loop(64, 1'b0);
-    step(-1, code, sum);
-    check(sum == 64 * ONE - (longint'(1) << 20), $sformatf("shift 31 acts as 20: y %0d", sum));
+    run_equations(77, 64, 8, "gain 77, N = 8");
+    run_equations(30, 40, 4, "gain 30, N = 4");
+    run_equations(200, 100, 6, "gain 200, N = 6");
 
     report("filter_test");
     $finish;

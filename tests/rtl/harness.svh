@@ -121,7 +121,7 @@
   logic [7:0] reg_wdata = '0;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
-  logic [4:0] band;
+  logic [5:0] band;
   logic [6:0] fine;
   logic       dco_en;
   logic       lock;

@@ -62,7 +62,7 @@ module loop_test;
     running_samples = dco_en ? running_samples + 1 : 0;
 
     // against the lock point, the boundary between the +1/16 and -1/16 bins
-    true_error = theta + count_offset - ((int'(dut.rr_now) + 16 * word_in_use) % 512) / 16.0 - 0.125;
+    true_error = theta + count_offset - ((int'(dut.reference) + 511 + 16 * word_in_use) % 512) / 16.0 - 0.125;
     true_error = true_error - 32.0 * $floor((true_error + 16.0) / 32.0);
   end
 
@@ -99,10 +99,16 @@ module loop_test;
     pulse_reset();
     repeat (3) @(posedge fref);
 
+    write_register(ADDR_GAIN, 8'd77);
     write_register(ADDR_WORD, 8'(word));
     write_register(ADDR_TEST, 8'h01);
     write_register(ADDR_CONTROL, 8'h01);
-    wait (dut.aligning);
+    for (int k = 0; k < 4 * DIVIDE_CYCLES && !dut.aligning; k++) begin
+      @(negedge fref);
+      #1;
+    end
+    if (!dut.aligning)
+      $fatal(1, "%s: the loop never aligned", name);
 
     shift_cycle = -1;
     lock_kept   = 1'b1;

@@ -11,7 +11,7 @@ module reset_test;
   logic        fref = 1'b0;
   logic        rst_n = 1'b1;
   logic [0:26] logic_din;
-  logic [0:31] logic_dout;
+  logic [0:32] logic_dout;
   logic [0:14] capture_din;
   logic [0:8]  capture_dout;
 
@@ -29,13 +29,13 @@ module reset_test;
   // Unknown bits, accumulated over every check
   // ---------------------------------------------------------------------------
 
-  logic [40:0] unknown = '0;
+  logic [41:0] unknown = '0;
 
   task automatic sample(input string when);
-    logic [40:0] outputs;
-    logic [40:0] now;
+    logic [41:0] outputs;
+    logic [41:0] now;
     outputs = {capture_dout, logic_dout};
-    for (int b = 0; b < 41; b++)
+    for (int b = 0; b < 42; b++)
       now[b] = $isunknown(outputs[b]);
     unknown |= now;
     if (now != '0) begin

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// sequencer_test.sv   start-up states, restarts and DCO enable
+// sequencer_test.sv   calibration, lock, loss of lock and failure
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -11,147 +11,376 @@ module sequencer_test;
   `define HARNESS_LOGIC_PORTS
   `include "harness.svh"
 
-  logic [7:0] phase = 8'b0000_1111;
+  localparam real HALF_PERIOD = 5.0e-9;
+
+  logic [7:0] phase = '0;
   logic [4:0] count = '0;
 
   vintap_logic dut (.*);
 
-  // The capture sees a DCO at exactly N times FREF, so phi_E stays at +1/16.
-  always @(posedge fref)
-    if (dco_en)
-      count = count + 5'(dut.word);
+  // ---------------------------------------------------------------------------
+  // Behavioural DCO
+  // ---------------------------------------------------------------------------
 
-  // cal_fail has no cause yet
+  // Frequency falls by band_step with each band and rises by gain_hz with
+  // each fine code. While steer is set the testbench drives the captures
+  // itself and the DCO model stands aside.
+  real theta        = 0.0;
+  real top_hz       = 1200.0e6;
+  real band_step_hz = 13.0e6;
+  real gain_hz      = 0.63e6;
+  real kick         = 0.0;
+  bit  steer        = 1'b0;
+
+  function automatic real frequency(input logic [5:0] band_code, input logic [6:0] fine_code);
+    return top_hz - band_step_hz * band_code + gain_hz * (real'(fine_code) - 64.0);
+  endfunction
+
   always @(negedge fref)
-    if (rst_n && cal_fail !== 1'b0)
-      check(1'b0, $sformatf("cal_fail is %b at %0t", cal_fail, $time));
+    if (dco_en)
+      theta = theta + frequency(band, fine) * HALF_PERIOD;
+
+  always @(posedge fref) begin
+    if (dco_en)
+      theta = theta + frequency(band, fine) * HALF_PERIOD + kick;
+    kick = 0.0;
+    if (!steer) begin
+      phase = dco_en ? sampler_code(theta) : 8'd0;
+      count = edge_count(theta, 0, 1'b0);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Steered captures
+  // ---------------------------------------------------------------------------
+
+  // The capture's phase word is set so that the detector reads phi. Sampler
+  // edges outside the retiming window take the fixed count rule.
+  function automatic bit outside_window(input logic [PHASE_WIDTH-1:0] phase_word);
+    return phase_word[3:1] < RETIME_CODE - 1 || phase_word[3:1] > RETIME_CODE + 1;
+  endfunction
+
+  task automatic steer_phi(input int wanted);
+    logic [PHASE_WIDTH-1:0] reference_next;
+    logic [PHASE_WIDTH-1:0] phase_word;
+    int                     phi;
+    int                     edge_index;
+    @(posedge fref);
+    reference_next = dut.reference + PHASE_WIDTH'(16 * dut.word);
+    phi = wanted;
+    for (int offset = 2; offset <= 6 && !outside_window(reference_next - PHASE_WIDTH'(phi)); offset += 2)
+      phi = (wanted >= 0) ? wanted + offset : wanted - offset;
+    phase_word = reference_next - PHASE_WIDTH'(phi);
+    edge_index = phase_word[3:1];
+    count = phase_word[8:4] + 5'(edge_index >= RETIME_CODE);
+    phase = '0;
+    for (int j = 0; j < 4; j++)
+      phase[(edge_index - j + 8) % 8] = 1'b1;
+  endtask
 
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
 
-  // state after the next falling edge
-  task automatic next_state(output state_t value);
-    @(negedge fref);
-    #1;
-    value = state_t'(dut.state);
-  endtask
-
   function automatic string state_name(input logic [3:0] value);
     case (value)
       STATE_IDLE:    return "IDLE";
       STATE_BIAS:    return "BIAS";
+      STATE_BAND:    return "BAND";
+      STATE_GAIN:    return "GAIN";
       STATE_ACQUIRE: return "ACQUIRE";
       STATE_TRACK:   return "TRACK";
+      STATE_DIVIDE:  return "DIVIDE";
       STATE_FAIL:    return "FAIL";
       default:       return $sformatf("%0d", value);
     endcase
   endfunction
 
+  // cycles until the state is reached, or -1 after limit cycles
+  task automatic wait_state(input logic [3:0] wanted, input int limit, output int cycles);
+    cycles = 0;
+    while (dut.state != wanted && cycles < limit) begin
+      @(negedge fref);
+      #1;
+      cycles++;
+    end
+    if (dut.state != wanted)
+      cycles = -1;
+  endtask
+
+  task automatic wait_lock(input int limit, output int cycles);
+    cycles = 0;
+    while (!lock && cycles < limit) begin
+      @(negedge fref);
+      #1;
+      cycles++;
+    end
+    if (!lock)
+      cycles = -1;
+  endtask
+
+  task automatic dco_table(input real top, input real step_hz, input real gain);
+    top_hz       = top;
+    band_step_hz = step_hz;
+    gain_hz      = gain;
+  endtask
+
+  task automatic cold_start(input int word);
+    steer = 1'b0;
+    pulse_reset();
+    repeat (3) @(posedge fref);
+    write_register(ADDR_WORD, 8'(word));
+    write_register(ADDR_CONTROL, 8'h01);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  int cycles;
+  int bias_cycles;
+  int expected_gain;
+
+  // Cold start at N = 8. Bands 30 and 31 run at 810 and 797 MHz, so the
+  // search ends on 30 and the sixth trial, band 31, is the nearer one.
+  task automatic case_cold_start();
+    int gain_found;
+    dco_table(1200.0e6, 13.0e6, 0.63e6);
+    cold_start(8);
+    wait_state(STATE_BIAS, 10, cycles);
+    check(cycles >= 0 && dco_en && band == 6'(BAND_START) && fine == 7'(FINE_START),
+          "BIAS runs the DCO at band 32 and fine 64");
+    wait_state(STATE_BAND, BIAS_CYCLES + 5, bias_cycles);
+    check(bias_cycles == BIAS_CYCLES, $sformatf("BIAS lasts %0d cycles", bias_cycles));
+    wait_state(STATE_GAIN, 150, cycles);
+    check(cycles > 0 && band == 6'd31, $sformatf("band search keeps the nearer band 31 (band %0d)", band));
+    wait_state(STATE_DIVIDE, 100, cycles);
+    check(cycles > 0, "gain measurement ends in DIVIDE");
+
+    // gain_count = K / FREF * 8 * 24 * 64, within the 1/8 UI of each end
+    expected_gain = int'(0.63e6 / 100.0e6 * 8 * GAIN_CYCLES * (GAIN_FINE_HIGH - GAIN_FINE_LOW));
+    gain_found    = dut.gain_count;
+    check(gain_found >= expected_gain - 2 && gain_found <= expected_gain + 2,
+          $sformatf("gain_count %0d against %0d", gain_found, expected_gain));
+
+    wait_state(STATE_ACQUIRE, 3 * DIVIDE_CYCLES, cycles);
+    check(cycles > 0, $sformatf("division ends in ACQUIRE (%s)", state_name(dut.state)));
+
+    // coefficients: 553860 / 16 = 34616, (34616 + 38) / 77 = 450 when the
+    // gain reads 77; every gain against the same rounding
+    check(dut.filter.alpha_acq == (ALPHA_ACQ_NUM / 16 + gain_found / 2) / gain_found
+          && dut.filter.rho_acq == (RHO_ACQ_NUM + gain_found / 2) / gain_found
+          && dut.filter.alpha_trk == (ALPHA_TRK_NUM / 16 + gain_found / 2) / gain_found
+          && dut.filter.rho_trk == (RHO_TRK_NUM + gain_found / 2) / gain_found,
+          $sformatf("coefficients divided by gain_count %0d", gain_found));
+    if (gain_found == 77 && ALPHA_ACQ_NUM == 553860)
+      check(dut.filter.alpha_acq == 450, "alpha_acq 450 at gain_count 77");
+
+    // 800 MHz needs fine 64 + 3 / 0.63 = 68.8 in band 31
+    check(fine >= 67 && fine <= 71, $sformatf("ACQUIRE starts from the predicted code (%0d)", fine));
+    wait_lock(80, cycles);
+    check(cycles > LOCK_CYCLES, $sformatf("lock after %0d cycles in ACQUIRE", cycles));
+    wait_state(STATE_TRACK, 100, cycles);
+    check(cycles >= 0 && gear && lock, "gear shifts to TRACK with lock");
+  endtask
+
+  // Bands 30 and 31 at 805 and 792 MHz: the seventh trial, band 30, is nearer.
+  task automatic case_seventh_trial_nearer();
+    dco_table(1195.0e6, 13.0e6, 0.63e6);
+    cold_start(8);
+    wait_state(STATE_GAIN, 300, cycles);
+    check(cycles > 0 && band == 6'd30, $sformatf("band search keeps the nearer band 30 (band %0d)", band));
+    wait_state(STATE_TRACK, 400, cycles);
+    check(cycles > 0 && lock, "locks in band 30");
+  endtask
+
+  // The one-UI reference step of DR-3 in TRACK keeps lock.
+  task automatic case_one_ui_step();
+    bit kept;
+    kick = 1.0;
+    kept = 1'b1;
+    repeat (60) begin
+      @(negedge fref);
+      #1;
+      kept &= lock && dut.state == STATE_TRACK;
+    end
+    check(kept, "a one-UI reference step in TRACK keeps lock");
+  endtask
+
+  // Loss of lock by steered phase errors from TRACK, then recalibration
+  task automatic case_wide_errors();
+    steer = 1'b1;
+    repeat (UNLOCK_CYCLES - 1) steer_phi(11);
+    repeat (4) steer_phi(1);
+    @(negedge fref);
+    #1;
+    check(dut.state == STATE_TRACK && lock, "15 cycles beyond 1/2 UI keep lock");
+    repeat (UNLOCK_CYCLES) steer_phi(-11);
+    repeat (2) steer_phi(-11);
+    @(negedge fref);
+    #1;
+    check(dut.state == STATE_BAND && !lock && band == 6'(BAND_START),
+          $sformatf("16 cycles beyond 1/2 UI restart at BAND (%s)", state_name(dut.state)));
+    steer = 1'b0;
+    wait_state(STATE_TRACK, 400, cycles);
+    check(cycles > 0 && lock, "recalibrates and locks again");
+  endtask
+
+  task automatic case_far_error();
+    steer = 1'b1;
+    steer_phi(1);
+    steer_phi(35);
+    repeat (2) steer_phi(1);
+    @(negedge fref);
+    #1;
+    check(dut.state == STATE_BAND, $sformatf("one cycle beyond 2 UI restarts at BAND (%s)", state_name(dut.state)));
+    steer = 1'b0;
+    wait_state(STATE_TRACK, 400, cycles);
+    check(cycles > 0, "recalibrates after the far error");
+  endtask
+
+  // Lock needs LOCK_CYCLES samples within the window. A phase error within
+  // 1/2 UI that keeps the code climbing ends at the rail, which restarts
+  // without lock.
+  task automatic case_lock_and_rail();
+    int climbed;
+    cold_start(8);
+    wait_state(STATE_ACQUIRE, 400, cycles);
+    repeat (3) @(negedge fref);
+    steer = 1'b1;
+    steer_phi(5);
+    repeat (LOCK_CYCLES - 1) steer_phi(1);
+    @(negedge fref);
+    #1;
+    check(!lock, "no lock after 31 cycles in the window");
+    steer_phi(-1);
+    steer_phi(1);
+    @(negedge fref);
+    #1;
+    check(lock, "lock after 32 cycles in the window");
+
+    climbed = 0;
+    while (dut.state == STATE_ACQUIRE || dut.state == STATE_TRACK) begin
+      steer_phi(7);
+      climbed++;
+      if (climbed > 200)
+        break;
+    end
+    check(dut.state == STATE_BAND && fine == 7'(FINE_START),
+          $sformatf("fine at the rail restarts at BAND after %0d cycles (%s)", climbed, state_name(dut.state)));
+    steer = 1'b0;
+  endtask
+
+  // Three restarts that never reach TRACK end in FAIL.
+  task automatic case_restarts_fail();
+    int rounds;
+    int climbed;
+    cold_start(8);
+    for (rounds = 0; rounds < 5 && dut.state != STATE_FAIL; rounds++) begin
+      steer = 1'b0;
+      wait_state(STATE_ACQUIRE, 400, cycles);
+      repeat (3) @(negedge fref);
+      steer = 1'b1;
+      climbed = 0;
+      while ((dut.state == STATE_ACQUIRE || dut.state == STATE_TRACK) && climbed < 300) begin
+        steer_phi(7);
+        climbed++;
+      end
+      @(negedge fref);
+      #1;
+    end
+    steer = 1'b0;
+    check(dut.state == STATE_FAIL && cal_fail && !lock && !dco_en && rounds == RESTART_LIMIT + 1,
+          $sformatf("FAIL after %0d losses without TRACK (%s)", rounds, state_name(dut.state)));
+  endtask
+
+  task automatic case_gain_out_of_bounds();
+    dco_table(1200.0e6, 13.0e6, 0.1e6);
+    cold_start(8);
+    wait_state(STATE_FAIL, 400, cycles);
+    check(cycles > 0 && cal_fail && !dco_en, "a gain below GAIN_COUNT_MIN ends in FAIL");
+  endtask
+
+  task automatic case_target_outside();
+    dco_table(700.0e6, 5.0e6, 0.63e6);
+    cold_start(8);
+    wait_state(STATE_FAIL, 500, cycles);
+    check(cycles > 0 && cal_fail, "a target above every band ends in FAIL");
+    write_register(ADDR_CONTROL, 8'h03);
+    repeat (2) @(negedge fref);
+    #1;
+    check(dut.state == STATE_IDLE && !cal_fail, "restart leaves FAIL");
+  endtask
+
+  task automatic case_words();
+    dco_table(1200.0e6, 13.0e6, 0.63e6);
+    cold_start(8);
+    wait_state(STATE_TRACK, 500, cycles);
+    write_register(ADDR_WORD, 8'd3);
+    write_register(ADDR_WORD, 8'd9);
+    write_register(ADDR_WORD, 8'd15);
+    repeat (3) @(negedge fref);
+    #1;
+    check(dut.state == STATE_TRACK && dut.word == 4'd8 && reg_rdata !== 8'hxx,
+          "refused words 3, 9 and 15 leave the loop alone");
+    write_register(ADDR_WORD, 8'd6);
+    repeat (2) @(negedge fref);
+    #1;
+    check(dut.state == STATE_BAND && band == 6'(BAND_START), "a new word restarts at BAND");
+    wait_state(STATE_TRACK, 500, cycles);
+    check(cycles > 0 && dut.word == 4'd6, "relocks at N = 6");
+  endtask
+
+  // Preset mode: band, fine and gain from the registers, few writes
+  task automatic case_preset();
+    int writes_done;
+    steer = 1'b0;
+    pulse_reset();
+    repeat (3) @(posedge fref);
+    write_register(ADDR_GAIN, 8'd77);
+    write_register(ADDR_WORD, 8'd8);
+    write_register(ADDR_BAND, 8'd31);
+    write_register(ADDR_FINE, 8'd69);
+    write_register(ADDR_TEST, 8'h09);
+    repeat (2) @(negedge fref);
+    #1;
+    check(dco_en && band == 6'd31 && fine == 7'd69, "preset DCO runs before enable");
+    repeat (DIVIDE_CYCLES + 2) @(posedge fref);
+    write_register(ADDR_CONTROL, 8'h01);
+    cycles = 0;
+    while (!dut.aligning && cycles < 10) begin
+      @(negedge fref);
+      #1;
+      cycles++;
+    end
+    check(dut.aligning && cycles <= 3, $sformatf("preset aligns %0d cycles after enable", cycles));
+    wait_state(STATE_TRACK, 200, cycles);
+    check(cycles > 0, "preset run shifts to TRACK");
+    write_register(ADDR_CONTROL, 8'h00);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
-  state_t value;
-  int     cycles;
-  bit     dco_kept;
-  bit     held;
-
   initial begin
+    seed = 32'h7A11_C0DE;
     release_reset();
     repeat (3) @(posedge fref);
-    check(dut.state == STATE_IDLE && !dco_en && !lock && band == 5'd16 && fine == 7'd64,
-          "idle after reset with band 16 and fine 64");
+    check(dut.state == STATE_IDLE && !dco_en && !lock && !cal_fail, "idle after reset with the DCO off");
 
-    // BIAS for 50 cycles with the register codes, then ACQUIRE
-    write_register(ADDR_BAND, 8'd12);
-    write_register(ADDR_FINE, 8'd50);
-    write_register(ADDR_CONTROL, 8'h01);
-    cycles = 0;
-    held   = 1'b1;
-    next_state(value);
-    while (value == STATE_BIAS && cycles < 200) begin
-      held &= dco_en && band == 5'd12 && fine == 7'd50 && phase_error == 8'd0;
-      cycles++;
-      next_state(value);
-    end
-    check(cycles == BIAS_CYCLES, $sformatf("BIAS lasts %0d cycles", cycles));
-    check(held, "BIAS drives the DCO with the register band and fine");
-    check(value == STATE_ACQUIRE && dco_en && !lock, $sformatf("BIAS goes to ACQUIRE (%s)", state_name(value)));
-
-    // two-cycle entry: wait, then align with phi_E = +1/16
-    check(dut.waiting && phase_error == 8'd0 && fine == 7'd50, "waiting cycle holds the preset code");
-    next_state(value);
-    check(dut.aligning && phase_error == 8'd1, $sformatf("aligned cycle shows +1/16 (%0d)", $signed(phase_error)));
-    next_state(value);
-    check(phase_error == 8'd1, "steady DCO keeps +1/16");
-
-    // disable and restart
-    write_register(ADDR_CONTROL, 8'h00);
-    next_state(value);
-    check(value == STATE_IDLE && !dco_en, "disable returns to IDLE with the DCO off");
-    write_register(ADDR_CONTROL, 8'h01);
-    repeat (10) next_state(value);
-    write_register(ADDR_CONTROL, 8'h03);
-    next_state(value);
-    check(value == STATE_IDLE && !dco_en, "restart passes through IDLE with the DCO off");
-    next_state(value);
-    check(value == STATE_BIAS && dco_en, "restart begins BIAS again");
-    write_register(ADDR_CONTROL, 8'h00);
-
-    // preset mode starts ACQUIRE at once and keeps the DCO on
-    write_register(ADDR_TEST, 8'h01);
-    next_state(value);
-    check(value == STATE_IDLE && !dco_en, "preset mode alone does not enable the DCO");
-    write_register(ADDR_CONTROL, 8'h01);
-    next_state(value);
-    check(value == STATE_ACQUIRE && dco_en, $sformatf("preset enable starts ACQUIRE (%s)", state_name(value)));
-    repeat (5) next_state(value);
-    write_register(ADDR_CONTROL, 8'h03);
-    dco_kept = dco_en;
-    next_state(value);
-    dco_kept &= dco_en;
-    check(value == STATE_IDLE && dco_kept, "preset restart passes through IDLE with the DCO on");
-    next_state(value);
-    check(value == STATE_ACQUIRE && dco_en, "preset restart starts ACQUIRE again");
-    write_register(ADDR_CONTROL, 8'h00);
-    next_state(value);
-    check(value == STATE_IDLE && !dco_en, "disable in preset mode turns the DCO off");
-
-    // preset mode starting in tracking
-    write_register(ADDR_TEST, 8'h03);
-    write_register(ADDR_CONTROL, 8'h01);
-    next_state(value);
-    check(value == STATE_TRACK && gear && lock, "start in tracking gives TRACK, gear and lock");
-
-    // a new word restarts ACQUIRE, the same word or a refused one does not
-    write_register(ADDR_WORD, 8'd8);
-    repeat (3) next_state(value);
-    check(value == STATE_TRACK && !dut.waiting, "same word leaves TRACK alone");
-    write_register(ADDR_WORD, 8'd11);
-    repeat (3) next_state(value);
-    check(value == STATE_TRACK && !dut.waiting, "refused word leaves TRACK alone");
-    write_register(ADDR_FINE, 8'd77);
-    write_register(ADDR_WORD, 8'd6);
-    next_state(value);
-    check(value == STATE_ACQUIRE && dut.waiting && !gear && !lock && fine == 7'd77,
-          "new word restarts ACQUIRE from the fine register");
-    next_state(value);
-    check(dut.aligning && phase_error == 8'd1, "new word realigns the reference");
-    repeat (4) next_state(value);
-    check(phase_error == 8'd1, $sformatf("detector at +1/16 with N = 6 (%0d)", $signed(phase_error)));
-
-    // gear shift on a steady DCO, and hold
-    repeat (GEAR_CYCLES) next_state(value);
-    check(value == STATE_TRACK && gear && lock, "steady phase shifts to TRACK");
-    write_register(ADDR_CONTROL, 8'h00);
-    write_register(ADDR_TEST, 8'h05);
-    write_register(ADDR_CONTROL, 8'h01);
-    repeat (3 * GEAR_CYCLES) next_state(value);
-    check(value == STATE_ACQUIRE && !gear && !lock, "hold keeps ACQUIRE");
-    write_register(ADDR_TEST, 8'h01);
-    repeat (2) next_state(value);
-    check(value == STATE_TRACK && gear, "release of hold shifts");
+    case_cold_start();
+    case_one_ui_step();
+    case_wide_errors();
+    case_far_error();
+    case_seventh_trial_nearer();
+    dco_table(1200.0e6, 13.0e6, 0.63e6);
+    case_lock_and_rail();
+    case_restarts_fail();
+    case_gain_out_of_bounds();
+    case_target_outside();
+    case_words();
+    case_preset();
 
     report("sequencer_test");
     $finish;

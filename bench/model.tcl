@@ -1,0 +1,129 @@
+# -----------------------------------------------------------------------------
+# model.tcl       block measurements, loop model and transistor loop
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] blocks.tcl]
+source [file join [file dirname [info script]] loop_lib.tcl]
+
+set mode [expr {$argc ? [lindex $argv 0] : "model"}]
+if {$mode ni {model loop}} { bench::fail "usage: tclsh bench/model.tcl ?model|loop?" }
+
+set word    8
+set target  [expr {$word * 100e6}]
+set vdd     [bench::vdd]
+set dir     [bench::workdir]
+set ui      [expr {1.0 / $target}]
+
+# Start error of the loop run in UI; FREF moves earlier by as much
+set start_error 1.0
+
+# -----------------------------------------------------------------------------
+# Package constants
+# -----------------------------------------------------------------------------
+
+proc constant {name} {
+    set text [bench::read [bench::path rtl/vintap_pkg.sv]]
+    if {![regexp "localparam\\s+\[^;=\]*\\m$name\\s*=\\s*(\\d+)\\s*;" $text -> value]} {
+        bench::fail "no constant $name in rtl/vintap_pkg.sv"
+    }
+    return $value
+}
+
+# gain_count that the logic would measure at a DCO gain of hertz per code
+proc gain_count {hertz} {
+    set span [expr {[constant GAIN_FINE_HIGH] - [constant GAIN_FINE_LOW]}]
+    return [expr {round($hertz * $span * 8 * [constant GAIN_CYCLES] * $loop::period)}]
+}
+
+# -----------------------------------------------------------------------------
+# Blocks
+# -----------------------------------------------------------------------------
+
+set probe [blocks::probe]
+lassign [blocks::band_table [dict get $probe fastest] [dict get $probe slowest]] table places delay
+set bands [blocks::bands]
+
+set rows {}
+for {set band 0} {$band < $bands} {incr band} {
+    set row [lmap fine {0 64 127} {dict get $table $band $fine}]
+    lappend rows "$band [join $row] [blocks::gain $table $band]"
+}
+
+# The gain column is the slope from fine 32 to 96 of the parabola through
+# the three measured codes
+bench::write $dir/bands.txt "# band f0 f64 f127 gain (Hz)\n[join $rows \n]\n"
+
+# Sampler offsets at the band nearest the target, fine 64, at the sampler's
+# own threshold
+set near [blocks::nearest $table $target]
+lassign [dict get $places $near 64] wave first last
+lassign [bench::measure mean $wave --column v(tap0) --start $first --stop $last] common
+set threshold [blocks::sampler_threshold $common]
+set offsets [bench::measure offsets $wave --taps {*}[blocks::taps] --start $first --stop $last \
+    --level=$threshold]
+
+# Fixed point, because argparse takes a word such as -1e-05 for an option
+set offsets [lmap offset $offsets {format %.8f $offset}]
+
+# Ring noise at the same band and code. The loop bench compares a noiseless
+# model run, so it leaves the noise at zero.
+if {$mode eq "model"} {
+    source [bench::path bench/ring_noise.tcl]
+    set noise [ring_noise::measure ring $near 64 [dict get $table $near 64]]
+} else {
+    set noise [dict create frequency_hz [dict get $table $near 64] white_hz2_per_hz 0 flicker_hz3 0]
+}
+
+# The code reaches the drivers one clock-to-output after the FREF edge
+set driver_delay [expr {$delay + $loop::clock_to_output}]
+
+proc write_corner {path bands_file} {
+    global offsets noise probe driver_delay
+    set arguments [list $path --corner [bench::corner] --bands $bands_file --offsets {*}$offsets \
+        --noise-frequency [dict get $noise frequency_hz] \
+        --noise-white [dict get $noise white_hz2_per_hz] \
+        --noise-flicker [dict get $noise flicker_hz3] \
+        --bias-start [dict get $probe bias_start] \
+        --dco-start [dict get $probe dco_start] \
+        --driver-delay $driver_delay]
+    if {[catch {exec python3 [bench::path model/corner.py] {*}$arguments 2>@1} message]} {
+        bench::fail "corner file: $message"
+    }
+    return $path
+}
+set corner [write_corner $dir/corner.json $dir/bands.txt]
+
+bench::figure bias_start_ns   [format %.2f [expr {[dict get $probe bias_start] * 1e9}]]
+bench::figure dco_start_ns    [format %.2f [expr {[dict get $probe dco_start] * 1e9}]]
+bench::figure driver_delay_ns [format %.3f [expr {$driver_delay * 1e9}]]
+bench::figure sampler_threshold_mv [format %.3f [expr {$threshold * 1e3}]]
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+
+# Every line of the model must be a figure, so nothing it says is lost
+proc model {args} {
+    global corner
+    if {[catch {exec python3 [bench::path model/run.py] --corner $corner {*}$args 2>@1} output]} {
+        bench::fail "model: $output"
+    }
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set figures {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp "^\\s*(\[A-Za-z_\]\[A-Za-z0-9_\]*)\\s*=\\s*($number)\\s*$" $line -> name value]} {
+            bench::fail "model printed '$line'"
+        }
+        lappend figures $name $value
+    }
+    if {![llength $figures]} { bench::fail "model printed nothing" }
+    return $figures
+}
+
+if {$mode eq "model"} {
+    foreach {name value} [model] { bench::figure $name $value }
+    exit 0
+}
+
+# Loop bench
+source [bench::path bench/loop_run.tcl]

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# corner.py       measured block data of one corner
+# -----------------------------------------------------------------------------
+"""Corner file of the loop model, JSON with the keys below.
+
+    corner              name of the corner (tt, ss_hot, ff_cold)
+    fref_hz             reference frequency
+    bands_hz            64 rows [f(fine 0), f(fine 64), f(fine 127)], band 0 first
+    gain_hz             64 DCO gains (Hz per fine code) between fine 32 and 96
+                        of each band
+    sampler_offsets_ui  8 sampler offsets, sampler 0 first: the rising
+                        decision of sampler j lies at j/8 + o_j UI after tap 0
+                        rises and its falling decision at j/8 + 1/2 - o_j
+    retime_ui           retiming edge minus 1/2 UI (sampler code 4)
+    ring_noise          frequency_hz of the measurement, white_hz2_per_hz and
+                        flicker_hz3: the one-sided frequency noise
+                        S_f(f) = white + flicker / f of the free ring
+    bias_start_s        enable to bias within 1% of its final current
+    dco_start_s         enable to the first full-swing ring cycle
+    driver_delay_s      registered code to the ring's new frequency (code
+                        drivers and DAC, half-way point of the step)
+
+The model bench writes it with write() or the command line of this file.
+"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from plant import BANDS, SAMPLERS, TABLE_FINES, Detector, Oscillator, PlantError, nominal_table
+
+KEYS = ("corner", "fref_hz", "bands_hz", "gain_hz", "sampler_offsets_ui", "retime_ui",
+        "ring_noise", "bias_start_s", "dco_start_s", "driver_delay_s")
+NOISE_KEYS = ("frequency_hz", "white_hz2_per_hz", "flicker_hz3")
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class RingNoise:
+    frequency_hz:     float
+    white_hz2_per_hz: float
+    flicker_hz3:      float
+
+    def at(self, frequency):
+        """Noise scaled to another ring frequency, S_f growing as f^2."""
+        scale = (frequency / self.frequency_hz) ** 2
+        return RingNoise(frequency, self.white_hz2_per_hz * scale, self.flicker_hz3 * scale)
+
+    def frequency_psd(self, offset):
+        """One-sided S_f (Hz^2/Hz) at offset (Hz)."""
+        return self.white_hz2_per_hz + self.flicker_hz3 / np.asarray(offset, dtype=float)
+
+    def phase_noise_dbc(self, offset):
+        """L(f) in dBc/Hz."""
+        offset = np.asarray(offset, dtype=float)
+        return 10 * np.log10(self.frequency_psd(offset) / (2 * offset ** 2))
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:           str
+    fref:           float
+    oscillator:     Oscillator
+    gain:           np.ndarray
+    offsets:        np.ndarray
+    retime_ui:      float
+    ring_noise:     RingNoise
+    bias_start:     float
+    dco_start:      float
+    driver_delay:   float
+
+    def detector(self, seed=1, counter_start=0):
+        return Detector(self.offsets, self.retime_ui, 0.0, counter_start, seed)
+
+    @property
+    def start(self):
+        return max(self.bias_start, self.dco_start)
+
+
+# -----------------------------------------------------------------------------
+# Writing
+# -----------------------------------------------------------------------------
+
+def build(name, bands_hz, gain_hz, sampler_offsets_ui, ring_noise, bias_start_s, dco_start_s,
+          driver_delay_s, retime_ui=0.0, fref_hz=100e6):
+    """Corner dictionary, checked by reading it back."""
+    data = {
+        "corner":             str(name),
+        "fref_hz":            float(fref_hz),
+        "bands_hz":           [[float(value) for value in row] for row in bands_hz],
+        "gain_hz":            [float(value) for value in gain_hz],
+        "sampler_offsets_ui": [float(value) for value in sampler_offsets_ui],
+        "retime_ui":          float(retime_ui),
+        "ring_noise":         {key: float(ring_noise[key]) for key in NOISE_KEYS},
+        "bias_start_s":       float(bias_start_s),
+        "dco_start_s":        float(dco_start_s),
+        "driver_delay_s":     float(driver_delay_s),
+    }
+    parse(data)
+    return data
+
+
+def write(path, data):
+    parse(data)
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def nominal(name="nominal"):
+    """Nominal table at the typical corner with zero offsets, for tests."""
+    table = nominal_table()
+    oscillator = Oscillator(table)
+    gain = [(oscillator.frequency(band, 96) - oscillator.frequency(band, 32)) / 64
+            for band in range(BANDS)]
+    noise = {"frequency_hz": 800e6, "white_hz2_per_hz": 150.0, "flicker_hz3": 50e6}
+    return build(name, table, gain, [0.0] * SAMPLERS, noise, 100e-9, 20e-9, 0.3e-9)
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def number(data, key, low=-math.inf, high=math.inf):
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CornerError(f"{key} is not a number: {value!r}")
+    if not low <= value <= high:
+        raise CornerError(f"{key} = {value:g} outside {low:g} to {high:g}")
+    return float(value)
+
+
+def numbers(data, key, shape):
+    try:
+        array = np.array(data[key], dtype=float)
+    except (TypeError, ValueError):
+        raise CornerError(f"{key} holds something that is not a number")
+    if array.shape != shape:
+        raise CornerError(f"{key} has shape {array.shape}, needs {shape}")
+    if not np.all(np.isfinite(array)):
+        raise CornerError(f"{key} holds a value that is not finite")
+    return array
+
+
+def parse(data):
+    if not isinstance(data, dict):
+        raise CornerError("corner file is not a JSON object")
+    missing = [key for key in KEYS if key not in data]
+    if missing:
+        raise CornerError(f"corner file lacks {', '.join(missing)}")
+
+    try:
+        oscillator = Oscillator(numbers(data, "bands_hz", (BANDS, len(TABLE_FINES))))
+    except PlantError as error:
+        raise CornerError(f"bands_hz: {error}")
+    gain = numbers(data, "gain_hz", (BANDS,))
+    if np.any(gain <= 0):
+        raise CornerError("gain_hz holds a gain that is not positive")
+
+    # gain against the table's own slope, to catch swapped or scaled columns
+    secant = np.array([oscillator.lsb(band) for band in range(BANDS)])
+    ratio = gain / secant
+    if np.any((ratio < 0.7) | (ratio > 1.4)):
+        band = int(np.flatnonzero((ratio < 0.7) | (ratio > 1.4))[0])
+        raise CornerError(f"gain_hz of band {band} is {ratio[band]:.2f} times the table's slope")
+
+    offsets = numbers(data, "sampler_offsets_ui", (SAMPLERS,))
+    if np.any(np.abs(offsets) >= 0.125):
+        raise CornerError("a sampler offset reaches one sampler step")
+
+    noise = data["ring_noise"]
+    if not isinstance(noise, dict) or any(key not in noise for key in NOISE_KEYS):
+        raise CornerError(f"ring_noise needs {', '.join(NOISE_KEYS)}")
+    ring_noise = RingNoise(number(noise, "frequency_hz", 1e6, 1e10),
+                           number(noise, "white_hz2_per_hz", 0.0),
+                           number(noise, "flicker_hz3", 0.0))
+
+    name = data["corner"]
+    if not isinstance(name, str) or not name:
+        raise CornerError("corner name is empty")
+    return Corner(name, number(data, "fref_hz", 1e6, 1e9), oscillator, gain, offsets,
+                  number(data, "retime_ui", -0.5, 0.5), ring_noise,
+                  number(data, "bias_start_s", 0.0, 1e-5), number(data, "dco_start_s", 0.0, 1e-5),
+                  number(data, "driver_delay_s", 0.0, 5e-9))
+
+
+def read(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise CornerError(f"cannot read {path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise CornerError(f"{path} is not JSON: {error}")
+    return parse(data)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def table_file(path):
+    """Rows 'band f0 f64 f127 [gain]' in Hz, one band a line, # comments.
+
+    A row without a gain takes the slope of its parabola from fine 32 to 96.
+    """
+    rows = {}
+    for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            band, *values = int(words[0]), *map(float, words[1:])
+        except ValueError:
+            raise CornerError(f"{path}:{number_}: not a band row: {line!r}")
+        if len(values) not in (3, 4):
+            raise CornerError(f"{path}:{number_}: needs band, three frequencies and a gain")
+        rows[band] = values
+    if sorted(rows) != list(range(BANDS)):
+        raise CornerError(f"{path}: needs one row for each band 0 to {BANDS - 1}")
+    bands = [rows[band][:3] for band in range(BANDS)]
+    try:
+        oscillator = Oscillator(bands)
+    except PlantError as error:
+        raise CornerError(f"{path}: {error}")
+    gains = [rows[band][3] if len(rows[band]) == 4 else
+             (oscillator.at(band, 96) - oscillator.at(band, 32)) / 64 for band in range(BANDS)]
+    return bands, gains
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="corner.py", description="write a corner file of the loop model")
+    parser.add_argument("output", help="corner file to write")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--bands", required=True, metavar="FILE",
+                        help="rows 'band f0 f64 f127 [gain]' in Hz")
+    parser.add_argument("--offsets", required=True, type=float, nargs=SAMPLERS, metavar="UI")
+    parser.add_argument("--retime", type=float, default=0.0, metavar="UI")
+    parser.add_argument("--noise-frequency", required=True, type=float, metavar="HZ")
+    parser.add_argument("--noise-white", required=True, type=float, metavar="HZ2_PER_HZ")
+    parser.add_argument("--noise-flicker", required=True, type=float, metavar="HZ3")
+    parser.add_argument("--bias-start", required=True, type=float, metavar="S")
+    parser.add_argument("--dco-start", required=True, type=float, metavar="S")
+    parser.add_argument("--driver-delay", required=True, type=float, metavar="S")
+    parser.add_argument("--fref", type=float, default=100e6, metavar="HZ")
+    options = parser.parse_args(argv)
+
+    try:
+        bands, gains = table_file(options.bands)
+        noise = {"frequency_hz": options.noise_frequency, "white_hz2_per_hz": options.noise_white,
+                 "flicker_hz3": options.noise_flicker}
+        data = build(options.corner, bands, gains, options.offsets, noise, options.bias_start,
+                     options.dco_start, options.driver_delay, options.retime, options.fref)
+        write(options.output, data)
+    except (CornerError, OSError) as error:
+        print(f"corner: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

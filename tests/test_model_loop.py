@@ -1,0 +1,180 @@
+# -----------------------------------------------------------------------------
+# test_model_loop.py   sampled loop, sequencer and relay response
+# -----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.signal import lfilter
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import corner  # noqa: E402
+import loop    # noqa: E402
+import package  # noqa: E402
+import run     # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def constants():
+    return package.load(CASES / "model_pkg.sv", CASES / "model_gains.svh")
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return corner.parse(corner.nominal())
+
+
+def scaled(data, factor):
+    """Corner dictionary with every frequency and gain scaled."""
+    data = dict(data)
+    data["bands_hz"] = [[value * factor for value in row] for row in data["bands_hz"]]
+    data["gain_hz"] = [value * factor for value in data["gain_hz"]]
+    return corner.parse(data)
+
+
+# -----------------------------------------------------------------------------
+# Hand-worked z-domain cases
+# -----------------------------------------------------------------------------
+
+def test_proportional_loop_by_hand():
+    # alpha 0.1, lag 1.5: H = 0.05 (x^2 + x^3) / (1 - x + 0.05 x^2 + 0.05 x^3)
+    numerator, characteristic = loop.loop_polynomials(0.1, 0.0, 1.5)
+    assert np.trim_zeros(characteristic, "b") == pytest.approx([1, -1, 0.05, 0.05])
+    assert np.trim_zeros(numerator, "b") == pytest.approx([0, 0, 0.05, 0.05])
+
+    # x = -j at fref / 4: 0.05 (-1 + j) / (0.95 + 1.05 j); x = -1 at fref / 2
+    response = loop.closed_loop([0.0, 25e6, 50e6], 0.1, 0.0, 1.5, 100e6)
+    assert response[0] == pytest.approx(1.0)
+    assert response[1] == pytest.approx(0.0024938 + 0.0498753j, abs=1e-7)
+    assert abs(response[2]) < 1e-12
+
+
+def test_delayed_integrator_by_hand():
+    # filter (0.1 - 0.09 x) / (1 - x): (1 - x)^2 + (0.1 - 0.09 x)(0.5 x^2 + 0.5 x^3)
+    _, characteristic = loop.loop_polynomials(0.1, 0.01, 1.5)
+    assert characteristic == pytest.approx([1, -2, 1.05, 0.005, -0.045])
+    assert loop.closed_loop(0.0, 0.1, 0.01, 1.5, 100e6) == pytest.approx(1.0)
+    assert np.max(np.abs(loop.poles(0.1, 0.01, 1.5))) < 1
+
+
+def test_integrator_two_periods_behind_by_hand():
+    # filter (0.1 - 0.1 x + 0.01 x^2) / (1 - x):
+    # (1 - x)^2 + (0.1 - 0.1 x + 0.01 x^2)(0.5 x^2 + 0.5 x^3)
+    _, characteristic = loop.loop_polynomials(0.1, 0.01, 1.5, delay=2)
+    assert characteristic == pytest.approx([1, -2, 1.05, 0, -0.045, 0.005])
+    assert loop.closed_loop(0.0, 0.1, 0.01, 1.5, 100e6, delay=2) == pytest.approx(1.0)
+
+
+def test_driver_delay_moves_the_split():
+    numerator, _ = loop.dco_polynomials(1.75)
+    assert numerator == pytest.approx([0, 0, 0.25, 0.75])
+    numerator, _ = loop.dco_polynomials(2.0)
+    assert numerator == pytest.approx([0, 0, 0, 1, 0])
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(loop.LoopError, match="unstable"):
+        loop.linear_response(1.5, 0.1, 1.5, 100e6)
+
+
+def test_coefficient_division_rounds_half_up():
+    # C = floor((NUM + floor(g / 2)) / g)
+    assert loop.divide(100, 8) == 13
+    assert loop.divide(99, 8) == 12
+    assert loop.divide(92, 8) == 12
+
+
+def test_worse_of_two_bandwidths_in_both_orders():
+    assert run.worse([1.8e6, 2.3e6], 2e6) == 2.3e6
+    assert run.worse([2.3e6, 1.8e6], 2e6) == 2.3e6
+    assert run.worse([2.1e6, 1.6e6], 2e6) == 1.6e6
+    assert run.worse([1.6e6, 2.1e6], 2e6) == 1.6e6
+
+
+# -----------------------------------------------------------------------------
+# Time-domain loop against the linear loop
+# -----------------------------------------------------------------------------
+
+def test_large_step_follows_the_linear_loop(constants, nominal):
+    # A 1 UI step is 8 sampler steps. The quantised loop crosses half the
+    # step with the linear loop and stays within two steps of it.
+    system = run.cold_start(nominal, constants, 8)
+    band, _, gain_count = run.lock_point(system)
+    oscillator, fine = run.fraction_table(nominal, band, 8, 0.5)
+    model = run.preset_loop(nominal, constants, 8, band, fine, gain_count, "acquisition",
+                            oscillator=oscillator, start_error=16)
+    model.run(42)
+    error = np.array(model.record.error[3:], dtype=float)
+
+    k_hz = oscillator.gain(band, fine)
+    coefficients = loop.Coefficients.divided(constants, gain_count)
+    alpha, rho = (loop.loop_gain(value, constants, k_hz, nominal.fref)
+                  for value in coefficients.gear("acquisition"))
+    lag = loop.LATENCY + nominal.driver_delay * nominal.fref
+    numerator, characteristic = loop.loop_polynomials(alpha, rho, lag)
+    expected = 1 - lfilter(numerator, characteristic, np.ones(len(error)))
+    assert error[0] == pytest.approx(1.0, abs=0.13)
+    half = int(np.argmax(error < 0.5))
+    assert abs(half - int(np.argmax(expected < 0.5))) <= 1
+    assert np.max(np.abs(error - expected)) < 0.25
+
+
+# -----------------------------------------------------------------------------
+# Relay response below one step
+# -----------------------------------------------------------------------------
+
+def test_modulation_below_one_step_is_wider(constants, nominal):
+    system = run.cold_start(nominal, constants, 8)
+    point = run.lock_point(system)
+    band, fine, gain_count = point
+    coefficients = loop.Coefficients.divided(constants, gain_count)
+    linear, _ = run.linear_figures(nominal, constants, coefficients,
+                                   nominal.oscillator.gain(band, fine), "tracking")
+    relay, _ = run.quantised_figures(nominal, constants, point, 8, "tracking", 0.5)
+    large, _ = run.quantised_figures(nominal, constants, point, 8, "tracking", 4)
+    assert relay > 1.3 * linear
+    assert abs(large / linear - 1) < 0.15
+
+
+# -----------------------------------------------------------------------------
+# Sequencer
+# -----------------------------------------------------------------------------
+
+def test_cold_start_keeps_the_nearer_band(constants, nominal):
+    for word in (4, 6, 8):
+        system = run.cold_start(nominal, constants, word)
+        band, fine, gain_count = run.lock_point(system)
+        target = word * nominal.fref
+        nearest = min(range(64), key=lambda b: abs(nominal.oscillator.at(b, 64) - target))
+        assert band == nearest
+        assert abs(fine - nominal.oscillator.fine_for(band, target)) < 3
+        ideal = loop.ideal_gain_count(constants, nominal.oscillator.lsb(band), nominal.fref)
+        assert abs(gain_count - ideal) <= 3
+
+
+def test_target_above_every_band_fails(constants):
+    slow = scaled(corner.nominal(), 0.75)
+    system = run.cold_start(slow, constants, 8)
+    assert system.logic.state == "FAIL" and system.logic.cal_fail
+    assert not system.logic.lock
+
+
+def test_target_below_every_band_fails(constants):
+    fast = scaled(corner.nominal(), 1.45)
+    system = run.cold_start(fast, constants, 4)
+    assert system.logic.state == "FAIL" and system.logic.cal_fail
+
+
+def test_relock_runs_band_search_again(constants, nominal):
+    system = run.cold_start(nominal, constants, 6)
+    band_six = system.logic.band
+    system.logic.new_word(8)
+    system.run(600, until=lambda state: state.lock and state.state == "TRACK")
+    assert "BAND" in system.logic.log[-6:]
+    assert system.logic.lock and system.logic.band < band_six

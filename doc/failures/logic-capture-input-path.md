@@ -14,4 +14,4 @@ The capture now registers the raw code and count on the falling edge, and the de
 
 ## 4. Open point
 
-In the same estimate the path from the capture registers through decode, detector and filter to the fine code is about 27.5 ns against 10 ns (about 11 ns in decode and candidate choice, 16 ns in the filter). The estimate has no buffering or sizing and overstates the delay, but the margin is too large to assume that the flow will close it. The flow figures at ss_100C_1v60 decide this.
+In the same estimate the path from the capture registers through decode, detector and filter to the fine code was about 27.5 ns against 10 ns (about 11 ns in decode and candidate choice, 16 ns in the filter). logic-timing-datapath.md describes the datapath that replaced it.

@@ -18,7 +18,7 @@ The acquisition integrator settles with a time constant of about 12 cycles. Afte
 
 ## 3. Fix
 
-Not applied, so GEAR_CYCLES stays at 16. The table below gives a sweep of 26 runs at N = 8 with the fitted gains (offsets from -3 to +3 codes in steps of 0.5, start errors of +0.4 and -0.4 UI). Every run completes its 20 cycles within 3/16 UI by cycle 26 at every setting.
+GEAR_CYCLES was raised from 16 to 48, so the acquisition integrator has settled before the shift. The table below gives a sweep of 26 runs at N = 8 with the fitted gains of that time (offsets from -3 to +3 codes in steps of 0.5, start errors of +0.4 and -0.4 UI). Every run completes its 20 cycles within 3/16 UI by cycle 26 at every setting.
 
 | GEAR_CYCLES | Runs beyond 2/16 UI after the shift | Most cycles beyond in one run | Loop testbench |
 |---|---|---|---|
@@ -28,4 +28,4 @@ Not applied, so GEAR_CYCLES stays at 16. The table below gives a sweep of 26 run
 | 40 | 1 | 3 | pass |
 | 48 | 0 | 0 | pass |
 
-A value of 48 delays the shift by about 0.3 us. The model reads the constant from the package, so its cold-start and relock figures would move with it.
+The shift now comes about 0.3 us later, and the model reads the constant from the package, so its cold-start and relock figures include it. With the rebuilt datapath (integrator two cycles behind its sample, gains refitted) the five runs of tests/rtl/loop_test.sv shift between cycles 52 and 61, and after the shift the detector stays within 1/16 UI in every run.
