@@ -7,12 +7,15 @@
 
 // d_cosim hands the first node of a vector to its leftmost bit, so the ports
 // are declared ascending and a deck lists its nodes from bit 0 upwards.
+// The Icarus shim of d_cosim takes at most 32 bits a port and loops for ever
+// on a wider one, so the gear output has a port of its own after dout.
 // An input flop resolves a level between the thresholds, so an unknown bit
 // from the simulator's bridges is read as 0 rather than carried into the
 // registers.
 module vintap_logic_cosim (
   input  logic [0:26] din,
-  output logic [0:32] dout
+  output logic [0:31] dout,
+  output logic        dout_gear
 );
 
   logic [26:0] inputs;
@@ -22,9 +25,11 @@ module vintap_logic_cosim (
     assign inputs[b] = din[b] === 1'b1;
   end
 
-  for (genvar b = 0; b < 33; b++) begin : output_bits
+  for (genvar b = 0; b < 32; b++) begin : output_bits
     assign dout[b] = outputs[b];
   end
+
+  assign dout_gear = outputs[32];
 
   vintap_logic core (
     .fref        (inputs[0]),

@@ -43,7 +43,8 @@ module cosim_test;
     assign capture_dout[b] = capture_port[b];
   end
 
-  vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_port));
+  vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_port[0:31]),
+                                        .dout_gear(logic_port[32]));
   vintap_capture_cosim capture_wrapper (.din(capture_din), .dout(capture_port));
 
   vintap_logic bare_logic (.*);

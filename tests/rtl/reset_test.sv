@@ -22,7 +22,8 @@ module reset_test;
   assign logic_din   = {fref, rst_n, 25'd0};
   assign capture_din = {fref, rst_n, 13'd0};
 
-  vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_dout));
+  vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_dout[0:31]),
+                                        .dout_gear(logic_dout[32]));
   vintap_capture_cosim capture_wrapper (.din(capture_din), .dout(capture_dout));
 
   // ---------------------------------------------------------------------------
