@@ -48,15 +48,7 @@ proc circuit {points starts} {
     lappend lines "" "* Oscillator"
     lappend lines {*}[oscillator::core VDD_BIAS]
 
-    lappend lines "" "* Sampler and clock buffer inputs"
-    foreach tap {0 1 2 3 4 5 6 7} {
-        foreach side {p n} {
-            lappend lines "xsampler$tap$side VDD tap$tap VDD 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 m=1"
-        }
-    }
-    foreach clock {cka_p cka_n ckb_p ckb_n} {
-        lappend lines "xbuffer_$clock 0 $clock 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1"
-    }
+    lappend lines "" "* Sampler and clock buffer inputs" {*}[oscillator::loads]
     return $lines
 }
 

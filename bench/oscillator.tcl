@@ -54,6 +54,22 @@ proc oscillator::core {bias_supply} {
     return $lines
 }
 
+# Next-stage loads: two sampler input devices on every tap, held as in the
+# sampler's precharge phase, and one clock_buffer input device on every
+# clock output
+proc oscillator::loads {} {
+    set lines {}
+    foreach tap {0 1 2 3 4 5 6 7} {
+        foreach side {p n} {
+            lappend lines "xsampler$tap$side VDD tap$tap VDD 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 m=1"
+        }
+    }
+    foreach clock {cka_p cka_n ckb_p ckb_n} {
+        lappend lines "xbuffer_$clock 0 $clock 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1"
+    }
+    return $lines
+}
+
 # -----------------------------------------------------------------------------
 # Enable and codes
 # -----------------------------------------------------------------------------
