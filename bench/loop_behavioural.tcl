@@ -68,7 +68,7 @@ proc detector_lines {detector} {
     set pdk $::env(PDK_ROOT)/sky130A
     set lines [list ".lib $pdk/libs.tech/combined/sky130.lib.spice tt" \
         ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
-    foreach cell {bias_gen phase_sampler edge_counter retime_flop clock_buffer} {
+    foreach cell {bias_gen phase_sampler tspc_flop edge_counter retime_flop clock_buffer replica_buffer} {
         set netlist [bench::path build/netlist/$cell.spice]
         if {![file exists $netlist]} { bench::fail "missing $netlist; run make netlists" }
         lappend lines ".include $netlist"
