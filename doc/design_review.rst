@@ -36,22 +36,24 @@ signoff/pending under which it is still open.
      - Fails flow_setup_slack.
      - Logic clocked on the FREF falling edge with a full 10 ns per path,
        coefficients held in registers, latency 1.5 periods in the fit.
-     - Run here: tests/rtl (latency of the code update). Pending: ``flow``.
+     - Run here: tests/rtl (latency of the code update), ``make timing``.
+       Pending: ``flow``.
    * - DR-3
      - Loss of lock after four cycles beyond 1/2 UI trips on a one-UI
        reference step in tracking.
      - Blocks lock and every transistor loop row.
      - Loss of lock after 16 cycles beyond 1/2 UI, one cycle beyond 2 UI, or
        the fine code at a rail for 16 cycles.
-     - Pending: ``logic_bench`` (lock detection is not built yet).
+     - Run here: logic bench cases reference_step_track and drift_unlock,
+       tests/rtl/sequencer_test.sv (each loss-of-lock rule).
    * - DR-4
      - With the band just above the target kept at ss_hot, N = 8, the fine
        code must go below zero, the code clamps and the same search repeats.
      - Blocks cold_start and relock.
      - The other band of the bracketing pair is also measured and the nearer
        band is kept. FAIL with cal_fail after three restarts.
-     - Run here: bench/loop.tcl keeps the nearer band of the bracketing pair
-       for its preset. Pending: ``logic_bench`` (band search is not built yet).
+     - Run here: logic bench cases nearer_band_below, nearer_band_above and
+       failed_restarts, tests/rtl/sequencer_test.sv.
    * - DR-5
      - The cap corners move the band step and span, so a 9% fine range
        overlaps by 9.1% at ss_hot with cap high, and the ff_cold span shrinks.
@@ -90,12 +92,10 @@ the design as built, as far as the built parts allow.
        N = 8 with the window rule.
      - Drives the loop away from lock.
      - The window in which the count is checked against the predicted phase
-       runs from code 3 to code 7, so it holds the retiming edge for any
-       buffer delay up to almost half a period
-       (doc/failures/logic-retime-window.md). No replica delay was added.
-     - Run here: tests/rtl/capture_test.sv with the retiming edge 0.20, 0.35
-       and 0.45 UI late at N = 4 to 8, and the arrival bench at 401.6 and
-       801.6 MHz at every corner (row arrival_jumps).
+       ran from code 3 to code 7. That did not hold at N = 4, and it was
+       replaced by the replica path of R3-6
+       (doc/failures/logic-retime-window.md).
+     - See R3-6.
    * - R2-2
      - After the nearer band is kept, the fine code has little range left
        for temperature and supply drift, so the code reaches a rail when a
@@ -103,16 +103,17 @@ the design as built, as far as the built parts allow.
      - Loss of lock in operation.
      - Budget the drift at a fixed band and size the fine range to half a
        band step plus that drift.
-     - Pending: ``review_fine_drift`` (no fixed-band drift bench yet). The
-       dco bench measures a fine range of 11.96%, 10.13% and 13.74% of
-       frequency at tt, ss_hot and ff_cold.
+     - Run here: drift bench (row drift_margin), missed at every corner.
+       Pending: ``vintap:spec:drift_margin`` (no compensation,
+       doc/failures/dco-temperature-drift.md).
    * - R2-3
      - In tracking the detector output is only +-1/16 UI, a relay, so the
        small-signal bandwidth and peaking differ from the linear loop's.
      - bw_tracking and peaking_tracking describe the wrong loop.
      - Dither the samplers' FREF edge over one detector step, and measure
        bandwidth and peaking on the quantised model.
-     - Pending: ``review_relay_detector`` (the model is not built yet).
+     - Replaced by R3-2: no dither, bandwidth and peaking judged on the
+       quantised model as well.
    * - R2-4
      - power_mw comes from the transistor loop run, where the logic is
        co-simulated and draws no current.
@@ -147,7 +148,10 @@ waveforms of the landed loop runs.
      - Narrow datapath: clipped phi_E, short coefficient words, one
        carry-save sum, prediction registered a cycle early, integrator used
        one period later.
-     - TIMING_R31
+     - Run here: ``make timing`` (bench timing, rows timing_setup_slack
+       and timing_hold_slack), setup +0.56 ns at ss_100C_1v60 and hold
+       +0.17 ns at ff_n40C_1v95, unplaced, 11,034 cells. The 1 ns kept for
+       placement is not reached. Pending: ``flow``.
    * - R3-2
      - Dithering the samplers over one step linearises the detector but
        raises the jitter from 9.4 to 18.7 ps at 2 MHz.
@@ -155,7 +159,8 @@ waveforms of the landed loop runs.
      - No dither. Bandwidth and peaking are judged as the worse of the
        linearised loop and the quantised loop under reference modulation of
        2 and 4 steps. The response below one step is printed.
-     - MODEL_R32
+     - Run here: model bench rows bw and peaking for each N and gear
+       at every corner, and tests/test_model_loop.py (the relay case).
    * - R3-3
      - Band 0 at fine 127 reached only 815.6 MHz at ss_hot, 2% above
        800 MHz, so any slowdown from extraction drops range_high and lock.
@@ -163,21 +168,26 @@ waveforms of the landed loop runs.
      - range_high and lock at ss_hot after layout, range_low at ff_cold.
      - Top raised by the ring to at least 880 MHz at the slowest corner, a
        coarse range for the low end to at most 360 MHz at the fastest.
-     - DCO_R33
+     - Run here: dco bench at every corner, rows range_low_margin,
+       range_high_margin and band_monotonic (138.4 to 1385.6 MHz over the
+       corners, six band bits). Pending: ``dco_layout``.
    * - R3-4
      - The loop run started 0.4 UI off, 3.2 sampler steps, so one quantiser
        decision that differs between model and transistors is 31% of the
        step against the 20% limit.
      - model_agreement can fail on one decision.
      - Start error of at least one UI.
-     - LOOP_R34
+     - The loop bench starts one UI off. Pending:
+       ``vintap:spec:model_agreement`` (no transistor loop figure yet).
    * - R3-5
      - The leaf schematics were drawn by scripts from device tables, and
        dco_core.spice was written by a script.
      - Style of the IP.
      - The .sch files and the SPICE compositions are the sources, edited as
        text. The scripts were removed.
-     - SOURCES_R35
+     - Reading the repository: xschem/draw and spice/compose_dco.py
+       are removed, and tspc_flop is one schematic instanced five times in
+       edge_counter.
    * - R3-6
      - The retiming edge sits about 1.25 ns behind the sampling instant
        through the internal clock_buffer, at code 0 at 400 MHz and codes 1
@@ -185,14 +195,19 @@ waveforms of the landed loop runs.
      - lock and cold_start at N = 5 and 6, band choice and K there.
      - FREF reaches the retime flop through a replica of the clock_buffer
        path, so the edge stays at code 4.
-     - ARRIVAL_R36
+     - Run here: arrival bench at N = 4 to 8 at every corner, one
+       period in 1/32 steps (row arrival_jumps), and ``make arrival-full`` at
+       tt (two periods in 1/64 steps, no jump, edge at codes 4.06 to 4.44).
+       Pending: ``arrival_full`` at ss_hot and ff_cold.
    * - R3-7
      - The count choice extrapolated the last two captures, so a one-UI
        reference step in lock read as -33/16 UI, past the 2 UI rule.
      - DR-3 fix fails, model_agreement on a one-UI step.
      - Prediction from the previous phase plus N, not trusted for two
        captures after a band or code step or a start.
-     - CAPTURE_R37
+     - Run here: tests/rtl/capture_test.sv (one-UI steps from all
+       eight lock codes, first captures at every code) and the logic bench
+       cases reference_step_track and reference_step_codes.
    * - R3-8
      - Registering the code half a period later to meet timing raises the
        jitter to 14.1 ps on average and past 15 ps for 12 of 20 positions of
@@ -200,7 +215,9 @@ waveforms of the landed loop runs.
      - jitter at tt.
      - Latency stays 1.5 periods. Jitter is judged across the code
        fraction.
-     - JITTER_R38
+     - Model bench jitter at tt over 20 positions of the code
+       fraction. Pending: ``vintap:spec:jitter`` (ring noise through the
+       bias, doc/failures/dco-ring-flicker.md).
    * - R3-9
      - In the landed loop runs the DCO at its preset code ran about 2.4%
        fast, the loop spent the run pulling that in, the gear never shifted
@@ -209,4 +226,57 @@ waveforms of the landed loop runs.
      - Preset measured under the loop deck's own conditions, within two
        fine codes of where the loop settles. Figures only from at least 20
        cycles with lock asserted in the tracking gear.
-     - LOOP_R39
+     - Cause found (doc/failures/loop-preset-start-state.md), preset
+       taken in the loop deck, project row loop_preset. Pending: the loop
+       rows, which have no figure yet.
+
+4. Findings during the build
+============================
+
+The faults below were found while the self-calibrating loop was built and
+run. They were not part of a review, and each has its failure note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - A band unit that is switched off leaves its bottom plate floating, so
+       its voltage, and with it the band's frequency, depends on the codes
+       that came before (0.08 V after the bit was on, 1.24 V after a supply
+       ramp with it off). At band 3, fine 56, tt the DCO ran 800.3 MHz from
+       an operating point and 825.5 MHz after a supply ramp.
+     - Preset and band search measure a frequency that the loop does not
+       see.
+     - The loop bench measures its preset in the loop deck. The band cell
+       still needs a defined off-state voltage.
+     - doc/failures/loop-preset-start-state.md. Pending:
+       ``band_cell_plates``.
+   * - B-2
+     - The Icarus shim of d_cosim keeps a port in 32-bit words. With the
+       sixth band bit the wrapper's output port was 33 bits wide, and the
+       loop deck stalled (6 ns not finished in 500 s).
+     - No transistor loop run at all.
+     - The gear output has its own port after dout[0:31].
+     - tests/rtl/cosim_test.sv, doc/failures/loop-cosim-speed.md.
+   * - B-3
+     - In the ss_hot runs of the ring noise study (filtered tail bias,
+       doc/failures/dco-ring-flicker.md) the ring first oscillated near 2.3
+       times its frequency and fell to its own mode 22 to 25 ns after the
+       enable. The ring as built was not checked for that start-up.
+     - A frequency read too early is wrong, band search included.
+     - None yet. BIAS holds the DCO for 50 reference cycles before the
+       first trial.
+     - Pending: ``dco_startup_mode``.
+   * - B-4
+     - Band 0 slows by up to 7% from -40 to 125 C while band 63 speeds up by
+       about 4%, so no common bias temperature coefficient covers both.
+     - The fine range cannot cover the drift after calibration.
+     - None yet.
+     - Drift bench, row drift_margin. Pending:
+       ``vintap:spec:drift_margin``.

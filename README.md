@@ -4,31 +4,41 @@ VINTAP is an all-digital PLL clock generator for the fabric of a network-on-chip
 switch on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 °C). It synthesises 400 to
 800 MHz from a 100 MHz reference with integer control words N of 4 to 8. It
 carries the DCO-based synthesizer of "HDL based Simulation of digital RF
-Frequency Synthesizers" (Section 2) to this kit. Phase is kept in digital words:
-a reference accumulator sums N, a TSPC edge counter and eight sense-amplifier
-samplers on the ring's eight phases give the oscillator phase in steps of one
-eighth of a period, an adder is the phase detector, and a two-gear PI filter,
-normalised by the measured DCO gain, sets the fine code of a CML ring DCO with a
-MIM band bank and a current DAC.
+Frequency Synthesizers" (Section 2) to this kit. Phase is kept in digital words.
+A reference accumulator sums N, and a TSPC edge counter and eight
+sense-amplifier samplers on the ring's eight phases give the oscillator phase
+in steps of one eighth of a period. An adder is the phase detector, and a
+two-gear PI filter, normalised by the DCO gain that the logic measures, sets
+the fine code of a CML ring DCO with a MIM band bank and a current DAC. The
+logic calibrates the loop by itself: it searches the band by counting,
+measures the gain per fine LSB, divides the filter coefficients once, and then
+acquires, shifts gear and tracks.
+
+The band bank has six bits where the specification names five. The sixth bit
+is the coarse range that band search treats as the top bit of the band, so
+that the ring covers 400 to 800 MHz at every corner with the margin that
+extraction needs.
 
 ## 1. Block diagram
 
 ```
             +--------------------------------------------------------------+
- FREF ----->| reference accumulator R_R += N                               |
- 100 MHz    |        |                                                     |
+ FREF ----->| sequencer: BIAS, BAND (search), GAIN (K), ACQUIRE, TRACK      |
+ 100 MHz    | reference accumulator R_R += N                               |
+            |        |                                                     |
             |        v              logic (SystemVerilog, FREF falling)    |
             |  phi_E = R_R - R_V + 1/16 --> PI filter (2 gears) --> fine   |
-            |        ^                     alpha, rho normalised by K      |
+            |        ^                     coefficients divided by K      |
             |        | R_V = count + eps                          | band  |
             +--------|--------------------------------------------|-------+
                      |                                            v
    +------------+  count  +--------------+   ckb   +-------------------------+
    | retime flop|<--------| edge counter |<--------|  dco_core               |
    | + count reg|  (TSPC) |  (5-bit TSPC)|  clock  |  4-stage CML ring       |
-   +------------+         +--------------+  buffer |  5-bit MIM band bank    |
-   +------------------+    eps (1/8 UI)            |  7-bit current DAC      |
-   | 8 phase samplers |<---------------------------|  8 tap buffers          |
+   +------------+         +--------------+  buffer |  6-bit MIM band bank    |
+        ^ FREF through replica_buffer              |  7-bit current DAC      |
+   +------------------+    eps (1/8 UI)            |  8 tap buffers          |
+   | 8 phase samplers |<---------------------------|                         |
    | StrongARM, FREF  |       tap0..tap7           +-------------------------+
    +------------------+                                   | cka
                                                           v
@@ -37,78 +47,123 @@ MIM band bank and a current DAC.
 
 ## 2. Results
 
-Every figure below comes from a transistor-level schematic run (xschem
-netlists with the kit's junction-area formulas and estimated wire loads, no
-layout yet) unless it says otherwise. The run is named beside each figure:
-the bench of signoff/vintap.toml and its corners, all from one `signoff run
-signoff/vintap.toml` in a fresh clone through .ci/run. Rows that are not met
-or not built are listed in signoff/pending with their reason.
+Every transistor figure below comes from a schematic run (xschem netlists
+with the kit's junction-area formulas and estimated wire loads, no layout
+yet). Unless a row says otherwise, the run is the bench of
+signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
+through .ci/run in a fresh clone. Rows that are not met or have no figure are
+listed in signoff/pending with their reason.
 
-The specification's rows that have a figure are listed below.
+The specification's rows with a figure are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| range_low (f_lowest_mhz) | at most 400 MHz | 310.69 | 228.33 | 436.95 (missed) | dco bench |
-| range_high (f_highest_mhz) | at least 800 MHz | 997.90 | 815.59 | 1210.72 | dco bench |
-| band_overlap (smallest overlap_pct) | at least 10% | 108.2 | 56.4 | 199.9 | dco bench |
-| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.95 to 52.34 | 49.81 to 52.60 | 47.86 to 52.56 | buffer bench |
-| lock_tt, lock_corners (wander_steps) | at most 2 steps | 0.69 | 1.63 | 0.44 | loop bench |
-| ref_spur (ref_spur_dbc) | at most -35 dBc | -41.9 | -38.7 | -41.2 | loop bench |
-| power (power_mw) | at most 16 mW | 7.82 | | | loop bench, tt, analog top only |
-| logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus) |
+| range_low (f_lowest_mhz) | at most 400 MHz | 191.33 | 138.44 | 277.94 | dco bench, band 63 at fine 0 |
+| range_high (f_highest_mhz) | at least 800 MHz | 1157.92 | 961.70 | 1385.56 | dco bench, band 0 at fine 127 |
+| band_overlap (smallest overlap_pct) | at least 10% | 81.2 | 50.0 | 145.3 | dco bench, 63 adjacent pairs |
+| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.34 to 53.20 | 49.40 to 53.31 | 46.94 to 53.87 | buffer bench |
+| logic_failures, logic_cases | 0, at least 8 | 0, 29 | | | logic bench (cocotb on Icarus around the model) |
+| logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
 
-The project's own row and the figures that no row holds are listed below.
+The model rows (bandwidth, peaking, gear shift, cold start, relock, jitter)
+have no sign-off figure, because the model bench stops at its 20-minute bound
+before the model runs. The loop rows (lock_tt, lock_corners, ref_spur, power,
+model_agreement) have none either: the loop bench is bounded at 10 minutes a
+corner, against a block stage of about 20 minutes and a loop deck well over
+the 30 minutes a corner that the loop run is allowed. The flow rows wait for
+the OpenROAD flow.
+
+The project's own rows are listed below.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| range_low_margin (f_lowest_mhz) | at most 360 MHz | 191.33 | 138.44 | 277.94 | dco bench |
+| range_high_margin (f_highest_mhz) | at least 880 MHz | 1157.92 | 961.70 | 1385.56 | dco bench |
+| band_monotonic (band_order_errors) | 0 | 0 | 0 | 0 | dco bench |
+| drift_margin (drift_margin_pct) | at least 0% | -3.73 (missed) | -5.89 (missed) | -2.35 (missed) | drift bench |
+| counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127 |
+| arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
+| timing_setup_slack, timing_hold_slack | at least 0 ns | +0.559, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
+| loop_preset (preset_error_codes) | at most 2 codes | no figure | no figure | no figure | loop bench |
+
+The figures that no row holds are listed below.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| whole-cycle jumps of the arrival sweep, N = 8 / N = 4 (project row, limit 0) | 0 / 2 | 0 / 2 | 0 / 2 | arrival bench |
-| band-0 step | 5.80% | 6.46% | 4.55% | dco bench |
-| fine range, smallest band | 11.96% | 10.13% | 13.74% | dco bench |
-| fine LSB near 800 MHz | 0.759 MHz | 0.591 MHz | 0.896 MHz | dco bench |
-| dco_core and bias_gen power, band 0, fine 64 | 5.15 mW | 5.24 mW | 5.17 mW | dco bench |
-| loop preset: band, fine, K (MHz per LSB) | 3, 56, 0.751 | 0, 101, 0.581 | 9, 51, 0.796 | loop bench |
-| wander, behavioural loop, N = 4 to 8 | 0.17 to 0.35 steps | | | make loop-behavioural (model of oscillator and detector) |
+| band-0 step | 5.90% | 5.81% | 4.75% | dco bench |
+| coarse step, band 31 to 32 at fine 64 | 2.64% | 2.70% | 2.66% | dco bench |
+| fine range, smallest band | 11.11% | 9.69% | 12.91% | dco bench |
+| fine LSB near 800 MHz | 0.774 MHz | 0.642 MHz | 0.897 MHz | dco bench |
+| dco_core and bias_gen power | 5.156 mW | 5.264 mW | 5.175 mW | dco bench |
+| fixed-band drift, -40 to 125 C / supply | 6.37% / 5.40% | 7.74% / 7.67% | 5.60% / 3.26% | drift bench |
+| retiming edge in sampler code, N = 4 to 8 | 4.12 to 4.38 | 4.12 to 4.38 | 3.62 to 3.88 | arrival bench |
+| counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
+| logic cells after synthesis | 11,034 | | | timing bench |
+| behavioural loop, N = 8 | gear shift at cycle 72, phase error +-1/16 UI over the 30 tracking cycles, wander 0.17 steps | | | `make loop-behavioural` (behavioural oscillator and detector, co-simulated logic) |
+| arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full` |
 
-The loop deck powers up from a 2 ns supply ramp
-(doc/failures/loop-ff-cold-operating-point.md). The loop bench at
-tt takes about 5 minutes for its oscillator measurements and 15 minutes for
-the closed-loop run on one thread on an otherwise idle machine, and 32
-minutes in all when CI runs eight benches side by side (about 35 minutes
-at ff_cold). The
-power figure is the supply of the analog top with its kit code drivers. The
-logic runs in co-simulation and draws no current there, so its power is not
-included (signoff/pending, review_logic_power). Random jitter and phase noise
-have not been estimated yet: ngspice devices are silent in transient, and the
-loop runs above are noiseless.
+The model rows were run whole outside sign-off, by `signoff sim` of the
+model bench at each corner with its 20-minute bound lifted (about 32 minutes
+a corner with the sign-off run beside it). Those model figures are listed
+below. They count as figures of that run only, and the rows stay pending in
+sign-off. The bandwidth and peaking figures are the worst over N = 4 to 8,
+each the worse of the linearised loop and the quantised loop under reference
+modulation of 2 and 4 steps.
 
-The transistor deck holds about 700 device instances (oscillator and bias 243,
-samplers 152, edge counter 95, retime and count flops 66, two clock buffers
-54, kit cells). That is more than the 400 planned, mostly because every ring
-node carries three tap buffers for equal loading.
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bw_tracking | 1.5 to 2.5 MHz | 1.595 to 2.226 | 1.77 to 2.226 | 1.698 to 2.18 |
+| bw_acquisition | 3.75 to 6.25 MHz | 5.12 to 5.449 | 5.227 to 5.337 | 5.227 to 5.337 |
+| peaking_tracking | at most 1.5 dB | 0.85 | 0.86 | 0.86 |
+| peaking_acquisition | at most 3 dB | 2.05 | 2.04 | 2.01 |
+| gear_shift | at most 1 step | 0.72 | 0.69 | 0.67 |
+| cold_start | at most 8 us | 2.22 | 2.22 | 2.22 |
+| relock | at most 2 us | 1.72 | 1.72 | 1.72 |
+| jitter | at most 15 ps, tt | 50.64 (missed) | | |
+| bandwidth spread before / after normalisation | none | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% |
+
+The jitter estimate is dominated by the noise of bias_gen on vbn, which
+modulates every tail current of the ring (doc/failures/dco-ring-flicker.md).
+The model bench also prints a jitter at ss_hot (12.38 ps) and at ff_cold,
+where its figure (1.4e14 ps) shows that the noise fit breaks at that corner.
+
+Random jitter and phase noise are estimates from simulated device noise:
+ngspice devices are silent in transient. The ring's noise is measured by
+charge kicks for its impulse sensitivity and .noise at the cycle's bias
+points (bench/ring_noise.tcl), and the reference is taken as noiseless.
+
+The last .ci/run in a fresh clone, on this machine's 8 cores, spent 67
+minutes in the sign-off's spec stage and was still in its fault stage 86
+minutes after it started, against the 60 minutes aimed at. The model and loop
+benches and the dco and buffer benches at three corners take most of it.
 
 ## 3. Use
 
 Two commands do all the set-up and runs on a fresh machine with the SKY130 PDK
 in $PDK_ROOT and the tools of this machine (ngspice with d_cosim, Icarus
-Verilog, xschem, Tcl, Python 3):
+Verilog, xschem, Yosys, OpenSTA, Tcl, Python 3). The Python packages are
+pinned in requirements.txt.
 
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages, runs the tests and the whole sign-off |
-| `make loop` | builds netlists and logic, then runs the transistor loop at the typical corner and prints its figures |
+| `make loop` | installs the Python packages, builds netlists and logic, then runs the transistor loop bench at tt with its time bound lifted |
 
-The test command is `make test` (pytest for the measurement code and the gain
-fit, and the Icarus tests of the logic).
+The test command is `make test` (pytest for the model, the measurement code,
+the gain fit and the logic bench's runner, and the Icarus tests of the logic).
 
 The Makefile holds the targets below.
 
 | Target | Action |
 |---|---|
+| `packages` | installs the Python packages of requirements.txt |
 | `netlists` | xschem netlists of every leaf cell into build/netlist |
 | `rtl` | co-simulation images of the logic into build/rtl |
 | `gains` | refits the loop gains and rewrites rtl/vintap_gains.svh |
+| `timing` | Yosys synthesis and OpenSTA timing of the logic at ss_100C_1v60 and ff_n40C_1v95 |
 | `test` | unit tests |
-| `loop` | transistor loop at tt |
+| `loop` | transistor loop bench at tt, whole |
+| `arrival-full` | arrival sweep of two periods in 1/64 steps at every corner |
 | `loop-behavioural` | loop with behavioural oscillator and detector |
 | `signoff` | `signoff run` on every configuration in signoff/ |
 
@@ -118,17 +173,29 @@ The project needs the `signoff` command of this machine. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check which fails is
 listed in signoff/pending, which CI prints. signoff/vintap.toml includes the
 specification's limits (signoff/vintap.limits.toml, an unchanged copy of the
-locked file) and adds the cells, the benches and the project rows.
+locked file) and adds the cells, the benches, the project rows and the planted
+faults. signoff/dco_core.limits.toml is the locked file of the drawn DCO,
+whose configuration does not exist yet.
+
+The planted faults are patches under tests/faults, each applied by signoff to
+a copy of the project. They are listed below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic |
+| dac_unit_width | the fine DAC unit drawn twice as wide, which doubles K | model bench, row gear_shift |
+| logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures |
 
 ## 5. Repository
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells as xschem schematics |
+| xschem | leaf cells as xschem schematics, and the tspc_flop symbol |
 | spice | compositions above the leaf cells, estimated wire loads, behavioural models |
 | rtl | loop logic in SystemVerilog |
-| model | gain fit of the sampled loop |
+| timing | Yosys and OpenSTA scripts of `make timing` |
+| model | phase-domain model, corner data, gain fit |
 | bench | bench drivers in Tcl and the measurement code |
-| tests | unit tests, cases and fixtures |
+| tests | unit tests, the logic bench (tests/logic), cases, fixtures and planted faults |
 | signoff | sign-off configuration, locked limits, pending list |
 | doc | design review, loop closure record, design failure notes |
