@@ -133,9 +133,12 @@ charge kicks for its impulse sensitivity and .noise at the cycle's bias
 points (bench/ring_noise.tcl), and the reference is taken as noiseless.
 
 The last .ci/run in a fresh clone, on this machine's 8 cores, spent 67
-minutes in the sign-off's spec stage and was still in its fault stage 86
-minutes after it started, against the 60 minutes aimed at. The model and loop
-benches and the dco and buffer benches at three corners take most of it.
+minutes in the sign-off's spec stage, against the 60 minutes aimed at for the
+whole run. Its fault stage then reran the model bench corner by corner for
+the model-row fault, 20 minutes a corner, and was still running 90 minutes
+after the start. That fault was then taken out of signoff/vintap.toml, and the
+configuration as committed was not run whole again. Its fault stage reruns
+the dco bench at three corners and the logic bench.
 
 ## 3. Use
 
@@ -178,12 +181,14 @@ faults. signoff/dco_core.limits.toml is the locked file of the drawn DCO,
 whose configuration does not exist yet.
 
 The planted faults are patches under tests/faults, each applied by signoff to
-a copy of the project. They are listed below.
+a copy of the project. They are listed below. In the last sign-off run the
+dco fault gave 2 band order errors at tt and the logic fault 23 failed checks,
+and both were caught.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic |
-| dac_unit_width | the fine DAC unit drawn twice as wide, which doubles K | model bench, row gear_shift |
+| dac_unit_width | the fine DAC unit drawn twice as wide, which doubles K | meant for the model bench, row gear_shift; not listed in signoff/vintap.toml while that bench gives no figure in sign-off (signoff/pending, fault_circuit_model) |
 | logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures |
 
 ## 5. Repository
