@@ -65,10 +65,11 @@ The specification's rows with a figure are listed below.
 | logic_failures, logic_cases | 0, at least 8 | 0, 29 | | | logic bench (cocotb on Icarus around the model) |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
 
-The model rows are listed after the tables below, with their run. The loop rows (lock_tt, lock_corners, ref_spur, power,
-model_agreement) have none either: the loop bench is bounded at 10 minutes a
-corner, against a block stage of about 20 minutes and a loop deck well over
-the 30 minutes a corner that the loop run is allowed. The flow rows wait for
+The model rows are listed after the tables below, with their run. The loop
+rows (lock_tt, lock_corners, ref_spur, power, model_agreement) have no
+figure: the loop bench is bounded at 10 minutes a corner, against a block
+stage of about 20 minutes and a loop deck well over the 30 minutes a corner
+that the loop run is allowed. The flow rows wait for
 the OpenROAD flow.
 
 The project's own rows are listed below.
