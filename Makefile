@@ -74,11 +74,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run.sh
 
-# The loop bench is held to 10 minutes a corner in sign-off, so this run takes
-# a copy of the configuration with the bound lifted
+# The loop bench at tt: blocks, preset, settling run and transistor run
 loop: packages netlists rtl
-	sed 's/^minutes = 10$$/minutes = 170/' signoff/vintap.toml > signoff/dev_loop.toml
-	signoff sim signoff/dev_loop.toml loop --corner tt
+	signoff sim signoff/vintap.toml loop --corner tt
 
 # Two periods in 1/64 steps at every corner, about 40 minutes a corner at tt
 # and well over an hour at ff_cold, so it runs outside sign-off

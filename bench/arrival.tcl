@@ -63,8 +63,9 @@ if {[catch {exec iverilog -g2012 -I [bench::path rtl] -s arrival_replay -o $repl
 # Deck
 # -----------------------------------------------------------------------------
 
-# The oscillator runs one sweep step of its period faster than N times
-# FREF, so FREF arrives one step later in DCO phase every cycle.
+# Deck of one word: the oscillator runs one sweep step of its period faster
+# than N times FREF, so FREF arrives one step later in DCO phase every
+# cycle. Returns the ratio of the two.
 proc sweep {word} {
     global vdd dir period cycles common swing points reltol resolution
     set ratio [expr {$word + 1.0 / $resolution}]
@@ -114,7 +115,7 @@ proc sweep {word} {
         "wrdata $dir/$name.txt v(fref) [lmap j [concat $phases $counts] {string cat v( $j )}]" \
         ".endc" \
         ".end"
-    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
+    bench::write $dir/$name.cir [join $lines \n]\n
     return $ratio
 }
 
@@ -159,8 +160,9 @@ proc capture {word} {
 # FREF starts, and the capture logic needs two captures for its prediction.
 bench::figure sweep_steps_per_period $resolution
 bench::figure sweep_periods $periods
-foreach word $words {
-    set ratio [sweep $word]
+set ratios [lmap word $words {sweep $word}]
+bench::ngspice_all [lmap word $words {string cat $dir/arrival_n $word .cir}]
+foreach word $words ratio $ratios {
     set wave $dir/arrival_n$word.txt
     set level [expr {$vdd / 2}]
     lassign [detector 1 jumps $wave --ref v(fref) --result [capture $word] --ratio $ratio \

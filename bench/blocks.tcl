@@ -106,15 +106,22 @@ proc blocks::round {time} { expr {round($time / 100e-12) * 100e-12} }
 
 proc blocks::taps {} { lmap tap {0 1 2 3 4 5 6 7} {string cat "v(tap" $tap ")"} }
 
-# One transient of the oscillator over a list of {band fine} points, each
-# from its start time. Every code is zero before the first start.
-proc blocks::run {name title points starts stop step} {
+# Deck of one transient of the oscillator over a list of {band fine} points,
+# each from its start time. Every code is zero before the first start.
+proc blocks::deck {name title points starts stop step} {
     set bands [concat 0 [lmap point $points {lindex $point 0}]]
     set fines [concat 0 [lmap point $points {lindex $point 1}]]
     set starts [concat 0 [lmap start $starts {blocks::round $start}]]
     set step [blocks::step $step]
-    return [bench::transient $name $title [blocks::oscillator $bands $fines $starts] $step $stop \
-        "[blocks::taps] v(vbn) i(Vsupply)"]
+    return [bench::transient_deck $name $title [blocks::oscillator $bands $fines $starts] $step \
+        $stop "[blocks::taps] v(vbn) i(Vsupply)"]
+}
+
+# The same transient run at once; returns the waveform file
+proc blocks::run {name title points starts stop step} {
+    set deck [blocks::deck $name $title $points $starts $stop $step]
+    bench::ngspice $deck
+    return [file rootname $deck].txt
 }
 
 proc blocks::frequencies {wave windows} {
@@ -183,8 +190,8 @@ proc blocks::band_table {fastest slowest} {
     set top [expr {$fine_range / $fastest}]
     set slope [expr {(1.0 / $slowest - $top) / ($bands - 1)}]
 
-    set table [dict create]
-    set places [dict create]
+    # Every run starts from the supply ramp, so the runs go side by side
+    set runs {}
     for {set low 0} {$low < $bands} {incr low $group} {
         set high [expr {min($low + $group, $bands) - 1}]
         set points {}
@@ -207,7 +214,16 @@ proc blocks::band_table {fastest slowest} {
             set time [lindex $windows end 1]
         }
 
-        set wave [blocks::run bands_$low "oscillator bands $low to $high" $points $starts $time $step]
+        set deck [blocks::deck bands_$low "oscillator bands $low to $high" $points $starts $time $step]
+        lappend runs [list $low $deck $points $starts $windows]
+    }
+    bench::ngspice_all [lmap run $runs {lindex $run 1}]
+
+    set table [dict create]
+    set places [dict create]
+    foreach run $runs {
+        lassign $run low deck points starts windows
+        set wave [file rootname $deck].txt
         foreach point $points window $windows hertz [blocks::frequencies $wave $windows] {
             dict set table {*}$point $hertz
             dict set places {*}$point [list $wave {*}$window]

@@ -119,8 +119,9 @@ set band [nearest $measured]
 set period [expr {1.0 / [dict get $measured $band]}]
 set first  $duty_settle
 set last   [expr {$first + ($duty_cycles + 0.5) * $period}]
+# 50 steps a period: 100 moved the duty of a tt sample by 0.006%
 set wave [run duty "clock buffer bench, duty cycle at band $band" [list $band] \
-    [expr {$last + $period}] [expr {$period / 100}] "v(out) v(clock) cka i(Vbuffer)"]
+    [expr {$last + $period}] [expr {$period / 50}] "v(out) v(clock) cka i(Vbuffer)"]
 
 set level [expr {$vdd / 2}]
 lassign [bench::measure duty $wave --column v(out) --level $level --start $first --stop $last] duty

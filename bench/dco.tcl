@@ -53,13 +53,17 @@ proc circuit {points starts} {
 }
 
 # One transient over the points, written to NAME.txt
-proc run {name title points starts stop step} {
-    bench::transient $name $title [circuit $points $starts] $step $stop \
+proc deck {name title points starts stop step} {
+    bench::transient_deck $name $title [circuit $points $starts] $step $stop \
         "v(tap0) v(tap4) i(Vcore) i(Vbias)"
 }
 
-# Frequency in one window, and whether the window held enough cycles and
-# time steps
+proc run {name title points starts stop step} {
+    set deck [deck $name $title $points $starts $stop $step]
+    bench::ngspice $deck
+    return [file rootname $deck].txt
+}
+
 proc frequency {wave start stop step} {
     global cycles steps
     set hertz [oscillator::frequency $wave $start $stop]
@@ -85,24 +89,29 @@ proc schedule {periods} {
 # Frequencies of the points from one run. A run whose windows or time step
 # do not fit the measured periods, as when a bank is out of order, is
 # repeated once with windows and step taken from those periods.
-proc measure {name title points periods step} {
-    global tail steps step_margin
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        lassign [schedule $periods] starts windows stop
-        set wave [run $name $title $points $starts [expr {$stop + $tail}] $step]
-        set result {}
-        set fits 1
-        foreach window $windows {
-            lassign [frequency $wave {*}$window $step] hertz good
-            lappend result $hertz
-            set fits [expr {$fits && $good}]
-        }
-        if {$fits} { return [list $wave $windows $result] }
-        set periods [lmap hertz $result {expr {1.3 / $hertz}}]
-        set step [expr {1.0 / [tcl::mathfunc::max {*}$result] / $steps / $step_margin}]
-        set name ${name}_again
+# Frequencies in the windows of a finished run, and whether they fit
+proc frequencies {wave windows step} {
+    set result {}
+    set fits 1
+    foreach window $windows {
+        lassign [frequency $wave {*}$window $step] hertz good
+        lappend result $hertz
+        set fits [expr {$fits && $good}]
     }
-    bench::fail "$name: windows or time step still do not fit the periods $result"
+    return [list $result $fits]
+}
+
+# A run whose windows or step did not fit its periods is run again, sized
+# from what it measured
+proc measure_again {name title points result} {
+    global tail steps step_margin
+    set periods [lmap hertz $result {expr {1.3 / $hertz}}]
+    set step [expr {1.0 / [tcl::mathfunc::max {*}$result] / $steps / $step_margin}]
+    lassign [schedule $periods] starts windows stop
+    set wave [run ${name}_again $title $points $starts [expr {$stop + $tail}] $step]
+    lassign [frequencies $wave $windows $step] result fits
+    if {!$fits} { bench::fail "$name: windows or time step still do not fit the periods $result" }
+    return [list $wave $windows $result]
 }
 
 # -----------------------------------------------------------------------------
@@ -152,7 +161,7 @@ proc period {band} {
 # for the power figure. The run that holds the coarse step (b5) also
 # measures both of its bands at fine 64, the code of the band search.
 set coarse [expr {$bands / 2}]
-set table {}
+set runs {}
 for {set group 0} {$group < $bands / $group_size} {incr group} {
     set first_band [expr {$group_size * $group}]
     set points {}
@@ -170,10 +179,21 @@ for {set group 0} {$group < $bands / $group_size} {incr group} {
 
     set fastest [expr {[period $first_band] / $speedup}]
     set step [expr {$fastest / $steps / $step_margin}]
-    set periods [lmap point $points {period [lindex $point 0]}]
+    lassign [schedule [lmap point $points {period [lindex $point 0]}]] starts windows stop
+    set title "oscillator bench, bands $first_band to [expr {$first_band + $group_size - 1}]"
+    set deck [deck bands_$group $title $points $starts [expr {$stop + $tail}] $step]
+    lappend runs [list $group $deck $title $points $windows $step]
+}
 
-    lassign [measure bands_$group "oscillator bench, bands $first_band to [expr {$first_band + $group_size - 1}]" \
-        $points $periods $step] wave windows result
+# Every run starts from the supply ramp, so the runs go side by side
+bench::ngspice_all [lmap run $runs {lindex $run 1}]
+
+set table {}
+foreach run $runs {
+    lassign $run group deck title points windows step
+    set wave [file rootname $deck].txt
+    lassign [frequencies $wave $windows $step] result fits
+    if {!$fits} { lassign [measure_again bands_$group $title $points $result] wave windows result }
     foreach point $points hertz $result {
         dict set table {*}$point $hertz
     }

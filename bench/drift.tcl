@@ -50,10 +50,17 @@ proc circuit {points starts temperature supply} {
     return $lines
 }
 
-# One transient over the points, written to NAME.txt
-proc run {name points starts stop step temperature supply} {
-    bench::transient $name "drift bench, $temperature C, $supply V" \
+# Deck of one transient over the points, written to NAME.txt
+proc deck {name points starts stop step temperature supply} {
+    bench::transient_deck $name "drift bench, $temperature C, $supply V" \
         [circuit $points $starts $temperature $supply] $step $stop "v(tap0) v(tap4)"
+}
+
+# The same transient run at once; returns the waveform file
+proc run {name points starts stop step temperature supply} {
+    set deck [deck $name $points $starts $stop $step $temperature $supply]
+    bench::ngspice $deck
+    return [file rootname $deck].txt
 }
 
 # Frequency in one window; too few cycles or time steps end the bench
@@ -115,6 +122,7 @@ proc period {band} {
 # leaves
 set table {}
 set points {}
+set runs {}
 foreach band $bands {
     set group [list [list $band 64] [list $band 0] [list $band 127]]
     foreach neighbour [list [expr {$band - 1}] [expr {$band + 1}]] {
@@ -128,11 +136,18 @@ foreach band $bands {
     foreach supply $supplies {
         foreach temperature $temperatures {
             set name run_[string map {- m . p} b${band}_${temperature}_$supply]
-            set wave [run $name $group $starts [expr {$stop + $tail}] $step $temperature $supply]
-            foreach point $group window $windows {
-                dict set table $supply $temperature {*}$point [frequency $wave {*}$window $step]
-            }
+            set deck [deck $name $group $starts [expr {$stop + $tail}] $step $temperature $supply]
+            lappend runs [list $deck $supply $temperature $group $windows $step]
         }
+    }
+}
+
+# Every run starts from the supply ramp, so the runs go side by side
+bench::ngspice_all [lmap run $runs {lindex $run 0}]
+foreach run $runs {
+    lassign $run deck supply temperature group windows step
+    foreach point $group window $windows {
+        dict set table $supply $temperature {*}$point [frequency [file rootname $deck].txt {*}$window $step]
     }
 }
 

@@ -100,8 +100,54 @@ proc bench::ngspice {deck {log ""}} {
     cd [file dirname $deck]
     set status [catch {exec ngspice -b -o $log [file tail $deck] < /dev/null 2>@1} result]
     cd $here
-    set text [expr {[file exists $log] ? [bench::read $log] : ""}]
     if {$status} { bench::fail "ngspice failed on $deck: $result" }
+    return [bench::ngspice_check $deck $log]
+}
+
+# Runs independent decks side by side, each on one thread, at most jobs at
+# a time, then checks each as bench::ngspice does. Returns their logs.
+proc bench::ngspice_all {decks {jobs 8}} {
+    variable running
+    variable failures
+    set waiting $decks
+    set running 0
+    set failures {}
+    while {[llength $waiting] || $running} {
+        while {[llength $waiting] && $running < $jobs} {
+            set deck [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            set log [file rootname $deck].log
+            set here [pwd]
+            cd [file dirname $deck]
+            set channel [open "|ngspice -b -o [list $log] [list [file tail $deck]] < /dev/null 2>@1" r]
+            cd $here
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list bench::ngspice_done $channel $deck]
+            incr running
+        }
+        vwait bench::running
+    }
+    if {[llength $failures]} {
+        bench::fail "ngspice failed on [join $failures {, }]"
+    }
+    return [lmap deck $decks {bench::ngspice_check $deck}]
+}
+
+proc bench::ngspice_done {channel deck} {
+    variable running
+    variable failures
+    ::read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} { lappend failures "$deck ($message)" }
+    incr running -1
+}
+
+# Log of a finished deck; an error line or a failed measure ends the bench
+proc bench::ngspice_check {deck {log ""}} {
+    if {$log eq ""} { set log [file rootname $deck].log }
+    if {![file exists $log]} { bench::fail "ngspice left no log for $deck" }
+    set text [bench::read $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
             bench::fail "ngspice error in $deck: $line"
@@ -113,15 +159,21 @@ proc bench::ngspice {deck {log ""}} {
     return $text
 }
 
-# Transient at a fixed step, with the vectors written to NAME.txt in the work
-# folder. Commands run between the transient and the write.
-proc bench::transient {name title circuit step stop vectors {commands {}}} {
+# Deck of a transient at a fixed step, with the vectors written to NAME.txt
+# in the work folder. Commands run between the transient and the write.
+# Returns the deck's path.
+proc bench::transient_deck {name title circuit step stop vectors {commands {}}} {
     set dir [bench::workdir]
     set lines [list "* $title" {*}$circuit]
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran $step $stop 0 $step" {*}$commands "wrdata $dir/$name.txt $vectors" ".endc" ".end"
-    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
-    return $dir/$name.txt
+    return [bench::write $dir/$name.cir [join $lines \n]\n]
+}
+
+# The same deck run at once; returns the waveform file
+proc bench::transient {name title circuit step stop vectors {commands {}}} {
+    bench::ngspice [bench::transient_deck $name $title $circuit $step $stop $vectors $commands]
+    return [bench::workdir]/$name.txt
 }
 
 # Value of "name = number" in a log; a missing or unparsed value ends the bench

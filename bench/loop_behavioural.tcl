@@ -13,27 +13,19 @@ set word        [expr {$argc > 0 ? [lindex $argv 0] : 8}]
 set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : 150e-12}]
 set detector    [expr {$argc > 2 ? [lindex $argv 2] : "behavioural"}]
 
-# Oscillator model
-set ftop  1000e6
-set step  0.03
-set gain  0.63e6
-set vdd   1.8
+# Oscillator model: the band at fine 64 and its gain
+set centre 800e6
+set gain   0.63e6
+set vdd    1.8
 
 # -----------------------------------------------------------------------------
 # Presets
 # -----------------------------------------------------------------------------
 
 set target [expr {$word * 100e6}]
-set best {}
-for {set band 0} {$band < 64} {incr band} {
-    set centre [expr {$ftop / (1 + $step * $band)}]
-    set fine [expr {round(64 + ($target - $centre) / $gain)}]
-    if {$fine < 0 || $fine > 127} continue
-    set distance [expr {abs($fine - 64)}]
-    if {$best eq "" || $distance < [lindex $best 2]} { set best [list $band $fine $distance] }
-}
-if {$best eq ""} { bench::fail "no band reaches [expr {$target / 1e6}] MHz" }
-lassign $best band fine
+set band 0
+set fine [expr {round(64 + ($target - $centre) / $gain)}]
+if {$fine < 0 || $fine > 127} { bench::fail "the model band does not reach [expr {$target / 1e6}] MHz" }
 
 # gain_count that the logic would measure on this oscillator
 set gain_count [expr {round($gain * 64 * 8 * 24 * $loop::period)}]
@@ -57,13 +49,12 @@ bench::write $dir/registers.txt [loop::register_table $writes [list [list $enabl
 set steps [expr {$detector eq "behavioural" ? 200 : 50}]
 set analog_taps [lmap j {0 1 2 3 4 5 6 7} {string cat tap $j}]
 
-# Behavioural detector, or the transistor detector through the tap buffers'
-# output resistance
+set phases [lmap j {0 1 2 3 4 5 6 7} {string cat ph_d $j}]
+set counts [lmap j {0 1 2 3 4} {string cat cnt_d $j}]
+
+# The transistor detector through the tap buffers' output resistance
 proc detector_lines {detector} {
-    global taps phases counts analog_taps
-    if {$detector eq "behavioural"} {
-        return [list "xdetector fref_d dclk_d $taps $phases $counts detector_model"]
-    }
+    global phases counts analog_taps
     if {$detector ne "transistor"} { bench::fail "unknown detector $detector" }
     set pdk $::env(PDK_ROOT)/sky130A
     set lines [list ".lib $pdk/libs.tech/combined/sky130.lib.spice tt" \
@@ -85,46 +76,11 @@ proc detector_lines {detector} {
     return $lines
 }
 
-set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
-if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
-
-set dut ""
-for {set bit 0} {$bit < 6} {incr bit} { append dut " b$bit" }
-for {set bit 0} {$bit < 7} {incr bit} { append dut " f$bit" }
-set taps [lmap j {0 1 2 3 4 5 6 7} {string cat tapd $j}]
-set phases [lmap j {0 1 2 3 4 5 6 7} {string cat ph_d $j}]
-set counts [lmap j {0 1 2 3 4} {string cat cnt_d $j}]
-set codes [concat [lmap j {0 1 2 3 4 5} {string cat b_d $j}] [lmap j {0 1 2 3 4 5 6} {string cat f_d $j}]]
-
-bench::write $dir/loop.cir [join [list \
-    "* VINTAP loop, behavioural oscillator and detector" \
-    ".include [bench::path spice/loop_model.spice]" \
-    "" \
-    "* Reference through 50 ohm" \
-    "Vfref fref_source 0 [loop::fref_pwl $cycles $step_cycle [expr {0.4 * $ui}] $vdd]" \
-    "Rfref fref_source fref 50" \
-    "Cfref fref 0 20f" \
-    "afref \[fref\] \[fref_d\] threshold" \
-    ".model threshold adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)" \
-    "" \
-    [loop::logic_lines $vvp $dir/registers.txt] \
-    "" \
-    "* Codes to the oscillator" \
-    "acodes \[$codes\] \[[join [concat [lmap j {0 1 2 3 4 5} {string cat b $j}] [lmap j {0 1 2 3 4 5 6} {string cat f $j}]]]\] code" \
-    ".model code dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)" \
-    "xdco$dut dco $taps dclk_d $analog_taps ck_p ck_n dco_model ftop=$ftop step=$step gain=$gain clock_delay=$clock_delay" \
-    {*}[detector_lines $detector] \
-    "" \
-    ".control" \
-    "set num_threads=1" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "tran [expr {$ui / $steps}] $stop 0 [expr {$ui / $steps}]" \
-    "let phase_error = [loop::phase_error_expression]" \
-    "wrdata $dir/loop.txt v(fref) v(dco) phase_error v(v_gear)" \
-    ".endc" \
-    ".end" \
-] \n]\n
+set lines [loop::settling_deck "VINTAP loop, behavioural oscillator and $detector detector" $vdd \
+    [loop::fref_pwl $cycles $step_cycle [expr {0.4 * $ui}] $vdd] $dir/registers.txt $dir/loop.txt \
+    "v(fref) v(dco) phase_error v(v_gear) v(v_lock)" $stop $steps $centre $gain 0 $clock_delay \
+    [expr {$detector eq "behavioural" ? {} : [detector_lines $detector]}]]
+bench::write $dir/loop.cir [join $lines \n]\n
 
 set log [bench::ngspice $dir/loop.cir]
 

@@ -11,6 +11,7 @@ namespace eval loop {
     variable settle_gap      5         ;# cycles from the oscillator start to the enable
     variable clock_to_output 300e-12   ;# co-simulated logic, as a kit flop
     variable band_bits       6
+    variable counter_clock_delay 150e-12   ;# behavioural counter clock behind tap 0
 }
 
 # -----------------------------------------------------------------------------
@@ -18,9 +19,10 @@ namespace eval loop {
 # -----------------------------------------------------------------------------
 
 # Writes of the preset: word, band, fine, gain_count, then the test register
-# with preset mode and the oscillator on
-proc loop::writes {word band fine gain} {
-    return [list [list 1 $word] [list 3 $band] [list 4 $fine] [list 5 $gain] [list 6 0x09]]
+# with preset mode and the oscillator on (0x09), or also the tracking gear
+# at the start (0x0B)
+proc loop::writes {word band fine gain {test 0x09}} {
+    return [list [list 1 $word] [list 3 $band] [list 4 $fine] [list 5 $gain] [list 6 $test]]
 }
 
 # Cycle after the oscillator start at which the loop may be enabled
@@ -194,5 +196,57 @@ proc loop::deck {title fref table wave vectors stop step} {
         "wrdata $wave $vectors" \
         ".endc" \
         ".end"
+    return $lines
+}
+
+# -----------------------------------------------------------------------------
+# Settling deck
+# -----------------------------------------------------------------------------
+
+# Behavioural oscillator of one band (centre Hz at fine 64, gain Hz a code),
+# behavioural detector unless other detector lines are given, and the
+# co-simulated logic. The fine code reaches the oscillator code_delay after
+# the logic's output, as through the kit drivers and the DAC.
+proc loop::settling_deck {title vdd fref table wave vectors stop steps centre gain code_delay \
+        clock_delay {detector {}}} {
+    set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
+    if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
+    set ui [expr {1.0 / $centre}]
+    set late [expr {max($code_delay, 1e-12)}]
+    set taps [loop::names tapd 8]
+    set phases [loop::names ph_d 8]
+    set counts [loop::names cnt_d 5]
+    if {![llength $detector]} {
+        set detector [list "xdetector fref_d dclk_d $taps $phases $counts detector_model"]
+    }
+    set lines [list "* $title" \
+        ".include [bench::path spice/loop_model.spice]" \
+        "" \
+        "* Reference through 50 ohm" \
+        "Vfref fref_source 0 $fref" \
+        "Rfref fref_source fref 50" \
+        "Cfref fref 0 20f" \
+        "afref \[fref\] \[fref_d\] threshold" \
+        ".model threshold adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)" \
+        "" \
+        [loop::logic_lines $vvp $table] \
+        "" \
+        "* Fine code through the drivers' delay to the oscillator" \
+        {*}[lmap bit {0 1 2 3 4 5 6} {string cat "adelay$bit f_d$bit f_late$bit driver"}] \
+        ".model driver d_buffer(rise_delay=[format %.4e $late] fall_delay=[format %.4e $late])" \
+        "acodes \[[loop::names f_late 7]\] \[[loop::names f 7]\] code" \
+        ".model code dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)" \
+        "xdco [loop::names f 7] dco $taps dclk_d [loop::names tap 8] ck_p ck_n dco_model centre=$centre gain=$gain clock_delay=$clock_delay" \
+        {*}$detector \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran [expr {$ui / $steps}] $stop 0 [expr {$ui / $steps}]" \
+        "let phase_error = [loop::phase_error_expression]" \
+        "wrdata $wave $vectors" \
+        ".endc" \
+        ".end"]
     return $lines
 }

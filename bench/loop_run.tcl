@@ -9,7 +9,12 @@
 # Preset under the loop deck's conditions
 # -----------------------------------------------------------------------------
 
+# Differential tap level that a crossing must dip below to count, so that a
+# runt of the ring at ff_cold counts once
+set runt_band 0.05
+
 proc fine_vectors {} { lmap bit {0 1 2 3 4 5 6} {string cat v(fi $bit )} }
+proc settling_fine_vectors {} { lmap bit {0 1 2 3 4 5 6} {string cat v(f $bit )} }
 
 # The nearer of the two bands around the target at fine 64, from the table
 proc table_preset {} {
@@ -27,19 +32,25 @@ proc table_preset {} {
 # One run of the loop deck up to the enable, the loop left off, with the
 # fine code written three times. Returns the three codes and frequencies.
 proc preset_run {band fine} {
-    global dir vdd word table
+    global dir vdd word table runt_band
     set writes [loop::writes $word $band $fine [gain_count [blocks::gain $table $band]]]
     set ready [loop::ready_cycle $writes]
     set codes [list [expr {$fine - 16}] [expr {$fine + 16}] $fine]
     set later {}
     set windows {}
-    # A write taken on the falling edge of cycle at reaches the code on that
-    # edge or the next one, so each window closes before the next write can.
+    # A write taken on the falling edge of cycle at reaches the code two
+    # falling edges later, at (at + 2.5) periods, and the next write's code
+    # at (at + 5.5). Each window spans the two whole reference cycles from
+    # the FREF edge of cycle at + 3, its phase read at both ends, because the
+    # samplers' kicks at each FREF edge move the taps' crossings within the
+    # cycle: counted from crossing to crossing, the tt preset came 5 codes
+    # below the code that the loop then needed.
     foreach code $codes at [list $ready [expr {$ready + 3}] [expr {$ready + 6}]] {
         lappend later [list $at 4 $code]
-        lappend windows [list [expr {($at + 2.0) * $loop::period}] [expr {($at + 3.55) * $loop::period}]]
+        lappend windows [list [expr {($at + 3) * $loop::period + 1e-9}] \
+            [expr {($at + 5) * $loop::period + 1e-9}]]
     }
-    set cycles [expr {$ready + 10}]
+    set cycles [expr {$ready + 12}]
     set name preset_b${band}_f$fine
     bench::write $dir/$name.table [loop::register_table $writes $later]
     set lines [loop::deck "VINTAP loop deck, preset band $band" \
@@ -55,7 +66,7 @@ proc preset_run {band fine} {
             --start $first --stop $last --level [expr {$vdd / 2}]] seen
         if {$seen != $code} { bench::fail "$name: fine code $seen in the window of code $code" }
         lappend frequencies [bench::measure frequency $dir/$name.txt --column v(xtop.tap0) \
-            --minus v(xtop.tap4) --start $first --stop $last]
+            --minus v(xtop.tap4) --start $first --stop $last --hysteresis $runt_band --span]
     }
     return [list $codes $frequencies]
 }
@@ -92,27 +103,98 @@ bench::figure gain_mhz_per_lsb [format %.4f [expr {$gain / 1e6}]]
 bench::figure loop_deck_shift_pct [format %.2f [expr {100.0 * ($f_centre / [blocks::parabola $table $band $centre] - 1)}]]
 
 # -----------------------------------------------------------------------------
-# Loop run
+# Two runs
 # -----------------------------------------------------------------------------
 
-set writes [loop::writes $word $band $fine $gain_count]
-set enable [loop::ready_cycle $writes]
-set step_cycle [expr {$enable + 4}]
-set cycles 115
-set stop [expr {($cycles + 0.9) * $loop::period}]
-bench::write $dir/loop.table [loop::register_table $writes [list [list $enable 0 1]]]
+# The whole loop on transistors, from the preset through the gear shift to
+# 20 cycles locked in tracking, takes about 100 reference cycles, over 25
+# minutes a corner on one thread. The specification's two runs serve in its
+# place: the settling run with the oscillator fitted to the preset run, and a
+# transistor run that starts in lock in the tracking gear, holds ten cycles
+# and answers a one-UI FREF step.
 
-set lines [loop::deck "VINTAP closed loop on transistors" \
+# The enable follows the preset writes at once: the logic first divides its
+# coefficients (DIVIDE_CYCLES), while the oscillator, on since the last
+# write, settles. The loop then runs from about enable + DIVIDE_CYCLES.
+set level [expr {$vdd / 2}]
+set writes [loop::writes $word $band $fine $gain_count]
+set enable [expr {$loop::first_write + [llength $writes]}]
+set looping [expr {$enable + [constant DIVIDE_CYCLES]}]
+
+# Oscillator line of the preset band, from the loop deck's own three points
+set f64 [expr {$f_centre + $gain * (64 - $centre)}]
+
+# -----------------------------------------------------------------------------
+# Settling run: behavioural oscillator and dividers, logic co-simulated
+# -----------------------------------------------------------------------------
+
+set step_cycle [expr {$looping + 4}]
+set cycles 150
+set stop [expr {($cycles + 0.9) * $loop::period}]
+bench::write $dir/settling.table [loop::register_table $writes [list [list $enable 0 1]]]
+set lines [loop::settling_deck "VINTAP loop, settling run, oscillator fitted to the preset run" \
+    $vdd [loop::fref_pwl $cycles $step_cycle [expr {-$start_error * $ui}] $vdd] \
+    $dir/settling.table $dir/settling.txt \
+    "v(fref) v(dco) phase_error v(v_gear) v(v_lock) [settling_fine_vectors]" \
+    $stop 200 $f64 $gain $delay $loop::counter_clock_delay]
+bench::ngspice [bench::write $dir/settling.cir [join $lines \n]\n]
+
+set wave $dir/settling.txt
+lassign [bench::measure locked $wave --ref v(fref) --lock v(v_lock) --gear v(v_gear) \
+    --cycles 20 --ref-level $level] locked first
+lassign [bench::measure wander $wave --ref v(fref) --dco v(dco) --ratio $word --cycles 20 \
+    --level $level --ref-level $level --start $first] wander
+lassign [bench::measure code $wave --ref v(fref) --bits {*}[settling_fine_vectors] --start $first \
+    --level $level] settled
+bench::figure locked_cycles [expr {int($locked)}]
+bench::figure wander_steps $wander
+bench::figure settling_fine [format %.2f $settled]
+
+# -----------------------------------------------------------------------------
+# Transistor run: started in lock, ten cycles held, then a one-UI step
+# -----------------------------------------------------------------------------
+
+set held_from [expr {$looping + 2}]
+set step_cycle [expr {$held_from + 10}]
+# The logic reads the step three cycles after its FREF edge, and the model
+# is compared over the 20 cycles from there
+set cycles [expr {$step_cycle + 25}]
+set stop [expr {($cycles + 0.9) * $loop::period}]
+set tracking [loop::writes $word $band $fine $gain_count 0x0B]
+bench::write $dir/transistor.table [loop::register_table $tracking [list [list $enable 0 1]]]
+set lines [loop::deck "VINTAP loop on transistors from lock" \
     [loop::fref_pwl $cycles $step_cycle [expr {-$start_error * $ui}] $vdd] \
-    $dir/loop.table $dir/loop.txt \
+    $dir/transistor.table $dir/transistor.txt \
     "v(fref) v(clk_out) i(Vsupply) phase_error v(v_gear) v(v_lock) [fine_vectors]" \
     $stop [expr {$ui / 50}]]
 set started [clock seconds]
-bench::ngspice [bench::write $dir/loop.cir [join $lines \n]\n]
-bench::figure loop_run_minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
+bench::ngspice [bench::write $dir/transistor.cir [join $lines \n]\n]
+bench::figure transistor_run_minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
+
+# Held cycles: ten reference periods from just before the edge of cycle
+# held_from to just before the step's edge, which comes 1 UI early
+set wave $dir/transistor.txt
+set first [expr {$held_from * $loop::period - $ui}]
+set last [expr {$step_cycle * $loop::period - $ui}]
+lassign [bench::measure peak $wave --ref v(fref) --column phase_error --start $first --stop $last \
+    --ref-level $level] held_peak
+lassign [bench::measure wander $wave --ref v(fref) --dco v(clk_out) --ratio $word --cycles 10 \
+    --level $level --ref-level $level --start $first --stop $last] held_wander
+lassign [bench::measure spur $wave --column v(clk_out) --fref 100e6 --cycles 10 --start $first \
+    --stop $last] spur
+lassign [bench::measure power $wave --current i(Vsupply) --vdd $vdd --start $first --stop $last] power
+lassign [bench::measure code $wave --ref v(fref) --bits {*}[fine_vectors] --start $first \
+    --stop $last --level $level] held_fine
+
+bench::figure held_phase_peak [format %.0f $held_peak]
+bench::figure held_wander_steps $held_wander
+bench::figure ref_spur_dbc $spur
+bench::figure power_mw $power
+bench::figure held_fine [format %.2f $held_fine]
+bench::figure preset_error_codes [format %.2f [expr {abs($fine - $held_fine)}]]
 
 # -----------------------------------------------------------------------------
-# Model against transistors
+# Model against transistors on the step
 # -----------------------------------------------------------------------------
 
 # The preset band's row is taken from the loop deck's own three points, so
@@ -122,38 +204,14 @@ foreach line [split [string trim [bench::read $dir/bands.txt]] \n] {
     if {[string match #* $line]} continue
     if {[lindex $line 0] == $band} {
         set line [join [list $band \
-            {*}[lmap code {0 64 127} {expr {$f_centre + $gain * ($code - $centre)}}] $gain]]
+            {*}[lmap code {0 64 127} {expr {$f64 + $gain * ($code - 64)}}] $gain]]
     }
     lappend rows $line
 }
 bench::write $dir/bands_loop.txt [join $rows \n]\n
 set corner [write_corner $dir/corner_loop.json $dir/bands_loop.txt]
 model --step-response $dir/step.txt --word $word --start-error $start_error --band $band \
-    --fine $fine --gain-count $gain_count --cycles 60
-lassign [bench::measure model-error $dir/loop.txt --ref v(fref) --phase phase_error \
-    --model $dir/step.txt --cycles 40 --ref-level [expr {$vdd / 2}]] error
+    --fine $fine --gain-count $gain_count --gear tracking --step-cycle 10 --cycles 40
+lassign [bench::measure model-error $wave --ref v(fref) --phase phase_error \
+    --model $dir/step.txt --step [expr {16 * $start_error}] --cycles 20 --ref-level $level] error
 bench::figure model_error_pct [format %.1f $error]
-
-# -----------------------------------------------------------------------------
-# Figures from the cycles locked in the tracking gear
-# -----------------------------------------------------------------------------
-
-set wave $dir/loop.txt
-set level [expr {$vdd / 2}]
-lassign [bench::measure locked $wave --ref v(fref) --lock v(v_lock) --gear v(v_gear) \
-    --cycles 20 --ref-level $level] locked first last
-bench::figure locked_cycles [expr {int($locked)}]
-
-lassign [bench::measure wander $wave --ref v(fref) --dco v(clk_out) --ratio $word --cycles 20 \
-    --level $level --ref-level $level --start $first] wander
-lassign [bench::measure spur $wave --column v(clk_out) --fref 100e6 --cycles 16 --start $first] spur
-lassign [bench::measure power $wave --current i(Vsupply) --vdd $vdd --start $first \
-    --stop [expr {$stop - 1e-12}]] power
-lassign [bench::measure code $wave --ref v(fref) --bits {*}[fine_vectors] --start $first \
-    --level $level] settled
-
-bench::figure wander_steps $wander
-bench::figure ref_spur_dbc $spur
-bench::figure power_mw $power
-bench::figure settled_fine [format %.2f $settled]
-bench::figure preset_error_codes [format %.2f [expr {abs($fine - $settled)}]]

@@ -96,6 +96,25 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def schmitt_rises(time, value, level, band):
+    """Rising crossings of level that follow a dip below level - band.
+
+    A runt that turns back before it falls below level - band counts once.
+    """
+    if band <= 0:
+        return crossings(time, value, level)
+    rises = crossings(time, value, level)
+    lows = crossings(time, value, level - band, rising=False)
+    kept = []
+    armed = -np.inf
+    for low in lows:
+        later = rises[rises > low]
+        if len(later) and later[0] > armed:
+            kept.append(later[0])
+            armed = later[0]
+    return np.array(kept)
+
+
 def window(time, start, stop):
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
@@ -117,10 +136,23 @@ def need(edges, count, what):
 # Measurements
 # -----------------------------------------------------------------------------
 
-def frequency(time, value, level=0.0, start=None, stop=None):
-    """Hz, from the mean period of the rising crossings in the window."""
+def frequency(time, value, level=0.0, start=None, stop=None, hysteresis=0.0, span=False):
+    """Hz, from the mean period of the rising crossings in the window; with
+    hysteresis, a crossing counts only after a dip below level - hysteresis.
+
+    With span, the cycles are counted from start to stop, the phase at each
+    end interpolated between its crossings, so that a period modulated
+    within the window counts in full when the window holds whole periods of
+    the modulation.
+    """
     start, stop = window(time, start, stop)
-    rises = inside(crossings(time, value, level), start, stop)
+    rises = schmitt_rises(time, value, level, hysteresis)
+    if span:
+        if not (len(rises) and rises[0] < start and rises[-1] > stop):
+            raise MeasureError("the window does not lie between two rising crossings at each end")
+        count = np.arange(len(rises), dtype=float)
+        return float((np.interp(stop, rises, count) - np.interp(start, rises, count)) / (stop - start))
+    rises = inside(rises, start, stop)
     need(rises, 2, "rising crossings")
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
@@ -181,14 +213,17 @@ def overlap(rows):
     return result
 
 
-def wander(time, ref, dco, ratio, cycles=20, ref_level=0.9, level=0.0, start=None):
+def wander(time, ref, dco, ratio, cycles=20, ref_level=0.9, level=0.0, start=None, stop=None):
     """Peak-to-peak DCO phase against the reference, in sampler steps.
 
-    The last cycles reference edges are counted, and none may lie before start.
+    The last cycles reference edges up to stop are counted, and none may lie
+    before start.
     """
     if cycles < 2:
         raise MeasureError("wander needs at least two reference cycles")
     ref_edges = crossings(time, ref, ref_level)
+    if stop is not None:
+        ref_edges = ref_edges[ref_edges <= stop]
     dco_edges = crossings(time, dco, level)
     need(ref_edges, cycles, "reference rising crossings")
     counted = ref_edges[-cycles:]
@@ -208,12 +243,16 @@ def wander(time, ref, dco, ratio, cycles=20, ref_level=0.9, level=0.0, start=Non
     return STEPS_PER_UI * np.ptp(deviation)
 
 
-def spur(time, value, fref, cycles=16, start=None):
-    """dBc of the larger reference sideband, FFT of the last cycles, none before start."""
+def spur(time, value, fref, cycles=16, start=None, stop=None):
+    """dBc of the larger reference sideband, FFT of the cycles that end at stop
+    (the end of the file unless given), none before start."""
     if fref <= 0 or cycles < 1:
         raise MeasureError("spur needs fref > 0 and at least one cycle")
     span = cycles / fref
-    begin = time[-1] - span
+    end = time[-1] if stop is None else stop
+    if end > time[-1]:
+        raise MeasureError(f"spur window ends at {end:g}, after the waveform")
+    begin = end - span
     if begin < time[0]:
         raise MeasureError(f"waveform is shorter than {cycles} reference periods")
     if start is not None and begin < start:
@@ -235,6 +274,15 @@ def spur(time, value, fref, cycles=16, start=None):
     if side <= 0:
         raise MeasureError("reference sidebands are exactly zero")
     return 20.0 * np.log10(side / amplitude[carrier])
+
+
+def peak(time, ref, value, start=None, stop=None, ref_level=0.9):
+    """Largest magnitude of value read at the reference rising edges in the window."""
+    edges = crossings(time, ref, ref_level)
+    first, last = window(time, start, stop)
+    edges = inside(edges, first, last)
+    need(edges, 1, "reference rising crossings in the window")
+    return float(np.max(np.abs(np.interp(edges, time, value))))
 
 
 def jumps(time, ref, phase, ratio, skip=4, ref_level=0.9, modulus=32.0):
@@ -449,26 +497,32 @@ def read_response(path):
     return np.array(rows)
 
 
-def model_error(measured, model, cycles=40):
-    """Largest |measured - model| over the cycles after the step, percent of the step.
+def model_error(measured, model, step, cycles=20, before=4):
+    """Largest |measured - model| response over the cycles from the step, in
+    percent of the step (phi_E units, signed).
 
-    Both runs start at their first cycle whose phi_E reaches half the model's
-    first value, which is the step.
+    Each run's step is its first cycle whose phi_E moves from the cycle before
+    by at least half the step, in the step's direction, and its response is
+    its phi_E less the mean of the before cycles ahead of that, so that a
+    steady offset of either run does not count.
     """
-    step = model[0]
     if step == 0:
-        raise MeasureError("model step response starts at zero")
+        raise MeasureError("the step is zero")
 
-    def begin(values, what):
-        reached = np.flatnonzero(np.sign(values) * np.sign(step) * np.abs(values) >= abs(step) / 2)
-        if not len(reached):
-            raise MeasureError(f"{what} phase error never reaches half the step of {step:g}")
-        return reached[0]
+    def response(values, what):
+        values = np.asarray(values, dtype=float)
+        jumps = np.flatnonzero(np.diff(values) * np.sign(step) >= abs(step) / 2) + 1
+        if not len(jumps):
+            raise MeasureError(f"{what} phase error never moves by half the step of {step:g}")
+        first = jumps[0]
+        if first < before:
+            raise MeasureError(f"{what} step at cycle {first}, fewer than {before} cycles before it")
+        return values[first:] - np.mean(values[first - before:first])
 
-    model = model[begin(model, "model"):]
-    measured = measured[begin(measured, "transistor"):]
+    model = response(model, "model")
+    measured = response(measured, "transistor")
     if len(model) < cycles or len(measured) < cycles:
-        raise MeasureError(f"{cycles} cycles after the step needed, model has {len(model)}, "
+        raise MeasureError(f"{cycles} cycles from the step needed, model has {len(model)}, "
                            f"transistors {len(measured)}")
     return 100.0 * float(np.max(np.abs(measured[:cycles] - model[:cycles]))) / abs(step)
 
@@ -490,6 +544,8 @@ def parser():
     command.add_argument("--column", required=True)
     command.add_argument("--minus")
     command.add_argument("--level", type=float, default=0.0)
+    command.add_argument("--hysteresis", type=float, default=0.0)
+    command.add_argument("--span", action="store_true")
     command.add_argument("--start", type=float)
     command.add_argument("--stop", type=float)
     command.add_argument("--window", type=float, nargs=2, action="append", metavar=("START", "STOP"))
@@ -512,6 +568,7 @@ def parser():
     command.add_argument("--ref-level", type=float, default=0.9)
     command.add_argument("--level", type=float, default=0.0)
     command.add_argument("--start", type=float)
+    command.add_argument("--stop", type=float)
 
     command = wave_command("spur")
     command.add_argument("--column", required=True)
@@ -519,6 +576,14 @@ def parser():
     command.add_argument("--fref", type=float, required=True)
     command.add_argument("--cycles", type=int, default=16)
     command.add_argument("--start", type=float)
+    command.add_argument("--stop", type=float)
+
+    command = wave_command("peak")
+    command.add_argument("--ref", required=True)
+    command.add_argument("--column", required=True)
+    command.add_argument("--start", type=float)
+    command.add_argument("--stop", type=float)
+    command.add_argument("--ref-level", type=float, default=0.9)
 
     command = wave_command("jumps")
     command.add_argument("--ref", required=True)
@@ -591,7 +656,9 @@ def parser():
     command.add_argument("--ref", required=True)
     command.add_argument("--phase", required=True)
     command.add_argument("--model", required=True)
-    command.add_argument("--cycles", type=int, default=40)
+    command.add_argument("--step", type=float, required=True)
+    command.add_argument("--cycles", type=int, default=20)
+    command.add_argument("--before", type=int, default=4)
     command.add_argument("--ref-level", type=float, default=0.9)
     command.add_argument("--later", type=float, default=0.0)
 
@@ -610,7 +677,8 @@ def run(options):
             if options.start is not None or options.stop is not None:
                 raise MeasureError("give either --window or --start and --stop")
             return frequencies(time, value, options.window, options.level)
-        return [frequency(time, value, options.level, options.start, options.stop)]
+        return [frequency(time, value, options.level, options.start, options.stop,
+                          options.hysteresis, options.span)]
     if options.command == "duty":
         value = column(wave, options.column)
         return [duty(time, value, options.level, options.start, options.stop)]
@@ -618,10 +686,13 @@ def run(options):
         ref = column(wave, options.ref)
         dco = column(wave, options.dco, options.dco_minus)
         return [wander(time, ref, dco, options.ratio, options.cycles,
-                       options.ref_level, options.level, options.start)]
+                       options.ref_level, options.level, options.start, options.stop)]
     if options.command == "spur":
         value = column(wave, options.column, options.minus)
-        return [spur(time, value, options.fref, options.cycles, options.start)]
+        return [spur(time, value, options.fref, options.cycles, options.start, options.stop)]
+    if options.command == "peak":
+        return [peak(time, column(wave, options.ref), column(wave, options.column), options.start,
+                     options.stop, options.ref_level)]
     if options.command == "jumps":
         ref = column(wave, options.ref)
         phase = column(wave, options.phase)
@@ -656,7 +727,8 @@ def run(options):
     if options.command == "model-error":
         _, measured = per_cycle(time, column(wave, options.ref), column(wave, options.phase),
                                 options.ref_level, options.later)
-        return [model_error(measured, read_response(options.model), options.cycles)]
+        return [model_error(measured, read_response(options.model), options.step, options.cycles,
+                            options.before)]
     raise MeasureError(f"unknown command {options.command}")
 
 

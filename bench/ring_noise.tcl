@@ -61,15 +61,23 @@ proc ring_noise::vectors {} {
 # Kicked transient
 # -----------------------------------------------------------------------------
 
-# Kick times: one every spacing periods and a further 1/kicks of a period,
-# so the phases cover the cycle evenly.
+# Kick times: one every spacing periods plus a fraction of a period taken
+# in bit-reversed order, so the phases cover the cycle however far the
+# ring's frequency lies from the expected one. An even train (spacing plus
+# 1/kicks) pulled the ring at ff_cold until every kick fell at one phase.
 proc ring_noise::kick_times {period} {
     variable kicks
     variable spacing
     variable settle
+    set bits [expr {int(round(log($kicks) / log(2)))}]
+    if {(1 << $bits) != $kicks} { bench::fail "kick count $kicks is not a power of two" }
     set times {}
     for {set kick 0} {$kick < $kicks} {incr kick} {
-        lappend times [expr {$settle + $kick * ($spacing + 1.0 / $kicks) * $period}]
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set reversed [expr {($reversed << 1) | (($kick >> $bit) & 1)}]
+        }
+        lappend times [expr {$settle + ($kick * $spacing + double($reversed) / $kicks) * $period}]
     }
     return $times
 }

@@ -270,9 +270,12 @@ run. They were not part of a review, and each has its failure note.
        times its frequency and fell to its own mode 22 to 25 ns after the
        enable. The ring as built was not checked for that start-up.
      - A frequency read too early is wrong, band search included.
-     - None yet. BIAS holds the DCO for 50 reference cycles before the
-       first trial.
-     - Pending: ``dco_startup_mode``.
+     - None needed for the ring as built. BIAS holds the DCO for 50
+       reference cycles before the first trial.
+     - Read in the probe runs of the model bench (band 0, fine 127, from
+       the enable; ``signoff sim`` at each corner): the ring as built shows
+       two to six fast crossings and runs in its own mode from 6 ns (tt),
+       8 ns (ss_hot) and 4 ns (ff_cold) after the enable.
    * - B-4
      - Band 0 slows by up to 7% from -40 to 125 C while band 63 speeds up by
        about 4%, so no common bias temperature coefficient covers both.
@@ -280,3 +283,27 @@ run. They were not part of a review, and each has its failure note.
      - None yet.
      - Drift bench, row drift_margin. Pending:
        ``vintap:spec:drift_margin``.
+   * - B-5
+     - The 16 charge kicks of the ring noise measurement came as an even
+       train, and at ff_cold the ring locked to it: every kick met one
+       phase, and the sensitivity fit gave a jitter of 1.4e14 ps.
+     - No jitter figure at ff_cold.
+     - Kick phases in bit-reversed order; the fit fails when the phases
+       leave over a quarter of the cycle unsampled.
+     - tests/test_model_ring_noise.py; model bench at ff_cold, 63.78 ps
+       (doc/failures/model-ring-kick-pulling.md).
+   * - B-6
+     - The preset run read each fine code one period early, so a window
+       held two codes (73 read for 65).
+     - No preset, or a wrong one.
+     - Windows from (at + 3) to (at + 5.4) periods after the write.
+     - The code check of the preset run; loop bench at every corner
+       (doc/failures/loop-preset-code-latency.md).
+   * - B-7
+     - In preset mode the logic divides its coefficients for 16 cycles
+       after the enable, so a FREF step four cycles after the enable came
+       before the loop ran and never showed as a phase error.
+     - model_agreement compared no step at all.
+     - Steps placed from enable + DIVIDE_CYCLES.
+     - Loop bench, settling and transistor runs
+       (doc/failures/loop-start-after-divide.md).

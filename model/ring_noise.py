@@ -27,6 +27,7 @@ from scipy.optimize import nnls
 
 HARMONICS = 3
 SETTLE    = 1.5          # periods after a kick before its offset is fitted
+MAX_GAP   = 0.25         # cycle share that the kick phases may leave unsampled
 
 
 class NoiseError(Exception):
@@ -111,6 +112,14 @@ def kick_steps(crossings, kicks, period_guess):
     return period, np.diff(solution[:-1])
 
 
+def largest_gap(phase):
+    """Largest stretch of the cycle (0 to 1) between kick phases, wrapping."""
+    phase = np.sort(np.mod(np.asarray(phase, dtype=float), 1.0))
+    if not len(phase):
+        raise NoiseError("no kick phases")
+    return float(np.max(np.diff(np.concatenate((phase, [phase[0] + 1.0])))))
+
+
 def fourier_fit(phase, values, harmonics=HARMONICS):
     """Coefficients [c0, a1, b1, ...] of c0 + sum a_h cos 2 pi h x + b_h sin 2 pi h x."""
     harmonics = min(harmonics, (len(phase) - 1) // 2 - 1)
@@ -159,6 +168,10 @@ def sensitivity(columns, kicks, charge, nodes, period_guess, points):
         phases.append(((kick - before[-1]) / period) % 1.0)
     phases = np.array(phases)
     coefficients = fourier_fit(phases, steps / charge)
+    gap = largest_gap(phases)
+    if gap > MAX_GAP:
+        raise NoiseError(f"the kicks leave {gap:.3f} of the cycle unsampled, more than {MAX_GAP}; "
+                         "the ring may be pulled by the kick train")
 
     # node lags and voltages on one cycle ahead of the first kick
     start = reference[reference < min(kicks) - 2 * period][-1]

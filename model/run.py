@@ -251,7 +251,7 @@ def step_response(corner, constants, options):
     start_error / f0 early, so a positive error leads the reference.
     """
     system = preset_loop(corner, constants, options.word, options.band, options.fine,
-                         options.gain_count, "acquisition", hold_gear=False)
+                         options.gain_count, options.gear, hold_gear=False)
     system.run(8, until=lambda state: state.phi is not None)
     if system.logic.phi is None:
         raise RunError("the preset loop did not align within 8 cycles")
@@ -263,7 +263,7 @@ def step_response(corner, constants, options):
     record = system.record
     lines = ["# cycle  time_ns  phi_e_16ths  error_ui  fine  gear  lock",
              f"# noiseless model, N = {options.word}, band {options.band}, gain_count "
-             f"{options.gain_count}, FREF step {options.start_error:g} UI at cycle {options.step_cycle}"]
+             f"{options.gain_count}, {options.gear} gear at the start, FREF step {options.start_error:g} UI at cycle {options.step_cycle}"]
     for k in range(aligned, len(record.time)):
         lines.append(f"{k - aligned:5d}  {record.time[k] * 1e9:9.3f}  {record.phi[k]:4d}  "
                      f"{record.error[k]:9.5f}  {record.fine[k]:3d}  "
@@ -381,6 +381,8 @@ def main(argv=None):
     parser.add_argument("--band", type=int)
     parser.add_argument("--fine", type=int)
     parser.add_argument("--gain-count", type=int)
+    parser.add_argument("--gear", choices=("acquisition", "tracking"), default="acquisition",
+                        help="gear of the preset loop in --step-response")
     parser.add_argument("--step-cycle", type=int, default=1, metavar="CYCLE",
                         help="cycle after alignment at which the FREF step comes")
     parser.add_argument("--cycles", type=int, default=120)

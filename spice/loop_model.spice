@@ -4,17 +4,16 @@
 
 * Phase integrator: the node voltage of Cphase counts DCO cycles. Taps are
 * the signs of sines of that phase, so the eight taps are exactly one eighth
-* of a period apart. Band steps divide the frequency at fine 64 by
-* (1 + step*band).
-.subckt dco_model b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 dco tapd0 tapd1 tapd2
-+ tapd3 tapd4 tapd5 tapd6 tapd7 dclk_d tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ck_p ck_n ftop=1000e6 step=0.03 gain=0.63e6 clock_delay=0 common=1.3 swing=0.25
+* of a period apart. The band stays at its preset in the runs that use this
+* model, so only its line through fine 64 is kept: centre (Hz at fine 64)
+* and gain (Hz a fine code), both measured at the corner.
+.subckt dco_model f0 f1 f2 f3 f4 f5 f6 dco tapd0 tapd1 tapd2 tapd3 tapd4 tapd5
++ tapd6 tapd7 dclk_d tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ck_p ck_n
++ centre=800e6 gain=0.63e6 clock_delay=0 common=1.3 swing=0.25
 
 * Code to frequency
 * The phase starts at zero; the current starts after the operating point
-Bfrequency 0 phase I = (time > 0 ? 1e-12 : 0)*( {ftop}/(1 + {step}*(
-+   (v(b0) > 0.9 ? 1 : 0) + (v(b1) > 0.9 ? 2 : 0) + (v(b2) > 0.9 ? 4 : 0)
-+ + (v(b3) > 0.9 ? 8 : 0) + (v(b4) > 0.9 ? 16 : 0) + (v(b5) > 0.9 ? 32 : 0)))
+Bfrequency 0 phase I = (time > 0 ? 1e-12 : 0)*( {centre}
 + + {gain}*((v(f0) > 0.9 ? 1 : 0) + (v(f1) > 0.9 ? 2 : 0) + (v(f2) > 0.9 ? 4 : 0)
 + + (v(f3) > 0.9 ? 8 : 0) + (v(f4) > 0.9 ? 16 : 0) + (v(f5) > 0.9 ? 32 : 0)
 + + (v(f6) > 0.9 ? 64 : 0) - 64) )

@@ -153,6 +153,40 @@ def test_frequency_window(tmp_path, capsys):
                                 "--start", 30e-9, "--stop", 21e-9)
 
 
+def test_frequency_hysteresis_skips_a_runt(tmp_path, capsys):
+    # A 30 ps runt through zero near the top of one period adds a crossing
+    # unless the measure waits for a dip below -hysteresis
+    time = np.arange(0, 20e-9, 2e-12)
+    value = np.sin(2 * np.pi * 800e6 * time)
+    value[(time > 10.4e-9) & (time < 10.43e-9)] = -0.05
+    path = write_wave(tmp_path / "w.dat", time, **{"v(d)": value})
+    assert cli("frequency", path, "--column", "v(d)") == 0
+    assert cli("frequency", path, "--column", "v(d)", "--hysteresis", 0.1) == 0
+    plain, schmitt = numbers(capsys)
+    assert schmitt == pytest.approx(800e6, rel=1e-4)
+    assert plain == pytest.approx(800e6 * 16 / 15, rel=0.01)
+
+
+def test_frequency_span_over_a_modulated_period(tmp_path, capsys):
+    # 800 MHz whose period is 8% long in the first 1.25 ns of every 10 ns and
+    # short for the rest, 800 MHz on average over each 10 ns; a window from
+    # 1 ns to 21 ns read by its crossings alone is biased, read over the span
+    # it is exact
+    time = np.arange(0, 40e-9, 1e-12)
+    phase_in = np.mod(time, 10e-9)
+    rate = np.where(phase_in < 1.25e-9, 800e6 / 1.08, 0.0)
+    rate = np.where(phase_in >= 1.25e-9, (8 - 1.25e-9 * 800e6 / 1.08) / (10e-9 - 1.25e-9), rate)
+    theta = np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(time)))) + 0.37
+    path = write_wave(tmp_path / "w.dat", time, **{"v(d)": np.sin(2 * np.pi * theta)})
+    assert cli("frequency", path, "--column", "v(d)", "--start", 10e-9, "--stop", 30e-9, "--span") == 0
+    assert cli("frequency", path, "--column", "v(d)", "--start", 10e-9, "--stop", 30e-9) == 0
+    spanned, counted = numbers(capsys)
+    assert spanned == pytest.approx(800e6, rel=2e-4)
+    assert abs(counted / 800e6 - 1) > 1e-3
+    assert "between two" in fails(capsys, "frequency", path, "--column", "v(d)", "--start", 0.0,
+                                  "--stop", 20e-9, "--span")
+
+
 def test_duty_forty_percent(tmp_path, capsys):
     period = 1.25e-9
     time = np.arange(0, 30 * period, 5e-12)
@@ -249,6 +283,19 @@ def test_wander_too_few_edges(tmp_path, capsys):
           "--ratio", 8, "--cycles", 26)
 
 
+def test_wander_stop_takes_earlier_cycles(tmp_path, capsys):
+    # Ten cycles ending at 100 ns hold the whole ramp from the edge at 3 ns,
+    # ten cycles ending at the last edge none of it
+    path = wander_file(tmp_path / "w.dat", 0.0)
+    args = ("wander", path, "--ref", "v(fref)", "--dco", "v(tap0)", "--dco-minus", "v(tap4)",
+            "--ratio", 8, "--cycles", 10)
+    assert cli(*args, "--stop", 100e-9) == 0
+    assert cli(*args) == 0
+    early, late = numbers(capsys)
+    assert early == pytest.approx(8 * 0.5 * (1 - 3e-9 / 50e-9), abs=0.01)
+    assert late == pytest.approx(0.0, abs=2e-3)
+
+
 # -----------------------------------------------------------------------------
 # Reference spur
 # -----------------------------------------------------------------------------
@@ -286,6 +333,42 @@ def test_spur_unlocked_or_short_fails(tmp_path, capsys):
     path = write_wave(tmp_path / "w.dat", time, **{"v(clk)": np.sin(2 * np.pi * 815e6 * time)})
     assert "not a multiple" in fails(capsys, "spur", path, "--column", "v(clk)", "--fref", 100e6)
     fails(capsys, "spur", path, "--column", "v(clk)", "--fref", 100e6, "--cycles", 40)
+
+
+def test_spur_window_ends_at_stop(tmp_path, capsys):
+    # Sidebands only in the first half; a window ending there sees them
+    beta = 0.02
+    time = spur_time()
+    phase = 2 * np.pi * 800e6 * time + beta * np.sin(2 * np.pi * 100e6 * time) * (time < 150e-9)
+    path = write_wave(tmp_path / "w.dat", time, **{"v(clk)": np.sin(phase)})
+    assert cli("spur", path, "--column", "v(clk)", "--fref", 100e6, "--cycles", 10,
+               "--stop", 150e-9) == 0
+    assert cli("spur", path, "--column", "v(clk)", "--fref", 100e6, "--cycles", 10) == 0
+    early, late = numbers(capsys)
+    assert early == pytest.approx(20 * np.log10(jv(1, beta) / jv(0, beta)), abs=0.5)
+    assert late < -100
+    fails(capsys, "spur", path, "--column", "v(clk)", "--fref", 100e6, "--stop", 400e-9)
+    fails(capsys, "spur", path, "--column", "v(clk)", "--fref", 100e6, "--cycles", 10,
+          "--start", 60e-9, "--stop", 150e-9)
+
+
+# -----------------------------------------------------------------------------
+# Peak at the reference edges
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(3.0, -5.0), (-5.0, 3.0)])
+def test_peak_takes_larger_magnitude(tmp_path, capsys, first, second):
+    time = np.arange(0, 100e-9, 0.1e-9)
+    fref = trapezoid(time, 10e-9, 5e-9, delay=1e-9)
+    value = np.where(time < 50e-9, first, second) + 0 * time
+    value[(time > 80e-9)] = 9.0
+    path = write_wave(tmp_path / "w.dat", time, **{"v(fref)": fref, "phase_error": value})
+    assert cli("peak", path, "--ref", "v(fref)", "--column", "phase_error", "--stop", 78e-9) == 0
+    assert cli("peak", path, "--ref", "v(fref)", "--column", "phase_error", "--start", 20e-9,
+               "--stop", 45e-9) == 0
+    assert numbers(capsys) == [5.0, abs(first)]
+    fails(capsys, "peak", path, "--ref", "v(fref)", "--column", "phase_error", "--start", 91.5e-9,
+          "--stop", 95e-9)
 
 
 # -----------------------------------------------------------------------------
@@ -577,47 +660,61 @@ def response_file(path, values):
     return path
 
 
-def decay(step, cycles=60):
-    return [int(round(step * 0.85 ** k)) for k in range(cycles)]
+def decay(step, cycles=60, ahead=10, level=1):
+    """Model response: level for ahead cycles, then a step decaying by 0.85 a cycle."""
+    return [level] * ahead + [level + int(round(step * 0.85 ** k)) for k in range(cycles)]
 
 
-@pytest.mark.parametrize("cycle, change", [(3, 3), (30, -3), (5, 2)])
+def phase_file(path, values):
+    return status_file(path, 0, 0, cycles=len(values) + 5,
+                       **{"phase_error": lambda k: np.array(values + [values[-1]] * 10)[
+                           np.clip(k, 0, len(values) + 9).astype(int)]})
+
+
+@pytest.mark.parametrize("cycle, change", [(3, 3), (15, -3), (0, 2)])
 def test_model_error_known_difference(tmp_path, capsys, cycle, change):
-    # The transistor run starts five cycles into the file, after zeros
-    model = decay(17)
-    measured = list(model)
-    measured[cycle] += change
-    measured = [0] * 5 + measured
-    path = status_file(tmp_path / "w.dat", 0, 0, cycles=70,
-                       **{"phase_error": lambda k: np.array(measured + [1] * 10)[np.clip(k, 0, 74).astype(int)]})
+    # The transistor run holds -3 before its step, the model +1; offsets do not count
+    model = decay(16)
+    measured = [-3] * 14 + [-3 - 1 + value for value in decay(16, ahead=0)]
+    measured[14 + cycle] += change
     model_path = response_file(tmp_path / "model.txt", model)
-    assert cli("model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--model", model_path) == 0
-    assert numbers(capsys) == [pytest.approx(100 * abs(change) / 17)]
+    path = phase_file(tmp_path / "w.dat", measured)
+    assert cli("model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--model",
+               model_path, "--step", 16) == 0
+    assert numbers(capsys) == [pytest.approx(100 * abs(change) / 16)]
 
 
-def test_model_error_negative_step(tmp_path, capsys):
-    model = decay(-17)
-    measured = [0] * 3 + [value + (2 if k == 10 else 0) for k, value in enumerate(model)]
-    path = status_file(tmp_path / "w.dat", 0, 0, cycles=70,
-                       **{"phase_error": lambda k: np.array(measured + [0] * 20)[np.clip(k, 0, 70).astype(int)]})
+def test_model_error_negative_step_and_wrong_sign(tmp_path, capsys):
+    model = decay(-16)
+    measured = [0] * 8 + [value - 1 + (2 if k == 12 else 0) for k, value in enumerate(decay(-16))]
+    path = phase_file(tmp_path / "w.dat", measured)
+    model_path = response_file(tmp_path / "model.txt", model)
     assert cli("model-error", path, "--ref", "v(fref)", "--phase", "phase_error",
-               "--model", response_file(tmp_path / "model.txt", model)) == 0
-    assert numbers(capsys) == [pytest.approx(200 / 17)]
+               "--model", model_path, "--step", -16) == 0
+    assert numbers(capsys) == [pytest.approx(200 / 16)]
 
-    # A transistor step of the other sign never reaches half of the model's
-    flipped = [-value for value in measured]
-    path = status_file(tmp_path / "f.dat", 0, 0, cycles=70,
-                       **{"phase_error": lambda k: np.array(flipped + [0] * 20)[np.clip(k, 0, 70).astype(int)]})
-    assert "never reaches" in fails(capsys, "model-error", path, "--ref", "v(fref)", "--phase", "phase_error",
-                                    "--model", tmp_path / "model.txt")
+    # A transistor step of the other sign never moves the right way
+    flipped = phase_file(tmp_path / "f.dat", [-value for value in measured])
+    assert "never moves" in fails(capsys, "model-error", flipped, "--ref", "v(fref)", "--phase",
+                                  "phase_error", "--model", model_path, "--step", -16)
+
+
+def test_model_error_slow_response_counts(tmp_path, capsys):
+    # A loop that decays at half the rate is far from the model
+    model = decay(16)
+    measured = [1] * 10 + [1 + int(round(16 * 0.925 ** k)) for k in range(60)]
+    path = phase_file(tmp_path / "w.dat", measured)
+    assert cli("model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--model",
+               response_file(tmp_path / "model.txt", model), "--step", 16) == 0
+    assert numbers(capsys)[0] > 25
 
 
 def test_model_error_bad_inputs_fail(tmp_path, capsys):
-    model = decay(17)
-    path = status_file(tmp_path / "w.dat", 0, 0, cycles=70,
-                       **{"phase_error": lambda k: np.array(model + [0] * 20)[np.clip(k, 0, 70).astype(int)]})
+    model = decay(16)
+    path = phase_file(tmp_path / "w.dat", model)
     good = response_file(tmp_path / "model.txt", model)
-    arguments = ["model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--model"]
+    arguments = ["model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--step", 16,
+                 "--model"]
     assert cli(*arguments, good) == 0
     assert numbers(capsys) == [0.0]
 
@@ -625,8 +722,11 @@ def test_model_error_bad_inputs_fail(tmp_path, capsys):
     garbled.write_text(good.read_text().replace("   12  ", "   1x  ", 1))
     assert ":" in fails(capsys, *arguments, garbled)
     fails(capsys, *arguments, tmp_path / "none.txt")
-    fails(capsys, *arguments, response_file(tmp_path / "zero.txt", [0] + model))
-    fails(capsys, *arguments, response_file(tmp_path / "short.txt", model[:30]))
+    assert "never moves" in fails(capsys, *arguments, response_file(tmp_path / "flat.txt", [1] * 60))
+    assert "fewer than" in fails(capsys, *arguments, response_file(tmp_path / "early.txt", model[8:]))
+    fails(capsys, *arguments, response_file(tmp_path / "short.txt", model[:25]))
+    with pytest.raises(SystemExit):
+        cli("model-error", path, "--ref", "v(fref)", "--phase", "phase_error", "--model", good)
 
 
 def test_mean_over_a_window(tmp_path, capsys):

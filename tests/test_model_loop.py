@@ -178,3 +178,25 @@ def test_relock_runs_band_search_again(constants, nominal):
     system.run(600, until=lambda state: state.lock and state.state == "TRACK")
     assert "BAND" in system.logic.log[-6:]
     assert system.logic.lock and system.logic.band < band_six
+
+
+def step_rows(tmp_path, gear, error):
+    out = tmp_path / f"step_{gear}.txt"
+    assert run.main(["--nominal", "--package", str(CASES / "model_pkg.sv"),
+                     "--gains", str(CASES / "model_gains.svh"), "--step-response", str(out),
+                     "--band", "5", "--fine", "53", "--gain-count", "93", "--gear", gear,
+                     "--step-cycle", "10", "--cycles", "40", "--start-error", str(error)]) == 0
+    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    return np.array([int(row[2]) for row in rows]), np.array([int(row[5]) for row in rows])
+
+
+def test_step_response_gear_and_sign(tmp_path):
+    # The FREF step of +1 UI reads about +16/16 UI in either gear, and the
+    # tracking gear takes longer to bring it back
+    acquisition, gear_a = step_rows(tmp_path, "acquisition", 1.0)
+    tracking, gear_t = step_rows(tmp_path, "tracking", 1.0)
+    assert not gear_a.any() and gear_t.all()
+    assert 13 <= acquisition[10] <= 18 and 13 <= tracking[10] <= 18
+    assert tracking[16] > acquisition[16] + 3
+    negative, _ = step_rows(tmp_path, "tracking", -1.0)
+    assert -18 <= negative[10] <= -13

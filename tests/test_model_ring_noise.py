@@ -115,3 +115,17 @@ def test_transfer_file_must_be_numbers(tmp_path):
     (tmp_path / "point0.transfer").write_text("tail0 1e12\nvbn fast\n")
     with pytest.raises(ring_noise.NoiseError, match="not a number"):
         ring_noise.read_transfers(tmp_path / "point0.transfer")
+
+
+def test_kicks_at_one_phase_fail():
+    # A kick every four periods exactly lands at one phase of the cycle
+    columns, times, period = kicked_ring(lambda x: 1e12 + 0 * x, kicks=16)
+    times = [40e-9 + k * 4 * period for k in range(16)]
+    with pytest.raises(ring_noise.NoiseError, match="unsampled"):
+        ring_noise.sensitivity(columns, times, 1e-15, NODES, period, 8)
+
+
+def test_largest_gap_wraps_around():
+    assert ring_noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert ring_noise.largest_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+    assert ring_noise.largest_gap(np.arange(16) / 16) == pytest.approx(1 / 16)

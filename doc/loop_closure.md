@@ -59,3 +59,35 @@ figures only from at least 20 cycles with lock asserted in the tracking gear.
 With the self-calibrating logic in co-simulation its first runs stalled in
 the Icarus shim of d_cosim (doc/failures/loop-cosim-speed.md). The logic
 bench closes the same logic around the model (29 cases, no failure).
+
+## 5. Two runs
+
+The whole loop on transistors, from the preset through the gear shift to 20
+cycles locked in tracking, takes about 100 reference cycles. At about 1.6 s
+of one thread for each nanosecond with the oscillator running (tt, idle
+machine), that is over 25 minutes a corner before the block stage and the
+preset, and with the other sign-off benches beside it the run does not fit
+the 60 minutes that .ci/run is allowed. The loop bench therefore uses the
+specification's two runs at every corner (bench/loop_run.tcl):
+
+| Run | Deck | Start | Figures |
+|---|---|---|---|
+| preset | whole transistor deck, loop off | codes fine - 16, fine + 16 and fine written in turn | frequency of each code over two whole reference cycles, the needed fine code and the DCO gain |
+| settling | behavioural oscillator of the preset band, its line through fine 64 and gain taken from the preset run, code delay from the block stage, behavioural detector, logic co-simulated | preset band and fine, acquisition gear, FREF step of 1 UI four cycles after the loop starts | cycles locked in the tracking gear (at least 20), wander over the last 20 (lock_tt, lock_corners) |
+| transistor | whole transistor deck, logic co-simulated | preset band and fine, tracking gear (test register 0x0B) | over ten cycles held from lock: largest phase error read by the logic, clk_out wander against 8 FREF, reference spur, power, mean fine code (loop_preset); then a FREF step of 1 UI and the 20 cycles from the logic's reading of it (model_agreement) |
+
+The logic's lock bit needs 32 cycles within 3/16 UI and does not rise in the
+ten held cycles of the transistor run. Those cycles count as locked because
+the logic's phase error stays within its lock window there, which the
+project row loop_held_phase holds, and the DCO keeps N times FREF, which
+loop_held_wander holds.
+
+The model's step response is compared as a response: each run's phase error
+less its mean over the four cycles before its step, so that a steady offset
+of the samplers does not count.
+
+The first runs of this bench found three faults, each with its note:
+doc/failures/loop-preset-code-latency.md (preset windows one period early),
+doc/failures/loop-start-after-divide.md (step before the loop ran) and
+doc/failures/loop-preset-tap-kicks.md (preset frequencies biased by the
+samplers' kicks on the taps, five codes at tt).
