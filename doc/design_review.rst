@@ -177,8 +177,12 @@ waveforms of the landed loop runs.
        step against the 20% limit.
      - model_agreement can fail on one decision.
      - Start error of at least one UI.
-     - The loop bench starts one UI off. Pending:
-       ``vintap:spec:model_agreement`` (no transistor loop figure yet).
+     - Loop bench at every corner: the transistor run from lock takes a
+       FREF step of 1 UI after ten held cycles, and model_error_pct compares
+       the 20 cycles from the logic's reading of it with the noiseless model
+       of that corner, each run less its own level before the step: 12.5% at
+       ss_hot; at tt and ff_cold the step did not show in the logic's phase
+       error. Pending: ``vintap:spec:model_agreement``.
    * - R3-5
      - The leaf schematics were drawn by scripts from device tables, and
        dco_core.spice was written by a script.
@@ -227,8 +231,14 @@ waveforms of the landed loop runs.
        fine codes of where the loop settles. Figures only from at least 20
        cycles with lock asserted in the tracking gear.
      - Cause found (doc/failures/loop-preset-start-state.md), preset
-       taken in the loop deck, project row loop_preset. Pending: the loop
-       rows, which have no figure yet.
+       taken in the loop deck over whole reference cycles
+       (doc/failures/loop-preset-tap-kicks.md). The whole run is over 25
+       minutes a corner, so the loop bench uses the specification's two runs
+       at every corner (doc/loop_closure.md section 5): lock figures from at
+       least 20 cycles with lock asserted in the tracking gear of the
+       settling run, and the transistor run's figures from ten cycles held
+       in the lock window, rows loop_preset, loop_held_phase and
+       loop_held_wander.
 
 4. Findings during the build
 ============================

@@ -51,8 +51,9 @@ Every transistor figure below comes from a schematic run (xschem netlists
 with the kit's junction-area formulas and estimated wire loads, no layout
 yet). Unless a row says otherwise, the run is the bench of
 signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
-through .ci/run in a fresh clone. Rows that are not met or have no figure are
-listed in signoff/pending with their reason.
+through .ci/run in a fresh clone of commit c3d1224 (started 22:01 on
+2026-12-20, called "the CI run" below). Rows that are not met or have no
+figure are listed in signoff/pending with their reason.
 
 The specification's rows with a figure are listed below.
 
@@ -61,16 +62,61 @@ The specification's rows with a figure are listed below.
 | range_low (f_lowest_mhz) | at most 400 MHz | 191.33 | 138.44 | 277.94 | dco bench, band 63 at fine 0 |
 | range_high (f_highest_mhz) | at least 800 MHz | 1157.92 | 961.70 | 1385.56 | dco bench, band 0 at fine 127 |
 | band_overlap (smallest overlap_pct) | at least 10% | 81.2 | 50.0 | 145.3 | dco bench, 63 adjacent pairs |
-| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.34 to 53.20 | 49.40 to 53.31 | 46.94 to 53.87 | buffer bench |
+| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.36 to 53.20 | 49.40 to 53.30 | 46.97 to 53.80 | buffer bench |
+| bw_tracking (N = 4 to 8) | 1.5 to 2.5 MHz | 1.595 to 2.226 | 1.770 to 2.226 | 1.698 to 2.180 | model bench |
+| bw_acquisition | 3.75 to 6.25 MHz | 5.120 to 5.449 | 5.227 to 5.337 | 5.227 to 5.337 | model bench |
+| peaking_tracking | at most 1.5 dB | 0.85 | 0.86 | 0.86 | model bench |
+| peaking_acquisition | at most 3 dB | 2.05 | 2.04 | 2.01 | model bench |
+| gear_shift | at most 1 step | 0.72 | 0.69 | 0.67 | model bench |
+| cold_start | at most 8 us | 2.22 | 2.22 | 2.22 | model bench |
+| relock | at most 2 us | 1.72 | 1.72 | 1.72 | model bench |
+| jitter | at most 15 ps, tt | 26.64 (missed) | | | model bench |
 | logic_failures, logic_cases | 0, at least 8 | 0, 29 | | | logic bench (cocotb on Icarus around the model) |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
 
-The model rows are listed after the tables below, with their run. The loop
-rows (lock_tt, lock_corners, ref_spur, power, model_agreement) have no
-figure: the loop bench is bounded at 10 minutes a corner, against a block
-stage of about 20 minutes and a loop deck well over the 30 minutes a corner
-that the loop run is allowed. The flow rows wait for
-the OpenROAD flow.
+The bandwidth and peaking figures are each the worse of the linearised loop
+and the quantised loop under reference modulation of 2 and 4 steps, over N =
+4 to 8. They are model figures from block measurements on the schematic.
+Random jitter and phase noise are estimates from simulated device noise:
+ngspice devices are silent in transient. The ring's noise is measured by
+charge kicks for its impulse sensitivity and .noise at the cycle's bias
+points (bench/ring_noise.tcl), and the reference is taken as noiseless. The
+model bench also prints a jitter of 12.42 ps at ss_hot and 63.78 ps at
+ff_cold, which no row holds. The jitter estimate is dominated by the noise of
+bias_gen on vbn, which modulates every tail current of the ring
+(doc/failures/dco-ring-flicker.md).
+
+In the CI run the loop bench ran out of its bound of 60 minutes a corner in
+its transistor run at every corner, with nine sign-off benches and their
+side-by-side decks on the 8 cores, so the loop rows have no figure from that
+run. The loop bench is the specification's two-run method
+(doc/loop_closure.md section 5): a settling run with a behavioural oscillator
+fitted to the preset run and the logic co-simulated, and a transistor run
+that starts in lock, holds ten cycles and takes a one-UI FREF step. The
+figures below come from `signoff sim` of the loop bench on the sources of
+commit c3d1224 with a 150-minute bound, one corner a run, the three side by
+side on the 8 cores. At tt and ff_cold the transistor run's step never showed
+in the logic's phase error, which stayed at +-1/16 UI. A step of exactly one
+UI leaves the sampler code where it was and moves the count by one; why the
+capture logic does not show it is not yet found. model-error then fails and the
+bench exits without a figure at those corners, so every loop row is listed
+in signoff/pending with the figures below, read from the runs' logs and
+waveforms. The loop bench is held to 10 minutes in signoff/vintap.toml so that
+.ci/run keeps within its time; `make loop` runs it whole at tt.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.416 | 0.208 | 0.142 | settling run |
+| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -43.11 | -43.30 | -41.54 | transistor run |
+| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.30 | 8.20 (no row) | 8.84 (no row) | transistor run |
+| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | no figure | 12.5 | no figure | transistor run against the noiseless model |
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| preset band, fine, gain | 7, 95, 0.7792 MHz | 3, 80, 0.6566 MHz | 13, 73, 0.9216 MHz | preset run |
+| cycles locked in tracking, mean fine code there | 71, 94.87 | 71, 79.94 | 71, 73.26 | settling run |
+| mean fine code over the held cycles | 95.60 | 80.70 | 73.60 | transistor run |
+| transistor run time | 27.3 min | 24.3 min | 28.5 min | transistor run, one thread each |
 
 The project's own rows are listed below.
 
@@ -83,7 +129,9 @@ The project's own rows are listed below.
 | counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127 |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
 | timing_setup_slack, timing_hold_slack | at least 0 ns | +0.559, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
-| loop_preset (preset_error_codes) | at most 2 codes | no figure | no figure | no figure | loop bench |
+| loop_preset (preset_error_codes) | at most 2 codes | 0.60 | 0.70 | 0.60 | loop bench, transistor run |
+| loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
+| loop_held_wander (held_wander_steps) | at most 2 steps | 0.195 | 0.146 | 0.155 | loop bench, transistor run |
 
 The figures that no row holds are listed below.
 
@@ -97,48 +145,18 @@ The figures that no row holds are listed below.
 | fixed-band drift, -40 to 125 C / supply | 6.37% / 5.40% | 7.74% / 7.67% | 5.60% / 3.26% | drift bench |
 | retiming edge in sampler code, N = 4 to 8 | 4.12 to 4.38 | 4.12 to 4.38 | 3.62 to 3.88 | arrival bench |
 | counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
+| bandwidth spread before / after normalisation | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% | model bench |
+| bias start, DCO start, code delay | 19.52 / 5.92 / 1.799 ns | 23.68 / 8.56 / 2.001 ns | 16.41 / 4.23 / 1.606 ns | model bench |
 | logic cells after synthesis | 11,034 | | | timing bench |
-| behavioural loop, N = 8 | gear shift at cycle 72, phase error +-1/16 UI over the 30 tracking cycles, wander 0.17 steps | | | `make loop-behavioural` (behavioural oscillator and detector, co-simulated logic) |
-| arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full` |
+| arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
-In the last whole sign-off run the model bench stopped at its bound of 20
-minutes a corner, before the model ran. The figures below come from
-`signoff sim` of the same bench on the committed sources at each corner, with
-the 60-minute bound that signoff/vintap.toml now holds (about 32 minutes a
-corner with the sign-off run beside it). They are model figures from block
-measurements on the schematic. The bandwidth and peaking figures are the
-worst over N = 4 to 8, each the worse of the linearised loop and the quantised
-loop under reference modulation of 2 and 4 steps.
-
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| bw_tracking | 1.5 to 2.5 MHz | 1.595 to 2.226 | 1.77 to 2.226 | 1.698 to 2.18 |
-| bw_acquisition | 3.75 to 6.25 MHz | 5.12 to 5.449 | 5.227 to 5.337 | 5.227 to 5.337 |
-| peaking_tracking | at most 1.5 dB | 0.85 | 0.86 | 0.86 |
-| peaking_acquisition | at most 3 dB | 2.05 | 2.04 | 2.01 |
-| gear_shift | at most 1 step | 0.72 | 0.69 | 0.67 |
-| cold_start | at most 8 us | 2.22 | 2.22 | 2.22 |
-| relock | at most 2 us | 1.72 | 1.72 | 1.72 |
-| jitter | at most 15 ps, tt | 50.64 (missed) | | |
-| bandwidth spread before / after normalisation | none | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% |
-
-The jitter estimate is dominated by the noise of bias_gen on vbn, which
-modulates every tail current of the ring (doc/failures/dco-ring-flicker.md).
-The model bench also prints a jitter at ss_hot (12.38 ps) and at ff_cold,
-where its figure (1.4e14 ps) shows that the noise fit breaks at that corner.
-
-Random jitter and phase noise are estimates from simulated device noise:
-ngspice devices are silent in transient. The ring's noise is measured by
-charge kicks for its impulse sensitivity and .noise at the cycle's bias
-points (bench/ring_noise.tcl), and the reference is taken as noiseless.
-
-The last .ci/run in a fresh clone, on this machine's 8 cores, spent 67
-minutes in the sign-off's spec stage, against the 60 minutes aimed at for the
-whole run. Its fault stage then reran the model bench corner by corner for
-the model-row fault, 20 minutes a corner, and was still running 90 minutes
-after the start. That fault was then taken out of signoff/vintap.toml, and the
-configuration as committed was not run whole again. Its fault stage reruns
-the dco bench at three corners and the logic bench.
+The CI run's spec stage took 78 minutes (4681 s) on this machine's 8 cores,
+against the 60 minutes that the whole of .ci/run is meant to take, and its
+fault stage was stopped after 9 minutes, so the whole run's time was not
+measured. The loop bench set the spec stage's length: it ran out of its
+60-minute bound at every corner. The committed configuration holds the loop
+bench to 10 minutes, as the run of commit 212b837 did, which took 85 minutes
+in all; it was not run whole (signoff/pending, ci_time).
 
 ## 3. Use
 
@@ -150,7 +168,7 @@ pinned in requirements.txt.
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages, runs the tests and the whole sign-off |
-| `make loop` | installs the Python packages, builds netlists and logic, then runs the transistor loop bench at tt with its time bound lifted |
+| `make loop` | installs the Python packages, builds netlists and logic, then runs the loop bench at tt (block stage, preset run, settling run, transistor run from lock) |
 
 The test command is `make test` (pytest for the model, the measurement code,
 the gain fit and the logic bench's runner, and the Icarus tests of the logic).
@@ -165,7 +183,7 @@ The Makefile holds the targets below.
 | `gains` | refits the loop gains and rewrites rtl/vintap_gains.svh |
 | `timing` | Yosys synthesis and OpenSTA timing of the logic at ss_100C_1v60 and ff_n40C_1v95 |
 | `test` | unit tests |
-| `loop` | transistor loop bench at tt, whole |
+| `loop` | loop bench at tt |
 | `arrival-full` | arrival sweep of two periods in 1/64 steps at every corner |
 | `loop-behavioural` | loop with behavioural oscillator and detector |
 | `signoff` | `signoff run` on every configuration in signoff/ |
@@ -181,15 +199,15 @@ faults. signoff/dco_core.limits.toml is the locked file of the drawn DCO,
 whose configuration does not exist yet.
 
 The planted faults are patches under tests/faults, each applied by signoff to
-a copy of the project. They are listed below. In the last sign-off run the
-dco fault gave 2 band order errors at tt and the logic fault 23 failed checks,
-and both were caught.
+a copy of the project. They are listed below with what the CI run's fault
+stage gave.
 
-| Fault | Slip | Caught by |
-|---|---|---|
-| dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic |
-| dac_unit_width | the fine DAC unit drawn twice as wide, which doubles K | meant for the model bench, row gear_shift; not listed in signoff/vintap.toml while that bench gives no figure in sign-off (signoff/pending, fault_circuit_model) |
-| logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures |
+| Fault | Slip | Caught by | Run |
+|---|---|---|---|
+| dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic | caught in the whole sign-off run of commit 212b837 (2 band order errors at tt); the dco bench's figures at tt are unchanged since (`signoff sim` at tt after its decks were set side by side). In the CI run the fault stage was stopped before this fault ended |
+| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start: the gain count passes GAIN_COUNT_MAX at N = 7 and 8 and the model's cold start ends in FAIL, so the bench gives no figure | `signoff sim` of the model bench at tt on a patched copy; in the CI run the fault stage was stopped before this fault ended, and it is now out of signoff/vintap.toml for CI time (signoff/pending, fault_circuit_model) |
+| logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures | caught in the CI run's fault stage (23 failed checks) |
+| dac_unit_width | the fine DAC unit drawn at W 0.84 instead of 0.42, twice the fine gain | not caught: `signoff sim` of the model bench at tt on a patched copy met every row (gear_shift 0.99 steps, bw_tracking 2.369 MHz, peaking_tracking 1.10 dB), because the loop measures the gain and normalises its coefficients | a listed miss in signoff/pending (fault_dac_unit_width), not a [[fault]] of signoff/vintap.toml |
 
 ## 5. Repository
 

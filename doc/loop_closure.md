@@ -91,3 +91,14 @@ doc/failures/loop-preset-code-latency.md (preset windows one period early),
 doc/failures/loop-start-after-divide.md (step before the loop ran) and
 doc/failures/loop-preset-tap-kicks.md (preset frequencies biased by the
 samplers' kicks on the taps, five codes at tt).
+
+Runs of the loop bench with the sources of commit c3d1224 (`signoff sim`,
+three corners side by side, bound lifted) gave at tt, ss_hot and ff_cold: 71
+cycles locked in the tracking gear in the settling run, wander 0.416, 0.208
+and 0.142 steps there; ten held cycles within 1/16 UI on transistors, clk_out
+wander 0.195, 0.146 and 0.155 steps, reference spur -43.11, -43.30 and -41.54
+dBc, power 8.30, 8.20 and 8.84 mW, preset 0.60, 0.70 and 0.60 codes from the
+held mean. At ss_hot the step showed and the model error was 12.5%. At tt and
+ff_cold the logic's phase error stayed at +-1/16 UI through the step of
+exactly one UI, so the bench stopped at model-error with no figure; the cause
+in the capture logic is not yet found (signoff/pending).
