@@ -97,8 +97,12 @@ figures below come from `signoff sim` of the loop bench on the sources of
 commit c3d1224 with a 150-minute bound, one corner a run, the three side by
 side on the 8 cores. At tt and ff_cold the transistor run's step never showed
 in the logic's phase error, which stayed at +-1/16 UI. A step of exactly one
-UI leaves the sampler code where it was and moves the count by one; why the
-capture logic does not show it is not yet found. model-error then fails and the
+UI leaves the sampler code where it was and moves the count by one. The capture
+(rtl/vintap_capture.sv) takes the count nearest its prediction when the
+sampler code lies in its ambiguity window (codes 3 to 5), so a whole-UI step
+there reads as none, while the DCO's edges still meet the moved FREF edges;
+the locked sampler codes of these runs were not read. A step of 1.5 UI is the next attempt; it was not
+run. model-error then fails and the
 bench exits without a figure at those corners, so every loop row is listed
 in signoff/pending with the figures below, read from the runs' logs and
 waveforms. The loop bench is held to 10 minutes in signoff/vintap.toml so that

@@ -100,5 +100,9 @@ wander 0.195, 0.146 and 0.155 steps, reference spur -43.11, -43.30 and -41.54
 dBc, power 8.30, 8.20 and 8.84 mW, preset 0.60, 0.70 and 0.60 codes from the
 held mean. At ss_hot the step showed and the model error was 12.5%. At tt and
 ff_cold the logic's phase error stayed at +-1/16 UI through the step of
-exactly one UI, so the bench stopped at model-error with no figure; the cause
-in the capture logic is not yet found (signoff/pending).
+exactly one UI, so the bench stopped at model-error with no figure. A step of
+exactly one UI moves only the count. The capture takes the count nearest its
+prediction when the sampler code lies in its ambiguity window (codes 3 to 5),
+so such a step there reads as none, while the DCO's edges still meet the
+moved FREF edges; the locked sampler codes of these runs were not read. The bench's step must be a part of a UI more
+than one, such as 1.5 UI; that change was not run (signoff/pending).
