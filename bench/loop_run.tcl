@@ -111,7 +111,7 @@ bench::figure loop_deck_shift_pct [format %.2f [expr {100.0 * ($f_centre / [bloc
 # minutes a corner on one thread. The specification's two runs serve in its
 # place: the settling run with the oscillator fitted to the preset run, and a
 # transistor run that starts in lock in the tracking gear, holds ten cycles
-# and answers a one-UI FREF step.
+# and answers a FREF step of 1.5 UI.
 
 # The enable follows the preset writes at once: the logic first divides its
 # coefficients (DIVIDE_CYCLES), while the oscillator, on since the last
@@ -151,9 +151,15 @@ bench::figure wander_steps $wander
 bench::figure settling_fine [format %.2f $settled]
 
 # -----------------------------------------------------------------------------
-# Transistor run: started in lock, ten cycles held, then a one-UI step
+# Transistor run: started in lock, ten cycles held, then a step of 1.5 UI
 # -----------------------------------------------------------------------------
 
+# A whole-UI step leaves the sampler code where it was. Locked next to the
+# retiming edge (codes 3 to 5), the capture then resolves the count towards
+# its prediction and the step reads as none, as at tt and ff_cold. A step of
+# 1.5 UI moves the code by four and reads in full from every lock code.
+set step_ui 1.5
+set samplers [lmap bit {0 1 2 3 4 5 6 7} {string cat v(ph $bit )}]
 set held_from [expr {$looping + 2}]
 set step_cycle [expr {$held_from + 10}]
 # The logic reads the step three cycles after its FREF edge, and the model
@@ -163,19 +169,19 @@ set stop [expr {($cycles + 0.9) * $loop::period}]
 set tracking [loop::writes $word $band $fine $gain_count 0x0B]
 bench::write $dir/transistor.table [loop::register_table $tracking [list [list $enable 0 1]]]
 set lines [loop::deck "VINTAP loop on transistors from lock" \
-    [loop::fref_pwl $cycles $step_cycle [expr {-$start_error * $ui}] $vdd] \
+    [loop::fref_pwl $cycles $step_cycle [expr {-$step_ui * $ui}] $vdd] \
     $dir/transistor.table $dir/transistor.txt \
-    "v(fref) v(clk_out) i(Vsupply) phase_error v(v_gear) v(v_lock) [fine_vectors]" \
+    "v(fref) v(clk_out) i(Vsupply) phase_error v(v_gear) v(v_lock) [fine_vectors] $samplers" \
     $stop [expr {$ui / 50}]]
 set started [clock seconds]
 bench::ngspice [bench::write $dir/transistor.cir [join $lines \n]\n]
 bench::figure transistor_run_minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
 
-# Held cycles: ten reference periods from just before the edge of cycle
-# held_from to just before the step's edge, which comes 1 UI early
+# Held cycles: ten reference periods up to just before the step's edge,
+# which comes 1.5 UI early
 set wave $dir/transistor.txt
-set first [expr {$held_from * $loop::period - $ui}]
-set last [expr {$step_cycle * $loop::period - $ui}]
+set first [expr {$held_from * $loop::period - $step_ui * $ui}]
+set last [expr {$step_cycle * $loop::period - $step_ui * $ui}]
 lassign [bench::measure peak $wave --ref v(fref) --column phase_error --start $first --stop $last \
     --ref-level $level] held_peak
 lassign [bench::measure wander $wave --ref v(fref) --dco v(clk_out) --ratio $word --cycles 10 \
@@ -185,6 +191,8 @@ lassign [bench::measure spur $wave --column v(clk_out) --fref 100e6 --cycles 10 
 lassign [bench::measure power $wave --current i(Vsupply) --vdd $vdd --start $first --stop $last] power
 lassign [bench::measure code $wave --ref v(fref) --bits {*}[fine_vectors] --start $first \
     --stop $last --level $level] held_fine
+lassign [bench::measure sampler-code $wave --ref v(fref) --bits {*}$samplers --start $first \
+    --stop $last --level $level --ref-level $level] lock_code lock_code_cycles
 
 bench::figure held_phase_peak [format %.0f $held_peak]
 bench::figure held_wander_steps $held_wander
@@ -192,13 +200,16 @@ bench::figure ref_spur_dbc $spur
 bench::figure power_mw $power
 bench::figure held_fine [format %.2f $held_fine]
 bench::figure preset_error_codes [format %.2f [expr {abs($fine - $held_fine)}]]
+bench::figure lock_code $lock_code
+bench::figure lock_code_cycles $lock_code_cycles
 
 # -----------------------------------------------------------------------------
 # Model against transistors on the step
 # -----------------------------------------------------------------------------
 
 # The preset band's row is taken from the loop deck's own three points, so
-# that model and transistors start from the same oscillator.
+# that model and transistors start from the same oscillator, and the model
+# holds the sampler code that the transistors held.
 set rows {}
 foreach line [split [string trim [bench::read $dir/bands.txt]] \n] {
     if {[string match #* $line]} continue
@@ -210,8 +221,9 @@ foreach line [split [string trim [bench::read $dir/bands.txt]] \n] {
 }
 bench::write $dir/bands_loop.txt [join $rows \n]\n
 set corner [write_corner $dir/corner_loop.json $dir/bands_loop.txt]
-model --step-response $dir/step.txt --word $word --start-error $start_error --band $band \
-    --fine $fine --gain-count $gain_count --gear tracking --step-cycle 10 --cycles 40
+model --step-response $dir/step.txt --word $word --start-error $step_ui --band $band \
+    --fine $fine --gain-count $gain_count --gear tracking --step-cycle 10 --cycles 40 \
+    --lock-code $lock_code
 lassign [bench::measure model-error $wave --ref v(fref) --phase phase_error \
-    --model $dir/step.txt --step [expr {16 * $start_error}] --cycles 20 --ref-level $level] error
+    --model $dir/step.txt --step [expr {16 * $step_ui}] --cycles 20 --ref-level $level] error
 bench::figure model_error_pct [format %.1f $error]

@@ -474,6 +474,31 @@ def code(time, ref, bits, start=None, stop=None, ref_level=0.9, level=0.9):
     return float(np.mean(values))
 
 
+def sampler_code(time, ref, bits, start=None, stop=None, ref_level=0.9, level=0.9):
+    """Most frequent sampler code over the reference falling edges in the window.
+
+    The logic registers the samplers' word on the FREF falling edge, and its
+    code is the index of the word's one falling end (bit j high, bit j + 1
+    low). Returns the code and the number of edges at which it was read. A
+    word without exactly one falling end fails.
+    """
+    if len(bits) != 8:
+        raise MeasureError(f"8 sampler columns needed, {len(bits)} given")
+    edges = crossings(time, ref, ref_level, rising=False)
+    first, last = window(time, start, stop)
+    edges = inside(edges, first, last)
+    need(edges, 1, "reference falling crossings in the window")
+    high = np.array([np.interp(edges, time, bit) > level for bit in bits])
+    marks = high & ~np.roll(high, -1, axis=0)
+    for edge, column in zip(edges, marks.T):
+        if np.count_nonzero(column) != 1:
+            word = "".join("1" if bit else "0" for bit in high[:, np.searchsorted(edges, edge)][::-1])
+            raise MeasureError(f"sampler word {word} at {edge:g} s has no single falling end")
+    codes = np.argmax(marks, axis=0)
+    counts = np.bincount(codes, minlength=8)
+    return [int(np.argmax(counts)), int(np.max(counts))]
+
+
 def read_response(path):
     """Cycle and phi_E (1/16 UI) columns of a model step-response file."""
     try:
@@ -644,13 +669,14 @@ def parser():
     command.add_argument("--ref-level", type=float, default=0.9)
     command.add_argument("--level", type=float, default=0.5)
 
-    command = wave_command("code")
-    command.add_argument("--ref", required=True)
-    command.add_argument("--bits", nargs="+", required=True)
-    command.add_argument("--start", type=float)
-    command.add_argument("--stop", type=float)
-    command.add_argument("--ref-level", type=float, default=0.9)
-    command.add_argument("--level", type=float, default=0.9)
+    for name in ("code", "sampler-code"):
+        command = wave_command(name)
+        command.add_argument("--ref", required=True)
+        command.add_argument("--bits", nargs="+", required=True)
+        command.add_argument("--start", type=float)
+        command.add_argument("--stop", type=float)
+        command.add_argument("--ref-level", type=float, default=0.9)
+        command.add_argument("--level", type=float, default=0.9)
 
     command = wave_command("model-error")
     command.add_argument("--ref", required=True)
@@ -724,6 +750,10 @@ def run(options):
         bits = [column(wave, name) for name in options.bits]
         return [code(time, column(wave, options.ref), bits, options.start, options.stop,
                      options.ref_level, options.level)]
+    if options.command == "sampler-code":
+        bits = [column(wave, name) for name in options.bits]
+        return sampler_code(time, column(wave, options.ref), bits, options.start, options.stop,
+                            options.ref_level, options.level)
     if options.command == "model-error":
         _, measured = per_cycle(time, column(wave, options.ref), column(wave, options.phase),
                                 options.ref_level, options.later)

@@ -264,8 +264,11 @@ run. They were not part of a review, and each has its failure note.
      - Preset and band search measure a frequency that the loop does not
        see.
      - The loop bench measures its preset in the loop deck. The band cell
-       still needs a defined off-state voltage.
-     - doc/failures/loop-preset-start-state.md. Pending:
+       still needs a defined off-state voltage. A PMOS bypass across the
+       units of bits 2 to 5 removed the history at band 3 but was not kept,
+       because it moved the buffer's duty and the samplers' input level at
+       ff_cold.
+     - doc/failures/loop-preset-start-state.md section 4. Pending:
        ``band_cell_plates``.
    * - B-2
      - The Icarus shim of d_cosim keeps a port in 32-bit words. With the

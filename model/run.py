@@ -22,7 +22,7 @@ import corner as corners                                     # noqa: E402
 import jitter                                                # noqa: E402
 import loop                                                  # noqa: E402
 import package                                               # noqa: E402
-from plant import FINE_CODES, Oscillator, Plant  # noqa: E402
+from plant import FINE_CODES, SAMPLERS, Oscillator, Plant, segment  # noqa: E402
 
 WORDS         = range(4, 9)
 K_NOMINAL     = 0.76e6     # Hz per fine code at 800 MHz, tt, before normalisation
@@ -71,11 +71,11 @@ def cold_start(corner, constants, word):
 
 
 def preset_loop(corner, constants, word, band, fine, gain_count, gear, oscillator=None,
-                noise=None, rounding=True, hold_gear=True, trace=False, start_error=0):
+                noise=None, rounding=True, hold_gear=True, trace=False, start_error=0, phase=0.3):
     """Loop preset at band, fine and gain_count, running at cycle 0."""
     logic = loop.Logic(constants, word, rounding=rounding, hold_gear=hold_gear)
     plant = new_plant(corner, oscillator, noise, trace)
-    plant.phase = 0.3
+    plant.phase = phase
     plant.preset(band, fine)
     logic.preset(band, fine, gain_count, track=(gear == "tracking"), start_error=start_error)
     return loop.Loop(logic, plant)
@@ -248,22 +248,42 @@ def step_response(corner, constants, options):
     """Noiseless response to a FREF phase step after the loop has aligned.
 
     Cycle 0 is the aligning cycle. From --step-cycle on, every FREF edge comes
-    start_error / f0 early, so a positive error leads the reference.
+    start_error / f0 early, so a positive error leads the reference. With
+    --lock-code the DCO's starting phase is moved so that the sampler code
+    just before the step is that code, as read in a transistor run: near the
+    retiming edge the capture resolves the count towards its prediction, so
+    whether a step shows in full depends on the code that the loop locked at.
     """
-    system = preset_loop(corner, constants, options.word, options.band, options.fine,
-                         options.gain_count, options.gear, hold_gear=False)
-    system.run(8, until=lambda state: state.phi is not None)
-    if system.logic.phi is None:
-        raise RunError("the preset loop did not align within 8 cycles")
-    aligned = system.cycle - 1
+    def held(phase):
+        system = preset_loop(corner, constants, options.word, options.band, options.fine,
+                             options.gain_count, options.gear, hold_gear=False, phase=phase)
+        system.run(8, until=lambda state: state.phi is not None)
+        if system.logic.phi is None:
+            raise RunError("the preset loop did not align within 8 cycles")
+        aligned = system.cycle - 1
+        system.run(options.step_cycle - 1)
+        code, _ = segment(system.plant.detector.word(system.record.phase[-1]))
+        return system, aligned, code
+
+    phase = 0.3
+    system, aligned, code = held(phase)
+    if options.lock_code is not None:
+        for _ in range(4):
+            if code == options.lock_code:
+                break
+            phase += ((options.lock_code - code + 4) % 8 - 4) / SAMPLERS
+            system, aligned, code = held(phase)
+        else:
+            raise RunError(f"the model holds sampler code {code} before the step, "
+                           f"not {options.lock_code}")
     shift = -options.start_error / (options.word * corner.fref)
-    system.run(options.step_cycle - 1)
     system.run(options.cycles - options.step_cycle + 1, shift=np.full(options.cycles, shift))
 
     record = system.record
     lines = ["# cycle  time_ns  phi_e_16ths  error_ui  fine  gear  lock",
              f"# noiseless model, N = {options.word}, band {options.band}, gain_count "
-             f"{options.gain_count}, {options.gear} gear at the start, FREF step {options.start_error:g} UI at cycle {options.step_cycle}"]
+             f"{options.gain_count}, {options.gear} gear at the start, FREF step {options.start_error:g} UI at cycle {options.step_cycle}, "
+             f"sampler code {code} before it"]
     for k in range(aligned, len(record.time)):
         lines.append(f"{k - aligned:5d}  {record.time[k] * 1e9:9.3f}  {record.phi[k]:4d}  "
                      f"{record.error[k]:9.5f}  {record.fine[k]:3d}  "
@@ -385,6 +405,8 @@ def main(argv=None):
                         help="gear of the preset loop in --step-response")
     parser.add_argument("--step-cycle", type=int, default=1, metavar="CYCLE",
                         help="cycle after alignment at which the FREF step comes")
+    parser.add_argument("--lock-code", type=int, choices=range(8), metavar="CODE",
+                        help="sampler code held before the step in --step-response")
     parser.add_argument("--cycles", type=int, default=120)
     options = parser.parse_args(argv)
 

@@ -105,10 +105,19 @@ module vintap_capture
   // In the loop the DCO runs at N times FREF, so the next phase is this one
   // plus N. Open loop it is this one plus the last increment. A reference
   // step must not be extrapolated, because it would read as two UI.
+  // It is formed for both count choices, which then picks one.
   logic [PHASE_WIDTH-1:0] rv_previous;
+  logic [PHASE_WIDTH-1:0] rv_keep;
+  logic [PHASE_WIDTH-1:0] rv_less;
+  logic [PHASE_WIDTH-1:0] predicted_keep;
+  logic [PHASE_WIDTH-1:0] predicted_less;
   logic [PHASE_WIDTH-1:0] predicted_next;
 
-  assign predicted_next = word_rate ? rv + {1'b0, word, 4'd0} : (rv << 1) - rv_previous;
+  assign rv_keep        = clean ? {count_in, segment, 1'b0} : predicted;
+  assign rv_less        = clean ? {count_in - 5'd1, segment, 1'b0} : predicted;
+  assign predicted_keep = word_rate ? rv_keep + {1'b0, word, 4'd0} : (rv_keep << 1) - rv_previous;
+  assign predicted_less = word_rate ? rv_less + {1'b0, word, 4'd0} : (rv_less << 1) - rv_previous;
+  assign predicted_next = take_low ? predicted_less : predicted_keep;
 
   // ---------------------------------------------------------------------------
   // Registers

@@ -148,15 +148,13 @@ module vintap_filter
   // a sampled phase plus 1/16 UI. The fraction of p for sampler edge e is
   // then 2 i + 1 with i = fraction - e, so every product a capture can need
   // is an odd multiple of A or H, and they are all prepared a cycle ahead.
-  logic [SUM_BITS-1:0] alpha_next;
   logic [SUM_BITS-1:0] alpha_later;
   logic [SUM_BITS-1:0] eta_next;
   logic [SUM_BITS-1:0] alpha_odd [8];
   logic [SUM_BITS-1:0] eta_odd   [8];
 
-  // A of the next cycle, and of the cycle after, whose multiples are rotated
-  // to the sampler edges in the next cycle
-  assign alpha_next  = gear         ? alpha_trk : alpha_acq;
+  // A of the cycle after, whose multiples are rotated to the sampler edges in
+  // the next cycle
   // tracking is gear || shift kept in a register of its own, so the
   // multiples start from registers.
   logic tracking;
@@ -181,7 +179,9 @@ module vintap_filter
   endfunction
 
   // The handover word is fixed once the coefficients are divided, so its
-  // multiples are kept apart and only picked for the shift cycle.
+  // multiples are kept apart and only picked for the shift cycle. Each one is
+  // the one below plus twice the word, so they settle within ten cycles of a
+  // division, long before a shift can come.
   logic [SUM_BITS-1:0] handover_odd [8];
 
   for (genvar i = 0; i < 8; i++) begin : odd
@@ -200,6 +200,10 @@ module vintap_filter
   logic        [SUM_BITS-1:0]    alpha_top;
   logic        [SUM_BITS-1:0]    eta_multiple   [8];
   logic        [SUM_BITS-1:0]    base           [4];
+  logic        [3:0]             base_over;
+  logic        [3:0]             base_under;
+  logic        [SUM_BITS-1:0]    step_up;
+  logic        [SUM_BITS-1:0]    step_down;
   logic        [SUM_BITS-1:0]    integral_low;
   logic        [SUM_BITS-1:0]    integral_high;
 
@@ -214,9 +218,10 @@ module vintap_filter
   // found for that edge only select one. Alignment is p = 1, the clip cases
   // p = 31 and -31.
   // Bases are held within 16 bits and rows stay below 2^15, so a code needs
-  // 17 bits of its sum: bit 16 is the sign and bit 15 the top rail.
-  function automatic logic [6:0] code(input logic [SUM_BITS-1:0] value);
-    return {7{!value[16]}} & ({7{value[15]}} | value[14:8]);
+  // 17 bits of its sum: bit 16 is the sign and bit 15 the top rail. A base
+  // flagged over or under forces its rail.
+  function automatic logic [6:0] code(input logic [SUM_BITS-1:0] value, input logic over, input logic under);
+    return {7{!under && (over || !value[16])}} & ({7{over || value[15]}} | value[14:8]);
   endfunction
 
   logic [6:0] code_of [4][8];
@@ -226,13 +231,13 @@ module vintap_filter
 
   for (genvar j = 0; j < 4; j++) begin : candidate_high
     for (genvar e = 0; e < 8; e++) begin : candidate_low
-      assign code_of[j][e] = code(fast_sum(base[j], alpha_row[e]));
+      assign code_of[j][e] = code(fast_sum(base[j], alpha_row[e]), base_over[j], base_under[j]);
     end
   end
 
-  assign code_align = code(fast_sum(base[0], alpha_one));
-  assign code_above = code(fast_sum(base[1], alpha_top));
-  assign code_below = code(fast_sum(base[2], alpha_one));
+  assign code_align = code(fast_sum(base[0], alpha_one), base_over[0], base_under[0]);
+  assign code_above = code(fast_sum(base[1], alpha_top), base_over[1], base_under[1]);
+  assign code_below = code(fast_sum(base[2], alpha_one), base_over[2], base_under[2]);
 
   logic [6:0] code_of_edge [8];
   logic [6:0] code_linear;
@@ -331,26 +336,35 @@ module vintap_filter
   // no load path of their own.
 
   // A base below -2^15 gives code 0 and one from 2^15 up code 127 with any
-  // row, so bases are held to 16 bits. A is at least 1, so a held top base
-  // still reaches the rail.
-  function automatic logic [SUM_BITS-1:0] saturate(input logic [SUM_BITS-1:0] value);
-    if (!value[SUM_BITS-1] && value[SUM_BITS-2:15] != '0)
-      return SUM_BITS'(16'h7FFF);
-    else if (value[SUM_BITS-1] && value[SUM_BITS-2:15] != '1)
-      return {{(SUM_BITS-15){1'b1}}, 15'd0};
-    else
-      return value;
-  endfunction
+  // row, so a base is kept to 16 bits and the two cases as flags. The flags
+  // come from the top five bits of the two rows, judged for either carry
+  // into them, so only that carry and a select follow the rows.
+  logic [3:0] over_next;
+  logic [3:0] under_next;
+
+  // Steps of the bases for the gear of the next cycle. The coefficients are
+  // fixed for the loop, so the negation is taken from them ahead of time.
+  logic gear_next;
+
+  assign gear_next = load ? load_gear : gear_running;
 
   for (genvar j = 0; j < 4; j++) begin : bases
     logic [SUM_BITS-1:0]   step;
     logic [2*SUM_BITS-1:0] rows;
     assign step = (j == 0) ? '0
-                : (j == 1) ? alpha_next << 8
-                : (j == 2) ? fast_minus('0, alpha_next << 9)
-                :            fast_minus('0, alpha_next << 8);
+                : (j == 1) ? step_up
+                : (j == 2) ? step_down << 1
+                :            step_down;
     assign rows = compress(level_rows[SUM_BITS-1:0], level_rows[2*SUM_BITS-1:SUM_BITS], step);
-    assign base_next[j] = saturate(SUM_BITS'($signed(fast_sum(rows[SUM_BITS-1:0], rows[2*SUM_BITS-1:SUM_BITS])) >>> 4));
+    logic [SUM_BITS-1:0] low;
+    logic signed [4:0]   top;
+    logic                carry;
+    assign base_next[j]  = SUM_BITS'($signed(fast_sum(rows[SUM_BITS-1:0], rows[2*SUM_BITS-1:SUM_BITS])) >>> 4);
+    assign low           = fast_sum(SUM_BITS'(rows[SUM_BITS-6:0]), SUM_BITS'(rows[2*SUM_BITS-6:SUM_BITS]));
+    assign carry         = low[SUM_BITS-5];
+    assign top           = $signed(rows[SUM_BITS-1:SUM_BITS-5] + rows[2*SUM_BITS-1:2*SUM_BITS-5]);
+    assign over_next[j]  = carry ? top >= 5'sd0  : top >= 5'sd1;
+    assign under_next[j] = carry ? top <= -5'sd3 : top <= -5'sd2;
   end
 
   // ---------------------------------------------------------------------------
@@ -380,10 +394,15 @@ module vintap_filter
       end
       for (int j = 0; j < 4; j++)
         base[j] <= '0;
+      base_over     <= '0;
+      base_under    <= '0;
+      step_up       <= '0;
+      step_down     <= '0;
     end else begin
       handover <= fast_minus(fast_sum(rho_acq, alpha_acq << 4), alpha_trk << 4);
-      for (int i = 0; i < 8; i++)
-        handover_odd[i] <= times(handover, i);
+      handover_odd[0] <= handover;
+      for (int i = 1; i < 8; i++)
+        handover_odd[i] <= fast_sum(handover_odd[i-1], handover << 1);
 
       for (int i = 0; i < 8; i++) begin
         alpha_multiple[i] <= alpha_odd[i];
@@ -393,12 +412,16 @@ module vintap_filter
       alpha_one <= alpha_multiple[0];
       alpha_top <= alpha_multiple[7];
       for (int j = 0; j < 4; j++)
-        base[j] <= base_next[j];
+        base[j] <= SUM_BITS'($signed(base_next[j][15:0]));
+      base_over  <= over_next;
+      base_under <= under_next;
+      step_up    <= (gear_next ? alpha_trk : alpha_acq) << 8;
+      step_down  <= gear_next ? fast_minus('0, alpha_trk << 8) : fast_minus('0, alpha_acq << 8);
 
       integral_low  <= eta_low_next;
       integral_high <= eta_high_next;
 
-      gear          <= load ? load_gear : gear_running;
+      gear          <= gear_next;
       shift         <= shift_due && !load;
       settle_count  <= settle_next;
       settle_full   <= small_error && !load && !gear_running && settle_count >= COUNT_WIDTH'(GEAR_CYCLES - 1);

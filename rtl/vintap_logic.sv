@@ -114,6 +114,7 @@ module vintap_logic
   logic [7:0]             edge_mark;
   logic [4:0]             count_held;
   logic [7:0]             take_low_of;
+  logic                   take_low;
   logic                   clean;
 
   assign running = (state == STATE_ACQUIRE) || (state == STATE_TRACK);
@@ -131,7 +132,7 @@ module vintap_logic
     .segment     (segment),
     .edge_mark   (edge_mark),
     .count_held  (count_held),
-    .take_low    (),
+    .take_low    (take_low),
     .take_low_of (take_low_of),
     .trusted     (),
     .clean       (clean),
@@ -143,19 +144,28 @@ module vintap_logic
   // Phase detector
   // ---------------------------------------------------------------------------
 
-  // reference holds R_R + 1/16 UI, and the aligning cycle sets R_R = R_V
+  // reference holds R_R + 1/16 UI, and the aligning cycle sets R_R = R_V.
+  // R_V + 1/16 UI + N is formed for both count choices, which then picks one.
   logic                   waiting;
   logic                   aligning;
   logic                   looping;
   logic [PHASE_WIDTH-1:0] reference;
+  logic [PHASE_WIDTH-1:0] aligned;
+  logic [4:0]             aligned_keep;
+  logic [4:0]             aligned_less;
 
-  assign looping = running && !waiting;
+  assign looping      = running && !waiting;
+  assign aligned_keep = count_held + {1'b0, word};
+  assign aligned_less = count_held + {1'b0, word} - 5'd1;
+  assign aligned      = !clean   ? predicted + PHASE_WIDTH'(1) + {1'b0, word, 4'd0}
+                      : take_low ? {aligned_less, segment, 1'b1}
+                      :            {aligned_keep, segment, 1'b1};
 
   always_ff @(negedge fref or negedge reset_n) begin
     if (!reset_n)
       reference <= '0;
     else if (aligning)
-      reference <= rv + PHASE_WIDTH'(1) + {1'b0, word, 4'd0};
+      reference <= aligned;
     else
       reference <= reference + {1'b0, word, 4'd0};
   end
@@ -179,18 +189,29 @@ module vintap_logic
   end
 
   // The pieces are cut for PHI_CLIP = 31, so p = 16 p_high + p_low with p_high
-  // in -2..1: above is phi >= 32 and below is phi <= -32.
+  // in -2..1: above is phi >= 32 and below is phi <= -32. The count choice
+  // comes last, so both of its integer parts are judged and it picks a result.
+  function automatic logic is_above(input logic [4:0] value);
+    return !value[4] && (value[3:1] != 3'd0);
+  endfunction
+
+  function automatic logic is_below(input logic [4:0] value, input logic [3:0] fraction);
+    return value[4] && ((value[3:1] != 3'b111) || (value == 5'd30 && fraction == 4'd0));
+  endfunction
+
   for (genvar e = 0; e < 8; e++) begin : edge_phase
-    logic borrow;
-    logic [1:0] pick;
+    logic       borrow;
+    logic [4:0] integer_low;
+    logic [4:0] integer_high;
     assign fraction_of[e] = reference[3:0] - 4'(2 * e);
     assign borrow         = reference[3:0] < 4'(2 * e);
-    assign pick           = take_low_of[e] ? (borrow ? 2'd1 : 2'd2) : (borrow ? 2'd0 : 2'd1);
-    assign integer_of[e]  = integer_part[pick];
+    assign integer_low    = borrow ? integer_part[1] : integer_part[2];
+    assign integer_high   = borrow ? integer_part[0] : integer_part[1];
+    assign integer_of[e]  = take_low_of[e] ? integer_low : integer_high;
     assign high_of[e]     = integer_of[e][1:0];
-    assign above_of[e]    = !integer_of[e][4] && (integer_of[e][3:1] != 3'd0);
-    assign below_of[e]    = integer_of[e][4]
-                         && ((integer_of[e][3:1] != 3'b111) || (integer_of[e] == 5'd30 && fraction_of[e] == 4'd0));
+    assign above_of[e]    = take_low_of[e] ? is_above(integer_low) : is_above(integer_high);
+    assign below_of[e]    = take_low_of[e] ? is_below(integer_low, fraction_of[e])
+                                           : is_below(integer_high, fraction_of[e]);
   end
 
   always_comb begin
@@ -337,7 +358,6 @@ module vintap_logic
   // gain_count = a(96) - a(32). The start code is 32 + 64 (T - a(32)) / gain,
   // found as q - 32 with q = round(64 X / gain) and X = T + a(96) - 2 a(32).
   logic [MEASURE_BITS-1:0]        gain_low;
-  logic signed [MEASURE_BITS:0]   gain_span;
   logic signed [MEASURE_BITS+1:0] reach;
   logic [MEASURE_BITS:0]          reach_held;
   logic                           gain_in_bounds;
@@ -347,11 +367,34 @@ module vintap_logic
   logic                           start_in_range;
   logic [6:0]                     start_code;
 
-  assign gain_span        = $signed({1'b0, measure_held}) - $signed({1'b0, gain_low});
-  assign reach            = $signed({2'b00, gain_target}) + $signed({2'b00, measure_held})
-                          - $signed({1'b0, gain_low, 1'b0});
-  assign gain_in_bounds   = (gain_span >= (MEASURE_BITS+1)'(GAIN_COUNT_MIN))
-                         && (gain_span <= (MEASURE_BITS+1)'(GAIN_COUNT_MAX));
+  // The gain words and their bounds are formed in the carry-save and prefix
+  // form of the filter, because as plain subtractions and compares they map
+  // to ripple chains on the path to gain_count.
+  logic [SUM_BITS-1:0] span_wide;
+  logic [SUM_BITS-1:0] reach_wide;
+  logic [SUM_BITS-1:0] above_minimum;
+  logic [SUM_BITS-1:0] below_maximum;
+
+  // a + b + c + carry, where the carry fills the empty low bit of the carry row
+  function automatic logic [SUM_BITS-1:0] sum_of_three(input logic [SUM_BITS-1:0] a,
+                                                       input logic [SUM_BITS-1:0] b,
+                                                       input logic [SUM_BITS-1:0] c,
+                                                       input logic                carry);
+    logic [2*SUM_BITS-1:0] rows;
+    rows = compress(a, b, c);
+    return fast_sum(rows[SUM_BITS-1:0], rows[2*SUM_BITS-1:SUM_BITS] | SUM_BITS'(carry));
+  endfunction
+
+  assign span_wide     = fast_minus(SUM_BITS'(measure_held), SUM_BITS'(gain_low));
+  assign reach_wide    = sum_of_three(SUM_BITS'(gain_target), SUM_BITS'(measure_held),
+                                      ~(SUM_BITS'(gain_low) << 1), 1'b1);
+  assign above_minimum = sum_of_three(SUM_BITS'(measure_held), ~SUM_BITS'(gain_low),
+                                      SUM_BITS'(1 - GAIN_COUNT_MIN), 1'b0);
+  assign below_maximum = sum_of_three(SUM_BITS'(gain_low), ~SUM_BITS'(measure_held),
+                                      SUM_BITS'(GAIN_COUNT_MAX + 1), 1'b0);
+
+  assign reach          = $signed(reach_wide[MEASURE_BITS+1:0]);
+  assign gain_in_bounds = !above_minimum[SUM_BITS-1] && !below_maximum[SUM_BITS-1];
   assign preset_in_bounds = (gain_count >= 8'(GAIN_COUNT_MIN)) && (gain_count <= 8'(GAIN_COUNT_MAX));
 
   localparam int START_OFFSET = (GAIN_FINE_HIGH - GAIN_FINE_LOW) - GAIN_FINE_LOW;
@@ -652,9 +695,9 @@ module vintap_logic
       dividing_last <= dividing;
       // a gain that changes while a division runs asks for another one
       if (gain_load) begin
-        gain_count <= gain_span < 0 ? 8'd0 : gain_span > 255 ? 8'd255 : 8'(gain_span);
+        gain_count <= span_wide[SUM_BITS-1] ? 8'd0 : span_wide[SUM_BITS-2:8] != '0 ? 8'd255 : span_wide[7:0];
         reach_held <= (MEASURE_BITS+1)'(reach);
-        gain_fit   <= gain_in_bounds && reach >= 0;
+        gain_fit   <= gain_in_bounds && !reach_wide[SUM_BITS-1];
         valid      <= 1'b0;
         stale      <= 1'b1;
       end else if (gain_write && gain_written != gain_count && state != STATE_GAIN && state != STATE_DIVIDE) begin

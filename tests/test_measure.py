@@ -653,6 +653,38 @@ def test_code_mean_in_window(tmp_path, capsys):
     fails(capsys, "code", path, "--ref", "v(fref)", "--bits", *names, "--start", 700e-9)
 
 
+def sampler_words(codes):
+    """Sampler columns whose word has its one falling end at codes(cycle)."""
+    def bit(j):
+        return lambda cycle: 1.8 * (((codes(cycle) - j) % 8) < 4)
+    return {f"v(ph{j})": bit(j) for j in range(8)}
+
+
+def test_sampler_code_takes_the_most_frequent(tmp_path, capsys):
+    # code 6 up to cycle 29, then 2, whose ones wrap from bit 7 to bit 2
+    path = status_file(tmp_path / "w.dat", 10, 10, **sampler_words(lambda c: np.where(c < 30, 6, 2)))
+    names = [f"v(ph{j})" for j in range(8)]
+    assert cli("sampler-code", path, "--ref", "v(fref)", "--bits", *names) == 0
+    assert cli("sampler-code", path, "--ref", "v(fref)", "--bits", *names, "--stop", 250e-9) == 0
+    assert cli("sampler-code", path, "--ref", "v(fref)", "--bits", *names, "--start", 200e-9,
+               "--stop", 400e-9) == 0
+    # bits in reverse order put the falling end on the other side
+    assert cli("sampler-code", path, "--ref", "v(fref)", "--bits", *reversed(names), "--stop", 250e-9) == 0
+    assert numbers(capsys) == [2, 30, 6, 25, 2, 11, 4, 25]
+
+
+def test_sampler_code_fails_on_a_bubble_or_a_missing_bit(tmp_path, capsys):
+    words = sampler_words(lambda c: np.full_like(c, 5))
+    words["v(ph3)"] = lambda cycle: 1.8 * (cycle != 20)
+    path = status_file(tmp_path / "w.dat", 10, 10, **words)
+    names = [f"v(ph{j})" for j in range(8)]
+    assert cli("sampler-code", path, "--ref", "v(fref)", "--bits", *names, "--stop", 150e-9) == 0
+    assert numbers(capsys) == [5, 15]
+    assert "no single falling end" in fails(capsys, "sampler-code", path, "--ref", "v(fref)",
+                                            "--bits", *names)
+    fails(capsys, "sampler-code", path, "--ref", "v(fref)", "--bits", *names[:7])
+
+
 def response_file(path, values):
     lines = ["# cycle  time_ns  phi_e_16ths  error_ui  fine  gear  lock"]
     lines += [f"{k:5d}  {k * 10.0:9.3f}  {value:4d}  0.0  64  0  0" for k, value in enumerate(values)]

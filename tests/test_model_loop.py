@@ -180,12 +180,15 @@ def test_relock_runs_band_search_again(constants, nominal):
     assert system.logic.lock and system.logic.band < band_six
 
 
-def step_rows(tmp_path, gear, error):
+def step_rows(tmp_path, gear, error, lock_code=None):
     out = tmp_path / f"step_{gear}.txt"
+    code = [] if lock_code is None else ["--lock-code", str(lock_code)]
     assert run.main(["--nominal", "--package", str(CASES / "model_pkg.sv"),
                      "--gains", str(CASES / "model_gains.svh"), "--step-response", str(out),
                      "--band", "5", "--fine", "53", "--gain-count", "93", "--gear", gear,
-                     "--step-cycle", "10", "--cycles", "40", "--start-error", str(error)]) == 0
+                     "--step-cycle", "10", "--cycles", "40", "--start-error", str(error), *code]) == 0
+    if lock_code is not None:
+        assert f"sampler code {lock_code} before it" in out.read_text()
     rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
     return np.array([int(row[2]) for row in rows]), np.array([int(row[5]) for row in rows])
 
@@ -200,3 +203,17 @@ def test_step_response_gear_and_sign(tmp_path):
     assert tracking[16] > acquisition[16] + 3
     negative, _ = step_rows(tmp_path, "tracking", -1.0)
     assert -18 <= negative[10] <= -13
+
+
+def test_step_response_at_the_lock_code(tmp_path):
+    # Locked at code 4, next to the retiming edge, a whole-UI step leaves the
+    # code where it was and the count choice follows the prediction, so it
+    # reads as none; at code 0 it reads in full. A step of 1.5 UI moves the
+    # code by four and reads in full from either. The step is FREF early.
+    whole_at_0, _ = step_rows(tmp_path, "tracking", 1.0, lock_code=0)
+    whole_at_4, _ = step_rows(tmp_path, "tracking", 1.0, lock_code=4)
+    half_at_0, _ = step_rows(tmp_path, "tracking", 1.5, lock_code=0)
+    half_at_4, _ = step_rows(tmp_path, "tracking", 1.5, lock_code=4)
+    assert 13 <= whole_at_0[10] <= 18
+    assert np.max(np.abs(whole_at_4)) <= 2
+    assert 22 <= half_at_0[10] <= 26 and 22 <= half_at_4[10] <= 26

@@ -13,7 +13,10 @@ yosys dfflibmap -liberty $liberty
 # ABC times combinational logic alone, so its target leaves out the register
 # clock-to-output and setup, the 5% derate and the margin for placement.
 # Mapped against 10 ns it spends all of that on area.
-yosys abc -D 7000 -constr timing/abc.constr -liberty $liberty
+# The kit flow's own exclusions: lpflow cells serve power domains and the
+# probe cells carry metal on every layer.
+yosys abc -D 7000 -constr timing/abc.constr -liberty $liberty \
+    -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
 
 yosys setundef -zero
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

@@ -74,7 +74,7 @@ specification's two runs at every corner (bench/loop_run.tcl):
 |---|---|---|---|
 | preset | whole transistor deck, loop off | codes fine - 16, fine + 16 and fine written in turn | frequency of each code over two whole reference cycles, the needed fine code and the DCO gain |
 | settling | behavioural oscillator of the preset band, its line through fine 64 and gain taken from the preset run, code delay from the block stage, behavioural detector, logic co-simulated | preset band and fine, acquisition gear, FREF step of 1 UI four cycles after the loop starts | cycles locked in the tracking gear (at least 20), wander over the last 20 (lock_tt, lock_corners) |
-| transistor | whole transistor deck, logic co-simulated | preset band and fine, tracking gear (test register 0x0B) | over ten cycles held from lock: largest phase error read by the logic, clk_out wander against 8 FREF, reference spur, power, mean fine code (loop_preset); then a FREF step of 1 UI and the 20 cycles from the logic's reading of it (model_agreement) |
+| transistor | whole transistor deck, logic co-simulated | preset band and fine, tracking gear (test register 0x0B) | over ten cycles held from lock: largest phase error read by the logic, clk_out wander against 8 FREF, reference spur, power, mean fine code (loop_preset), sampler code; then a FREF step of 1.5 UI and the 20 cycles from the logic's reading of it (model_agreement) |
 
 The logic's lock bit needs 32 cycles within 3/16 UI and does not rise in the
 ten held cycles of the transistor run. Those cycles count as locked because
@@ -84,7 +84,10 @@ loop_held_wander holds.
 
 The model's step response is compared as a response: each run's phase error
 less its mean over the four cycles before its step, so that a steady offset
-of the samplers does not count.
+of the samplers does not count. The model starts at the sampler code that the
+transistors held over the ten cycles (`model/run.py --lock-code`), because
+near the retiming edge the capture resolves the count towards its prediction,
+and a step of a whole UI then reads as none (doc/failures/loop-step-whole-ui.md).
 
 The first runs of this bench found three faults, each with its note:
 doc/failures/loop-preset-code-latency.md (preset windows one period early),

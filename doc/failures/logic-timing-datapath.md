@@ -31,3 +31,16 @@ The `make timing` run on the final RTL gave the figures below (unplaced, ideal c
 | Cells | 11,034 | |
 
 The logic closes with +0.56 ns, short of the 1 ns kept for placement and the clock tree. The worst paths end at the bases, the integrator and the fine code, which ABC maps to within a few tenths of a nanosecond of each other.
+
+## 4. Margin for placement
+
+A later pass aimed at the 1 ns kept for placement and the clock tree. ABC reported 7177 ps as its best mapped delay for any target below it, so the logic depth had to come down. The changes keep every output and every register that the model mirrors cycle for cycle:
+
+- ABC no longer picks the kit's lpflow and probe cells, which the kit flow excludes as well (+0.56 to +0.67 ns).
+- The base steps of the next gear are registered, with their negation taken from the divided coefficients, so the gear multiplexer and a 24-bit negation leave the base adder.
+- The bases keep 16 bits and two flags for the rails, formed from the top five bits of the two rows for either carry into them, in place of a saturating compare after the full sum.
+- The handover multiples are a chain of one adder each, which settles within ten cycles of a division.
+- The count choice is applied last: the integer part, above and below, the reference at alignment and the next prediction are formed for both candidates and then picked.
+- The gain words and their bounds use the carry-save and prefix functions of the package in place of plain subtractions, which ABC had mapped to a ripple chain.
+
+The RTL tests (seven testbenches), the Python tests and the logic bench (29 cases, no failure) pass on the result. `make timing` then gives +0.876 ns of setup slack at ss_100C_1v60 with 11,307 cells, and the worst path runs from the count register through the count choice to the integral row. Versions of the same logic that differ only in declarations read between +0.74 and +1.27 ns, because ABC relaxes every path up to its own worst delay. The margin of 1 ns is therefore not held.
