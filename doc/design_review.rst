@@ -178,11 +178,12 @@ waveforms of the landed loop runs.
      - model_agreement can fail on one decision.
      - Start error of at least one UI.
      - Loop bench at every corner: the transistor run from lock takes a
-       FREF step of 1 UI after ten held cycles, and model_error_pct compares
-       the 20 cycles from the logic's reading of it with the noiseless model
-       of that corner, each run less its own level before the step: 12.5% at
-       ss_hot; at tt and ff_cold the step did not show in the logic's phase
-       error. Pending: ``vintap:spec:model_agreement``.
+       FREF step of 1.5 UI after ten held cycles, since a whole-UI step from
+       sampler codes 3 to 5 reads as none, and model_error_pct compares the
+       20 cycles from the logic's reading of it with the noiseless model of
+       that corner started at the held sampler code: 8.3% at every corner
+       (``signoff sim``, bound lifted). Pending in sign-off, where the bench
+       is held to 10 minutes: ``vintap:spec:model_agreement``.
    * - R3-5
      - The leaf schematics were drawn by scripts from device tables, and
        dco_core.spice was written by a script.

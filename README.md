@@ -51,8 +51,9 @@ Every transistor figure below comes from a schematic run (xschem netlists
 with the kit's junction-area formulas and estimated wire loads, no layout
 yet). Unless a row says otherwise, the run is the bench of
 signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
-through .ci/run in a fresh clone of commit c3d1224 (started 22:01 on
-2026-12-20, called "the CI run" below). Rows that are not met or have no
+through .ci/run in a fresh clone of commit dd590b0 (started 03:11 on
+2026-12-21, called "the CI run" below). Its figures for the benches that
+commit did not change are the same as those of the run of c3d1224. Rows that are not met or have no
 figure are listed in signoff/pending with their reason.
 
 The specification's rows with a figure are listed below.
@@ -86,41 +87,37 @@ ff_cold, which no row holds. The jitter estimate is dominated by the noise of
 bias_gen on vbn, which modulates every tail current of the ring
 (doc/failures/dco-ring-flicker.md).
 
-In the CI run the loop bench ran out of its bound of 60 minutes a corner in
-its transistor run at every corner, with nine sign-off benches and their
-side-by-side decks on the 8 cores, so the loop rows have no figure from that
-run. The loop bench is the specification's two-run method
-(doc/loop_closure.md section 5): a settling run with a behavioural oscillator
-fitted to the preset run and the logic co-simulated, and a transistor run
-that starts in lock, holds ten cycles and takes a one-UI FREF step. The
-figures below come from `signoff sim` of the loop bench on the sources of
-commit c3d1224 with a 150-minute bound, one corner a run, the three side by
-side on the 8 cores. At tt and ff_cold the transistor run's step never showed
-in the logic's phase error, which stayed at +-1/16 UI. A step of exactly one
-UI leaves the sampler code where it was and moves the count by one. The capture
-(rtl/vintap_capture.sv) takes the count nearest its prediction when the
-sampler code lies in its ambiguity window (codes 3 to 5), so a whole-UI step
-there reads as none, while the DCO's edges still meet the moved FREF edges;
-the locked sampler codes of these runs were not read. A step of 1.5 UI is the next attempt; it was not
-run. model-error then fails and the
-bench exits without a figure at those corners, so every loop row is listed
-in signoff/pending with the figures below, read from the runs' logs and
-waveforms. The loop bench is held to 10 minutes in signoff/vintap.toml so that
-.ci/run keeps within its time; `make loop` runs it whole at tt.
+The loop bench is held to 10 minutes a corner in signoff/vintap.toml so that
+.ci/run keeps within its time, so in the CI run it gives no figure and every
+loop row is listed in signoff/pending. The bench is the specification's
+two-run method (doc/loop_closure.md section 5): a settling run with a
+behavioural oscillator fitted to the preset run and the logic co-simulated,
+and a transistor run that starts in lock, holds ten cycles and takes a FREF
+step of 1.5 UI. The figures below come from `signoff sim` of the loop bench
+on the sources of commit dd590b0 with a 150-minute bound, one corner a run,
+the three side by side on the 8 cores, where every loop row was met at every
+corner. The model starts at the sampler code that the transistors held (4, 0
+and 4), because a step of a whole UI from codes 3 to 5 reads as none
+(doc/failures/loop-step-whole-ui.md). In each transistor run the logic's
+phase error read +1/16 UI over the held cycles, jumped to +25/16 UI at the
+step and came back to +1/16 UI within 20 cycles, with the fine code raised
+by 15 to 21 codes at the step. The lock bit, which needs 32 cycles within
+3/16 UI, does not rise in these runs.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.416 | 0.208 | 0.142 | settling run |
-| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -43.11 | -43.30 | -41.54 | transistor run |
+| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -42.48 | -43.20 | -41.41 | transistor run |
 | power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.30 | 8.20 (no row) | 8.84 (no row) | transistor run |
-| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | no figure | 12.5 | no figure | transistor run against the noiseless model |
+| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 8.3 | 8.3 | 8.3 | transistor run against the noiseless model |
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | preset band, fine, gain | 7, 95, 0.7792 MHz | 3, 80, 0.6566 MHz | 13, 73, 0.9216 MHz | preset run |
 | cycles locked in tracking, mean fine code there | 71, 94.87 | 71, 79.94 | 71, 73.26 | settling run |
 | mean fine code over the held cycles | 95.60 | 80.70 | 73.60 | transistor run |
-| transistor run time | 27.3 min | 24.3 min | 28.5 min | transistor run, one thread each |
+| sampler code over the held cycles | 4 | 0 | 4 | transistor run |
+| transistor run time | 44.8 min | 36.1 min | 46.9 min | transistor run, one thread each, beside a whole .ci/run |
 
 The project's own rows are listed below.
 
@@ -130,9 +127,9 @@ The project's own rows are listed below.
 | range_high_margin (f_highest_mhz) | at least 880 MHz | 1157.92 | 961.70 | 1385.56 | dco bench |
 | band_monotonic (band_order_errors) | 0 | 0 | 0 | 0 | dco bench |
 | drift_margin (drift_margin_pct) | at least 0% | -3.73 (missed) | -5.89 (missed) | -2.35 (missed) | drift bench |
-| counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127 |
+| counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127; ff_cold from the run of c3d1224, because in the CI run it ran out of its 15 minutes beside three loop runs |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
-| timing_setup_slack, timing_hold_slack | at least 0 ns | +0.559, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
+| timing_setup_slack, timing_hold_slack | at least 0 ns | +0.876, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
 | loop_preset (preset_error_codes) | at most 2 codes | 0.60 | 0.70 | 0.60 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
 | loop_held_wander (held_wander_steps) | at most 2 steps | 0.195 | 0.146 | 0.155 | loop bench, transistor run |
@@ -151,16 +148,13 @@ The figures that no row holds are listed below.
 | counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
 | bandwidth spread before / after normalisation | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% | model bench |
 | bias start, DCO start, code delay | 19.52 / 5.92 / 1.799 ns | 23.68 / 8.56 / 2.001 ns | 16.41 / 4.23 / 1.606 ns | model bench |
-| logic cells after synthesis | 11,034 | | | timing bench |
+| logic cells after synthesis | 11,307 | | | timing bench |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
-The CI run's spec stage took 78 minutes (4681 s) on this machine's 8 cores,
-against the 60 minutes that the whole of .ci/run is meant to take, and its
-fault stage was stopped after 9 minutes, so the whole run's time was not
-measured. The loop bench set the spec stage's length: it ran out of its
-60-minute bound at every corner. The committed configuration holds the loop
-bench to 10 minutes, as the run of commit 212b837 did, which took 85 minutes
-in all; it was not run whole (signoff/pending, ci_time).
+The landing CI of commit f9953e3 passed in 3451 s (58 minutes) on 8 cores.
+The CI run above took 4770 s (80 minutes) with three loop runs on the same
+cores, and its counter bench at ff_cold ran out of its bound there. The
+specification aims at 30 minutes (signoff/pending, ci_time).
 
 ## 3. Use
 
@@ -208,9 +202,9 @@ stage gave.
 
 | Fault | Slip | Caught by | Run |
 |---|---|---|---|
-| dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic | caught in the whole sign-off run of commit 212b837 (2 band order errors at tt); the dco bench's figures at tt are unchanged since (`signoff sim` at tt after its decks were set side by side). In the CI run the fault stage was stopped before this fault ended |
-| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start: the gain count passes GAIN_COUNT_MAX at N = 7 and 8 and the model's cold start ends in FAIL, so the bench gives no figure | `signoff sim` of the model bench at tt on a patched copy; in the CI run the fault stage was stopped before this fault ended, and it is now out of signoff/vintap.toml for CI time (signoff/pending, fault_circuit_model) |
-| logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures | caught in the CI run's fault stage (23 failed checks) |
+| dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic | caught in the CI run's fault stage |
+| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start: the gain count passes GAIN_COUNT_MAX at N = 7 and 8 and the model's cold start ends in FAIL, so the bench gives no figure | `signoff sim` of the model bench at tt on a patched copy; out of signoff/vintap.toml for CI time (signoff/pending, fault_circuit_model) |
+| logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures | caught in the CI run's fault stage |
 | dac_unit_width | the fine DAC unit drawn at W 0.84 instead of 0.42, twice the fine gain | not caught: `signoff sim` of the model bench at tt on a patched copy met every row (gear_shift 0.99 steps, bw_tracking 2.369 MHz, peaking_tracking 1.10 dB), because the loop measures the gain and normalises its coefficients | a listed miss in signoff/pending (fault_dac_unit_width), not a [[fault]] of signoff/vintap.toml |
 
 ## 5. Repository
