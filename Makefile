@@ -74,10 +74,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run.sh
 
-# The loop bench at tt with its sign-off bound of 10 minutes lifted
+# The loop bench at tt with its sign-off bound lifted. signoff prints the
+# figures when the bench ends, so the bench's stage log is shown meanwhile.
+LOOP_STAGES := $(BUILD)/signoff/dev_loop.sim.loop/spec/loop/tt/stages.log
+
 loop: packages netlists rtl
-	sed 's/^minutes = 10$$/minutes = 150/' signoff/vintap.toml > signoff/dev_loop.toml
-	signoff sim signoff/dev_loop.toml loop --corner tt
+	sed '/^name    = "loop"/,/^minutes/s/^minutes = .*/minutes = 150/' signoff/vintap.toml > signoff/dev_loop.toml
+	@rm -f $(LOOP_STAGES)
+	@signoff sim signoff/dev_loop.toml loop --corner tt & sim=$$!; \
+	    tail -F --pid=$$sim $(LOOP_STAGES) 2> /dev/null & \
+	    wait $$sim
 
 # Two periods in 1/64 steps at every corner, about 40 minutes a corner at tt
 # and well over an hour at ff_cold, so it runs outside sign-off

@@ -166,12 +166,13 @@ proc blocks::probe {} {
 # Band table
 # -----------------------------------------------------------------------------
 
-# Runs of group bands each, every band at every fine code of the list. The
-# fine codes run up in even bands and down in odd ones, so every other step
-# changes the band alone. Returns a dict band -> fine -> Hz, a dict
-# band -> fine -> {wave start stop}, and the delay from the code drivers'
-# input to the new frequency, from the first fine step of band 0.
-proc blocks::band_table {fastest slowest} {
+# Runs of group bands each over the bands first to last (all by default),
+# every band at every fine code of the list. The fine codes run up in even
+# bands and down in odd ones, so every other step changes the band alone.
+# Returns a dict band -> fine -> Hz, a dict band -> fine -> {wave start
+# stop}, and the delay from the code drivers' input to the new frequency,
+# from the first fine step of band first.
+proc blocks::band_table {fastest slowest {first 0} {last ""}} {
     variable group
     variable fines
     variable codes_at
@@ -190,10 +191,12 @@ proc blocks::band_table {fastest slowest} {
     set top [expr {$fine_range / $fastest}]
     set slope [expr {(1.0 / $slowest - $top) / ($bands - 1)}]
 
+    if {$last eq ""} { set last [expr {$bands - 1}] }
+
     # Every run starts from the supply ramp, so the runs go side by side
     set runs {}
-    for {set low 0} {$low < $bands} {incr low $group} {
-        set high [expr {min($low + $group, $bands) - 1}]
+    for {set low $first} {$low <= $last} {incr low $group} {
+        set high [expr {min($low + $group - 1, $last)}]
         set points {}
         for {set band $low} {$band <= $high} {incr band} {
             set order [expr {$band % 2 ? [lreverse $fines] : $fines}]
@@ -206,7 +209,7 @@ proc blocks::band_table {fastest slowest} {
         set time [expr {$enable_at + $bias_wait}]
         foreach point $points {
             set period [expr {$top + [lindex $point 0] * $slope}]
-            set length [expr {$low == 0 && [llength $starts] < 2 ? $delay_cycles : $cycles}]
+            set length [expr {$low == $first && [llength $starts] < 2 ? $delay_cycles : $cycles}]
             set begin [blocks::round $time]
             lappend starts [expr {[llength $starts] ? $begin : $codes_at}]
             lappend windows [list [expr {$begin + $settle * $period}] \
@@ -231,13 +234,24 @@ proc blocks::band_table {fastest slowest} {
 
         # Phase lines of the first two windows meet one delay after the
         # code change, counted from the half-way point of the driver's input edge
-        if {$low == 0} {
+        if {$low == $first} {
             lassign $windows before after
             lassign [bench::measure delay $wave --column v(tap0) --minus v(tap4) \
                 --at [expr {[lindex $starts 1] + $edge / 2}] --before {*}$before --after {*}$after] delay
         }
     }
     return [list $table $places $delay]
+}
+
+# Band that the period line between the probe's ends puts nearest the
+# target at fine 64, the middle of the fine range
+proc blocks::guess {fastest slowest target} {
+    variable fine_range
+    set bands [blocks::bands]
+    set top [expr {$fine_range / $fastest}]
+    set slope [expr {(1.0 / $slowest - $top) / ($bands - 1)}]
+    set band [expr {round((sqrt($fine_range) / $target - $top) / $slope)}]
+    return [expr {max(0, min($bands - 1, $band))}]
 }
 
 # Frequency at any fine code on the parabola through the band's three codes
@@ -256,11 +270,11 @@ proc blocks::gain {table band} {
     expr {([blocks::parabola $table $band 96] - [blocks::parabola $table $band 32]) / 64.0}
 }
 
-# Band whose fine range centre lies nearest the target
+# Band of the table whose fine range centre lies nearest the target
 proc blocks::nearest {table target} {
     set best 0
     set distance inf
-    for {set band 0} {$band < [blocks::bands]} {incr band} {
+    foreach band [dict keys $table] {
         set centre [expr {([dict get $table $band 0] + [dict get $table $band 127]) / 2}]
         if {abs($centre - $target) < $distance} {
             set best $band
@@ -276,30 +290,42 @@ proc blocks::nearest {table target} {
 
 # Input offset of one phase sampler, clocked through the kit buffer of the
 # detector at 100 MHz. The inputs come through 5 kOhm, about the tap
-# buffer's load resistor, around the taps' common mode, and ramp from -3 mV
-# to +3 mV and back.
+# buffer's load resistor, around the taps' common mode, and ramp from minus
+# the amplitude to plus the amplitude and back. Where the decisions do not
+# turn within a tenth of the ramp, as at ff_cold where they turned over
+# 3.0 mV of a 5.9 mV ramp, the amplitude grows fourfold, up to 48 mV.
 proc blocks::sampler_threshold {common} {
     set vdd [bench::vdd]
     set cycles 40
     set period 10e-9
     set stop [expr {$cycles * $period}]
     set middle [expr {$stop / 2}]
-    set lines [list [bench::preamble] ".include [blocks::stdcells]" \
-        "Vsupply VDD 0 $vdd" \
-        "Vfref fref_source 0 pulse(0 $vdd 1n 100p 100p 4.9n $period)" \
-        "Rfref fref_source fref 50" \
-        "xfref fref 0 0 VDD VDD clock sky130_fd_sc_hd__clkbuf_4" \
-        "Cclock clock 0 30f" \
-        "Vp inp_source 0 pwl(0 [expr {$common - 1.5e-3}] $middle [expr {$common + 1.5e-3}] $stop [expr {$common - 1.5e-3}])" \
-        "Vn inn_source 0 pwl(0 [expr {$common + 1.5e-3}] $middle [expr {$common - 1.5e-3}] $stop [expr {$common + 1.5e-3}])" \
-        "Rp inp_source inp 5k" \
-        "Rn inn_source inn 5k" \
-        "xsampler clock inp inn q VDD 0 phase_sampler" \
-        "Cq q 0 20f"]
-    set wave [bench::transient sampler "sampler threshold" $lines 20e-12 $stop \
-        "v(clock) v(inp_source) v(inn_source) v(q)"]
-    lassign [bench::measure threshold $wave --clock v(clock) --column v(inp_source) \
-        --minus v(inn_source) --output v(q) --clock-level [expr {$vdd / 2}] \
-        --output-level [expr {$vdd / 2}]] volts
-    return $volts
+    set reasons {}
+    foreach amplitude {3e-3 12e-3 48e-3} {
+        set low  [expr {$common - $amplitude / 2}]
+        set high [expr {$common + $amplitude / 2}]
+        set lines [list [bench::preamble] ".include [blocks::stdcells]" \
+            "Vsupply VDD 0 $vdd" \
+            "Vfref fref_source 0 pulse(0 $vdd 1n 100p 100p 4.9n $period)" \
+            "Rfref fref_source fref 50" \
+            "xfref fref 0 0 VDD VDD clock sky130_fd_sc_hd__clkbuf_4" \
+            "Cclock clock 0 30f" \
+            "Vp inp_source 0 pwl(0 $low $middle $high $stop $low)" \
+            "Vn inn_source 0 pwl(0 $high $middle $low $stop $high)" \
+            "Rp inp_source inp 5k" \
+            "Rn inn_source inn 5k" \
+            "xsampler clock inp inn q VDD 0 phase_sampler" \
+            "Cq q 0 20f"]
+        set name sampler_[expr {round($amplitude * 1e3)}]mv
+        set wave [bench::transient $name "sampler threshold, ramp of +-[expr {$amplitude * 1e3}] mV" \
+            $lines 20e-12 $stop "v(clock) v(inp_source) v(inn_source) v(q)"]
+        set arguments [list threshold $wave --clock v(clock) --column v(inp_source) \
+            --minus v(inn_source) --output v(q) --clock-level [expr {$vdd / 2}] \
+            --output-level [expr {$vdd / 2}]]
+        if {![catch {exec python3 [bench::path bench/measure.py] {*}$arguments 2>@1} volts]} {
+            return [string trim $volts]
+        }
+        lappend reasons "+-[expr {$amplitude * 1e3}] mV: $volts"
+    }
+    bench::fail "sampler threshold undecided: [join $reasons {; }]"
 }

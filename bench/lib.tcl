@@ -106,7 +106,9 @@ proc bench::ngspice {deck {log ""}} {
 
 # Runs independent decks side by side, each on one thread, at most jobs at
 # a time, then checks each as bench::ngspice does. Returns their logs.
-proc bench::ngspice_all {decks {jobs 8}} {
+# Sign-off already runs one bench command a core, so two decks at a time
+# keep the processes near the core count and the memory well inside it.
+proc bench::ngspice_all {decks {jobs 2}} {
     variable running
     variable failures
     set waiting $decks
@@ -187,6 +189,30 @@ proc bench::value {log name} {
 
 proc bench::figure {name value} {
     puts "$name = $value"
+}
+
+# Start of a stage of a long bench, or the end of the last with an empty
+# name. Each stage's minutes are a figure, and each start and end is a line
+# of stages.log in the work folder, which make loop shows while the bench
+# runs, because signoff prints a bench's output only when it ends.
+proc bench::stage {name} {
+    variable stage
+    set now [clock seconds]
+    set lines {}
+    if {[info exists stage]} {
+        lassign $stage previous started
+        set minutes [format %.1f [expr {($now - $started) / 60.0}]]
+        bench::figure [string map {" " _} $previous]_minutes $minutes
+        lappend lines "[clock format $now -format %H:%M:%S]  $previous ended after $minutes minutes"
+        unset stage
+    }
+    if {$name ne ""} {
+        lappend lines "[clock format $now -format %H:%M:%S]  $name started"
+        set stage [list $name $now]
+    }
+    set channel [open [file join [bench::workdir] stages.log] a]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 # Runs a measurement of measure.py and returns its numbers, one a line

@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] loop_lib.tcl]
 
 set word        [expr {$argc > 0 ? [lindex $argv 0] : 8}]
-set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : 150e-12}]
+set clock_delay [expr {$argc > 1 ? [lindex $argv 1] * 1e-12 : $loop::counter_clock_delay}]
 set detector    [expr {$argc > 2 ? [lindex $argv 2] : "behavioural"}]
 
 # Oscillator model: the band at fine 64 and its gain

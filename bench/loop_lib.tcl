@@ -8,10 +8,11 @@ namespace eval loop {
     variable period          10e-9
     variable edge            100e-12
     variable first_write     4
-    variable settle_gap      5         ;# cycles from the oscillator start to the enable
+    variable settle_gap      5         ;# preset run, oscillator start to the first code write
+    variable start_lead      3         ;# loop runs, oscillator start to the enable
     variable clock_to_output 300e-12   ;# co-simulated logic, as a kit flop
     variable band_bits       6
-    variable counter_clock_delay 150e-12   ;# behavioural counter clock behind tap 0
+    variable counter_clock_delay 30e-12    ;# behavioural retiming edge near code 4.3
 }
 
 # -----------------------------------------------------------------------------
@@ -25,11 +26,31 @@ proc loop::writes {word band fine gain {test 0x09}} {
     return [list [list 1 $word] [list 3 $band] [list 4 $fine] [list 5 $gain] [list 6 $test]]
 }
 
-# Cycle after the oscillator start at which the loop may be enabled
+# Cycle after the oscillator start at which the preset run writes its first code
 proc loop::ready_cycle {writes} {
     variable first_write
     variable settle_gap
     return [expr {$first_write + [llength $writes] + $settle_gap}]
+}
+
+# Register table of a loop run. The preset writes hold the oscillator off,
+# because the ring costs most of the run's time and is not needed while the
+# logic divides its coefficients. The division starts at the gain write and
+# ends divide_cycles later; the oscillator starts start_lead cycles before
+# that and the enable follows start_lead cycles after the oscillator. The
+# sequencer enters the loop state start_lead cycles after the enable write,
+# with one waiting and one aligning cycle to come. Returns the table, the
+# cycle of the enable write and the first cycle in the loop state.
+proc loop::run_table {writes divide_cycles} {
+    variable first_write
+    variable start_lead
+    lassign [lindex $writes end] address test
+    if {$address != 6 || !($test & 0x08)} { bench::fail "the last preset write must start the oscillator" }
+    set held [lreplace $writes end end [list 6 [expr {$test & ~0x08}]]]
+    set oscillator [expr {$first_write + [llength $writes] + $divide_cycles - $start_lead}]
+    set enable [expr {$oscillator + $start_lead}]
+    set table [loop::register_table $held [list [list $oscillator 6 $test] [list $enable 0 1]]]
+    return [list $table $enable [expr {$enable + $start_lead}]]
 }
 
 # d_source table of rst_n, reg_addr, reg_wdata and reg_we. Every write is set

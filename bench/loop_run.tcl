@@ -16,11 +16,11 @@ set runt_band 0.05
 proc fine_vectors {} { lmap bit {0 1 2 3 4 5 6} {string cat v(fi $bit )} }
 proc settling_fine_vectors {} { lmap bit {0 1 2 3 4 5 6} {string cat v(f $bit )} }
 
-# The nearer of the two bands around the target at fine 64, from the table
+# The band of the table nearest the target at fine 64, and its code there
 proc table_preset {} {
-    global table bands target
+    global table target
     set best {}
-    for {set band 0} {$band < $bands} {incr band} {
+    foreach band [dict keys $table] {
         set distance [expr {abs([dict get $table $band 64] - $target)}]
         if {$best eq "" || $distance < [lindex $best 1]} { set best [list $band $distance] }
     }
@@ -31,9 +31,9 @@ proc table_preset {} {
 
 # One run of the loop deck up to the enable, the loop left off, with the
 # fine code written three times. Returns the three codes and frequencies.
-proc preset_run {band fine} {
-    global dir vdd word table runt_band
-    set writes [loop::writes $word $band $fine [gain_count [blocks::gain $table $band]]]
+proc preset_run {band fine gain} {
+    global dir vdd word runt_band
+    set writes [loop::writes $word $band $fine [gain_count $gain]]
     set ready [loop::ready_cycle $writes]
     set codes [list [expr {$fine - 16}] [expr {$fine + 16}] $fine]
     set later {}
@@ -72,9 +72,10 @@ proc preset_run {band fine} {
 }
 
 lassign [table_preset] band fine
+set gain [blocks::gain $table $band]
 set tries 0
 while 1 {
-    lassign [preset_run $band $fine] codes frequencies
+    lassign [preset_run $band $fine $gain] codes frequencies
     lassign $codes low high centre
     lassign $frequencies f_low f_high f_centre
     set gain [expr {($f_high - $f_low) / ($high - $low)}]
@@ -100,7 +101,9 @@ bench::figure preset_band $band
 bench::figure preset_fine $fine
 bench::figure preset_gain_count $gain_count
 bench::figure gain_mhz_per_lsb [format %.4f [expr {$gain / 1e6}]]
-bench::figure loop_deck_shift_pct [format %.2f [expr {100.0 * ($f_centre / [blocks::parabola $table $band $centre] - 1)}]]
+if {[dict exists $table $band]} {
+    bench::figure loop_deck_shift_pct [format %.2f [expr {100.0 * ($f_centre / [blocks::parabola $table $band $centre] - 1)}]]
+}
 
 # -----------------------------------------------------------------------------
 # Two runs
@@ -113,13 +116,11 @@ bench::figure loop_deck_shift_pct [format %.2f [expr {100.0 * ($f_centre / [bloc
 # transistor run that starts in lock in the tracking gear, holds ten cycles
 # and answers a FREF step of 1.5 UI.
 
-# The enable follows the preset writes at once: the logic first divides its
-# coefficients (DIVIDE_CYCLES), while the oscillator, on since the last
-# write, settles. The loop then runs from about enable + DIVIDE_CYCLES.
+# Both runs hold the oscillator off through the preset writes and the
+# coefficient division, start it a few cycles before the enable, and enter
+# the loop state a few cycles after it (loop::run_table).
 set level [expr {$vdd / 2}]
-set writes [loop::writes $word $band $fine $gain_count]
-set enable [expr {$loop::first_write + [llength $writes]}]
-set looping [expr {$enable + [constant DIVIDE_CYCLES]}]
+set divide [constant DIVIDE_CYCLES]
 
 # Oscillator line of the preset band, from the loop deck's own three points
 set f64 [expr {$f_centre + $gain * (64 - $centre)}]
@@ -128,24 +129,39 @@ set f64 [expr {$f_centre + $gain * (64 - $centre)}]
 # Settling run: behavioural oscillator and dividers, logic co-simulated
 # -----------------------------------------------------------------------------
 
+# The fine preset lies settle_codes below the needed code, and four cycles
+# into the loop FREF moves 1.5 UI early, which reads in full from every lock
+# code. Acquisition, the gear shift and lock then all show.
+bench::stage "settling run"
+set settle_codes 6
+set settle_ui 1.5
+set writes [loop::writes $word $band [expr {$fine - $settle_codes}] $gain_count 0x09]
+lassign [loop::run_table $writes $divide] table enable looping
 set step_cycle [expr {$looping + 4}]
-set cycles 150
+set cycles 160
 set stop [expr {($cycles + 0.9) * $loop::period}]
-bench::write $dir/settling.table [loop::register_table $writes [list [list $enable 0 1]]]
+bench::write $dir/settling.table $table
 set lines [loop::settling_deck "VINTAP loop, settling run, oscillator fitted to the preset run" \
-    $vdd [loop::fref_pwl $cycles $step_cycle [expr {-$start_error * $ui}] $vdd] \
+    $vdd [loop::fref_pwl $cycles $step_cycle [expr {-$settle_ui * $ui}] $vdd] \
     $dir/settling.table $dir/settling.txt \
     "v(fref) v(dco) phase_error v(v_gear) v(v_lock) [settling_fine_vectors]" \
     $stop 200 $f64 $gain $delay $loop::counter_clock_delay]
 bench::ngspice [bench::write $dir/settling.cir [join $lines \n]\n]
 
 set wave $dir/settling.txt
+lassign [bench::measure before-lock $wave --ref v(fref) --column phase_error --lock v(v_lock) \
+    --ref-level $level] settle_peak lock_rise
+if {$settle_peak <= [constant LOCK_WINDOW]} {
+    bench::fail "settling run: the phase error stays within [constant LOCK_WINDOW]/16 UI before lock rises"
+}
 lassign [bench::measure locked $wave --ref v(fref) --lock v(v_lock) --gear v(v_gear) \
     --cycles 20 --ref-level $level] locked first
 lassign [bench::measure wander $wave --ref v(fref) --dco v(dco) --ratio $word --cycles 20 \
     --level $level --ref-level $level --start $first] wander
 lassign [bench::measure code $wave --ref v(fref) --bits {*}[settling_fine_vectors] --start $first \
     --level $level] settled
+bench::figure settle_phase_peak [format %.0f $settle_peak]
+bench::figure settle_lock_cycle [expr {round($lock_rise / $loop::period) - $step_cycle}]
 bench::figure locked_cycles [expr {int($locked)}]
 bench::figure wander_steps $wander
 bench::figure settling_fine [format %.2f $settled]
@@ -160,22 +176,22 @@ bench::figure settling_fine [format %.2f $settled]
 # 1.5 UI moves the code by four and reads in full from every lock code.
 set step_ui 1.5
 set samplers [lmap bit {0 1 2 3 4 5 6 7} {string cat v(ph $bit )}]
+lassign [loop::run_table [loop::writes $word $band $fine $gain_count 0x0B] $divide] table enable looping
 set held_from [expr {$looping + 2}]
 set step_cycle [expr {$held_from + 10}]
 # The logic reads the step three cycles after its FREF edge, and the model
 # is compared over the 20 cycles from there
 set cycles [expr {$step_cycle + 25}]
 set stop [expr {($cycles + 0.9) * $loop::period}]
-set tracking [loop::writes $word $band $fine $gain_count 0x0B]
-bench::write $dir/transistor.table [loop::register_table $tracking [list [list $enable 0 1]]]
+bench::write $dir/transistor.table $table
 set lines [loop::deck "VINTAP loop on transistors from lock" \
     [loop::fref_pwl $cycles $step_cycle [expr {-$step_ui * $ui}] $vdd] \
     $dir/transistor.table $dir/transistor.txt \
     "v(fref) v(clk_out) i(Vsupply) phase_error v(v_gear) v(v_lock) [fine_vectors] $samplers" \
     $stop [expr {$ui / 50}]]
-set started [clock seconds]
+bench::stage "transistor run"
 bench::ngspice [bench::write $dir/transistor.cir [join $lines \n]\n]
-bench::figure transistor_run_minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
+bench::stage "comparison"
 
 # Held cycles: ten reference periods up to just before the step's edge,
 # which comes 1.5 UI early
@@ -210,19 +226,16 @@ bench::figure lock_code_cycles $lock_code_cycles
 # The preset band's row is taken from the loop deck's own three points, so
 # that model and transistors start from the same oscillator, and the model
 # holds the sampler code that the transistors held.
-set rows {}
+set rows [list [join [list $band {*}[lmap code {0 64 127} {expr {$f64 + $gain * ($code - 64)}}] $gain]]]
 foreach line [split [string trim [bench::read $dir/bands.txt]] \n] {
-    if {[string match #* $line]} continue
-    if {[lindex $line 0] == $band} {
-        set line [join [list $band \
-            {*}[lmap code {0 64 127} {expr {$f64 + $gain * ($code - 64)}}] $gain]]
-    }
+    if {[string match #* $line] || [lindex $line 0] == $band} continue
     lappend rows $line
 }
 bench::write $dir/bands_loop.txt [join $rows \n]\n
 set corner [write_corner $dir/corner_loop.json $dir/bands_loop.txt]
 model --step-response $dir/step.txt --word $word --start-error $step_ui --band $band \
-    --fine $fine --gain-count $gain_count --gear tracking --step-cycle 10 --cycles 40 \
+    --fine $fine --gain-count $gain_count --gear tracking \
+    --step-cycle [expr {$step_cycle - $looping - 1}] --cycles 40 \
     --lock-code $lock_code
 lassign [bench::measure model-error $wave --ref v(fref) --phase phase_error \
     --model $dir/step.txt --step [expr {16 * $step_ui}] --cycles 20 --ref-level $level] error

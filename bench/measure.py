@@ -456,6 +456,22 @@ def locked(time, ref, lock, gear, minimum=20, ref_level=0.9, level=0.5):
     return [count, edges[first], edges[-1]]
 
 
+def before_lock(time, ref, value, lock, ref_level=0.9, level=0.5):
+    """Largest magnitude of value at the reference rising edges before lock first rises.
+
+    Returns that peak and the first edge at which lock reads high.
+    """
+    edges = crossings(time, ref, ref_level)
+    need(edges, 2, "reference rising crossings")
+    held = np.interp(edges, time, lock) > level
+    if not np.any(held):
+        raise MeasureError(f"lock never rises over {len(edges)} reference edges")
+    first = int(np.argmax(held))
+    if first == 0:
+        raise MeasureError("lock is already high at the first reference edge")
+    return [float(np.max(np.abs(np.interp(edges[:first], time, value)))), edges[first]]
+
+
 def per_cycle(time, ref, value, ref_level=0.9, later=0.0):
     """Value at every reference rising edge, or later by a fixed time."""
     edges = crossings(time, ref, ref_level) + later
@@ -669,6 +685,13 @@ def parser():
     command.add_argument("--ref-level", type=float, default=0.9)
     command.add_argument("--level", type=float, default=0.5)
 
+    command = wave_command("before-lock")
+    command.add_argument("--ref", required=True)
+    command.add_argument("--column", required=True)
+    command.add_argument("--lock", required=True)
+    command.add_argument("--ref-level", type=float, default=0.9)
+    command.add_argument("--level", type=float, default=0.5)
+
     for name in ("code", "sampler-code"):
         command = wave_command(name)
         command.add_argument("--ref", required=True)
@@ -746,6 +769,9 @@ def run(options):
     if options.command == "locked":
         return locked(time, column(wave, options.ref), column(wave, options.lock),
                       column(wave, options.gear), options.cycles, options.ref_level, options.level)
+    if options.command == "before-lock":
+        return before_lock(time, column(wave, options.ref), column(wave, options.column),
+                           column(wave, options.lock), options.ref_level, options.level)
     if options.command == "code":
         bits = [column(wave, name) for name in options.bits]
         return [code(time, column(wave, options.ref), bits, options.start, options.stop,

@@ -14,8 +14,6 @@ set vdd     [bench::vdd]
 set dir     [bench::workdir]
 set ui      [expr {1.0 / $target}]
 
-# Start error of the loop run in UI; FREF moves earlier by as much
-set start_error 1.0
 
 # -----------------------------------------------------------------------------
 # Package constants
@@ -39,12 +37,24 @@ proc gain_count {hertz} {
 # Blocks
 # -----------------------------------------------------------------------------
 
+bench::stage "block stage"
 set probe [blocks::probe]
-lassign [blocks::band_table [dict get $probe fastest] [dict get $probe slowest]] table places delay
 set bands [blocks::bands]
+set fastest [dict get $probe fastest]
+set slowest [dict get $probe slowest]
+
+# The model's figures need every band. The loop run's model starts at its
+# preset band, so the loop bench measures only the eight bands around the
+# target and leaves the rest of the table out.
+if {$mode eq "model"} {
+    lassign [blocks::band_table $fastest $slowest] table places delay
+} else {
+    set low [expr {max(0, min($bands - 8, [blocks::guess $fastest $slowest $target] - 3))}]
+    lassign [blocks::band_table $fastest $slowest $low [expr {$low + 7}]] table places delay
+}
 
 set rows {}
-for {set band 0} {$band < $bands} {incr band} {
+foreach band [lsort -integer [dict keys $table]] {
     set row [lmap fine {0 64 127} {dict get $table $band $fine}]
     lappend rows "$band [join $row] [blocks::gain $table $band]"
 }
@@ -78,7 +88,7 @@ if {$mode eq "model"} {
 set driver_delay [expr {$delay + $loop::clock_to_output}]
 
 proc write_corner {path bands_file} {
-    global offsets noise probe driver_delay
+    global offsets noise probe driver_delay mode
     set arguments [list $path --corner [bench::corner] --bands $bands_file --offsets {*}$offsets \
         --noise-frequency [dict get $noise frequency_hz] \
         --noise-white [dict get $noise white_hz2_per_hz] \
@@ -86,6 +96,7 @@ proc write_corner {path bands_file} {
         --bias-start [dict get $probe bias_start] \
         --dco-start [dict get $probe dco_start] \
         --driver-delay $driver_delay]
+    if {$mode eq "loop"} { lappend arguments --partial }
     if {[catch {exec python3 [bench::path model/corner.py] {*}$arguments 2>@1} message]} {
         bench::fail "corner file: $message"
     }
@@ -121,9 +132,13 @@ proc model {args} {
 }
 
 if {$mode eq "model"} {
+    bench::stage "model"
     foreach {name value} [model] { bench::figure $name $value }
+    bench::stage ""
     exit 0
 }
 
 # Loop bench
+bench::stage "preset run"
 source [bench::path bench/loop_run.tcl]
+bench::stage ""

@@ -321,3 +321,94 @@ run. They were not part of a review, and each has its failure note.
      - Steps placed from enable + DIVIDE_CYCLES.
      - Loop bench, settling and transistor runs
        (doc/failures/loop-start-after-divide.md).
+   * - B-8
+     - The behavioural detector of the settling run clocked its counter
+       150 ps behind tap 0, which at 800 MHz put the retiming edge at sampler
+       code 4.96, outside the window of codes 3 to 5 in which the logic
+       resolves the count. Started 6 codes off with a FREF step of 1.5 UI,
+       the logic read whole-cycle errors where nothing had moved.
+     - A settling run that misreads its own start.
+     - Behavioural counter clock delay of 30 ps, edge near code 4.3 as on
+       transistors.
+     - Loop bench, settling run at every corner
+       (doc/failures/loop-settling-retime-edge.md).
+
+5. Review after the self-calibrating loop
+=========================================
+
+The self-calibrating loop was reviewed from a whole CI run, the netlists, the
+logic synthesised and powered with OpenSTA, and a separate time-domain model
+of the loop. Eight faults were shown. R4-1 and R4-8 belong to the loop in CI,
+R4-2 to R4-5 must be mended before the DCO is drawn, and R4-6 and R4-7 stay
+open with their attempts recorded until the specification stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The loop bench was held to 10 minutes in sign-off, so no CI run gave
+       a figure for the lock rows. The transistor run spent 28 of its 63
+       cycles in register writes and the coefficient division with the ring
+       running, and sign-off ran up to 65 ngspice processes on 8 cores.
+     - Lock rows never judged in CI.
+     - Ring held off through the writes and the division and started three
+       cycles before the enable; two decks of a bench at a time; the loop
+       bench measures only the eight bands around its target.
+     - The loop rows in the CI run at every corner (README section 2).
+   * - R4-2
+     - A band unit that is off leaves its bottom plate floating, so a band's
+       frequency depends on the codes before it.
+     - Band search and lock on silicon.
+     - Plate bias in the bank, with the buffer and sampler benches repaired.
+     - Open: ``band_cell_plates``. The sampler threshold run now widens its
+       ramp fourfold, up to 48 mV, where the decisions do not turn within a
+       tenth of it, and fails plainly beyond that.
+   * - R4-3
+     - The buffer's duty cycle at ff_cold lies about 2 sigma from 54%.
+     - duty_cycle on silicon and after layout.
+     - Systematic offset removed, slicers enlarged.
+     - Open: ``buffer_margin``.
+   * - R4-4
+     - The logic's 1,167 flip-flops, none gated, take 5.1 to 7.3 mW at tt
+       before the clock tree.
+     - power once the logic is counted.
+     - Clock gating of the registers that hold after the division.
+     - Open: ``logic_power``.
+   * - R4-5
+     - The count settles 4.9 ns after the FREF rise at 256 MHz at ss_hot,
+       against 3.0 ns in the timing check.
+     - Band trials near the low end read a cycle late.
+     - Measured input delay; trials kept above the late-count frequency or
+       read at a later edge.
+     - Open: ``count_arrival``.
+   * - R4-6
+     - The model's jitter at tt is 26.64 ps against 15 ps, set by the ring's
+       flicker term.
+     - jitter at tt.
+     - Lower tail-current sensitivity, quieter bias, sigma-delta on the
+       fine fraction.
+     - Open: ``vintap:spec:jitter``, three attempts in
+       doc/failures/dco-ring-flicker.md.
+   * - R4-7
+     - Bands 0 and 63 drift in opposite directions over temperature, and
+       the fine range misses the drift by 2.35 to 5.89%.
+     - The clock does not hold over temperature.
+     - A band step in lock.
+     - Open: ``vintap:spec:drift_margin``, two bias trials in
+       doc/failures/dco-temperature-drift.md.
+   * - R4-8
+     - The settling run started without a phase error that the logic could
+       read: at sampler code 4 the whole-UI step read as none, and its phase
+       error stayed at +-1/16 UI from the first edge.
+     - lock_tt and lock_corners judged a run with no start error.
+     - Settling run started 6 fine codes low, with a FREF step of 1.5 UI;
+       the bench fails where the phase error never leaves the lock window
+       before lock rises.
+     - Project row loop_settle_error (at least one UI) at every corner.
+

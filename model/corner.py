@@ -6,9 +6,10 @@
 
     corner              name of the corner (tt, ss_hot, ff_cold)
     fref_hz             reference frequency
-    bands_hz            64 rows [f(fine 0), f(fine 64), f(fine 127)], band 0 first
+    bands_hz            64 rows [f(fine 0), f(fine 64), f(fine 127)], band 0 first,
+                        null for a band that was not measured
     gain_hz             64 DCO gains (Hz per fine code) between fine 32 and 96
-                        of each band
+                        of each band, null exactly where bands_hz is null
     sampler_offsets_ui  8 sampler offsets, sampler 0 first: the rising
                         decision of sampler j lies at j/8 + o_j UI after tap 0
                         rises and its falling decision at j/8 + 1/2 - o_j
@@ -22,6 +23,8 @@
                         drivers and DAC, half-way point of the step)
 
 The model bench writes it with write() or the command line of this file.
+Its figures need every band, while the step response of run.py needs only
+the preset band, so the loop bench can measure a few bands around 800 MHz.
 """
 
 import argparse
@@ -92,12 +95,15 @@ class Corner:
 
 def build(name, bands_hz, gain_hz, sampler_offsets_ui, ring_noise, bias_start_s, dco_start_s,
           driver_delay_s, retime_ui=0.0, fref_hz=100e6):
-    """Corner dictionary, checked by reading it back."""
+    """Corner dictionary, checked by reading it back.
+
+    A band row or gain given as None or NaN is written as null.
+    """
     data = {
         "corner":             str(name),
         "fref_hz":            float(fref_hz),
-        "bands_hz":           [[float(value) for value in row] for row in bands_hz],
-        "gain_hz":            [float(value) for value in gain_hz],
+        "bands_hz":           [band_row(row) for row in bands_hz],
+        "gain_hz":            [None if blank(value) else float(value) for value in gain_hz],
         "sampler_offsets_ui": [float(value) for value in sampler_offsets_ui],
         "retime_ui":          float(retime_ui),
         "ring_noise":         {key: float(ring_noise[key]) for key in NOISE_KEYS},
@@ -107,6 +113,16 @@ def build(name, bands_hz, gain_hz, sampler_offsets_ui, ring_noise, bias_start_s,
     }
     parse(data)
     return data
+
+
+def blank(value):
+    return value is None or math.isnan(float(value))
+
+
+def band_row(row):
+    if row is None or all(blank(value) for value in row):
+        return None
+    return [float(value) for value in row]
 
 
 def write(path, data):
@@ -138,14 +154,22 @@ def number(data, key, low=-math.inf, high=math.inf):
     return float(value)
 
 
-def numbers(data, key, shape):
+def numbers(data, key, shape, nullable=False):
+    """Array of the values under key. With nullable set, a null entry of the
+    outer list (a whole row of a table) reads as NaN."""
+    values = data[key]
+    empty = np.zeros(shape[0], dtype=bool)
+    if nullable and isinstance(values, list):
+        empty = np.array([value is None for value in values], dtype=bool)
+        filler = [math.nan] * shape[1] if len(shape) > 1 else math.nan
+        values = [filler if value is None else value for value in values]
     try:
-        array = np.array(data[key], dtype=float)
+        array = np.array(values, dtype=float)
     except (TypeError, ValueError):
         raise CornerError(f"{key} holds something that is not a number")
     if array.shape != shape:
         raise CornerError(f"{key} has shape {array.shape}, needs {shape}")
-    if not np.all(np.isfinite(array)):
+    if not np.all(np.isfinite(array[~empty])):
         raise CornerError(f"{key} holds a value that is not finite")
     return array
 
@@ -158,19 +182,25 @@ def parse(data):
         raise CornerError(f"corner file lacks {', '.join(missing)}")
 
     try:
-        oscillator = Oscillator(numbers(data, "bands_hz", (BANDS, len(TABLE_FINES))))
+        oscillator = Oscillator(numbers(data, "bands_hz", (BANDS, len(TABLE_FINES)), nullable=True))
     except PlantError as error:
         raise CornerError(f"bands_hz: {error}")
-    gain = numbers(data, "gain_hz", (BANDS,))
-    if np.any(gain <= 0):
+    gain = numbers(data, "gain_hz", (BANDS,), nullable=True)
+    stray = np.isnan(gain) == oscillator.measured
+    if np.any(stray):
+        band = int(np.flatnonzero(stray)[0])
+        if oscillator.measured[band]:
+            raise CornerError(f"gain_hz of band {band} is null, but the band was measured")
+        raise CornerError(f"gain_hz of band {band} is given, but its bands_hz row is null")
+    bands = oscillator.bands
+    if np.any(gain[bands] <= 0):
         raise CornerError("gain_hz holds a gain that is not positive")
 
     # gain against the table's own slope, to catch swapped or scaled columns
-    secant = np.array([oscillator.lsb(band) for band in range(BANDS)])
-    ratio = gain / secant
+    ratio = gain[bands] / oscillator.lsb(bands)
     if np.any((ratio < 0.7) | (ratio > 1.4)):
-        band = int(np.flatnonzero((ratio < 0.7) | (ratio > 1.4))[0])
-        raise CornerError(f"gain_hz of band {band} is {ratio[band]:.2f} times the table's slope")
+        index = int(np.flatnonzero((ratio < 0.7) | (ratio > 1.4))[0])
+        raise CornerError(f"gain_hz of band {bands[index]} is {ratio[index]:.2f} times the table's slope")
 
     offsets = numbers(data, "sampler_offsets_ui", (SAMPLERS,))
     if np.any(np.abs(offsets) >= 0.125):
@@ -206,10 +236,12 @@ def read(path):
 # Command line
 # -----------------------------------------------------------------------------
 
-def table_file(path):
+def table_file(path, partial=False):
     """Rows 'band f0 f64 f127 [gain]' in Hz, one band a line, # comments.
 
     A row without a gain takes the slope of its parabola from fine 32 to 96.
+    Every band needs its row unless partial is set. A band left out comes
+    back as a None row and a None gain.
     """
     rows = {}
     for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
@@ -222,16 +254,28 @@ def table_file(path):
             raise CornerError(f"{path}:{number_}: not a band row: {line!r}")
         if len(values) not in (3, 4):
             raise CornerError(f"{path}:{number_}: needs band, three frequencies and a gain")
+        if not all(map(math.isfinite, values)):
+            raise CornerError(f"{path}:{number_}: holds a value that is not finite")
+        if not 0 <= band < BANDS:
+            raise CornerError(f"{path}:{number_}: band {band} outside 0 to {BANDS - 1}")
+        if band in rows:
+            raise CornerError(f"{path}:{number_}: band {band} is listed twice")
         rows[band] = values
-    if sorted(rows) != list(range(BANDS)):
-        raise CornerError(f"{path}: needs one row for each band 0 to {BANDS - 1}")
-    bands = [rows[band][:3] for band in range(BANDS)]
+    if not rows:
+        raise CornerError(f"{path}: holds no band row")
+    if not partial and len(rows) != BANDS:
+        raise CornerError(f"{path}: needs one row for each band 0 to {BANDS - 1}, "
+                          f"or --partial for a subset")
+
+    bands = [rows[band][:3] if band in rows else None for band in range(BANDS)]
     try:
-        oscillator = Oscillator(bands)
+        oscillator = Oscillator([row or [math.nan] * len(TABLE_FINES) for row in bands])
     except PlantError as error:
         raise CornerError(f"{path}: {error}")
-    gains = [rows[band][3] if len(rows[band]) == 4 else
-             (oscillator.at(band, 96) - oscillator.at(band, 32)) / 64 for band in range(BANDS)]
+    gains = [None] * BANDS
+    for band, values in rows.items():
+        gains[band] = values[3] if len(values) == 4 else \
+            (oscillator.at(band, 96) - oscillator.at(band, 32)) / 64
     return bands, gains
 
 
@@ -250,10 +294,12 @@ def main(argv=None):
     parser.add_argument("--dco-start", required=True, type=float, metavar="S")
     parser.add_argument("--driver-delay", required=True, type=float, metavar="S")
     parser.add_argument("--fref", type=float, default=100e6, metavar="HZ")
+    parser.add_argument("--partial", action="store_true",
+                        help="accept a bands file that lists only some bands")
     options = parser.parse_args(argv)
 
     try:
-        bands, gains = table_file(options.bands)
+        bands, gains = table_file(options.bands, options.partial)
         noise = {"frequency_hz": options.noise_frequency, "white_hz2_per_hz": options.noise_white,
                  "flicker_hz3": options.noise_flicker}
         data = build(options.corner, bands, gains, options.offsets, noise, options.bias_start,

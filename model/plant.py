@@ -41,50 +41,82 @@ class Oscillator:
     """Band table of frequencies (Hz) at fine 0, 64 and 127 for every band.
 
     Between those points the frequency follows the parabola through the
-    three of its band.
+    three of its band. A row of NaN marks a band that was not measured, and
+    asking for such a band raises PlantError.
     """
 
     def __init__(self, table):
         table = np.array(table, dtype=float)
         if table.shape != (BANDS, len(TABLE_FINES)):
             raise PlantError(f"band table has shape {table.shape}, needs {BANDS} x {len(TABLE_FINES)}")
-        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+
+        # measured rows
+        blank = np.all(np.isnan(table), axis=1)
+        if np.all(blank):
+            raise PlantError("band table measures no band")
+        partial = np.any(np.isnan(table), axis=1) & ~blank
+        if np.any(partial):
+            band = int(np.flatnonzero(partial)[0])
+            raise PlantError(f"band {band}: row is only partly measured")
+        self.measured = ~blank
+        self.bands = [int(band) for band in np.flatnonzero(self.measured)]
+        self.complete = bool(np.all(self.measured))
+
+        values = table[self.measured]
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise PlantError("band table holds a frequency that is not a positive number")
-        if np.any(np.diff(table, axis=1) <= 0):
-            band = int(np.flatnonzero(np.any(np.diff(table, axis=1) <= 0, axis=1))[0])
+        rising = np.all(np.diff(table, axis=1) > 0, axis=1)
+        if np.any(self.measured & ~rising):
+            band = int(np.flatnonzero(self.measured & ~rising)[0])
             raise PlantError(f"band {band}: frequency does not rise with the fine code")
         self.table = table
-        self.coefficients = np.array([np.polyfit(TABLE_FINES, row, 2) for row in table])
-        self.rows = [tuple(float(value) for value in row) for row in self.coefficients]
+        self.coefficients = np.full(table.shape, np.nan)
+        self.rows = [None] * BANDS
+        for band in self.bands:
+            self.coefficients[band] = np.polyfit(TABLE_FINES, table[band], 2)
+            self.rows[band] = tuple(float(value) for value in self.coefficients[band])
 
         # parabola slope at both ends; a bent table would fold back
-        slope = self.gain(np.arange(BANDS)[:, None], np.array([[0, 127]]))
+        slope = self.gain(np.array(self.bands)[:, None], np.array([[0, 127]]))
         if np.any(slope <= 0):
-            band = int(np.flatnonzero(np.any(slope <= 0, axis=1))[0])
+            band = self.bands[int(np.flatnonzero(np.any(slope <= 0, axis=1))[0])]
             raise PlantError(f"band {band}: interpolated frequency folds back inside 0 to 127")
+
+    def check(self, band):
+        """Band numbers as an integer array, each one in range and measured."""
+        band = np.asarray(band, dtype=int)
+        outside = (band < 0) | (band >= BANDS)
+        if np.any(outside):
+            raise PlantError(f"band {int(band[outside][0])} outside 0 to {BANDS - 1}")
+        missing = ~self.measured[band]
+        if np.any(missing):
+            raise PlantError(f"band {int(band[missing][0])} was not measured")
+        return band
 
     def frequency(self, band, fine):
         """Frequency (Hz) at band and fine; fine may be fractional."""
-        band = np.asarray(band, dtype=int)
+        band = self.check(band)
         fine = np.asarray(fine, dtype=float)
-        if np.any((band < 0) | (band >= BANDS)):
-            raise PlantError(f"band {band} outside 0 to {BANDS - 1}")
         a, b, c = np.moveaxis(self.coefficients[band], -1, 0)
         return (a * fine + b) * fine + c
 
     def at(self, band, fine):
         """frequency() of one band and code as a float, without array overhead."""
-        a, b, c = self.rows[band]
+        row = self.rows[band]
+        if row is None:
+            raise PlantError(f"band {band} was not measured")
+        a, b, c = row
         return (a * fine + b) * fine + c
 
     def gain(self, band, fine):
         """Slope (Hz per fine code) at band and fine."""
-        band = np.asarray(band, dtype=int)
+        band = self.check(band)
         a, b, _ = np.moveaxis(self.coefficients[band], -1, 0)
         return 2 * a * np.asarray(fine, dtype=float) + b
 
     def lsb(self, band):
         """Mean fine step (Hz per code) of a band."""
+        band = self.check(band)
         return (self.table[band, 2] - self.table[band, 0]) / 127.0
 
     def fine_for(self, band, target):
@@ -93,6 +125,7 @@ class Oscillator:
         Outside the band's range the result is extrapolated linearly from the
         nearer end, so its sign tells which way the target lies.
         """
+        band = int(self.check(band))
         low, high = self.table[band, 0], self.table[band, 2]
         if target <= low:
             return (target - low) / self.gain(band, 0)

@@ -22,7 +22,7 @@ import corner as corners                                     # noqa: E402
 import jitter                                                # noqa: E402
 import loop                                                  # noqa: E402
 import package                                               # noqa: E402
-from plant import FINE_CODES, SAMPLERS, Oscillator, Plant, segment  # noqa: E402
+from plant import BANDS, FINE_CODES, SAMPLERS, Oscillator, Plant, PlantError, segment  # noqa: E402
 
 WORDS         = range(4, 9)
 K_NOMINAL     = 0.76e6     # Hz per fine code at 800 MHz, tt, before normalisation
@@ -299,6 +299,10 @@ def step_response(corner, constants, options):
 def figures(corner, constants, jitter_run=True):
     """Every figure of the corner. A run that never settles is counted in
     unsettled_runs and stands at the simulated span, a lower bound."""
+    if not corner.oscillator.complete:
+        raise RunError(f"the model bench needs every band, but the corner file "
+                       f"measured {len(corner.oscillator.bands)} of {BANDS}")
+
     points, systems = {}, {}
     unsettled = 0
     for word in WORDS:
@@ -418,11 +422,17 @@ def main(argv=None):
                 raise RunError("--step-response needs --band, --fine and --gain-count")
             if not 1 <= options.step_cycle < options.cycles:
                 raise RunError("--step-cycle must lie between 1 and --cycles")
+            bands = corner.oscillator.bands
+            if not 0 <= options.band < BANDS:
+                raise RunError(f"--band {options.band} outside 0 to {BANDS - 1}")
+            if options.band not in bands:
+                raise RunError(f"--band {options.band} was not measured in the corner file, "
+                               f"which holds bands {' '.join(map(str, bands))}")
             step_response(corner, constants, options)
         else:
             figures(corner, constants, not options.no_jitter)
     except (package.PackageError, corners.CornerError, loop.LoopError, jitter.JitterError,
-            RunError) as error:
+            PlantError, RunError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -640,6 +640,31 @@ def test_locked_window_missing_flag_fails(tmp_path, capsys):
     fails(capsys, "locked", path, "--ref", "v(fref)", "--lock", "v(v_lock)", "--gear", "v(v_gear)")
 
 
+@pytest.mark.parametrize("early, late", [(24, -9), (-9, 24)])
+def test_before_lock_takes_larger_magnitude(tmp_path, capsys, early, late):
+    # Errors set on the falling edges of cycles 5 and 12, lock from cycle 30;
+    # the 40 after lock must not count
+    def error(cycle):
+        return np.select([cycle >= 30, cycle >= 12, cycle >= 5], [40.0, late, early], 1.0)
+    path = status_file(tmp_path / "w.dat", 30, 30, phase_error=error)
+    assert cli("before-lock", path, "--ref", "v(fref)", "--column", "phase_error",
+               "--lock", "v(v_lock)") == 0
+    peak, rise = numbers(capsys)
+    assert peak == 24
+    assert rise == pytest.approx(30 * 10e-9 + 1.05e-9, abs=0.1e-9)
+
+
+def test_before_lock_fails_without_a_lock_edge(tmp_path, capsys):
+    path = status_file(tmp_path / "w.dat", 70, 10, phase_error=lambda cycle: 0 * cycle + 3)
+    assert "never rises" in fails(capsys, "before-lock", path, "--ref", "v(fref)", "--column",
+                                  "phase_error", "--lock", "v(v_lock)")
+    path = status_file(tmp_path / "a.dat", 0, 10, phase_error=lambda cycle: 0 * cycle + 3)
+    assert "already high" in fails(capsys, "before-lock", path, "--ref", "v(fref)", "--column",
+                                   "phase_error", "--lock", "v(v_lock)")
+    assert "no column" in fails(capsys, "before-lock", path, "--ref", "v(fref)", "--column",
+                                "v(pe)", "--lock", "v(v_lock)")
+
+
 def test_code_mean_in_window(tmp_path, capsys):
     # code 37 up to cycle 39, then 40
     bits = {f"v(fi{j})": (lambda cycle, j=j: 1.8 * ((np.where(cycle < 40, 37, 40) >> j) & 1))

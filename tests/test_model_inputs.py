@@ -17,8 +17,11 @@ sys.path.insert(0, str(ROOT / "model"))
 import corner   # noqa: E402
 import jitter   # noqa: E402
 import package  # noqa: E402
+import plant    # noqa: E402
+import run      # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+KEPT  = range(2, 10)       # bands around 800 MHz in the nominal table
 
 
 # -----------------------------------------------------------------------------
@@ -103,6 +106,128 @@ def test_corner_command_line(tmp_path):
     (tmp_path / "bands.txt").write_text("\n".join(rows[:-1]) + "\n")
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 1 and "each band" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Corner file of some bands
+# -----------------------------------------------------------------------------
+
+def partial(data=None):
+    """Nominal corner dictionary with every band outside KEPT set to null."""
+    data = json.loads(json.dumps(data or corner.nominal()))
+    for band in range(64):
+        if band not in KEPT:
+            data["bands_hz"][band] = None
+            data["gain_hz"][band] = None
+    return data
+
+
+def bands_file(path, data, bands):
+    rows = [f"{band} {' '.join(map(str, data['bands_hz'][band]))} {data['gain_hz'][band]}"
+            for band in bands]
+    path.write_text("# band f0 f64 f127 gain\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_partial_corner_reads_back(tmp_path):
+    full = corner.nominal("tt")
+    bands = [row if band in KEPT else [math.nan] * 3 for band, row in enumerate(full["bands_hz"])]
+    gains = [gain if band in KEPT else math.nan for band, gain in enumerate(full["gain_hz"])]
+    data = corner.build("tt", bands, gains, full["sampler_offsets_ui"], full["ring_noise"],
+                        full["bias_start_s"], full["dco_start_s"], full["driver_delay_s"])
+    assert data == partial(full)
+
+    path = corner.write(tmp_path / "tt.json", data)
+    text = json.loads(path.read_text())
+    assert text == data and text["bands_hz"][20] is None and text["gain_hz"][20] is None
+    read = corner.read(path)
+    assert read.oscillator.bands == list(KEPT) and not read.oscillator.complete
+    assert read.oscillator.frequency(5, [0, 64, 127]) == pytest.approx(full["bands_hz"][5])
+    assert read.gain[5] == pytest.approx(full["gain_hz"][5])
+    with pytest.raises(plant.PlantError, match="band 20 was not measured"):
+        read.oscillator.frequency(20, 64)
+    assert corner.read(corner.write(tmp_path / "full.json", full)).oscillator.complete
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["gain_hz"].__setitem__(5, None), "band 5 is null, but the band was measured"),
+    (lambda d: d["gain_hz"].__setitem__(20, 1e6), "band 20 is given, but its bands_hz row is null"),
+    (lambda d: d["bands_hz"][5].__setitem__(1, None), "not finite"),
+    (lambda d: d["bands_hz"].__setitem__(20, [math.nan] * 3), "not finite"),
+    (lambda d: d["bands_hz"].__setitem__(20, [5e8, 6e8]), "not a number"),
+    (lambda d: d["gain_hz"].__setitem__(5, 2 * d["gain_hz"][5]), "band 5 is 2.00 times"),
+    (lambda d: d["gain_hz"].__setitem__(5, -d["gain_hz"][5]), "not positive"),
+    (lambda d: d.update(bands_hz=[None] * 64, gain_hz=[None] * 64), "measures no band"),
+    (lambda d: d.update(bands_hz=d["bands_hz"][:63]), "shape"),
+])
+def test_garbled_partial_corner_fails(change, message):
+    data = partial()
+    change(data)
+    with pytest.raises(corner.CornerError, match=message):
+        corner.parse(data)
+
+
+def test_partial_corner_command_line(tmp_path):
+    data = corner.nominal()
+    bands = bands_file(tmp_path / "bands.txt", data, KEPT)
+    command = [sys.executable, str(ROOT / "model" / "corner.py"), str(tmp_path / "tt.json"),
+               "--corner", "tt", "--bands", str(bands), "--offsets", *["0"] * 8,
+               "--noise-frequency", "8e8", "--noise-white", "150", "--noise-flicker", "5e7",
+               "--bias-start", "1e-7", "--dco-start", "2e-8", "--driver-delay", "3e-10"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 1 and "each band" in result.stderr
+    assert not (tmp_path / "tt.json").exists()
+
+    subprocess.run([*command, "--partial"], check=True)
+    read = corner.read(tmp_path / "tt.json")
+    assert read.oscillator.bands == list(KEPT)
+    assert read.oscillator.at(5, 64) == pytest.approx(data["bands_hz"][5][1])
+    assert read.gain[KEPT] == pytest.approx(np.array(data["gain_hz"])[KEPT])
+    assert np.all(np.isnan(read.gain[10:]))
+
+
+@pytest.mark.parametrize("numbers, message", [
+    ([5, 6, 6], "band 6 is listed twice"),
+    ([5, 64],   "band 64 outside 0 to 63"),
+    ([5, -1],   "band -1 outside 0 to 63"),
+    ([],        "holds no band row"),
+])
+def test_garbled_partial_bands_file_fails(tmp_path, numbers, message):
+    row = " ".join(map(str, corner.nominal()["bands_hz"][5]))
+    (tmp_path / "bands.txt").write_text("".join(f"{number} {row}\n" for number in numbers))
+    with pytest.raises(corner.CornerError, match=message):
+        corner.table_file(tmp_path / "bands.txt", partial=True)
+
+
+def model(*arguments):
+    return run.main([*arguments, "--package", str(CASES / "model_pkg.sv"),
+                     "--gains", str(CASES / "model_gains.svh")])
+
+
+def test_model_bench_refuses_a_partial_corner(tmp_path, capsys):
+    path = corner.write(tmp_path / "tt.json", partial())
+    assert model("--corner", str(path), "--no-jitter") == 1
+    output = capsys.readouterr()
+    assert "needs every band" in output.err and "measured 8 of 64" in output.err
+    assert output.out == ""
+
+
+def step(out, band=5):
+    return ["--step-response", str(out), "--band", str(band), "--fine", "53",
+            "--gain-count", "93", "--gear", "tracking", "--step-cycle", "10", "--cycles", "40"]
+
+
+def test_step_response_on_a_partial_corner(tmp_path, capsys):
+    # the preset band alone gives the same response as the full table
+    path = corner.write(tmp_path / "tt.json", partial())
+    assert model("--corner", str(path), *step(tmp_path / "partial.txt")) == 0
+    assert model("--nominal", *step(tmp_path / "full.txt")) == 0
+    assert (tmp_path / "partial.txt").read_text() == (tmp_path / "full.txt").read_text()
+    capsys.readouterr()
+
+    assert model("--corner", str(path), *step(tmp_path / "outside.txt", band=20)) == 1
+    assert "--band 20 was not measured" in capsys.readouterr().err
+    assert not (tmp_path / "outside.txt").exists()
 
 
 def test_run_fails_on_a_garbled_corner(tmp_path):

@@ -63,6 +63,59 @@ def test_garbled_table_fails(change):
         plant.Oscillator(table)
 
 
+def partial_table(kept=range(2, 10)):
+    table = plant.nominal_table()
+    blank = np.ones(64, dtype=bool)
+    blank[list(kept)] = False
+    table[blank] = np.nan
+    return table
+
+
+def test_partial_table_keeps_its_measured_bands():
+    full = plant.Oscillator(plant.nominal_table())
+    oscillator = plant.Oscillator(partial_table())
+    assert full.complete and not oscillator.complete
+    assert oscillator.bands == list(range(2, 10))
+    assert oscillator.frequency(5, [0, 64, 127]) == pytest.approx(plant.nominal_table()[5])
+    assert oscillator.at(5, 53.5) == pytest.approx(full.at(5, 53.5), rel=1e-12)
+    assert oscillator.gain(9, 127) == pytest.approx(full.gain(9, 127), rel=1e-12)
+    assert oscillator.lsb(2) == pytest.approx(full.lsb(2), rel=1e-12)
+    assert oscillator.fine_for(5, 800e6) == pytest.approx(full.fine_for(5, 800e6), abs=1e-9)
+    assert oscillator.fine_for(5, 800e6) == pytest.approx(53, abs=1)
+
+
+@pytest.mark.parametrize("ask", [
+    lambda oscillator: oscillator.frequency(20, 64),
+    lambda oscillator: oscillator.frequency([5, 20], 64),
+    lambda oscillator: oscillator.at(20, 64),
+    lambda oscillator: oscillator.gain(20, 64),
+    lambda oscillator: oscillator.lsb(20),
+    lambda oscillator: oscillator.fine_for(20, 800e6),
+])
+def test_unmeasured_band_is_named(ask):
+    with pytest.raises(plant.PlantError, match="band 20 was not measured"):
+        ask(plant.Oscillator(partial_table()))
+
+
+@pytest.mark.parametrize("band, fine, value, message", [
+    (4,  1, np.nan, "band 4: row is only partly measured"),
+    (30, 2, 1e9,    "band 30: row is only partly measured"),
+    (6,  2, 600e6,  "band 6: frequency does not rise"),
+    (7,  0, -1.0,   "not a positive number"),
+    (8,  1, np.inf, "not a positive number"),
+])
+def test_garbled_partial_table_fails(band, fine, value, message):
+    table = partial_table()
+    table[band, fine] = value
+    with pytest.raises(plant.PlantError, match=message):
+        plant.Oscillator(table)
+
+
+def test_table_without_a_measured_band_fails():
+    with pytest.raises(plant.PlantError, match="measures no band"):
+        plant.Oscillator(partial_table(kept=[]))
+
+
 # -----------------------------------------------------------------------------
 # Detector and capture
 # -----------------------------------------------------------------------------
