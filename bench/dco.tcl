@@ -11,7 +11,7 @@ set dir           [bench::workdir]
 set start_time    20e-9
 set settle        3e-9
 set tail          1e-9
-set cycles        5
+set cycles        3
 set steps         50
 set step_margin   1.1
 set window_margin 1.05

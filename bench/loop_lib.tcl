@@ -170,6 +170,13 @@ proc loop::includes {} {
 # ramps up in 2 ns. At ff_cold the operating point of the whole deck at full
 # supply did not converge, and the transient operating point that ngspice
 # fell back to left the oscillator stopped.
+#
+# The relative tolerance is 3e-3, as in the arrival bench. On the transistor
+# run at tt it cut the time from 21.8 to 8.5 minutes. The logic's phase error
+# stayed within one sampler step of the run at 1e-3 (two cycles of 38 one
+# step later), the power was 8.300 mW in both, the spur -41.96 against
+# -42.68 dBc and the wander 0.180 against 0.150 steps, and the preset run's
+# three frequencies moved by 0.02%. The preset and transistor runs share it.
 proc loop::deck {title fref table wave vectors stop step} {
     variable band_bits
     set vdd [bench::vdd]
@@ -212,6 +219,7 @@ proc loop::deck {title fref table wave vectors stop step} {
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
+        "option reltol=3e-3" \
         "tran $step $stop 0 $step" \
         "let phase_error = [loop::phase_error_expression]" \
         "wrdata $wave $vectors" \
