@@ -157,6 +157,9 @@ proc bench::ngspice_check {deck {log ""}} {
         if {[regexp -nocase {measure .* failed|failed to meas|no such vector} $line]} {
             bench::fail "measure failed in $deck: $line"
         }
+        if {[regexp -nocase {unable to open input file|mismatched xspice/co-simulator} $line]} {
+            bench::fail "co-simulation did not start in $deck: $line"
+        }
     }
     return $text
 }

@@ -9,7 +9,8 @@ namespace eval loop {
     variable edge            100e-12
     variable first_write     4
     variable settle_gap      5         ;# preset run, oscillator start to the first code write
-    variable start_lead      3         ;# loop runs, oscillator start to the enable
+    variable warm_up         10        ;# loop runs, oscillator start to the enable
+    variable start_lead      3         ;# loop runs, enable to the loop state
     variable clock_to_output 300e-12   ;# co-simulated logic, as a kit flop
     variable band_bits       6
     variable counter_clock_delay 30e-12    ;# behavioural retiming edge near code 4.3
@@ -35,20 +36,25 @@ proc loop::ready_cycle {writes} {
 
 # Register table of a loop run. The preset writes hold the oscillator off,
 # because the ring costs most of the run's time and is not needed while the
-# logic divides its coefficients. The division starts at the gain write and
-# ends divide_cycles later; the oscillator starts start_lead cycles before
-# that and the enable follows start_lead cycles after the oscillator. The
-# sequencer enters the loop state start_lead cycles after the enable write,
-# with one waiting and one aligning cycle to come. Returns the table, the
-# cycle of the enable write and the first cycle in the loop state.
+# logic divides its coefficients. The enable is written divide_cycles after
+# the last preset write and the oscillator warm_up cycles before it. The
+# division, started by the gain write, then ends about two cycles after the
+# enable, and the sequencer enters the loop state start_lead cycles after the
+# enable write, with one waiting and one aligning cycle to come (cycles 25
+# and 28, read from the status register in a settling deck). The ring's
+# frequency still drifts by about a code over the first ten cycles after its
+# start (doc/failures/loop-preset-warm-up.md), so it gets ten before the
+# enable. Returns the table, the cycle of the enable write and the first
+# cycle in the loop state.
 proc loop::run_table {writes divide_cycles} {
     variable first_write
+    variable warm_up
     variable start_lead
     lassign [lindex $writes end] address test
     if {$address != 6 || !($test & 0x08)} { bench::fail "the last preset write must start the oscillator" }
     set held [lreplace $writes end end [list 6 [expr {$test & ~0x08}]]]
-    set oscillator [expr {$first_write + [llength $writes] + $divide_cycles - $start_lead}]
-    set enable [expr {$oscillator + $start_lead}]
+    set enable [expr {$first_write + [llength $writes] + $divide_cycles}]
+    set oscillator [expr {$enable - $warm_up}]
     set table [loop::register_table $held [list [list $oscillator 6 $test] [list $enable 0 1]]]
     return [list $table $enable [expr {$enable + $start_lead}]]
 }
@@ -120,9 +126,22 @@ proc loop::names {prefix count} {
 
 # Co-simulated logic with its digital ports. The wrapper declares its
 # vectors ascending, so d_cosim takes bit 0 first.
-proc loop::logic_lines {vvp table} {
+#
+# ngspice folds the netlist to lower case, file names in the model lines too,
+# so a run folder with a capital in its path left d_cosim without its image
+# (a warning only) and the run hung or ran with the logic silent. The image
+# is copied next to the register table, where the deck runs, and both are
+# named relative to it in lower case.
+proc loop::logic_lines {table} {
     variable band_bits
     variable clock_to_output
+    set here [file dirname $table]
+    set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
+    if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
+    file copy -force $vvp [file join $here logic.vvp]
+    set table [file tail $table]
+    if {$table ne [string tolower $table]} { bench::fail "register table $table is not in lower case" }
+    set vvp logic.vvp
     set registers [concat rst_n [loop::names a 3] [loop::names w 8] we]
     set din [concat fref_d rst_n [loop::names ph_d 8] [loop::names cnt_d 5] [lrange $registers 1 end]]
     set dout [concat [loop::names b_d $band_bits] [loop::names f_d 7] dco_en_d lock cal_fail \
@@ -180,9 +199,6 @@ proc loop::includes {} {
 proc loop::deck {title fref table wave vectors stop step} {
     variable band_bits
     set vdd [bench::vdd]
-    set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
-    if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
-
     set top [bench::path spice/vintap_analog.spice]
     set bands [lsearch -all -inline -regexp [bench::ports $top vintap_analog] {^bi[0-9]+$}]
     if {[llength $bands] != $band_bits} {
@@ -209,7 +225,7 @@ proc loop::deck {title fref table wave vectors stop step} {
         "acounts \[[loop::names cnt 5]\] \[[loop::names cnt_d 5]\] threshold" \
         ".model threshold adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)" \
         "" \
-        [loop::logic_lines $vvp $table] \
+        [loop::logic_lines $table] \
         "" \
         "* Logic outputs, level only; the kit buffers in the top give the edges" \
         "acodes \[$codes_d\] \[$codes\] level" \
@@ -238,8 +254,6 @@ proc loop::deck {title fref table wave vectors stop step} {
 # the logic's output, as through the kit drivers and the DAC.
 proc loop::settling_deck {title vdd fref table wave vectors stop steps centre gain code_delay \
         clock_delay {detector {}}} {
-    set vvp [bench::path build/rtl/vintap_logic_cosim.vvp]
-    if {![file exists $vvp]} { bench::fail "missing $vvp; run make rtl" }
     set ui [expr {1.0 / $centre}]
     set late [expr {max($code_delay, 1e-12)}]
     set taps [loop::names tapd 8]
@@ -258,7 +272,7 @@ proc loop::settling_deck {title vdd fref table wave vectors stop steps centre ga
         "afref \[fref\] \[fref_d\] threshold" \
         ".model threshold adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)" \
         "" \
-        [loop::logic_lines $vvp $table] \
+        [loop::logic_lines $table] \
         "" \
         "* Fine code through the drivers' delay to the oscillator" \
         {*}[lmap bit {0 1 2 3 4 5 6} {string cat "adelay$bit f_d$bit f_late$bit driver"}] \

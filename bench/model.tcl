@@ -113,10 +113,13 @@ bench::figure sampler_threshold_mv [format %.3f [expr {$threshold * 1e3}]]
 # Model
 # -----------------------------------------------------------------------------
 
-# Every line of the model must be a figure, so nothing it says is lost
+# Every line of the model must be a figure, so nothing it says is lost. One
+# thread, as every run of a bench: threaded BLAS took a third more CPU time
+# for the same figures.
 proc model {args} {
     global corner
-    if {[catch {exec python3 [bench::path model/run.py] --corner $corner {*}$args 2>@1} output]} {
+    if {[catch {exec env OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
+            python3 [bench::path model/run.py] --corner $corner {*}$args 2>@1} output]} {
         bench::fail "model: $output"
     }
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}

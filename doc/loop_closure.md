@@ -73,7 +73,7 @@ specification's two runs at every corner (bench/loop_run.tcl):
 | Run | Deck | Start | Figures |
 |---|---|---|---|
 | preset | whole transistor deck, loop off | codes fine - 16, fine + 16 and fine written in turn | frequency of each code over two whole reference cycles, the needed fine code and the DCO gain |
-| settling | behavioural oscillator of the preset band, its line through fine 64 and gain taken from the preset run, code delay from the block stage, behavioural detector, logic co-simulated | preset band and fine, acquisition gear, FREF step of 1 UI four cycles after the loop starts | cycles locked in the tracking gear (at least 20), wander over the last 20 (lock_tt, lock_corners) |
+| settling | behavioural oscillator of the preset band, its line through fine 64 and gain taken from the preset run, code delay from the block stage, behavioural detector, logic co-simulated | preset band, fine preset 6 codes below the needed code, acquisition gear, FREF step of 1.5 UI four cycles into the loop | largest phase error before lock (loop_settle_error), cycles locked in the tracking gear (at least 20), wander over the last 20 (lock_tt, lock_corners) |
 | transistor | whole transistor deck, logic co-simulated | preset band and fine, tracking gear (test register 0x0B) | over ten cycles held from lock: largest phase error read by the logic, clk_out wander against 8 FREF, reference spur, power, mean fine code (loop_preset), sampler code; then a FREF step of 1.5 UI and the 20 cycles from the logic's reading of it (model_agreement) |
 
 The logic's lock bit needs 32 cycles within 3/16 UI and does not rise in the
@@ -123,3 +123,46 @@ the phase error reads +1/16 UI over the held cycles, +25/16 UI at the step
 and +1/16 UI again 20 cycles later, and the fine code rises by 15 to 21
 codes at the step, the correction of the right sign for an early FREF. The
 model's response differs by at most one sampler step (2/16 UI).
+
+## 6. Loop bench in sign-off
+
+The loop bench now runs whole in sign-off at every corner. In the runs of
+section 5 the transistor run spent 28 of its 63 reference cycles in register
+writes and the coefficient division with the ring running, and sign-off ran
+each bench's decks up to eight at a time beside the other benches, so the
+bench had no room in CI. Four changes bring it in.
+
+| Change | Effect |
+|---|---|
+| The preset writes leave the oscillator off (test register bit 3 clear). A second test write starts it three cycles before the enable, and the enable comes about two cycles before the coefficient division ends (loop::run_table). | ring running from cycle 24 to the end of the transistor run at cycle 66 |
+| The loop bench measures only the eight bands around the target that the probe's period line gives, and the model's corner file leaves the other bands out (`model/corner.py --partial`). The model's step response needs only the preset band. | block stage of one band run, about 2 minutes |
+| The loop decks run at a relative tolerance of 3e-3, as the arrival bench does (comparison in the comment of loop::deck). | transistor run at tt in 8.5 against 21.8 minutes of one thread |
+| A bench runs two decks at a time. | at most about 16 ngspice processes in sign-off |
+
+The cycles of both runs are listed below. The logic reads and writes its
+registers on the FREF falling edge, and the sequencer holds its state in
+the preset mode until the enable.
+
+| Cycle | Event |
+|---|---|
+| 4 to 8 | preset writes: word, band, fine, gain count, test register with the oscillator off |
+| 7 | the gain write starts the coefficient division (16 cycles) |
+| 22 | test register with the oscillator on |
+| 25 | enable |
+| 28 | loop state (ACQUIRE in the settling run, TRACK in the transistor run), waiting cycle |
+| 29 | aligning cycle, R_R set to R_V |
+| 30 to 39 | transistor run: the ten held cycles |
+| 32 | settling run: FREF 1.5 UI early from here |
+| 40 | transistor run: FREF 1.5 UI early from here |
+
+The settling run now starts with a real error. Its fine preset lies 6 codes
+below the code of the preset run, so the behavioural oscillator starts about
+4 MHz slow, and the FREF step of 1.5 UI four cycles into the loop reads in
+full from every lock code. The bench prints the largest phase error that the
+logic read before lock rose (settle_phase_peak) and fails where it never
+left the lock window of 3/16 UI. The project row loop_settle_error holds it
+at one UI or more. A first run of the new start misread whole cycles, because
+the behavioural detector put the retiming edge at code 4.96
+(doc/failures/loop-settling-retime-edge.md), and a shorter warm-up before the
+preset windows read the preset two codes low at tt
+(doc/failures/loop-preset-warm-up.md).
