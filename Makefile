@@ -49,8 +49,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # Logic
 # -----------------------------------------------------------------------------
 
-RTL_SOURCES := rtl/vintap_pkg.sv rtl/vintap_capture.sv rtl/vintap_filter.sv \
-               rtl/vintap_regs.sv rtl/vintap_logic.sv
+RTL_SOURCES := rtl/vintap_pkg.sv rtl/vintap_clock_gate.sv rtl/vintap_capture.sv \
+               rtl/vintap_filter.sv rtl/vintap_regs.sv rtl/vintap_logic.sv
 
 rtl: $(BUILD)/rtl/vintap_logic_cosim.vvp $(BUILD)/rtl/vintap_capture_cosim.vvp
 

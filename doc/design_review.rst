@@ -378,8 +378,12 @@ open with their attempts recorded until the specification stands.
      - The logic's 1,167 flip-flops, none gated, take 5.1 to 7.3 mW at tt
        before the clock tree.
      - power once the logic is counted.
-     - Clock gating of the registers that hold after the division.
-     - Open: ``logic_power``.
+     - Clock gating of the registers that hold after the division: 952 of
+       1,268 flip-flops behind 8 sky130_fd_sc_hd__dlclkp_1 gates, outputs
+       unchanged cycle by cycle.
+     - tests/rtl/gating_test.sv; timing bench, project row logic_power
+       (at most 4 mW, doc/failures/logic-clock-gate-enable.md). The routed
+       figure with the clock tree stays open under ``review_logic_power``.
    * - R4-5
      - The count settles 4.9 ns after the FREF rise at 256 MHz at ss_hot,
        against 3.0 ns in the timing check.

@@ -44,6 +44,7 @@ module vintap_filter
 
   input  logic [7:0]                    gain_count,
   input  logic                          divide,
+  input  logic                          divide_armed,
   output logic                          dividing,
 
   input  logic                          load,
@@ -92,6 +93,7 @@ module vintap_filter
     vintap_divider divider (
       .fref      (fref),
       .rst_n     (rst_n),
+      .armed     (divide_armed),
       .start     (divide),
       .numerator (numerator(c) + NUM_WIDTH'(gain_count >> 1)),
       .divisor   (gain_count),
@@ -368,36 +370,61 @@ module vintap_filter
   end
 
   // ---------------------------------------------------------------------------
-  // Registers
+  // Clock gate of the prepared words
   // ---------------------------------------------------------------------------
+
+  // The multiples, rows and handover words change only in an event cycle
+  // below or in the WORDS_SETTLE cycles after it, so in a steady loop their
+  // clock stops. handover_odd[7] settles last, nine cycles after its
+  // quotient. The enable must settle by the rising edge and so comes from
+  // registers. Alignment and shift_due reach the words within the cycle and
+  // have terms of their own, settle_full standing in for shift_due, while
+  // words_open holds words_settle != 0 a cycle ahead. The steps follow
+  // gear_next, which load sets within the cycle, so they stay on FREF.
+  localparam int WORDS_SETTLE = 9;
+
+  logic       words_event;
+  logic [3:0] words_settle;
+  logic       words_open;
+  logic       words_clock;
+
+  assign words_event = load || divide || dividing || aligning || shift || shift_due;
+
+  vintap_clock_gate words_gate (
+    .clock       (fref),
+    .enable      (words_open || aligning || settle_full),
+    .gated_clock (words_clock)
+  );
 
   always_ff @(negedge fref or negedge rst_n) begin
     if (!rst_n) begin
-      level         <= LEVEL_WIDTH'({7'(FINE_START), 1'b1}) << (COEFF_FRAC - 1);
-      fine          <= 7'(FINE_START);
-      gear          <= 1'b0;
-      shift         <= 1'b0;
-      settle_count  <= '0;
-      settle_full   <= 1'b0;
-      tracking      <= 1'b0;
-      handover      <= '0;
+      words_settle <= 4'(WORDS_SETTLE);
+      words_open   <= 1'b1;
+    end else if (words_event) begin
+      words_settle <= 4'(WORDS_SETTLE);
+      words_open   <= 1'b1;
+    end else if (words_settle != '0) begin
+      words_settle <= words_settle - 4'd1;
+      words_open   <= words_settle != 4'd1;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Prepared words
+  // ---------------------------------------------------------------------------
+
+  always_ff @(negedge words_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      handover  <= '0;
       for (int i = 0; i < 8; i++)
         handover_odd[i] <= '0;
-      integral_low  <= '0;
-      integral_high <= '0;
-      alpha_one     <= '0;
-      alpha_top     <= '0;
+      alpha_one <= '0;
+      alpha_top <= '0;
       for (int i = 0; i < 8; i++) begin
         alpha_multiple[i] <= '0;
         alpha_row[i]      <= '0;
         eta_multiple[i]   <= '0;
       end
-      for (int j = 0; j < 4; j++)
-        base[j] <= '0;
-      base_over     <= '0;
-      base_under    <= '0;
-      step_up       <= '0;
-      step_down     <= '0;
     end else begin
       handover <= fast_minus(fast_sum(rho_acq, alpha_acq << 4), alpha_trk << 4);
       handover_odd[0] <= handover;
@@ -411,12 +438,37 @@ module vintap_filter
       end
       alpha_one <= alpha_multiple[0];
       alpha_top <= alpha_multiple[7];
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
+
+  always_ff @(negedge fref or negedge rst_n) begin
+    if (!rst_n) begin
+      level         <= LEVEL_WIDTH'({7'(FINE_START), 1'b1}) << (COEFF_FRAC - 1);
+      fine          <= 7'(FINE_START);
+      gear          <= 1'b0;
+      shift         <= 1'b0;
+      settle_count  <= '0;
+      settle_full   <= 1'b0;
+      tracking      <= 1'b0;
+      integral_low  <= '0;
+      integral_high <= '0;
+      for (int j = 0; j < 4; j++)
+        base[j] <= '0;
+      base_over     <= '0;
+      base_under    <= '0;
+      step_up       <= '0;
+      step_down     <= '0;
+    end else begin
+      step_up    <= (gear_next ? alpha_trk : alpha_acq) << 8;
+      step_down  <= gear_next ? fast_minus('0, alpha_trk << 8) : fast_minus('0, alpha_acq << 8);
       for (int j = 0; j < 4; j++)
         base[j] <= SUM_BITS'($signed(base_next[j][15:0]));
       base_over  <= over_next;
       base_under <= under_next;
-      step_up    <= (gear_next ? alpha_trk : alpha_acq) << 8;
-      step_down  <= gear_next ? fast_minus('0, alpha_trk << 8) : fast_minus('0, alpha_acq << 8);
 
       integral_low  <= eta_low_next;
       integral_high <= eta_high_next;
@@ -446,12 +498,15 @@ endmodule
 
 // Long division, one quotient bit a cycle. The numerator must be below
 // divisor * 2^16, so the partial remainder starts at numerator >> 16 and
-// stays below the divisor.
+// stays below the divisor. armed must be high in every cycle in which start
+// can be high. It opens the clock gate in place of start, which settles too
+// late for the gate's latch at the rising edge.
 module vintap_divider
   import vintap_pkg::*;
 (
   input  logic                 fref,
   input  logic                 rst_n,
+  input  logic                 armed,
   input  logic                 start,
   input  logic [NUM_WIDTH-1:0] numerator,
   input  logic [7:0]           divisor,
@@ -468,12 +523,20 @@ module vintap_divider
   logic [SUM_BITS:0]     trial;
   logic                  quotient_bit;
 
+  logic                  divider_clock;
+
   assign partial      = {remainder, quotient[15]};
   assign trial        = fast_difference(SUM_BITS'(partial), SUM_BITS'(divisor_held));
   assign quotient_bit = trial[SUM_BITS];
   assign busy         = steps != '0;
 
-  always_ff @(negedge fref or negedge rst_n) begin
+  vintap_clock_gate gate (
+    .clock       (fref),
+    .enable      (armed || busy),
+    .gated_clock (divider_clock)
+  );
+
+  always_ff @(negedge divider_clock or negedge rst_n) begin
     if (!rst_n) begin
       remainder    <= '0;
       divisor_held <= '0;

@@ -240,6 +240,7 @@ module vintap_logic
 
   logic       divide;
   logic       divide_idle;
+  logic       stale;
   logic       dividing;
   logic       shift;
   logic       load;
@@ -251,6 +252,7 @@ module vintap_logic
     .rst_n         (reset_n),
     .gain_count    (gain_count),
     .divide        (divide || divide_idle),
+    .divide_armed  (stale),
     .dividing      (dividing),
     .load          (load),
     .load_gear     (load_gear),
@@ -405,6 +407,7 @@ module vintap_logic
   vintap_divider predictor (
     .fref      (fref),
     .rst_n     (reset_n),
+    .armed     (stale),
     .start     (divide || divide_idle),
     .numerator (NUM_WIDTH'(reach_held) * NUM_WIDTH'(GAIN_FINE_HIGH - GAIN_FINE_LOW) + NUM_WIDTH'(gain_count >> 1)),
     .divisor   (gain_count),
@@ -421,7 +424,6 @@ module vintap_logic
   logic [2:0] trial;
   logic [5:0] search;
   logic       valid;
-  logic       stale;
   logic       dividing_last;
 
   logic [5:0] cycle_next;
@@ -622,6 +624,73 @@ module vintap_logic
              || (looping && load);
 
   // ---------------------------------------------------------------------------
+  // Clock gate of the results
+  // ---------------------------------------------------------------------------
+
+  // Trial and gain results are written only at the cycle counts below and by
+  // a gain write, and hold through the loop. The conditions of each register
+  // stay in its own assignment. The count is compared a cycle ahead, on
+  // cycle_next, so that the enable comes from registers.
+  logic gain_rewrite;
+  logic results_open;
+  logic results_clock;
+
+  assign gain_rewrite = gain_write && gain_written != gain_count
+                     && state != STATE_GAIN && state != STATE_DIVIDE;
+
+  always_ff @(negedge fref or negedge reset_n) begin
+    if (!reset_n)
+      results_open <= 1'b0;
+    else
+      results_open <= cycle_next == 6'(BAND_SETTLE_CYCLES - 1)
+                   || cycle_next == 6'(TRIAL_LAST) || cycle_next == 6'(TRIAL_LAST + 1)
+                   || cycle_next == 6'(GAIN_LAST)  || cycle_next == 6'(GAIN_LAST + 1);
+  end
+
+  vintap_clock_gate results_gate (
+    .clock       (fref),
+    .enable      (results_open || gain_write),
+    .gated_clock (results_clock)
+  );
+
+  always_ff @(negedge results_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      rv_start     <= '0;
+      measure_held <= '0;
+      last_band    <= '0;
+      last_measure <= '0;
+      last_faster  <= 1'b0;
+      gain_low     <= '0;
+      reach_held   <= '0;
+      gain_fit     <= 1'b0;
+      gain_count   <= 8'(GAIN_RESET);
+    end else begin
+      if (cycle_count == 6'(BAND_SETTLE_CYCLES - 1))
+        rv_start <= rv;
+
+      if (cycle_count == 6'(TRIAL_LAST) || cycle_count == 6'(GAIN_LAST))
+        measure_held <= measured;
+
+      if (state == STATE_BAND && cycle_count == 6'(TRIAL_LAST + 1) && trial == 3'd5) begin
+        last_band    <= band;
+        last_measure <= measure_held;
+        last_faster  <= held_faster;
+      end
+
+      if (state == STATE_GAIN && cycle_count == 6'(GAIN_LAST) && trial == 3'd0)
+        gain_low <= measured;
+
+      if (gain_load) begin
+        gain_count <= span_wide[SUM_BITS-1] ? 8'd0 : span_wide[SUM_BITS-2:8] != '0 ? 8'd255 : span_wide[7:0];
+        reach_held <= (MEASURE_BITS+1)'(reach);
+        gain_fit   <= gain_in_bounds && !reach_wide[SUM_BITS-1];
+      end else if (gain_rewrite) begin
+        gain_count <= gain_written;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // Sequencer registers
   // ---------------------------------------------------------------------------
 
@@ -644,16 +713,7 @@ module vintap_logic
       restarts      <= '0;
       rv_last       <= '0;
       rv_before     <= '0;
-      rv_start      <= '0;
       wraps         <= '0;
-      measure_held  <= '0;
-      last_band     <= '0;
-      last_measure  <= '0;
-      last_faster   <= 1'b0;
-      gain_low      <= '0;
-      reach_held    <= '0;
-      gain_fit      <= 1'b0;
-      gain_count    <= 8'(GAIN_RESET);
       valid         <= 1'b0;
       stale         <= 1'b1;
       dividing_last <= 1'b0;
@@ -669,39 +729,17 @@ module vintap_logic
       cal_fail    <= state_next == STATE_FAIL;
       rv_last     <= rv;
 
-      // first capture and wraps of a trial
+      // wraps of a trial
       rv_before <= rv_last;
-      if (cycle_count == 6'(BAND_SETTLE_CYCLES - 1))
-        rv_start <= rv;
       if (cycle_count == 6'(BAND_SETTLE_CYCLES))
         wraps <= '0;
       else
         wraps <= wraps + 5'(wrap_pending);
 
-      // results kept for the decisions
-      if (cycle_count == 6'(TRIAL_LAST) || cycle_count == 6'(GAIN_LAST))
-        measure_held <= measured;
-
-      if (state == STATE_BAND && cycle_count == 6'(TRIAL_LAST + 1) && trial == 3'd5) begin
-        last_band    <= band;
-        last_measure <= measure_held;
-        last_faster  <= held_faster;
-      end
-
-      if (state == STATE_GAIN && cycle_count == 6'(GAIN_LAST) && trial == 3'd0)
-        gain_low <= measured;
-
-      // gain register and coefficient validity
+      // coefficient validity
       dividing_last <= dividing;
       // a gain that changes while a division runs asks for another one
-      if (gain_load) begin
-        gain_count <= span_wide[SUM_BITS-1] ? 8'd0 : span_wide[SUM_BITS-2:8] != '0 ? 8'd255 : span_wide[7:0];
-        reach_held <= (MEASURE_BITS+1)'(reach);
-        gain_fit   <= gain_in_bounds && !reach_wide[SUM_BITS-1];
-        valid      <= 1'b0;
-        stale      <= 1'b1;
-      end else if (gain_write && gain_written != gain_count && state != STATE_GAIN && state != STATE_DIVIDE) begin
-        gain_count <= gain_written;
+      if (gain_load || gain_rewrite) begin
         valid      <= 1'b0;
         stale      <= 1'b1;
       end else if (divide || divide_idle) begin

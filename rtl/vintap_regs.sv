@@ -66,62 +66,68 @@ module vintap_regs
     end
   end
 
+  // Pulses clear themselves in the cycle after a write, so they keep FREF.
   always_ff @(negedge fref or negedge rst_n) begin
     if (!rst_n) begin
+      restart      <= 1'b0;
+      word_changed <= 1'b0;
+      gain_write   <= 1'b0;
+    end else begin
+      restart      <= write && address == ADDR_CONTROL && data[1];
+      word_changed <= write && address == ADDR_WORD && word_legal && data[3:0] != word;
+      gain_write   <= write && address == ADDR_GAIN;
+    end
+  end
+
+  // The settings change only in a write cycle, so only a write cycle clocks
+  // them.
+  logic settings_clock;
+
+  vintap_clock_gate settings_gate (
+    .clock       (fref),
+    .enable      (write),
+    .gated_clock (settings_clock)
+  );
+
+  always_ff @(negedge settings_clock or negedge rst_n) begin
+    if (!rst_n) begin
       enable        <= 1'b0;
-      restart       <= 1'b0;
       word          <= 4'(WORD_RESET);
-      word_changed  <= 1'b0;
       word_error    <= 1'b0;
       band_preset   <= 6'(BAND_START);
       fine_preset   <= 7'(FINE_START);
-      gain_write    <= 1'b0;
       gain_preset   <= 8'(GAIN_RESET);
       preset_mode   <= 1'b0;
       start_track   <= 1'b0;
       hold_gear     <= 1'b0;
       oscillator_on <= 1'b0;
-    end else begin
-      restart      <= 1'b0;
-      word_changed <= 1'b0;
-      gain_write   <= 1'b0;
+    end else if (write) begin
+      case (address)
+        ADDR_CONTROL: enable <= data[0];
 
-      if (write) begin
-        case (address)
-          ADDR_CONTROL: begin
-            enable  <= data[0];
-            restart <= data[1];
+        // a refused word leaves N and the loop alone
+        ADDR_WORD: begin
+          if (word_legal) begin
+            word       <= data[3:0];
+            word_error <= 1'b0;
+          end else begin
+            word_error <= 1'b1;
           end
+        end
 
-          // a refused word leaves N and the loop alone
-          ADDR_WORD: begin
-            if (word_legal) begin
-              word         <= data[3:0];
-              word_changed <= data[3:0] != word;
-              word_error   <= 1'b0;
-            end else begin
-              word_error   <= 1'b1;
-            end
-          end
+        ADDR_BAND: band_preset <= data[5:0];
+        ADDR_FINE: fine_preset <= data[6:0];
+        ADDR_GAIN: gain_preset <= data;
 
-          ADDR_BAND: band_preset <= data[5:0];
-          ADDR_FINE: fine_preset <= data[6:0];
+        ADDR_TEST: begin
+          preset_mode   <= data[0];
+          start_track   <= data[1];
+          hold_gear     <= data[2];
+          oscillator_on <= data[3];
+        end
 
-          ADDR_GAIN: begin
-            gain_write  <= 1'b1;
-            gain_preset <= data;
-          end
-
-          ADDR_TEST: begin
-            preset_mode   <= data[0];
-            start_track   <= data[1];
-            hold_gear     <= data[2];
-            oscillator_on <= data[3];
-          end
-
-          default: ;
-        endcase
-      end
+        default: ;
+      endcase
     end
   end
 

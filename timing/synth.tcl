@@ -4,8 +4,11 @@
 
 set liberty $::env(TIMING_LIBERTY)
 set netlist $::env(TIMING_NETLIST)
-set sources {vintap_pkg vintap_capture vintap_filter vintap_regs vintap_logic}
+set sources {vintap_pkg vintap_clock_gate vintap_capture vintap_filter vintap_regs vintap_logic}
 
+# The cells come in as black boxes first, so that the clock gate's kit cell
+# resolves. read_slang defines SYNTHESIS, which selects that cell.
+yosys read_liberty -lib $liberty
 yosys read_slang -I rtl --top vintap_logic {*}[lmap name $sources {string cat rtl/ $name .sv}]
 yosys synth -top vintap_logic -flatten -noabc
 yosys dfflibmap -liberty $liberty

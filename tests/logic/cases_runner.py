@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -32,7 +33,23 @@ def sources():
     return files
 
 
-def simulate(build, testcase=None):
+def netlist_sources(netlist, models):
+    """A synthesised netlist and the kit's cell models, all of which must exist."""
+    if not models:
+        raise BenchError("a netlist needs the kit's cell models")
+    files = [Path(netlist), *(Path(model) for model in models)]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}")
+    return files
+
+
+def simulate(build, testcase=None, netlist=None, models=(), activity=None):
+    """Runs the cases on the RTL, or on a netlist with the kit's cell models.
+
+    With an activity file, logic_activity.sv dumps the logic from lock in
+    TRACK onwards.
+    """
     from cocotb_tools.runner import get_runner
 
     rtl = ROOT / "rtl"
@@ -42,19 +59,66 @@ def simulate(build, testcase=None):
     xml.unlink(missing_ok=True)
     sys.path.insert(0, str(HERE))
 
+    options = {}
+    if netlist is None:
+        files = sources()
+    else:
+        # The registers of the cell models switch 0.1 ns after their edge.
+        # Behind a clock gate the edge comes a few delta cycles late, and
+        # without the delay such a register would take the new values of
+        # the registers in front of it.
+        files = netlist_sources(netlist, models)
+        options = {"defines": {"FUNCTIONAL": 1, "UNIT_DELAY": "#0.1"}, "timescale": ("1ns", "1ps")}
+
+    plusargs = []
+    if activity is not None:
+        activity.unlink(missing_ok=True)
+        files.append(HERE / "logic_activity.sv")
+        options["build_args"] = ["-s", "logic_activity"]
+        plusargs = [f"+activity_vcd={activity}"]
+        # cocotb turns the dump off with -none, and a later -vcd overrides it
+        os.environ["SIM_CMD_SUFFIX"] = "-vcd"
+
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), includes=[rtl], hdl_toplevel="vintap_logic",
-                     build_dir=build, always=True, log_file=build / "build.log")
+        runner.build(sources=files, includes=[rtl], hdl_toplevel="vintap_logic",
+                     build_dir=build, always=True, log_file=build / "build.log", **options)
         runner.test(test_module="loop_cases", hdl_toplevel="vintap_logic", build_dir=build,
                     test_dir=build, seed=SEED, results_xml=str(xml), testcase=testcase,
                     extra_env={"LOGIC_RESULTS": str(results), "PYTHONDONTWRITEBYTECODE": "1"},
-                    log_file=build / "cases.log")
+                    plusargs=plusargs, log_file=build / "cases.log")
     except RuntimeError as error:
         raise BenchError(f"{error}; see {build}/build.log")
     except SystemExit as stop:
         raise BenchError(f"simulation stopped with {stop.code}; see {build}/cases.log")
+
+    if activity is not None and (not activity.is_file() or activity.stat().st_size == 0):
+        raise BenchError(f"no activity in {activity}: the case never locked in TRACK")
     return xml, results
+
+
+# -----------------------------------------------------------------------------
+# Activity window
+# -----------------------------------------------------------------------------
+
+FEMTOSECONDS = {"s": 10**15, "ms": 10**12, "us": 10**9, "ns": 10**6, "ps": 10**3, "fs": 1}
+
+
+def activity_window(path):
+    """First and last time of a VCD, in ns."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"unreadable activity file {path}: {error}")
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    _, found, body = text.partition("$enddefinitions")
+    if not scale or not found:
+        raise BenchError(f"{path} has no VCD header")
+    times = re.findall(r"^#(\d+)\s*$", body, re.M)
+    if len(times) < 2:
+        raise BenchError(f"{path} holds no time span")
+    unit = int(scale.group(1)) * FEMTOSECONDS[scale.group(2)]
+    return int(times[0]) * unit / 1e6, int(times[-1]) * unit / 1e6
 
 
 # -----------------------------------------------------------------------------
@@ -104,6 +168,10 @@ def main():
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "logic")
     parser.add_argument("--case", help="run one case alone")
     parser.add_argument("--sources", action="store_true", help="print the RTL files in compile order")
+    parser.add_argument("--netlist", type=Path, help="run a synthesised netlist instead of the RTL")
+    parser.add_argument("--models", type=Path, action="append", default=[],
+                        help="cell model file for --netlist, repeated for each file")
+    parser.add_argument("--activity", type=Path, help="VCD of the logic from lock in TRACK onwards")
     options = parser.parse_args()
 
     if options.sources:
@@ -115,8 +183,11 @@ def main():
         return 0
     options.build.mkdir(parents=True, exist_ok=True)
 
+    activity = options.activity.resolve() if options.activity else None
     try:
-        rows = tally(*simulate(options.build.resolve(), options.case))
+        rows = tally(*simulate(options.build.resolve(), options.case, options.netlist,
+                               options.models, activity))
+        window = activity_window(activity) if activity else None
     except BenchError as error:
         print(f"cases_runner.py: {error}", file=sys.stderr)
         return 1
@@ -128,6 +199,9 @@ def main():
             print(f"    {note}")
     print(f"failures = {sum(row[2] for row in rows)}")
     print(f"cases = {len(rows)}")
+    if window:
+        print(f"activity_start_ns = {window[0]:g}")
+        print(f"activity_end_ns = {window[1]:g}")
     return 0
 
 

@@ -88,3 +88,45 @@ def test_sources_missing_fail(tmp_path, monkeypatch, makefile):
     monkeypatch.setattr(runner, "ROOT", tmp_path)
     with pytest.raises(runner.BenchError):
         runner.sources()
+
+
+# -----------------------------------------------------------------------------
+# Activity window
+# -----------------------------------------------------------------------------
+
+VCD_HEADER = "$timescale\n\t{scale}\n$end\n$scope module vintap_logic $end\n$var wire 1 ! fref $end\n" \
+             "$upscope $end\n$enddefinitions $end\n"
+
+
+def test_activity_window_in_ns(tmp_path):
+    vcd = tmp_path / "a.vcd"
+    vcd.write_text(VCD_HEADER.format(scale="1ps") + "#2900000\n$dumpvars\n1!\n$end\n#2905000\n0!\n#4350000\n")
+    assert runner.activity_window(vcd) == (2900.0, 4350.0)
+
+
+def test_activity_window_scaled_unit(tmp_path):
+    vcd = tmp_path / "a.vcd"
+    vcd.write_text(VCD_HEADER.format(scale="10 ns") + "#3\n1!\n#17\n0!\n")
+    assert runner.activity_window(vcd) == (30.0, 170.0)
+
+
+@pytest.mark.parametrize("text", ["", "#100\n#200\n", VCD_HEADER.format(scale="1ps"),
+                                  VCD_HEADER.format(scale="1ps") + "#100\n1!\n",
+                                  VCD_HEADER.format(scale="1 parsec") + "#1\n#2\n"])
+def test_activity_window_garbled_fails(tmp_path, text):
+    vcd = tmp_path / "a.vcd"
+    vcd.write_text(text)
+    with pytest.raises(runner.BenchError):
+        runner.activity_window(vcd)
+
+
+def test_activity_window_missing_fails(tmp_path):
+    with pytest.raises(runner.BenchError):
+        runner.activity_window(tmp_path / "none.vcd")
+
+
+@pytest.mark.parametrize("models", [[], ["gone.v"]])
+def test_netlist_without_models_fails(tmp_path, models):
+    (tmp_path / "net.v").write_text("")
+    with pytest.raises(runner.BenchError):
+        runner.netlist_sources(tmp_path / "net.v", [tmp_path / name for name in models])

@@ -31,6 +31,7 @@ module filter_test;
   vintap_divider divider (
     .fref      (fref),
     .rst_n     (rst_n),
+    .armed     (start),
     .start     (start),
     .numerator (numerator),
     .divisor   (divisor),
@@ -38,14 +39,20 @@ module filter_test;
     .busy      (busy)
   );
 
+  // In the logic, start comes from falling-edge registers, and the divider's
+  // clock gate takes it at the rising edge, so it is set just after a falling
+  // edge here.
   task automatic divide_case(input int value, input int by, input int expected);
-    @(posedge fref);
+    @(negedge fref);
+    #1;
     numerator = NUM_WIDTH'(value);
     divisor   = 8'(by);
     start     = 1'b1;
-    @(posedge fref);
+    @(negedge fref);
+    #1;
     start = 1'b0;
-    repeat (DIVIDE_CYCLES + 1) @(posedge fref);
+    repeat (DIVIDE_CYCLES + 1) @(negedge fref);
+    #1;
     check(!busy && quotient == 16'(expected), $sformatf("%0d / %0d gives %0d (%0d)", value, by, expected, quotient));
   endtask
 

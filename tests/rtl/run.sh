@@ -16,6 +16,7 @@ INCLUDE=${RTL_INCLUDE:-rtl}
 
 RTL=(
     rtl/vintap_pkg.sv
+    rtl/vintap_clock_gate.sv
     rtl/vintap_capture.sv
     rtl/vintap_filter.sv
     rtl/vintap_regs.sv

@@ -129,7 +129,7 @@ The project's own rows are listed below.
 | drift_margin (drift_margin_pct) | at least 0% | -3.73 (missed) | -5.89 (missed) | -2.35 (missed) | drift bench |
 | counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127; ff_cold from the run of c3d1224, because in the CI run it ran out of its 15 minutes beside three loop runs |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
-| timing_setup_slack, timing_hold_slack | at least 0 ns | +0.876, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
+| timing_setup_slack, timing_hold_slack | at least 0 ns | +1.010, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
 | loop_preset (preset_error_codes) | at most 2 codes | 0.60 | 0.70 | 0.60 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
 | loop_held_wander (held_wander_steps) | at most 2 steps | 0.195 | 0.146 | 0.155 | loop bench, transistor run |
@@ -148,7 +148,9 @@ The figures that no row holds are listed below.
 | counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
 | bandwidth spread before / after normalisation | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% | model bench |
 | bias start, DCO start, code delay | 19.52 / 5.92 / 1.799 ns | 23.68 / 8.56 / 2.001 ns | 16.41 / 4.23 / 1.606 ns | model bench |
-| logic cells after synthesis | 11,307 | | | timing bench |
+| logic cells after synthesis | 11,334 | | | timing bench |
+| logic flip-flops, clock gates | 1,268, 8 | | | timing bench |
+| logic power, locked loop in TRACK at N = 8, before the clock tree | 1.978 mW | | | timing bench, OpenSTA at tt_025C_1v80 from the netlist's activity from 2.90 to 4.35 us of the logic bench's cold start |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
 The landing CI of commit f9953e3 passed in 3451 s (58 minutes) on 8 cores.
@@ -179,7 +181,7 @@ The Makefile holds the targets below.
 | `netlists` | xschem netlists of every leaf cell into build/netlist |
 | `rtl` | co-simulation images of the logic into build/rtl |
 | `gains` | refits the loop gains and rewrites rtl/vintap_gains.svh |
-| `timing` | Yosys synthesis and OpenSTA timing of the logic at ss_100C_1v60 and ff_n40C_1v95 |
+| `timing` | Yosys synthesis and OpenSTA timing of the logic at ss_100C_1v60 and ff_n40C_1v95, and its power at tt_025C_1v80 in a locked loop |
 | `test` | unit tests |
 | `loop` | loop bench at tt |
 | `arrival-full` | arrival sweep of two periods in 1/64 steps at every corner |
