@@ -106,9 +106,11 @@ proc bench::ngspice {deck {log ""}} {
 
 # Runs independent decks side by side, each on one thread, at most jobs at
 # a time, then checks each as bench::ngspice does. Returns their logs.
-# Sign-off already runs one bench command a core, so two decks at a time
-# keep the processes near the core count and the memory well inside it.
-proc bench::ngspice_all {decks {jobs 2}} {
+# Sign-off already runs one bench command a core, so its decks run one at a
+# time. With two at a time the CI run held up to 16 ngspice processes on 8
+# cores, and the loop's transistor run took 16.0 minutes of one thread
+# there against 6.6 beside two other runs.
+proc bench::ngspice_all {decks {jobs 1}} {
     variable running
     variable failures
     set waiting $decks

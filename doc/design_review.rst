@@ -357,9 +357,10 @@ open with their attempts recorded until the specification stands.
        cycles in register writes and the coefficient division with the ring
        running, and sign-off ran up to 65 ngspice processes on 8 cores.
      - Lock rows never judged in CI.
-     - Ring held off through the writes and the division and started three
-       cycles before the enable; two decks of a bench at a time; the loop
-       bench measures only the eight bands around its target.
+     - Ring held off through the writes and the division and started ten
+       cycles before the enable; the decks of a bench one at a time; the
+       loop bench measures only the eight bands around its target; the loop
+       decks at a relative tolerance of 3e-3.
      - The loop rows in the CI run at every corner (README section 2).
    * - R4-2
      - A band unit that is off leaves its bottom plate floating, so a band's

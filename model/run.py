@@ -296,14 +296,17 @@ def step_response(corner, constants, options):
 # Figures
 # -----------------------------------------------------------------------------
 
-def figures(corner, constants, jitter_run=True):
-    """Every figure of the corner. A run that never settles is counted in
-    unsettled_runs and stands at the simulated span, a lower bound."""
-    if not corner.oscillator.complete:
-        raise RunError(f"the model bench needs every band, but the corner file "
-                       f"measured {len(corner.oscillator.bands)} of {BANDS}")
+def cold_starts(corner, constants):
+    """Cold start of every word, printing its time and lock point.
 
-    points, systems = {}, {}
+    A start that never settles stands at the simulated span. A start that
+    never locks, as one that ends in FAIL, stands there too, is counted in
+    failed_starts, and the figures that need its lock point leave that word
+    out, so its cold_start figure misses its row rather than ending the run.
+    Returns the lock points, the systems, the failed words and the number of
+    unsettled starts.
+    """
+    points, systems, failed = {}, {}, []
     unsettled = 0
     for word in WORDS:
         system = cold_start(corner, constants, word)
@@ -311,26 +314,46 @@ def figures(corner, constants, jitter_run=True):
         if settled is None:
             unsettled += 1
             settled = COLD_CYCLES
+        try:
+            point = lock_point(system)
+        except RunError:
+            failed.append(word)
+            figure("cold_start_us", COLD_CYCLES / corner.fref * 1e6)
+            continue
         figure("cold_start_us", settled / corner.fref * 1e6)
-        points[word] = lock_point(system)
-        for name, value in zip(("lock_band", "lock_fine", "gain_count"), points[word]):
+        points[word] = point
+        for name, value in zip(("lock_band", "lock_fine", "gain_count"), point):
             figure(name, value, 0)
         systems[word] = system
+    figure("failed_starts", len(failed), 0)
+    return points, systems, failed, unsettled
+
+
+def figures(corner, constants, jitter_run=True):
+    """Every figure of the corner. A run that never settles is counted in
+    unsettled_runs and stands at the simulated span, a lower bound."""
+    if not corner.oscillator.complete:
+        raise RunError(f"the model bench needs every band, but the corner file "
+                       f"measured {len(corner.oscillator.bands)} of {BANDS}")
+
+    points, systems, failed, unsettled = cold_starts(corner, constants)
 
     # relock after a word step from 6 to 8
-    system = systems[6]
-    system.logic.new_word(8)
-    start = system.cycle
-    system.run(COLD_CYCLES, until=lambda state: state.lock and state.lock_count >= 32 and system.cycle - start > 300)
-    record = loop.Record(**{name: values[start:] for name, values in vars(system.record).items()})
-    settled = loop.settled_cycle(record)
+    settled = None
+    if 6 in systems:
+        system = systems[6]
+        system.logic.new_word(8)
+        start = system.cycle
+        system.run(COLD_CYCLES, until=lambda state: state.lock and state.lock_count >= 32 and system.cycle - start > 300)
+        record = loop.Record(**{name: values[start:] for name, values in vars(system.record).items()})
+        settled = loop.settled_cycle(record)
     if settled is None:
         unsettled += 1
         settled = COLD_CYCLES
     figure("relock_us", settled / corner.fref * 1e6)
 
     # bandwidth and peaking, the worse of linear and quantised
-    for word in WORDS:
+    for word in points:
         band, fine, gain_count = points[word]
         coefficients = loop.Coefficients.divided(constants, gain_count)
         k_hz = corner.oscillator.gain(band, fine)
@@ -352,7 +375,7 @@ def figures(corner, constants, jitter_run=True):
 
     # gear shift over three code fractions
     worst = max(gear_shift_steps(corner, constants, points[word], word, fraction)
-                for word in WORDS for fraction in (0.1, 0.5, 0.9))
+                for word in points for fraction in (0.1, 0.5, 0.9))
     figure("gear_shift_steps", worst, 2)
 
     # tracking bandwidth before normalisation over every band that reaches
@@ -375,7 +398,7 @@ def figures(corner, constants, jitter_run=True):
             raw.append(linear_figures(corner, constants, fixed, k_hz, "tracking")[0])
             every.append(linear_figures(corner, constants, measured, k_hz, "tracking")[0])
     kept = []
-    for word in WORDS:
+    for word in points:
         band, fine, gain_count = points[word]
         measured = loop.Coefficients.divided(constants, gain_count)
         kept.append(linear_figures(corner, constants, measured, corner.oscillator.gain(band, fine),
@@ -386,7 +409,7 @@ def figures(corner, constants, jitter_run=True):
     figure("bw_spread_every_band_pct", 100 * max(abs(value / target - 1) for value in every), 1)
 
     figure("unsettled_runs", unsettled, 0)
-    if jitter_run:
+    if jitter_run and JITTER_WORD in points:
         for name, value in jitter_figures(corner, constants, points[JITTER_WORD], JITTER_WORD).items():
             figure(name, value * 1e12, 2)
 

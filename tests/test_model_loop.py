@@ -165,6 +165,20 @@ def test_target_above_every_band_fails(constants):
     assert not system.logic.lock
 
 
+def test_failed_start_misses_its_row(constants, monkeypatch, capsys):
+    # N = 8 lies above every band of the slow corner and ends in FAIL; its
+    # cold start must stand at the simulated span, not end the run
+    slow = scaled(corner.nominal(), 0.75)
+    monkeypatch.setattr(run, "WORDS", (6, 8))
+    points, systems, failed, unsettled = run.cold_starts(slow, constants)
+    lines = capsys.readouterr().out.splitlines()
+    starts = [float(line.split("=")[1]) for line in lines if line.startswith("cold_start_us")]
+    assert failed == [8] and list(points) == [6] and list(systems) == [6]
+    assert starts[0] < 8
+    assert starts[1] == pytest.approx(run.COLD_CYCLES / slow.fref * 1e6)
+    assert "failed_starts = 1" in lines
+
+
 def test_target_below_every_band_fails(constants):
     fast = scaled(corner.nominal(), 1.45)
     system = run.cold_start(fast, constants, 4)

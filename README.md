@@ -51,18 +51,17 @@ Every transistor figure below comes from a schematic run (xschem netlists
 with the kit's junction-area formulas and estimated wire loads, no layout
 yet). Unless a row says otherwise, the run is the bench of
 signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
-through .ci/run in a fresh clone of commit dd590b0 (started 03:11 on
-2026-12-21, called "the CI run" below). Its figures for the benches that
-commit did not change are the same as those of the run of c3d1224. Rows that are not met or have no
+through .ci/run in a fresh clone of commit 4654f1a (started 10:48 on
+2026-12-21, called "the CI run" below). Rows that are not met or have no
 figure are listed in signoff/pending with their reason.
 
 The specification's rows with a figure are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| range_low (f_lowest_mhz) | at most 400 MHz | 191.33 | 138.44 | 277.94 | dco bench, band 63 at fine 0 |
-| range_high (f_highest_mhz) | at least 800 MHz | 1157.92 | 961.70 | 1385.56 | dco bench, band 0 at fine 127 |
-| band_overlap (smallest overlap_pct) | at least 10% | 81.2 | 50.0 | 145.3 | dco bench, 63 adjacent pairs |
+| range_low (f_lowest_mhz) | at most 400 MHz | 191.33 | 138.44 | 277.93 | dco bench, band 63 at fine 0 |
+| range_high (f_highest_mhz) | at least 800 MHz | 1158.22 | 961.36 | 1385.72 | dco bench, band 0 at fine 127 |
+| band_overlap (smallest overlap_pct) | at least 10% | 80.5 | 49.5 | 144.0 | dco bench, 63 adjacent pairs |
 | duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 48.36 to 53.20 | 49.40 to 53.30 | 46.97 to 53.80 | buffer bench |
 | bw_tracking (N = 4 to 8) | 1.5 to 2.5 MHz | 1.595 to 2.226 | 1.770 to 2.226 | 1.698 to 2.180 | model bench |
 | bw_acquisition | 3.75 to 6.25 MHz | 5.120 to 5.449 | 5.227 to 5.337 | 5.227 to 5.337 | model bench |
@@ -72,6 +71,10 @@ The specification's rows with a figure are listed below.
 | cold_start | at most 8 us | 2.22 | 2.22 | 2.22 | model bench |
 | relock | at most 2 us | 1.72 | 1.72 | 1.72 | model bench |
 | jitter | at most 15 ps, tt | 26.64 (missed) | | | model bench |
+| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.124 | 0.475 | 0.327 | loop bench, settling run |
+| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -42.17 | -42.87 | -39.94 | loop bench, transistor run |
+| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.30 | 8.20 (no row) | 8.85 (no row) | loop bench, transistor run |
+| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 8.3 | 8.3 | 8.3 | loop bench, transistor run against the noiseless model |
 | logic_failures, logic_cases | 0, at least 8 | 0, 29 | | | logic bench (cocotb on Icarus around the model) |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
 
@@ -87,76 +90,85 @@ ff_cold, which no row holds. The jitter estimate is dominated by the noise of
 bias_gen on vbn, which modulates every tail current of the ring
 (doc/failures/dco-ring-flicker.md).
 
-The loop bench is held to 10 minutes a corner in signoff/vintap.toml so that
-.ci/run keeps within its time, so in the CI run it gives no figure and every
-loop row is listed in signoff/pending. The bench is the specification's
-two-run method (doc/loop_closure.md section 5): a settling run with a
-behavioural oscillator fitted to the preset run and the logic co-simulated,
-and a transistor run that starts in lock, holds ten cycles and takes a FREF
-step of 1.5 UI. The figures below come from `signoff sim` of the loop bench
-on the sources of commit dd590b0 with a 150-minute bound, one corner a run,
-the three side by side on the 8 cores, where every loop row was met at every
-corner. The model starts at the sampler code that the transistors held (4, 0
-and 4), because a step of a whole UI from codes 3 to 5 reads as none
-(doc/failures/loop-step-whole-ui.md). In each transistor run the logic's
-phase error read +1/16 UI over the held cycles, jumped to +25/16 UI at the
-step and came back to +1/16 UI within 20 cycles, with the fine code raised
-by 15 to 21 codes at the step. The lock bit, which needs 32 cycles within
-3/16 UI, does not rise in these runs.
+The loop bench is the specification's two-run method (doc/loop_closure.md
+sections 5 and 6) and gives its figures in the CI run at every corner. A
+settling run with a behavioural oscillator fitted to the preset run and the
+logic co-simulated starts 6 fine codes below the needed code and takes a
+FREF step of 1.5 UI four cycles into the loop. A transistor run starts in
+lock in the tracking gear, holds ten cycles and takes a FREF step of 1.5 UI.
+The power figure is the analog top's supply alone, because the logic draws
+no current in co-simulation. The logic's own figure of 1.978 mW at tt comes
+from the timing bench before the clock tree, and the routed figure is still
+open (signoff/pending, review_logic_power).
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.416 | 0.208 | 0.142 | settling run |
-| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -42.48 | -43.20 | -41.41 | transistor run |
-| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.30 | 8.20 (no row) | 8.84 (no row) | transistor run |
-| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 8.3 | 8.3 | 8.3 | transistor run against the noiseless model |
+The waveforms of the CI run were read cycle by cycle. In the settling run at
+tt the logic's phase error reads +27/16 UI at the step, falls through the
+acquisition gear, and lock rises at the 74th FREF edge, 43 cycles after the
+step. The gear shifts at the 92nd edge, and from there to the end of the
+run, 68 edges, lock and the tracking gear stay asserted with the phase error
+at +-1/16 UI and the fine code at 94 to 97. ss_hot gives the same picture
+(lock at edge 73, tracking from 91, 69 edges, fine 79 to 82). In the
+transistor runs the phase error reads +1/16 UI over the ten held cycles at
+tt and ss_hot and +1/16 to +3/16 UI at ff_cold, +25/16 UI at the step, and
++1/16 UI again within 22 cycles, with the fine code raised by 15 to 21 codes
+at the step. The lock bit, which needs 32 cycles within 3/16 UI, does not
+rise in the transistor runs, which last 36 cycles from the aligning cycle.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| preset band, fine, gain | 7, 95, 0.7792 MHz | 3, 80, 0.6566 MHz | 13, 73, 0.9216 MHz | preset run |
-| cycles locked in tracking, mean fine code there | 71, 94.87 | 71, 79.94 | 71, 73.26 | settling run |
-| mean fine code over the held cycles | 95.60 | 80.70 | 73.60 | transistor run |
-| sampler code over the held cycles | 4 | 0 | 4 | transistor run |
-| transistor run time | 44.8 min | 36.1 min | 46.9 min | transistor run, one thread each, beside a whole .ci/run |
+| preset band, fine, gain | 7, 95, 0.7767 MHz | 3, 80, 0.6703 MHz | 13, 73, 0.9270 MHz | preset run |
+| largest phase error before lock, lock after the step | 27/16 UI, 43 cycles | 27/16 UI, 42 cycles | 27/16 UI, 43 cycles | settling run |
+| cycles locked in tracking, mean fine code there | 68, 95.13 | 69, 79.93 | 68, 73.15 | settling run |
+| mean fine code over the held cycles | 95.90 | 81.00 | 74.10 | transistor run |
+| sampler code over the held cycles | 4 | 0 | 5 (8 of 10 cycles) | transistor run |
+| block stage, preset run, transistor run | 4.0, 7.2, 16.0 min | 4.4, 6.3, 14.0 min | 2.6, 5.9, 17.3 min | loop bench in the CI run, one thread each beside the other benches |
 
 The project's own rows are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| range_low_margin (f_lowest_mhz) | at most 360 MHz | 191.33 | 138.44 | 277.94 | dco bench |
-| range_high_margin (f_highest_mhz) | at least 880 MHz | 1157.92 | 961.70 | 1385.56 | dco bench |
+| range_low_margin (f_lowest_mhz) | at most 360 MHz | 191.33 | 138.44 | 277.93 | dco bench |
+| range_high_margin (f_highest_mhz) | at least 880 MHz | 1158.22 | 961.36 | 1385.72 | dco bench |
 | band_monotonic (band_order_errors) | 0 | 0 | 0 | 0 | dco bench |
 | drift_margin (drift_margin_pct) | at least 0% | -3.73 (missed) | -5.89 (missed) | -2.35 (missed) | drift bench |
-| counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127; ff_cold from the run of c3d1224, because in the CI run it ran out of its 15 minutes beside three loop runs |
+| counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127 |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
 | timing_setup_slack, timing_hold_slack | at least 0 ns | +1.010, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
-| loop_preset (preset_error_codes) | at most 2 codes | 0.60 | 0.70 | 0.60 | loop bench, transistor run |
-| loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
-| loop_held_wander (held_wander_steps) | at most 2 steps | 0.195 | 0.146 | 0.155 | loop bench, transistor run |
+| logic_power (logic_power_mw) | at most 4 mW | 1.978 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
+| loop_settle_error (settle_phase_peak) | at least 16/16 UI | 27 | 27 | 27 | loop bench, settling run |
+| loop_preset (preset_error_codes) | at most 2 codes | 0.90 | 1.00 | 1.10 | loop bench, transistor run |
+| loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 3 | loop bench, transistor run |
+| loop_held_wander (held_wander_steps) | at most 2 steps | 0.079 | 0.155 | 0.327 | loop bench, transistor run |
+
+The locked loop holds about one fine code above the preset at every corner
+(doc/failures/loop-preset-warm-up.md), and at ff_cold that left the phase
+error at +3/16 UI for two of the ten held cycles, the edge of the lock
+window.
 
 The figures that no row holds are listed below.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| band-0 step | 5.90% | 5.81% | 4.75% | dco bench |
-| coarse step, band 31 to 32 at fine 64 | 2.64% | 2.70% | 2.66% | dco bench |
-| fine range, smallest band | 11.11% | 9.69% | 12.91% | dco bench |
-| fine LSB near 800 MHz | 0.774 MHz | 0.642 MHz | 0.897 MHz | dco bench |
-| dco_core and bias_gen power | 5.156 mW | 5.264 mW | 5.175 mW | dco bench |
+| band-0 step | 5.94% | 5.79% | 4.77% | dco bench |
+| coarse step, band 31 to 32 at fine 64 | 2.64% | 2.65% | 2.65% | dco bench |
+| fine range, smallest band | 11.09% | 9.68% | 12.89% | dco bench |
+| fine LSB near 800 MHz | 0.773 MHz | 0.641 MHz | 0.896 MHz | dco bench |
+| dco_core and bias_gen power | 5.156 mW | 5.265 mW | 5.176 mW | dco bench |
 | fixed-band drift, -40 to 125 C / supply | 6.37% / 5.40% | 7.74% / 7.67% | 5.60% / 3.26% | drift bench |
 | retiming edge in sampler code, N = 4 to 8 | 4.12 to 4.38 | 4.12 to 4.38 | 3.62 to 3.88 | arrival bench |
 | counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
 | bandwidth spread before / after normalisation | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% | model bench |
 | bias start, DCO start, code delay | 19.52 / 5.92 / 1.799 ns | 23.68 / 8.56 / 2.001 ns | 16.41 / 4.23 / 1.606 ns | model bench |
-| logic cells after synthesis | 11,334 | | | timing bench |
-| logic flip-flops, clock gates | 1,268, 8 | | | timing bench |
-| logic power, locked loop in TRACK at N = 8, before the clock tree | 1.978 mW | | | timing bench, OpenSTA at tt_025C_1v80 from the netlist's activity from 2.90 to 4.35 us of the logic bench's cold start |
+| model bench time | 11.4 min | 11.3 min | 12.1 min | model bench in the CI run, beside the other benches |
+| logic cells, flip-flops, clock gates | 11,334, 1,268, 8 | | | timing bench |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
-The landing CI of commit f9953e3 passed in 3451 s (58 minutes) on 8 cores.
-The CI run above took 4770 s (80 minutes) with three loop runs on the same
-cores, and its counter bench at ff_cold ran out of its bound there. The
-specification aims at 30 minutes (signoff/pending, ci_time).
+The dco bench now measures each point over three ring cycles instead of
+five, which changed its figures by at most 0.7 points of overlap and 0.3 MHz
+(`signoff sim` of the dco bench at each corner against the CI run of
+3b1185d).
+
+@CITIME@
 
 ## 3. Use
 
@@ -169,6 +181,12 @@ pinned in requirements.txt.
 |---|---|
 | `bash .ci/run` | installs the packages, runs the tests and the whole sign-off |
 | `make loop` | installs the Python packages, builds netlists and logic, then runs the loop bench at tt (block stage, preset run, settling run, transistor run from lock) |
+
+`make loop` shows each stage of the bench as it starts and ends, and signoff
+prints the figures at the end. At tt it took 10.1 minutes of one thread
+with the loop bench of the two other corners beside it (`signoff sim` of the
+bench on the sources of commit 272d45d): block stage 1.0, preset run 2.1,
+settling run 0.3 and transistor run 6.6 minutes.
 
 The test command is `make test` (pytest for the model, the measurement code,
 the gain fit and the logic bench's runner, and the Icarus tests of the logic).
@@ -205,7 +223,7 @@ stage gave.
 | Fault | Slip | Caught by | Run |
 |---|---|---|---|
 | dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic | caught in the CI run's fault stage |
-| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start: the gain count passes GAIN_COUNT_MAX at N = 7 and 8 and the model's cold start ends in FAIL, so the bench gives no figure | `signoff sim` of the model bench at tt on a patched copy; out of signoff/vintap.toml for CI time (signoff/pending, fault_circuit_model) |
+| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start: the gain count passes GAIN_COUNT_MAX at N = 7 and 8, calibration ends in FAIL, and those cold starts stand at the model's whole span of 20 us | @FAULTRUN@ |
 | logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures | caught in the CI run's fault stage |
 | dac_unit_width | the fine DAC unit drawn at W 0.84 instead of 0.42, twice the fine gain | not caught: `signoff sim` of the model bench at tt on a patched copy met every row (gear_shift 0.99 steps, bw_tracking 2.369 MHz, peaking_tracking 1.10 dB), because the loop measures the gain and normalises its coefficients | a listed miss in signoff/pending (fault_dac_unit_width), not a [[fault]] of signoff/vintap.toml |
 

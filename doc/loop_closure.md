@@ -137,7 +137,7 @@ bench had no room in CI. Four changes bring it in.
 | The preset writes leave the oscillator off (test register bit 3 clear). A second test write starts it ten cycles before the enable, and the enable comes about two cycles before the coefficient division ends (loop::run_table). | ring running from cycle 17 to the end of the transistor run at cycle 66, against the whole run from cycle 10 |
 | The loop bench measures only the eight bands around the target that the probe's period line gives, and the model's corner file leaves the other bands out (`model/corner.py --partial`). The model's step response needs only the preset band. | block stage of one band run, about 2 minutes |
 | The loop decks run at a relative tolerance of 3e-3, as the arrival bench does (comparison in the comment of loop::deck). | transistor run at tt in 8.5 against 21.8 minutes of one thread |
-| A bench runs two decks at a time. | at most about 16 ngspice processes in sign-off |
+| A bench runs its decks one at a time, because sign-off already runs one bench command a core. | at most one ngspice process a core in sign-off |
 
 The cycles of both runs are listed below. The logic reads and writes its
 registers on the FREF falling edge, and the sequencer holds its state in
