@@ -51,8 +51,10 @@ Every transistor figure below comes from a schematic run (xschem netlists
 with the kit's junction-area formulas and estimated wire loads, no layout
 yet). Unless a row says otherwise, the run is the bench of
 signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
-through .ci/run in a fresh clone of commit 4654f1a (started 10:48 on
-2026-12-21, called "the CI run" below). Rows that are not met or have no
+through .ci/run in a fresh clone of commit 3089bd0 (started 11:44 on
+2026-12-21, called "the CI run" below). The CI run of 4654f1a an hour
+earlier gave the same least and greatest figure of every row at every
+corner. Rows that are not met or have no
 figure are listed in signoff/pending with their reason.
 
 The specification's rows with a figure are listed below.
@@ -121,7 +123,7 @@ rise in the transistor runs, which last 36 cycles from the aligning cycle.
 | cycles locked in tracking, mean fine code there | 68, 95.13 | 69, 79.93 | 68, 73.15 | settling run |
 | mean fine code over the held cycles | 95.90 | 81.00 | 74.10 | transistor run |
 | sampler code over the held cycles | 4 | 0 | 5 (8 of 10 cycles) | transistor run |
-| block stage, preset run, transistor run | 4.0, 7.2, 16.0 min | 4.4, 6.3, 14.0 min | 2.6, 5.9, 17.3 min | loop bench in the CI run, one thread each beside the other benches |
+| block stage, preset run, transistor run | 2.5, 7.0, 14.6 min | 2.2, 5.8, 13.9 min | 2.8, 6.7, 14.2 min | loop bench in the CI run, one thread each beside the other benches |
 
 The project's own rows are listed below.
 
@@ -159,7 +161,7 @@ The figures that no row holds are listed below.
 | counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
 | bandwidth spread before / after normalisation | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% | model bench |
 | bias start, DCO start, code delay | 19.52 / 5.92 / 1.799 ns | 23.68 / 8.56 / 2.001 ns | 16.41 / 4.23 / 1.606 ns | model bench |
-| model bench time | 11.4 min | 11.3 min | 12.1 min | model bench in the CI run, beside the other benches |
+| model bench time | 13.2 min | 11.6 min | 12.9 min | model bench in the CI run, beside the other benches |
 | logic cells, flip-flops, clock gates | 11,334, 1,268, 8 | | | timing bench |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
@@ -168,7 +170,16 @@ five, which changed its figures by at most 0.7 points of overlap and 0.3 MHz
 (`signoff sim` of the dco bench at each corner against the CI run of
 3b1185d).
 
-@CITIME@
+The CI run took 3267 s (54.5 minutes) on 8 cores and 16,170 s (270 minutes)
+of CPU time, user and system together: spec stage 2049 s, fault stage
+1118 s with the dac_unit_length fault, whose model reruns have since been
+taken out of the configuration. The committed configuration was not run
+whole. Most of the CPU time is contention among the eight benches that
+signoff runs at once: the loop bench's transistor run takes 6.6 minutes of
+one thread at tt beside two other runs and 14.6 in the CI run. The 200
+CPU-minutes that keep a 2-core machine within CI's 120 minutes and the 30
+minutes that the specification aims at are not met (signoff/pending,
+ci_time).
 
 ## 3. Use
 
@@ -223,7 +234,7 @@ stage gave.
 | Fault | Slip | Caught by | Run |
 |---|---|---|---|
 | dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic | caught in the CI run's fault stage |
-| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start: the gain count passes GAIN_COUNT_MAX at N = 7 and 8, calibration ends in FAIL, and those cold starts stand at the model's whole span of 20 us | @FAULTRUN@ |
+| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start at tt: the gain count passes GAIN_COUNT_MAX at N = 7 and 8, calibration ends in FAIL, and those cold starts stand at the model's whole span of 20 us | caught at tt in the fault stage of the CI run, but at ss_hot the patched bench ended in its ring noise measurement, which signoff takes as an error, so the fault was taken out of signoff/vintap.toml again (signoff/pending, fault_circuit_model) |
 | logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures | caught in the CI run's fault stage |
 | dac_unit_width | the fine DAC unit drawn at W 0.84 instead of 0.42, twice the fine gain | not caught: `signoff sim` of the model bench at tt on a patched copy met every row (gear_shift 0.99 steps, bw_tracking 2.369 MHz, peaking_tracking 1.10 dB), because the loop measures the gain and normalises its coefficients | a listed miss in signoff/pending (fault_dac_unit_width), not a [[fault]] of signoff/vintap.toml |
 

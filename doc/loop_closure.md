@@ -166,3 +166,9 @@ the behavioural detector put the retiming edge at code 4.96
 (doc/failures/loop-settling-retime-edge.md), and a shorter warm-up before the
 preset windows read the preset two codes low at tt
 (doc/failures/loop-preset-warm-up.md).
+
+The figures of the loop bench in the CI run of commit 3089bd0 are listed in
+the README (section 2). Those of the CI run of 4654f1a and of the same bench
+run with `signoff sim` at each corner on the sources of 272d45d were
+identical to them. In the CI run the bench took 22 to 25 minutes a corner
+beside the other benches.

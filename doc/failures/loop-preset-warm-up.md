@@ -27,7 +27,8 @@ cycles after it, and at ss_hot the phase error then sat at +3/16 UI with the
 held mean 1.6 codes above the preset (commit 385e455). The ring now starts
 ten cycles before the enable (loop::warm_up), so the held cycles begin twelve
 cycles after it. In `signoff sim` of the loop bench at the three corners on
-the sources of commit 272d45d, and again in the CI run of 4654f1a, the
+the sources of commit 272d45d, and again in the CI runs of 4654f1a and
+3089bd0, the
 preset errors were 0.90, 1.00 and 1.10 codes and the held phase error 1/16,
 1/16 and 3/16 UI (tt, ss_hot, ff_cold).
 
