@@ -1,0 +1,32 @@
+# Model-row fault counted as an error
+
+## 1. Failure
+
+With tests/faults/dac_unit_length.patch as a [[fault]] of signoff/vintap.toml
+(fails = "spec:cold_start"), the fault stage of two CI runs failed its faults
+check. In the run of 4654f1a the patched model bench exited at every corner,
+and signoff reported that no item of cold_start went from pass to fail
+because 3 of 3 runs gave no value. In the run of 3089bd0 the bench gave
+cold_start 20 us at tt, a miss, but exited at ss_hot, and signoff again took
+the row as an error (1 of 3 runs gave no value).
+
+## 2. Cause
+
+A run without a value is an error in signoff, never a catch. Two things
+ended the patched model bench.
+
+| Run | Where the bench ended |
+|---|---|
+| 4654f1a, every corner | model/run.py raised when the cold start at N = 7 ended in FAIL, because the lock point of that start was read for the bandwidth figures |
+| 3089bd0, ss_hot | ring noise measurement: with four times the fine gain the ring at the nearest band left 0.299 of its cycle without a kick, more than the 0.25 that the fit allows, and the bench stopped there |
+
+## 3. Fix
+
+model/run.py now gives a start that never locks the model's whole span
+(2000 cycles, 20 us), counts it in failed_starts and leaves that word out of
+the figures that need its lock point (tests/test_model_loop.py,
+test_failed_start_misses_its_row). The model figures of the clean design
+were unchanged by it. The ring noise measurement still ends the bench, so
+the fault is not in signoff/vintap.toml (signoff/pending,
+fault_circuit_model). The model bench must give its loop figures where the
+ring noise measurement fails before the fault can stand there.
