@@ -107,9 +107,7 @@ proc bench::ngspice {deck {log ""}} {
 # Runs independent decks side by side, each on one thread, at most jobs at
 # a time, then checks each as bench::ngspice does. Returns their logs.
 # Sign-off already runs one bench command a core, so its decks run one at a
-# time. With two at a time the CI run held up to 16 ngspice processes on 8
-# cores, and the loop's transistor run took 16.0 minutes of one thread
-# there against 6.6 beside two other runs.
+# time and the ngspice processes stay at one a core.
 proc bench::ngspice_all {decks {jobs 1}} {
     variable running
     variable failures

@@ -136,11 +136,11 @@ bench::stage "settling run"
 set settle_codes 6
 set settle_ui 1.5
 set writes [loop::writes $word $band [expr {$fine - $settle_codes}] $gain_count 0x09]
-lassign [loop::run_table $writes $divide] table enable looping
+lassign [loop::run_table $writes $divide] registers enable looping
 set step_cycle [expr {$looping + 4}]
 set cycles 160
 set stop [expr {($cycles + 0.9) * $loop::period}]
-bench::write $dir/settling.table $table
+bench::write $dir/settling.table $registers
 set lines [loop::settling_deck "VINTAP loop, settling run, oscillator fitted to the preset run" \
     $vdd [loop::fref_pwl $cycles $step_cycle [expr {-$settle_ui * $ui}] $vdd] \
     $dir/settling.table $dir/settling.txt \
@@ -176,14 +176,14 @@ bench::figure settling_fine [format %.2f $settled]
 # 1.5 UI moves the code by four and reads in full from every lock code.
 set step_ui 1.5
 set samplers [lmap bit {0 1 2 3 4 5 6 7} {string cat v(ph $bit )}]
-lassign [loop::run_table [loop::writes $word $band $fine $gain_count 0x0B] $divide] table enable looping
+lassign [loop::run_table [loop::writes $word $band $fine $gain_count 0x0B] $divide] registers enable looping
 set held_from [expr {$looping + 2}]
 set step_cycle [expr {$held_from + 10}]
 # The logic reads the step three cycles after its FREF edge, and the model
 # is compared over the 20 cycles from there
 set cycles [expr {$step_cycle + 25}]
 set stop [expr {($cycles + 0.9) * $loop::period}]
-bench::write $dir/transistor.table $table
+bench::write $dir/transistor.table $registers
 set lines [loop::deck "VINTAP loop on transistors from lock" \
     [loop::fref_pwl $cycles $step_cycle [expr {-$step_ui * $ui}] $vdd] \
     $dir/transistor.table $dir/transistor.txt \

@@ -174,10 +174,10 @@ The CI run took 3267 s (54.5 minutes) on 8 cores and 16,170 s (270 minutes)
 of CPU time, user and system together: spec stage 2049 s, fault stage
 1118 s with the dac_unit_length fault, whose model reruns have since been
 taken out of the configuration. The committed configuration was not run
-whole. Most of the CPU time is contention among the eight benches that
-signoff runs at once: the loop bench's transistor run takes 6.6 minutes of
-one thread at tt beside two other runs and 14.6 in the CI run. The 200
-CPU-minutes that keep a 2-core machine within CI's 120 minutes and the 30
+whole. The CPU time of one deck varies widely between runs: the loop bench's
+transistor run at tt took 6.6 minutes of one thread beside two other runs,
+14.6 in the CI run and over 12 alone on the machine, and the cause has not
+been found. The 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes and the 30
 minutes that the specification aims at are not met (signoff/pending,
 ci_time).
 
