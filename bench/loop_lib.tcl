@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval loop {
     variable period          10e-9
+    variable fast_period     2.5e-9    ;# FREF cycles before the oscillator starts
     variable edge            100e-12
     variable first_write     4
     variable settle_gap      5         ;# preset run, oscillator start to the first code write
@@ -46,41 +47,77 @@ proc loop::ready_cycle {writes} {
 # start (doc/failures/loop-preset-warm-up.md), so it gets ten before the
 # enable. Returns the table, the cycle of the enable write and the first
 # cycle in the loop state.
-proc loop::run_table {writes divide_cycles} {
-    variable first_write
-    variable warm_up
+proc loop::run_table {writes divide_cycles {fast 0}} {
     variable start_lead
     lassign [lindex $writes end] address test
     if {$address != 6 || !($test & 0x08)} { bench::fail "the last preset write must start the oscillator" }
     set held [lreplace $writes end end [list 6 [expr {$test & ~0x08}]]]
-    set enable [expr {$first_write + [llength $writes] + $divide_cycles}]
-    set oscillator [expr {$enable - $warm_up}]
-    set table [loop::register_table $held [list [list $oscillator 6 $test] [list $enable 0 1]]]
+    set enable [loop::enable_cycle $writes $divide_cycles]
+    set oscillator [loop::oscillator_cycle $writes $divide_cycles]
+    if {$fast > $oscillator} { bench::fail "fast cycles run past the oscillator start at cycle $oscillator" }
+    set table [loop::register_table $held [list [list $oscillator 6 $test] [list $enable 0 1]] $fast]
     return [list $table $enable [expr {$enable + $start_lead}]]
 }
 
-# d_source table of rst_n, reg_addr, reg_wdata and reg_we. Every write is set
-# up 1 ns after a FREF rising edge and taken on the falling edge. The preset
-# writes start at cycle 4 because the logic releases its reset two falling
-# edges after rst_n rises. Later writes are {cycle address data}.
-proc loop::register_table {writes later} {
-    variable period
+proc loop::enable_cycle {writes divide_cycles} {
     variable first_write
-    set rows [list [loop::register_row 0 0 0 0 0] [loop::register_row [expr {1.2 * $period}] 1 0 0 0]]
+    return [expr {$first_write + [llength $writes] + $divide_cycles}]
+}
+
+proc loop::oscillator_cycle {writes divide_cycles} {
+    variable warm_up
+    return [expr {[loop::enable_cycle $writes $divide_cycles] - $warm_up}]
+}
+
+# Start of FREF cycle k and its length. The first fast cycles, while the
+# ring and its bias are off, run at fast_period: the logic takes its writes
+# and divides its coefficients cycle by cycle whatever the period, and the
+# transistor run spent 0.48 s of one thread a ns there against 0.92 with the
+# ring on (tt, 150 and 300 ns of the transistor deck).
+proc loop::at {cycle {fast 0}} {
+    variable period
+    variable fast_period
+    set quick [expr {min($cycle, $fast)}]
+    return [expr {$quick * $fast_period + ($cycle - $quick) * $period}]
+}
+
+proc loop::length {cycle {fast 0}} {
+    variable period
+    variable fast_period
+    return [expr {$cycle < $fast ? $fast_period : $period}]
+}
+
+# Rising FREF edge of cycle k, a tenth of its length after its start
+proc loop::rise {cycle {fast 0}} {
+    return [expr {[loop::at $cycle $fast] + 0.1 * [loop::length $cycle $fast]}]
+}
+
+# d_source table of rst_n, reg_addr, reg_wdata and reg_we. Every write is set
+# up a tenth of a cycle after a FREF rising edge and taken on the falling
+# edge. The preset writes start at cycle 4 because the logic releases its
+# reset two falling edges after rst_n rises. Later writes are {cycle address
+# data}; the first fast cycles are short (loop::at).
+proc loop::register_table {writes later {fast 0}} {
+    variable first_write
+    set rows [list [loop::register_row 0 0 0 0 0] [loop::register_row [loop::setup 1 $fast] 1 0 0 0]]
     set cycle $first_write
     foreach write $writes {
-        lappend rows [loop::register_row [expr {($cycle + 0.2) * $period}] 1 {*}$write 1]
+        lappend rows [loop::register_row [loop::setup $cycle $fast] 1 {*}$write 1]
         incr cycle
     }
     foreach write $later {
         lassign $write at address data
         if {$at < $cycle} { bench::fail "write at cycle $at overlaps the writes before it" }
-        if {$at > $cycle} { lappend rows [loop::register_row [expr {($cycle + 0.2) * $period}] 1 0 0 0] }
-        lappend rows [loop::register_row [expr {($at + 0.2) * $period}] 1 $address $data 1]
+        if {$at > $cycle} { lappend rows [loop::register_row [loop::setup $cycle $fast] 1 0 0 0] }
+        lappend rows [loop::register_row [loop::setup $at $fast] 1 $address $data 1]
         set cycle [expr {$at + 1}]
     }
-    lappend rows [loop::register_row [expr {($cycle + 0.2) * $period}] 1 0 0 0]
+    lappend rows [loop::register_row [loop::setup $cycle $fast] 1 0 0 0]
     return [join $rows \n]\n
+}
+
+proc loop::setup {cycle fast} {
+    return [expr {[loop::at $cycle $fast] + 0.2 * [loop::length $cycle $fast]}]
 }
 
 proc loop::register_row {time rst_n address data we} {
@@ -97,17 +134,16 @@ proc loop::state {bit} { expr {$bit ? "1s" : "0s"} }
 # Reference
 # -----------------------------------------------------------------------------
 
-# PWL of FREF with rising edges at k*period + 1 ns. From cycle step_cycle on,
-# every edge moves by shift (negative is earlier), which sets the starting
-# phase error.
-proc loop::fref_pwl {cycles step_cycle shift vdd} {
-    variable period
+# PWL of FREF with each rising edge a tenth of its cycle after the cycle's
+# start (loop::rise). From cycle step_cycle on, every edge moves by shift
+# (negative is earlier), which sets the starting phase error.
+proc loop::fref_pwl {cycles step_cycle shift vdd {fast 0}} {
     variable edge
     set points [list 0 0]
     for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
         set moved [expr {$cycle >= $step_cycle ? $shift : 0.0}]
-        set rise [expr {$cycle * $period + 1e-9 + $moved}]
-        set fall [expr {$rise + $period / 2}]
+        set rise [expr {[loop::rise $cycle $fast] + $moved}]
+        set fall [expr {$rise + [loop::length $cycle $fast] / 2}]
         lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge}]] $vdd
         lappend points [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge}]] 0
     }

@@ -35,6 +35,8 @@ proc preset_run {band fine gain} {
     global dir vdd word runt_band
     set writes [loop::writes $word $band $fine [gain_count $gain]]
     set ready [loop::ready_cycle $writes]
+    # fast cycles up to the write that starts the oscillator
+    set fast [expr {$loop::first_write + [llength $writes] - 1}]
     set codes [list [expr {$fine - 16}] [expr {$fine + 16}] $fine]
     set later {}
     set windows {}
@@ -47,16 +49,15 @@ proc preset_run {band fine gain} {
     # below the code that the loop then needed.
     foreach code $codes at [list $ready [expr {$ready + 3}] [expr {$ready + 6}]] {
         lappend later [list $at 4 $code]
-        lappend windows [list [expr {($at + 3) * $loop::period + 1e-9}] \
-            [expr {($at + 5) * $loop::period + 1e-9}]]
+        lappend windows [list [loop::rise [expr {$at + 3}] $fast] [loop::rise [expr {$at + 5}] $fast]]
     }
     set cycles [expr {$ready + 12}]
     set name preset_b${band}_f$fine
-    bench::write $dir/$name.table [loop::register_table $writes $later]
+    bench::write $dir/$name.table [loop::register_table $writes $later $fast]
     set lines [loop::deck "VINTAP loop deck, preset band $band" \
-        [loop::fref_pwl $cycles $cycles 0 $vdd] $dir/$name.table $dir/$name.txt \
+        [loop::fref_pwl $cycles $cycles 0 $vdd $fast] $dir/$name.table $dir/$name.txt \
         "v(fref) v(xtop.tap0) v(xtop.tap4) [fine_vectors]" \
-        [expr {($cycles + 0.2) * $loop::period}] [expr {$loop::period / $word / 50}]]
+        [expr {[loop::at $cycles $fast] + 0.2 * $loop::period}] [expr {$loop::period / $word / 50}]]
     bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
 
     set frequencies {}
@@ -176,16 +177,19 @@ bench::figure settling_fine [format %.2f $settled]
 # 1.5 UI moves the code by four and reads in full from every lock code.
 set step_ui 1.5
 set samplers [lmap bit {0 1 2 3 4 5 6 7} {string cat v(ph $bit )}]
-lassign [loop::run_table [loop::writes $word $band $fine $gain_count 0x0B] $divide] registers enable looping
+# Fast cycles up to the oscillator start (loop::at)
+set writes [loop::writes $word $band $fine $gain_count 0x0B]
+set fast [loop::oscillator_cycle $writes $divide]
+lassign [loop::run_table $writes $divide $fast] registers enable looping
 set held_from [expr {$looping + 2}]
 set step_cycle [expr {$held_from + 10}]
 # The logic reads the step three cycles after its FREF edge, and the model
 # is compared over the 20 cycles from there
 set cycles [expr {$step_cycle + 25}]
-set stop [expr {($cycles + 0.9) * $loop::period}]
+set stop [expr {[loop::at $cycles $fast] + 0.9 * $loop::period}]
 bench::write $dir/transistor.table $registers
 set lines [loop::deck "VINTAP loop on transistors from lock" \
-    [loop::fref_pwl $cycles $step_cycle [expr {-$step_ui * $ui}] $vdd] \
+    [loop::fref_pwl $cycles $step_cycle [expr {-$step_ui * $ui}] $vdd $fast] \
     $dir/transistor.table $dir/transistor.txt \
     "v(fref) v(clk_out) i(Vsupply) phase_error v(v_gear) v(v_lock) [fine_vectors] $samplers" \
     $stop [expr {$ui / 50}]]
@@ -196,8 +200,8 @@ bench::stage "comparison"
 # Held cycles: ten reference periods up to just before the step's edge,
 # which comes 1.5 UI early
 set wave $dir/transistor.txt
-set first [expr {$held_from * $loop::period - $step_ui * $ui}]
-set last [expr {$step_cycle * $loop::period - $step_ui * $ui}]
+set first [expr {[loop::at $held_from $fast] - $step_ui * $ui}]
+set last [expr {[loop::at $step_cycle $fast] - $step_ui * $ui}]
 lassign [bench::measure peak $wave --ref v(fref) --column phase_error --start $first --stop $last \
     --ref-level $level] held_peak
 lassign [bench::measure wander $wave --ref v(fref) --dco v(clk_out) --ratio $word --cycles 10 \

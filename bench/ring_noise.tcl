@@ -95,8 +95,11 @@ proc ring_noise::kick_source {times} {
 }
 
 # Sensitivity curve and bias points of the ring at band and fine; the
-# frequency expected there sizes the step and the kick spacing.
-proc ring_noise::kicked {name band fine frequency} {
+# frequency expected there sizes the step and the kick spacing. This deck
+# holds its codes through 1 kOhm and can run a few % off the band table's
+# frequency, so where the kick phases leave a gap the train is run once
+# more on the ring period that the first one measured.
+proc ring_noise::kicked {name band fine frequency {again 1}} {
     variable spacing
     variable charge
     variable steps
@@ -114,7 +117,16 @@ proc ring_noise::kicked {name band fine frequency} {
     set script [bench::path model/ring_noise.py]
     set vectors [join [ring_noise::vectors] ,]
     if {[catch {exec python3 $script kicks $wave --kicks [join $times ,] --charge $charge \
-            --nodes $vectors --period $period --points $points --out $dir/$name.json 2>@1} result]} {
+            --nodes $vectors --period $period --points $points --out $dir/$name.json 2>@1} \
+            result options]} {
+        set code [dict get $options -errorcode]
+        if {$again && [lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 3
+                && [regexp -line {^ring_period_s = (\S+)$} $result -> measured]
+                && [string is double -strict $measured]} {
+            regexp -line {^ring_noise: (.*)$} $result -> why
+            puts "ring noise, kicks again on the measured period: $why"
+            return [ring_noise::kicked ${name}_again $band $fine [expr {1.0 / $measured}] 0]
+        }
         bench::fail "ring sensitivity: $result"
     }
     return [list $dir/$name.json $result]

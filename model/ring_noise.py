@@ -34,6 +34,14 @@ class NoiseError(Exception):
     pass
 
 
+class KickGapError(NoiseError):
+    """Kick phases that miss part of the cycle; period is the ring's own."""
+
+    def __init__(self, message, period):
+        super().__init__(message)
+        self.period = period
+
+
 # -----------------------------------------------------------------------------
 # Waveforms
 # -----------------------------------------------------------------------------
@@ -170,8 +178,9 @@ def sensitivity(columns, kicks, charge, nodes, period_guess, points):
     coefficients = fourier_fit(phases, steps / charge)
     gap = largest_gap(phases)
     if gap > MAX_GAP:
-        raise NoiseError(f"the kicks leave {gap:.3f} of the cycle unsampled, more than {MAX_GAP}; "
-                         "the ring may be pulled by the kick train")
+        raise KickGapError(f"the kicks leave {gap:.3f} of the cycle unsampled, more than {MAX_GAP}, "
+                           f"with a ring period of {period:.6e} s against {period_guess:.6e} s",
+                           period)
 
     # node lags and voltages on one cycle ahead of the first kick
     start = reference[reference < min(kicks) - 2 * period][-1]
@@ -336,6 +345,11 @@ def main(argv=None):
             print(f"flicker_bound_hz3 = {bound:.6e}")
             print(f"flicker_explained = {explained:.3f}")
             print(f"phase_noise_1mhz_dbc = {phase_noise_dbc(white, flicker, 1e6):.2f}")
+    except KickGapError as error:
+        # exit 3: a second kick train can be timed on this period
+        print(f"ring_noise: {error}", file=sys.stderr)
+        print(f"ring_period_s = {error.period:.6e}")
+        return 3
     except (NoiseError, OSError, ValueError, KeyError) as error:
         print(f"ring_noise: {error}", file=sys.stderr)
         return 1

@@ -129,3 +129,27 @@ def test_largest_gap_wraps_around():
     assert ring_noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
     assert ring_noise.largest_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
     assert ring_noise.largest_gap(np.arange(16) / 16) == pytest.approx(1 / 16)
+
+
+def test_kick_gap_gives_the_ring_period(tmp_path, capsys):
+    # Kicks at one phase of a ring 3.4% slower than the guess; the error
+    # carries the ring's own period and the command exits 3 with it
+    columns, _, period = kicked_ring(lambda x: 1e12 + 0 * x, kicks=16)
+    guess = period / 1.034
+    times = [40e-9 + k * 4 * period for k in range(16)]
+    with pytest.raises(ring_noise.KickGapError) as caught:
+        ring_noise.sensitivity(columns, times, 1e-15, NODES, guess, 8)
+    assert caught.value.period == pytest.approx(period, rel=1e-4)
+
+    wave = tmp_path / "kicks.txt"
+    names = list(columns)
+    rows = np.array([columns[name] for name in names]).T
+    wave.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    code = ring_noise.main(["kicks", str(wave), "--kicks", ",".join(f"{t:.9e}" for t in times),
+                            "--charge", "1e-15", "--nodes", ",".join(NODES), "--period", f"{guess:.9e}",
+                            "--out", str(tmp_path / "isf.json")])
+    assert code == 3
+    printed = capsys.readouterr().out
+    value = float(printed.split("ring_period_s = ")[1].split()[0])
+    assert value == pytest.approx(period, rel=1e-4)
+    assert not (tmp_path / "isf.json").exists()

@@ -26,7 +26,15 @@ model/run.py now gives a start that never locks the model's whole span
 (2000 cycles, 20 us), counts it in failed_starts and leaves that word out of
 the figures that need its lock point (tests/test_model_loop.py,
 test_failed_start_misses_its_row). The model figures of the clean design
-were unchanged by it. The ring noise measurement still ends the bench, so
-the fault is not in signoff/vintap.toml (signoff/pending,
-fault_circuit_model). The model bench must give its loop figures where the
-ring noise measurement fails before the fault can stand there.
+were unchanged by it.
+
+The ring noise deck holds its codes through 1 kOhm, and with the patch it
+ran 3.4% slower than the band table's frequency at the same band and code
+(period 1.312 against 1.268 ns at ss_hot), so kicks timed on the table's
+period drifted into one part of the cycle. model/ring_noise.py now exits 3
+with the period it fitted where the kick phases leave a gap, and
+bench/ring_noise.tcl runs the kick train once more on that period
+(tests/test_model_ring_noise.py, test_kick_gap_gives_the_ring_period). With
+both, the patched model bench at ss_hot gave every figure (signoff sim at
+ss_hot on a patched copy: cold_start 2.22 to 3.14 us, gear_shift 1.46 steps,
+relock 2.56 us), and the fault is a [[fault]] of signoff/vintap.toml again.
