@@ -360,8 +360,11 @@ open with their attempts recorded until the specification stands.
      - Ring held off through the writes and the division and started ten
        cycles before the enable; the decks of a bench one at a time; the
        loop bench measures only the eight bands around its target; the loop
-       decks at a relative tolerance of 3e-3.
-     - The loop rows in the CI run at every corner (README section 2).
+       decks at a relative tolerance of 3e-3; the cycles before the
+       oscillator starts at 2.5 ns.
+     - The loop rows in the CI run at every corner (README section 2). The
+       CI run took 56.6 minutes on 8 cores, but 266 CPU-minutes against 200
+       (open: ``ci_time``).
    * - R4-2
      - A band unit that is off leaves its bottom plate floating, so a band's
        frequency depends on the codes before it.

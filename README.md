@@ -51,10 +51,10 @@ Every transistor figure below comes from a schematic run (xschem netlists
 with the kit's junction-area formulas and estimated wire loads, no layout
 yet). Unless a row says otherwise, the run is the bench of
 signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
-through .ci/run in a fresh clone of commit 3089bd0 (started 11:44 on
-2026-12-21, called "the CI run" below). The CI run of 4654f1a an hour
-earlier gave the same least and greatest figure of every row at every
-corner. Rows that are not met or have no
+through .ci/run in a fresh clone of commit 9d5e320 (started 15:44 on
+2026-12-21, called "the CI run" below). The CI runs of 3089bd0 and 39fac96
+earlier that day gave the same least and greatest figure of every row at
+every corner outside the loop bench, whose decks changed since. Rows that are not met or have no
 figure are listed in signoff/pending with their reason.
 
 The specification's rows with a figure are listed below.
@@ -73,9 +73,9 @@ The specification's rows with a figure are listed below.
 | cold_start | at most 8 us | 2.22 | 2.22 | 2.22 | model bench |
 | relock | at most 2 us | 1.72 | 1.72 | 1.72 | model bench |
 | jitter | at most 15 ps, tt | 26.64 (missed) | | | model bench |
-| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.124 | 0.475 | 0.327 | loop bench, settling run |
-| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -42.17 | -42.87 | -39.94 | loop bench, transistor run |
-| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.30 | 8.20 (no row) | 8.85 (no row) | loop bench, transistor run |
+| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.166 | 0.198 | 0.285 | loop bench, settling run |
+| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -42.25 | -42.90 | -40.54 | loop bench, transistor run |
+| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.30 | 8.20 (no row) | 8.84 (no row) | loop bench, transistor run |
 | model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 8.3 | 8.3 | 8.3 | loop bench, transistor run against the noiseless model |
 | logic_failures, logic_cases | 0, at least 8 | 0, 29 | | | logic bench (cocotb on Icarus around the model) |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
@@ -103,27 +103,28 @@ no current in co-simulation. The logic's own figure of 1.978 mW at tt comes
 from the timing bench before the clock tree, and the routed figure is still
 open (signoff/pending, review_logic_power).
 
-The waveforms of the CI run were read cycle by cycle. In the settling run at
-tt the logic's phase error reads +27/16 UI at the step, falls through the
-acquisition gear, and lock rises at the 74th FREF edge, 43 cycles after the
-step. The gear shifts at the 92nd edge, and from there to the end of the
-run, 68 edges, lock and the tracking gear stay asserted with the phase error
-at +-1/16 UI and the fine code at 94 to 97. ss_hot gives the same picture
-(lock at edge 73, tracking from 91, 69 edges, fine 79 to 82). In the
-transistor runs the phase error reads +1/16 UI over the ten held cycles at
-tt and ss_hot and +1/16 to +3/16 UI at ff_cold, +25/16 UI at the step, and
-+1/16 UI again within 22 cycles, with the fine code raised by 15 to 21 codes
-at the step. The lock bit, which needs 32 cycles within 3/16 UI, does not
-rise in the transistor runs, which last 36 cycles from the aligning cycle.
+The waveforms of the CI run were read at every FREF edge. In the settling run
+at tt the logic's phase error reads +27/16 UI at the step, falls through the
+acquisition gear, and lock rises at the 76th FREF edge, 44 cycles after the
+step. The gear shifts at the 94th edge, and from there to the end of the
+run, 67 edges, lock and the tracking gear stay asserted with the phase error
+at +-1/16 UI and the fine code at 95 to 97. ss_hot and ff_cold give the same
+picture (lock at edges 74 and 75, tracking from 92 and 93 for 69 and 68
+edges, fine 79 to 81 and 72 to 74). In the transistor runs the tracking gear
+is asserted from the 29th edge, the phase error reads +1/16 UI over the ten
+held cycles at every corner, +25/16 UI at the step, and +1/16 UI again within
+22 cycles, with the fine code raised by 15 to 21 codes at the step. The lock
+bit, which needs 32 cycles within 3/16 UI, does not rise in the transistor
+runs, which last 36 cycles from the aligning cycle.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| preset band, fine, gain | 7, 95, 0.7767 MHz | 3, 80, 0.6703 MHz | 13, 73, 0.9270 MHz | preset run |
-| largest phase error before lock, lock after the step | 27/16 UI, 43 cycles | 27/16 UI, 42 cycles | 27/16 UI, 43 cycles | settling run |
-| cycles locked in tracking, mean fine code there | 68, 95.13 | 69, 79.93 | 68, 73.15 | settling run |
-| mean fine code over the held cycles | 95.90 | 81.00 | 74.10 | transistor run |
-| sampler code over the held cycles | 4 | 0 | 5 (8 of 10 cycles) | transistor run |
-| block stage, preset run, transistor run | 2.5, 7.0, 14.6 min | 2.2, 5.8, 13.9 min | 2.8, 6.7, 14.2 min | loop bench in the CI run, one thread each beside the other benches |
+| preset band, fine, gain | 7, 95, 0.7773 MHz | 3, 80, 0.6671 MHz | 13, 73, 0.9226 MHz | preset run |
+| largest phase error before lock, lock after the step | 27/16 UI, 44 cycles | 27/16 UI, 42 cycles | 27/16 UI, 43 cycles | settling run |
+| cycles locked in tracking, mean fine code there | 67, 95.15 | 69, 79.94 | 68, 73.27 | settling run |
+| mean fine code over the held cycles | 95.90 | 81.00 | 73.90 | transistor run |
+| sampler code over the held cycles | 4 | 0 | 5 | transistor run |
+| block stage, preset run, transistor run | 2.2, 5.7, 15.0 min | 2.1, 5.0, 11.4 min | 2.7, 5.5, 16.3 min | loop bench in the CI run, one thread each beside the other benches |
 
 The project's own rows are listed below.
 
@@ -138,14 +139,14 @@ The project's own rows are listed below.
 | timing_setup_slack, timing_hold_slack | at least 0 ns | +1.010, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
 | logic_power (logic_power_mw) | at most 4 mW | 1.978 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
 | loop_settle_error (settle_phase_peak) | at least 16/16 UI | 27 | 27 | 27 | loop bench, settling run |
-| loop_preset (preset_error_codes) | at most 2 codes | 0.90 | 1.00 | 1.10 | loop bench, transistor run |
-| loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 3 | loop bench, transistor run |
-| loop_held_wander (held_wander_steps) | at most 2 steps | 0.079 | 0.155 | 0.327 | loop bench, transistor run |
+| loop_preset (preset_error_codes) | at most 2 codes | 0.90 | 1.00 | 0.90 | loop bench, transistor run |
+| loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
+| loop_held_wander (held_wander_steps) | at most 2 steps | 0.081 | 0.159 | 0.189 | loop bench, transistor run |
 
 The locked loop holds about one fine code above the preset at every corner
-(doc/failures/loop-preset-warm-up.md), and at ff_cold that left the phase
-error at +3/16 UI for two of the ten held cycles, the edge of the lock
-window.
+(doc/failures/loop-preset-warm-up.md). In the CI runs before the loop decks'
+fast cycles that left the phase error at ff_cold at +3/16 UI for two of the
+ten held cycles, the edge of the lock window.
 
 The figures that no row holds are listed below.
 
@@ -161,7 +162,7 @@ The figures that no row holds are listed below.
 | counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
 | bandwidth spread before / after normalisation | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% | model bench |
 | bias start, DCO start, code delay | 19.52 / 5.92 / 1.799 ns | 23.68 / 8.56 / 2.001 ns | 16.41 / 4.23 / 1.606 ns | model bench |
-| model bench time | 13.2 min | 11.6 min | 12.9 min | model bench in the CI run, beside the other benches |
+| model bench time | 12.1 min | 11.9 min | 12.8 min | model bench in the CI run, beside the other benches |
 | logic cells, flip-flops, clock gates | 11,334, 1,268, 8 | | | timing bench |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
@@ -170,16 +171,26 @@ five, which changed its figures by at most 0.7 points of overlap and 0.3 MHz
 (`signoff sim` of the dco bench at each corner against the CI run of
 3b1185d).
 
-The CI run took 3267 s (54.5 minutes) on 8 cores and 16,170 s (270 minutes)
-of CPU time, user and system together: spec stage 2049 s, fault stage
-1118 s with the dac_unit_length fault, whose model reruns have since been
-taken out of the configuration. The committed configuration was not run
-whole. The CPU time of one deck varies widely between runs: the loop bench's
-transistor run at tt took 6.6 minutes of one thread beside two other runs,
-14.6 in the CI run and over 12 alone on the machine, and the cause has not
-been found. The 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes and the 30
-minutes that the specification aims at are not met (signoff/pending,
-ci_time).
+The CI run took 3393 s (56.6 minutes) on 8 cores and 15,948 s (266 minutes)
+of CPU time, user and system together: spec stage 2166 s, fault stage
+1137 s with all three faults caught. The CPU time of its ngspice processes,
+sampled every second, is listed below by bench, summed over the corners.
+
+| Bench | loop | buffer | model | arrival | drift | dco | counter | dac_unit_length fault | dco_coarse_weight fault |
+|---|---|---|---|---|---|---|---|---|---|
+| CPU minutes | 63.0 | 36.4 | 30.7 | 29.9 | 15.8 | 14.5 | 9.1 | 27.0 | 17.6 |
+
+The 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes are
+missed in three recorded runs: 3089bd0 (270 minutes), 39fac96 without the
+model-row fault (226 minutes) and 9d5e320 (266 minutes), and the 30 minutes
+that the specification aims at are missed too (signoff/pending, ci_time).
+The same deck takes widely different CPU time on this machine. The tt
+preset deck of 39fac96 took 158 and 166 s of one thread alone at two times
+of the day, 193 s on average with seven copies beside it, and 264 s in that
+commit's CI run. With the fast cycles of 9d5e320 the preset deck took 130 s
+alone, 234 s alone half an hour earlier, and 292 s in the CI run. Eight
+different decks side by side took no longer than each alone, so the spread
+is not the number of processes, and its cause has not been found.
 
 ## 3. Use
 
@@ -194,10 +205,11 @@ pinned in requirements.txt.
 | `make loop` | installs the Python packages, builds netlists and logic, then runs the loop bench at tt (block stage, preset run, settling run, transistor run from lock) |
 
 `make loop` shows each stage of the bench as it starts and ends, and signoff
-prints the figures at the end. At tt it took 10.1 minutes of one thread
-with the loop bench of the two other corners beside it (`signoff sim` of the
-bench on the sources of commit 272d45d): block stage 1.0, preset run 2.1,
-settling run 0.3 and transistor run 6.6 minutes.
+prints the figures at the end. At tt it took 15.9 minutes alone on the
+machine (`signoff sim` of the bench on the sources of commit 9d5e320): block
+stage 1.5, preset run 3.9, settling run 0.4 and transistor run 10.0 minutes.
+The same bench took 10.1 minutes on the sources of commit 272d45d at another
+time, which is within the spread of CPU time described in section 2.
 
 The test command is `make test` (pytest for the model, the measurement code,
 the gain fit and the logic bench's runner, and the Icarus tests of the logic).
@@ -234,7 +246,7 @@ stage gave.
 | Fault | Slip | Caught by | Run |
 |---|---|---|---|
 | dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic | caught in the CI run's fault stage |
-| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start at tt: the gain count passes GAIN_COUNT_MAX at N = 7 and 8, calibration ends in FAIL, and those cold starts stand at the model's whole span of 20 us | caught at tt in the fault stage of the CI run, but at ss_hot the patched bench ended in its ring noise measurement, which signoff takes as an error, so the fault was taken out of signoff/vintap.toml again (signoff/pending, fault_circuit_model) |
+| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start at tt: the gain count passes GAIN_COUNT_MAX at N = 7 and 8, calibration ends in FAIL, and those cold starts stand at the model's whole span of 20 us | caught in the CI run's fault stage (cold_start 20 us at tt, 9 values from 2.22 to 20, 2 outside). At ss_hot the patched ring ran 3.4% slower in the ring noise deck than in the band table, and the kick train ran a second time on the measured period (doc/failures/model-fault-no-value.md) |
 | logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures | caught in the CI run's fault stage |
 | dac_unit_width | the fine DAC unit drawn at W 0.84 instead of 0.42, twice the fine gain | not caught: `signoff sim` of the model bench at tt on a patched copy met every row (gear_shift 0.99 steps, bw_tracking 2.369 MHz, peaking_tracking 1.10 dB), because the loop measures the gain and normalises its coefficients | a listed miss in signoff/pending (fault_dac_unit_width), not a [[fault]] of signoff/vintap.toml |
 

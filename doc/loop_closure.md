@@ -138,6 +138,7 @@ bench had no room in CI. Four changes bring it in.
 | The loop bench measures only the eight bands around the target that the probe's period line gives, and the model's corner file leaves the other bands out (`model/corner.py --partial`). The model's step response needs only the preset band. | block stage of one band run, about 2 minutes |
 | The loop decks run at a relative tolerance of 3e-3, as the arrival bench does (comparison in the comment of loop::deck). | transistor run at tt in 8.5 against 21.8 minutes of one thread |
 | A bench runs its decks one at a time, because sign-off already runs one bench command a core. | at most one ngspice process a core in sign-off |
+| The cycles before the oscillator starts run at 2.5 ns instead of 10 ns (loop::at), because the logic takes its writes and divides cycle by cycle whatever the period, and ring and bias are off. | preset deck at tt 202 against 262 ns, 130 against 166 s of one thread alone; transistor deck 547 against 659 ns |
 
 The cycles of both runs are listed below. The logic reads and writes its
 registers on the FREF falling edge, and the sequencer holds its state in
@@ -145,6 +146,7 @@ the preset mode until the enable.
 
 | Cycle | Event |
 |---|---|
+| 0 to 14 | fast cycles of 2.5 ns (0 to 7 in the preset run, whose fifth write starts the oscillator at cycle 8) |
 | 4 to 8 | preset writes: word, band, fine, gain count, test register with the oscillator off |
 | 7 | the gain write starts the coefficient division (16 cycles) |
 | 15 | test register with the oscillator on (ring running from about 17.6) |
@@ -167,8 +169,13 @@ the behavioural detector put the retiming edge at code 4.96
 preset windows read the preset two codes low at tt
 (doc/failures/loop-preset-warm-up.md).
 
-The figures of the loop bench in the CI run of commit 3089bd0 are listed in
-the README (section 2). Those of the CI run of 4654f1a and of the same bench
-run with `signoff sim` at each corner on the sources of 272d45d were
-identical to them. In the CI run the bench took 22 to 25 minutes a corner
-beside the other benches.
+The figures of the loop bench in the CI run of commit 9d5e320 are listed in
+the README (section 2), with the waveforms read at every FREF edge. With the
+fast cycles every loop row stayed met at every corner. Against the CI run of
+3089bd0 the held phase error at ff_cold fell from 3/16 to 1/16 UI, the
+held wander there from 0.327 to 0.189 steps and the settling wander at
+ss_hot from 0.475 to 0.198 steps, and the spur, power, preset error and
+model error moved by at most 0.6 dB, 0.01 mW, 0.2 codes and nothing. In the
+CI run the bench took 19 to 25 minutes a corner beside the other benches,
+about what it took before, because the CPU time of a deck varies widely
+between runs on this machine (README section 2).
