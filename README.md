@@ -181,8 +181,10 @@ sampled every second, is listed below by bench, summed over the corners.
 | CPU minutes | 63.0 | 36.4 | 30.7 | 29.9 | 15.8 | 14.5 | 9.1 | 27.0 | 17.6 |
 
 The 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes are
-missed in three recorded runs: 3089bd0 (270 minutes), 39fac96 without the
-model-row fault (226 minutes) and 9d5e320 (266 minutes), and the 30 minutes
+missed in four recorded runs: 3089bd0 (270 minutes), 39fac96 without the
+model-row fault (226 minutes), 9d5e320 (266 minutes) and 0ed72b6, whose
+sources differ from 9d5e320 in documents only (252 minutes in 3076 s, every
+figure the same), and the 30 minutes
 that the specification aims at are missed too (signoff/pending, ci_time).
 The same deck takes widely different CPU time on this machine. The tt
 preset deck of 39fac96 took 158 and 166 s of one thread alone at two times
