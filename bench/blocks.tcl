@@ -51,8 +51,8 @@ proc blocks::bit_pwl {codes starts bit} {
 
 # Bias and oscillator behind the kit code drivers of the analog top, with
 # the top's wire loads. The supply ramps up with every code low, as in the
-# loop deck, because the floating plates of the band bank keep the state
-# that the start leaves them in. The drivers' inputs are driven directly, as
+# loop deck, because the floating plates of bit 0 in the band bank keep the
+# state that the start leaves them in. The drivers' inputs are driven directly, as
 # the logic's bridges do: a source resistor with a driver's input capacitance
 # made a node of a few ps that stopped a run with a time step too small.
 proc blocks::oscillator {bands fines starts} {

@@ -370,14 +370,17 @@ open with their attempts recorded until the specification stands.
        frequency depends on the codes before it.
      - Band search and lock on silicon.
      - Plate bias in the bank, with the buffer and sampler benches repaired.
-     - Open: ``band_cell_plates``. The sampler threshold run now widens its
-       ramp fourfold, up to 48 mV, where the decisions do not turn within a
-       tenth of it, and fails plainly beyond that.
+     - PMOS bypass on bits 1 to 5; bit 0 floats, for range_high_margin at
+       ss_hot (doc/failures/dco-floating-plates.md). The sampler threshold
+       run now widens its ramp fourfold, up to 48 mV, where the decisions do
+       not turn within a tenth of it, and fails plainly beyond that. Open:
+       ``band_cell_plates`` (band history bench).
    * - R4-3
      - The buffer's duty cycle at ff_cold lies about 2 sigma from 54%.
      - duty_cycle on silicon and after layout.
      - Systematic offset removed, slicers enlarged.
-     - Open: ``buffer_margin``.
+     - Project rows duty_mean and duty_spread of the buffer bench
+       (doc/failures/buffer-duty-offset.md).
    * - R4-4
      - The logic's 1,167 flip-flops, none gated, take 5.1 to 7.3 mW at tt
        before the clock tree.

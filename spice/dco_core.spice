@@ -23,15 +23,16 @@ xstage3  p2 n2 p3 n3 vbn vfine vlatch VDD VSS cml_stage
 
 * band = {b5..b0} adds that many MIM units to every ring node, so the
 * frequency falls monotonically with the code. b5 is the coarse range.
+* VDD only biases the wells of the plate bypasses.
 
-xband_p0  p0 b0 b1 b2 b3 b4 b5 VSS band_cell
-xband_p1  p1 b0 b1 b2 b3 b4 b5 VSS band_cell
-xband_p2  p2 b0 b1 b2 b3 b4 b5 VSS band_cell
-xband_p3  p3 b0 b1 b2 b3 b4 b5 VSS band_cell
-xband_n0  n0 b0 b1 b2 b3 b4 b5 VSS band_cell
-xband_n1  n1 b0 b1 b2 b3 b4 b5 VSS band_cell
-xband_n2  n2 b0 b1 b2 b3 b4 b5 VSS band_cell
-xband_n3  n3 b0 b1 b2 b3 b4 b5 VSS band_cell
+xband_p0  p0 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_p1  p1 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_p2  p2 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_p3  p3 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_n0  n0 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_n1  n1 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_n2  n2 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_n3  n3 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
 
 * -----------------------------------------------------------------------------
 * Tap buffers

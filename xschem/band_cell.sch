@@ -15,9 +15,10 @@ C {ipin.sym} -400 -180 0 0 {name=p4 lab=b2 sim_pinnumber=4}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=b3 sim_pinnumber=5}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=b4 sim_pinnumber=6}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=b5 sim_pinnumber=7}
-C {iopin.sym} -400 -20 0 0 {name=p8 lab=VSS sim_pinnumber=8}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=VDD sim_pinnumber=8}
+C {iopin.sym} -400 20 0 0 {name=p9 lab=VSS sim_pinnumber=9}
 T {Never place this cell with an instance multiplier. ngspice then drops the MF and mult
-of the devices inside, so the bank would shrink to one unit a bit.} -400 40 0 0 0.25 0.25 {}
+of the devices inside, so the bank would shrink to one unit a bit.} -400 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 0 170 0 140 {lab=node}
 C {lab_pin.sym} 0 140 0 1 {name=l10 sig_type=std_logic lab=node}
@@ -192,3 +193,103 @@ C {lab_pin.sym} 1580 480 0 1 {name=l44 sig_type=std_logic lab=VSS}
 N 1520 450 1550 450 {lab=VSS}
 C {lab_pin.sym} 1550 450 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {same four units a switch} 1440 500 0 0 0.25 0.25 {}
+T {Plate bias} -60 580 0 0 0.4 0.4 {}
+T {While a bit is low its PMOS ties the bottom plate to the ring node, so an off unit
+keeps the node's DC level whatever codes came before it. Without it the plate floats
+on the switch junction and holds any voltage that an earlier code or the supply ramp left.
+Bit 0 has none, because a sixth device on every node takes band 0 at fine 127 below 880 MHz at ss_hot.} -60 610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M8
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 770 0 1 {name=l50 sig_type=std_logic lab=node}
+C {lab_pin.sym} 280 800 0 0 {name=l51 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 320 800 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 830 0 1 {name=l53 sig_type=std_logic lab=bottom1}
+T {minimum: least load on the node} 240 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M9
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 770 0 1 {name=l54 sig_type=std_logic lab=node}
+C {lab_pin.sym} 580 800 0 0 {name=l55 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 620 800 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 830 0 1 {name=l57 sig_type=std_logic lab=bottom2}
+T {minimum: least load on the node} 540 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=M10
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 770 0 1 {name=l58 sig_type=std_logic lab=node}
+C {lab_pin.sym} 880 800 0 0 {name=l59 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 920 800 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 830 0 1 {name=l61 sig_type=std_logic lab=bottom3}
+T {minimum: least load on the node} 840 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M11
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 770 0 1 {name=l62 sig_type=std_logic lab=node}
+C {lab_pin.sym} 1180 800 0 0 {name=l63 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 1220 800 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 830 0 1 {name=l65 sig_type=std_logic lab=bottom4}
+T {minimum: least load on the node} 1140 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 770 0 1 {name=l66 sig_type=std_logic lab=node}
+C {lab_pin.sym} 1480 800 0 0 {name=l67 sig_type=std_logic lab=b5}
+C {lab_pin.sym} 1520 800 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 830 0 1 {name=l69 sig_type=std_logic lab=bottom5}
+T {minimum: 32 units settle within 20 ns at ss_hot} 1440 850 0 0 0.25 0.25 {}

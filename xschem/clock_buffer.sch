@@ -47,30 +47,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -260 0 0 {name=C2 model=cap_mim_m3_1 W=8 L
 C {lab_pin.sym} 840 -290 0 0 {name=l21 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 840 -230 0 0 {name=l22 sig_type=std_logic lab=gb}
 T {equal to C1} 900 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -600 0 0 {name=M4 L=0.15 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -600 0 0 {name=M4 L=0.25 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -570 0 0 {name=l23 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1240 -600 0 1 {name=l24 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1280 -630 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 -600 0 0 {name=l26 sig_type=std_logic lab=VDD}
-T {p/n 2.5: trip point near vdd/2} 1320 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -500 0 0 {name=M5 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {p/n 2.5: trip point near vdd/2; L 0.25 for matching} 1320 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -500 0 0 {name=M5 L=0.25 W=3.36 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -530 0 0 {name=l27 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1240 -500 0 1 {name=l28 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1280 -470 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 -500 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {W 2: 60 uA class-A bias, area for mismatch} 1320 -520 0 0 0.2 0.2 {}
+T {60 uA class-A bias; 2.8 times the gate area at L 0.15, a third of its duty spread} 1320 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 -550 0 0 {name=R3 L=5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -580 0 0 {name=l31 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1480 -520 0 0 {name=l32 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1460 -550 0 1 {name=l33 sig_type=std_logic lab=VSS}
 T {34 kOhm with C1: bias settles in 4.5 ns} 1540 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=M6 L=0.15 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=M6 L=0.25 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -270 0 0 {name=l34 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1240 -300 0 1 {name=l35 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1280 -330 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 -300 0 0 {name=l37 sig_type=std_logic lab=VDD}
 T {equal to M4} 1320 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=M7 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=M7 L=0.25 W=3.36 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -230 0 0 {name=l38 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1240 -200 0 1 {name=l39 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1280 -170 0 0 {name=l40 sig_type=std_logic lab=VSS}
@@ -81,25 +81,25 @@ C {lab_pin.sym} 1480 -280 0 0 {name=l42 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1480 -220 0 0 {name=l43 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1460 -250 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {equal to R3} 1540 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -600 0 0 {name=M8 L=0.15 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -600 0 0 {name=M8 L=0.25 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -570 0 0 {name=l45 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1660 -600 0 1 {name=l46 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1700 -630 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -600 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {slicer size: trip tracks the slicer bias} 1740 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=M9 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=M9 L=0.25 W=3.36 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -530 0 0 {name=l49 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1660 -500 0 1 {name=l50 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1700 -470 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 -500 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {slicer size: trip tracks the slicer bias} 1740 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -300 0 0 {name=M10 L=0.15 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -300 0 0 {name=M10 L=0.25 W=8.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -270 0 0 {name=l53 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1660 -300 0 1 {name=l54 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1700 -330 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -300 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {equal to M8} 1740 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=M11 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=M11 L=0.25 W=3.36 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -230 0 0 {name=l57 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1660 -200 0 1 {name=l58 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1700 -170 0 0 {name=l59 sig_type=std_logic lab=VSS}
@@ -153,18 +153,18 @@ C {lab_pin.sym} 2500 -200 0 1 {name=l90 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2540 -170 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2540 -200 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {dummy: loads xb exactly as xa} 2580 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -600 0 0 {name=M20 L=0.15 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -600 0 0 {name=M20 L=0.15 W=26 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 -570 0 0 {name=l93 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2920 -600 0 1 {name=l94 sig_type=std_logic lab=da}
 C {lab_pin.sym} 2960 -630 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2960 -600 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {p/n 2.7 centres the duty between ss_hot and ff_cold} 3000 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -500 0 0 {name=M21 L=0.15 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {p/n 2.2 centres the duty at every corner} 3000 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -500 0 0 {name=M21 L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 -530 0 0 {name=l97 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2920 -500 0 1 {name=l98 sig_type=std_logic lab=da}
 C {lab_pin.sym} 2960 -470 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2960 -500 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {150 fF falls in 70 ps (80-20%)} 3000 -520 0 0 0.2 0.2 {}
+T {fanout of M16 and M17: their edge skew cancels ours over corners} 3000 -520 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=inp sim_pinnumber=1}
 C {ipin.sym} -400 -520 0 0 {name=p2 lab=inn sim_pinnumber=2}
 C {ipin.sym} -400 -480 0 0 {name=p3 lab=vbn sim_pinnumber=3}

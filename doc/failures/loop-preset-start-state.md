@@ -37,3 +37,5 @@ A deck of dco_core with bias_gen and the dco bench's loads, band 3, fine 56 at t
 | band 16, then band 3 | 923.06 to 923.59 MHz, still moving at 200 ns | 865.33 to 865.43 MHz |
 
 The dco bench met every row with it at every corner, with the top frequency about 7% lower (band 0, fine 127: 1074.4 MHz at tt, 901.35 MHz at ss_hot, 1275.7 MHz at ff_cold). Bits 0 and 1 were left without a bypass, because theirs would take band 0 below the 880 MHz margin at ss_hot (862 MHz in the same deck). The other benches at ff_cold then failed. The buffer bench read a duty cycle of 45.604% in mismatch sample 7 (limit 46%), and the samplers' threshold run at the taps' common mode (1.624 V) found the decisions turning over 3.0 mV of a 5.9 mV input span, so the model bench stopped there. Both passed with the floating plates on the same sampler and buffer netlists. The bypass was therefore removed, and the plates still float.
+
+The bypass is now kept for bits 1 to 5, after the clock buffer was repaired (doc/failures/dco-floating-plates.md and doc/failures/buffer-duty-offset.md).
