@@ -202,6 +202,73 @@ def read_band_table(path):
     return rows
 
 
+def read_history_table(path, bands):
+    """Rows 'band ramp below above high' in Hz, one for every band.
+
+    '-' stands for a history that does not exist: below at band 0 and above
+    at the last band.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+    rows = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != 5:
+            raise MeasureError(f"{where}: expected 'band ramp below above high': {line.strip()!r}")
+        try:
+            band = int(fields[0])
+            values = [None if field == "-" else float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasureError(f"{where}: not a band and four frequencies: {line.strip()!r}")
+        if not 0 <= band < bands:
+            raise MeasureError(f"{where}: band {band} outside 0 to {bands - 1}")
+        if band in rows:
+            raise MeasureError(f"{where}: band {band} given twice")
+        ramp, below, above, high = values
+        if ramp is None or high is None:
+            raise MeasureError(f"{where}: band {band} lacks its ramp or gain frequency")
+        if (below is None) != (band == 0) or (above is None) != (band == bands - 1):
+            raise MeasureError(f"{where}: band {band} lacks a history, or has one that cannot exist")
+        present = [value for value in values if value is not None]
+        if not all(np.isfinite(value) and value > 0 for value in present):
+            raise MeasureError(f"{where}: frequencies must be positive: {line.strip()!r}")
+        rows[band] = values
+
+    missing = sorted(set(range(bands)) - set(rows))
+    if missing:
+        raise MeasureError(f"{path}: no row for band {missing[0]} ({len(missing)} missing)")
+    return rows
+
+
+def history(rows, codes):
+    """Worst spread of a band over its histories in fine LSBs, that band,
+    and its fine gain in Hz a code.
+
+    The gain of each band is the step from its ramp frequency to the
+    frequency codes higher, in the same run.
+    """
+    if codes <= 0:
+        raise MeasureError(f"code step {codes} is not positive")
+    worst = None
+    for band in sorted(rows):
+        ramp, below, above, high = rows[band]
+        gain = (high - ramp) / codes
+        if gain <= 0:
+            raise MeasureError(f"band {band}: the frequency falls with the fine code")
+        present = [value for value in (ramp, below, above) if value is not None]
+        spread = (max(present) - min(present)) / gain
+        if worst is None or spread > worst[0]:
+            worst = (spread, band, gain)
+    return list(worst)
+
+
 def overlap(rows):
     """Percent of the band step covered by both bands, each adjacent pair."""
     result = []
@@ -600,6 +667,11 @@ def parser():
     command = commands.add_parser("overlap")
     command.add_argument("file")
 
+    command = commands.add_parser("history")
+    command.add_argument("file")
+    command.add_argument("--bands", type=int, required=True)
+    command.add_argument("--codes", type=float, required=True)
+
     command = wave_command("wander")
     command.add_argument("--ref", required=True)
     command.add_argument("--dco", required=True)
@@ -717,6 +789,8 @@ def parser():
 def run(options):
     if options.command == "overlap":
         return overlap(read_band_table(options.file))
+    if options.command == "history":
+        return history(read_history_table(options.file, options.bands), options.codes)
 
     wave = read_wave(options.file)
     time = wave["time"]

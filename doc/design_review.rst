@@ -370,9 +370,12 @@ open with their attempts recorded until the specification stands.
        frequency depends on the codes before it.
      - Band search and lock on silicon.
      - Plate bias in the bank, with the buffer and sampler benches repaired.
-     - Open: ``band_cell_plates``. The sampler threshold run now widens its
-       ramp fourfold, up to 48 mV, where the decisions do not turn within a
-       tenth of it, and fails plainly beyond that.
+     - Open: ``band_cell_plates``. The band history bench
+       (bench/band_history.tcl) and its row band_history judge the plate
+       bias, and fail on the floating plates
+       (doc/failures/dco-band-history.md). The sampler threshold run now
+       widens its ramp fourfold, up to 48 mV, where the decisions do not
+       turn within a tenth of it, and fails plainly beyond that.
    * - R4-3
      - The buffer's duty cycle at ff_cold lies about 2 sigma from 54%.
      - duty_cycle on silicon and after layout.

@@ -235,6 +235,78 @@ def test_overlap_bad_tables_fail(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
+# Band history
+# -----------------------------------------------------------------------------
+
+def history_file(path, rows):
+    """Rows of band, ramp, below, above and the frequency at the gain code."""
+    lines = ["# band ramp below above high (Hz)"]
+    lines += [" ".join(str(field) for field in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_history_known_spread(tmp_path, capsys):
+    # Band 1: gain 0.75 MHz a code, spread 801.5 - 799.0 MHz = 3.333 LSB.
+    # Bands 0 and 2 spread 0.2 and 0.5 MHz at 1 MHz a code.
+    rows = [(0, 900e6, "-", 900.2e6, 908e6),
+            (1, 800e6, 801.5e6, 799e6, 806e6),
+            (2, 700e6, 700.5e6, "-", 708e6)]
+    path = history_file(tmp_path / "history.txt", rows)
+    assert cli("history", path, "--bands", 3, "--codes", 8) == 0
+    assert numbers(capsys) == pytest.approx([2.5e6 / 0.75e6, 1, 0.75e6])
+
+    # A code step read as 16 halves the gain and doubles the spread
+    assert cli("history", path, "--bands", 3, "--codes", 16) == 0
+    assert numbers(capsys)[0] == pytest.approx(2 * 2.5e6 / 0.75e6)
+
+
+@pytest.mark.parametrize("early, late", [(3e6, 1e6), (1e6, 3e6)])
+def test_history_takes_the_worse_band(tmp_path, capsys, early, late):
+    rows = [(0, 900e6, "-", 900e6 + early, 908e6),
+            (1, 800e6, 800e6 - late, "-", 808e6)]
+    path = history_file(tmp_path / "history.txt", rows)
+    assert cli("history", path, "--bands", 2, "--codes", 8) == 0
+    worst, band, gain = numbers(capsys)
+    assert worst == pytest.approx(max(early, late) / 1e6)
+    assert band == (0 if early > late else 1)
+
+
+def test_history_bad_tables_fail(tmp_path, capsys):
+    path = tmp_path / "history.txt"
+    good = [(0, 900e6, "-", 900e6, 908e6), (1, 800e6, 800e6, "-", 808e6)]
+
+    # Gain with the wrong sign
+    history_file(path, [good[0], (1, 800e6, 800e6, "-", 792e6)])
+    assert "falls" in fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+
+    # A missing band, a band given twice, a band outside the bank
+    history_file(path, good[:1])
+    assert "no row for band 1" in fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+    history_file(path, good + good[1:])
+    fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+    history_file(path, good + [(2, 700e6, 700e6, "-", 708e6)])
+    fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+
+    # A history left out where it exists, or given where it cannot
+    history_file(path, [good[0], (1, 800e6, "-", "-", 808e6)])
+    fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+    history_file(path, [(0, 900e6, 901e6, 900e6, 908e6), good[1]])
+    fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+
+    # Garbled, short, zero or missing input
+    history_file(path, [good[0], (1, "8o0e6", 800e6, "-", 808e6)])
+    fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+    history_file(path, [good[0], (1, 800e6, 800e6, "-")])
+    fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+    history_file(path, [good[0], (1, 800e6, 0, "-", 808e6)])
+    fails(capsys, "history", path, "--bands", 2, "--codes", 8)
+    history_file(path, good)
+    fails(capsys, "history", path, "--bands", 2, "--codes", 0)
+    fails(capsys, "history", tmp_path / "none.txt", "--bands", 2, "--codes", 8)
+
+
+# -----------------------------------------------------------------------------
 # Wander
 # -----------------------------------------------------------------------------
 

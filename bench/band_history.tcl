@@ -1,0 +1,235 @@
+# -----------------------------------------------------------------------------
+# band_history.tcl  band frequency against the codes before it
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] blocks.tcl]
+
+set dir           [bench::workdir]
+
+# Package constants
+proc constant {name} {
+    set text [bench::read [bench::path rtl/vintap_pkg.sv]]
+    if {![regexp "localparam\\s+\[^;=\]*\\m$name\\s*=\\s*(\\d+)\\s*;" $text -> value]} {
+        bench::fail "no constant $name in rtl/vintap_pkg.sv"
+    }
+    return $value
+}
+
+set bands         [expr {1 << [constant BAND_BITS]}]
+set trial_fine    [constant FINE_START]
+set gain_codes    8
+set gain_fine     [expr {$trial_fine + $gain_codes}]
+set fref_period   10e-9
+
+# A trial's count starts with the phase sampled at the FREF rising edge one
+# and a half periods before the falling edge that registers it, which is
+# BAND_SETTLE_CYCLES edges after the band change.
+set count_start   [expr {([constant BAND_SETTLE_CYCLES] - 1.5) * $fref_period}]
+
+# Run timing
+set group         8
+set steps         20
+set step_margin   1.1
+set reltol        3e-3
+set window_cycles 2.5
+set quick_settle  5e-9
+set quick_cycles  1
+
+# The ring still runs 0.2% fast 30 ns after the enable, while the bias and
+# the ring's common mode settle, so the first reading after the ramp waits
+# twice as long as the band table's.
+set first_window  [expr {$blocks::enable_at + 2 * $blocks::bias_wait}]
+
+if {[blocks::bands] != $bands} {
+    bench::fail "dco_core has [blocks::bands] bands, the logic searches $bands"
+}
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+# One transient of the oscillator over a list of {band fine} points, from
+# the supply ramp with every code low, as blocks::deck but with the two taps
+# that the frequency needs
+proc deck {name title points starts stop step} {
+    global reltol
+    set bands  [concat 0 [lmap point $points {lindex $point 0}]]
+    set fines  [concat 0 [lmap point $points {lindex $point 1}]]
+    set starts [concat 0 [lmap start $starts {blocks::round $start}]]
+    set lines [blocks::oscillator $bands $fines $starts]
+    lappend lines "" ".options reltol=$reltol"
+    return [bench::transient_deck $name $title $lines [blocks::step $step] $stop "v(tap0) v(tap4)"]
+}
+
+proc ceiling {time} { expr {ceil($time / 100e-12 - 1e-6) * 100e-12} }
+
+# -----------------------------------------------------------------------------
+# Probe: band 0 and the last band at the trial code
+# -----------------------------------------------------------------------------
+
+# The step is sized for 1.5 GHz, above the fastest corner
+set step   [expr {1.0 / 1.5e9 / $steps}]
+set last   [expr {$bands - 1}]
+set second [expr {$first_window + 8e-9}]
+set stop   [expr {$second + $count_start + 25e-9}]
+set windows [list [list $first_window [expr {$first_window + 6e-9}]] \
+                  [list [expr {$second + $count_start}] $stop]]
+set probe [deck probe "band history, probe" [list [list 0 $trial_fine] [list $last $trial_fine]] \
+    [list $blocks::codes_at $second] $stop $step]
+bench::ngspice $probe
+lassign [blocks::frequencies [file rootname $probe].txt $windows] fastest slowest
+if {$fastest * $step * $steps > 1.0} {
+    bench::fail "band 0 runs at [format %.4g $fastest] Hz, beyond the probe step"
+}
+if {$slowest >= $fastest} { bench::fail "probe frequencies out of order: $fastest $slowest" }
+
+# Period at the trial code, about linear in the band. The line lies up to
+# 4% above the periods between its ends, within the step margin.
+proc period {band} {
+    global fastest slowest last
+    expr {1.0 / $fastest + $band * (1.0 / $slowest - 1.0 / $fastest) / $last}
+}
+
+# -----------------------------------------------------------------------------
+# Walks
+# -----------------------------------------------------------------------------
+
+# Each group of bands is read in three runs from the supply ramp. A run
+# first climbs a chain of bands, each holding the bits of the one before,
+# with a gain reading after each. The bits off in a chain band have been
+# off since the ramp, as in the first band after it, and a bit that turns
+# on is tied down by its switch within a cycle, so a chain band is read
+# after the settling time of a fine code step. The run then steps the band
+# by one code and reads each band where band search starts its count. The
+# readings from above follow a short pass through the last band, so that
+# every bit has been on before them, as after a search that came down from
+# the higher bands. A bit that turns on forgets its history within a cycle.
+#   ramp   first band after the ramp, or a chain band
+#   gain   same band at gain_fine
+#   below  reached from the band one code lower
+#   above  reached from the band one code higher
+#   top    pass through the last band, not used
+#   pass   the band that the next reading comes from, not used
+set walks {
+    {{ramp 0} {gain 0} {ramp 1} {gain 1} {ramp 3} {gain 3} {ramp 7} {gain 7}
+     {top} {above 7} {above 6} {above 5} {above 4}}
+    {{ramp 2} {gain 2} {ramp 6} {gain 6}
+     {below 0} {below 1} {below 2} {below 3} {below 4} {below 5}}
+    {{ramp 4} {gain 4} {ramp 5} {gain 5} {below 6} {below 7}
+     {top} {above 3} {above 2} {above 1} {above 0}}
+}
+
+# Points {kind band} of one walk from the group's first band. A below or
+# above reading that comes from another band gets a pass point there first,
+# and one whose band or source lies outside the bank is left out.
+proc walk_points {walk base} {
+    global bands
+    set points {}
+    set previous ""
+    foreach item $walk {
+        lassign $item kind offset
+        if {$kind eq "top"} {
+            if {$previous != $bands - 1} {
+                lappend points [list top [expr {$bands - 1}]]
+                set previous [expr {$bands - 1}]
+            }
+            continue
+        }
+        set band [expr {$base + $offset}]
+        set from [dict get {ramp "" gain "" below -1 above 1} $kind]
+        if {$from ne ""} {
+            set source [expr {$band + $from}]
+            if {$source < 0 || $source >= $bands} continue
+            if {$source != $previous} {
+                lappend points [list pass $source]
+                set previous $source
+            }
+        } elseif {$kind eq "ramp" && $previous ne "" && ($band & $previous) != $previous} {
+            bench::fail "chain band $band does not hold the bits of band $previous"
+        }
+        lappend points [list $kind $band]
+        set previous $band
+    }
+    return $points
+}
+
+# Code starts and reading windows of a walk's points
+proc schedule {points} {
+    global trial_fine gain_fine count_start window_cycles quick_settle quick_cycles first_window
+    set codes {}
+    set starts {}
+    set windows {}
+    set time $blocks::codes_at
+    foreach point $points {
+        lassign $point kind band
+        set period [period $band]
+        lappend codes [list $band [expr {$kind eq "gain" ? $gain_fine : $trial_fine}]]
+        lappend starts $time
+        if {[llength $starts] == 1} {
+            set begin $first_window
+        } elseif {$kind in {ramp gain top}} {
+            set begin [expr {$time + $quick_settle + $quick_cycles * $period}]
+        } else {
+            set begin [expr {$time + $count_start}]
+        }
+        set end [expr {$begin + $window_cycles * $period}]
+        lappend windows [list $begin $end]
+        set time [ceiling $end]
+    }
+    return [list $codes $starts $windows $time]
+}
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# Every run of a group uses the step of its fastest read band, so that a
+# band's histories and gain share one step and tolerance, and their error
+# cancels in the difference. That allows 20 steps a cycle and a relative
+# tolerance of 3e-3, where a frequency alone needs 50 steps.
+set runs {}
+for {set base 0} {$base < $bands} {incr base $group} {
+    set step [expr {[period $base] / $steps / $step_margin}]
+    foreach walk $walks letter {a b c} {
+        set points [walk_points $walk $base]
+        lassign [schedule $points] codes starts windows stop
+        set name group_${base}_$letter
+        set title "band history, bands $base to [expr {$base + $group - 1}], run $letter"
+        set deck [deck $name $title $codes $starts $stop $step]
+        lappend runs [list $deck $points $windows $step]
+    }
+}
+bench::ngspice_all [lmap run $runs {lindex $run 0}]
+
+set table [dict create]
+foreach run $runs {
+    lassign $run deck points windows step
+    set result [blocks::frequencies [file rootname $deck].txt $windows]
+    foreach point $points hertz $result {
+        lassign $point kind band
+        if {1.0 / ($hertz * $step) < 0.9 * $steps} {
+            bench::fail "[file tail $deck]: band $band at [format %.4g $hertz] Hz is too fast for its step"
+        }
+        if {$kind ni {pass top}} { dict set table $band $kind $hertz }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+proc entry {table band kind} {
+    if {[dict exists $table $band $kind]} { return [format %.6e [dict get $table $band $kind]] }
+    return -
+}
+
+set rows [list "# band ramp below above gain_fine (Hz), trial code $trial_fine, gain code $gain_fine"]
+for {set band 0} {$band < $bands} {incr band} {
+    lappend rows [join [list $band {*}[lmap kind {ramp below above gain} {entry $table $band $kind}]]]
+}
+bench::write $dir/history.txt [join $rows \n]\n
+
+lassign [bench::measure history $dir/history.txt --bands $bands --codes $gain_codes] worst band gain
+bench::figure history_lsb     [format %.2f $worst]
+bench::figure history_band    [expr {int($band)}]
+bench::figure fine_lsb_mhz    [format %.4f [expr {$gain / 1e6}]]

@@ -134,6 +134,7 @@ The project's own rows are listed below.
 | range_high_margin (f_highest_mhz) | at least 880 MHz | 1158.22 | 961.36 | 1385.72 | dco bench |
 | band_monotonic (band_order_errors) | 0 | 0 | 0 | 0 | dco bench |
 | drift_margin (drift_margin_pct) | at least 0% | -3.73 (missed) | -5.89 (missed) | -2.35 (missed) | drift bench |
+| band_history (history_lsb) | at most 2 LSB | 70.96 (missed) | 58.34 (missed) | | band history bench, `signoff sim` outside the CI run (tt from a run at 25 steps a cycle) |
 | counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127 |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
 | timing_setup_slack, timing_hold_slack | at least 0 ns | +1.010, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
@@ -142,6 +143,17 @@ The project's own rows are listed below.
 | loop_preset (preset_error_codes) | at most 2 codes | 0.90 | 1.00 | 0.90 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
 | loop_held_wander (held_wander_steps) | at most 2 steps | 0.081 | 0.159 | 0.189 | loop bench, transistor run |
+
+The band history bench reads every band at fine 64, the code of band
+search, as the first band after a supply ramp, from the band one code lower
+and from the band one code higher after every bit has been on. It reads
+each band 25 ns after the code change, where band search starts its count,
+and divides the spread of a band by its own fine gain from the same run.
+On the floating plates of band_cell a band reached from above runs up to
+4.5% below the same band after the ramp (doc/failures/dco-band-history.md).
+The bench took 9.1 to 13.4 minutes of one thread a corner beside
+other runs on this machine, three to four times the 3 minutes a corner
+that CI has room for (signoff/pending, band_history_time).
 
 The locked loop holds about one fine code above the preset at every corner
 (doc/failures/loop-preset-warm-up.md). In the CI runs before the loop decks'
