@@ -371,10 +371,12 @@ open with their attempts recorded until the specification stands.
      - Band search and lock on silicon.
      - Plate bias in the bank, with the buffer and sampler benches repaired.
      - PMOS bypass on bits 1 to 5; bit 0 floats, for range_high_margin at
-       ss_hot (doc/failures/dco-floating-plates.md). The sampler threshold
-       run now widens its ramp fourfold, up to 48 mV, where the decisions do
+       ss_hot (doc/failures/dco-floating-plates.md). The band history bench
+       (bench/band_history.tcl) and its row band_history judge the plate
+       bias (doc/failures/dco-band-history.md). The sampler threshold run
+       now widens its ramp fourfold, up to 48 mV, where the decisions do
        not turn within a tenth of it, and fails plainly beyond that. Open:
-       ``band_cell_plates`` (band history bench).
+       ``band_cell_plates``.
    * - R4-3
      - The buffer's duty cycle at ff_cold lies about 2 sigma from 54%.
      - duty_cycle on silicon and after layout.
