@@ -66,6 +66,87 @@ def count(time, clock, sample, bits, level, start=None, minimum=64):
 
 
 # -----------------------------------------------------------------------------
+# Count arrival
+# -----------------------------------------------------------------------------
+
+def changes(time, columns, level):
+    """Crossings of level either way in any of the columns, in time order."""
+    found = [crossings(time, value, level, rising) for value in columns for rising in (True, False)]
+    return np.sort(np.concatenate(found))
+
+
+def arrival(time, ref, retime, clock, counts, phases, level, skip=2, setup=1e-9):
+    """Settling of count and sampler code after each FREF rising edge.
+
+    Cycle i starts at the i-th rising crossing of ref. Its count changes lie
+    between the first rising crossing of retime after that edge and the
+    next one, and the count is settled after the last of them. A read setup
+    before the FREF falling edge (the loop's capture) or before the next
+    rising edge (the band trials' capture) is wrong when it differs from
+    that settled count. The earliest retiming plus one clock period bounds
+    the count's settling at any DCO phase, because the retime flop waits at
+    most one period. Returns the cycles, the latest count settling, that
+    bound, the latest code settling, the earliest change of either, the
+    wrong reads at both edges and the clock frequency, in seconds and hertz.
+    """
+    if len(counts) != COUNT_BITS or len(phases) != SAMPLERS:
+        raise MeasureError(f"{SAMPLERS} sampler and {COUNT_BITS} count columns needed")
+    rises = crossings(time, ref, level)
+    falls = crossings(time, ref, level, rising=False)
+    retimes = crossings(time, retime, level)
+    if len(rises) < skip + 3:
+        raise MeasureError(f"{skip + 3} reference rising crossings needed, found {len(rises)}")
+    rises = rises[skip:]
+
+    clocks = crossings(time, clock, level)
+    clocks = clocks[(clocks >= rises[0]) & (clocks <= rises[-1])]
+    if len(clocks) < 3:
+        raise MeasureError("fewer than three clock rising crossings between the reference edges")
+    period = float(np.mean(np.diff(clocks)))
+
+    # first retiming edge after each reference edge, within its cycle
+    index = np.searchsorted(retimes, rises, side="right")
+    if index[-1] >= len(retimes):
+        raise MeasureError(f"no retiming edge after the reference edge at {rises[-1]:.4g} s")
+    starts = retimes[index]
+    late = np.flatnonzero(starts[:-1] >= rises[1:])
+    if len(late):
+        raise MeasureError(f"no retiming edge in the cycle from {rises[late[0]]:.4g} s")
+
+    counted = changes(time, counts, level)
+    coded = changes(time, phases, level)
+    count_settle = code_settle = output_delay = 0.0
+    retime_delay = earliest = np.inf
+    wrong_fall = wrong_rise = 0
+    for cycle, (rise, following) in enumerate(zip(rises[:-1], rises[1:])):
+        start, end = starts[cycle], starts[cycle + 1]
+        own = counted[(counted > start) & (counted < end)]
+        if not len(own):
+            raise MeasureError(f"the count holds after the retiming edge at {start:.4g} s")
+        fall = falls[(falls > rise) & (falls < following)]
+        if not len(fall):
+            raise MeasureError(f"no reference falling crossing after {rise:.4g} s")
+
+        settled = words(time, [0.5 * (own[-1] + end)], counts, level)[0]
+        read = words(time, [fall[0] - setup, following - setup], counts, level)
+        wrong_fall += int(read[0] != settled)
+        wrong_rise += int(read[1] != settled)
+
+        count_settle = max(count_settle, own[-1] - rise)
+        retime_delay = min(retime_delay, start - rise)
+        output_delay = max(output_delay, own[-1] - start)
+        earliest = min(earliest, own[0] - rise)
+        code = coded[(coded > rise) & (coded < following)]
+        if len(code):
+            code_settle = max(code_settle, code[-1] - rise)
+            earliest = min(earliest, code[0] - rise)
+
+    bound = retime_delay + period + output_delay
+    return (len(rises) - 1, count_settle, bound, code_settle, earliest, wrong_fall, wrong_rise,
+            1.0 / period)
+
+
+# -----------------------------------------------------------------------------
 # Retiming edge
 # -----------------------------------------------------------------------------
 
@@ -190,6 +271,17 @@ def parser():
     command.add_argument("--start", type=float)
     command.add_argument("--minimum", type=int, default=64)
 
+    command = commands.add_parser("arrival")
+    command.add_argument("file")
+    command.add_argument("--ref", required=True)
+    command.add_argument("--retime", required=True)
+    command.add_argument("--clock", required=True)
+    command.add_argument("--counts", required=True, nargs="+")
+    command.add_argument("--phases", required=True, nargs="+")
+    command.add_argument("--level", type=float, required=True)
+    command.add_argument("--skip", type=int, default=2)
+    command.add_argument("--setup", type=float, required=True)
+
     command = commands.add_parser("retime")
     command.add_argument("file")
     command.add_argument("--ref", required=True)
@@ -225,6 +317,12 @@ def run(options):
         return count(time, column(wave, options.clock), column(wave, options.sample),
                      [column(wave, name) for name in options.bits],
                      options.level, options.start, options.minimum)
+    if options.command == "arrival":
+        return arrival(time, column(wave, options.ref), column(wave, options.retime),
+                       column(wave, options.clock),
+                       [column(wave, name) for name in options.counts],
+                       [column(wave, name) for name in options.phases],
+                       options.level, options.skip, options.setup)
     if options.command == "stimulus":
         lines = stimulus(time, column(wave, options.ref),
                          [column(wave, name) for name in options.phases],

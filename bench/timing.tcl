@@ -41,6 +41,18 @@ foreach check {setup hold} {
     bench::figure ${check}_slack_ns [tcl::mathfunc::min {*}$worst]
 }
 
+# detector inputs, registered on the falling edge
+if {![regexp -line {^input_delay ([0-9]+\.[0-9]+)$} $report -> delay]} {
+    bench::fail "no input delay in $dir/sta.log"
+}
+bench::figure input_delay_ns $delay
+foreach corner {slow fast} {
+    if {![regexp -line "^input_setup_slack $corner (-?\[0-9\]+\\.\[0-9\]+)$" $report -> slack]} {
+        bench::fail "no input setup slack for the $corner corner in $dir/sta.log"
+    }
+    bench::figure input_setup_slack_${corner}_ns $slack
+}
+
 set statistics [bench::read [file rootname $::env(TIMING_NETLIST)].stat]
 if {![regexp -line {^\s+([0-9]+)\s+\S+\s+cells$} $statistics -> cell_count]} {
     bench::fail "no cell count in the Yosys statistics"

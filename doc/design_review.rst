@@ -392,9 +392,13 @@ open with their attempts recorded until the specification stands.
      - The count settles 4.9 ns after the FREF rise at 256 MHz at ss_hot,
        against 3.0 ns in the timing check.
      - Band trials near the low end read a cycle late.
-     - Measured input delay; trials kept above the late-count frequency or
-       read at a later edge.
-     - Open: ``count_arrival``.
+     - Band trials read code and count at the FREF rising edge after their
+       sample; input delay of the falling-edge capture set from the count's
+       arrival at 400 MHz, ss_hot.
+     - Counter bench at the slowest band trial of every corner (project row
+       counter_wrong_cycle), ``make timing`` with the measured input delay,
+       tests/rtl/capture_test.sv (late reads)
+       (doc/failures/detector-count-arrival.md).
    * - R4-6
      - The model's jitter at tt is 26.64 ps against 15 ps, set by the ring's
        flicker term.

@@ -11,6 +11,7 @@ module vintap_capture
   input  logic                   fref,
   input  logic                   rst_n,
   input  logic                   step,
+  input  logic                   late,
   input  logic                   word_rate,
   input  logic [3:0]             word,
   input  logic [7:0]             phase,
@@ -31,10 +32,28 @@ module vintap_capture
   // Input registers
   // ---------------------------------------------------------------------------
 
-  // The samplers settle 3 ns after the FREF rising edge, which leaves 2 ns to
-  // the falling edge, so code and count are registered as they come.
+  // Code and count are registered as they come, because at 400 MHz the count
+  // settles about 1 ns before the falling edge.
   logic [7:0] code_in;
   logic [4:0] count_in;
+
+  // Band trials run the DCO down to about 250 MHz, where the count can
+  // settle after the falling edge. With late set, code and count are taken
+  // at the next rising edge instead, a cycle after their sample, and the
+  // step flag is delayed by the same cycle.
+  logic [7:0] code_late;
+  logic [4:0] count_late;
+  logic       step_before;
+
+  always_ff @(posedge fref or negedge rst_n) begin
+    if (!rst_n) begin
+      code_late  <= '0;
+      count_late <= '0;
+    end else begin
+      code_late  <= phase;
+      count_late <= count;
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Sampler code
@@ -127,18 +146,20 @@ module vintap_capture
     if (!rst_n) begin
       code_in     <= '0;
       count_in    <= '0;
+      step_before <= 1'b0;
       rv_previous <= '0;
       predicted   <= '0;
       untrusted   <= '1;
       bubbles     <= '0;
     end else begin
-      code_in     <= phase;
-      count_in    <= count;
+      code_in     <= late ? code_late : phase;
+      count_in    <= late ? count_late : count;
+      step_before <= step;
       rv_previous <= rv;
       predicted   <= predicted_next;
 
       // the two captures after a step are not trusted
-      untrusted   <= {untrusted[1:0], step};
+      untrusted   <= {untrusted[1:0], late ? step_before : step};
 
       // a stopped DCO leaves a flat code, which is not counted
       if (!clean && code_in != '0 && code_in != '1 && bubbles != '1)

@@ -43,6 +43,7 @@ module vintap_capture_cosim (
     .fref          (inputs[0]),
     .rst_n     (reset_pipe[1]),
     .step      (1'b0),
+    .late      (1'b0),
     .word_rate (1'b0),
     .word      (4'd0),
     .phase     (inputs[9:2]),

@@ -123,6 +123,7 @@ module vintap_logic
     .fref        (fref),
     .rst_n       (reset_n),
     .step        (step),
+    .late        (state == STATE_BAND),
     .word_rate   (running),
     .word        (word),
     .phase       (phase),
@@ -617,8 +618,11 @@ module vintap_logic
   assign load_fine = fine_target;
 
   // The count choice distrusts its prediction after every cycle in which the
-  // sequencer may move the band or the code, and while the DCO is off.
-  assign step = !dco_en || waiting || state == STATE_IDLE || state == STATE_DIVIDE
+  // sequencer may move the band or the code, and while the DCO is off. BIAS
+  // counts too, because band trials read the capture a cycle later and the
+  // first of them repeats the last sample of BIAS.
+  assign step = !dco_en || waiting || state == STATE_IDLE || state == STATE_BIAS
+             || state == STATE_DIVIDE
              || (state == STATE_BAND && cycle_count >= 6'(TRIAL_LAST))
              || (state == STATE_GAIN && cycle_count >= 6'(GAIN_LAST))
              || (looping && load);

@@ -39,7 +39,7 @@ package vintap_pkg;
   localparam int BIAS_CYCLES        = 50;
   localparam int BAND_BITS          = 6;
   localparam int BAND_TRIAL_CYCLES  = 8;
-  localparam int BAND_SETTLE_CYCLES = 4;
+  localparam int BAND_SETTLE_CYCLES = 5;
   localparam int BAND_START         = 32;
   localparam int FINE_START         = 64;
   localparam int GAIN_CYCLES        = 24;

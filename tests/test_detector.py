@@ -177,6 +177,150 @@ def test_retime_swapped_count_bits():
 
 
 # -----------------------------------------------------------------------------
+# Count arrival
+# -----------------------------------------------------------------------------
+
+FREF = 100e6
+
+
+def pulses(time, starts, width):
+    """Level at VDD for width from each start, with EDGE ramps."""
+    value = np.zeros_like(time)
+    for start in starts:
+        value += np.clip((time - start) / EDGE, 0, 1) - np.clip((time - start - width) / EDGE, 0, 1)
+    return VDD * value
+
+
+def detector_wave(dco=256e6, cycles=10, retime=0.9e-9, output=0.3e-9, code=0.2e-9, extra=None,
+                  skew=None):
+    """FREF, retimed reference, counter clock, count and code bits of a detector.
+
+    The retimed reference rises at the first clock edge retime or more after
+    each FREF rise, the count follows it by output (plus extra = (cycle,
+    seconds) in one cycle) and the code follows FREF by code, a scalar or one
+    delay a cycle. With skew, every code bit toggles each cycle, bit b skew
+    times b later. Returns the wave and the FREF and retiming edges.
+    """
+    period = 1.0 / FREF
+    time = np.arange(0, (cycles + 1.2) * period, 5e-12)
+    rises = period * (np.arange(cycles + 1) + 0.1)
+    edges = np.arange(0.037e-9, time[-1], 1.0 / dco)
+    retimes = np.array([edges[edges >= rise + retime][0] for rise in rises])
+    codes = np.broadcast_to(code, (cycles + 1,))
+
+    moments = retimes + output
+    if extra is not None:
+        moments[extra[0]] += extra[1]
+    values = [int(np.count_nonzero(edges <= moment)) for moment in retimes]
+    wave = {"v(fref)": pulses(time, rises, period / 2),
+            "v(ckr)": pulses(time, retimes, period / 2),
+            "v(dclk)": pulses(time, edges, 0.5 / dco)}
+    for bit in range(5):
+        levels = [0.0] + [VDD * ((value >> bit) & 1) for value in values]
+        wave[f"v(cnt{bit})"] = ramp(time, np.concatenate(([0.0], moments)), levels)
+    for bit in range(8):
+        if skew is None:
+            levels = [0.0] + [VDD * (((cycle * 37 + 5) >> bit) & 1) for cycle in range(cycles + 1)]
+            later = 0.0
+        else:
+            levels = [0.0] + [VDD * ((cycle + bit + 1) & 1) for cycle in range(cycles + 1)]
+            later = bit * skew
+        wave[f"v(ph{bit})"] = ramp(time, np.concatenate(([0.0], rises + codes + later)), levels)
+    return time, wave, rises, retimes
+
+
+def arrival_of(time, wave, skip=2, setup=1e-9):
+    return detector.arrival(time, wave["v(fref)"], wave["v(ckr)"], wave["v(dclk)"],
+                            [wave[f"v(cnt{bit})"] for bit in range(5)],
+                            [wave[f"v(ph{bit})"] for bit in range(8)], VDD / 2, skip, setup)
+
+
+def test_arrival_known_answer():
+    time, wave, rises, retimes = detector_wave()
+    cycles, settle, bound, code, earliest, wrong_fall, wrong_rise, hertz = arrival_of(time, wave)
+    delays = (retimes - rises)[2:-1]
+    assert cycles == 8
+    assert settle == pytest.approx(np.max(delays) + 0.3e-9, abs=5e-12)
+    assert bound == pytest.approx(np.min(delays) + 1 / 256e6 + 0.3e-9, abs=5e-12)
+    assert code == pytest.approx(0.2e-9, abs=5e-12)
+    assert earliest == pytest.approx(0.2e-9, abs=5e-12)
+    assert hertz == pytest.approx(256e6, rel=1e-3)
+    assert wrong_fall == np.count_nonzero(delays + 0.3e-9 > 4e-9) > 0
+    assert wrong_rise == 0
+
+
+def test_arrival_reads_at_either_edge():
+    time, wave, rises, retimes = detector_wave(dco=120e6, output=0.5e-9)
+    _, settle, _, _, _, wrong_fall, wrong_rise, _ = arrival_of(time, wave)
+    delays = (retimes - rises)[2:-1] + 0.5e-9
+    assert settle > 9e-9
+    assert wrong_fall == np.count_nonzero(delays > 4e-9)
+    assert wrong_rise == np.count_nonzero(delays > 9e-9) > 0
+
+
+@pytest.mark.parametrize("cycle", [2, 9])
+def test_arrival_takes_the_worst_cycle(cycle):
+    time, wave, rises, retimes = detector_wave(extra=(cycle, 5e-9))
+    _, settle, bound, _, _, _, _, _ = arrival_of(time, wave)
+    delays = (retimes - rises)[2:-1]
+    assert settle == pytest.approx(retimes[cycle] - rises[cycle] + 5.3e-9, abs=5e-12)
+    assert bound == pytest.approx(np.min(delays) + 1 / 256e6 + 5.3e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arrival_code_extremes(order):
+    delays = np.linspace(0.15e-9, 0.65e-9, 11)[::order]
+    time, wave, _, _ = detector_wave(code=delays, retime=1.4e-9)
+    _, _, _, code, earliest, _, _, _ = arrival_of(time, wave)
+    assert code == pytest.approx(np.max(delays[2:-1]), abs=5e-12)
+    assert earliest == pytest.approx(np.min(delays[2:-1]), abs=5e-12)
+
+
+def test_arrival_code_spread_within_a_cycle():
+    time, wave, _, _ = detector_wave(skew=40e-12)
+    _, _, _, code, earliest, _, _, _ = arrival_of(time, wave)
+    assert code == pytest.approx(0.2e-9 + 7 * 40e-12, abs=5e-12)
+    assert earliest == pytest.approx(0.2e-9, abs=5e-12)
+
+
+def test_arrival_held_count_fails():
+    time, wave, _, _ = detector_wave()
+    for bit in range(5):
+        wave[f"v(cnt{bit})"] = np.zeros_like(time)
+    with pytest.raises(detector.MeasureError, match="holds"):
+        arrival_of(time, wave)
+
+
+def test_arrival_needs_cycles():
+    time, wave, _, _ = detector_wave(cycles=3)
+    with pytest.raises(detector.MeasureError, match="rising crossings"):
+        arrival_of(time, wave)
+
+
+def test_arrival_command_line(tmp_path, capsys):
+    time, wave, _, _ = detector_wave()
+    path = write_wave(tmp_path / "arrival.txt", time, **wave)
+    arguments = [str(path), "--ref", "v(fref)", "--retime", "v(ckr)", "--clock", "v(dclk)",
+                 "--level", "0.9", "--setup", "1e-9",
+                 "--counts"] + [f"v(cnt{bit})" for bit in range(5)]
+    phases = ["--phases"] + [f"v(ph{bit})" for bit in range(8)]
+    assert detector.main(["arrival"] + arguments + phases) == 0
+    printed = [float(line) for line in capsys.readouterr().out.split()]
+    assert len(printed) == 8 and printed[0] == 8
+
+    assert detector.main(["arrival"] + arguments + phases[:-1] + ["v(ph9)"]) == 1
+    assert "v(ph9)" in capsys.readouterr().err
+    assert detector.main(["arrival"] + arguments + phases[:-1]) == 1
+    assert "columns needed" in capsys.readouterr().err
+
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert detector.main(["arrival"] + arguments + phases) == 1
+    assert capsys.readouterr().err.strip()
+
+
+# -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
 

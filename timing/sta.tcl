@@ -20,10 +20,18 @@ create_clock -name fref -period 10 [get_ports fref]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
-# Samplers and counter are valid 3 ns after the FREF rising edge and the
-# register bus 1 ns after it. Both are taken on the falling edge.
-set_input_delay -max 3.0 -clock fref [get_ports {phase[*] count[*]}]
-set_input_delay -min 0.0 -clock fref [get_ports {phase[*] count[*]}]
+# At 400 MHz and ss_hot the count settles at most 3.94 ns after the FREF
+# rising edge: one DCO period after the earliest retiming plus the count
+# registers, 1.44 ns, measured by the counter bench at band 16, fine 64
+# (419 MHz). 0.36 ns is added for the lowest fine code of the band the loop
+# runs in there (band 17 at fine 0, 377 MHz, 0.15 ns later) and for wiring.
+# The loop takes code and count on the falling edge. Band trials take them
+# on the next rising edge, which this delay does not bound, and the counter
+# bench's row counter_wrong_cycle covers them at the slowest trial. The
+# register bus is valid 1 ns after the rising edge.
+set arrival 4.3
+set_input_delay -max $arrival -clock fref [get_ports {phase[*] count[*]}]
+set_input_delay -min 0.0      -clock fref [get_ports {phase[*] count[*]}]
 set_input_delay -max 1.0 -clock fref [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_input_delay -min 0.0 -clock fref [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 
@@ -43,9 +51,14 @@ set_load 0.01 $outputs
 # Reports
 # -----------------------------------------------------------------------------
 
+set detector [get_ports {phase[*] count[*]}]
+puts "input_delay [format %.2f $arrival]"
 foreach corner {slow fast} {
     report_checks -corner $corner -path_delay max -fields {slew cap fanout} -digits 3
     report_checks -corner $corner -path_delay min -digits 3
+    report_checks -corner $corner -path_delay max -from $detector -digits 3
     puts "worst_setup_slack $corner [format %.3f [worst_slack -corner $corner -max]]"
     puts "worst_hold_slack $corner [format %.3f [worst_slack -corner $corner -min]]"
+    set path [find_timing_paths -corner $corner -path_delay max -from $detector]
+    puts "input_setup_slack $corner [format %.3f [get_property $path slack]]"
 }

@@ -22,6 +22,7 @@ import plant  # noqa: E402
 F_REF     = 100e6
 PERIOD    = 1.0 / F_REF
 HALF_NS   = 5.0
+ARRIVAL   = 0.5          # ns, detector outputs after the FREF rising edge
 FINE_MID  = 64
 FINE_TOP  = 127
 
@@ -264,8 +265,6 @@ class Loop:
         self.samples.append(sample)
         self._detector(sample)
 
-        dut.phase.value = word
-        dut.count.value = count
         if self.bus is not None:
             address, data = self.bus
             dut.reg_addr.value = address
@@ -277,7 +276,10 @@ class Loop:
             dut.reg_we.value = 0
 
         dut.fref.value = 1
-        await Timer(HALF_NS, unit="ns")
+        await Timer(ARRIVAL, unit="ns")
+        dut.phase.value = word
+        dut.count.value = count
+        await Timer(HALF_NS - ARRIVAL, unit="ns")
         dut.fref.value = 0
         await Timer(HALF_NS, unit="ns")
         self.cycle += 1

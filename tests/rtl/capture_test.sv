@@ -11,6 +11,7 @@ module capture_test;
   `include "harness.svh"
 
   logic                   step = 1'b0;
+  logic                   late = 1'b0;
   logic                   word_rate = 1'b0;
   logic [3:0]             word = 4'd8;
   logic [7:0]             phase = '0;
@@ -84,6 +85,44 @@ module capture_test;
       theta = theta + ratio_whole + ratio_frac;
     end
     check(errors == 0, $sformatf("%s: %0d wrong captures, %0d whole-cycle jumps", name, errors, jumps));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Band trials
+  // ---------------------------------------------------------------------------
+
+  // A slow band trial: the code follows the rising edge, the count comes
+  // 7 ns after it, past the falling edge. With late set each capture must
+  // hold the sample of the cycle before. Step is held over the first two
+  // cycles, as BIAS holds it before the first trial.
+  task automatic sweep_late(input int ratio_whole, input real ratio_frac, input int offset,
+                            input int cycles, input string name);
+    real theta;
+    real previous;
+    int  errors;
+    pulse_reset();
+    late     = 1'b1;
+    step     = 1'b1;
+    theta    = 0.3 / 64;
+    previous = theta;
+    errors   = 0;
+    for (int k = 0; k < cycles; k++) begin
+      if (k > 0)
+        @(posedge fref);
+      step = k < 2;
+      #(ARRIVAL) phase = sampler_code(theta);
+      #(7.0 - ARRIVAL) count = edge_count(theta, offset, k >= 4);
+      if (k >= 1 && rv !== expected_rv(previous, offset)) begin
+        errors++;
+        if (errors <= 3)
+          $display("  %s cycle %0d theta %0.4f rv %0d expected %0d", name, k, previous, rv,
+                   expected_rv(previous, offset));
+      end
+      previous = theta;
+      theta    = theta + ratio_whole + ratio_frac;
+    end
+    late = 1'b0;
+    check(errors == 0, $sformatf("%s: %0d wrong captures", name, errors));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -275,6 +314,11 @@ module capture_test;
       sweep(n,  0.5,    0.09,  5,      200, $sformatf("N=%0d +0.5", n));
       sweep(n,  0.0077, 0.04,  29,     400, $sformatf("N=%0d +0.0077", n));
     end
+
+    // band trials from the slowest band at ss_hot to above 400 MHz
+    sweep_late(1, 0.3841, 11, 120, "late read at 1.38 UI a cycle");
+    sweep_late(2, 0.5683, 0,  120, "late read at 2.57 UI a cycle");
+    sweep_late(4, 0.0077, 29, 200, "late read at 4.01 UI a cycle");
 
     // retiming edge moved off code 4 by the residual skew of the replica
     // clock path, up to one code either way

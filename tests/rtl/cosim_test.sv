@@ -71,6 +71,7 @@ module cosim_test;
     .fref        (fref),
     .rst_n       (reset_pipe[1]),
     .step        (1'b0),
+    .late        (1'b0),
     .word_rate   (1'b0),
     .word        (4'd0),
     .phase       (phase),

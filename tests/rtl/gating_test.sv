@@ -115,10 +115,10 @@ module gating_test;
     if (dco_en && frozen == 0)
       theta = theta + frequency(band, fine) * HALF_PERIOD;
     if (noisy > 0)
-      phase = 8'(random_word());
+      phase <= #(ARRIVAL) 8'(random_word());
     else
-      phase = dco_en ? sampler_code(theta) : 8'd0;
-    count = edge_count(theta, count_offset, random_late);
+      phase <= #(ARRIVAL) dco_en ? sampler_code(theta) : 8'd0;
+    count <= #(ARRIVAL) edge_count(theta, count_offset, random_late);
   end
 
   // ---------------------------------------------------------------------------

@@ -8,6 +8,10 @@
 
   localparam real PERIOD = 10.0;
 
+  // Sampler code and count follow the FREF rising edge by this delay, as on
+  // the chip, so that registers on that edge take the sample before.
+  localparam real ARRIVAL = 0.5;
+
   logic fref = 1'b0;
   logic rst_n = 1'b0;
 

@@ -56,8 +56,8 @@ module loop_test;
       kick  = 0.0;
     end
 
-    phase = sampler_code(theta);
-    count = edge_count(theta, count_offset, random_late && running_samples >= 2);
+    phase <= #(ARRIVAL) sampler_code(theta);
+    count <= #(ARRIVAL) edge_count(theta, count_offset, random_late && running_samples >= 2);
 
     running_samples = dco_en ? running_samples + 1 : 0;
 

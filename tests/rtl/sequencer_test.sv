@@ -45,8 +45,8 @@ module sequencer_test;
       theta = theta + frequency(band, fine) * HALF_PERIOD + kick;
     kick = 0.0;
     if (!steer) begin
-      phase = dco_en ? sampler_code(theta) : 8'd0;
-      count = edge_count(theta, 0, 1'b0);
+      phase <= #(ARRIVAL) dco_en ? sampler_code(theta) : 8'd0;
+      count <= #(ARRIVAL) edge_count(theta, 0, 1'b0);
     end
   end
 
@@ -55,7 +55,9 @@ module sequencer_test;
   // ---------------------------------------------------------------------------
 
   // The capture's phase word is set so that the detector reads phi. Sampler
-  // edges outside the retiming window take the fixed count rule.
+  // edges outside the retiming window take the fixed count rule. An error of
+  // 1/16 UI may move to -1, 3 or -3 instead, four codes in a row, so that it
+  // stays inside the lock window whatever code the reference holds.
   function automatic bit outside_window(input logic [PHASE_WIDTH-1:0] phase_word);
     return phase_word[3:1] < RETIME_CODE - 1 || phase_word[3:1] > RETIME_CODE + 1;
   endfunction
@@ -68,8 +70,13 @@ module sequencer_test;
     @(posedge fref);
     reference_next = dut.reference + PHASE_WIDTH'(16 * dut.word);
     phi = wanted;
-    for (int offset = 2; offset <= 6 && !outside_window(reference_next - PHASE_WIDTH'(phi)); offset += 2)
-      phi = (wanted >= 0) ? wanted + offset : wanted - offset;
+    if (wanted == 1 || wanted == -1) begin
+      for (int j = 0; j < 3 && !outside_window(reference_next - PHASE_WIDTH'(phi)); j++)
+        phi = (j == 0) ? -wanted : (j == 1) ? 3 * wanted : -3 * wanted;
+    end else begin
+      for (int offset = 2; offset <= 6 && !outside_window(reference_next - PHASE_WIDTH'(phi)); offset += 2)
+        phi = (wanted >= 0) ? wanted + offset : wanted - offset;
+    end
     phase_word = reference_next - PHASE_WIDTH'(phi);
     edge_index = phase_word[3:1];
     count = phase_word[8:4] + 5'(edge_index >= RETIME_CODE);

@@ -99,7 +99,7 @@ logic co-simulated starts 6 fine codes below the needed code and takes a
 FREF step of 1.5 UI four cycles into the loop. A transistor run starts in
 lock in the tracking gear, holds ten cycles and takes a FREF step of 1.5 UI.
 The power figure is the analog top's supply alone, because the logic draws
-no current in co-simulation. The logic's own figure of 1.978 mW at tt comes
+no current in co-simulation. The logic's own figure of 2.067 mW at tt comes
 from the timing bench before the clock tree, and the routed figure is still
 open (signoff/pending, review_logic_power).
 
@@ -135,9 +135,10 @@ The project's own rows are listed below.
 | band_monotonic (band_order_errors) | 0 | 0 | 0 | 0 | dco bench |
 | drift_margin (drift_margin_pct) | at least 0% | -3.73 (missed) | -5.89 (missed) | -2.35 (missed) | drift bench |
 | counter_misses (count_misses) | 0 | 0 at 1155.3 MHz | 0 at 978.8 MHz | 0 at 1408.7 MHz | counter bench, band 0 at fine 127 |
+| counter_wrong_cycle (wrong_cycle_reads, six FREF cycles) | 0 | 0 at 345.0 MHz | 0 at 256.2 MHz | 0 at 367.6 MHz | counter bench, slowest band trial read at the next FREF rising edge |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
-| timing_setup_slack, timing_hold_slack | at least 0 ns | +1.010, +0.170 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, unplaced |
-| logic_power (logic_power_mw) | at most 4 mW | 1.978 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
+| timing_setup_slack, timing_hold_slack | at least 0 ns | +0.158, +0.018 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, count and code valid 4.3 ns after the FREF rise, unplaced |
+| logic_power (logic_power_mw) | at most 4 mW | 2.067 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
 | loop_settle_error (settle_phase_peak) | at least 16/16 UI | 27 | 27 | 27 | loop bench, settling run |
 | loop_preset (preset_error_codes) | at most 2 codes | 0.90 | 1.00 | 0.90 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
@@ -160,11 +161,31 @@ The figures that no row holds are listed below.
 | fixed-band drift, -40 to 125 C / supply | 6.37% / 5.40% | 7.74% / 7.67% | 5.60% / 3.26% | drift bench |
 | retiming edge in sampler code, N = 4 to 8 | 4.12 to 4.38 | 4.12 to 4.38 | 3.62 to 3.88 | arrival bench |
 | counter bits settled after the clock edge | 0.208 UI | 0.233 UI | 0.209 UI | counter bench |
+| slowest band trial at fine 64 | band 32, 345.0 MHz | band 32, 256.2 MHz | band 48, 367.6 MHz | counter bench |
+| count settled after the FREF rise at that trial, latest seen / bound | 3.566 / 3.899 ns | 4.735 / 5.268 ns | 2.893 / 3.710 ns | counter bench |
+| counts not settled 1 ns before the FREF falling edge at that trial | 0 of 6 | 1 of 6 | 0 of 6 | counter bench |
+| sampler code settled after the FREF rise | 0.979 ns | 1.253 ns | 0.759 ns | counter bench |
+| count settled after the FREF rise at band 16, fine 64, latest seen / bound | | 3.378 / 3.827 ns at 419.3 MHz | | counter bench with COUNTER_TRIAL="16 64 415e6" |
 | bandwidth spread before / after normalisation | 46.4% / 4.8% | 51.7% / 2.3% | 41.7% / 2.7% | model bench |
 | bias start, DCO start, code delay | 19.52 / 5.92 / 1.799 ns | 23.68 / 8.56 / 2.001 ns | 16.41 / 4.23 / 1.606 ns | model bench |
 | model bench time | 12.1 min | 11.9 min | 12.8 min | model bench in the CI run, beside the other benches |
-| logic cells, flip-flops, clock gates | 11,334, 1,268, 8 | | | timing bench |
+| logic cells, flip-flops, clock gates | 11,458, 1,282, 8 | | | timing bench |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
+
+The count reaches the logic one DCO period after the earliest retiming at
+most, so the bound above is that earliest retiming plus one period and the
+count registers, whatever DCO phases the six cycles happened to hold. Band
+trials read code and count at the FREF rising edge after their sample, and
+the loop at the falling edge (doc/failures/detector-count-arrival.md). The
+counter rows, the trial figures and the timing figures come from `signoff
+sim` of the counter bench at each corner and from `make timing` on the
+working tree after commit 39fac96, not from the CI run. A band or gain trial
+now takes one cycle more, and model/run.py on the tt corner file of an
+earlier model bench gives a cold start of 2.31 us and a relock of 1.81 us
+against the 2.22 and 1.72 us above. The model bench was not rerun. The
+arrival deck of the counter bench took 65 s of one thread at tt, 50 s at
+ss_hot and 182 s at ff_cold, where its time step is held by the circuit
+rather than by the step limit, beside 150 to 260 s for its first deck.
 
 The dco bench now measures each point over three ring cycles instead of
 five, which changed its figures by at most 0.7 points of overlap and 0.3 MHz
