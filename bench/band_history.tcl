@@ -31,7 +31,7 @@ set group         8
 set steps         20
 set step_margin   1.1
 set reltol        3e-3
-set window_cycles 2.5
+set window_cycles 4
 set quick_settle  5e-9
 set quick_cycles  1
 
@@ -174,7 +174,7 @@ proc schedule {points} {
         }
         set end [expr {$begin + $window_cycles * $period}]
         lappend windows [list $begin $end]
-        set time [ceiling $end]
+        set time [ceiling [expr {$end + $period}]]
     }
     return [list $codes $starts $windows $time]
 }
@@ -186,7 +186,11 @@ proc schedule {points} {
 # Every run of a group uses the step of its fastest read band, so that a
 # band's histories and gain share one step and tolerance, and their error
 # cancels in the difference. That allows 20 steps a cycle and a relative
-# tolerance of 3e-3, where a frequency alone needs 50 steps.
+# tolerance of 3e-3, where a frequency alone needs 50 steps. The step beats
+# with the ring's period, so that alternate periods differ by up to 0.26%
+# (band 36 at tt). Each reading therefore counts four whole cycles over its
+# span, and the next code waits a cycle after the window, so that the
+# cycle around the window's end runs at the band read.
 set runs {}
 for {set base 0} {$base < $bands} {incr base $group} {
     set step [expr {[period $base] / $steps / $step_margin}]
@@ -204,7 +208,7 @@ bench::ngspice_all [lmap run $runs {lindex $run 0}]
 set table [dict create]
 foreach run $runs {
     lassign $run deck points windows step
-    set result [blocks::frequencies [file rootname $deck].txt $windows]
+    set result [blocks::frequencies [file rootname $deck].txt $windows 1]
     foreach point $points hertz $result {
         lassign $point kind band
         if {1.0 / ($hertz * $step) < 0.9 * $steps} {

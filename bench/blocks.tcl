@@ -124,8 +124,8 @@ proc blocks::run {name title points starts stop step} {
     return [file rootname $deck].txt
 }
 
-proc blocks::frequencies {wave windows} {
-    set arguments {}
+proc blocks::frequencies {wave windows {span 0}} {
+    set arguments [expr {$span ? "--span" : ""}]
     foreach window $windows { lappend arguments --window {*}$window }
     return [bench::measure frequency $wave --column v(tap0) --minus v(tap4) {*}$arguments]
 }

@@ -100,8 +100,34 @@ proc bench::ngspice {deck {log ""}} {
     cd [file dirname $deck]
     set status [catch {exec ngspice -b -o $log [file tail $deck] < /dev/null 2>@1} result]
     cd $here
+    if {$status && [bench::ngspice_retry $deck $log]} { return [bench::ngspice $deck $log] }
     if {$status} { bench::fail "ngspice failed on $deck: $result" }
     return [bench::ngspice_check $deck $log]
+}
+
+# A transient can stop on a time step too small where a code edge meets the
+# step grid badly (a band table deck at ss_hot, 648 ns, on two band_cell
+# versions alike). Such a deck is run once more at 0.9 of its step, its first
+# log kept as NAME.first.log. Returns whether the deck was rewritten.
+proc bench::ngspice_retry {deck log} {
+    set first [file rootname $deck].first.log
+    if {[file exists $first] || ![file exists $log]} { return 0 }
+    if {![regexp -nocase {timestep too small} [bench::read $log]]} { return 0 }
+    set lines {}
+    set found 0
+    foreach line [split [bench::read $deck] \n] {
+        if {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop max] && $step == $max} {
+            set step [format %.4g [expr {0.9 * $step}]]
+            set line "tran $step $stop 0 $step"
+            set found 1
+        }
+        lappend lines $line
+    }
+    if {!$found} { return 0 }
+    file rename -force $log $first
+    bench::write $deck [join $lines \n]
+    puts stderr "bench: [file tail $deck] stopped on a time step too small, run again at 0.9 of its step"
+    return 1
 }
 
 # Runs independent decks side by side, each on one thread, at most jobs at
@@ -129,8 +155,17 @@ proc bench::ngspice_all {decks {jobs 1}} {
         }
         vwait bench::running
     }
-    if {[llength $failures]} {
-        bench::fail "ngspice failed on [join $failures {, }]"
+    set failed {}
+    foreach failure $failures {
+        set deck [lindex $failure 0]
+        if {[bench::ngspice_retry $deck [file rootname $deck].log]} {
+            bench::ngspice $deck
+        } else {
+            lappend failed "$deck ([lindex $failure 1])"
+        }
+    }
+    if {[llength $failed]} {
+        bench::fail "ngspice failed on [join $failed {, }]"
     }
     return [lmap deck $decks {bench::ngspice_check $deck}]
 }
@@ -141,7 +176,7 @@ proc bench::ngspice_done {channel deck} {
     ::read $channel
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} { lappend failures "$deck ($message)" }
+    if {[catch {close $channel} message]} { lappend failures [list $deck $message] }
     incr running -1
 }
 

@@ -393,9 +393,9 @@ def mean(time, value, start=None, stop=None):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
 
 
-def frequencies(time, value, windows, level=0.0):
+def frequencies(time, value, windows, level=0.0, span=False):
     """Hz in each (start, stop) window, in the order given."""
-    return [frequency(time, value, level, start, stop) for start, stop in windows]
+    return [frequency(time, value, level, start, stop, span=span) for start, stop in windows]
 
 
 def settle(time, value, after, tolerance, stop=None):
@@ -799,7 +799,7 @@ def run(options):
         if options.window:
             if options.start is not None or options.stop is not None:
                 raise MeasureError("give either --window or --start and --stop")
-            return frequencies(time, value, options.window, options.level)
+            return frequencies(time, value, options.window, options.level, options.span)
         return [frequency(time, value, options.level, options.start, options.stop,
                           options.hysteresis, options.span)]
     if options.command == "duty":

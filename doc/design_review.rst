@@ -265,12 +265,10 @@ run. They were not part of a review, and each has its failure note.
      - Preset and band search measure a frequency that the loop does not
        see.
      - The loop bench measures its preset in the loop deck. The band cell
-       still needs a defined off-state voltage. A PMOS bypass across the
-       units of bits 2 to 5 removed the history at band 3 but was not kept,
-       because it moved the buffer's duty and the samplers' input level at
-       ff_cold.
-     - doc/failures/loop-preset-start-state.md section 4. Pending:
-       ``band_cell_plates``.
+       holds every off unit: a PMOS bypass across the units of bits 2 to 5,
+       and bits 0 and 1 switched at the top plate (R4-2).
+     - doc/failures/loop-preset-start-state.md section 4,
+       doc/failures/dco-floating-plates.md; band history bench.
    * - B-2
      - The Icarus shim of d_cosim keeps a port in 32-bit words. With the
        sixth band bit the wrapper's output port was 33 bits wide, and the
@@ -370,8 +368,10 @@ open with their attempts recorded until the specification stands.
        frequency depends on the codes before it.
      - Band search and lock on silicon.
      - Plate bias in the bank, with the buffer and sampler benches repaired.
-     - PMOS bypass on bits 1 to 5; bit 0 floats, for range_high_margin at
-       ss_hot (doc/failures/dco-floating-plates.md). The band history bench
+     - PMOS bypass across the units of bits 2 to 5; bits 0 and 1 switch the
+       top plate, so that no plate of theirs floats on the ring node and
+       band 0 keeps range_high_margin at ss_hot
+       (doc/failures/dco-floating-plates.md). The band history bench
        (bench/band_history.tcl) and its row band_history judge the plate
        bias (doc/failures/dco-band-history.md). The sampler threshold run
        now widens its ramp fourfold, up to 48 mV, where the decisions do

@@ -23,16 +23,25 @@ xstage3  p2 n2 p3 n3 vbn vfine vlatch VDD VSS cml_stage
 
 * band = {b5..b0} adds that many MIM units to every ring node, so the
 * frequency falls monotonically with the code. b5 is the coarse range.
-* VDD only biases the wells of the plate bypasses.
 
-xband_p0  p0 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
-xband_p1  p1 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
-xband_p2  p2 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
-xband_p3  p3 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
-xband_n0  n0 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
-xband_n1  n1 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
-xband_n2  n2 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
-xband_n3  n3 b0 b1 b2 b3 b4 b5 VDD VSS band_cell
+xband_p0  p0 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_p1  p1 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_p2  p2 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_p3  p3 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_n0  n0 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_n1  n1 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_n2  n2 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_n3  n3 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+
+* Top-plate switches of bits 0 and 1
+xb0_up    b0n b0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xb0_down  b0n b0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xb1_up    b1n b1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xb1_down  b1n b1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
 * -----------------------------------------------------------------------------
 * Tap buffers

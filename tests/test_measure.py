@@ -187,6 +187,27 @@ def test_frequency_span_over_a_modulated_period(tmp_path, capsys):
                                   "--stop", 20e-9, "--span")
 
 
+def test_frequency_windows_over_their_span(tmp_path, capsys):
+    # periods alternately 1% long and 1% short, 400 MHz on average: a window
+    # of 2.5 cycles holds one or two periods, four whole cycles over their
+    # span read the mean
+    periods = np.tile([2.5e-9 * 1.01, 2.5e-9 * 0.99], 12)
+    rises = np.concatenate(([0.2e-9], 0.2e-9 + np.cumsum(periods)))
+    time = np.arange(0, rises[-1], 1e-12)
+    theta = np.interp(time, rises, np.arange(len(rises)))
+    path = write_wave(tmp_path / "w.dat", time, **{"v(d)": np.sin(2 * np.pi * theta)})
+    windows = [[str(start), str(start + stop)] for start, stop in ((5.1e-9, 10e-9), (26.3e-9, 10e-9))]
+    arguments = [word for window in windows for word in ["--window", *window]]
+    assert cli("frequency", path, "--column", "v(d)", "--span", *arguments) == 0
+    assert numbers(capsys) == [pytest.approx(400e6, rel=2e-4)] * 2
+    short = [word for start in (5.25e-9, 7.75e-9) for word in ["--window", str(start), str(start + 6.25e-9)]]
+    assert cli("frequency", path, "--column", "v(d)", *short) == 0
+    counted = numbers(capsys)
+    assert max(counted) / min(counted) > 1.015
+    assert "between two" in fails(capsys, "frequency", path, "--column", "v(d)", "--span",
+                                  "--window", "0", "10e-9")
+
+
 def test_duty_forty_percent(tmp_path, capsys):
     period = 1.25e-9
     time = np.arange(0, 30 * period, 5e-12)

@@ -9,8 +9,8 @@ T {------------------------------------------------------------
 band_cell.sch   six-bit switched MIM bank of one ring node
 ------------------------------------------------------------} 0 -420 0 0 0.3 0.3 {font=monospace}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=node sim_pinnumber=1}
-C {ipin.sym} -400 -260 0 0 {name=p2 lab=b0 sim_pinnumber=2}
-C {ipin.sym} -400 -220 0 0 {name=p3 lab=b1 sim_pinnumber=3}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=b0n sim_pinnumber=2}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=b1n sim_pinnumber=3}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=b2 sim_pinnumber=4}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=b3 sim_pinnumber=5}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=b4 sim_pinnumber=6}
@@ -20,13 +20,13 @@ C {iopin.sym} -400 20 0 0 {name=p9 lab=VSS sim_pinnumber=9}
 T {Never place this cell with an instance multiplier. ngspice then drops the MF and mult
 of the devices inside, so the bank would shrink to one unit a bit.} -400 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-N 0 170 0 140 {lab=node}
-C {lab_pin.sym} 0 140 0 1 {name=l10 sig_type=std_logic lab=node}
-N 0 230 0 260 {lab=bottom0}
-C {lab_pin.sym} 0 260 0 1 {name=l11 sig_type=std_logic lab=bottom0}
-T {one unit, the band step} -60 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M1
-L=0.6
+N 0 170 0 140 {lab=top0}
+C {lab_pin.sym} 0 140 0 1 {name=l10 sig_type=std_logic lab=top0}
+N 0 230 0 260 {lab=VSS}
+C {lab_pin.sym} 0 260 0 1 {name=l11 sig_type=std_logic lab=VSS}
+T {one unit, the band step, min cap} -60 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=M1
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -36,26 +36,26 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-N -20 450 -60 450 {lab=b0}
-C {lab_pin.sym} -60 450 0 0 {name=l12 sig_type=std_logic lab=b0}
-N 20 420 80 420 {lab=bottom0}
-C {lab_pin.sym} 80 420 0 1 {name=l13 sig_type=std_logic lab=bottom0}
-N 20 480 80 480 {lab=VSS}
-C {lab_pin.sym} 80 480 0 1 {name=l14 sig_type=std_logic lab=VSS}
-N 20 450 50 450 {lab=VSS}
-C {lab_pin.sym} 50 450 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {L 0.6, same RC per unit as M3 to M6} -60 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
-N 300 170 300 140 {lab=node}
-C {lab_pin.sym} 300 140 0 1 {name=l16 sig_type=std_logic lab=node}
-N 300 230 300 260 {lab=bottom1}
-C {lab_pin.sym} 300 260 0 1 {name=l17 sig_type=std_logic lab=bottom1}
-T {two units} 240 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M2
-L=0.3
+N -20 450 -60 450 {lab=b0n}
+C {lab_pin.sym} -60 450 0 0 {name=l12 sig_type=std_logic lab=b0n}
+N 20 420 80 420 {lab=top0}
+C {lab_pin.sym} 80 420 0 1 {name=l13 sig_type=std_logic lab=top0}
+N 20 480 80 480 {lab=node}
+C {lab_pin.sym} 80 480 0 1 {name=l14 sig_type=std_logic lab=node}
+N 20 450 50 450 {lab=VDD}
+C {lab_pin.sym} 50 450 0 1 {name=l15 sig_type=std_logic lab=VDD}
+T {min p-switch, 25 ps on} -60 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1.3 MF=1 spiceprefix=X}
+N 300 170 300 140 {lab=top1}
+C {lab_pin.sym} 300 140 0 1 {name=l16 sig_type=std_logic lab=top1}
+N 300 230 300 260 {lab=VSS}
+C {lab_pin.sym} 300 260 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {1.3 units, its switch adds the rest} 240 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=M2
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -65,18 +65,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-N 280 450 240 450 {lab=b1}
-C {lab_pin.sym} 240 450 0 0 {name=l18 sig_type=std_logic lab=b1}
-N 320 420 380 420 {lab=bottom1}
-C {lab_pin.sym} 380 420 0 1 {name=l19 sig_type=std_logic lab=bottom1}
-N 320 480 380 480 {lab=VSS}
-C {lab_pin.sym} 380 480 0 1 {name=l20 sig_type=std_logic lab=VSS}
-N 320 450 350 450 {lab=VSS}
-C {lab_pin.sym} 350 450 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {L 0.3, same RC per unit as M3 to M6} 240 500 0 0 0.25 0.25 {}
+N 280 450 240 450 {lab=b1n}
+C {lab_pin.sym} 240 450 0 0 {name=l18 sig_type=std_logic lab=b1n}
+N 320 420 380 420 {lab=top1}
+C {lab_pin.sym} 380 420 0 1 {name=l19 sig_type=std_logic lab=top1}
+N 320 480 380 480 {lab=node}
+C {lab_pin.sym} 380 480 0 1 {name=l20 sig_type=std_logic lab=node}
+N 320 450 350 450 {lab=VDD}
+C {lab_pin.sym} 350 450 0 1 {name=l21 sig_type=std_logic lab=VDD}
+T {min p-switch, 35 ps on} 240 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
 N 600 170 600 140 {lab=node}
 C {lab_pin.sym} 600 140 0 1 {name=l22 sig_type=std_logic lab=node}
@@ -193,12 +193,7 @@ C {lab_pin.sym} 1580 480 0 1 {name=l44 sig_type=std_logic lab=VSS}
 N 1520 450 1550 450 {lab=VSS}
 C {lab_pin.sym} 1550 450 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {same four units a switch} 1440 500 0 0 0.25 0.25 {}
-T {Plate bias} -60 580 0 0 0.4 0.4 {}
-T {While a bit is low its PMOS ties the bottom plate to the ring node, so an off unit
-keeps the node's DC level whatever codes came before it. Without it the plate floats
-on the switch junction and holds any voltage that an earlier code or the supply ramp left.
-Bit 0 has none, because a sixth device on every node takes band 0 at fine 127 below 880 MHz at ss_hot.} -60 610 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M13
 L=0.15
 W=0.42
 nf=1
@@ -209,14 +204,48 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 770 0 1 {name=l50 sig_type=std_logic lab=node}
-C {lab_pin.sym} 280 800 0 0 {name=l51 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 320 800 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 830 0 1 {name=l53 sig_type=std_logic lab=bottom1}
-T {minimum: least load on the node} 240 850 0 0 0.25 0.25 {}
+N -20 1000 -60 1000 {lab=b0n}
+C {lab_pin.sym} -60 1000 0 0 {name=l70 sig_type=std_logic lab=b0n}
+N 20 970 80 970 {lab=top0}
+C {lab_pin.sym} 80 970 0 1 {name=l71 sig_type=std_logic lab=top0}
+N 20 1030 80 1030 {lab=VSS}
+C {lab_pin.sym} 80 1030 0 1 {name=l72 sig_type=std_logic lab=VSS}
+N 20 1000 50 1000 {lab=VSS}
+C {lab_pin.sym} 50 1000 0 1 {name=l73 sig_type=std_logic lab=VSS}
+T {grounds the off unit} -60 1050 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M14
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 280 1000 240 1000 {lab=b1n}
+C {lab_pin.sym} 240 1000 0 0 {name=l76 sig_type=std_logic lab=b1n}
+N 320 970 380 970 {lab=top1}
+C {lab_pin.sym} 380 970 0 1 {name=l77 sig_type=std_logic lab=top1}
+N 320 1030 380 1030 {lab=VSS}
+C {lab_pin.sym} 380 1030 0 1 {name=l78 sig_type=std_logic lab=VSS}
+N 320 1000 350 1000 {lab=VSS}
+C {lab_pin.sym} 350 1000 0 1 {name=l79 sig_type=std_logic lab=VSS}
+T {grounds the off unit} 240 1050 0 0 0.25 0.25 {}
+T {Plate bias} -60 580 0 0 0.4 0.4 {}
+T {While bit 2 to 5 is low its PMOS ties the bottom plate to the ring node, so an off
+unit keeps the node's DC level whatever codes came before it. Without it the plate floats
+on the switch junction and holds any voltage that an earlier code or the supply ramp left.
+Bits 0 and 1 switch the top plate instead (active low b0n, b1n), so no plate of theirs
+floats on the node, and an NMOS grounds the unit while it is off. Their bypass would cost
+more load than their units switch.} -60 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M9
 L=0.15
 W=0.42

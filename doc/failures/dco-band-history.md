@@ -19,11 +19,23 @@ The floating bottom plates of the bank (doc/failures/loop-preset-start-state.md 
 
 ## 3. Fix
 
-None in the bank yet. The plates still float, and the row band_history stays pending (signoff/pending). A plate bias must bring the spread within two LSBs at every corner before the DCO is drawn. The bypass of doc/failures/loop-preset-start-state.md section 4 was run on a copy of band_cell through the bench as it stands (20 steps a cycle at a relative tolerance of 3e-3, first band read 60 ns after the enable). The results are listed below.
+The bank holds every off unit (doc/failures/dco-floating-plates.md): a PMOS bypass across each unit of bits 2 to 5, and bits 0 and 1 switched at the top plate. The bypass of bits 2 to 5 alone had been run on a copy of band_cell through the first version of the bench (20 steps a cycle at a relative tolerance of 3e-3, first band read 60 ns after the enable), with the results below.
 
 | Corner | history_lsb | Worst band | Largest spread where bits 0 and 1 are on |
 |---|---|---|---|
 | tt | 8.07 | 0 | 1.92 (band 35) |
 | ss_hot | 7.75 | 8 | 1.51 (band 27) |
 
-The bands with bits 0 and 1 on stay within two LSBs at both corners, and 45 of the 48 bands with bit 0 or bit 1 off read faster after the ramp than after either step, by up to 8.07 LSBs where both are off. The spread left with the bypass therefore comes from the floating plates of bits 0 and 1, which that bypass leaves out.
+The bands with bits 0 and 1 on stayed within two LSBs, and 45 of the 48 bands with bit 0 or bit 1 off read faster after the ramp than after either step, by up to 8.07 LSBs where both are off. That spread came from the floating plates of bits 0 and 1.
+
+## 4. Reading error
+
+With every plate held the bench read 2.13 LSBs at tt (band 36, 310.34 MHz after the ramp, 310.75 MHz from below and 311.16 MHz from above). Read cycle by cycle, the ring ran alternate periods at 310.35 and 311.15 MHz in all three histories, and the pairs averaged 310.74 to 310.76 MHz. The simulator's step beats with the ring's period at 20 steps a cycle, and a window of 2.5 cycles held one period or two depending on where it began. The bench now counts four whole cycles over their span (the span reading of bench/measure.py, tests/test_measure.py test_frequency_windows_over_their_span), and the next code waits a cycle after each window, so that the cycle that closes the window runs at the band that is read. Without that wait the span took in part of the next band's cycle and read band 7 at 704.8 MHz against 715.9 MHz.
+
+## 5. Results
+
+The bench reads each band where band search starts its count, 35 ns after the code change now that BAND_SETTLE_CYCLES is 5. With the held plates and the span readings it gave the figures below (`signoff sim` of the band_history bench on the working tree after commit a08f1cf).
+
+| Corner | history_lsb | Worst band | Fine LSB there | CPU time |
+|---|---|---|---|---|
+| tt | 0.78 | | | 16.5 min |

@@ -10,24 +10,37 @@ Only leakage discharges an off plate, so it keeps whatever voltage the supply ra
 
 ## 3. Fix
 
-A minimum PMOS (W 0.42, L 0.15) is placed across the unit of every bit from b1 to b5, gated by the bit and with its well on VDD. While the bit is low it holds the plate at the ring node's DC level, and while the bit is high it is off and the switch grounds the plate. band_cell has a VDD port for the wells.
+Bits 2 to 5 keep their switch at the bottom plate, and a minimum PMOS (W 0.42, L 0.15) across each unit, gated by the bit with its well on VDD, holds the plate of an off unit at the ring node's DC level. While the bit is high the PMOS is off and the switch grounds the plate.
 
-Every bypass loads its ring node, and the top frequency (band 0, fine 127) is the figure that pays for it. The table below gives it at ss_hot from a deck of dco_core with bias_gen and the dco bench's loads.
+Such a bypass puts the plate's junctions on the ring node, and the top frequency (band 0, fine 127) pays for it. The table below gives that frequency at ss_hot for the banks that were tried. The deck figures come from a deck of dco_core with bias_gen and the dco bench's loads, which reads 1 to 2% below the dco bench.
 
-| Bits with a bypass | Band 0, fine 127 at ss_hot |
-|---|---|
-| none | 944.03 MHz |
-| b2 to b5 | 887.67 MHz |
-| b1 to b5 | 870.76 MHz |
-| b0 to b5 | 852.71 MHz |
+| Bank | Band 0, fine 127 at ss_hot | Run |
+|---|---|---|
+| floating plates | 944.03 MHz | deck |
+| bypass on b2 to b5 | 887.67 MHz | deck |
+| bypass on b1 to b5 | 870.76 / 881.45 MHz | deck / dco bench |
+| bypass on b0 to b5 | 852.71 MHz | deck |
+| bypass on b2 to b5, b0 and b1 switched at the top plate | 905.82 MHz | dco bench |
 
-The dco bench reads 1 to 2% above this deck. With b1 to b5 it gave 881.45 MHz at ss_hot against the 880 MHz of range_high_margin, so b0 keeps a floating plate. Its unit is the smallest of the bank, and its switch junction is one of 17 on each node. The bench met every row at every corner with this bank, as listed below.
+A bypass on every bit takes band 0 below the 880 MHz of range_high_margin, and with b0 left floating the band history bench still read bits 0 and 1 as the spread left (doc/failures/dco-band-history.md). Bits 0 and 1 therefore switch the top plate. A minimum PMOS joins the ring node to the unit, whose bottom plate is grounded, and takes its gate from an inverter in dco_core (b0n, b1n). An off unit sits behind the open switch, and the ring node sees only the switch's drain junction at the node's DC level.
+
+While the switch is open the unit's own node would float and keep whatever charge it last held, which a unit turning on would share with the ring node. A minimum NMOS on the same gate grounds the unit while it is off.
+
+## 4. Bit weights
+
+A top-switched unit adds the channel and junctions of its switches when it is on, 0.4 to 0.8 of a unit of bit 2 more than its capacitor, while the bypassed bits lose part of theirs. With bit 1 at two units bits 0 and 1 together outweighed bit 2, and the bank went out of order at ss_hot (5 order errors, bands 28 to 60 in steps of 8). At 1.5 units with a two-finger switch it stayed out of order at ff_cold (8 errors, bands 4 to 60). Bit 1 is now a single unit of 1 x 1.3 um behind a minimum switch. The weights below are fitted to 1/f of the dco bench's table at fine 0, in units of bit 2.
+
+| Corner | b0 | b1 | b2 | b3 | b4 | b5 | Smallest step of the fine-range centre |
+|---|---|---|---|---|---|---|---|
+| tt | 1.57 | 1.81 | 4 | 8.39 | 17.19 | 34.88 | 0.34%, band 61 to 62 |
+| ss_hot | 1.43 | 1.62 | 4 | 8.31 | 17.04 | 34.64 | 0.32%, band 61 to 62 |
+| ff_cold | 1.76 | 2.06 | 4 | 8.50 | 17.53 | 35.61 | 0.16%, band 59 to 60 |
+
+The dco bench met every row at every corner with this bank (`signoff sim` of the dco bench on the working tree after commit a08f1cf).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_highest_mhz (band 0, fine 127) | 1048.7 | 881.45 | 1244 |
-| f_lowest_mhz (band 63, fine 0) | 189.93 | 137.57 | 275.55 |
-| smallest overlap_pct | 100.8 | 76.7 | 142.9 |
+| f_highest_mhz (band 0, fine 127) | 1078.2 | 905.82 | 1277.8 |
+| f_lowest_mhz (band 63, fine 0) | 189.48 | 137.67 | 273.95 |
+| smallest overlap_pct | 49.8 | 44.4 | 87.0 |
 | band_order_errors | 0 | 0 | 0 |
-
-The buffer bench's CPU time rose with this bank (signoff/pending, buffer_bench_cost).
