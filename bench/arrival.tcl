@@ -126,24 +126,11 @@ proc sweep {word} {
 set phases [lmap j {0 1 2 3 4 5 6 7} {format v(ph%d) $j}]
 set counts [lmap j {0 1 2 3 4} {format v(cnt%d) $j}]
 
-# Numbers printed by one command of detector.py
-proc detector {count args} {
-    if {[catch {exec python3 [bench::path bench/detector.py] {*}$args 2>@1} result]} {
-        bench::fail "detector.py: $result"
-    }
-    set numbers [split [string trim $result] \n]
-    if {[llength $numbers] != $count} { bench::fail "detector.py gave '$result'" }
-    foreach number $numbers {
-        if {![string is double -strict $number]} { bench::fail "detector.py gave '$number'" }
-    }
-    return $numbers
-}
-
 # Total phase of the capture logic, replayed from the sweep of one word
 proc capture {word} {
     global dir vdd release replay phases counts
     set wave $dir/arrival_n$word.txt
-    detector 1 stimulus $wave --ref v(fref) --phases {*}$phases --counts {*}$counts \
+    bench::detector 1 stimulus $wave --ref v(fref) --phases {*}$phases --counts {*}$counts \
         --level [expr {$vdd / 2}] --release $release --out $dir/stimulus_n$word.txt
     if {[catch {exec vvp -n $replay +stimulus=$dir/stimulus_n$word.txt \
             +result=$dir/capture_n$word.txt 2>@1} result]} {
@@ -165,9 +152,9 @@ bench::ngspice_all [lmap word $words {string cat $dir/arrival_n $word .cir}]
 foreach word $words ratio $ratios {
     set wave $dir/arrival_n$word.txt
     set level [expr {$vdd / 2}]
-    lassign [detector 1 jumps $wave --ref v(fref) --result [capture $word] --ratio $ratio \
+    lassign [bench::detector 1 jumps $wave --ref v(fref) --result [capture $word] --ratio $ratio \
         --skip $skip --level $level] count
-    lassign [detector 4 retime $wave --ref v(fref) --phases {*}$phases --counts {*}$counts \
+    lassign [bench::detector 4 retime $wave --ref v(fref) --phases {*}$phases --counts {*}$counts \
         --word $word --level $level --skip $skip] lowest highest odd bubbles
     bench::figure whole_cycle_jumps [expr {int($count)}]
     bench::figure retime_code_min [format %.2f $lowest]

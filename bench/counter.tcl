@@ -115,23 +115,10 @@ bench::ngspice_all [list $fastest $slowest]
 # Count steps
 # -----------------------------------------------------------------------------
 
-# Numbers printed by one command of detector.py
-proc detector {count args} {
-    if {[catch {exec python3 [bench::path bench/detector.py] {*}$args 2>@1} result]} {
-        bench::fail "detector.py: $result"
-    }
-    set numbers [split [string trim $result] \n]
-    if {[llength $numbers] != $count} { bench::fail "detector.py gave '$result'" }
-    foreach number $numbers {
-        if {![string is double -strict $number]} { bench::fail "detector.py gave '$number'" }
-    }
-    return $numbers
-}
-
 # Each count is read at the rising edge of dclk_b, which clocks the retime
 # flop, a clock-to-output delay before the count registers take it.
 set bits [lmap bit {0 1 2 3 4} {format v(xdetector.c%d) $bit}]
-lassign [detector 4 count $dir/counter.txt --clock v(xdetector.dclk) --sample v(xdetector.dclk_b) \
+lassign [bench::detector 4 count $dir/counter.txt --clock v(xdetector.dclk) --sample v(xdetector.dclk_b) \
     --level [expr {$vdd / 2}] --start $start --minimum $minimum --bits {*}$bits] \
     steps misses settle hertz
 
@@ -147,7 +134,7 @@ bench::figure counter_frequency_mhz [format %.1f [expr {$hertz / 1e6}]]
 # The loop reads code and count at the FREF falling edge, band trials at the
 # next rising edge. A read counts as wrong when the count has not settled
 # 1 ns before that edge.
-lassign [detector 8 arrival $dir/arrival.txt --ref v(fref) --retime v(xdetector.ckr) \
+lassign [bench::detector 8 arrival $dir/arrival.txt --ref v(fref) --retime v(xdetector.ckr) \
     --clock v(xdetector.dclk) --counts {*}[lmap name $counts {string cat v( $name )}] \
     --phases {*}[lmap name $phases {string cat v( $name )}] --level [expr {$vdd / 2}] \
     --skip $skip --setup $setup] \

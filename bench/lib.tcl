@@ -199,6 +199,19 @@ proc bench::ngspice_check {deck {log ""}} {
     return $text
 }
 
+# Numbers printed by one command of detector.py
+proc bench::detector {count args} {
+    if {[catch {exec python3 [bench::path bench/detector.py] {*}$args 2>@1} result]} {
+        bench::fail "detector.py: $result"
+    }
+    set numbers [split [string trim $result] \n]
+    if {[llength $numbers] != $count} { bench::fail "detector.py gave '$result'" }
+    foreach number $numbers {
+        if {![string is double -strict $number]} { bench::fail "detector.py gave '$number'" }
+    }
+    return $numbers
+}
+
 # Deck of a transient at a fixed step, with the vectors written to NAME.txt
 # in the work folder. Commands run between the transient and the write.
 # Returns the deck's path.

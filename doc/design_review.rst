@@ -361,8 +361,8 @@ open with their attempts recorded until the specification stands.
        decks at a relative tolerance of 3e-3; the cycles before the
        oscillator starts at 2.5 ns.
      - The loop rows in the CI run at every corner (README section 2). The
-       CI run took 56.6 minutes on 8 cores, but 266 CPU-minutes against 200
-       (open: ``ci_time``).
+       CI run of 67c3254 took 39.8 minutes on 8 cores, but 205.7
+       CPU-minutes against 200 (open: ``ci_time``).
    * - R4-2
      - A band unit that is off leaves its bottom plate floating, so a band's
        frequency depends on the codes before it.
@@ -373,10 +373,10 @@ open with their attempts recorded until the specification stands.
        band 0 keeps range_high_margin at ss_hot
        (doc/failures/dco-floating-plates.md). The band history bench
        (bench/band_history.tcl) and its row band_history judge the plate
-       bias (doc/failures/dco-band-history.md). The sampler threshold run
-       now widens its ramp fourfold, up to 48 mV, where the decisions do
-       not turn within a tenth of it, and fails plainly beyond that. Open:
-       ``band_cell_plates``.
+       bias (doc/failures/dco-band-history.md), at most 0.78 fine LSBs in
+       the CI run. The sampler threshold run now widens its ramp fourfold,
+       up to 48 mV, where the decisions do not turn within a tenth of it,
+       and fails plainly beyond that.
    * - R4-3
      - The buffer's duty cycle at ff_cold lies about 2 sigma from 54%.
      - duty_cycle on silicon and after layout.
@@ -406,7 +406,7 @@ open with their attempts recorded until the specification stands.
        (doc/failures/detector-count-arrival.md).
    * - R4-6
      - The model's jitter at tt is 26.64 ps against 15 ps, set by the ring's
-       flicker term.
+       flicker term, and 45.94 ps with the plate bias of R4-2.
      - jitter at tt.
      - Lower tail-current sensitivity, quieter bias, sigma-delta on the
        fine fraction.

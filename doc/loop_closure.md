@@ -169,13 +169,15 @@ the behavioural detector put the retiming edge at code 4.96
 preset windows read the preset two codes low at tt
 (doc/failures/loop-preset-warm-up.md).
 
-The figures of the loop bench in the CI run of commit 9d5e320 are listed in
-the README (section 2), with the waveforms read at every FREF edge. With the
-fast cycles every loop row stayed met at every corner. Against the CI run of
-3089bd0 the held phase error at ff_cold fell from 3/16 to 1/16 UI, the
-held wander there from 0.327 to 0.189 steps and the settling wander at
-ss_hot from 0.475 to 0.198 steps, and the spur, power, preset error and
-model error moved by at most 0.6 dB, 0.01 mW, 0.2 codes and nothing. In the
-CI run the bench took 19 to 25 minutes a corner beside the other benches,
-about what it took before, because the CPU time of a deck varies widely
-between runs on this machine (README section 2).
+The figures of the loop bench in the CI run of commit 67c3254 are listed in
+the README (section 2), with the waveforms read at every FREF edge. That run
+is the first with every off unit of the band bank held, band trials one
+cycle longer and the resized clock buffer. Every loop row stayed met at
+every corner. Against the CI run of 9d5e320 the spur at tt rose from -42.25
+to -37.38 dBc, 2.4 dB inside its limit, the held wander at tt from 0.081 to
+0.842 steps with the held fine code one code above the preset, the settling
+wander at ss_hot from 0.198 to 0.396 steps, the model error at ss_hot from
+8.3 to 14.6%, and the power at tt from 8.30 to 8.52 mW. The largest phase
+error before lock at ff_cold fell from 27/16 to 23/16 UI, still above the
+16/16 UI of loop_settle_error. In the CI run the bench took 10.6 to 14.1
+minutes a corner beside the other benches.

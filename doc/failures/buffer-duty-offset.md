@@ -14,12 +14,12 @@ The offset came from the two driver stages after the edge alignment. The cross-c
 
 The slicers and inverters (M4 to M11) went to L 0.25 at the same W/L (8.4 and 3.36 um), so their current and trip point stay as they were with 2.8 times the gate area. The output stage went to W 26 and 12 um, which brings its fanout near that of M16 and M17 and sets p/n to 2.2. The same deck then reads 50.25% at tt, 49.97% at ss_hot and 49.96% at ff_cold without mismatch. replica_buffer took the same devices, so that its delay still tracks the internal clock buffer.
 
-With the plate bias in the band bank, the buffer bench gave the figures below over its 20 samples (rows duty_cycle, duty_mean and duty_spread).
+With the plate bias in the band bank, the buffer bench gave the figures below over its 20 samples in the CI run of commit 67c3254 (rows duty_cycle, duty_mean and duty_spread).
 
 | Corner | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|
-| tt | 49.76 to 50.75% | 50.28% | 0.28% | 49.43% | 51.13% |
-| ss_hot | 49.73 to 50.52% | 50.15% | 0.21% | 49.52% | 50.79% |
-| ff_cold | 49.07 to 50.74% | 50.00% | 0.44% | 48.67% | 51.33% |
+| tt | 49.91 to 50.85% | 50.24% | 0.24% | 49.51% | 50.96% |
+| ss_hot | 49.79 to 50.55% | 50.07% | 0.20% | 49.47% | 50.66% |
+| ff_cold | 49.18 to 50.96% | 49.91% | 0.44% | 48.59% | 51.24% |
 
-The tap duty of the same samples spreads over 44.3 to 54.2%, and the slicers' self-bias removes nearly all of it.
+In a buffer bench run with the bypass on bits 1 to 5, the tap duty of the samples spread over 44.3 to 54.2%, and the slicers' self-bias removed nearly all of it.

@@ -34,8 +34,10 @@ With every plate held the bench read 2.13 LSBs at tt (band 36, 310.34 MHz after 
 
 ## 5. Results
 
-The bench reads each band where band search starts its count, 35 ns after the code change now that BAND_SETTLE_CYCLES is 5. With the held plates and the span readings it gave the figures below (`signoff sim` of the band_history bench on the working tree after commit a08f1cf).
+The bench reads each band where band search starts its count, 35 ns after the code change now that BAND_SETTLE_CYCLES is 5. With the held plates and the span readings it gave the figures below in the CI run of commit 67c3254.
 
 | Corner | history_lsb | Worst band | Fine LSB there | CPU time |
 |---|---|---|---|---|
-| tt | 0.78 | | | 16.5 min |
+| tt | 0.78 | 54 | 0.2610 MHz | 9.1 min |
+| ss_hot | 0.61 | 53 | 0.1465 MHz | 8.2 min |
+| ff_cold | 0.75 | 45 | 0.4167 MHz | 10.6 min |
