@@ -91,7 +91,9 @@ ff_cold, which no row holds. The jitter estimate is dominated by the noise of
 bias_gen on vbn, which modulates every tail current of the ring
 (doc/failures/dco-ring-flicker.md). It rose from 26.64 ps at tt with the
 plate bias of the band bank, where the frequency's transfer from vbn at the
-first bias point of the cycle went from 2.69e12 to 4.73e12 (signoff/pending).
+first bias point of the cycle went from 2.69e12 to 4.73e12. With the bypass
+of bits 2 to 5 removed on a copy the estimate was 19.91 ps
+(doc/failures/dco-floating-plates.md section 5, signoff/pending).
 
 The loop bench is the specification's two-run method (doc/loop_closure.md
 sections 5 and 6) and gives its figures in the CI run at every corner. A

@@ -44,3 +44,15 @@ The dco bench met every row at every corner with this bank (`signoff sim` of the
 | f_lowest_mhz (band 63, fine 0) | 189.48 | 137.67 | 273.95 |
 | smallest overlap_pct | 49.8 | 44.4 | 87.0 |
 | band_order_errors | 0 | 0 | 0 |
+
+## 5. Noise of the bypass
+
+The bypass raised the model's jitter estimate. The runs below give it at tt with the ring noise terms of the model bench and the transfer from vbn to frequency at the first bias point of the cycle. The last run removed the bypass of bits 2 to 5 from the kept bank on a copy, so that those plates float again.
+
+| Bank | Run | Band | jitter_ps | Flicker term | vbn transfer |
+|---|---|---|---|---|---|
+| floating plates | CI run of 0ed72b6 | 7 | 26.64 | 2.16e10 Hz^3 | 2.69e12 |
+| bypass on b2 to b5, b0 and b1 switched at the top plate | CI run of 67c3254 | 5 | 45.94 | 4.61e10 Hz^3 | 4.73e12 |
+| b0 and b1 switched at the top plate, b2 to b5 floating | `signoff sim` of the model bench on a copy of ffc31d8 | 7 | 19.91 | 1.34e10 Hz^3 | 1.68e12 |
+
+The bypass ties the plates of bits 2 to 5 and their switch junctions to the ring node itself, and that tripled the tail-noise transfer against the top-switched bank alone. The jitter row is open in any case (signoff/pending). A plate bias that holds an off plate at a fixed voltage through an impedance well above that of its capacitor, rather than at the ring node, has not been tried.
