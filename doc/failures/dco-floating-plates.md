@@ -54,5 +54,6 @@ The bypass raised the model's jitter estimate. The runs below give it at tt with
 | floating plates | CI run of 0ed72b6 | 7 | 26.64 | 2.16e10 Hz^3 | 2.69e12 |
 | bypass on b2 to b5, b0 and b1 switched at the top plate | CI run of 67c3254 | 5 | 45.94 | 4.61e10 Hz^3 | 4.73e12 |
 | b0 and b1 switched at the top plate, b2 to b5 floating | `signoff sim` of the model bench on a copy of ffc31d8 | 7 | 19.91 | 1.34e10 Hz^3 | 1.68e12 |
+| b0 and b1 switched at the top plate, b2 to b5 held at ground through 100 to 400 kOhm of poly | `signoff sim` of the model bench on git branch wip-plate-resistor | 7 | 86.90 | 1.37e11 Hz^3 | 7.55e12 |
 
-The bypass ties the plates of bits 2 to 5 and their switch junctions to the ring node itself, and that tripled the tail-noise transfer against the top-switched bank alone. The jitter row is open in any case (signoff/pending). A plate bias that holds an off plate at a fixed voltage through an impedance well above that of its capacitor, rather than at the ring node, has not been tried.
+The bypass tripled the tail-noise transfer against the top-switched bank with floating plates. A plate held at ground through a poly resistor, with a time constant of 4 to 8 ns, raised it further, although that bank kept band 0 at fine 127 at 955.29 MHz at ss_hot and stayed in order (dco bench on the same branch). The estimate thus grows wherever an off plate is tied to a fixed potential within a few ns, and the floating plate, which the band history row refuses, gives the lowest figure. Whether the kick measurement of the ring's impulse sensitivity, which follows each kick over many cycles, reads the slow relaxation of the plates as phase noise that a locked loop would not see has not been checked. The jitter row is open in any case (signoff/pending).
