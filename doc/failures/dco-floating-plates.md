@@ -28,7 +28,7 @@ While the switch is open the unit's own node would float and keep whatever charg
 
 ## 4. Bit weights
 
-A top-switched unit adds the channel and junctions of its switches when it is on, 0.4 to 0.8 of a unit of bit 2 more than its capacitor, while the bypassed bits lose part of theirs. With bit 1 at two units bits 0 and 1 together outweighed bit 2, and the bank went out of order at ss_hot (5 order errors, bands 28 to 60 in steps of 8). At 1.5 units with a two-finger switch it stayed out of order at ff_cold (8 errors, bands 4 to 60). Bit 1 is now a single unit of 1 x 1.3 um behind a minimum switch. The weights below are fitted to 1/f of the dco bench's table at fine 0, in units of bit 2.
+A top-switched unit adds the channel and junctions of its switches when it is on, 0.4 to 0.8 of a unit of bit 2 more than its capacitor, while the bypassed bits lose part of theirs. With bit 1 at two units bits 0 and 1 together outweighed bit 2, and the bank went out of order at ss_hot (5 order errors, bands 28 to 60 in steps of 8). At 1.5 units with a two-finger switch it was in order at ss_hot but not at ff_cold (8 errors, bands 4 to 60). Bit 1 is now a single unit of 1 x 1.3 um behind a minimum switch. The weights below are fitted to 1/f of the dco bench's table at fine 0, in units of bit 2.
 
 | Corner | b0 | b1 | b2 | b3 | b4 | b5 | Smallest step of the fine-range centre |
 |---|---|---|---|---|---|---|---|
