@@ -55,7 +55,7 @@ The bypass raised the model's jitter estimate. The runs below give it at tt with
 | bypass on b2 to b5, b0 and b1 switched at the top plate | CI run of 67c3254 | 5 | 45.94 | 4.61e10 Hz^3 | 4.73e12 |
 | b0 and b1 switched at the top plate, b2 to b5 floating | `signoff sim` of the model bench on a copy of ffc31d8 | 7 | 19.91 | 1.34e10 Hz^3 | 1.68e12 |
 | b0 and b1 switched at the top plate, b2 to b5 held at ground through 100 to 400 kOhm of poly | `signoff sim` of the model bench on git branch wip-plate-resistor | 7 | 86.90 | 1.37e11 Hz^3 | 7.55e12 |
-| the same resistors to VDD | `signoff sim` of the model bench on git branch wip-plate-resistor-vdd | | 76.27 | | |
-| every bit switched at the top plate, its unit grounded while off | `signoff sim` of the model bench on git branch wip-top-switched-bank | | 71.87 | | |
+| the same resistors to VDD | `signoff sim` of the model bench on git branch wip-plate-resistor-vdd | 7 | 76.27 | 1.12e11 Hz^3 | 7.12e12 |
+| every bit switched at the top plate, its unit grounded while off | `signoff sim` of the model bench on git branch wip-top-switched-bank | 3 | 71.87 | 9.55e10 Hz^3 | 6.31e12 |
 
 The bypass tripled the tail-noise transfer against the top-switched bank with floating plates. A plate held at ground through a poly resistor, with a time constant of 4 to 8 ns, raised it further, although that bank kept band 0 at fine 127 at 955.29 MHz at ss_hot and stayed in order (dco bench on the same branch). With the resistors to VDD the switch junctions sit at full reverse bias and band 0 at fine 127 reached 1001.6 MHz at ss_hot, but the estimate stayed at 76.27 ps. A bank switched at the top plate on every bit, its PMOS switches sized with their units, gave 71.87 ps and 846.71 MHz at ss_hot, below range_high_margin. The estimate thus grows wherever an off unit is held at a defined potential, whatever that potential, and the floating plate, which the band history row refuses, gives the lowest figure. Whether the kick measurement of the ring's impulse sensitivity, which follows each kick over many cycles, reads the slow relaxation of the plates as phase noise that a locked loop would not see has not been checked. The jitter row is open in any case (signoff/pending).
