@@ -47,7 +47,7 @@ The dco bench met every row at every corner with this bank (`signoff sim` of the
 
 ## 5. Noise of the bypass
 
-The bypass raised the model's jitter estimate. The runs below give it at tt with the ring noise terms of the model bench and the transfer from vbn to frequency at the first bias point of the cycle. The last run removed the bypass of bits 2 to 5 from the kept bank on a copy, so that those plates float again.
+The bypass raised the model's jitter estimate. The runs below give it at tt with the ring noise terms of the model bench and the transfer from vbn to frequency at the first bias point of the cycle. The third run removed the bypass of bits 2 to 5 from the kept bank on a copy, so that those plates float again, and the last three tried other off states on git branches.
 
 | Bank | Run | Band | jitter_ps | Flicker term | vbn transfer |
 |---|---|---|---|---|---|
