@@ -125,7 +125,8 @@ proc blocks::run {name title points starts stop step} {
 }
 
 proc blocks::frequencies {wave windows {span 0}} {
-    set arguments [expr {$span ? "--span" : ""}]
+    set arguments {}
+    if {$span} { lappend arguments --span }
     foreach window $windows { lappend arguments --window {*}$window }
     return [bench::measure frequency $wave --column v(tap0) --minus v(tap4) {*}$arguments]
 }

@@ -33,7 +33,7 @@ xband_n1  n1 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
 xband_n2  n2 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
 xband_n3  n3 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
 
-* Top-plate switches of bits 0 and 1
+* Active-low drive of bits 0 and 1
 xb0_up    b0n b0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 xb0_down  b0n b0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1

@@ -196,7 +196,7 @@ def test_frequency_windows_over_their_span(tmp_path, capsys):
     time = np.arange(0, rises[-1], 1e-12)
     theta = np.interp(time, rises, np.arange(len(rises)))
     path = write_wave(tmp_path / "w.dat", time, **{"v(d)": np.sin(2 * np.pi * theta)})
-    windows = [[str(start), str(start + stop)] for start, stop in ((5.1e-9, 10e-9), (26.3e-9, 10e-9))]
+    windows = [[str(start), str(start + 10e-9)] for start in (5.1e-9, 26.3e-9)]
     arguments = [word for window in windows for word in ["--window", *window]]
     assert cli("frequency", path, "--column", "v(d)", "--span", *arguments) == 0
     assert numbers(capsys) == [pytest.approx(400e6, rel=2e-4)] * 2
