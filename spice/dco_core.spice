@@ -22,18 +22,20 @@ xstage3  p2 n2 p3 n3 vbn vfine vlatch VDD VSS cml_stage
 * -----------------------------------------------------------------------------
 
 * band = {b5..b0} adds that many MIM units to every ring node, so the
-* frequency falls monotonically with the code. b5 is the coarse range.
+* frequency falls monotonically with the code. b5 is the coarse range. Each
+* bit switches the units' top plates through a PMOS, so the bank takes its
+* codes active low.
 
-xband_p0  p0 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
-xband_p1  p1 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
-xband_p2  p2 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
-xband_p3  p3 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
-xband_n0  n0 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
-xband_n1  n1 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
-xband_n2  n2 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
-xband_n3  n3 b0n b1n b2 b3 b4 b5 VDD VSS band_cell
+xband_p0  p0 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
+xband_p1  p1 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
+xband_p2  p2 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
+xband_p3  p3 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
+xband_n0  n0 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
+xband_n1  n1 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
+xband_n2  n2 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
+xband_n3  n3 b0n b1n b2n b3n b4n b5n VDD VSS band_cell
 
-* Active-low drive of bits 0 and 1
+* Active-low drive, twice as strong on the wide switches of bits 4 and 5
 xb0_up    b0n b0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 xb0_down  b0n b0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -42,6 +44,22 @@ xb1_up    b1n b1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 xb1_down  b1n b1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xb2_up    b2n b2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xb2_down  b2n b2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xb3_up    b3n b3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xb3_down  b3n b3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xb4_up    b4n b4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726
+xb4_down  b4n b4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xb5_up    b5n b5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726
+xb5_down  b5n b5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 
 * -----------------------------------------------------------------------------
 * Tap buffers
@@ -70,7 +88,7 @@ xdummy3b    p3 n3 dummy3b_p dummy3b_n vbn VDD VSS tap_buffer
 
 * Each unit steers its current to fine_sum (input pairs) or fine_dump
 * (latches), so a higher code moves tail current from the latches to the
-* input pairs and the total stays fixed. Both sides are mirrored 7:1 into
+* input pairs and the total stays fixed. Both sides are mirrored 14:3 into
 * each stage tail. The keep-alive sources hold both mirrors on at the code
 * ends, so that they settle as fast at the ends as in the middle.
 
@@ -91,7 +109,7 @@ xkeep_dump    fine_dump vbd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 * Mirrors to the input-pair tails
 xsum_diode    fine_sum fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=7
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xsum_mirror   vfine fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=2
+xsum_mirror   vfine fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=3
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
 xfine_diode   vfine vfine VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -99,7 +117,7 @@ xfine_diode   vfine vfine VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2
 * Mirrors to the latch tails
 xdump_diode   fine_dump fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=7
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
-xdump_mirror  vlatch fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=2
+xdump_mirror  vlatch fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=3
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
 xlatch_diode  vlatch vlatch VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145

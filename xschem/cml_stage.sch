@@ -18,7 +18,7 @@ C {ipin.sym} -400 -60 0 0 {name=p7 lab=vlatch sim_pinnumber=7}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VDD sim_pinnumber=8}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=VSS sim_pinnumber=9}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 -200 0 0 {name=R1
-L=0.80
+L=0.68
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -28,9 +28,9 @@ N 0 -170 0 -140 {lab=outp}
 C {lab_pin.sym} 0 -140 0 1 {name=l13 sig_type=std_logic lab=outp}
 N -20 -200 -50 -200 {lab=VSS}
 C {lab_pin.sym} -50 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {2.5 k, sets the band-0 speed} -60 -120 0 0 0.25 0.25 {}
+T {2.1 k, band-0 speed at the swing} -60 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 -200 0 0 {name=R2
-L=0.80
+L=0.68
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -137,7 +137,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M5
 L=1
 W=2
 nf=1
-mult=9
+mult=11
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -155,12 +155,12 @@ N 20 380 80 380 {lab=VSS}
 C {lab_pin.sym} 80 380 0 1 {name=l71 sig_type=std_logic lab=VSS}
 N 20 350 50 350 {lab=VSS}
 C {lab_pin.sym} 50 350 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {9 vbn units, 180 uA, L 1 as reference} -60 400 0 0 0.25 0.25 {}
+T {11 vbn units, 220 uA, L 1 as reference} -60 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=M6
 L=1
 W=2
 nf=1
-mult=5
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -178,7 +178,7 @@ N 320 380 380 380 {lab=VSS}
 C {lab_pin.sym} 380 380 0 1 {name=l81 sig_type=std_logic lab=VSS}
 N 320 350 350 350 {lab=VSS}
 C {lab_pin.sym} 350 350 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {5 vbn units, 100 uA} 240 400 0 0 0.25 0.25 {}
+T {6 vbn units, 120 uA} 240 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M7
 L=1
 W=2
