@@ -64,30 +64,44 @@ proc deck {name title points starts stop step} {
 proc ceiling {time} { expr {ceil($time / 100e-12 - 1e-6) * 100e-12} }
 
 # -----------------------------------------------------------------------------
-# Probe: band 0 and the last band at the trial code
+# Probe: five bands at the trial code
 # -----------------------------------------------------------------------------
 
-# The step is sized for 1.5 GHz, above the fastest corner
-set step   [expr {1.0 / 1.5e9 / $steps}]
+# The step is sized for 2 GHz, above the fastest corner
+set step   [expr {1.0 / 2e9 / $steps}]
 set last   [expr {$bands - 1}]
-set second [expr {$first_window + 8e-9}]
-set stop   [expr {$second + $count_start + 25e-9}]
-set windows [list [list $first_window [expr {$first_window + 6e-9}]] \
-                  [list [expr {$second + $count_start}] $stop]]
-set probe [deck probe "band history, probe" [list [list 0 $trial_fine] [list $last $trial_fine]] \
-    [list $blocks::codes_at $second] $stop $step]
-bench::ngspice $probe
-lassign [blocks::frequencies [file rootname $probe].txt $windows] fastest slowest
-if {$fastest * $step * $steps > 1.0} {
-    bench::fail "band 0 runs at [format %.4g $fastest] Hz, beyond the probe step"
+set probe_bands [list 0 [expr {$bands / 4}] [expr {$bands / 2}] [expr {3 * $bands / 4}] $last]
+set points  [lmap band $probe_bands {list $band $trial_fine}]
+set starts  [list $blocks::codes_at]
+set windows [list [list $first_window [expr {$first_window + 6e-9}]]]
+set time    [expr {$first_window + 8e-9}]
+foreach band [lrange $probe_bands 1 end] {
+    lappend starts $time
+    lappend windows [list [expr {$time + $count_start}] [expr {$time + $count_start + 25e-9}]]
+    set time [expr {$time + $count_start + 25e-9}]
 }
-if {$slowest >= $fastest} { bench::fail "probe frequencies out of order: $fastest $slowest" }
+set stop $time
+set probe [deck probe "band history, probe" $points $starts $stop $step]
+bench::ngspice $probe
+set probe_hertz [blocks::frequencies [file rootname $probe].txt $windows]
+if {[lindex $probe_hertz 0] * $step * $steps > 1.0} {
+    bench::fail "band 0 runs at [format %.4g [lindex $probe_hertz 0]] Hz, beyond the probe step"
+}
+foreach faster [lrange $probe_hertz 0 end-1] slower [lrange $probe_hertz 1 end] {
+    if {$slower >= $faster} { bench::fail "probe frequencies out of order: $probe_hertz" }
+}
 
-# Period at the trial code, about linear in the band. The line lies up to
-# 4% above the periods between its ends, within the step margin.
+# Period at the trial code, linear between the probed bands. With the top
+# plates switched, a unit weighs less at the high frequencies of the low
+# bands, so the period bends too far for one line from end to end.
 proc period {band} {
-    global fastest slowest last
-    expr {1.0 / $fastest + $band * (1.0 / $slowest - 1.0 / $fastest) / $last}
+    global probe_bands probe_hertz
+    foreach low [lrange $probe_bands 0 end-1] high [lrange $probe_bands 1 end] \
+            fast [lrange $probe_hertz 0 end-1] slow [lrange $probe_hertz 1 end] {
+        if {$band <= $high} { break }
+    }
+    set band [expr {max($band, 0)}]
+    expr {1.0 / $fast + ($band - $low) * (1.0 / $slow - 1.0 / $fast) / ($high - $low)}
 }
 
 # -----------------------------------------------------------------------------
@@ -193,7 +207,8 @@ proc schedule {points} {
 # cycle around the window's end runs at the band read.
 set runs {}
 for {set base 0} {$base < $bands} {incr base $group} {
-    set step [expr {[period $base] / $steps / $step_margin}]
+    # The pass point below a group runs at the band before it
+    set step [expr {[period [expr {$base - 1}]] / $steps / $step_margin}]
     foreach walk $walks letter {a b c} {
         set points [walk_points $walk $base]
         lassign [schedule $points] codes starts windows stop

@@ -143,8 +143,8 @@ proc blocks::probe {} {
     variable bias_wait
     variable steps
 
-    # The step is sized for 1.5 GHz, above the fastest corner
-    set step [expr {1.0 / 1.5e9 / $steps}]
+    # The step is sized for 2 GHz, above the fastest corner
+    set step [expr {1.0 / 2e9 / $steps}]
     set last [expr {[blocks::bands] - 1}]
     set first [expr {$enable_at + $bias_wait}]
     set slow  [expr {$first + 12e-9}]

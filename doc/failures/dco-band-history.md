@@ -41,3 +41,7 @@ The bench reads each band where band search starts its count, 35 ns after the co
 | tt | 0.78 | 54 | 0.2610 MHz | 9.1 min |
 | ss_hot | 0.61 | 53 | 0.1465 MHz | 8.2 min |
 | ff_cold | 0.75 | 45 | 0.4167 MHz | 10.6 min |
+
+## 6. Period estimate
+
+The bench sizes each group's step from the period at the trial code, which it took on one line from band 0 to band 63. With every bit switched at the top plate a unit weighs less at the high frequencies of the low bands (doc/failures/dco-top-plate-switches.md), and at ss_hot band 7 ran at 747.5 MHz, 26% faster than the line gave for band 8, so the bench stopped on a step too coarse for the pass point below group 8. The probe now reads five bands (0, 16, 32, 48 and 63), the period runs linearly between them, and each group takes its step from the band below it, where its pass point runs. With that estimate the bench gave 0.39 LSB at ss_hot (band 24, `signoff sim` of the band history bench on commit 803a83a with the new estimate).
