@@ -21,8 +21,9 @@ module vintap_capture
   output logic [2:0]             segment,
   output logic [7:0]             edge_mark,
   output logic [4:0]             count_held,
-  output logic                   take_low,
-  output logic [7:0]             take_low_of,
+  output logic [1:0]             take,
+  output logic [7:0][1:0]        take_of,
+  output logic [1:0]             slip,
   output logic                   trusted,
   output logic                   clean,
   output logic [5:0]             bubbles
@@ -79,18 +80,38 @@ module vintap_capture
   // elsewhere and while the prediction is not trusted the fixed rule. The
   // choice is formed for every sampler edge from registers, and the edge
   // found in the code picks one.
+  //
+  // The first capture after a start has no prediction, and where the
+  // retiming edge lies inside the retime code it can take the wrong side of
+  // it, which leaves every later phase one UI off. While that side is
+  // unsure, a count two above the predicted integer part, or one below it,
+  // shows the error. The phase is then taken two lower or one higher, so
+  // that it stays with its prediction, and the capture reports a slip, by
+  // which the reference moves with the phase into the right frame. The side
+  // counts as sure once counts equal to and one above the prediction have
+  // both been read, or the code has left the window.
   logic [2:0] untrusted;
   logic [4:0] count_lead;
-  logic [2:0] low_from_lead;
+  logic [1:0] take_from_lead [3];
+  logic       unsure;
+  logic       seen_keep;
+  logic       seen_low;
 
   assign trusted    = !untrusted[1] && !untrusted[2];
   assign count_lead = count_in - predicted[8:4];
 
-  // low when the count leads the predicted integer part by 1 to 15
+  function automatic logic [1:0] take_for(input logic [4:0] lead, input logic side_unsure);
+    case (lead)
+      5'd0:    return TAKE_KEEP;
+      5'd2:    return side_unsure ? TAKE_TWO_LOW : TAKE_LOW;
+      5'd31:   return side_unsure ? TAKE_HIGH : TAKE_KEEP;
+      default: return lead[4] ? TAKE_KEEP : TAKE_LOW;
+    endcase
+  endfunction
+
+  // lead of the count over the predicted integer part, for each wrap
   for (genvar d = 0; d < 3; d++) begin : lead
-    logic [4:0] lead;
-    assign lead             = count_lead - 5'(d - 1);
-    assign low_from_lead[d] = (lead != 5'd0) && !lead[4];
+    assign take_from_lead[d] = take_for(count_lead - 5'(d - 1), unsure && word_rate);
   end
 
   // The predicted integer part is the prediction less the sampled fraction,
@@ -99,22 +120,40 @@ module vintap_capture
     if (e >= RETIME_CODE - 1 && e <= RETIME_CODE + 1) begin : window
       logic signed [3:0] fraction_lead;
       logic              tie;
-      logic              predicted_low;
+      logic [1:0]        predicted_take;
       assign fraction_lead  = $signed({1'b0, predicted[3:1]}) - $signed(4'(e));
       assign tie            = (fraction_lead == 4'sd4) || (fraction_lead == -4'sd4);
-      assign predicted_low  = (fraction_lead > 4'sd4)  ? low_from_lead[2]
-                            : (fraction_lead < -4'sd4) ? low_from_lead[0]
-                            :                            low_from_lead[1];
-      assign take_low_of[e] = (trusted && !tie) ? predicted_low : (e >= RETIME_CODE);
+      assign predicted_take = (fraction_lead > 4'sd4)  ? take_from_lead[2]
+                            : (fraction_lead < -4'sd4) ? take_from_lead[0]
+                            :                            take_from_lead[1];
+      assign take_of[e]     = (trusted && !tie) ? predicted_take
+                            : (e >= RETIME_CODE) ? TAKE_LOW : TAKE_KEEP;
     end else begin : fixed
-      assign take_low_of[e] = e >= RETIME_CODE;
+      assign take_of[e] = (e >= RETIME_CODE) ? TAKE_LOW : TAKE_KEEP;
     end
   end
 
-  assign take_low = |(edge_mark & take_low_of);
+  always_comb begin
+    take = TAKE_KEEP;
+    for (int e = 0; e < 8; e++)
+      take = take | ({2{edge_mark[e]}} & take_of[e]);
+  end
+
+  // A slip keeps this phase in the old frame and moves the next ones into
+  // the right frame, one UI away. That frame takes one count off for a low
+  // or two-low choice and none for keep or high.
+  logic frame_low;
+  logic in_window;
+
+  assign slip       = !clean                 ? SLIP_NONE
+                    : (take == TAKE_TWO_LOW) ? SLIP_UP
+                    : (take == TAKE_HIGH)    ? SLIP_DOWN
+                    :                          SLIP_NONE;
+  assign frame_low  = take[0] ^ take[1];
+  assign in_window  = |(edge_mark & 8'(7 << (RETIME_CODE - 1)));
 
   // a bubbled code takes the prediction
-  assign rv         = clean ? {count_in - 5'(take_low), segment, 1'b0} : predicted;
+  assign rv         = clean ? {count_in - take_count(take), segment, 1'b0} : predicted;
   assign count_held = count_in;
 
   // ---------------------------------------------------------------------------
@@ -124,10 +163,11 @@ module vintap_capture
   // In the loop the DCO runs at N times FREF, so the next phase is this one
   // plus N. Open loop it is this one plus the last increment. A reference
   // step must not be extrapolated, because it would read as two UI.
-  // It is formed for both count choices, which then picks one.
+  // It is formed for both frame counts, which then pick one.
   logic [PHASE_WIDTH-1:0] rv_previous;
   logic [PHASE_WIDTH-1:0] rv_keep;
   logic [PHASE_WIDTH-1:0] rv_less;
+  logic [PHASE_WIDTH-1:0] rv_frame;
   logic [PHASE_WIDTH-1:0] predicted_keep;
   logic [PHASE_WIDTH-1:0] predicted_less;
   logic [PHASE_WIDTH-1:0] predicted_next;
@@ -136,7 +176,8 @@ module vintap_capture
   assign rv_less        = clean ? {count_in - 5'd1, segment, 1'b0} : predicted;
   assign predicted_keep = word_rate ? rv_keep + {1'b0, word, 4'd0} : (rv_keep << 1) - rv_previous;
   assign predicted_less = word_rate ? rv_less + {1'b0, word, 4'd0} : (rv_less << 1) - rv_previous;
-  assign predicted_next = take_low ? predicted_less : predicted_keep;
+  assign predicted_next = frame_low ? predicted_less : predicted_keep;
+  assign rv_frame       = frame_low ? rv_less : rv_keep;
 
   // ---------------------------------------------------------------------------
   // Registers
@@ -151,15 +192,32 @@ module vintap_capture
       predicted   <= '0;
       untrusted   <= '1;
       bubbles     <= '0;
+      unsure      <= 1'b0;
+      seen_keep   <= 1'b0;
+      seen_low    <= 1'b0;
     end else begin
       code_in     <= late ? code_late : phase;
       count_in    <= late ? count_late : count;
       step_before <= step;
-      rv_previous <= rv;
+      rv_previous <= rv_frame;
       predicted   <= predicted_next;
 
       // the two captures after a step are not trusted
       untrusted   <= {untrusted[1:0], late ? step_before : step};
+
+      // side of the retiming edge
+      if (!trusted) begin
+        unsure    <= clean && in_window && word_rate;
+        seen_keep <= 1'b0;
+        seen_low  <= 1'b0;
+      end else if (clean) begin
+        if (!in_window || slip != SLIP_NONE || (seen_keep && seen_low))
+          unsure <= 1'b0;
+        if (in_window && take == TAKE_KEEP)
+          seen_keep <= 1'b1;
+        if (in_window && take == TAKE_LOW)
+          seen_low <= 1'b1;
+      end
 
       // a stopped DCO leaves a flat code, which is not counted
       if (!clean && code_in != '0 && code_in != '1 && bubbles != '1)

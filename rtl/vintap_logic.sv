@@ -113,8 +113,9 @@ module vintap_logic
   logic [2:0]             segment;
   logic [7:0]             edge_mark;
   logic [4:0]             count_held;
-  logic [7:0]             take_low_of;
-  logic                   take_low;
+  logic [7:0][1:0]        take_of;
+  logic [1:0]             take;
+  logic [1:0]             slip;
   logic                   clean;
 
   assign running = (state == STATE_ACQUIRE) || (state == STATE_TRACK);
@@ -133,8 +134,9 @@ module vintap_logic
     .segment     (segment),
     .edge_mark   (edge_mark),
     .count_held  (count_held),
-    .take_low    (take_low),
-    .take_low_of (take_low_of),
+    .take        (take),
+    .take_of     (take_of),
+    .slip        (slip),
     .trusted     (),
     .clean       (clean),
     .bubbles     (bubbles)
@@ -156,10 +158,11 @@ module vintap_logic
   logic [4:0]             aligned_less;
 
   assign looping      = running && !waiting;
+  // the aligning capture is not trusted, so it only keeps or takes low
   assign aligned_keep = count_held + {1'b0, word};
   assign aligned_less = count_held + {1'b0, word} - 5'd1;
   assign aligned      = !clean   ? predicted + PHASE_WIDTH'(1) + {1'b0, word, 4'd0}
-                      : take_low ? {aligned_less, segment, 1'b1}
+                      : take[0]  ? {aligned_less, segment, 1'b1}
                       :            {aligned_keep, segment, 1'b1};
 
   always_ff @(negedge fref or negedge reset_n) begin
@@ -167,11 +170,15 @@ module vintap_logic
       reference <= '0;
     else if (aligning)
       reference <= aligned;
+    else if (slip == SLIP_UP)
+      reference <= reference + {1'b0, word + 4'd1, 4'd0};
+    else if (slip == SLIP_DOWN)
+      reference <= reference + {1'b0, word - 4'd1, 4'd0};
     else
       reference <= reference + {1'b0, word, 4'd0};
   end
 
-  // phi = reference - {count - take_low, segment, 0}, formed for every
+  // phi = reference - {count - taken, segment, 0}, formed for every
   // sampler edge from registers. The edge found in the code then picks one,
   // so the decode does not lie in series with the count choice.
   logic [3:0]             fraction_of  [8];
@@ -179,19 +186,19 @@ module vintap_logic
   logic [1:0]             high_of      [8];
   logic [7:0]             above_of;
   logic [7:0]             below_of;
-  logic [4:0]             integer_part [3];
+  logic [4:0]             integer_part [5];
   logic [3:0]             phi_fraction;
   logic [4:0]             phi_integer;
   logic [PHASE_WIDTH-1:0] phi_bubbled;
   logic signed [PHASE_WIDTH-1:0] phi;
 
-  for (genvar c = 0; c < 3; c++) begin : integer_candidate
-    assign integer_part[c] = reference[8:4] - count_held + 5'(c) - 5'd1;
+  for (genvar c = 0; c < 5; c++) begin : integer_candidate
+    assign integer_part[c] = reference[8:4] - count_held + 5'(c) - 5'd2;
   end
 
   // The pieces are cut for PHI_CLIP = 31, so p = 16 p_high + p_low with p_high
   // in -2..1: above is phi >= 32 and below is phi <= -32. The count choice
-  // comes last, so both of its integer parts are judged and it picks a result.
+  // comes last, so each of its integer parts is judged and it picks a result.
   function automatic logic is_above(input logic [4:0] value);
     return !value[4] && (value[3:1] != 3'd0);
   endfunction
@@ -202,17 +209,26 @@ module vintap_logic
 
   for (genvar e = 0; e < 8; e++) begin : edge_phase
     logic       borrow;
-    logic [4:0] integer_low;
-    logic [4:0] integer_high;
+    logic [4:0] integer_take [4];
+    logic [3:0] above_take;
+    logic [3:0] below_take;
     assign fraction_of[e] = reference[3:0] - 4'(2 * e);
     assign borrow         = reference[3:0] < 4'(2 * e);
-    assign integer_low    = borrow ? integer_part[1] : integer_part[2];
-    assign integer_high   = borrow ? integer_part[0] : integer_part[1];
-    assign integer_of[e]  = take_low_of[e] ? integer_low : integer_high;
-    assign high_of[e]     = integer_of[e][1:0];
-    assign above_of[e]    = take_low_of[e] ? is_above(integer_low) : is_above(integer_high);
-    assign below_of[e]    = take_low_of[e] ? is_below(integer_low, fraction_of[e])
-                                           : is_below(integer_high, fraction_of[e]);
+
+    // integer part of phi for each count choice: keep, low, two low, high
+    assign integer_take[TAKE_KEEP]    = borrow ? integer_part[1] : integer_part[2];
+    assign integer_take[TAKE_LOW]     = borrow ? integer_part[2] : integer_part[3];
+    assign integer_take[TAKE_TWO_LOW] = borrow ? integer_part[3] : integer_part[4];
+    assign integer_take[TAKE_HIGH]    = borrow ? integer_part[0] : integer_part[1];
+    for (genvar t = 0; t < 4; t++) begin : judged
+      assign above_take[t] = is_above(integer_take[t]);
+      assign below_take[t] = is_below(integer_take[t], fraction_of[e]);
+    end
+
+    assign integer_of[e] = integer_take[take_of[e]];
+    assign high_of[e]    = integer_of[e][1:0];
+    assign above_of[e]   = above_take[take_of[e]];
+    assign below_of[e]   = below_take[take_of[e]];
   end
 
   always_comb begin

@@ -20,6 +20,26 @@ package vintap_pkg;
   // sampler code at which the retime flop takes FREF
   localparam int RETIME_CODE        = 4;
 
+  // count choice of a capture, and the counts it takes off
+  localparam logic [1:0] TAKE_KEEP    = 2'd0;
+  localparam logic [1:0] TAKE_LOW     = 2'd1;
+  localparam logic [1:0] TAKE_TWO_LOW = 2'd2;
+  localparam logic [1:0] TAKE_HIGH    = 2'd3;
+
+  // reference moves by a UI where a capture finds its first side wrong
+  localparam logic [1:0] SLIP_NONE = 2'd0;
+  localparam logic [1:0] SLIP_UP   = 2'd1;
+  localparam logic [1:0] SLIP_DOWN = 2'd2;
+
+  function automatic logic [4:0] take_count(input logic [1:0] take);
+    case (take)
+      TAKE_LOW:     return 5'd1;
+      TAKE_TWO_LOW: return 5'd2;
+      TAKE_HIGH:    return 5'd31;
+      default:      return 5'd0;
+    endcase
+  endfunction
+
   // ---------------------------------------------------------------------------
   // Filter words
   // ---------------------------------------------------------------------------

@@ -585,6 +585,21 @@ def test_start_of_a_growing_ring(tmp_path, capsys):
     fails(capsys, "start", path, "--column", "v(p)", "--after", 57e-9)
 
 
+def test_start_judged_before_a_wider_swing(tmp_path, capsys):
+    # Full swing 0.6 from 5 ns to 12 ns, then a slower code at twice the
+    # swing from 40 ns: with --stop at 40 ns the start is read on the first
+    # code, without it no cycle of the first code counts as full swing
+    time = np.arange(0, 80e-9, 2e-12)
+    swing = np.where(time < 40e-9, 0.6 * np.clip((time - 5e-9) / 7e-9, 0.02, 1), 1.2)
+    path = write_wave(tmp_path / "w.dat", time, **{"v(p)": swing * np.sin(2e9 * np.pi * time)})
+    assert cli("start", path, "--column", "v(p)", "--after", 5e-9, "--stop", 40e-9) == 0
+    assert cli("start", path, "--column", "v(p)", "--after", 5e-9) == 0
+    early, late = numbers(capsys)
+    assert early == pytest.approx(6e-9, abs=0.6e-9)
+    assert late == pytest.approx(35e-9, abs=0.6e-9)
+    fails(capsys, "start", path, "--column", "v(p)", "--after", 5e-9, "--stop", 8e-9)
+
+
 # -----------------------------------------------------------------------------
 # Code-to-frequency delay
 # -----------------------------------------------------------------------------

@@ -21,8 +21,9 @@ module capture_test;
   logic [2:0]             segment;
   logic [7:0]             edge_mark;
   logic [4:0]             count_held;
-  logic                   take_low;
-  logic [7:0]             take_low_of;
+  logic [1:0]             take;
+  logic [7:0][1:0]        take_of;
+  logic [1:0]             slip;
   logic                   trusted;
   logic                   clean;
   logic [5:0]             bubbles;
@@ -243,6 +244,51 @@ module capture_test;
     word_rate = 1'b0;
   endtask
 
+  // In the loop at the retime code, where the retiming edge lies inside
+  // the code. The first captures take the side that the fixed rule does
+  // not expect, so the first phase is one UI off. When FREF later crosses
+  // the edge the capture must slip once, toward the right frame, and read
+  // every later phase right.
+  task automatic first_side(input int n, input int code, input bit count_high, input string name);
+    real theta;
+    int  error;
+    int  first_error;
+    int  slips;
+    int  wrong_after;
+    bit  slipped;
+    pulse_reset();
+    word_rate   = 1'b1;
+    word        = 4'(n);
+    theta       = code / 8.0 + 1.0 / 32;
+    slips       = 0;
+    wrong_after = 0;
+    slipped     = 1'b0;
+    first_error = 0;
+    for (int k = 0; k < 60; k++) begin
+      if (k > 0)
+        @(posedge fref);
+      phase = sampler_code(theta);
+      count = 5'(int'($floor(theta)) + 3 + ((k < 3) ? int'(count_high) : int'(coin())));
+      @(negedge fref);
+      #1;
+      error = wrapped(int'(rv) - int'(expected_rv(theta, 3)));
+      if (k == 0)
+        first_error = error;
+      if (slip != SLIP_NONE) begin
+        slips++;
+        slipped = 1'b1;
+      end else if (slipped && error != 0)
+        wrong_after++;
+      else if (!slipped && error != first_error)
+        wrong_after++;
+      theta = theta + n;
+    end
+    check(first_error == (count_high ? 16 : -16) && slips == 1 && wrong_after == 0,
+          $sformatf("%s: first phase %0d/16 UI off, %0d slips, %0d phases off their frame", name,
+                    first_error, slips, wrong_after));
+    word_rate = 1'b0;
+  endtask
+
   task automatic step_distrust();
     bit pattern [6];
     pulse_reset();
@@ -341,6 +387,12 @@ module capture_test;
         first_captures(n, code, 1'b0, $sformatf("N=%0d first capture at code %0d", n, code));
         first_captures(n, code, 1'b1, $sformatf("N=%0d first capture at code %0d in the loop", n, code));
       end
+
+    // first capture on the wrong side of a retiming edge inside its code
+    for (int n = 4; n <= 8; n += 2) begin
+      first_side(n, RETIME_CODE, 1'b0, $sformatf("N=%0d code %0d first count low", n, RETIME_CODE));
+      first_side(n, RETIME_CODE - 1, 1'b1, $sformatf("N=%0d code %0d first count high", n, RETIME_CODE - 1));
+    end
 
     // a step input distrusts the next two captures
     step_distrust();

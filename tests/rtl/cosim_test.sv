@@ -55,8 +55,9 @@ module cosim_test;
   logic [2:0] segment;
   logic [7:0] edge_mark;
   logic [4:0] count_held;
-  logic       take_low;
-  logic [7:0] take_low_of;
+  logic [1:0] take;
+  logic [7:0][1:0] take_of;
+  logic [1:0] slip;
   logic       trusted;
   logic       clean;
   logic [5:0] bubbles;
@@ -81,8 +82,9 @@ module cosim_test;
     .segment     (segment),
     .edge_mark   (edge_mark),
     .count_held  (count_held),
-    .take_low    (take_low),
-    .take_low_of (take_low_of),
+    .take        (take),
+    .take_of     (take_of),
+    .slip        (slip),
     .trusted     (trusted),
     .clean       (clean),
     .bubbles     (bubbles)
