@@ -18,7 +18,7 @@ C {ipin.sym} -400 -60 0 0 {name=p7 lab=vlatch sim_pinnumber=7}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VDD sim_pinnumber=8}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=VSS sim_pinnumber=9}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 -200 0 0 {name=R1
-L=0.68
+L=0.52
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -28,9 +28,9 @@ N 0 -170 0 -140 {lab=outp}
 C {lab_pin.sym} 0 -140 0 1 {name=l13 sig_type=std_logic lab=outp}
 N -20 -200 -50 -200 {lab=VSS}
 C {lab_pin.sym} -50 -200 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {2.1 k, band-0 speed at the swing} -60 -120 0 0 0.25 0.25 {}
+T {1.6 k, band-0 speed with drawn wires} -60 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 -200 0 0 {name=R2
-L=0.68
+L=0.52
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 250 -200 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {same as R1} 240 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1
 L=0.3
-W=5
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,7 +66,7 @@ C {lab_pin.sym} 50 100 0 1 {name=l33 sig_type=std_logic lab=VSS}
 T {L 0.3 for flicker, W for gain 2} -60 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2
 L=0.3
-W=5
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 350 100 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {same as M1} 240 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M3
 L=0.3
-W=2.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,7 +112,7 @@ C {lab_pin.sym} 650 100 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {latch, its current sets the delay} 540 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M4
 L=0.3
-W=2.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,7 +137,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M5
 L=1
 W=2
 nf=1
-mult=11
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -155,12 +155,12 @@ N 20 380 80 380 {lab=VSS}
 C {lab_pin.sym} 80 380 0 1 {name=l71 sig_type=std_logic lab=VSS}
 N 20 350 50 350 {lab=VSS}
 C {lab_pin.sym} 50 350 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {11 vbn units, 220 uA, L 1 as reference} -60 400 0 0 0.25 0.25 {}
+T {14 vbn units, 280 uA, L 1 as reference} -60 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=M6
 L=1
 W=2
 nf=1
-mult=6
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -178,7 +178,7 @@ N 320 380 380 380 {lab=VSS}
 C {lab_pin.sym} 380 380 0 1 {name=l81 sig_type=std_logic lab=VSS}
 N 320 350 350 350 {lab=VSS}
 C {lab_pin.sym} 350 350 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {6 vbn units, 120 uA} 240 400 0 0 0.25 0.25 {}
+T {8 vbn units, 160 uA} 240 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M7
 L=1
 W=2
