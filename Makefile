@@ -15,7 +15,7 @@ CONFIGS     := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 # xschem wants a writable .xschem folder under HOME
 export HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all packages netlists rtl timing test loop arrival-full loop-behavioural signoff clean
+.PHONY: all packages netlists rtl timing layout test loop arrival-full loop-behavioural signoff clean
 
 all: netlists rtl
 
@@ -65,6 +65,33 @@ gains:
 timing:
 	@mkdir -p $(BUILD)/timing
 	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/timing PDK_ROOT=$(PDK_ROOT) tclsh bench/timing.tcl
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+LAYOUT_CELLS := tap_buffer dac_cell
+LAYOUT_ROWS  := dac_cell_row
+MAGIC_BATCH  := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# Magic ends a batch script with status 0 even after a Tcl error, so every
+# step is judged by the files it leaves, which report.py reads.
+layout: $(LAYOUT_CELLS:%=$(BUILD)/netlist/%.spice)
+	@for tool in magic netgen; do \
+	    command -v $$tool > /dev/null || { echo "layout: $$tool not found"; exit 1; }; \
+	done
+	@test -f $(MAGICRC) -a -f $(NETGEN_SETUP) || { echo "layout: kit files missing under $(PDK_ROOT)"; exit 1; }
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC_BATCH) $(CURDIR)/layout/dco_core.tcl < /dev/null > draw.log 2>&1
+	cd $(BUILD)/layout && LAYOUT_CELLS="$(LAYOUT_CELLS) $(LAYOUT_ROWS)" \
+	    $(MAGIC_BATCH) $(CURDIR)/layout/check.tcl < /dev/null > check.log 2>&1
+	@cd $(BUILD)/layout && for cell in $(LAYOUT_CELLS); do \
+	    netgen -batch lvs "$$cell.lvs.spice $${cell}_flat" "$(CURDIR)/$(BUILD)/netlist/$$cell.spice $$cell" \
+	        $(NETGEN_SETUP) $$cell.lvs.out > $$cell.netgen.log 2>&1 || { cat $$cell.netgen.log; exit 1; }; \
+	done
+	@$(PYTHON) layout/report.py $(BUILD)/layout $(LAYOUT_CELLS) --rows $(LAYOUT_ROWS)
 
 # -----------------------------------------------------------------------------
 # Tests and runs

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# report.py       DRC, LVS and port loads of the drawn cells
+# -----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# Ports that reach a ring node or a tap output
+LOAD_PORTS = {
+    "cml_stage":  ["inp", "inn", "outp", "outn"],
+    "band_cell":  ["node"],
+    "tap_buffer": ["inp", "inn", "outp", "outn"],
+    "dac_cell":   [],
+}
+
+# Devices of one unit, and units in the abutment row
+ROW_DEVICES = 5
+ROW_UNITS   = 4
+
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+class ReportError(Exception):
+    pass
+
+
+def read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}")
+
+
+# -----------------------------------------------------------------------------
+# Readers
+# -----------------------------------------------------------------------------
+
+def drc_errors(path):
+    """Error count from the first line of CELL.drc."""
+    lines = read(path).splitlines()
+    match = re.fullmatch(r"errors (\d+)", lines[0].strip()) if lines else None
+    if not match:
+        raise ReportError(f"{path}: no error count")
+    return int(match.group(1))
+
+
+def lvs_result(path):
+    """'match' or the reason netgen gives for a mismatch."""
+    text = read(path)
+    results = re.findall(r"^Final result: (.*)$", text, re.MULTILINE)
+    if not results:
+        raise ReportError(f"{path}: no final result")
+    if "Property errors were found" in text:
+        return "property errors"
+    if any("match uniquely" not in result for result in results):
+        return results[-1].strip()
+    return "match"
+
+
+def value(text):
+    """A SPICE capacitance such as 0.0669f or 1.2e-16."""
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]?)[fF]?", text)
+    if not match or match.group(2).lower() not in SUFFIX:
+        raise ReportError(f"not a capacitance: {text}")
+    return float(match.group(1)) * SUFFIX[match.group(2).lower()]
+
+
+def capacitors(path):
+    """(node, node, farads) of every capacitor of an extracted netlist."""
+    elements = []
+    for number, line in enumerate(read(path).splitlines(), 1):
+        if line[:1] not in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ReportError(f"{path}:{number}: short capacitor line")
+        try:
+            elements.append((fields[1], fields[2], value(fields[3])))
+        except ReportError as error:
+            raise ReportError(f"{path}:{number}: {error}")
+    return elements
+
+
+def port_load(elements, port):
+    """Every capacitance from port to any other net, coupling counted whole."""
+    total = 0.0
+    for first, second, farads in elements:
+        if (first == port) != (second == port):
+            total += farads
+    return total
+
+
+def merged_devices(path):
+    """Multipliers of the devices in a netlist written with ext2spice merge."""
+    counts = []
+    for line in read(path).splitlines():
+        if line[:1] in ("X", "x", "M", "m"):
+            match = re.search(r"\bM=(\d+)", line)
+            counts.append(int(match.group(1)) if match else 1)
+    return counts
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+def report_cell(folder, cell):
+    errors = drc_errors(folder / f"{cell}.drc")
+    result = lvs_result(folder / f"{cell}.lvs.out")
+    elements = capacitors(folder / f"{cell}.pex.spice")
+    nets = {name for first, second, _ in elements for name in (first, second)}
+    loads = []
+    for port in LOAD_PORTS[cell]:
+        if port not in nets:
+            raise ReportError(f"{cell}: port {port} not in the extracted netlist")
+        loads.append(f"{port} {port_load(elements, port) * 1e15:.2f} fF")
+    line = f"{cell:<12} drc {errors:<3} lvs {result}"
+    if loads:
+        line += "   " + ", ".join(loads)
+    return line, errors == 0 and result == "match"
+
+
+def report_row(folder, cell):
+    errors = drc_errors(folder / f"{cell}.drc")
+    counts = merged_devices(folder / f"{cell}.merged.spice")
+    grouped = len(counts) == ROW_DEVICES and all(count == ROW_UNITS for count in counts)
+    text = "one group a device" if grouped else f"{len(counts)} devices, M = {counts}"
+    line = f"{cell:<12} drc {errors:<3} {ROW_UNITS} abutted units extract as {text}"
+    return line, errors == 0 and grouped
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DRC, LVS and port loads of the drawn cells")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--rows", nargs="*", default=[])
+    args = parser.parse_args(argv)
+
+    passed = True
+    try:
+        for cell in args.cells:
+            if cell not in LOAD_PORTS:
+                raise ReportError(f"{cell}: no ports listed")
+            line, good = report_cell(args.folder, cell)
+            print(line)
+            passed &= good
+        for cell in args.rows:
+            line, good = report_row(args.folder, cell)
+            print(line)
+            passed &= good
+    except ReportError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+# -----------------------------------------------------------------------------
+# test_layout_report.py   known-answer tests of layout/report.py
+# -----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "report.py"
+spec = importlib.util.spec_from_file_location("report", SCRIPT)
+report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(report)
+
+# Tails of netgen reports as netgen 1.5 writes them
+LVS_MATCH = """\
+Netlists match uniquely.
+Final result: Circuits match uniquely.
+.
+"""
+LVS_PROPERTY = """\
+Netlists match uniquely with property errors.
+Final result: Circuits match uniquely.
+Property errors were found.
+"""
+LVS_MISMATCH = """\
+Netlists do not match.
+Final result: Netlists do not match.
+"""
+
+PEX = """\
+* NGSPICE file created from band_cell_flat.ext - technology: sky130A
+.subckt band_cell_flat node b0n VDD VSS
+X0 node b0n top0 VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+C0 node VSS 1.5f
+C1 b0n node 0.25f
+C2 node top0 0.001p
+C3 VDD VSS 7f
+C4 node node 3f
+C5 top0 VSS 2e-16
+.ends
+"""
+
+
+def cell_files(folder, cell, drc="errors 0\n", lvs=LVS_MATCH, pex=PEX):
+    for suffix, text in ((".drc", drc), (".lvs.out", lvs), (".pex.spice", pex)):
+        if text is not None:
+            (folder / f"{cell}{suffix}").write_text(text)
+
+
+# -----------------------------------------------------------------------------
+# Capacitance
+# -----------------------------------------------------------------------------
+
+def test_values_with_suffixes():
+    assert report.value("0.06698f") == pytest.approx(0.06698e-15)
+    assert report.value("0.001p") == pytest.approx(1e-15)
+    assert report.value("2e-16") == pytest.approx(2e-16)
+    assert report.value("150a") == pytest.approx(0.15e-15)
+
+
+def test_port_load_sums_every_other_net(tmp_path):
+    path = tmp_path / "band_cell.pex.spice"
+    path.write_text(PEX)
+    elements = report.capacitors(path)
+    # 1.5 to VSS, 0.25 to b0n, 1 to top0, the node's own 3 fF left out
+    assert report.port_load(elements, "node") == pytest.approx(2.75e-15)
+    assert report.port_load(elements, "top0") == pytest.approx(1.2e-15)
+    assert report.port_load(elements, "b0n") == pytest.approx(0.25e-15)
+
+
+def test_coupling_counts_in_either_order(tmp_path):
+    first = tmp_path / "first.spice"
+    second = tmp_path / "second.spice"
+    first.write_text("C0 node other 1f\nC1 other VSS 4f\n")
+    second.write_text("C0 other node 1f\nC1 VSS other 4f\n")
+    for path in (first, second):
+        elements = report.capacitors(path)
+        assert report.port_load(elements, "node") == pytest.approx(1e-15)
+        assert report.port_load(elements, "other") == pytest.approx(5e-15)
+
+
+@pytest.mark.parametrize("line", ["C0 node VSS", "C0 node VSS 1.5q", "C0 node VSS big"])
+def test_garbled_capacitor_fails(tmp_path, line):
+    path = tmp_path / "bad.spice"
+    path.write_text(line + "\n")
+    with pytest.raises(report.ReportError):
+        report.capacitors(path)
+
+
+# -----------------------------------------------------------------------------
+# DRC and LVS
+# -----------------------------------------------------------------------------
+
+def test_drc_count(tmp_path):
+    path = tmp_path / "cell.drc"
+    path.write_text("errors 12\n3 Metal1 spacing < 0.14um (met1.2)\n")
+    assert report.drc_errors(path) == 12
+    path.write_text("3 Metal1 spacing < 0.14um (met1.2)\n")
+    with pytest.raises(report.ReportError):
+        report.drc_errors(path)
+
+
+def test_lvs_results(tmp_path):
+    path = tmp_path / "cell.lvs.out"
+    for text, expected in ((LVS_MATCH, "match"),
+                           (LVS_PROPERTY, "property errors"),
+                           (LVS_MISMATCH, "Netlists do not match.")):
+        path.write_text(text)
+        assert report.lvs_result(path) == expected
+    path.write_text("Netlists match uniquely.\n")
+    with pytest.raises(report.ReportError):
+        report.lvs_result(path)
+
+
+# -----------------------------------------------------------------------------
+# Whole report
+# -----------------------------------------------------------------------------
+
+def test_clean_cell_passes(tmp_path, capsys):
+    cell_files(tmp_path, "band_cell")
+    assert report.main([str(tmp_path), "band_cell"]) == 0
+    assert "node 2.75 fF" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("changes", [{"drc": "errors 1\n"}, {"lvs": LVS_PROPERTY}, {"lvs": LVS_MISMATCH}])
+def test_fault_fails(tmp_path, changes):
+    cell_files(tmp_path, "band_cell", **changes)
+    assert report.main([str(tmp_path), "band_cell"]) != 0
+
+
+@pytest.mark.parametrize("missing", ["drc", "lvs", "pex"])
+def test_missing_file_fails(tmp_path, capsys, missing):
+    cell_files(tmp_path, "band_cell", **{missing: None})
+    assert report.main([str(tmp_path), "band_cell"]) != 0
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_missing_port_fails(tmp_path, capsys):
+    cell_files(tmp_path, "band_cell", pex="C0 top0 VSS 1f\n")
+    assert report.main([str(tmp_path), "band_cell"]) != 0
+    assert "port node" in capsys.readouterr().err
+
+
+def test_abutment_row(tmp_path):
+    (tmp_path / "row.drc").write_text("errors 0\n")
+    merged = "".join(f"X{i} a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 M=4\n" for i in range(5))
+    (tmp_path / "row.merged.spice").write_text(merged)
+    line, good = report.report_row(tmp_path, "row")
+    assert good
+    (tmp_path / "row.merged.spice").write_text(merged.replace("M=4", "M=2", 1))
+    line, good = report.report_row(tmp_path, "row")
+    assert not good
+    (tmp_path / "row.merged.spice").write_text(merged + "X5 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n")
+    line, good = report.report_row(tmp_path, "row")
+    assert not good
