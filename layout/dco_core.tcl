@@ -24,14 +24,22 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
 }
 
-# A transistor with its diffusion centred on (x, y). The kit centres the
-# cell on its bounding box, so gate contacts on one side only move the
-# diffusion by 0.155 um away from them.
+# A transistor with its channel centred on (x, y). The kit centres its
+# cell on the bounding box, so gate contacts on one side only would move
+# the channel, and the channel is looked up instead.
 proc mos {type x y args} {
     set cell [device $type {*}$args]
-    set parameters [cellname list property $cell parameters]
-    set shift [expr {0.155 * ([dict get $parameters botc] - [dict get $parameters topc])}]
-    place $cell $x [expr {$y - $shift}]
+    set parent [cellname list self]
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    select area [expr {[string match nfet* $type] ? "nmos" : "pmos"}]
+    set channel [select bbox]
+    select clear
+    load $parent
+    set unit [cif scale out]
+    set dx [expr {([lindex $channel 0] + [lindex $channel 2]) * $unit / 2}]
+    set dy [expr {([lindex $channel 1] + [lindex $channel 3]) * $unit / 2}]
+    place $cell [expr {$x - $dx}] [expr {$y - $dy}]
 }
 
 proc via1 {x y} {
@@ -131,6 +139,123 @@ foreach {x name} [list [expr {$xc - 0.77}] outn [expr {$xc + 0.77}] outp] {
 rect m1 0.1 [expr {$yr + 2.2}] 7.5 [expr {$yr + 2.6}]
 pin VDD m1 0.1 [expr {$yr + 2.2}] 7.5 [expr {$yr + 2.6}]
 pin VSS m1 0.1 0.06 7.5 0.35
+
+# -----------------------------------------------------------------------------
+# cml_stage
+# -----------------------------------------------------------------------------
+
+# The ring nodes stay in a core 4 um wide: the input pair M1 and M2 with
+# their tails joined between them, the latch pair M4 and M3 beside them
+# with their drains bridged to the pair's, the cross-coupling in two
+# metal2 tracks above, and the loads R2 and R1 on top. The tail and latch
+# sources sit in two rows below, out of the core, and the tail reaches
+# the pair in metal3 across the latch strap.
+
+begin cml_stage
+
+set load_length 0.80
+set pair_width  5.0
+set pair_length 0.3
+set latch_width 2.5
+set latch_length 0.3
+set tail_units  9
+set latch_units 5
+
+# Stripe offsets from the gate, and device centres
+set pair_stripe  [expr {$pair_length / 2 + 0.145}]
+set latch_stripe [expr {$latch_length / 2 + 0.145}]
+set pair_x  [expr {$pair_stripe + 0.305}]
+set latch_x [expr {$pair_x + $pair_stripe + $latch_stripe + 0.61}]
+set node_x  [expr {$pair_x + $pair_stripe}]
+set pair_y  10.8
+set latch_y [expr {$pair_y + ($pair_width - $latch_width) / 2}]
+set cross_a [expr {$latch_y + $latch_width / 2 + 0.33}]
+set cross_b [expr {$cross_a + 1.0}]
+
+# Sources of tail and latch, drains to metal2 straps
+ptap -7.6 7.6 0
+ptap -7.6 7.6 3.8
+rect m1 7.2 0.2 7.5 4.0
+set tail_x -1.0
+set latch_source_x -0.9
+mos nfet_01v8 $tail_x 2.0 w 2 l 1 nf $tail_units topc 1 botc 0
+mos nfet_01v8 6.1 2.0 w 2 l 1 topc 1 botc 0
+mos nfet_01v8 $latch_source_x 5.8 w 2 l 1 nf $latch_units topc 1 botc 0
+mos nfet_01v8 4.2 5.8 w 2 l 1 topc 1 botc 0
+foreach {x0 units y} [list $tail_x $tail_units 2.0 6.1 1 2.0 $latch_source_x $latch_units 5.8 4.2 1 5.8] {
+    for {set i 0} {$i <= $units} {incr i} {
+        set x [expr {$x0 + ($i - $units / 2.0) * 1.29}]
+        if {$i % 2} {
+            via1 $x $y
+        } else {
+            rect m1 [expr {$x - 0.115}] [expr {$y - 1.8}] [expr {$x + 0.115}] [expr {$y - 1.0}]
+        }
+    }
+}
+set tail_gates [expr {($tail_units - 1) * 0.645 + 0.48}]
+set latch_gates [expr {($latch_units - 1) * 0.645 + 0.48}]
+rect m1 [expr {$tail_x - $tail_gates}] 3.16 [expr {$tail_x + $tail_gates}] 3.39
+rect m1 [expr {$latch_source_x - $latch_gates}] 6.96 [expr {$latch_source_x + $latch_gates}] 7.19
+rect m2 -5.68 1.84 6.91 2.16
+rect m2 -3.0 5.64 5.0 5.96
+via1 -3.6 3.275
+via1 -3.6 7.075
+rect m2 -3.76 3.275 -3.44 7.075
+pin vbn    m1 [expr {$tail_x - $tail_gates}] 3.16 [expr {$tail_x + $tail_gates}] 3.39
+pin vfine  m1 5.62 3.16 6.58 3.39
+pin vlatch m1 3.72 6.96 4.68 7.19
+pin VSS    m1 -7.6 0.06 7.6 0.35
+
+# Tail in metal3 over the latch strap
+via12 0 [expr {$pair_y - 2.2}]
+via2 0.3 2.0
+rect m3 -0.25 2.0 0.55 [expr {$pair_y - 2.2}]
+
+# Input pair, gates below
+mos nfet_01v8 -$pair_x $pair_y w $pair_width l $pair_length topc 0 botc 1
+mos nfet_01v8 $pair_x $pair_y w $pair_width l $pair_length topc 0 botc 1
+set half [expr {$pair_width / 2}]
+rect m1 [expr {-$pair_x + $pair_stripe - 0.115}] [expr {$pair_y - $half}] [expr {$pair_x - $pair_stripe + 0.115}] [expr {$pair_y + $half}]
+set pad_y [expr {$pair_y - $half - 0.275}]
+foreach {x name} [list -$pair_x inp $pair_x inn] {
+    rect m1 [expr {$x - 0.2}] [expr {$pad_y - 0.115}] [expr {$x + 0.2}] [expr {$pad_y + 0.115}]
+    pin $name m1 [expr {$x - 0.2}] [expr {$pad_y - 0.115}] [expr {$x + 0.2}] [expr {$pad_y + 0.115}]
+}
+
+# Latch pair, gates above, drains bridged to the pair
+mos nfet_01v8 -$latch_x $latch_y w $latch_width l $latch_length topc 1 botc 0
+mos nfet_01v8 $latch_x $latch_y w $latch_width l $latch_length topc 1 botc 0
+foreach side {-1 1} {
+    set inner [expr {$side * ($latch_x - $latch_stripe)}]
+    set outer [expr {$side * ($latch_x + $latch_stripe)}]
+    set node  [expr {$side * $node_x}]
+    rect m1 [expr {min($inner, $node) - 0.115}] [expr {$latch_y - 0.3}] [expr {max($inner, $node) + 0.115}] [expr {$latch_y + 0.3}]
+    rect m1 [expr {$outer - 0.115}] 7.6 [expr {$outer + 0.115}] $latch_y
+    via1 $outer 7.6
+    rect m2 [expr {$outer - 0.14}] 5.8 [expr {$outer + 0.14}] 7.6
+}
+
+# Cross-coupling: outp to the gate of M4, outn to the gate of M3
+via1 -$latch_x $cross_a
+via1 $node_x $cross_a
+rect m2 [expr {-$latch_x - 0.16}] [expr {$cross_a - 0.16}] [expr {$node_x + 0.16}] [expr {$cross_a + 0.16}]
+rect m1 [expr {$latch_x - 0.115}] $cross_a [expr {$latch_x + 0.115}] $cross_b
+via1 $latch_x $cross_b
+via1 -$node_x $cross_b
+rect m2 [expr {-$node_x - 0.16}] [expr {$cross_b - 0.16}] [expr {$latch_x + 0.16}] [expr {$cross_b + 0.16}]
+
+# Loads
+set head [expr {($load_length - 0.16) / 2 + 0.025}]
+set load_y [expr {$cross_b + 0.5 + $head + 2.105}]
+set load [device res_xhigh_po_0p69 w 0.69 l $load_length]
+foreach {x name} [list -$node_x outn $node_x outp] {
+    place $load $x $load_y
+    rect m1 [expr {$x - 0.115}] [expr {$pair_y + $half}] [expr {$x + 0.115}] [expr {$load_y - $head - 1.9}]
+    pin $name m1 [expr {$x - 0.115}] [expr {$pair_y - $half}] [expr {$x + 0.115}] [expr {$pair_y + $half}]
+}
+set rail [expr {$load_y + $head + 1.9}]
+rect m1 -2.0 $rail 2.0 [expr {$rail + 0.4}]
+pin VDD m1 -2.0 $rail 2.0 [expr {$rail + 0.4}]
 
 # -----------------------------------------------------------------------------
 # dac_cell
