@@ -153,68 +153,101 @@ pin VSS m1 0.1 0.06 7.5 0.35
 
 begin cml_stage
 
-set load_length 0.80
-set pair_width  5.0
-set pair_length 0.3
-set latch_width 2.5
+set load_type    res_xhigh_po_0p69
+set load_width   0.69
+set load_length  0.80
+set pair_width   5.0
+set pair_length  0.3
+set latch_width  2.5
 set latch_length 0.3
-set tail_units  9
-set latch_units 5
+set source_width  2.0
+set source_length 1.0
+set tail_units   9
+set latch_units  5
 
-# Stripe offsets from the gate, and device centres
+# Stripe offsets from the gate, finger pitch and device centres
 set pair_stripe  [expr {$pair_length / 2 + 0.145}]
 set latch_stripe [expr {$latch_length / 2 + 0.145}]
-set pair_x  [expr {$pair_stripe + 0.305}]
-set latch_x [expr {$pair_x + $pair_stripe + $latch_stripe + 0.61}]
-set node_x  [expr {$pair_x + $pair_stripe}]
-set pair_y  10.8
-set latch_y [expr {$pair_y + ($pair_width - $latch_width) / 2}]
-set cross_a [expr {$latch_y + $latch_width / 2 + 0.33}]
-set cross_b [expr {$cross_a + 1.0}]
+set pitch        [expr {$source_length + 0.29}]
+set pair_x       [expr {$pair_stripe + 0.305}]
+set latch_x      [expr {$pair_x + $pair_stripe + $latch_stripe + 0.61}]
+set node_x       [expr {$pair_x + $pair_stripe}]
+set outer_x      [expr {$latch_x + $latch_stripe}]
 
-# Sources of tail and latch, drains to metal2 straps
-ptap -7.6 7.6 0
-ptap -7.6 7.6 3.8
-rect m1 7.2 0.2 7.5 4.0
-set tail_x -1.0
-set latch_source_x -0.9
-mos nfet_01v8 $tail_x 2.0 w 2 l 1 nf $tail_units topc 1 botc 0
-mos nfet_01v8 6.1 2.0 w 2 l 1 topc 1 botc 0
-mos nfet_01v8 $latch_source_x 5.8 w 2 l 1 nf $latch_units topc 1 botc 0
-mos nfet_01v8 4.2 5.8 w 2 l 1 topc 1 botc 0
-foreach {x0 units y} [list $tail_x $tail_units 2.0 6.1 1 2.0 $latch_source_x $latch_units 5.8 4.2 1 5.8] {
-    for {set i 0} {$i <= $units} {incr i} {
-        set x [expr {$x0 + ($i - $units / 2.0) * 1.29}]
-        if {$i % 2} {
-            via1 $x $y
-        } else {
-            rect m1 [expr {$x - 0.115}] [expr {$y - 1.8}] [expr {$x + 0.115}] [expr {$y - 1.0}]
+# Rows from the bottom
+set tail_y       [expr {1.0 + $source_width / 2}]
+set rail_y       [expr {$tail_y + $source_width / 2 + 0.8}]
+set source_y     [expr {$rail_y + 1.0 + $source_width / 2}]
+set gates_top    [expr {$source_y + $source_width / 2 + 0.39}]
+set pair_y       [expr {$gates_top + 1.11 + $pair_width / 2}]
+set latch_y      [expr {$pair_y + ($pair_width - $latch_width) / 2}]
+set cross_a      [expr {$latch_y + $latch_width / 2 + 0.33}]
+set cross_b      [expr {$cross_a + 1.0}]
+
+# A row of current sources: the vbn device of the given fingers and a
+# one-finger device beside it, drains to a metal2 strap, sources down to
+# the tap below, gates in metal1 on top. Returns the x of the first gate,
+# of every drain and of the single device.
+proc sources {x y units} {
+    global pitch source_width source_length
+    mos nfet_01v8 $x $y w $source_width l $source_length nf $units topc 1 botc 0
+    set single [expr {$x + $units * $pitch / 2 + 0.35 + $pitch / 2 + 0.29}]
+    mos nfet_01v8 $single $y w $source_width l $source_length topc 1 botc 0
+    set drains {}
+    foreach {x0 count} [list $x $units $single 1] {
+        for {set i 0} {$i <= $count} {incr i} {
+            set stripe [expr {$x0 + ($i - $count / 2.0) * $pitch}]
+            if {$i % 2} {
+                via1 $stripe $y
+                lappend drains $stripe
+            } else {
+                rect m1 [expr {$stripe - 0.115}] [expr {$y - $source_width / 2 - 0.8}] [expr {$stripe + 0.115}] [expr {$y - $source_width / 2}]
+            }
         }
     }
+    set gates [expr {($units - 1) * $pitch / 2 + $source_length / 2 - 0.02}]
+    set pads [expr {$y + $source_width / 2}]
+    rect m1 [expr {$x - $gates}] [expr {$pads + 0.16}] [expr {$x + $gates}] [expr {$pads + 0.39}]
+    return [list [expr {$x - ($units - 1) * $pitch / 2}] $drains $single]
 }
-set tail_gates [expr {($tail_units - 1) * 0.645 + 0.48}]
-set latch_gates [expr {($latch_units - 1) * 0.645 + 0.48}]
-rect m1 [expr {$tail_x - $tail_gates}] 3.16 [expr {$tail_x + $tail_gates}] 3.39
-rect m1 [expr {$latch_source_x - $latch_gates}] 6.96 [expr {$latch_source_x + $latch_gates}] 7.19
-rect m2 -5.68 1.84 6.91 2.16
-rect m2 -3.0 5.64 5.0 5.96
-via1 -3.6 3.275
-via1 -3.6 7.075
-rect m2 -3.76 3.275 -3.44 7.075
-pin vbn    m1 [expr {$tail_x - $tail_gates}] 3.16 [expr {$tail_x + $tail_gates}] 3.39
-pin vfine  m1 5.62 3.16 6.58 3.39
-pin vlatch m1 3.72 6.96 4.68 7.19
-pin VSS    m1 -7.6 0.06 7.6 0.35
+
+# Tail and latch sources. A drain of the tail row sits at x = 0, under the
+# joined tails of the pair, and the gates of both rows line up, so that
+# vbn can join them at the first latch gate left of the latch column.
+set middle [expr {2 * int($tail_units / 4) + 1}]
+set tail_x [expr {-($middle - $tail_units / 2.0) * $pitch}]
+set first [expr {$tail_x - ($tail_units - 1) * $pitch / 2}]
+set first [expr {$first + floor((-$outer_x - 0.6 - $first) / $pitch) * $pitch}]
+set latch_source_x [expr {$first + ($latch_units - 1) * $pitch / 2}]
+lassign [sources $tail_x $tail_y $tail_units] tail_gate tail_drains fine_x
+lassign [sources $latch_source_x $source_y $latch_units] latch_gate latch_drains latch_fine_x
+set left  [expr {min($tail_x - $tail_units * $pitch / 2, $latch_source_x - $latch_units * $pitch / 2) - 0.5}]
+set right [expr {max($fine_x, $latch_fine_x) + $pitch / 2 + 0.7}]
+ptap $left $right 0
+ptap $left $right $rail_y
+rect m1 [expr {$right - 0.4}] 0.2 [expr {$right - 0.1}] [expr {$rail_y + 0.2}]
+rect m2 [expr {[lindex $tail_drains 0] - 0.16}] [expr {$tail_y - 0.16}] [expr {[lindex $tail_drains end] + 0.16}] [expr {$tail_y + 0.16}]
+rect m2 [expr {min([lindex $latch_drains 0], -$outer_x) - 0.16}] [expr {$source_y - 0.16}] [expr {max([lindex $latch_drains end], $outer_x) + 0.16}] [expr {$source_y + 0.16}]
+set tail_pads [expr {$tail_y + $source_width / 2 + 0.275}]
+set latch_pads [expr {$source_y + $source_width / 2 + 0.275}]
+via1 $latch_gate $tail_pads
+via1 $latch_gate $latch_pads
+rect m2 [expr {$latch_gate - 0.16}] $tail_pads [expr {$latch_gate + 0.16}] $latch_pads
+set pad [expr {$source_length / 2 - 0.02}]
+pin vbn    m1 [expr {$tail_gate - $pad}] [expr {$tail_pads - 0.115}] [expr {$tail_gate + $pad}] [expr {$tail_pads + 0.115}]
+pin vfine  m1 [expr {$fine_x - $pad}] [expr {$tail_pads - 0.115}] [expr {$fine_x + $pad}] [expr {$tail_pads + 0.115}]
+pin vlatch m1 [expr {$latch_fine_x - $pad}] [expr {$latch_pads - 0.115}] [expr {$latch_fine_x + $pad}] [expr {$latch_pads + 0.115}]
+pin VSS    m1 $left 0.06 $right 0.35
 
 # Tail in metal3 over the latch strap
-via12 0 [expr {$pair_y - 2.2}]
-via2 0.3 2.0
-rect m3 -0.25 2.0 0.55 [expr {$pair_y - 2.2}]
+set half [expr {$pair_width / 2}]
+via12 0 [expr {$pair_y - $half + 0.3}]
+via2 0 $tail_y
+rect m3 -0.25 $tail_y 0.25 [expr {$pair_y - $half + 0.3}]
 
 # Input pair, gates below
 mos nfet_01v8 -$pair_x $pair_y w $pair_width l $pair_length topc 0 botc 1
 mos nfet_01v8 $pair_x $pair_y w $pair_width l $pair_length topc 0 botc 1
-set half [expr {$pair_width / 2}]
 rect m1 [expr {-$pair_x + $pair_stripe - 0.115}] [expr {$pair_y - $half}] [expr {$pair_x - $pair_stripe + 0.115}] [expr {$pair_y + $half}]
 set pad_y [expr {$pair_y - $half - 0.275}]
 foreach {x name} [list -$pair_x inp $pair_x inn] {
@@ -222,17 +255,19 @@ foreach {x name} [list -$pair_x inp $pair_x inn] {
     pin $name m1 [expr {$x - 0.2}] [expr {$pad_y - 0.115}] [expr {$x + 0.2}] [expr {$pad_y + 0.115}]
 }
 
-# Latch pair, gates above, drains bridged to the pair
+# Latch pair, gates above, drains bridged to the pair, sources down to
+# the latch strap
+set column [expr {$gates_top + 0.41}]
 mos nfet_01v8 -$latch_x $latch_y w $latch_width l $latch_length topc 1 botc 0
 mos nfet_01v8 $latch_x $latch_y w $latch_width l $latch_length topc 1 botc 0
 foreach side {-1 1} {
     set inner [expr {$side * ($latch_x - $latch_stripe)}]
-    set outer [expr {$side * ($latch_x + $latch_stripe)}]
+    set outer [expr {$side * $outer_x}]
     set node  [expr {$side * $node_x}]
     rect m1 [expr {min($inner, $node) - 0.115}] [expr {$latch_y - 0.3}] [expr {max($inner, $node) + 0.115}] [expr {$latch_y + 0.3}]
-    rect m1 [expr {$outer - 0.115}] 7.6 [expr {$outer + 0.115}] $latch_y
-    via1 $outer 7.6
-    rect m2 [expr {$outer - 0.14}] 5.8 [expr {$outer + 0.14}] 7.6
+    rect m1 [expr {$outer - 0.115}] $column [expr {$outer + 0.115}] $latch_y
+    via1 $outer $column
+    rect m2 [expr {$outer - 0.14}] $source_y [expr {$outer + 0.14}] $column
 }
 
 # Cross-coupling: outp to the gate of M4, outn to the gate of M3
@@ -244,18 +279,18 @@ via1 $latch_x $cross_b
 via1 -$node_x $cross_b
 rect m2 [expr {-$node_x - 0.16}] [expr {$cross_b - 0.16}] [expr {$latch_x + 0.16}] [expr {$cross_b + 0.16}]
 
-# Loads
+# Loads. The kit's heads are 2.1 um of metal1 beyond the body.
 set head [expr {($load_length - 0.16) / 2 + 0.025}]
 set load_y [expr {$cross_b + 0.5 + $head + 2.105}]
-set load [device res_xhigh_po_0p69 w 0.69 l $load_length]
+set load [device $load_type w $load_width l $load_length]
 foreach {x name} [list -$node_x outn $node_x outp] {
     place $load $x $load_y
     rect m1 [expr {$x - 0.115}] [expr {$pair_y + $half}] [expr {$x + 0.115}] [expr {$load_y - $head - 1.9}]
     pin $name m1 [expr {$x - 0.115}] [expr {$pair_y - $half}] [expr {$x + 0.115}] [expr {$pair_y + $half}]
 }
 set rail [expr {$load_y + $head + 1.9}]
-rect m1 -2.0 $rail 2.0 [expr {$rail + 0.4}]
-pin VDD m1 -2.0 $rail 2.0 [expr {$rail + 0.4}]
+rect m1 [expr {-$outer_x}] $rail $outer_x [expr {$rail + 0.4}]
+pin VDD m1 [expr {-$outer_x}] $rail $outer_x [expr {$rail + 0.4}]
 
 # -----------------------------------------------------------------------------
 # dac_cell
