@@ -26,20 +26,32 @@ proc place {cell x y {orient 0}} {
 
 # A transistor with its channel centred on (x, y). The kit centres its
 # cell on the bounding box, so gate contacts on one side only would move
-# the channel, and the channel is looked up instead.
+# the channel, and the channel is looked up instead. Returns the bounding
+# boxes of its channels and of its gate contacts as placed.
 proc mos {type x y args} {
     set cell [device $type {*}$args]
     set parent [cellname list self]
     load $cell
-    box values -1000um -1000um 1000um 1000um
-    select area [expr {[string match nfet* $type] ? "nmos" : "pmos"}]
-    set channel [select bbox]
-    select clear
+    set boxes {}
+    foreach layer [list [expr {[string match nfet* $type] ? "nmos" : "pmos"}] pc] {
+        box values -1000um -1000um 1000um 1000um
+        select area $layer
+        lappend boxes [select bbox]
+        select clear
+    }
     load $parent
     set unit [cif scale out]
-    set dx [expr {([lindex $channel 0] + [lindex $channel 2]) * $unit / 2}]
-    set dy [expr {([lindex $channel 1] + [lindex $channel 3]) * $unit / 2}]
-    place $cell [expr {$x - $dx}] [expr {$y - $dy}]
+    lassign [lindex $boxes 0] x0 y0 x1 y1
+    set dx [expr {$x - ($x0 + $x1) * $unit / 2}]
+    set dy [expr {$y - ($y0 + $y1) * $unit / 2}]
+    place $cell $dx $dy
+    set placed {}
+    foreach bounds $boxes {
+        lassign $bounds x0 y0 x1 y1
+        lappend placed [list [expr {$x0 * $unit + $dx}] [expr {$y0 * $unit + $dy}] \
+                             [expr {$x1 * $unit + $dx}] [expr {$y1 * $unit + $dy}]]
+    }
+    return $placed
 }
 
 proc via1 {x y} {
@@ -78,6 +90,12 @@ proc pin {name layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
     port make
+}
+
+proc via3 {x y} {
+    rect m3  [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4  [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect v3  [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc via12 {x y} {
@@ -291,6 +309,151 @@ foreach {x name} [list -$node_x outn $node_x outp] {
 set rail [expr {$load_y + $head + 1.9}]
 rect m1 [expr {-$outer_x}] $rail $outer_x [expr {$rail + 0.4}]
 pin VDD m1 [expr {-$outer_x}] $rail $outer_x [expr {$rail + 0.4}]
+
+# -----------------------------------------------------------------------------
+# band_cell
+# -----------------------------------------------------------------------------
+
+# The node touches nothing but the drains of the PMOS switches, which sit
+# in one short row under a metal1 strap. Each bit's top plates reach its
+# switch through its own metal2 column and metal4 track, and the NMOS that
+# grounds them while off hangs on that column. The bottom plates are one
+# metal3 plane on VSS. Switch fingers alternate top plate and node, so
+# every inner node drain is shared by two fingers.
+
+begin band_cell
+
+# gate, units, unit length, switch fingers, ground fingers
+set bits {
+    b0n 1  1.0 1 1
+    b1n 1  1.3 1 1
+    b2n 4  1.0 1 1
+    b3n 8  1.0 2 1
+    b4n 16 1.0 4 2
+    b5n 32 1.0 8 2
+}
+set finger_pitch 1.0
+set switch_y 0.0
+set top_y    -1.0
+set ground_y -2.2
+set rail_y   [expr {$ground_y - 1.42}]
+set land_y   [expr {$rail_y - 0.6}]
+set block_columns 4
+set unit_pitch 1.84
+
+# Switches and grounds, one column of each bit. The kit's procedure
+# interleaves the gate contacts of a many-finger device at L = 0.15, which
+# would put them on the node, so every finger is its own device, 1 um
+# apart, as the schematic's mult has it. The top plates leave each switch
+# downwards in metal2, so that no top-plate wire crosses the node.
+set x 0.0
+set columns {}
+set node_stripes {}
+foreach {gate units length switch ground} $bits {
+    set width [expr {max($switch, $ground) * $finger_pitch}]
+    set x [expr {$x + $width / 2}]
+    lappend columns $x
+
+    set ends [list $x $x]
+    for {set j 0} {$j < $switch} {incr j} {
+        set xf [expr {$x + ($j - ($switch - 1) / 2.0) * $finger_pitch}]
+        lassign [mos pfet_01v8 $xf $switch_y w 0.42 l 0.15 topc 0 botc 1] channel pads
+        via1 [expr {$xf - 0.22}] $switch_y
+        rect m2 [expr {$xf - 0.36}] $top_y [expr {$xf - 0.08}] $switch_y
+        lappend node_stripes [expr {$xf + 0.22}]
+        lappend ends [expr {$xf - 0.22}]
+        lassign $pads px0 py0 px1 py1
+        if {$j == 0} { set switch_pads [list $px0 $py0 $px1 $py1] }
+        lset switch_pads 2 $px1
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$top_y - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$top_y + 0.16}]
+
+    set ends [list $x $x]
+    for {set j 0} {$j < $ground} {incr j} {
+        set xf [expr {$x + ($j - ($ground - 1) / 2.0) * $finger_pitch}]
+        lassign [mos nfet_01v8 $xf $ground_y w 0.42 l 0.15 topc 1 botc 0] channel pads
+        via1 [expr {$xf - 0.22}] $ground_y
+        rect m1 [expr {$xf + 0.105}] [expr {$rail_y + 0.2}] [expr {$xf + 0.335}] $ground_y
+        lappend ends [expr {$xf - 0.22}]
+        lassign $pads gx0 gy0 gx1 gy1
+        if {$j == 0} { set ground_pads [list $gx0 $gy0 $gx1 $gy1] }
+        lset ground_pads 2 $gx1
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$ground_y - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$ground_y + 0.16}]
+
+    # Gate pads of both rows joined beside the column
+    lassign $switch_pads px0 py0 px1 py1
+    lassign $ground_pads gx0 gy0 gx1 gy1
+    rect m1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
+    rect m1 [expr {$gx0 - 0.06}] [expr {$gy0 - 0.03}] [expr {$gx1 + 0.06}] [expr {$gy1 + 0.03}]
+    rect m1 [expr {$x - 0.115}] $gy1 [expr {$x + 0.115}] $py0
+    pin $gate m1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
+
+    # Column to the landing of its metal4 track
+    rect m2 [expr {$x - 0.14}] $land_y [expr {$x + 0.14}] $switch_y
+    via2 $x $land_y
+    via3 $x $land_y
+    set x [expr {$x + $width / 2}]
+}
+set right [expr {$x + 3.0}]
+
+# Node strap over the switch row
+foreach stripe $node_stripes {
+    rect m1 [expr {$stripe - 0.115}] [expr {$switch_y + 0.2}] [expr {$stripe + 0.115}] [expr {$switch_y + 0.58}]
+}
+set strap [list [expr {[lindex $node_stripes 0] - 0.115}] [expr {$switch_y + 0.35}] [expr {[lindex $node_stripes end] + 0.115}] [expr {$switch_y + 0.58}]]
+rect m1 {*}$strap
+pin node m1 {*}$strap
+
+# Wells and taps. The n-taps sit at the ends of the row, off the node strap.
+set first [expr {[lindex $columns 0] - 0.5}]
+rect nwell [expr {$first - 1.6}] [expr {$switch_y - 0.95}] [expr {$x + 1.4}] [expr {$switch_y + 0.8}]
+ntap [expr {$first - 1.3}] [expr {$first - 0.4}] [expr {$switch_y - 0.205}]
+ntap [expr {$x + 0.2}] [expr {$x + 1.1}] [expr {$switch_y - 0.205}]
+pin VDD m1 [expr {$first - 1.3}] [expr {$switch_y - 0.145}] [expr {$first - 0.4}] [expr {$switch_y + 0.145}]
+ptap [expr {$first - 1.3}] $right $rail_y
+pin VSS m1 [expr {$first - 1.3}] [expr {$rail_y + 0.06}] $right [expr {$rail_y + 0.35}]
+
+# Metal4 tracks, the last bit's nearest the landings, so none cross
+set count [expr {[llength $bits] / 5}]
+set field_y [expr {$land_y - 0.6 - $count * 0.7 - 0.6}]
+set block_x [lindex $columns 0]
+set bottom $field_y
+set k 0
+foreach {gate units length switch ground} $bits {
+    set column [lindex $columns $k]
+    set track [expr {$land_y - 0.6 - ($count - 1 - $k) * 0.7}]
+    set spine [expr {max($block_x, $column)}]
+    rect m4 [expr {$column - 0.25}] $track [expr {$column + 0.25}] $land_y
+    rect m4 [expr {$column - 0.15}] [expr {$track - 0.15}] [expr {$spine + 0.15}] [expr {$track + 0.15}]
+
+    # Units of the bit in rows, top plates joined by a metal4 strip a row
+    set across [expr {min($units, $block_columns)}]
+    set rows [expr {($units + $across - 1) / $across}]
+    set first_unit [expr {$spine + 0.6}]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set ux [expr {$first_unit + ($unit % $across) * $unit_pitch}]
+        set uy [expr {$field_y - ($unit / $across) * ($length + 0.84) - $length}]
+        rect mimcap $ux $uy [expr {$ux + 1.0}] [expr {$uy + $length}]
+        rect mimcc [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + 0.8}] [expr {$uy + $length - 0.2}]
+        rect m4 [expr {$ux + 0.19}] [expr {$uy + 0.19}] [expr {$ux + 0.81}] [expr {$uy + $length - 0.19}]
+        if {$unit % $across == 0} {
+            rect m4 [expr {$spine - 0.15}] [expr {$uy + $length / 2 - 0.15}] [expr {$ux + 0.81}] [expr {$uy + $length / 2 + 0.15}]
+        }
+    }
+    set last [expr {$field_y - ($rows - 1) * ($length + 0.84) - $length / 2}]
+    rect m4 [expr {$spine - 0.15}] [expr {$last - 0.15}] [expr {$spine + 0.15}] [expr {$track + 0.15}]
+    set bottom [expr {min($bottom, $field_y - $rows * ($length + 0.84))}]
+    set block_x [expr {$first_unit + $across * $unit_pitch + 0.6}]
+    incr k
+}
+
+# Bottom-plate plane, tied to the VSS tap at the far end
+set plane_right [expr {max($block_x, $right)}]
+rect m3 [expr {[lindex $columns 0] - 0.5}] [expr {$bottom - 0.2}] $plane_right [expr {$field_y + 0.4}]
+rect m3 [expr {$plane_right - 0.8}] [expr {$field_y + 0.4}] $plane_right [expr {$rail_y + 0.2}]
+rect m1 [expr {$right - 0.3}] [expr {$rail_y + 0.06}] [expr {$plane_right}] [expr {$rail_y + 0.35}]
+via12 [expr {$plane_right - 0.4}] [expr {$rail_y + 0.2}]
 
 # -----------------------------------------------------------------------------
 # dac_cell
