@@ -11,6 +11,11 @@ drc style drc(full)
 extract style ngspice()
 
 foreach cell $::env(LAYOUT_CELLS) {
+    # A cell that was not drawn leaves no reports, which report.py refuses.
+    if {![file exists $cell.mag]} {
+        puts stderr "$cell.mag not found"
+        continue
+    }
     load $cell
     select top cell
     drc check

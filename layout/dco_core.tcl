@@ -546,4 +546,6 @@ foreach {x orient} {0 0 6 h 6 0 12 h} {
     place dac_cell $x 0 $orient
 }
 
+cellname delete (UNNAMED)
 writeall force
+quit -noprompt

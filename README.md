@@ -266,6 +266,7 @@ The Makefile holds the targets below.
 | `rtl` | co-simulation images of the logic into build/rtl |
 | `gains` | refits the loop gains and rewrites rtl/vintap_gains.svh |
 | `timing` | Yosys synthesis and OpenSTA timing of the logic at ss_100C_1v60 and ff_n40C_1v95, and its power at tt_025C_1v80 in a locked loop |
+| `layout` | draws the DCO leaf cells in Magic into build/layout, checks each in Magic's full DRC and by netgen LVS against its schematic, and prints the wiring capacitance on its ring and tap ports (doc/layout.md) |
 | `test` | unit tests |
 | `loop` | loop bench at tt |
 | `arrival-full` | arrival sweep of two periods in 1/64 steps at every corner |
@@ -305,4 +306,5 @@ stage gave.
 | bench | bench drivers in Tcl and the measurement code |
 | tests | unit tests, the logic bench (tests/logic), cases, fixtures and planted faults |
 | signoff | sign-off configuration, locked limits, pending list |
-| doc | design review, loop closure record, design failure notes |
+| layout | Magic script of the DCO leaf cells and the scripts of `make layout` |
+| doc | design review, loop closure record, leaf cell layout, design failure notes |
