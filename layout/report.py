@@ -16,6 +16,10 @@ LOAD_PORTS = {
     "dac_cell":   [],
 }
 
+# The other side of a differential pair, whose coupling a wire file keeps
+# as a capacitor between the two nodes
+PARTNER = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
+
 # Devices of one unit, and units in the abutment row
 ROW_DEVICES = 5
 ROW_UNITS   = 4
@@ -84,12 +88,14 @@ def capacitors(path):
     return elements
 
 
-def port_load(elements, port):
-    """Every capacitance from port to any other net, coupling counted whole."""
+def port_load(elements, port, only=None):
+    """Every capacitance from port to any other net (or to net only)."""
     total = 0.0
     for first, second, farads in elements:
         if (first == port) != (second == port):
-            total += farads
+            other = second if first == port else first
+            if only is None or other == only:
+                total += farads
     return total
 
 
@@ -116,7 +122,10 @@ def report_cell(folder, cell):
     for port in LOAD_PORTS[cell]:
         if port not in nets:
             raise ReportError(f"{cell}: port {port} not in the extracted netlist")
-        loads.append(f"{port} {port_load(elements, port) * 1e15:.2f} fF")
+        text = f"{port} {port_load(elements, port) * 1e15:.2f} fF"
+        if port in PARTNER:
+            text += f" ({port_load(elements, port, PARTNER[port]) * 1e15:.2f} to {PARTNER[port]})"
+        loads.append(text)
     line = f"{cell:<12} drc {errors:<3} lvs {result}"
     if loads:
         line += "   " + ", ".join(loads)

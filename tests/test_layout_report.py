@@ -80,6 +80,16 @@ def test_coupling_counts_in_either_order(tmp_path):
         assert report.port_load(elements, "other") == pytest.approx(5e-15)
 
 
+def test_partner_share(tmp_path, capsys):
+    pex = "C0 outp outn 0.5f\nC1 outp VSS 2f\nC2 outn VSS 1f\nC3 inp outp 0.25f\nC4 inn VSS 0.1f\n"
+    cell_files(tmp_path, "tap_buffer", pex=pex)
+    assert report.main([str(tmp_path), "tap_buffer"]) == 0
+    out = capsys.readouterr().out
+    assert "outp 2.75 fF (0.50 to outn)" in out
+    assert "outn 1.50 fF (0.50 to outp)" in out
+    assert "inp 0.25 fF (0.00 to inn)" in out
+
+
 @pytest.mark.parametrize("line", ["C0 node VSS", "C0 node VSS 1.5q", "C0 node VSS big"])
 def test_garbled_capacitor_fails(tmp_path, line):
     path = tmp_path / "bad.spice"
