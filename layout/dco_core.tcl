@@ -8,7 +8,7 @@
 
 # Every coordinate below is in microns.
 proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
     paint $layer
 }
 
@@ -314,146 +314,182 @@ pin VDD m1 [expr {-$outer_x}] $rail $outer_x [expr {$rail + 0.4}]
 # band_cell
 # -----------------------------------------------------------------------------
 
-# The node touches nothing but the drains of the PMOS switches, which sit
-# in one short row under a metal1 strap. Each bit's top plates reach its
-# switch through its own metal2 column and metal4 track, and the NMOS that
-# grounds them while off hangs on that column. The bottom plates are one
-# metal3 plane on VSS. Switch fingers alternate top plate and node, so
-# every inner node drain is shared by two fingers.
+# The node touches nothing but a metal1 strap and the drains of the PMOS
+# switches, which sit in two rows, one on either side of it. Away from the
+# strap each bit's top plates leave its switches in metal2, pass its
+# grounding NMOS and reach its MIM units through a metal4 track. The
+# bottom plates are a metal3 plane on VSS on each side. Distances below
+# are from the strap, and side is +1 above it and -1 below.
 
 begin band_cell
 
-# gate, units, unit length, switch fingers, ground fingers
+# gate, units, unit length, switch fingers, ground fingers, side
 set bits {
-    b0n 1  1.0 1 1
-    b1n 1  1.3 1 1
-    b2n 4  1.0 1 1
-    b3n 8  1.0 2 1
-    b4n 16 1.0 4 2
-    b5n 32 1.0 8 2
+    b5n 32 1.0 8 2  1
+    b0n 1  1.0 1 1 -1
+    b1n 1  1.3 1 1 -1
+    b2n 4  1.0 1 1 -1
+    b3n 8  1.0 2 1 -1
+    b4n 16 1.0 4 2 -1
 }
-set finger_pitch 1.0
-set switch_y 0.0
-set top_y    -1.0
-set ground_y -2.2
-set rail_y   [expr {$ground_y - 1.42}]
-set land_y   [expr {$rail_y - 0.6}]
+set finger_pitch  1.0
+set switch_d      0.6
+set top_d         1.6
+set well_d        1.5
+set ground_d      2.2
+set rail_d        [expr {$ground_d + 1.01}]
+set land_d        [expr {$rail_d + 1.01}]
 set block_columns 4
-set unit_pitch 1.84
+set unit_pitch    1.84
 
-# Switches and grounds, one column of each bit. The kit's procedure
-# interleaves the gate contacts of a many-finger device at L = 0.15, which
-# would put them on the node, so every finger is its own device, 1 um
-# apart, as the schematic's mult has it. The top plates leave each switch
-# downwards in metal2, so that no top-plate wire crosses the node.
-set x 0.0
-set columns {}
-set node_stripes {}
-foreach {gate units length switch ground} $bits {
-    set width [expr {max($switch, $ground) * $finger_pitch}]
-    set x [expr {$x + $width / 2}]
-    lappend columns $x
+# Switches and grounds of the bits on one side, one column a bit. The
+# kit's procedure interleaves the gate contacts of a many-finger device at
+# L = 0.15, which would put them on the node, so every finger is its own
+# device, 1 um apart, as the schematic's mult has it. Returns the columns,
+# the first and last node drain and the right end of the rows.
+proc switches {side bits} {
+    global finger_pitch switch_d top_d ground_d rail_d land_d
+    set near [expr {$side > 0 ? "botc" : "topc"}]
+    set far  [expr {$side > 0 ? "topc" : "botc"}]
+    set x 0.0
+    set columns {}
+    set drains {}
+    foreach {gate units length switch ground where} $bits {
+        if {$where != $side} continue
+        set width [expr {max($switch, $ground) * $finger_pitch}]
+        set x [expr {$x + $width / 2}]
+        lappend columns $x
 
-    set ends [list $x $x]
-    for {set j 0} {$j < $switch} {incr j} {
-        set xf [expr {$x + ($j - ($switch - 1) / 2.0) * $finger_pitch}]
-        lassign [mos pfet_01v8 $xf $switch_y w 0.42 l 0.15 topc 0 botc 1] channel pads
-        via1 [expr {$xf - 0.22}] $switch_y
-        rect m2 [expr {$xf - 0.36}] $top_y [expr {$xf - 0.08}] $switch_y
-        lappend node_stripes [expr {$xf + 0.22}]
-        lappend ends [expr {$xf - 0.22}]
-        lassign $pads px0 py0 px1 py1
-        if {$j == 0} { set switch_pads [list $px0 $py0 $px1 $py1] }
-        lset switch_pads 2 $px1
+        set ends [list $x $x]
+        set switch_pads {}
+        for {set j 0} {$j < $switch} {incr j} {
+            set xf [expr {$x + ($j - ($switch - 1) / 2.0) * $finger_pitch}]
+            set contact [lindex [mos pfet_01v8 $xf [expr {$side * $switch_d}] w 0.42 l 0.15 $near 0 $far 1] 1]
+            rect m1 [expr {$xf + 0.105}] [expr {$side * $switch_d}] [expr {$xf + 0.335}] 0
+            via1 [expr {$xf - 0.22}] [expr {$side * $switch_d}]
+            rect m2 [expr {$xf - 0.36}] [expr {$side * $switch_d}] [expr {$xf - 0.08}] [expr {$side * $top_d}]
+            lappend drains [expr {$xf + 0.22}]
+            lappend ends [expr {$xf - 0.22}]
+            lappend switch_pads $contact
+        }
+        rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$side * $top_d - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$side * $top_d + 0.16}]
+
+        set ends [list $x $x]
+        set ground_pads {}
+        for {set j 0} {$j < $ground} {incr j} {
+            set xf [expr {$x + ($j - ($ground - 1) / 2.0) * $finger_pitch}]
+            set contact [lindex [mos nfet_01v8 $xf [expr {$side * $ground_d}] w 0.42 l 0.15 $near 1 $far 0] 1]
+            via1 [expr {$xf - 0.22}] [expr {$side * $ground_d}]
+            rect m1 [expr {$xf + 0.105}] [expr {$side * $ground_d}] [expr {$xf + 0.335}] [expr {$side * ($rail_d + 0.2)}]
+            lappend ends [expr {$xf - 0.22}]
+            lappend ground_pads $contact
+        }
+        rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$side * $ground_d - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$side * $ground_d + 0.16}]
+
+        # Gate contacts of both rows joined beside the column
+        set strips {}
+        foreach pads [list $switch_pads $ground_pads] {
+            lassign [lindex $pads 0] x0 y0
+            lassign [lindex $pads end] - - x1 y1
+            set strip [list [expr {$x0 - 0.06}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]]
+            rect m1 {*}$strip
+            lappend strips $strip
+        }
+        pin $gate m1 {*}[lindex $strips 0]
+        set inner [lindex $strips 0 [expr {$side > 0 ? 3 : 1}]]
+        set outer [lindex $strips 1 [expr {$side > 0 ? 1 : 3}]]
+        rect m1 [expr {$x - 0.115}] $inner [expr {$x + 0.115}] $outer
+
+        # Column to the landing of its metal4 track
+        rect m2 [expr {$x - 0.14}] [expr {$side * $top_d}] [expr {$x + 0.14}] [expr {$side * $land_d}]
+        via2 $x [expr {$side * $land_d}]
+        via3 $x [expr {$side * $land_d}]
+        set x [expr {$x + $width / 2}]
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$top_y - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$top_y + 0.16}]
+    return [list $columns [lindex $drains 0] [lindex $drains end] $x]
+}
 
-    set ends [list $x $x]
-    for {set j 0} {$j < $ground} {incr j} {
-        set xf [expr {$x + ($j - ($ground - 1) / 2.0) * $finger_pitch}]
-        lassign [mos nfet_01v8 $xf $ground_y w 0.42 l 0.15 topc 1 botc 0] channel pads
-        via1 [expr {$xf - 0.22}] $ground_y
-        rect m1 [expr {$xf + 0.105}] [expr {$rail_y + 0.2}] [expr {$xf + 0.335}] $ground_y
-        lappend ends [expr {$xf - 0.22}]
-        lassign $pads gx0 gy0 gx1 gy1
-        if {$j == 0} { set ground_pads [list $gx0 $gy0 $gx1 $gy1] }
-        lset ground_pads 2 $gx1
+# MIM units of the bits on one side in blocks, each bit reached by its own
+# metal4 track. The last bit's track runs nearest the landings, so that no
+# two tracks cross. Returns the near and far edge of the field and its
+# right end.
+proc units {side bits columns} {
+    global land_d block_columns unit_pitch
+    set count [llength $columns]
+    set field_d [expr {$land_d + 0.6 + $count * 0.7 + 0.6}]
+    set block_x [lindex $columns 0]
+    set far $field_d
+    set k 0
+    foreach {gate units length switch ground where} $bits {
+        if {$where != $side} continue
+        set column [lindex $columns $k]
+        set track [expr {$side * ($land_d + 0.6 + ($count - 1 - $k) * 0.7)}]
+        set spine [expr {max($block_x, $column)}]
+        rect m4 [expr {$column - 0.25}] $track [expr {$column + 0.25}] [expr {$side * $land_d}]
+        rect m4 [expr {$column - 0.15}] [expr {$track - 0.15}] [expr {$spine + 0.15}] [expr {$track + 0.15}]
+
+        set across [expr {min($units, $block_columns)}]
+        set rows [expr {($units + $across - 1) / $across}]
+        set first [expr {$spine + 0.6}]
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set ux [expr {$first + ($unit % $across) * $unit_pitch}]
+            set near [expr {$field_d + ($unit / $across) * ($length + 0.84)}]
+            set mid [expr {$side * ($near + $length / 2)}]
+            set half [expr {$length / 2}]
+            rect mimcap $ux [expr {$mid - $half}] [expr {$ux + 1.0}] [expr {$mid + $half}]
+            rect mimcc [expr {$ux + 0.2}] [expr {$mid - $half + 0.2}] [expr {$ux + 0.8}] [expr {$mid + $half - 0.2}]
+            rect m4 [expr {$ux + 0.19}] [expr {$mid - $half + 0.19}] [expr {$ux + 0.81}] [expr {$mid + $half - 0.19}]
+            if {$unit % $across == 0} {
+                set last [expr {$first + (min($across, $units - $unit) - 1) * $unit_pitch}]
+                rect m4 [expr {$spine - 0.15}] [expr {$mid - 0.15}] [expr {$last + 0.81}] [expr {$mid + 0.15}]
+                set end $mid
+            }
+        }
+        rect m4 [expr {$spine - 0.15}] [expr {$track - $side * 0.15}] [expr {$spine + 0.15}] [expr {$end + $side * 0.15}]
+        set far [expr {max($far, $field_d + $rows * ($length + 0.84))}]
+        set block_x [expr {$first + $across * $unit_pitch + 0.6}]
+        incr k
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$ground_y - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$ground_y + 0.16}]
-
-    # Gate pads of both rows joined beside the column
-    lassign $switch_pads px0 py0 px1 py1
-    lassign $ground_pads gx0 gy0 gx1 gy1
-    rect m1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
-    rect m1 [expr {$gx0 - 0.06}] [expr {$gy0 - 0.03}] [expr {$gx1 + 0.06}] [expr {$gy1 + 0.03}]
-    rect m1 [expr {$x - 0.115}] $gy1 [expr {$x + 0.115}] $py0
-    pin $gate m1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
-
-    # Column to the landing of its metal4 track
-    rect m2 [expr {$x - 0.14}] $land_y [expr {$x + 0.14}] $switch_y
-    via2 $x $land_y
-    via3 $x $land_y
-    set x [expr {$x + $width / 2}]
+    return [list $field_d $far $block_x]
 }
-set right [expr {$x + 3.0}]
 
-# Node strap over the switch row
-foreach stripe $node_stripes {
-    rect m1 [expr {$stripe - 0.115}] [expr {$switch_y + 0.2}] [expr {$stripe + 0.115}] [expr {$switch_y + 0.58}]
+# Switch rows and the node strap between them
+set first 1e9
+set last -1e9
+set right 0.0
+foreach side {1 -1} {
+    lassign [switches $side $bits] columns($side) low high end
+    set first [expr {min($first, $low)}]
+    set last  [expr {max($last, $high)}]
+    set right [expr {max($right, $end)}]
 }
-set strap [list [expr {[lindex $node_stripes 0] - 0.115}] [expr {$switch_y + 0.35}] [expr {[lindex $node_stripes end] + 0.115}] [expr {$switch_y + 0.58}]]
+set strap [list [expr {$first - 0.115}] -0.115 [expr {$last + 0.115}] 0.115]
 rect m1 {*}$strap
 pin node m1 {*}$strap
 
-# Wells and taps. The n-taps sit at the ends of the row, off the node strap.
-set first [expr {[lindex $columns 0] - 0.5}]
-rect nwell [expr {$first - 1.6}] [expr {$switch_y - 0.95}] [expr {$x + 1.4}] [expr {$switch_y + 0.8}]
-ntap [expr {$first - 1.3}] [expr {$first - 0.4}] [expr {$switch_y - 0.205}]
-ntap [expr {$x + 0.2}] [expr {$x + 1.1}] [expr {$switch_y - 0.205}]
-pin VDD m1 [expr {$first - 1.3}] [expr {$switch_y - 0.145}] [expr {$first - 0.4}] [expr {$switch_y + 0.145}]
-ptap [expr {$first - 1.3}] $right $rail_y
-pin VSS m1 [expr {$first - 1.3}] [expr {$rail_y + 0.06}] $right [expr {$rail_y + 0.35}]
+# N-well of both rows with a tap at either end, off the strap
+rect nwell -1.6 -$well_d [expr {$right + 1.4}] $well_d
+ntap -1.3 -0.4 -0.205
+ntap [expr {$right + 0.2}] [expr {$right + 1.1}] -0.205
+pin VDD m1 -1.3 -0.145 -0.4 0.145
 
-# Metal4 tracks, the last bit's nearest the landings, so none cross
-set count [expr {[llength $bits] / 5}]
-set field_y [expr {$land_y - 0.6 - $count * 0.7 - 0.6}]
-set block_x [lindex $columns 0]
-set bottom $field_y
-set k 0
-foreach {gate units length switch ground} $bits {
-    set column [lindex $columns $k]
-    set track [expr {$land_y - 0.6 - ($count - 1 - $k) * 0.7}]
-    set spine [expr {max($block_x, $column)}]
-    rect m4 [expr {$column - 0.25}] $track [expr {$column + 0.25}] $land_y
-    rect m4 [expr {$column - 0.15}] [expr {$track - 0.15}] [expr {$spine + 0.15}] [expr {$track + 0.15}]
-
-    # Units of the bit in rows, top plates joined by a metal4 strip a row
-    set across [expr {min($units, $block_columns)}]
-    set rows [expr {($units + $across - 1) / $across}]
-    set first_unit [expr {$spine + 0.6}]
-    for {set unit 0} {$unit < $units} {incr unit} {
-        set ux [expr {$first_unit + ($unit % $across) * $unit_pitch}]
-        set uy [expr {$field_y - ($unit / $across) * ($length + 0.84) - $length}]
-        rect mimcap $ux $uy [expr {$ux + 1.0}] [expr {$uy + $length}]
-        rect mimcc [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + 0.8}] [expr {$uy + $length - 0.2}]
-        rect m4 [expr {$ux + 0.19}] [expr {$uy + 0.19}] [expr {$ux + 0.81}] [expr {$uy + $length - 0.19}]
-        if {$unit % $across == 0} {
-            rect m4 [expr {$spine - 0.15}] [expr {$uy + $length / 2 - 0.15}] [expr {$ux + 0.81}] [expr {$uy + $length / 2 + 0.15}]
-        }
-    }
-    set last [expr {$field_y - ($rows - 1) * ($length + 0.84) - $length / 2}]
-    rect m4 [expr {$spine - 0.15}] [expr {$last - 0.15}] [expr {$spine + 0.15}] [expr {$track + 0.15}]
-    set bottom [expr {min($bottom, $field_y - $rows * ($length + 0.84))}]
-    set block_x [expr {$first_unit + $across * $unit_pitch + 0.6}]
-    incr k
+# Units, bottom-plate planes and their VSS taps, joined at the right end
+set plane_right $right
+foreach side {1 -1} {
+    lassign [units $side $bits $columns($side)] field far end
+    set fields($side) [list $field $far]
+    set plane_right [expr {max($plane_right, $end, $right + 2.5)}]
 }
-
-# Bottom-plate plane, tied to the VSS tap at the far end
-set plane_right [expr {max($block_x, $right)}]
-rect m3 [expr {[lindex $columns 0] - 0.5}] [expr {$bottom - 0.2}] $plane_right [expr {$field_y + 0.4}]
-rect m3 [expr {$plane_right - 0.8}] [expr {$field_y + 0.4}] $plane_right [expr {$rail_y + 0.2}]
-rect m1 [expr {$right - 0.3}] [expr {$rail_y + 0.06}] [expr {$plane_right}] [expr {$rail_y + 0.35}]
-via12 [expr {$plane_right - 0.4}] [expr {$rail_y + 0.2}]
+foreach side {1 -1} {
+    lassign $fields($side) field far
+    set edge [expr {$side > 0 ? $rail_d - 0.41 : -$rail_d}]
+    ptap -1.3 $plane_right $edge
+    rect m3 [expr {[lindex $columns($side) 0] - 0.5}] [expr {$side * ($field - 0.4)}] $plane_right [expr {$side * ($far + 0.2)}]
+    rect m3 [expr {$plane_right - 0.8}] [expr {$side * ($field - 0.4)}] $plane_right [expr {$side * ($rail_d - 0.2)}]
+    via12 [expr {$plane_right - 0.4}] [expr {$side * ($rail_d - 0.2)}]
+}
+rect m1 [expr {$plane_right - 0.4}] [expr {-$rail_d + 0.2}] [expr {$plane_right - 0.1}] [expr {$rail_d - 0.2}]
+pin VSS m1 -1.3 [expr {-$rail_d + 0.06}] $plane_right [expr {-$rail_d + 0.35}]
 
 # -----------------------------------------------------------------------------
 # dac_cell
