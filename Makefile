@@ -72,7 +72,7 @@ timing:
 
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
-LAYOUT_CELLS := tap_buffer dac_cell cml_stage
+LAYOUT_CELLS := tap_buffer dac_cell cml_stage band_cell
 LAYOUT_ROWS  := dac_cell_row
 MAGIC_BATCH  := magic -dnull -noconsole -rcfile $(MAGICRC)
 

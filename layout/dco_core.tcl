@@ -27,20 +27,25 @@ proc place {cell x y {orient 0}} {
 # A transistor with its channel centred on (x, y). The kit centres its
 # cell on the bounding box, so gate contacts on one side only would move
 # the channel, and the channel is looked up instead. Returns the bounding
-# boxes of its channels and of its gate contacts as placed.
+# boxes, as placed, of its channels, of all its gate contacts and of
+# those above and below the channel.
 proc mos {type x y args} {
     set cell [device $type {*}$args]
     set parent [cellname list self]
     load $cell
-    set boxes {}
-    foreach layer [list [expr {[string match nfet* $type] ? "nmos" : "pmos"}] pc] {
-        box values -1000um -1000um 1000um 1000um
-        select area $layer
+    set unit [cif scale out]
+    box values -1000um -1000um 1000um 1000um
+    select area [expr {[string match nfet* $type] ? "nmos" : "pmos"}]
+    set boxes [list [select bbox]]
+    select clear
+    set middle [expr {([lindex $boxes 0 1] + [lindex $boxes 0 3]) * $unit / 2}]
+    foreach {y0 y1} [list -1000 1000 $middle 1000 -1000 $middle] {
+        box values -1000um ${y0}um 1000um ${y1}um
+        select area pc
         lappend boxes [select bbox]
         select clear
     }
     load $parent
-    set unit [cif scale out]
     lassign [lindex $boxes 0] x0 y0 x1 y1
     set dx [expr {$x - ($x0 + $x1) * $unit / 2}]
     set dy [expr {$y - ($y0 + $y1) * $unit / 2}]
@@ -173,15 +178,15 @@ begin cml_stage
 
 set load_type    res_xhigh_po_0p69
 set load_width   0.69
-set load_length  0.80
+set load_length  0.68
 set pair_width   5.0
 set pair_length  0.3
 set latch_width  2.5
 set latch_length 0.3
 set source_width  2.0
 set source_length 1.0
-set tail_units   9
-set latch_units  5
+set tail_units   11
+set latch_units  6
 
 # Stripe offsets from the gate, finger pitch and device centres
 set pair_stripe  [expr {$pair_length / 2 + 0.145}]
@@ -316,97 +321,122 @@ pin VDD m1 [expr {-$outer_x}] $rail $outer_x [expr {$rail + 0.4}]
 
 # The node touches nothing but a metal1 strap and the drains of the PMOS
 # switches, which sit in two rows, one on either side of it. Away from the
-# strap each bit's top plates leave its switches in metal2, pass its
+# strap each bit's top plates leave its switch in metal2, pass its
 # grounding NMOS and reach its MIM units through a metal4 track. The
 # bottom plates are a metal3 plane on VSS on each side. Distances below
 # are from the strap, and side is +1 above it and -1 below.
 
 begin band_cell
 
-# gate, units, unit length, switch fingers, ground fingers, side
+# gate, units, switch width, switch fingers, ground width, side
 set bits {
-    b5n 32 1.0 8 2  1
-    b0n 1  1.0 1 1 -1
-    b1n 1  1.3 1 1 -1
-    b2n 4  1.0 1 1 -1
-    b3n 8  1.0 2 1 -1
-    b4n 16 1.0 4 2 -1
+    b4n 16 4.2   2 0.42  1
+    b5n 32 8.4   4 0.42  1
+    b0n 1  0.42  1 0.42 -1
+    b1n 2  0.525 1 0.42 -1
+    b2n 4  1.05  1 0.42 -1
+    b3n 8  2.1   1 0.42 -1
 }
-set finger_pitch  1.0
-set switch_d      0.6
-set top_d         1.6
-set well_d        1.5
-set ground_d      2.2
+set edge_d        0.8
+set top_d         3.5
+set well_d        3.6
+set ground_d      4.3
 set rail_d        [expr {$ground_d + 1.01}]
 set land_d        [expr {$rail_d + 1.01}]
 set block_columns 4
+set unit_length   1.0
 set unit_pitch    1.84
 
-# Switches and grounds of the bits on one side, one column a bit. The
-# kit's procedure interleaves the gate contacts of a many-finger device at
-# L = 0.15, which would put them on the node, so every finger is its own
-# device, 1 um apart, as the schematic's mult has it. Returns the columns,
-# the first and last node drain and the right end of the rows.
+# Switches and grounds of the bits on one side, one column a bit, each
+# switch's channel starting edge_d from the strap. A one-finger switch
+# takes its gate contact on the far side and sends its drain to the strap
+# in metal1. At L = 0.15 the kit's procedure interleaves the gate contacts
+# of a many-finger device, so those switches keep their node drains inside
+# and reach the strap in metal2, and their gate leaves beside them.
+# Returns the columns, the first and last node drain and the right end.
 proc switches {side bits} {
-    global finger_pitch switch_d top_d ground_d rail_d land_d
+    global edge_d top_d ground_d rail_d land_d
     set near [expr {$side > 0 ? "botc" : "topc"}]
     set far  [expr {$side > 0 ? "topc" : "botc"}]
     set x 0.0
     set columns {}
     set drains {}
-    foreach {gate units length switch ground where} $bits {
+    foreach {gate units width fingers ground where} $bits {
         if {$where != $side} continue
-        set width [expr {max($switch, $ground) * $finger_pitch}]
-        set x [expr {$x + $width / 2}]
+        set finger [expr {$width / $fingers}]
+        set centre [expr {$side * ($edge_d + $finger / 2)}]
+        set pitch [expr {$fingers > 1 ? 0.48 : 0.44}]
+        set span [expr {$fingers * $pitch + 0.29}]
+        set x [expr {$x + $span / 2 + ($fingers > 1 ? 0.6 : 0.0)}]
         lappend columns $x
 
-        set ends [list $x $x]
-        set switch_pads {}
-        for {set j 0} {$j < $switch} {incr j} {
-            set xf [expr {$x + ($j - ($switch - 1) / 2.0) * $finger_pitch}]
-            set contact [lindex [mos pfet_01v8 $xf [expr {$side * $switch_d}] w 0.42 l 0.15 $near 0 $far 1] 1]
-            rect m1 [expr {$xf + 0.105}] [expr {$side * $switch_d}] [expr {$xf + 0.335}] 0
-            via1 [expr {$xf - 0.22}] [expr {$side * $switch_d}]
-            rect m2 [expr {$xf - 0.36}] [expr {$side * $switch_d}] [expr {$xf - 0.08}] [expr {$side * $top_d}]
-            lappend drains [expr {$xf + 0.22}]
-            lappend ends [expr {$xf - 0.22}]
-            lappend switch_pads $contact
-        }
-        rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$side * $top_d - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$side * $top_d + 0.16}]
-
-        set ends [list $x $x]
-        set ground_pads {}
-        for {set j 0} {$j < $ground} {incr j} {
-            set xf [expr {$x + ($j - ($ground - 1) / 2.0) * $finger_pitch}]
-            set contact [lindex [mos nfet_01v8 $xf [expr {$side * $ground_d}] w 0.42 l 0.15 $near 1 $far 0] 1]
-            via1 [expr {$xf - 0.22}] [expr {$side * $ground_d}]
-            rect m1 [expr {$xf + 0.105}] [expr {$side * $ground_d}] [expr {$xf + 0.335}] [expr {$side * ($rail_d + 0.2)}]
-            lappend ends [expr {$xf - 0.22}]
-            lappend ground_pads $contact
-        }
-        rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$side * $ground_d - 0.16}] [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$side * $ground_d + 0.16}]
-
-        # Gate contacts of both rows joined beside the column
-        set strips {}
-        foreach pads [list $switch_pads $ground_pads] {
-            lassign [lindex $pads 0] x0 y0
-            lassign [lindex $pads end] - - x1 y1
+        if {$fingers == 1} {
+            lassign [mos pfet_01v8 $x $centre w $width l 0.15 $near 0 $far 1] channel pads
+            rect m1 [expr {$x + 0.105}] $centre [expr {$x + 0.335}] 0
+            via1 [expr {$x - 0.22}] $centre
+            rect m2 [expr {$x - 0.36}] $centre [expr {$x - 0.08}] [expr {$side * $top_d}]
+            rect m2 [expr {$x - 0.38}] [expr {$side * $top_d - 0.16}] [expr {$x + 0.16}] [expr {$side * $top_d + 0.16}]
+            lappend drains [expr {$x + 0.22}]
+            set start [expr {$side * $top_d}]
+            set gate_x $x
+            lassign $pads x0 y0 x1 y1
             set strip [list [expr {$x0 - 0.06}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]]
             rect m1 {*}$strip
-            lappend strips $strip
+            set from [lindex $strip [expr {$side > 0 ? 3 : 1}]]
+        } else {
+            lassign [mos pfet_01v8 $x $centre w $finger l 0.15 nf $fingers] channel pads above below
+            set inner [expr {$side * ($edge_d + 0.25)}]
+            set outer [expr {$side * ($edge_d + $finger - 0.25)}]
+            set nodes {}
+            set tops {}
+            for {set i 0} {$i <= $fingers} {incr i} {
+                set stripe [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+                if {$i % 2} {
+                    via1 $stripe $inner
+                    lappend nodes $stripe
+                } else {
+                    via1 $stripe $outer
+                    lappend tops $stripe
+                }
+            }
+            rect m2 [expr {[lindex $nodes 0] - 0.16}] [expr {$inner - 0.16}] [expr {[lindex $nodes end] + 0.16}] [expr {$inner + 0.16}]
+            rect m2 [expr {[lindex $tops 0] - 0.16}] [expr {$outer - 0.16}] [expr {[lindex $tops end] + 0.16}] [expr {$outer + 0.16}]
+            rect m2 [expr {[lindex $nodes 0] - 0.14}] 0 [expr {[lindex $nodes 0] + 0.14}] $inner
+            via1 [lindex $nodes 0] 0
+            lappend drains [lindex $nodes 0] [lindex $nodes end]
+            set start $outer
+
+            # Gate contacts on both ends, joined beside the switch
+            set gate_x [expr {[lindex $channel 0] - 0.6}]
+            foreach bounds [list $above $below] {
+                lassign $bounds x0 y0 x1 y1
+                rect m1 [expr {$gate_x - 0.115}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]
+            }
+            set near_pads [expr {$side > 0 ? $below : $above}]
+            lassign $near_pads x0 y0 x1 y1
+            set strip [list [expr {$x0 - 0.06}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]]
+            set from [lindex $strip [expr {$side > 0 ? 3 : 1}]]
         }
-        pin $gate m1 {*}[lindex $strips 0]
-        set inner [lindex $strips 0 [expr {$side > 0 ? 3 : 1}]]
-        set outer [lindex $strips 1 [expr {$side > 0 ? 1 : 3}]]
-        rect m1 [expr {$x - 0.115}] $inner [expr {$x + 0.115}] $outer
+        pin $gate m1 {*}$strip
+
+        # Grounding NMOS with its gate contact facing the switch
+        set xg [expr {$x + ($fingers > 1 ? 0.24 : 0)}]
+        lassign [mos nfet_01v8 $xg [expr {$side * $ground_d}] w $ground l 0.15 $near 1 $far 0] channel pads
+        via1 [expr {$xg - 0.22}] [expr {$side * $ground_d}]
+        rect m1 [expr {$xg + 0.105}] [expr {$side * $ground_d}] [expr {$xg + 0.335}] [expr {$side * ($rail_d + 0.2)}]
+        rect m2 [expr {$xg - 0.38}] [expr {$side * $ground_d - 0.16}] [expr {$x + 0.14}] [expr {$side * $ground_d + 0.16}]
+        lassign $pads x0 y0 x1 y1
+        rect m1 [expr {min($x0 - 0.06, $gate_x - 0.115)}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]
+        set to [expr {$side > 0 ? $y0 - 0.03 : $y1 + 0.03}]
+        rect m1 [expr {$gate_x - 0.115}] $from [expr {$gate_x + 0.115}] $to
 
         # Column to the landing of its metal4 track
-        rect m2 [expr {$x - 0.14}] [expr {$side * $top_d}] [expr {$x + 0.14}] [expr {$side * $land_d}]
+        rect m2 [expr {$x - 0.14}] $start [expr {$x + 0.14}] [expr {$side * $land_d}]
         via2 $x [expr {$side * $land_d}]
         via3 $x [expr {$side * $land_d}]
-        set x [expr {$x + $width / 2}]
+        set x [expr {$x + $span / 2 + 0.5}]
     }
-    return [list $columns [lindex $drains 0] [lindex $drains end] $x]
+    return [list $columns [tcl::mathfunc::min {*}$drains] [tcl::mathfunc::max {*}$drains] $x]
 }
 
 # MIM units of the bits on one side in blocks, each bit reached by its own
@@ -414,13 +444,13 @@ proc switches {side bits} {
 # two tracks cross. Returns the near and far edge of the field and its
 # right end.
 proc units {side bits columns} {
-    global land_d block_columns unit_pitch
+    global land_d block_columns unit_pitch unit_length
     set count [llength $columns]
     set field_d [expr {$land_d + 0.6 + $count * 0.7 + 0.6}]
     set block_x [lindex $columns 0]
     set far $field_d
     set k 0
-    foreach {gate units length switch ground where} $bits {
+    foreach {gate units width fingers ground where} $bits {
         if {$where != $side} continue
         set column [lindex $columns $k]
         set track [expr {$side * ($land_d + 0.6 + ($count - 1 - $k) * 0.7)}]
@@ -433,9 +463,9 @@ proc units {side bits columns} {
         set first [expr {$spine + 0.6}]
         for {set unit 0} {$unit < $units} {incr unit} {
             set ux [expr {$first + ($unit % $across) * $unit_pitch}]
-            set near [expr {$field_d + ($unit / $across) * ($length + 0.84)}]
-            set mid [expr {$side * ($near + $length / 2)}]
-            set half [expr {$length / 2}]
+            set near [expr {$field_d + ($unit / $across) * ($unit_length + 0.84)}]
+            set mid [expr {$side * ($near + $unit_length / 2)}]
+            set half [expr {$unit_length / 2}]
             rect mimcap $ux [expr {$mid - $half}] [expr {$ux + 1.0}] [expr {$mid + $half}]
             rect mimcc [expr {$ux + 0.2}] [expr {$mid - $half + 0.2}] [expr {$ux + 0.8}] [expr {$mid + $half - 0.2}]
             rect m4 [expr {$ux + 0.19}] [expr {$mid - $half + 0.19}] [expr {$ux + 0.81}] [expr {$mid + $half - 0.19}]
@@ -446,7 +476,7 @@ proc units {side bits columns} {
             }
         }
         rect m4 [expr {$spine - 0.15}] [expr {$track - $side * 0.15}] [expr {$spine + 0.15}] [expr {$end + $side * 0.15}]
-        set far [expr {max($far, $field_d + $rows * ($length + 0.84))}]
+        set far [expr {max($far, $field_d + $rows * ($unit_length + 0.84))}]
         set block_x [expr {$first + $across * $unit_pitch + 0.6}]
         incr k
     }
