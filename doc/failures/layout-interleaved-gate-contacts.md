@@ -10,4 +10,4 @@ At L = 0.15 the fingers of a device are 0.44 um apart, too close for a row of ga
 
 ## 3. Fix
 
-Each finger of a switch or a ground device is drawn as its own nf = 1 device, 1 um from the next, which is what the schematic's mult describes. Their drains and areas are the schematic's, so the node's junctions need no correction in the extracted loads. The top-plate side of each finger leaves the row downwards in metal2, so that no top-plate wire crosses the node's metal1. The redrawn cell is clean in Magic's full DRC and its extraction holds every switch between the node and its bit's top plates.
+A one-finger switch now asks for its gate contact on the far side only, which the procedure honours, and its drain goes to the node strap in metal1 on the near side. The switches of b4n and b5n of the resized bank have two and four fingers with the node inside, as the schematic has them. They keep the interleaved contacts, take node and top plate from the inside of the 2.1 um fingers through via1 to two metal2 straps, and join their gate contacts in metal1 beside the device. The top-plate side of every switch leaves away from the strap, so that no top-plate wire crosses the node's metal1. The cell is clean in Magic's full DRC and matched by netgen against the schematic in `make layout`.
