@@ -1,0 +1,224 @@
+# Layout of the DCO leaf cells
+
+The leaf cells that load the ring of dco_core (cml_stage, band_cell and
+tap_buffer) and the unit of the fine DAC (dac_cell) are drawn in Magic by
+one Tcl script, layout/dco_core.tcl, from the kit's device procedures and
+hand wiring. `make layout` draws them into build/layout, checks each in
+Magic's full DRC and by netgen LVS against its xschem netlist, extracts
+capacitance only at the typical style and prints the wiring capacitance on
+every port that touches a ring node or a tap. The wire-load file of the
+oscillator, spice/wires_dco.spice, takes its ring and tap values from these
+extractions and from the routing estimate of section 5. The DAC array, the
+mirrors, bias_gen and the assembly of dco_core are not drawn.
+
+Every figure below comes from `make layout` on commit 634d7d9, with the
+schematics of main's commit 803a83a (ring and band bank resized with room
+for layout).
+
+## 1. Cells
+
+The drawn cells are listed below with their size and the ports that carry
+a ring node or a tap.
+
+| Cell | Size (um) | Devices as drawn | Ring and tap ports |
+|---|---|---|---|
+| cml_stage | 17.3 x 20.1 | M1 to M4 one finger each, M5 11 and M7 1 fingers of W 2 L 1 in one row, M6 6 and M8 1 in another, R1 and R2 res_xhigh_po_0p69 | inp, inn, outp, outn |
+| band_cell | 27.0 x 38.0 | 63 MIM units of 1 x 1 um, six PMOS switches (b4n two fingers, b5n four), six grounding NMOS | node |
+| tap_buffer | 7.6 x 12.8 | M1, M2 one finger each, M3 five fingers, R1 and R2 res_xhigh_po_0p35 | inp, inn (ring), outp, outn (taps) |
+| dac_cell | 3.0 pitch, 10.5 high | M1 upright, steering pair M2 and M3, inverter M4 and M5 | none |
+
+A fifth cell, dac_cell_row, holds four units as a bit places them and is
+drawn only for the abutment check of section 3.
+
+## 2. How each cell is drawn
+
+### 2.1 cml_stage
+
+The ring nodes stay in a core 4.2 um wide at the top of the cell. The input
+pair M1 and M2 sit side by side with their sources joined by a metal1 block
+between them and their gate contacts below, where inp and inn are labelled.
+The latch pair M4 and M3 sit beside them with their drains bridged in
+metal1 to the pair's drains, which run straight up as outn and outp to the
+load resistors R2 and R1. The cross-coupling takes two metal2 tracks 1 um
+apart above the latch gates. The tail and latch current sources lie in two
+rows below the core on their own VSS taps, so that no supply metal runs
+beside a node. The tail reaches the pair in metal3 over the latch strap,
+and vbn joins both rows at the first gate of the latch row. Every position
+follows from the device sizes at the top of the section, so a resized
+schematic is redrawn by changing those values.
+
+### 2.2 band_cell
+
+The node touches only a metal1 strap 4.2 um long and the drains of the PMOS
+switches, which sit in two rows, one on either side of the strap (b4n and
+b5n above, b0n to b3n below). A one-finger switch has its gate contact on
+the far side and sends its drain to the strap in metal1. The two- and
+four-finger switches of b4n and b5n have their node drains inside, as the
+schematic has them, and reach the strap in metal2 from inside the 2.1 um
+fingers (section 7). Away from the strap each bit's top plates leave the
+switch in metal2, pass the grounding NMOS of that bit, and reach its MIM
+units through a metal4 track. The tracks are ordered so that none crosses
+another. The bottom plates of all units are one metal3 plane on each side,
+tied to VSS at the far end, so no bottom-plate wiring exists and no top
+plate is ever on the node while its bit is off.
+
+### 2.3 tap_buffer
+
+The five-finger tail source lies on the VSS tap, the pair above it with
+its sources joined between the devices, and the loads on top of the drains.
+The gate contacts of the pair face the tail and carry inp and inn, 1 um
+of metal1 each.
+
+### 2.4 dac_cell and the abutment of a bit
+
+One unit is 3 um wide. From the bottom it holds the VDD tap, the inverter
+with one poly line through both devices, the VSS tap, the current source M1
+turned upright and the steering pair. The steering pair has out at x = 0
+and dump at x = 3, each on a diffusion that ends on the cell edge. The
+units of a bit are placed in one row at a pitch of 3 um, every second one
+mirrored about its vertical edge (Magic orientation h), so that each
+neighbour pair shares one out or one dump drain. VDD, VSS, the vbd and bit
+straps (metal3), the unit-node strap and the out and dump straps (metal2)
+run to both edges and join by abutment. All 2^k units of bit k then share
+their unit node, bit and bitn, so their five devices are in parallel, and
+Magic's extraction with parallel merging keeps each bit as five devices
+with M = 2^k. The bit, bitn and unit straps must break between two bits,
+so each bit is its own row, and the rows meet only on out, dump, vbd and
+the supplies.
+
+## 3. DRC and LVS
+
+The checks of `make layout` gave the results below. DRC is Magic's style
+drc(full) on the whole cell with its kit devices. LVS is netgen with the
+kit's setup on a flattened extraction, which compares sizes within 1%
+after parallel devices are merged.
+
+| Cell | DRC errors | LVS | Devices, layout to schematic |
+|---|---|---|---|
+| tap_buffer | 0 | match | 7 MOSFET fingers and 2 resistors to 3 MOSFETs and 2 resistors |
+| dac_cell | 0 | match | 5 to 5 |
+| cml_stage | 0 | match | 23 MOSFET fingers and 2 resistors to 8 MOSFETs and 2 resistors |
+| band_cell | 0 | match | 63 MIM units, 10 PMOS fingers and 6 NMOS to 6, 6 and 6 |
+| dac_cell_row | 0 | not compared | four abutted units extract as five devices with M = 4 |
+
+## 4. Extracted loads
+
+The loads are the capacitors of Magic's extraction at the typical style
+(ngspice()) on each port, to every other net, with coupling counted whole.
+Junctions and gate capacitance stay in the device models. Every drain on a
+ring port is drawn with the schematic's area and perimeter, except the
+node drains of the b4n and b5n switches. Their shared drain is 0.33 um wide
+where the schematic's formula takes 0.29 um, which adds 0.25 um^2 and
+0.25 um of PMOS junction to the node, 0.2 fF at the kit's zero-bias cjs and
+cjsws at tt. The column of the partner gives the part that couples to the
+other node of the same pair.
+
+| Cell | Port | Wiring (fF) | To the partner (fF) | Largest parts |
+|---|---|---|---|---|
+| cml_stage | outp | 3.09 | 0.69 | VSS 0.98 (load heads, cross-coupling tracks), tail 0.68 and latch 0.49 (drain to source contacts of M2 and M3) |
+| cml_stage | outn | 3.14 | 0.69 | as outp |
+| cml_stage | inp, inn | 0.47 | 0.02 | tail 0.13, outn 0.13, VSS 0.12 |
+| band_cell | node | 4.87 (+0.2 junction) | | top plates 3.29 (drain to source contacts of the switches, about 0.2 fF per um of width), VDD 0.64 (n-well under the strap), gates 0.79 |
+| tap_buffer | inp, inn | 0.39 | 0.03 | VSS 0.17, vbn 0.07, outn 0.07 |
+| tap_buffer | outp, outn | 1.35 | 0.17 | VSS 0.66 (load heads), tail 0.43 |
+
+One ring node carries the output of its stage, the input of the next
+stage, its bank and three tap buffers, so the cells put 9.8 fF on a p node
+and 9.9 fF on an n node, 0.8 fF of it to the partner. The largest single
+part is the coupling between the source and drain contacts of the bank's
+switches, which grows with their 16.7 um of total width whether a bit is
+on or off. Shorter contacts on the top-plate side would lower it at the
+cost of switch resistance, which the bank sets per unit, so the drawing
+keeps the kit's full contacts.
+
+The unit of the fine DAC puts the loads below on its ports, per unit in the
+abutted row of four.
+
+| Port | Per unit (fF) |
+|---|---|
+| out | 0.81 |
+| dump | 0.61 |
+| vbd | 2.51 |
+| bit | 1.99 |
+
+With 127 units that is about 100 fF on fine_sum, 80 fF on fine_dump and
+320 fF on vbd before the array's own routing, against the 5 fF estimates
+still in the wire-load file.
+
+## 5. Floorplan and routing estimate
+
+The routes between the cells are estimated from the floorplan sketch below.
+The four stages form a 2 x 2 block with their cores facing its centre
+(stage 0 top left, 1 top right, 2 bottom right, 3 bottom left), so that
+every hop of the ring is short. Each stage has its three tap buffers in a
+row on its outer side and its two banks above or below the block, with
+their switch rows facing it.
+
+```
+ +----------+----------+----------+----------+
+ | band p0  | band n0  | band p1  | band n1  |   27 x 38 um each
+ +------+---+-----+----+----+-----+---+------+
+ | taps 0   | stage 0  | stage 1  |   taps 1 |   taps 22.8 x 12.8 um
+ | taps 3   | stage 3  | stage 2  |   taps 2 |   stages 17.3 x 20.1 um
+ +------+---+-----+----+----+-----+---+------+
+ | band p3  | band n3  | band p2  | band n2  |
+ +----------+----------+----------+----------+
+              about 108 x 116 um
+```
+
+The segments of one ring node and of one tap output are listed below. They
+run in metal3, 0.3 um wide, with the two nodes of a pair at least 1 um
+apart. The kit's Magic tech file gives metal3 12.37 aF/um^2 and 40.99 aF/um
+on each edge to the substrate and 86.19 aF/um^2 to metal2. That is 86 aF/um
+for a track over the field and about 0.1 fF/um with half its length over
+lower metal, the figure used here.
+
+| Route | Length (um) | Capacitance (fF) |
+|---|---|---|
+| stage output to the next stage's input, every hop made as long as the vertical ones | 20 | 2.0 |
+| stage output along its three tap buffers | 30 | 3.0 |
+| stage output to the strap of its bank | 30 | 3.0 |
+| seven via stacks from metal1 to metal3, 0.5 um each | 3.5 | 0.35 |
+| ring node in all | 83.5 | 8.4 |
+| tap buffer output to the samplers' edge of the core, with one via stack | 10.5 | 1.05 |
+
+The routing alone is about as large as the cells' own wiring. The bank
+feed and the tap bus are the long parts, so an assembly that brings the
+banks' switch rows and the tap buffers to the stage cores saves most.
+
+## 6. Wire-load file
+
+spice/wires_dco.spice holds the values below. Each line names its source
+in a comment.
+
+| Net | Value | Made of |
+|---|---|---|
+| p0 to p3 to VSS | 17.4 fF | cells 9.8 fF less 0.8 fF to the partner, routes 8.4 fF |
+| n0 to n3 to VSS | 17.5 fF | cells 9.9 fF less 0.8 fF to the partner, routes 8.4 fF |
+| each pair, p to n | 0.8 fF | cml_stage 0.69 fF, next stage 0.02 fF, three taps 0.09 fF |
+| tap0 to tap7, cka_p to ckb_n | 2.4 fF | tap_buffer 1.35 fF, route 1.05 fF |
+| dummy outputs | 1.35 fF | tap_buffer |
+| vbn, vbd, vfine, vlatch, fine_sum, fine_dump | 5 fF | estimates, array and mirrors not drawn |
+
+These replace 4 fF a ring node and 3 fF a tap. The results of README
+section 2 were made with the earlier values.
+
+## 7. Traps of the kit's procedures
+
+The facts below were found while drawing and cost time.
+
+| Procedure | Behaviour | How the script handles it |
+|---|---|---|
+| sky130_fd_pr__cap_mim_m3_1 | its check clamps W and L to 2 um (wmin, lmin 2.00), although capm.1 allows 1 um; magic::gencell_makecell skips the check and draws 1 x 1 | the bank draws its 1 x 1 units by hand on one shared metal3 plane, which also saves the bottom-plate wiring |
+| MOSFETs, topc or botc 0 | the cell is centred on its bounding box, so a gate contact on one side moves the channel off the origin, by 0.155 um on an NMOS and 0.18 um on a 0.42 um PMOS | every device is placed by the bounding box of its channel, looked up in the drawn cell |
+| MOSFETs, nf > 1 at L below 0.26 um (min_allc) | gate contacts are interleaved on both ends whatever topc and botc ask, the finger pitch becomes 0.48 um and a shared drain 0.33 um wide | node connections leave from inside the fingers in metal2 (doc/failures/layout-interleaved-gate-contacts.md); the extra drain area is counted in section 4 |
+| MOSFETs, w | w is the width of one finger, while a schematic's W with nf is the total | the script passes W / nf |
+| MOSFETs, W = 0.525 | drawn and extracted as 0.53, because half of 0.525 um is off the 5 nm grid of a device centred at the origin; netgen passes it at 0.95%, just inside its 1% | none; the b1n switch of the schematic would be exact at 0.52 or 0.53 |
+| res_xhigh_po | each head is 2.1 um of metal1 over a 2.16 um poly contact, fixed by licon.1c; the body is drawn L - 0.16 between them and extracted as L | the output head sits on the node and is counted in section 4 |
+
+Two facts of the tools belong here too. `ext2spice lvs` turns the netlist
+hierarchy back on, so every extraction runs on a flattened copy of the
+cell. Magic in batch ends with status 0 after a Tcl error, and netgen
+reports property mismatches after "Circuits match uniquely", so
+layout/report.py judges the files that each step leaves and fails on any
+that is missing or unread.
