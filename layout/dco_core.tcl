@@ -71,6 +71,17 @@ proc via2 {x y} {
     rect v2  [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect m3  [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4  [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect v3  [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
 # Substrate tap strip with its metal1 rail, 0.41 high from y. Local
 # interconnect and metal1 run to both ends, so abutted strips join.
 proc ptap {x0 x1 y} {
@@ -97,17 +108,6 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-proc via3 {x y} {
-    rect m3  [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4  [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect v3  [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
 proc begin {cell} {
     cellname create $cell
     load $cell
@@ -122,45 +122,45 @@ proc begin {cell} {
 # with their tails joined between them, and the loads R1 and R2 on top.
 
 begin tap_buffer
-set xc 3.8
+set axis 3.8
 
 ptap 0 7.6 0
 
 # Tail source, five fingers
-mos nfet_01v8 $xc 2.0 w 2 l 1 nf 5 topc 1 botc 0
+mos nfet_01v8 $axis 2.0 w 2 l 1 nf 5 topc 1 botc 0
 foreach i {0 2 4} {
-    set x [expr {$xc + ($i - 2.5) * 1.29}]
+    set x [expr {$axis + ($i - 2.5) * 1.29}]
     rect m1 [expr {$x - 0.115}] 0.2 [expr {$x + 0.115}] 1.0
 }
 foreach i {1 3 5} {
-    via1 [expr {$xc + ($i - 2.5) * 1.29}] 2.0
+    via1 [expr {$axis + ($i - 2.5) * 1.29}] 2.0
 }
-rect m2 [expr {$xc - 2.1}] 1.84 [expr {$xc + 3.39}] 2.16
-rect m1 [expr {$xc - 3.06}] 3.16 [expr {$xc + 3.06}] 3.39
-pin vbn m1 [expr {$xc - 3.06}] 3.16 [expr {$xc + 3.06}] 3.39
+rect m2 [expr {$axis - 2.1}] 1.84 [expr {$axis + 3.39}] 2.16
+rect m1 [expr {$axis - 3.06}] 3.16 [expr {$axis + 3.06}] 3.39
+pin vbn m1 [expr {$axis - 3.06}] 3.16 [expr {$axis + 3.06}] 3.39
 
 # Input pair
-set yd 5.6
-mos nfet_01v8 [expr {$xc - 0.55}] $yd w 2.5 l 0.15 topc 0 botc 1
-mos nfet_01v8 [expr {$xc + 0.55}] $yd w 2.5 l 0.15 topc 0 botc 1
-rect m1 [expr {$xc - 0.445}] [expr {$yd - 1.25}] [expr {$xc + 0.445}] [expr {$yd + 1.25}]
-via1 $xc $yd
-rect m2 [expr {$xc - 0.16}] 1.84 [expr {$xc + 0.16}] $yd
-rect m1 [expr {$xc - 1.4}] [expr {$yd - 1.64}] [expr {$xc - 0.405}] [expr {$yd - 1.41}]
-rect m1 [expr {$xc + 0.405}] [expr {$yd - 1.64}] [expr {$xc + 1.4}] [expr {$yd - 1.41}]
-pin inp m1 [expr {$xc - 1.4}] [expr {$yd - 1.64}] [expr {$xc - 0.405}] [expr {$yd - 1.41}]
-pin inn m1 [expr {$xc + 0.405}] [expr {$yd - 1.64}] [expr {$xc + 1.4}] [expr {$yd - 1.41}]
+set pair_y 5.6
+mos nfet_01v8 [expr {$axis - 0.55}] $pair_y w 2.5 l 0.15 topc 0 botc 1
+mos nfet_01v8 [expr {$axis + 0.55}] $pair_y w 2.5 l 0.15 topc 0 botc 1
+rect m1 [expr {$axis - 0.445}] [expr {$pair_y - 1.25}] [expr {$axis + 0.445}] [expr {$pair_y + 1.25}]
+via1 $axis $pair_y
+rect m2 [expr {$axis - 0.16}] 1.84 [expr {$axis + 0.16}] $pair_y
+rect m1 [expr {$axis - 1.4}] [expr {$pair_y - 1.64}] [expr {$axis - 0.405}] [expr {$pair_y - 1.41}]
+rect m1 [expr {$axis + 0.405}] [expr {$pair_y - 1.64}] [expr {$axis + 1.4}] [expr {$pair_y - 1.41}]
+pin inp m1 [expr {$axis - 1.4}] [expr {$pair_y - 1.64}] [expr {$axis - 0.405}] [expr {$pair_y - 1.41}]
+pin inn m1 [expr {$axis + 0.405}] [expr {$pair_y - 1.64}] [expr {$axis + 1.4}] [expr {$pair_y - 1.41}]
 
 # Loads
-set yr 10.2
+set load_y 10.2
 set load [device res_xhigh_po_0p35 w 0.35 l 0.9]
-foreach {x name} [list [expr {$xc - 0.77}] outn [expr {$xc + 0.77}] outp] {
-    place $load $x $yr
-    rect m1 [expr {$x - 0.125}] [expr {$yd + 1.0}] [expr {$x + 0.125}] [expr {$yr - 2.3}]
-    pin $name m1 [expr {$x - 0.115}] [expr {$yd - 1.25}] [expr {$x + 0.115}] [expr {$yd + 1.25}]
+foreach {x name} [list [expr {$axis - 0.77}] outn [expr {$axis + 0.77}] outp] {
+    place $load $x $load_y
+    rect m1 [expr {$x - 0.125}] [expr {$pair_y + 1.0}] [expr {$x + 0.125}] [expr {$load_y - 2.3}]
+    pin $name m1 [expr {$x - 0.115}] [expr {$pair_y - 1.25}] [expr {$x + 0.115}] [expr {$pair_y + 1.25}]
 }
-rect m1 0.1 [expr {$yr + 2.2}] 7.5 [expr {$yr + 2.6}]
-pin VDD m1 0.1 [expr {$yr + 2.2}] 7.5 [expr {$yr + 2.6}]
+rect m1 0.1 [expr {$load_y + 2.2}] 7.5 [expr {$load_y + 2.6}]
+pin VDD m1 0.1 [expr {$load_y + 2.2}] 7.5 [expr {$load_y + 2.6}]
 pin VSS m1 0.1 0.06 7.5 0.35
 
 # -----------------------------------------------------------------------------
@@ -534,7 +534,7 @@ pin VSS m1 -1.3 [expr {-$rail_d + 0.06}] $plane_right [expr {-$rail_d + 0.35}]
 
 begin dac_cell
 set width 3.0
-set xm [expr {$width / 2}]
+set middle [expr {$width / 2}]
 
 # Rails
 ptap 0 $width 0
@@ -542,46 +542,46 @@ rect nwell -0.18 -3.21 [expr {$width + 0.18}] -1.3
 ntap 0 $width -3.03
 
 # Inverter, one poly line through both devices
-set gate 1.5
-mos nfet_01v8 $gate -0.51 w 0.42 l 0.15 topc 0 botc 0
-mos pfet_01v8 $gate -1.9 w 0.84 l 0.15 topc 0 botc 0
-rect poly [expr {$gate - 0.075}] -1.4 [expr {$gate + 0.075}] -0.8
-rect poly [expr {$gate - 0.765}] -1.265 $gate -0.935
-rect pc   [expr {$gate - 0.685}] -1.185 [expr {$gate - 0.515}] -1.015
-rect li   [expr {$gate - 0.765}] -1.185 [expr {$gate - 0.435}] -1.015
-rect mcon [expr {$gate - 0.685}] -1.185 [expr {$gate - 0.515}] -1.015
-rect m1   0.26 -1.215 [expr {$gate - 0.455}] -0.985
+set inverter_x 1.5
+mos nfet_01v8 $inverter_x -0.51 w 0.42 l 0.15 topc 0 botc 0
+mos pfet_01v8 $inverter_x -1.9 w 0.84 l 0.15 topc 0 botc 0
+rect poly [expr {$inverter_x - 0.075}] -1.4 [expr {$inverter_x + 0.075}] -0.8
+rect poly [expr {$inverter_x - 0.765}] -1.265 $inverter_x -0.935
+rect pc   [expr {$inverter_x - 0.685}] -1.185 [expr {$inverter_x - 0.515}] -1.015
+rect li   [expr {$inverter_x - 0.765}] -1.185 [expr {$inverter_x - 0.435}] -1.015
+rect mcon [expr {$inverter_x - 0.685}] -1.185 [expr {$inverter_x - 0.515}] -1.015
+rect m1   0.26 -1.215 [expr {$inverter_x - 0.455}] -0.985
 via1 0.42 -1.1
-rect m1 [expr {$gate - 0.335}] -0.51 [expr {$gate - 0.105}] 0.2
-rect m1 [expr {$gate - 0.335}] -2.8 [expr {$gate - 0.105}] -1.9
-rect m1 [expr {$gate + 0.105}] -1.9 [expr {$gate + 0.335}] -0.51
-rect m1 [expr {$gate + 0.105}] -1.26 2.76 -0.94
+rect m1 [expr {$inverter_x - 0.335}] -0.51 [expr {$inverter_x - 0.105}] 0.2
+rect m1 [expr {$inverter_x - 0.335}] -2.8 [expr {$inverter_x - 0.105}] -1.9
+rect m1 [expr {$inverter_x + 0.105}] -1.9 [expr {$inverter_x + 0.335}] -0.51
+rect m1 [expr {$inverter_x + 0.105}] -1.26 2.76 -0.94
 via1 2.58 -1.1
 
 # Current source, its gate pads left and right
-set c1 3.1
-place [device nfet_01v8 w 0.42 l 4] $xm $c1 90
-rect m1 [expr {$xm - 0.115}] 0.2 [expr {$xm - 0.115 + 0.23}] [expr {$c1 - 2.1}]
-via12 [expr {$xm - 0.485}] $c1
-rect m3 0 [expr {$c1 - 0.25}] $width [expr {$c1 + 0.25}]
-pin vbd m3 0 [expr {$c1 - 0.25}] $width [expr {$c1 + 0.25}]
+set source_y 3.1
+place [device nfet_01v8 w 0.42 l 4] $middle $source_y 90
+rect m1 [expr {$middle - 0.115}] 0.2 [expr {$middle - 0.115 + 0.23}] [expr {$source_y - 2.1}]
+via12 [expr {$middle - 0.485}] $source_y
+rect m3 0 [expr {$source_y - 0.25}] $width [expr {$source_y + 0.25}]
+pin vbd m3 0 [expr {$source_y - 0.25}] $width [expr {$source_y + 0.25}]
 
 # Steering pair. The kit's gate contacts would sit 0.11 um from those of
 # the mirrored neighbour, so each gate turns inwards to its own contact.
-set ys 5.9
+set steering_y 5.9
 foreach {gate contact} [list 0.22 0.42 [expr {$width - 0.22}] [expr {$width - 0.42}]] {
-    mos nfet_01v8 $gate $ys w 0.42 l 0.15 topc 0 botc 0
-    rect poly [expr {$gate - 0.075}] [expr {$ys - 0.8}] [expr {$gate + 0.075}] [expr {$ys - 0.2}]
-    rect poly [expr {min($gate - 0.075, $contact - 0.165)}] [expr {$ys - 1.085}] [expr {max($gate + 0.075, $contact + 0.165)}] [expr {$ys - 0.755}]
-    rect pc   [expr {$contact - 0.085}] [expr {$ys - 1.005}] [expr {$contact + 0.085}] [expr {$ys - 0.835}]
-    rect li   [expr {$contact - 0.165}] [expr {$ys - 1.005}] [expr {$contact + 0.165}] [expr {$ys - 0.835}]
-    rect mcon [expr {$contact - 0.085}] [expr {$ys - 1.005}] [expr {$contact + 0.085}] [expr {$ys - 0.835}]
-    via1 $contact [expr {$ys - 0.92}]
+    mos nfet_01v8 $gate $steering_y w 0.42 l 0.15 topc 0 botc 0
+    rect poly [expr {$gate - 0.075}] [expr {$steering_y - 0.8}] [expr {$gate + 0.075}] [expr {$steering_y - 0.2}]
+    rect poly [expr {min($gate - 0.075, $contact - 0.165)}] [expr {$steering_y - 1.085}] [expr {max($gate + 0.075, $contact + 0.165)}] [expr {$steering_y - 0.755}]
+    rect pc   [expr {$contact - 0.085}] [expr {$steering_y - 1.005}] [expr {$contact + 0.085}] [expr {$steering_y - 0.835}]
+    rect li   [expr {$contact - 0.165}] [expr {$steering_y - 1.005}] [expr {$contact + 0.165}] [expr {$steering_y - 0.835}]
+    rect mcon [expr {$contact - 0.085}] [expr {$steering_y - 1.005}] [expr {$contact + 0.085}] [expr {$steering_y - 0.835}]
+    via1 $contact [expr {$steering_y - 0.92}]
 }
 
 # Gates to the inverter
-rect m2 0.28 -1.1 0.56 [expr {$ys - 0.92}]
-rect m2 2.44 -1.1 2.72 [expr {$ys - 0.92}]
+rect m2 0.28 -1.1 0.56 [expr {$steering_y - 0.92}]
+rect m2 2.44 -1.1 2.72 [expr {$steering_y - 0.92}]
 via2 0.42 1.9
 via2 2.58 4.3
 rect m3 0 1.65 $width 2.15
@@ -589,20 +589,20 @@ rect m3 0 4.05 $width 4.55
 pin bit m3 0 1.65 $width 2.15
 
 # Unit node
-rect m1 0.325 [expr {$ys - 0.21}] 2.675 [expr {$ys + 0.21}]
-rect m1 [expr {$xm - 0.115}] [expr {$c1 + 2.0}] [expr {$xm + 0.115}] $ys
-via1 $xm $ys
-rect m2 0 [expr {$ys - 0.16}] $width [expr {$ys + 0.16}]
+rect m1 0.325 [expr {$steering_y - 0.21}] 2.675 [expr {$steering_y + 0.21}]
+rect m1 [expr {$middle - 0.115}] [expr {$source_y + 2.0}] [expr {$middle + 0.115}] $steering_y
+via1 $middle $steering_y
+rect m2 0 [expr {$steering_y - 0.16}] $width [expr {$steering_y + 0.16}]
 
 # Outputs on the shared edges
-rect m1 -0.115 $ys 0.115 [expr {$ys + 0.6}]
-via1 0 [expr {$ys + 0.6}]
-rect m2 0 [expr {$ys + 0.44}] $width [expr {$ys + 0.76}]
-rect m1 [expr {$width - 0.115}] $ys [expr {$width + 0.115}] [expr {$ys + 1.2}]
-via1 $width [expr {$ys + 1.2}]
-rect m2 0 [expr {$ys + 1.04}] $width [expr {$ys + 1.36}]
-pin out  m2 0 [expr {$ys + 0.44}] $width [expr {$ys + 0.76}]
-pin dump m2 0 [expr {$ys + 1.04}] $width [expr {$ys + 1.36}]
+rect m1 -0.115 $steering_y 0.115 [expr {$steering_y + 0.6}]
+via1 0 [expr {$steering_y + 0.6}]
+rect m2 0 [expr {$steering_y + 0.44}] $width [expr {$steering_y + 0.76}]
+rect m1 [expr {$width - 0.115}] $steering_y [expr {$width + 0.115}] [expr {$steering_y + 1.2}]
+via1 $width [expr {$steering_y + 1.2}]
+rect m2 0 [expr {$steering_y + 1.04}] $width [expr {$steering_y + 1.36}]
+pin out  m2 0 [expr {$steering_y + 0.44}] $width [expr {$steering_y + 0.76}]
+pin dump m2 0 [expr {$steering_y + 1.04}] $width [expr {$steering_y + 1.36}]
 pin VSS m1 0 0.06 $width 0.35
 pin VDD m1 0 -2.97 $width -2.68
 

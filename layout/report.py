@@ -136,7 +136,10 @@ def report_row(folder, cell):
     errors = drc_errors(folder / f"{cell}.drc")
     counts = merged_devices(folder / f"{cell}.merged.spice")
     grouped = len(counts) == ROW_DEVICES and all(count == ROW_UNITS for count in counts)
-    text = "one group a device" if grouped else f"{len(counts)} devices, M = {counts}"
+    if grouped:
+        text = f"{ROW_DEVICES} devices with M = {ROW_UNITS}"
+    else:
+        text = f"{len(counts)} devices with M = {', '.join(map(str, counts))}"
     line = f"{cell:<12} drc {errors:<3} {ROW_UNITS} abutted units extract as {text}"
     return line, errors == 0 and grouped
 
