@@ -203,6 +203,23 @@ in a comment.
 These replace 4 fF a ring node and 3 fF a tap. The results of README
 section 2 were made with the earlier values.
 
+The dco bench was run once with the new values, at ss_hot only
+(`signoff sim signoff/vintap.toml dco --corner ss_hot` on commit 634d7d9,
+about 7 minutes). The table below compares it with the figures of main's
+commit 803a83a, which had the earlier values.
+
+| Figure at ss_hot | 4 fF a node (803a83a) | drawn loads (634d7d9) | Row |
+|---|---|---|---|
+| band 0 at fine 127 | 1093.4 MHz | 815.27 MHz | range_high met (at least 800), range_high_margin missed (at least 880) |
+| band 63 at fine 0 | 144.0 MHz | 136.09 MHz | range_low and range_low_margin met |
+| band order errors | 0 | 0 | band_monotonic met |
+| band 0 at fine 64 | | 775.97 MHz | |
+| fine LSB at band 0 | | 0.609 MHz | |
+
+The top of the ring falls by 25% under the drawn loads, so the ring keeps
+its 800 MHz at ss_hot with 2% to spare, not the 10% that the margin row
+asks for. tt and ff_cold were not run.
+
 ## 7. Traps of the kit's procedures
 
 The facts below were found while drawing and cost time.
