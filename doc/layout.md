@@ -203,22 +203,25 @@ in a comment.
 These replace 4 fF a ring node and 3 fF a tap. The results of README
 section 2 were made with the earlier values.
 
-The dco bench was run once with the new values, at ss_hot only
-(`signoff sim signoff/vintap.toml dco --corner ss_hot` on commit 634d7d9,
-about 7 minutes). The table below compares it with the figures of main's
-commit 803a83a, which had the earlier values.
+The dco bench was run with the new values at every corner
+(`signoff sim signoff/vintap.toml dco --corner CORNER` on commit 634d7d9
+for ss_hot and 9a79f10 for ff_cold and tt, which hold the same circuit
+and wire loads, about 7 minutes a corner). The table below gives its
+figures beside those of main's commit 803a83a, which had the earlier
+values and no tt run.
 
-| Figure at ss_hot | 4 fF a node (803a83a) | drawn loads (634d7d9) | Row |
-|---|---|---|---|
-| band 0 at fine 127 | 1093.4 MHz | 815.27 MHz | range_high met (at least 800), range_high_margin missed (at least 880) |
-| band 63 at fine 0 | 144.0 MHz | 136.09 MHz | range_low and range_low_margin met |
-| band order errors | 0 | 0 | band_monotonic met |
-| band 0 at fine 64 | | 775.97 MHz | |
-| fine LSB at band 0 | | 0.609 MHz | |
+| Figure | ss_hot, 4 fF | ss_hot, drawn | tt, drawn | ff_cold, 4 fF | ff_cold, drawn |
+|---|---|---|---|---|---|
+| band 0 at fine 127 (MHz) | 1093.4 | 815.27 | 962.02 | 1567.9 | 1131 |
+| band 63 at fine 0 (MHz) | 144.0 | 136.09 | 177.92 | 263.4 | 243.46 |
+| band 0 at fine 64 (MHz) | | 775.97 | 902.5 | | 1051.5 |
+| fine LSB (MHz) | | 0.609 | 0.886 | | 1.054 |
+| band order errors | 0 | 0 | 0 | 0 | 0 |
 
-The top of the ring falls by 25% under the drawn loads, so the ring keeps
-its 800 MHz at ss_hot with 2% to spare, not the 10% that the margin row
-asks for. tt and ff_cold were not run.
+Under the drawn loads the top of the ring falls by 25% at ss_hot and 28%
+at ff_cold. Every row of the bench is met except range_high_margin at
+ss_hot (815.27 MHz against at least 880 MHz), so the ring keeps its
+800 MHz there with 2% to spare, not the 10% that the margin row asks for.
 
 ## 7. Traps of the kit's procedures
 
