@@ -13,7 +13,8 @@ mirrors, bias_gen and the assembly of dco_core are not drawn.
 
 Every figure below comes from `make layout` on commit 634d7d9, with the
 schematics of main's commit 803a83a (ring and band bank resized with room
-for layout).
+for layout). It gave the same figures on commit 2762045, after the last
+merge of main.
 
 ## 1. Cells
 
