@@ -49,7 +49,11 @@ extraction needs.
 
 Every transistor figure below comes from a schematic run (xschem netlists
 with the kit's junction-area formulas and estimated wire loads, no layout
-yet). Unless a row says otherwise, the run is the bench of
+yet). These runs had 4 fF of wiring on each ring node and 3 fF on each tap.
+spice/wires_dco.spice now holds 17.4 to 17.5 fF and 2.4 fF, taken from the
+drawn leaf cells and a routing estimate (doc/layout.md). Of the benches
+only the dco bench has been run with them (doc/layout.md section 6): band
+0 at fine 127 falls to 815.27 MHz at ss_hot, below range_high_margin. Unless a row says otherwise, the run is the bench of
 signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
 through .ci/run in a fresh clone of commit 67c3254 (started 21:09 on
 2026-12-21, called "the CI run" below), the first with every off unit of the
@@ -266,6 +270,7 @@ The Makefile holds the targets below.
 | `rtl` | co-simulation images of the logic into build/rtl |
 | `gains` | refits the loop gains and rewrites rtl/vintap_gains.svh |
 | `timing` | Yosys synthesis and OpenSTA timing of the logic at ss_100C_1v60 and ff_n40C_1v95, and its power at tt_025C_1v80 in a locked loop |
+| `layout` | draws the DCO leaf cells in Magic into build/layout, checks each in Magic's full DRC and by netgen LVS against its schematic, and prints the wiring capacitance on its ring and tap ports (doc/layout.md) |
 | `test` | unit tests |
 | `loop` | loop bench at tt |
 | `arrival-full` | arrival sweep of two periods in 1/64 steps at every corner |
@@ -305,4 +310,5 @@ stage gave.
 | bench | bench drivers in Tcl and the measurement code |
 | tests | unit tests, the logic bench (tests/logic), cases, fixtures and planted faults |
 | signoff | sign-off configuration, locked limits, pending list |
-| doc | design review, loop closure record, design failure notes |
+| layout | Magic script of the DCO leaf cells and the scripts of `make layout` |
+| doc | design review, loop closure record, leaf cell layout, design failure notes |
