@@ -178,15 +178,15 @@ begin cml_stage
 
 set load_type    res_xhigh_po_0p69
 set load_width   0.69
-set load_length  0.68
-set pair_width   5.0
+set load_length  0.52
+set pair_width   6.0
 set pair_length  0.3
-set latch_width  2.5
+set latch_width  3.0
 set latch_length 0.3
 set source_width  2.0
 set source_length 1.0
-set tail_units   11
-set latch_units  6
+set tail_units   14
+set latch_units  8
 
 # Stripe offsets from the gate, finger pitch and device centres
 set pair_stripe  [expr {$pair_length / 2 + 0.145}]
