@@ -77,51 +77,38 @@ proc frequencies {name bands} {
     return $result
 }
 
-proc nearest {measured} {
-    global target
-    set best [lindex [dict keys $measured] 0]
-    dict for {band hertz} $measured {
-        if {abs($hertz - $target) < abs([dict get $measured $best] - $target)} { set best $band }
-    }
-    return $best
+# The period grows about linearly with the bank between neighbouring probe
+# bands, so three bands in one run place the band nearest the target,
+# within a band of it, without measuring its neighbours as well.
+set probe    {4 8 12}
+set measured [frequencies search $probe]
+set periods  [lmap band $probe {expr {1.0 / [dict get $measured $band]}}]
+foreach faster [lrange $periods 0 end-1] slower [lrange $periods 1 end] {
+    if {$slower <= $faster} { bench::fail "probe bands $probe are not in order: $periods" }
 }
-
-proc unmeasured {measured candidates} {
-    lmap band $candidates {
-        if {$band < 0 || $band >= [oscillator::bands] || [dict exists $measured $band]} continue
-        set band
-    }
+set wanted [expr {1.0 / $target}]
+if {$wanted <= [lindex $periods 1]} {
+    lassign [lrange $probe 0 1] low high
+    lassign [lrange $periods 0 1] low_period high_period
+} else {
+    lassign [lrange $probe 1 2] low high
+    lassign [lrange $periods 1 2] low_period high_period
 }
-
-# The period grows about linearly with the bank, so two bands give the first
-# guess. Neighbours of the nearest band are then measured until both are
-# known, which the monotonic tuning makes sufficient.
-set measured [frequencies search_0 {4 12}]
-set period_4  [expr {1.0 / [dict get $measured 4]}]
-set period_12 [expr {1.0 / [dict get $measured 12]}]
-if {$period_12 <= $period_4} { bench::fail "band 12 is not slower than band 4" }
-set step  [expr {($period_12 - $period_4) / 8.0}]
-set guess [expr {round(4 + (1.0 / $target - $period_4) / $step)}]
-set guess [expr {min(max($guess, 0), [oscillator::bands] - 1)}]
-
-set bands [unmeasured $measured [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]]
-for {set trial 1} {[llength $bands]} {incr trial} {
-    if {$trial > 4} { bench::fail "band search did not settle after bands [dict keys $measured]" }
-    set measured [dict merge $measured [frequencies search_$trial $bands]]
-    set bands [unmeasured $measured [list [expr {[nearest $measured] - 1}] [expr {[nearest $measured] + 1}]]]
-}
-set band [nearest $measured]
+set band [expr {round($low + ($wanted - $low_period) * ($high - $low) / ($high_period - $low_period))}]
+set band [expr {min(max($band, 0), [oscillator::bands] - 1)}]
 
 # -----------------------------------------------------------------------------
 # Duty cycle
 # -----------------------------------------------------------------------------
 
-set period [expr {1.0 / [dict get $measured $band]}]
+# The window holds about duty_cycles periods of the target, and the step is
+# sized on the faster probe band, so that the band runs 50 steps a period
+# or more. 100 steps moved the duty of a tt sample by 0.006%.
+set period [expr {1.0 / $target}]
 set first  $duty_settle
 set last   [expr {$first + ($duty_cycles + 0.5) * $period}]
-# 50 steps a period: 100 moved the duty of a tt sample by 0.006%
 set wave [run duty "clock buffer bench, duty cycle at band $band" [list $band] \
-    [expr {$last + $period}] [expr {$period / 50}] "v(out) v(clock) cka i(Vbuffer)"]
+    [expr {$last + $period}] [expr {$low_period / 50}] "v(out) v(clock) cka i(Vbuffer)"]
 
 set level [expr {$vdd / 2}]
 lassign [bench::measure duty $wave --column v(out) --level $level --start $first --stop $last] duty
