@@ -156,7 +156,8 @@ proc blocks::probe {} {
         [list [expr {$slow + 4e-9}] $stop]]] fastest slowest
     lassign [bench::measure settle $wave --column v(vbn) --after $enable_at --stop $slow \
         --tolerance 0.01] bias
-    lassign [bench::measure start $wave --column v(tap0) --minus v(tap4) --after $enable_at] start
+    lassign [bench::measure start $wave --column v(tap0) --minus v(tap4) --after $enable_at \
+        --stop $slow] start
     if {$enable_at + $bias > $first} {
         bench::fail "bias settles [format %.1f [expr {$bias * 1e9}]] ns after the enable, after the first window"
     }

@@ -422,14 +422,15 @@ def settle(time, value, after, tolerance, stop=None):
     return time[outside[-1] + 1] - after
 
 
-def start_up(time, value, after, share=0.9, level=0.0):
+def start_up(time, value, after, share=0.9, level=0.0, stop=None):
     """Seconds from after to the rising crossing that opens the first full-swing cycle.
 
     A cycle is full-swing when its peak-to-peak reaches share of the median
-    of the last five cycles.
+    of the last five cycles before stop, so that a later code with another
+    swing does not set the mark.
     """
     rises = crossings(time, value, level)
-    rises = rises[rises >= after]
+    rises = rises[(rises >= after) & (rises <= (time[-1] if stop is None else stop))]
     need(rises, 7, "rising crossings after the start")
     swings = np.array([np.ptp(value[(time >= first) & (time <= last)])
                        for first, last in zip(rises[:-1], rises[1:])])
@@ -727,6 +728,7 @@ def parser():
     command.add_argument("--minus")
     command.add_argument("--after", type=float, required=True)
     command.add_argument("--share", type=float, default=0.9)
+    command.add_argument("--stop", type=float)
 
     command = wave_command("delay")
     command.add_argument("--column", required=True)
@@ -830,7 +832,7 @@ def run(options):
                        options.stop)]
     if options.command == "start":
         value = column(wave, options.column, options.minus)
-        return [start_up(time, value, options.after, options.share)]
+        return [start_up(time, value, options.after, options.share, stop=options.stop)]
     if options.command == "delay":
         value = column(wave, options.column, options.minus)
         return [step_delay(time, value, options.at, options.before, options.after)]
