@@ -77,11 +77,12 @@ set offsets [lmap offset $offsets {format %.8f $offset}]
 
 # Ring noise at the same band and code. The loop bench compares a noiseless
 # model run, so it leaves the noise at zero.
+source [bench::path bench/ring_noise.tcl]
 if {$mode eq "model"} {
-    source [bench::path bench/ring_noise.tcl]
     set noise [ring_noise::measure ring $near 64 [dict get $table $near 64]]
 } else {
-    set noise [dict create frequency_hz [dict get $table $near 64] white_hz2_per_hz 0 flicker_hz3 0]
+    set noise [dict create frequency_hz [dict get $table $near 64]]
+    foreach group $ring_noise::groups { dict set noise ${group}_white 0 ${group}_flicker 0 }
 }
 
 # The code reaches the drivers one clock-to-output after the FREF edge
@@ -91,8 +92,9 @@ proc write_corner {path bands_file} {
     global offsets noise probe driver_delay mode
     set arguments [list $path --corner [bench::corner] --bands $bands_file --offsets {*}$offsets \
         --noise-frequency [dict get $noise frequency_hz] \
-        --noise-white [dict get $noise white_hz2_per_hz] \
-        --noise-flicker [dict get $noise flicker_hz3] \
+        {*}[concat {*}[lmap group $ring_noise::groups {
+            list --noise-group $group [dict get $noise ${group}_white] [dict get $noise ${group}_flicker]
+        }]] \
         --bias-start [dict get $probe bias_start] \
         --dco-start [dict get $probe dco_start] \
         --driver-delay $driver_delay]
@@ -108,6 +110,18 @@ bench::figure bias_start_ns   [format %.2f [expr {[dict get $probe bias_start] *
 bench::figure dco_start_ns    [format %.2f [expr {[dict get $probe dco_start] * 1e9}]]
 bench::figure driver_delay_ns [format %.3f [expr {$driver_delay * 1e9}]]
 bench::figure sampler_threshold_mv [format %.3f [expr {$threshold * 1e3}]]
+
+# Ring noise by source group, its transfers by both methods and the
+# known-answer check of the two methods
+if {$mode eq "model"} {
+    foreach {name value} [dict get $noise figures] {
+        if {$name eq "noise_method_db"} {
+            bench::figure $name $value
+        } else {
+            bench::figure ring_[string map {ring_ ""} $name] $value
+        }
+    }
+}
 
 # -----------------------------------------------------------------------------
 # Model

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# ring_noise.tcl  ring phase noise from charge kicks and .noise
+# ring_noise.tcl  ring phase noise by source group
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] oscillator.tcl]
@@ -14,10 +14,20 @@ namespace eval ring_noise {
     variable settle  40e-9     ;# bias and ring settle before the first kick
     variable points  8         ;# bias points through the cycle
     variable nodes   {p0 p1 p2 p3 n0 n1 n2 n3}
-    # nodes fed by the tail and bias current sources, for signed transfers
-    variable sources {vbn xdco.vfine xdco.vlatch
-                      xdco.xstage0.tail xdco.xstage1.tail xdco.xstage2.tail xdco.xstage3.tail
-                      xdco.xstage0.latch xdco.xstage1.latch xdco.xstage2.latch xdco.xstage3.latch}
+    variable groups  {switching tails mirrors bias}
+    variable hold_lines 1
+
+    # Staircase of the slow sources
+    variable step_current 1e-6     ;# A into a line or tail node, about 0.5% of a tail
+    variable step_edge    0.5e-9
+    variable step_settle  6e-9     ;# bias lines settle after a step
+    variable step_cycles  8        ;# ring periods a window, about 10 ns at 800 MHz
+    variable step_steps   50       ;# time steps a ring period, as for frequency
+    variable step_start   50e-9    ;# first window, once vbn has settled to 0.1 mV
+
+    # Kit resistor of the known-answer check, at an inner node of the first
+    # stage. About 600 kOhm, so its 0.5 uA moves the tail by about 0.2%.
+    variable known "sky130_fd_pr__res_xhigh_po_0p35 L=100"
 }
 
 # -----------------------------------------------------------------------------
@@ -55,6 +65,140 @@ proc ring_noise::circuit {band fine {enable ramp}} {
 proc ring_noise::vectors {} {
     variable nodes
     return [lmap node $nodes {string cat "v(xdco." $node ")"}]
+}
+
+# Netlists that the source groups are read from
+proc ring_noise::netlists {} {
+    return [list [bench::netlist] [bench::path spice/dco_core.spice]]
+}
+
+# Source nodes as a dict of deck node names: lines (gate lines of the stage
+# tails), upstream (bias_gen's other outputs) and tails (inner nodes of the
+# first stage), with every stage and the inner net names
+proc ring_noise::sources {} {
+    variable nodes
+    set script [bench::path model/ring_noise.py]
+    if {[catch {exec python3 $script sources {*}[ring_noise::netlists] \
+            --nodes [join $nodes ,] 2>@1} result]} {
+        bench::fail "ring noise sources: $result"
+    }
+    set sources [dict create lines {} upstream {} tails {} stages {} inner {}]
+    foreach line [split [string trim $result] \n] {
+        if {![regexp {^(lines|upstream|tails|stages|inner) (\S+)$} $line -> kind name]} {
+            bench::fail "ring noise sources gave '$line'"
+        }
+        dict lappend sources $kind $name
+    }
+    foreach kind {lines tails stages inner} {
+        if {![llength [dict get $sources $kind]]} { bench::fail "ring noise found no $kind" }
+    }
+    return $sources
+}
+
+# The known-answer resistor from an inner node of the first stage to ground
+proc ring_noise::known_resistor {sources} {
+    variable known
+    return "Xknown [lindex [dict get $sources tails] 0] 0 0 $known"
+}
+
+# -----------------------------------------------------------------------------
+# Direct transfers of the slow sources
+# -----------------------------------------------------------------------------
+
+# One transient at band and fine: a small current into every line and into
+# the inner nodes of the first stage, positive then negative, one source
+# after the other, between two base windows. The other stages are equal, so
+# their transfers are taken from the first.
+proc ring_noise::stepped {name band fine frequency sources} {
+    variable step_current
+    variable step_edge
+    variable step_settle
+    variable step_cycles
+    variable step_steps
+    variable step_start
+
+    set targets [concat [dict get $sources lines] [dict get $sources upstream] [dict get $sources tails]]
+    set step_window [expr {$step_cycles / double($frequency)}]
+    set time $step_start
+    set rows [list "base 0 [format %.6e $time] [format %.6e [expr {$time + $step_window}]]"]
+    set time [expr {$time + $step_window}]
+    set levels {}
+    foreach target $targets {
+        set label [ring_noise::label $target]
+        set vector [expr {$target in [dict get $sources tails] ? "" : " v($target)"}]
+        set pwl [list 0 0]
+        foreach sign {1 -1} {
+            set current [expr {$sign * $step_current}]
+            set previous [lindex $pwl end]
+            lappend pwl [format %.6e $time] $previous [format %.6e [expr {$time + $step_edge}]] $current
+            set start [expr {$time + $step_settle}]
+            set time [expr {$start + $step_window}]
+            lappend rows "$label $current [format %.6e $start] [format %.6e $time]$vector"
+        }
+        lappend pwl [format %.6e $time] [lindex $pwl end] [format %.6e [expr {$time + $step_edge}]] 0
+        lappend levels "Istep_$label 0 $target pwl([join $pwl])"
+    }
+    set start [expr {$time + $step_settle}]
+    set time [expr {$start + $step_window}]
+    lappend rows "base 0 [format %.6e $start] [format %.6e $time]"
+
+    set dir [bench::workdir]
+    bench::write $dir/$name.schedule "# source current start stop vector\n[join $rows \n]\n"
+    set circuit [ring_noise::circuit $band $fine]
+    lappend circuit "" "* Steps into the slow sources" {*}$levels ".option method=trap"
+    set lines [concat [dict get $sources lines] [dict get $sources upstream]]
+    set vectors [list v(xdco.p0) {*}[lmap target $lines {string cat v( $target )}]]
+    set period [expr {1.0 / $frequency}]
+    set wave [bench::transient $name "ring noise, slow sources stepped at band $band fine $fine" \
+        $circuit [expr {$period / $step_steps}] $time [join $vectors]]
+
+    set script [bench::path model/ring_noise.py]
+    if {[catch {exec python3 $script steps $wave --schedule $dir/$name.schedule \
+            --node v(xdco.p0) --out $dir/$name.json 2>@1} result]} {
+        bench::fail "ring noise steps: $result"
+    }
+    return [list $dir/$name.json $result]
+}
+
+# -----------------------------------------------------------------------------
+# Noise of the slow sources
+# -----------------------------------------------------------------------------
+
+# The ring at its DC point with the enable high. The lines deck weights each
+# stage gate line by its transfer (Hz per V) and sums them, so that a source
+# seen on several lines, such as bias_gen's core on vbn and vbd, adds in
+# amplitude. The tails deck shorts every stage's inner nodes to ground for
+# AC through a 1 F capacitor, which leaves the DC point alone, and weights
+# the current of each by the first stage's transfer (Hz per A). The default
+# solver is used, because KLU breaks .noise.
+proc ring_noise::slow_deck {name band fine kind sources transfers} {
+    set dir [bench::workdir]
+    set lines [list "* ring noise, slow sources on the $kind" {*}[ring_noise::circuit $band $fine high] \
+        [ring_noise::known_resistor $sources] "" "* Weighted sum" \
+        "Vprobe probe 0 dc 0 ac 1" "Rprobe probe 0 1k"]
+    set index 0
+    if {$kind eq "lines"} {
+        foreach line [dict get $sources lines] {
+            set weight [dict get $transfers [ring_noise::label $line] hz_per_v]
+            set low [expr {$index ? "sum$index" : "0"}]
+            lappend lines "Eweight_$index sum[incr index] $low $line 0 [format %.6e $weight]"
+        }
+    } else {
+        set inner [dict get $sources inner]
+        foreach stage [dict get $sources stages] {
+            foreach net $inner tail [dict get $sources tails] {
+                set weight [dict get $transfers [ring_noise::label $tail] hz_per_a]
+                set low [expr {$index ? "sum$index" : "0"}]
+                lappend lines "Vshort_$index xdco.$stage.$net short$index 0" "Cshort_$index short$index 0 1" \
+                    "Hweight_$index sum[incr index] $low Vshort_[expr {$index - 1}] [format %.6e $weight]"
+            }
+        }
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "noise v(sum$index) Vprobe dec 5 1k 1g 1" "setplot noise1" "wrdata $dir/$name.txt all" \
+        ".endc" ".end"
+    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
+    return $dir/$name.txt
 }
 
 # -----------------------------------------------------------------------------
@@ -99,7 +243,7 @@ proc ring_noise::kick_source {times} {
 # holds its codes through 1 kOhm and can run a few % off the band table's
 # frequency, so where the kick phases leave a gap the train is run once
 # more on the ring period that the first one measured.
-proc ring_noise::kicked {name band fine frequency {again 1}} {
+proc ring_noise::kicked {name band fine frequency lines {again 1}} {
     variable spacing
     variable charge
     variable steps
@@ -108,6 +252,10 @@ proc ring_noise::kicked {name band fine frequency {again 1}} {
     set times [ring_noise::kick_times $period]
     set stop [expr {[lindex $times end] + ($spacing + 1) * $period}]
     set circuit [ring_noise::circuit $band $fine]
+    lappend circuit "" "* Lines held at their running values"
+    foreach {node voltage} $lines {
+        lappend circuit "Vline_[ring_noise::label $node] $node 0 dc [format %.6f $voltage]"
+    }
     lappend circuit "" "* Charge kicks on ring node p0" [ring_noise::kick_source $times] \
         ".option method=trap"
     set wave [bench::transient $name "ring noise, kicked ring at band $band fine $fine" \
@@ -125,7 +273,7 @@ proc ring_noise::kicked {name band fine frequency {again 1}} {
                 && [string is double -strict $measured]} {
             regexp -line {^ring_noise: (.*)$} $result -> why
             puts "ring noise, kicks again on the measured period: $why"
-            return [ring_noise::kicked ${name}_again $band $fine [expr {1.0 / $measured}] 0]
+            return [ring_noise::kicked ${name}_again $band $fine [expr {1.0 / $measured}] $lines 0]
         }
         bench::fail "ring sensitivity: $result"
     }
@@ -140,12 +288,12 @@ proc ring_noise::kicked {name band fine frequency {again 1}} {
 # them summed through CCVS with the sensitivity of each node as transresistance.
 # The default solver is used, because KLU breaks .noise. An AC current into
 # each tail and bias node then gives the signed transfer to the same sum.
-proc ring_noise::point_deck {name band fine point} {
+proc ring_noise::point_deck {name band fine point sources} {
     variable nodes
-    variable sources
     set dir [bench::workdir]
     set lines [list "* ring noise, bias point [format %.4f [dict get $point phase]]" \
-        {*}[ring_noise::circuit $band $fine high] "" "* Ring nodes held at the bias point"]
+        {*}[ring_noise::circuit $band $fine high] [ring_noise::known_resistor $sources] "" \
+        "* Ring nodes held at the bias point"]
     set index 0
     foreach node $nodes {
         set vector "v(xdco.$node)"
@@ -160,7 +308,8 @@ proc ring_noise::point_deck {name band fine point} {
 
     lappend lines "" "* Signed transfers"
     set controls {}
-    foreach source $sources {
+    set targets [concat [dict get $sources lines] [dict get $sources tails]]
+    foreach source $targets {
         set label [ring_noise::label $source]
         lappend lines "Iinject_$label 0 $source dc 0 ac 0"
         lappend controls "alter @iinject_$label\[acmag\] = 1" "ac lin 1 1k 1k" \
@@ -168,13 +317,13 @@ proc ring_noise::point_deck {name band fine point} {
             "alter @iinject_$label\[acmag\] = 0"
     }
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "noise v(sum$index) Vhold_[lindex $nodes 0] dec 5 1k 1g" \
-        "setplot noise1" "wrdata $dir/$name.txt onoise_spectrum" \
+        "noise v(sum$index) Vhold_[lindex $nodes 0] dec 5 1k 1g 1" \
+        "setplot noise1" "wrdata $dir/$name.txt all" \
         "alter @vhold_[lindex $nodes 0]\[acmag\] = 0" {*}$controls ".endc" ".end"
     set log [bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]]
 
     set rows {}
-    foreach source $sources {
+    foreach source $targets {
         set label [ring_noise::label $source]
         if {![regexp -line "^transfer_$label = (\\S+)\\s*$" $log -> value]
                 || ![string is double -strict $value]} {
@@ -192,31 +341,51 @@ proc ring_noise::label {source} {
     return [lindex [split $source .] end]
 }
 
-# Frequency noise of the ring at band and fine as a dict: frequency_hz,
-# white_hz2_per_hz, flicker_hz3 (signs of the tail and bias paths kept),
-# flicker_bound_hz3 (coherent bound), flicker_explained and
-# phase_noise_1mhz_dbc. These are estimates from simulated device noise,
+# Frequency noise of the ring at band and fine as a dict: frequency_hz, and
+# for every source group (switching, tails, mirrors, bias) its white and
+# flicker terms as GROUP_white and GROUP_flicker, with the figures of the
+# measurement as printed. These are estimates from simulated device noise,
 # because ngspice devices are silent in transient.
 proc ring_noise::measure {name band fine frequency} {
-    lassign [ring_noise::kicked ${name}_kicks $band $fine $frequency] isf log
+    set sources [ring_noise::sources]
+    lassign [ring_noise::stepped ${name}_steps $band $fine $frequency $sources] steps stepped
+    set transfers [ring_noise::json $steps]
+    set transfers [dict get $transfers sources]
+    set lines [ring_noise::slow_deck ${name}_lines $band $fine lines $sources $transfers]
+    set tails [ring_noise::slow_deck ${name}_tails $band $fine tails $sources $transfers]
+
+    set held {}
+    if {$ring_noise::hold_lines} { set held [dict get [ring_noise::json $steps] lines] }
+    lassign [ring_noise::kicked ${name}_kicks $band $fine $frequency $held] isf log
     set data [ring_noise::json $isf]
     set spectra {}
     set index 0
     foreach point [dict get $data points] {
-        lappend spectra [ring_noise::point_deck ${name}_point$index $band $fine $point]
+        lappend spectra [ring_noise::point_deck ${name}_point$index $band $fine $point $sources]
         incr index
     }
     set script [bench::path model/ring_noise.py]
-    if {[catch {exec python3 $script combine $isf {*}$spectra 2>@1} result]} {
+    if {[catch {exec python3 $script groups $isf {*}$spectra --lines $lines \
+            --tails $tails --netlists {*}[ring_noise::netlists] \
+            --nodes [join $ring_noise::nodes ,] 2>@1} result]} {
         bench::fail "ring noise: $result"
     }
     set values {}
-    foreach line [split "$log\n$result" \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} { dict set values $key $value }
+    set figures {}
+    foreach line [split "$stepped\n$log\n$result" \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set values $key $value
+            lappend figures $key $value
+        }
     }
-    foreach key {frequency_hz white_hz2_per_hz flicker_hz3 phase_noise_1mhz_dbc} {
-        if {![dict exists $values $key]} { bench::fail "ring noise gave no $key" }
+    set keys {frequency_hz noise_method_db}
+    foreach group $ring_noise::groups { lappend keys ${group}_white ${group}_flicker }
+    foreach key $keys {
+        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+            bench::fail "ring noise gave no $key"
+        }
     }
+    dict set values figures $figures
     return $values
 }
 

@@ -14,9 +14,11 @@
                         decision of sampler j lies at j/8 + o_j UI after tap 0
                         rises and its falling decision at j/8 + 1/2 - o_j
     retime_ui           retiming edge minus 1/2 UI (sampler code 4)
-    ring_noise          frequency_hz of the measurement, white_hz2_per_hz and
-                        flicker_hz3: the one-sided frequency noise
-                        S_f(f) = white + flicker / f of the free ring
+    ring_noise          frequency_hz of the measurement and groups, one entry
+                        for each source group (switching, tails, mirrors,
+                        bias) with its white_hz2_per_hz and flicker_hz3; the
+                        one-sided frequency noise of the free ring is their
+                        sum, S_f(f) = white + flicker / f
     bias_start_s        enable to bias within 1% of its final current
     dco_start_s         enable to the first full-swing ring cycle
     driver_delay_s      registered code to the ring's new frequency (code
@@ -30,6 +32,7 @@ the preset band, so the loop bench can measure a few bands around 800 MHz.
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,7 +43,8 @@ from plant import BANDS, SAMPLERS, TABLE_FINES, Detector, Oscillator, PlantError
 
 KEYS = ("corner", "fref_hz", "bands_hz", "gain_hz", "sampler_offsets_ui", "retime_ui",
         "ring_noise", "bias_start_s", "dco_start_s", "driver_delay_s")
-NOISE_KEYS = ("frequency_hz", "white_hz2_per_hz", "flicker_hz3")
+NOISE_KEYS = ("frequency_hz", "groups")
+TERM_KEYS  = ("white_hz2_per_hz", "flicker_hz3")
 
 
 class CornerError(Exception):
@@ -49,14 +53,41 @@ class CornerError(Exception):
 
 @dataclass(frozen=True)
 class RingNoise:
-    frequency_hz:     float
-    white_hz2_per_hz: float
-    flicker_hz3:      float
+    """Frequency noise of the free ring, the sum of its source groups.
+
+    groups holds (name, white Hz^2/Hz, flicker Hz^3) for each group.
+    """
+    frequency_hz: float
+    groups:       tuple
+
+    @classmethod
+    def single(cls, frequency, white, flicker, name="ring"):
+        return cls(frequency, ((name, white, flicker),))
+
+    @property
+    def white_hz2_per_hz(self):
+        return sum(white for _, white, _ in self.groups)
+
+    @property
+    def flicker_hz3(self):
+        return sum(flicker for _, _, flicker in self.groups)
+
+    @property
+    def names(self):
+        return [name for name, _, _ in self.groups]
+
+    def group(self, name):
+        """The noise of one group alone."""
+        for entry in self.groups:
+            if entry[0] == name:
+                return RingNoise(self.frequency_hz, (entry,))
+        raise KeyError(name)
 
     def at(self, frequency):
         """Noise scaled to another ring frequency, S_f growing as f^2."""
         scale = (frequency / self.frequency_hz) ** 2
-        return RingNoise(frequency, self.white_hz2_per_hz * scale, self.flicker_hz3 * scale)
+        return RingNoise(frequency, tuple((name, white * scale, flicker * scale)
+                                          for name, white, flicker in self.groups))
 
     def frequency_psd(self, offset):
         """One-sided S_f (Hz^2/Hz) at offset (Hz)."""
@@ -106,7 +137,9 @@ def build(name, bands_hz, gain_hz, sampler_offsets_ui, ring_noise, bias_start_s,
         "gain_hz":            [None if blank(value) else float(value) for value in gain_hz],
         "sampler_offsets_ui": [float(value) for value in sampler_offsets_ui],
         "retime_ui":          float(retime_ui),
-        "ring_noise":         {key: float(ring_noise[key]) for key in NOISE_KEYS},
+        "ring_noise":         {"frequency_hz": float(ring_noise["frequency_hz"]),
+                               "groups": {str(name): {key: float(terms[key]) for key in TERM_KEYS}
+                                          for name, terms in ring_noise["groups"].items()}},
         "bias_start_s":       float(bias_start_s),
         "dco_start_s":        float(dco_start_s),
         "driver_delay_s":     float(driver_delay_s),
@@ -137,7 +170,9 @@ def nominal(name="nominal"):
     oscillator = Oscillator(table)
     gain = [(oscillator.frequency(band, 96) - oscillator.frequency(band, 32)) / 64
             for band in range(BANDS)]
-    noise = {"frequency_hz": 800e6, "white_hz2_per_hz": 150.0, "flicker_hz3": 50e6}
+    noise = {"frequency_hz": 800e6, "groups": {
+        "switching": {"white_hz2_per_hz": 100.0, "flicker_hz3": 20e6},
+        "bias":      {"white_hz2_per_hz": 50.0, "flicker_hz3": 30e6}}}
     return build(name, table, gain, [0.0] * SAMPLERS, noise, 100e-9, 20e-9, 0.3e-9)
 
 
@@ -209,9 +244,21 @@ def parse(data):
     noise = data["ring_noise"]
     if not isinstance(noise, dict) or any(key not in noise for key in NOISE_KEYS):
         raise CornerError(f"ring_noise needs {', '.join(NOISE_KEYS)}")
-    ring_noise = RingNoise(number(noise, "frequency_hz", 1e6, 1e10),
-                           number(noise, "white_hz2_per_hz", 0.0),
-                           number(noise, "flicker_hz3", 0.0))
+    groups = noise["groups"]
+    if not isinstance(groups, dict) or not groups:
+        raise CornerError("ring_noise holds no source group")
+    terms = []
+    for name, group in groups.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise CornerError(f"ring_noise group name {name!r} is not a lower-case word")
+        if not isinstance(group, dict) or any(key not in group for key in TERM_KEYS):
+            raise CornerError(f"ring_noise group {name} needs {', '.join(TERM_KEYS)}")
+        try:
+            terms.append((name, number(group, "white_hz2_per_hz", 0.0),
+                          number(group, "flicker_hz3", 0.0)))
+        except CornerError as error:
+            raise CornerError(f"ring_noise group {name}: {error}")
+    ring_noise = RingNoise(number(noise, "frequency_hz", 1e6, 1e10), tuple(terms))
 
     name = data["corner"]
     if not isinstance(name, str) or not name:
@@ -288,8 +335,9 @@ def main(argv=None):
     parser.add_argument("--offsets", required=True, type=float, nargs=SAMPLERS, metavar="UI")
     parser.add_argument("--retime", type=float, default=0.0, metavar="UI")
     parser.add_argument("--noise-frequency", required=True, type=float, metavar="HZ")
-    parser.add_argument("--noise-white", required=True, type=float, metavar="HZ2_PER_HZ")
-    parser.add_argument("--noise-flicker", required=True, type=float, metavar="HZ3")
+    parser.add_argument("--noise-group", required=True, action="append", nargs=3,
+                        metavar=("NAME", "WHITE", "FLICKER"),
+                        help="a source group's white (Hz^2/Hz) and flicker (Hz^3) terms")
     parser.add_argument("--bias-start", required=True, type=float, metavar="S")
     parser.add_argument("--dco-start", required=True, type=float, metavar="S")
     parser.add_argument("--driver-delay", required=True, type=float, metavar="S")
@@ -300,8 +348,15 @@ def main(argv=None):
 
     try:
         bands, gains = table_file(options.bands, options.partial)
-        noise = {"frequency_hz": options.noise_frequency, "white_hz2_per_hz": options.noise_white,
-                 "flicker_hz3": options.noise_flicker}
+        groups = {}
+        for name, white, flicker in options.noise_group:
+            if name in groups:
+                raise CornerError(f"noise group {name} is given twice")
+            try:
+                groups[name] = {"white_hz2_per_hz": float(white), "flicker_hz3": float(flicker)}
+            except ValueError:
+                raise CornerError(f"noise group {name}: not a number")
+        noise = {"frequency_hz": options.noise_frequency, "groups": groups}
         data = build(options.corner, bands, gains, options.offsets, noise, options.bias_start,
                      options.dco_start, options.driver_delay, options.retime, options.fref)
         write(options.output, data)

@@ -19,6 +19,7 @@ coherent source this is an upper estimate.
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,10 @@ from scipy.optimize import nnls
 HARMONICS = 3
 SETTLE    = 1.5          # periods after a kick before its offset is fitted
 MAX_GAP   = 0.25         # cycle share that the kick phases may leave unsampled
+SLOW_HIGH = 20e6         # Hz, top of the fit of the slow groups
+MAX_SKEW  = 0.25         # largest difference of the two step signs' slopes
+MAX_DRIFT = 0.25         # largest base drift, as a share of the largest step
+GROUPS    = ("switching", "tails", "mirrors", "bias")
 
 
 class NoiseError(Exception):
@@ -232,45 +237,6 @@ def fit_spectrum(frequency, density, low, high):
     return float(white), float(flicker)
 
 
-def combine(spectra, low, high):
-    """White (Hz^2/Hz) and coherent flicker bound (Hz^3) of S_f from the points.
-
-    spectra holds (frequency, density in Hz/sqrt(Hz)) for each bias point.
-    """
-    if not spectra:
-        raise NoiseError("no bias point spectra")
-    parts = np.array([fit_spectrum(frequency, density, low, high) for frequency, density in spectra])
-    return float(np.mean(parts[:, 0])), float(np.mean(np.sqrt(parts[:, 1])) ** 2)
-
-
-def signed_flicker(flicker, transfers):
-    """Flicker (Hz^3) with the signs of the tail and bias paths kept.
-
-    flicker holds F at each bias point, transfers the signed transfer (Hz
-    per A) of each source node at each point. The flicker current of each
-    group of alike nodes (tail, latch, vbn, ...) is fitted to F by
-    non-negative least squares, and its cycle-averaged transfer squared
-    gives its share. What the groups leave unexplained is added as the
-    coherent bound. Returns the estimate and the share of F explained.
-    """
-    flicker = np.asarray(flicker, dtype=float)
-    names = sorted(transfers[0])
-    if any(sorted(point) != names for point in transfers):
-        raise NoiseError("bias points list different source nodes")
-    groups = sorted({name.rstrip("0123456789") for name in names})
-    values = np.array([[point[name] for name in names] for point in transfers])
-    member = np.array([[name.rstrip("0123456789") == group for group in groups] for name in names])
-    design = (values ** 2) @ member
-    scale = np.where(flicker > 0, flicker, 1.0)
-    currents, _ = nnls(design / scale[:, None], flicker / scale)
-    model = design @ currents
-    residual = np.maximum(flicker - model, 0.0)
-    averaged = (np.mean(values, axis=0) ** 2) @ member
-    estimate = float(averaged @ currents + np.mean(np.sqrt(residual)) ** 2)
-    explained = float(np.sum(np.minimum(model, flicker)) / np.sum(flicker)) if np.sum(flicker) else 1.0
-    return estimate, explained
-
-
 def read_transfers(path):
     transfers = {}
     try:
@@ -295,8 +261,434 @@ def phase_noise_dbc(white, flicker, offset):
 
 
 # -----------------------------------------------------------------------------
+# Source groups from the netlists
+# -----------------------------------------------------------------------------
+
+def spice_lines(text):
+    """Logical lines of a SPICE text in lower case, continuations joined and
+    quoted or braced expressions taken out, so that words are nets or keys."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NoiseError("a continuation line comes first")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [re.sub(r"'[^']*'|\{[^}]*\}", "0", line).lower() for line in lines]
+
+
+def subcircuits(texts):
+    """Ports and element lines (word lists) of every subcircuit in texts."""
+    cells, current = {}, None
+    for text in texts:
+        for line in spice_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                if len(words) < 2:
+                    raise NoiseError("a .subckt line without a name")
+                current = words[1]
+                cells[current] = {"ports": [word for word in words[2:] if "=" not in word],
+                                  "elements": []}
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and not words[0].startswith("."):
+                cells[current]["elements"].append(words)
+    return cells
+
+
+def element(words):
+    """Name, nets and cell of an element line; the cell of a primitive is None."""
+    plain = [word for word in words[1:] if "=" not in word]
+    if words[0].startswith("x"):
+        if len(plain) < 2:
+            raise NoiseError(f"instance {words[0]} names no nets or no cell")
+        return words[0], plain[:-1], plain[-1]
+    return words[0], plain[:2], None
+
+
+class Sources:
+    """Noise source groups of the ring, found by the nets of the netlists.
+
+    Devices with a terminal on a ring node switch with the cycle (switching).
+    The other devices of a stage feed its inner nodes from the lines at their
+    gates (tails). Devices of dco_core off the ring set those lines
+    (mirrors: DAC units, keep-alive sources, fine mirrors), and bias_gen sets
+    its own outputs (bias).
+    """
+
+    def __init__(self, cells, ring, core="dco_core", stage="cml_stage", bias="bias_gen",
+                 core_instance="xdco", bias_instance="xbias", known_instance="xknown"):
+        for name in (core, stage, bias):
+            if name not in cells:
+                raise NoiseError(f"no subcircuit {name} in the netlists")
+        ring = {node.lower() for node in ring}
+        self.core_instance = core_instance
+        self.bias_instance = bias_instance
+        self.known_instance = known_instance
+        self.core_ports = cells[core]["ports"]
+        self.stages, self.parts, mapping = [], {}, None
+        stage_ports = cells[stage]["ports"]
+        for words in cells[core]["elements"]:
+            name, nets, cell = element(words)
+            if cell == stage:
+                if len(nets) != len(stage_ports):
+                    raise NoiseError(f"{name} has {len(nets)} nets, {stage} {len(stage_ports)} ports")
+                self.stages.append(name)
+                mapping = mapping or dict(zip(stage_ports, nets))
+            self.parts[name] = "switching" if ring & set(nets) else "mirrors"
+        if not self.stages:
+            raise NoiseError(f"{core} holds no {stage}")
+        if not ring <= set(mapping.values()) | {net for words in cells[core]["elements"]
+                                                for net in element(words)[1]}:
+            raise NoiseError(f"ring nodes {sorted(ring)} are not all nets of {core}")
+
+        self.devices, lines, inner = {}, set(), set()
+        for words in cells[stage]["elements"]:
+            name, nets, cell = element(words)
+            if ring & {mapping[net] for net in nets if net in mapping}:
+                self.devices[name] = "switching"
+                continue
+            self.devices[name] = "tails"
+            if cell and "fet" in cell and len(nets) >= 3:
+                drain, gate = nets[0], nets[1]
+                if drain not in mapping:
+                    inner.add(drain)
+                if gate in mapping:
+                    lines.add(mapping[gate])
+        if not lines or not inner:
+            raise NoiseError(f"{stage} holds no tail source fed from a line")
+        self.lines = sorted(lines)
+        self.inner = sorted(inner)
+        self.upstream = [port for port in cells[bias]["ports"] if port in self.core_ports
+                         and port not in self.lines and port not in ("en", "vdd", "vss")]
+
+    def node(self, net):
+        """Deck name of a net of dco_core: its own name for a port."""
+        return net if net in self.core_ports else f"{self.core_instance}.{net}"
+
+    def tail_nodes(self, stage=None):
+        stages = self.stages if stage is None else [stage]
+        return [f"{self.core_instance}.{name}.{net}" for name in stages for net in self.inner]
+
+    def group(self, path):
+        """Group of a device path such as xdco.xstage0.xm5 or xbias.xr1.x0.rbody."""
+        parts = path.lower().split(".")
+        if parts[0] == self.bias_instance:
+            return "bias"
+        if parts[0] == self.known_instance:
+            return "known"
+        if parts[0] != self.core_instance or len(parts) < 2:
+            return "other"
+        if parts[1] in self.stages:
+            return self.devices.get(parts[2], "other") if len(parts) > 2 else "other"
+        return self.parts.get(parts[1], "other")
+
+
+def read_sources(paths, ring):
+    texts = []
+    for path in paths:
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise NoiseError(f"cannot read {path}: {error.strerror}")
+    return Sources(subcircuits(texts), ring)
+
+
+def contribution_path(name):
+    """Device path of a per-device noise vector of ngspice, None for the
+    partial vectors of one mechanism and for every other vector."""
+    name = name.lower()
+    match = re.fullmatch(r"onoise\.m\.(.+)\.(m[^.]+)", name)
+    if match:
+        return match.group(1)
+    if re.search(r"_(1overf|thermal)$", name):
+        return None
+    match = re.fullmatch(r"onoise_r\.(.+)|onoise_(r[^.]+)", name)
+    if match and name != "onoise_spectrum":
+        return match.group(1) or match.group(2)
+    return None
+
+
+def device_powers(columns, total="onoise_spectrum"):
+    """Power spectrum of every device, checked against the total."""
+    powers = {}
+    for name, values in columns.items():
+        path = contribution_path(name)
+        if path is not None:
+            powers[path] = powers.get(path, 0.0) + np.asarray(values, dtype=float) ** 2
+    if not powers:
+        raise NoiseError("no per-device noise vectors")
+    whole = column(columns, total) ** 2
+    summed = sum(powers.values())
+    if np.any(whole <= 0) or np.max(np.abs(summed / whole - 1)) > 0.01:
+        raise NoiseError("the per-device noise vectors do not add up to the total")
+    return powers
+
+
+def group_powers(powers, sources):
+    groups = {}
+    for path, power in powers.items():
+        group = sources.group(path)
+        groups[group] = groups.get(group, 0.0) + power
+    return groups
+
+
+def fit_power(frequency, power, low, high):
+    """fit_spectrum on a power spectrum."""
+    return fit_spectrum(frequency, np.sqrt(np.maximum(power, 0.0)), low, high)
+
+
+# -----------------------------------------------------------------------------
+# Direct transfers from a staircase of small steps
+# -----------------------------------------------------------------------------
+
+def read_schedule(path):
+    """Rows 'source current start stop [vector]' of a staircase, in A and s."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}")
+    schedule = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) not in (4, 5):
+            raise NoiseError(f"{path}: not a step row: {line!r}")
+        try:
+            current, start, stop = map(float, words[1:4])
+        except ValueError:
+            raise NoiseError(f"{path}: not a number: {line!r}")
+        if not start < stop:
+            raise NoiseError(f"{path}: window ends before it starts: {line!r}")
+        schedule.append({"source": words[0], "current": current, "start": start, "stop": stop,
+                         "vector": words[4] if len(words) == 5 else None})
+    if not schedule:
+        raise NoiseError(f"{path} holds no step")
+    return schedule
+
+
+def window_frequency(crossings, start, stop):
+    """Frequency fitted to the rising crossings between start and stop."""
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(inside) < 4:
+        raise NoiseError(f"{len(inside)} ring cycles from {start:g} to {stop:g} s, too few for a frequency")
+    slope = np.polyfit(np.arange(len(inside)), inside, 1)[0]
+    return 1.0 / slope
+
+
+def step_transfers(columns, node, schedule):
+    """Transfer of each stepped source to the ring frequency.
+
+    Every source has one window at a positive and one at a negative current,
+    and base windows (source 'base', no current) bracket them. The base is
+    interpolated in time between its windows, so a slow drift of the bias
+    drops out. Returns the base frequency, its drift, the mean voltage of
+    every other vector over the base windows (lines) and, for each source,
+    hz_per_a, hz_per_v (None without a vector) and skew, the difference of
+    the two signs' slopes against the larger of them or a tenth of the
+    largest transfer of the run.
+    """
+    time = column(columns, "time")
+    wave = column(columns, node)
+    first = min(row["start"] for row in schedule)
+    settled = time >= first
+    if not np.any(settled):
+        raise NoiseError("the waveform ends before the first window")
+    level = 0.5 * (np.max(wave[settled]) + np.min(wave[settled]))
+    crossings = rising_crossings(time, wave, level)
+    for row in schedule:
+        row["frequency"] = window_frequency(crossings, row["start"], row["stop"])
+        row["middle"] = 0.5 * (row["start"] + row["stop"])
+        if row["vector"]:
+            inside = (time >= row["start"]) & (time <= row["stop"])
+            row["voltage"] = float(np.mean(column(columns, row["vector"])[inside]))
+
+    bases = sorted((row for row in schedule if row["source"] == "base"), key=lambda row: row["middle"])
+    if len(bases) < 2:
+        raise NoiseError("the staircase needs a base window at each end")
+    stepped = [row for row in schedule if row["source"] != "base"]
+    if not stepped:
+        raise NoiseError("the staircase steps no source")
+    if min(row["start"] for row in stepped) < bases[0]["stop"] or \
+            max(row["stop"] for row in stepped) > bases[-1]["start"]:
+        raise NoiseError("the base windows do not bracket the steps")
+    middles = [row["middle"] for row in bases]
+    levels = [row["frequency"] for row in bases]
+    drift = max(levels) - min(levels)
+
+    # line voltages over the base windows
+    lines = {}
+    for name in columns:
+        if name in ("time", node) or not name.startswith("v("):
+            continue
+        values = column(columns, name)
+        lines[name[2:-1]] = float(np.mean([np.mean(values[(time >= row["start"]) & (time <= row["stop"])])
+                                           for row in bases]))
+
+    results, changes = {}, []
+    for source in dict.fromkeys(row["source"] for row in stepped):
+        rows = [row for row in stepped if row["source"] == source]
+        up = [row for row in rows if row["current"] > 0]
+        down = [row for row in rows if row["current"] < 0]
+        if len(up) != 1 or len(down) != 1 or len(rows) != 2:
+            raise NoiseError(f"source {source} needs one step of each sign")
+        up, down = up[0], down[0]
+        above = up["frequency"] - np.interp(up["middle"], middles, levels)
+        below = down["frequency"] - np.interp(down["middle"], middles, levels)
+        rise, fall = above / up["current"], below / down["current"]
+        change = above - below
+        changes.append(abs(change))
+        result = {"hz_per_a": change / (up["current"] - down["current"]), "hz_per_v": None,
+                  "rise": rise, "fall": fall}
+        if up["vector"]:
+            swing = up["voltage"] - down["voltage"]
+            if swing == 0:
+                raise NoiseError(f"source {source} does not move {up['vector']}")
+            result["hz_per_v"] = change / swing
+        results[source] = result
+
+    if drift > MAX_DRIFT * max(changes):
+        raise NoiseError(f"the base frequency drifts {drift:.4g} Hz over the staircase, against a "
+                         f"largest step of {max(changes):.4g} Hz; the ring is still settling")
+    largest = max(abs(result["hz_per_a"]) for result in results.values())
+    for source, result in results.items():
+        rise, fall = result.pop("rise"), result.pop("fall")
+        result["skew"] = abs(rise - fall) / max(abs(rise), abs(fall), 0.1 * largest)
+        if result["skew"] > MAX_SKEW:
+            raise NoiseError(f"source {source}: slopes of {rise:.3e} and {fall:.3e} Hz/A for the two "
+                             "signs, not a small-signal transfer")
+    return {"frequency_hz": float(np.mean(levels)), "drift_hz": drift, "lines": lines,
+            "sources": results}
+
+
+# -----------------------------------------------------------------------------
+# Group terms
+# -----------------------------------------------------------------------------
+
+def fit_power(frequency, power, low, high):
+    """fit_spectrum on a power spectrum; a silent device gives zeros."""
+    power = np.asarray(power, dtype=float)
+    if not np.all(np.isfinite(power)):
+        raise NoiseError("a noise spectrum holds a value that is not finite")
+    if np.max(power) <= 0:
+        return 0.0, 0.0
+    return fit_spectrum(frequency, np.sqrt(np.maximum(power, 1e-30 * np.max(power))), low, high)
+
+
+def switching_terms(frequency, points, sources, low, high):
+    """White and flicker (Hz^2/Hz, Hz^3) of the devices that switch with the
+    cycle, from the device powers at each bias point.
+
+    A device's white noise is averaged over the cycle. Its flicker noise is
+    slow, so it adds in amplitude over the cycle, an upper estimate since
+    the sign is not kept. Devices add in power.
+    """
+    devices = sorted({device for powers in points for device in powers
+                      if sources.group(device) == "switching"})
+    if not devices:
+        raise NoiseError("no switching device in the bias point spectra")
+    silent = np.zeros_like(frequency)
+    white = flicker = 0.0
+    for device in devices:
+        parts = np.array([fit_power(frequency, powers.get(device, silent), low, high)
+                          for powers in points])
+        white += float(np.mean(parts[:, 0]))
+        flicker += float(np.mean(np.sqrt(parts[:, 1])) ** 2)
+    return white, flicker
+
+
+def slow_terms(columns, sources, groups, low, high):
+    """White and flicker of each group in a slow-source spectrum, and the
+    group power spectra."""
+    frequency = column(columns, "frequency")
+    powers = group_powers(device_powers(columns), sources)
+    silent = np.zeros_like(frequency)
+    return {group: fit_power(frequency, powers.get(group, silent), low, high) for group in groups}, powers
+
+
+def known_answer(frequency, direct, points, transfers, label, low, high):
+    """Frequency noise of the known resistor by both methods, and their ratio in dB.
+
+    direct is its power spectrum through the staircase transfer. At each bias
+    point the kick method gives its power, signed by the point's transfer
+    from the resistor's node, and a slow source adds in amplitude over the
+    cycle. Both are compared over low to high.
+    """
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 3:
+        raise NoiseError(f"fewer than 3 spectrum points from {low:g} to {high:g} Hz")
+    amplitude = np.zeros_like(frequency)
+    for powers, transfer in zip(points, transfers):
+        if label not in transfer:
+            raise NoiseError(f"no transfer from {label} at a bias point")
+        amplitude = amplitude + np.sign(transfer[label]) * np.sqrt(powers)
+    kick = (amplitude / len(points)) ** 2
+    if np.any(direct[inside] <= 0) or np.any(kick[inside] <= 0):
+        raise NoiseError("the known resistor is silent in one of the methods")
+    ratio = 10 * math.log10(np.sum(kick[inside]) / np.sum(direct[inside]))
+    return float(np.mean(direct[inside])), float(np.mean(kick[inside])), ratio
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
+
+def groups_figures(options):
+    """Figures of the groups command, name = value."""
+    sources = read_sources(options.netlists, options.nodes.split(","))
+    isf = json.loads(Path(options.isf).read_text())
+
+    # switching devices by the kicks
+    points, transfers, frequency = [], [], None
+    for path in options.spectra:
+        columns = read_columns(path)
+        frequency = column(columns, "frequency")
+        points.append(device_powers(columns))
+        transfers.append(read_transfers(Path(path).with_suffix(".transfer")))
+    terms = {"switching": switching_terms(frequency, points, sources, options.low, options.high)}
+
+    # slow sources by their direct transfers
+    lines, _ = slow_terms(read_columns(options.lines), sources, ("bias", "mirrors"),
+                          options.low, SLOW_HIGH)
+    tail_columns = read_columns(options.tails)
+    tails, tail_powers = slow_terms(tail_columns, sources, ("tails",), options.low, SLOW_HIGH)
+    terms.update(lines)
+    terms.update(tails)
+
+    # known resistor by both methods
+    label = sources.tail_nodes(sources.stages[0])[0]
+    label = f"{label.split('.')[-1]}{re.sub(r'[^0-9]', '', sources.stages[0])}"
+    if "known" not in tail_powers:
+        raise NoiseError("the known resistor is missing from the tail spectrum")
+    known = [group_powers(powers, sources).get("known") for powers in points]
+    if any(power is None for power in known):
+        raise NoiseError("the known resistor is missing from a bias point spectrum")
+    tail_frequency = column(tail_columns, "frequency")
+    if len(tail_frequency) != len(frequency) or np.any(tail_frequency != frequency):
+        raise NoiseError("the tail and bias point spectra have different frequencies")
+    by_steps, by_kicks, ratio = known_answer(frequency, tail_powers["known"], known, transfers,
+                                             label, options.low, SLOW_HIGH)
+
+    white = sum(value[0] for value in terms.values())
+    flicker = sum(value[1] for value in terms.values())
+    print(f"frequency_hz = {isf['frequency_hz']:.6e}")
+    for group in GROUPS:
+        print(f"{group}_white = {terms[group][0]:.6e}")
+        print(f"{group}_flicker = {terms[group][1]:.6e}")
+    print(f"white_hz2_per_hz = {white:.6e}")
+    print(f"flicker_hz3 = {flicker:.6e}")
+    print(f"phase_noise_1mhz_dbc = {phase_noise_dbc(white, flicker, 1e6):.2f}")
+    print(f"known_steps_hz2_per_hz = {by_steps:.4e}")
+    print(f"known_kicks_hz2_per_hz = {by_kicks:.4e}")
+    print(f"noise_method_db = {abs(ratio):.2f}")
+    for name in sorted(transfers[0]):
+        print(f"kick_{name}_hz_per_a = {np.mean([point[name] for point in transfers]):.4e}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ring_noise.py", description="ring phase noise")
@@ -311,11 +703,25 @@ def main(argv=None):
     kicks.add_argument("--points", type=int, default=8)
     kicks.add_argument("--out", required=True)
 
-    noise = commands.add_parser("combine", help="frequency noise from the bias point spectra")
-    noise.add_argument("isf")
-    noise.add_argument("spectra", nargs="+")
-    noise.add_argument("--low", type=float, default=1e3, help="lowest frequency of the fit")
-    noise.add_argument("--high", type=float, default=200e6, help="highest frequency of the fit")
+    sources = commands.add_parser("sources", help="source nodes of the ring from its netlists")
+    sources.add_argument("netlists", nargs="+")
+    sources.add_argument("--nodes", required=True, help="ring nodes of dco_core, comma separated")
+
+    steps = commands.add_parser("steps", help="direct transfers from the staircase transient")
+    steps.add_argument("wave")
+    steps.add_argument("--schedule", required=True)
+    steps.add_argument("--node", required=True, help="ring node vector timed for frequency")
+    steps.add_argument("--out", required=True)
+
+    groups = commands.add_parser("groups", help="frequency noise of each source group")
+    groups.add_argument("isf")
+    groups.add_argument("spectra", nargs="+", help="bias point spectra, each with its .transfer")
+    groups.add_argument("--lines", required=True, help="spectrum of the weighted lines")
+    groups.add_argument("--tails", required=True, help="spectrum of the weighted tail nodes")
+    groups.add_argument("--netlists", required=True, nargs="+")
+    groups.add_argument("--nodes", required=True)
+    groups.add_argument("--low", type=float, default=1e3, help="lowest frequency of the fits")
+    groups.add_argument("--high", type=float, default=200e6, help="top of the switching fit")
     options = parser.parse_args(argv)
 
     try:
@@ -329,28 +735,36 @@ def main(argv=None):
             print(f"ring_frequency_hz = {result['frequency_hz']:.6e}")
             print(f"kick_step_max_ui = {np.max(steps):.4e}")
             print(f"isf_dc_ui_per_c = {result['isf'][0]:.4e}")
+        elif options.command == "sources":
+            found = read_sources(options.netlists, options.nodes.split(","))
+            for line in found.lines:
+                print(f"lines {found.node(line)}")
+            for line in found.upstream:
+                print(f"upstream {found.node(line)}")
+            for node in found.tail_nodes(found.stages[0]):
+                print(f"tails {node}")
+            for stage in found.stages:
+                print(f"stages {stage}")
+            for net in found.inner:
+                print(f"inner {net}")
+        elif options.command == "steps":
+            result = step_transfers(read_columns(options.wave), options.node,
+                                    read_schedule(options.schedule))
+            Path(options.out).write_text(json.dumps(result, indent=1) + "\n")
+            print(f"step_frequency_hz = {result['frequency_hz']:.6e}")
+            print(f"step_drift_hz = {result['drift_hz']:.4e}")
+            for label, values in result["sources"].items():
+                print(f"direct_{label}_hz_per_a = {values['hz_per_a']:.4e}")
+                if values["hz_per_v"] is not None:
+                    print(f"direct_{label}_hz_per_v = {values['hz_per_v']:.4e}")
         else:
-            isf = json.loads(Path(options.isf).read_text())
-            spectra, transfers = [], []
-            for path in options.spectra:
-                columns = read_columns(path)
-                spectra.append((column(columns, "frequency"), column(columns, "onoise_spectrum")))
-                transfers.append(read_transfers(Path(path).with_suffix(".transfer")))
-            white, bound = combine(spectra, options.low, options.high)
-            points = [fit_spectrum(f, d, options.low, options.high)[1] for f, d in spectra]
-            flicker, explained = signed_flicker(points, transfers)
-            print(f"frequency_hz = {isf['frequency_hz']:.6e}")
-            print(f"white_hz2_per_hz = {white:.6e}")
-            print(f"flicker_hz3 = {flicker:.6e}")
-            print(f"flicker_bound_hz3 = {bound:.6e}")
-            print(f"flicker_explained = {explained:.3f}")
-            print(f"phase_noise_1mhz_dbc = {phase_noise_dbc(white, flicker, 1e6):.2f}")
+            groups_figures(options)
     except KickGapError as error:
         # exit 3: a second kick train can be timed on this period
         print(f"ring_noise: {error}", file=sys.stderr)
         print(f"ring_period_s = {error.period:.6e}")
         return 3
-    except (NoiseError, OSError, ValueError, KeyError) as error:
+    except (NoiseError, OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"ring_noise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -201,7 +201,9 @@ def time_domain_jitter(corner, constants, point, word, oscillator, fine, noise, 
 
 
 def jitter_figures(corner, constants, point, word):
-    """Total, ring, quantiser and fine LSB parts (s) over the code fraction."""
+    """Total, ring, quantiser and fine LSB parts (s) over the code fraction.
+    The ring part of each source group comes from the linearised loop, so the
+    groups add in power to the ring part."""
     band, _, gain_count = point
     f0 = word * corner.fref
     ring = corner.ring_noise.at(f0)
@@ -212,8 +214,13 @@ def jitter_figures(corner, constants, point, word):
                   for value in coefficients.gear("tracking"))
 
     delay = constants.get("INTEGRATOR_DELAY", 1)
-    ring_part = jitter.linear_ring_jitter(
-        ring, f0, lambda f: loop.error_transfer(f, alpha, rho, lag, corner.fref, delay))
+
+    def error(f):
+        return loop.error_transfer(f, alpha, rho, lag, corner.fref, delay)
+
+    ring_part = jitter.linear_ring_jitter(ring, f0, error)
+    group_parts = {f"jitter_from_{name}_ps": jitter.linear_ring_jitter(ring.group(name), f0, error)
+                   for name in ring.names}
     noise = jitter.frequency_noise(ring, SETTLE_CYCLES + JITTER_CYCLES + 1, corner.fref, SEED)
 
     oscillator, fine = fraction_table(corner, band, word, 0.5)
@@ -233,6 +240,7 @@ def jitter_figures(corner, constants, point, word):
         "jitter_mean_ps":         float(np.mean(totals)),
         "jitter_best_ps":         min(totals),
         "jitter_ring_ps":         ring_part,
+        **group_parts,
         "jitter_ring_free_ps":    jitter.free_ring_jitter(ring, f0),
         "jitter_quantiser_ps":    quantiser,
         "jitter_fine_lsb_ps":     max(lsb),

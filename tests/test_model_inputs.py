@@ -70,12 +70,54 @@ def test_written_corner_reads_back(tmp_path):
     assert read.ring_noise.phase_noise_dbc(1e6) == pytest.approx(-100, abs=0.01)
 
 
+def test_ring_noise_is_the_sum_of_its_groups():
+    read = corner.parse(corner.nominal())
+    noise = read.ring_noise
+    assert noise.names == ["switching", "bias"]
+    assert noise.white_hz2_per_hz == pytest.approx(150.0)
+    assert noise.flicker_hz3 == pytest.approx(50e6)
+    assert noise.group("bias").frequency_psd(1e6) == pytest.approx(50.0 + 30.0)
+    assert noise.group("switching").flicker_hz3 == pytest.approx(20e6)
+
+    # scaled to twice the frequency, every group grows four times
+    scaled = noise.at(1.6e9)
+    assert scaled.group("bias").white_hz2_per_hz == pytest.approx(200.0)
+    assert scaled.frequency_psd(1e6) == pytest.approx(4 * 200.0)
+    with pytest.raises(KeyError):
+        noise.group("tails")
+
+
+def test_corner_command_line_groups(tmp_path):
+    data = corner.nominal()
+    rows = [f"{band} {' '.join(map(str, row))} {gain}"
+            for band, (row, gain) in enumerate(zip(data["bands_hz"], data["gain_hz"]))]
+    (tmp_path / "bands.txt").write_text("\n".join(rows) + "\n")
+    command = [sys.executable, str(ROOT / "model" / "corner.py"), str(tmp_path / "tt.json"),
+               "--corner", "tt", "--bands", str(tmp_path / "bands.txt"), "--offsets", *["0"] * 8,
+               "--noise-frequency", "8e8", "--noise-group", "tails", "30", "1e6",
+               "--noise-group", "bias", "70", "4e6", "--bias-start", "1e-7", "--dco-start", "2e-8",
+               "--driver-delay", "3e-10"]
+    subprocess.run(command, check=True)
+    noise = corner.read(tmp_path / "tt.json").ring_noise
+    assert noise.names == ["tails", "bias"]
+    assert noise.white_hz2_per_hz == pytest.approx(100.0)
+    assert noise.flicker_hz3 == pytest.approx(5e6)
+
+    for extra, message in ((["--noise-group", "bias", "1", "1"], "given twice"),
+                           (["--noise-group", "mirrors", "fast", "1"], "not a number")):
+        result = subprocess.run([*command, *extra], capture_output=True, text=True)
+        assert result.returncode == 1 and message in result.stderr
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda d: d.pop("gain_hz"), "lacks gain_hz"),
     (lambda d: d.update(bands_hz=d["bands_hz"][:40]), "shape"),
     (lambda d: d.update(gain_hz=[2 * g for g in d["gain_hz"]]), "times the table"),
     (lambda d: d.update(sampler_offsets_ui=[0.2] * 8), "sampler step"),
-    (lambda d: d["ring_noise"].pop("flicker_hz3"), "ring_noise needs"),
+    (lambda d: d["ring_noise"].pop("groups"), "ring_noise needs"),
+    (lambda d: d["ring_noise"]["groups"]["bias"].pop("flicker_hz3"), "group bias needs"),
+    (lambda d: d["ring_noise"]["groups"]["bias"].update(white_hz2_per_hz=-1.0), "group bias"),
+    (lambda d: d["ring_noise"].update(groups={}), "no source group"),
     (lambda d: d.update(driver_delay_s="fast"), "not a number"),
 ])
 def test_garbled_corner_fails(change, message):
@@ -92,8 +134,8 @@ def test_corner_command_line(tmp_path):
     (tmp_path / "bands.txt").write_text("# band f0 f64 f127 gain\n" + "\n".join(rows) + "\n")
     command = [sys.executable, str(ROOT / "model" / "corner.py"), str(tmp_path / "tt.json"),
                "--corner", "tt", "--bands", str(tmp_path / "bands.txt"), "--offsets",
-               *["0.001"] * 8, "--noise-frequency", "8e8", "--noise-white", "150",
-               "--noise-flicker", "5e7", "--bias-start", "1e-7", "--dco-start", "2e-8",
+               *["0.001"] * 8, "--noise-frequency", "8e8", "--noise-group", "switching",
+               "150", "5e7", "--bias-start", "1e-7", "--dco-start", "2e-8",
                "--driver-delay", "3e-10"]
     subprocess.run(command, check=True)
     assert corner.read(tmp_path / "tt.json").offsets == pytest.approx([0.001] * 8)
@@ -172,7 +214,7 @@ def test_partial_corner_command_line(tmp_path):
     bands = bands_file(tmp_path / "bands.txt", data, KEPT)
     command = [sys.executable, str(ROOT / "model" / "corner.py"), str(tmp_path / "tt.json"),
                "--corner", "tt", "--bands", str(bands), "--offsets", *["0"] * 8,
-               "--noise-frequency", "8e8", "--noise-white", "150", "--noise-flicker", "5e7",
+               "--noise-frequency", "8e8", "--noise-group", "switching", "150", "5e7",
                "--bias-start", "1e-7", "--dco-start", "2e-8", "--driver-delay", "3e-10"]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 1 and "each band" in result.stderr
@@ -247,7 +289,7 @@ def test_run_fails_on_a_garbled_corner(tmp_path):
 def test_white_frequency_noise_by_hand():
     # S_theta = a / (2 pi f)^2, so the rms phase from f1 to f2 is
     # sqrt(a / 4 pi^2 (1 / f1 - 1 / f2)) UI
-    noise = corner.RingNoise(800e6, 400.0, 0.0)
+    noise = corner.RingNoise.single(800e6, 400.0, 0.0)
     expected = math.sqrt(400.0 / (4 * math.pi ** 2) * (1 / 1e6 - 1 / 50e6)) / 800e6
     assert jitter.free_ring_jitter(noise, 800e6, 1e6, 50e6) == pytest.approx(expected, rel=1e-3)
 

@@ -66,17 +66,12 @@ def test_too_few_kicks_fail():
         ring_noise.sensitivity(columns, times, 1e-15, NODES, period, 8)
 
 
-def test_combination_of_white_and_flicker():
+def test_fit_of_white_and_flicker():
     frequency = np.geomspace(1e3, 1e9, 31)
-    flat = (frequency, np.sqrt(200.0 + 4e6 / frequency))
-    assert ring_noise.combine([flat, flat], 1e3, 200e6) == pytest.approx((200.0, 4e6), rel=1e-3)
-
-    # flicker of two bias points adds in amplitude: ((1 + 3) / 2)^2 = 4
-    first = (frequency, np.sqrt(100.0 + 1e6 / frequency))
-    second = (frequency, np.sqrt(300.0 + 9e6 / frequency))
-    white, flicker = ring_noise.combine([first, second], 1e3, 200e6)
-    assert white == pytest.approx(200.0, rel=1e-3)
-    assert flicker == pytest.approx(4e6, rel=1e-3)
+    flat = np.sqrt(200.0 + 4e6 / frequency)
+    assert ring_noise.fit_spectrum(frequency, flat, 1e3, 200e6) == pytest.approx((200.0, 4e6), rel=1e-3)
+    assert ring_noise.fit_power(frequency, flat ** 2, 1e3, 200e6) == pytest.approx((200.0, 4e6), rel=1e-3)
+    assert ring_noise.fit_power(frequency, np.zeros(31), 1e3, 200e6) == (0.0, 0.0)
     assert ring_noise.phase_noise_dbc(200.0, 0.0, 1e6) == pytest.approx(-100.0)
 
     # white alone, flicker alone
@@ -94,21 +89,6 @@ def test_garbled_files_fail(tmp_path):
     columns = {"time": np.arange(10.0), NODES[0]: np.zeros(10)}
     with pytest.raises(ring_noise.NoiseError, match="no vector"):
         ring_noise.column(columns, NODES[1])
-
-
-def test_flicker_of_a_path_whose_sign_turns_cancels():
-    # tail path: transfer of alternate sign whose mean is zero, bias path constant
-    points = 8
-    tail = [(1 + (p // 2) / 2) * (1e12 if p % 2 else -1e12) for p in range(points)]
-    bias = [2e11] * points
-    transfers = [{"tail0": tail[p], "vbn": bias[p]} for p in range(points)]
-    currents = {"tail": 1e-21, "vbn": 4e-21}
-    flicker = [tail[p] ** 2 * currents["tail"] + bias[p] ** 2 * currents["vbn"] for p in range(points)]
-    estimate, explained = ring_noise.signed_flicker(flicker, transfers)
-    assert explained == pytest.approx(1.0)
-    assert estimate == pytest.approx(bias[0] ** 2 * currents["vbn"], rel=1e-6)
-    bound = np.mean(np.sqrt(flicker)) ** 2
-    assert estimate < 0.2 * bound
 
 
 def test_transfer_file_must_be_numbers(tmp_path):
@@ -153,3 +133,244 @@ def test_kick_gap_gives_the_ring_period(tmp_path, capsys):
     value = float(printed.split("ring_period_s = ")[1].split()[0])
     assert value == pytest.approx(period, rel=1e-4)
     assert not (tmp_path / "isf.json").exists()
+
+
+# -----------------------------------------------------------------------------
+# Source groups
+# -----------------------------------------------------------------------------
+
+STAGE = """* stage
+.subckt stage inp inn outp outn vb vf VDD VSS
+XR1 outp VDD VSS sky130_fd_pr__res_xhigh_po_0p69 L=0.80 mult=1 m=1
+XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8 L=0.3 W=5 ad='int((nf+1)/2) * W/nf * 0.29'
++ nrd='0.29 / W' m=1
+XM5 tail vb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=9
+XM7 tail vf VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=1
+.ends
+.subckt bias_gen en vb vd VDD VSS
+XM1 vb vb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=5
+XM2 vd vd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=5
+.ends
+"""
+
+CORE = """* core
+.subckt core en vb vd a b VDD VSS
+xs0  b a a b vb vline VDD VSS stage
+xs1  a b b a vb vline VDD VSS stage
+xband a VSS cap_cell
+xmirror vline vd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 m=1
+Cwire vline VSS 2f
+.ends core
+"""
+
+
+def sources(core=CORE, stage=STAGE):
+    cells = ring_noise.subcircuits([stage, core])
+    return ring_noise.Sources(cells, ["a", "b"], core="core", stage="stage")
+
+
+def test_sources_of_a_known_netlist():
+    found = sources()
+    assert found.stages == ["xs0", "xs1"]
+    assert found.lines == ["vb", "vline"]
+    assert found.inner == ["tail"]
+    assert found.upstream == ["vd"]
+    assert [found.node(line) for line in found.lines] == ["vb", "xdco.vline"]
+    assert found.tail_nodes("xs0") == ["xdco.xs0.tail"]
+    assert found.tail_nodes() == ["xdco.xs0.tail", "xdco.xs1.tail"]
+    assert found.devices == {"xr1": "switching", "xm1": "switching", "xm5": "tails", "xm7": "tails"}
+
+    # device paths as ngspice names them
+    assert found.group("xdco.xs1.xm5") == "tails"
+    assert found.group("xdco.xs0.xr1.x0.rbody") == "switching"
+    assert found.group("xdco.xband.xm1") == "switching"
+    assert found.group("xdco.xmirror") == "mirrors"
+    assert found.group("xbias.xm2") == "bias"
+    assert found.group("xknown.x0.rbody") == "known"
+    assert found.group("rb0") == "other"
+
+
+def test_sources_of_a_garbled_netlist():
+    with pytest.raises(ring_noise.NoiseError, match="no subcircuit core"):
+        sources(core=CORE.replace(".subckt core", ".subckt other"))
+    with pytest.raises(ring_noise.NoiseError, match="nets"):
+        sources(core=CORE.replace("xs0  b a a b vb vline", "xs0  b a a b vb"))
+    with pytest.raises(ring_noise.NoiseError, match="no stage"):
+        sources(core=CORE.replace("stage\n", "other_stage\n"))
+    with pytest.raises(ring_noise.NoiseError, match="no tail source"):
+        sources(stage=STAGE.replace("XM5 tail vb", "XM5 outp vb").replace("XM7 tail vf", "XM7 outn vf"))
+    with pytest.raises(ring_noise.NoiseError, match="continuation"):
+        ring_noise.spice_lines("+ a b c\n")
+
+
+def test_contribution_paths():
+    path = ring_noise.contribution_path
+    assert path("onoise.m.xdco.xstage0.xm5.msky130_fd_pr__nfet_01v8") == "xdco.xstage0.xm5"
+    assert path("onoise.m.xdco.xstage0.xm5.msky130_fd_pr__nfet_01v8.1overf") is None
+    assert path("onoise.m.xdco.xstage0.xm5.msky130_fd_pr__nfet_01v8.id") is None
+    assert path("onoise_r.xbias.xr1.x0.rbody") == "xbias.xr1.x0.rbody"
+    assert path("onoise_r.xbias.xr1.x0.rbody_thermal") is None
+    assert path("onoise_rb0") == "rb0"
+    assert path("onoise_rb0_1overf") is None
+    assert path("onoise_spectrum") is None
+    assert path("frequency") is None
+
+
+def test_device_powers_must_add_up():
+    frequency = np.array([1e3, 1e4, 1e5])
+    columns = {"frequency": frequency,
+               "onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8": np.array([3.0, 3.0, 3.0]),
+               "onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([2.0, 2.0, 2.0]),
+               "onoise_r.xdco.xs0.xr1.x0.rbody": np.array([4.0, 4.0, 4.0]),
+               "onoise_spectrum": np.array([5.0, 5.0, 5.0])}
+    powers = ring_noise.device_powers(columns)
+    assert powers["xbias.xm1"] == pytest.approx([9.0] * 3)
+    assert ring_noise.group_powers(powers, sources()) == {"bias": pytest.approx([9.0] * 3),
+                                                           "switching": pytest.approx([16.0] * 3)}
+    columns["onoise_spectrum"] = np.array([5.0, 5.0, 6.0])
+    with pytest.raises(ring_noise.NoiseError, match="do not add up"):
+        ring_noise.device_powers(columns)
+    with pytest.raises(ring_noise.NoiseError, match="no per-device"):
+        ring_noise.device_powers({"frequency": frequency, "onoise_spectrum": frequency})
+
+
+def test_switching_flicker_adds_in_amplitude_over_the_cycle():
+    frequency = np.geomspace(1e3, 1e9, 31)
+    # device xr1 at two bias points: flicker 1e6 and 9e6, white 100 and 300;
+    # a tail device is left to the slow groups
+    points = [{"xdco.xs0.xr1.x0.rbody": 100.0 + 1e6 / frequency, "xdco.xs0.xm5": 1e9 / frequency},
+              {"xdco.xs0.xr1.x0.rbody": 300.0 + 9e6 / frequency, "xdco.xs0.xm5": 1e9 / frequency}]
+    white, flicker = ring_noise.switching_terms(frequency, points, sources(), 1e3, 200e6)
+    assert white == pytest.approx(200.0, rel=1e-3)
+    assert flicker == pytest.approx(4e6, rel=1e-3)
+
+    # a second, equal device adds in power
+    for point in points:
+        point["xdco.xs1.xr1.x0.rbody"] = point["xdco.xs0.xr1.x0.rbody"]
+    white, flicker = ring_noise.switching_terms(frequency, points, sources(), 1e3, 200e6)
+    assert white == pytest.approx(400.0, rel=1e-3) and flicker == pytest.approx(8e6, rel=1e-3)
+
+    with pytest.raises(ring_noise.NoiseError, match="no switching device"):
+        ring_noise.switching_terms(frequency, [{"xbias.xm1": frequency}], sources(), 1e3, 200e6)
+
+
+def test_known_answer_in_both_orders():
+    frequency = np.geomspace(1e3, 1e9, 31)
+    noise = 1e-22 + 1e-18 / frequency                       # A^2/Hz of the resistor
+    direct = (6e11) ** 2 * noise
+    # transfers of the node at four bias points, mean 3e11 (half the direct one)
+    transfers = [{"tail0": value} for value in (9e11, 5e11, -1e11, -1e11)]
+    points = [(point["tail0"]) ** 2 * noise for point in transfers]
+    by_steps, by_kicks, ratio = ring_noise.known_answer(frequency, direct, points, transfers,
+                                                        "tail0", 1e3, 20e6)
+    assert ratio == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+    assert by_kicks / by_steps == pytest.approx(0.25, rel=1e-6)
+
+    # the other order: the kicks read twice the direct transfer
+    _, _, ratio = ring_noise.known_answer(frequency, direct / 16, points, transfers, "tail0", 1e3, 20e6)
+    assert ratio == pytest.approx(20 * np.log10(2.0), abs=1e-6)
+
+    with pytest.raises(ring_noise.NoiseError, match="no transfer from latch0"):
+        ring_noise.known_answer(frequency, direct, points, transfers, "latch0", 1e3, 20e6)
+    with pytest.raises(ring_noise.NoiseError, match="silent"):
+        ring_noise.known_answer(frequency, direct * 0, points, transfers, "tail0", 1e3, 20e6)
+
+
+# -----------------------------------------------------------------------------
+# Staircase
+# -----------------------------------------------------------------------------
+
+def staircase(rows, base=800e6, drift=0.0, step=1 / 800e6 / 100):
+    """Ring node p0 and line vb whose frequency and voltage follow the rows
+    (source, current, start, stop, frequency shift, line voltage)."""
+    stop = max(row[3] for row in rows) + 2e-9
+    time = np.arange(0, stop, step)
+    frequency = np.full_like(time, base) + drift * time / stop
+    voltage = np.full_like(time, 0.8)
+    for _, _, start, end, shift, line in rows:
+        inside = (time >= start - 2e-9) & (time < end + 1e-9)
+        frequency[inside] += shift
+        voltage[inside] = line
+    phase = np.cumsum(frequency) * step
+    columns = {"time": time, "v(xdco.p0)": 0.9 + 0.3 * np.sin(2 * np.pi * phase), "v(vb)": voltage}
+    schedule = [{"source": source, "current": current, "start": start, "stop": end,
+                 "vector": "v(vb)" if source == "vb" else None}
+                for source, current, start, end, _, _ in rows]
+    return columns, schedule
+
+
+ROWS = [("base", 0, 10e-9, 20e-9, 0, 0.8),
+        ("vb", 1e-6, 26e-9, 36e-9, 1.2e6, 0.8014),
+        ("vb", -1e-6, 42e-9, 52e-9, -1.2e6, 0.7986),
+        ("tail0", 1e-6, 58e-9, 68e-9, -0.6e6, 0.8),
+        ("tail0", -1e-6, 74e-9, 84e-9, 0.6e6, 0.8),
+        ("base", 0, 90e-9, 100e-9, 0, 0.8)]
+
+
+def test_staircase_transfers():
+    columns, schedule = staircase(ROWS)
+    result = ring_noise.step_transfers(columns, "v(xdco.p0)", schedule)
+    assert result["frequency_hz"] == pytest.approx(800e6, rel=1e-6)
+    assert result["sources"]["vb"]["hz_per_a"] == pytest.approx(1.2e12, rel=0.01)
+    assert result["sources"]["vb"]["hz_per_v"] == pytest.approx(1.2e6 / 1.4e-3, rel=0.01)
+    assert result["sources"]["tail0"]["hz_per_a"] == pytest.approx(-0.6e12, rel=0.01)
+    assert result["sources"]["tail0"]["hz_per_v"] is None
+    assert result["lines"]["vb"] == pytest.approx(0.8)
+
+    # a linear drift of the base drops out
+    columns, schedule = staircase(ROWS, drift=100e3)
+    result = ring_noise.step_transfers(columns, "v(xdco.p0)", schedule)
+    assert result["sources"]["tail0"]["hz_per_a"] == pytest.approx(-0.6e12, rel=0.01)
+    assert result["sources"]["vb"]["skew"] < 0.02
+
+
+def test_staircase_refuses_a_one_sided_step():
+    rows = list(ROWS)
+    rows[2] = ("vb", -1e-6, 42e-9, 52e-9, -0.3e6, 0.7986)
+    columns, schedule = staircase(rows)
+    with pytest.raises(ring_noise.NoiseError, match="two signs"):
+        ring_noise.step_transfers(columns, "v(xdco.p0)", schedule)
+
+    # the same slip on the other sign
+    rows = list(ROWS)
+    rows[1] = ("vb", 1e-6, 26e-9, 36e-9, 0.3e6, 0.8014)
+    columns, schedule = staircase(rows)
+    with pytest.raises(ring_noise.NoiseError, match="two signs"):
+        ring_noise.step_transfers(columns, "v(xdco.p0)", schedule)
+
+
+def test_staircase_refuses_a_settling_ring():
+    rows = list(ROWS)
+    rows[-1] = ("base", 0, 90e-9, 100e-9, 1.0e6, 0.8)
+    columns, schedule = staircase(rows)
+    with pytest.raises(ring_noise.NoiseError, match="still settling"):
+        ring_noise.step_transfers(columns, "v(xdco.p0)", schedule)
+
+
+def test_staircase_needs_bases_and_both_signs():
+    columns, schedule = staircase(ROWS)
+    with pytest.raises(ring_noise.NoiseError, match="base window at each end"):
+        ring_noise.step_transfers(columns, "v(xdco.p0)", schedule[:-1])
+    with pytest.raises(ring_noise.NoiseError, match="one step of each sign"):
+        ring_noise.step_transfers(columns, "v(xdco.p0)", [row for row in schedule if row["current"] >= 0
+                                                           or row["source"] != "vb"])
+    short = {name: values[:len(values) // 2] for name, values in columns.items()}
+    with pytest.raises(ring_noise.NoiseError, match="too few"):
+        ring_noise.step_transfers(short, "v(xdco.p0)", schedule)
+
+
+def test_garbled_schedule_fails(tmp_path):
+    (tmp_path / "steps.schedule").write_text("# source current start stop\nbase 0 1e-9\n")
+    with pytest.raises(ring_noise.NoiseError, match="not a step row"):
+        ring_noise.read_schedule(tmp_path / "steps.schedule")
+    (tmp_path / "steps.schedule").write_text("vbn 1u 1e-9 2e-9\n")
+    with pytest.raises(ring_noise.NoiseError, match="not a number"):
+        ring_noise.read_schedule(tmp_path / "steps.schedule")
+    (tmp_path / "steps.schedule").write_text("vbn 1e-6 3e-9 2e-9\n")
+    with pytest.raises(ring_noise.NoiseError, match="ends before"):
+        ring_noise.read_schedule(tmp_path / "steps.schedule")
+    (tmp_path / "steps.schedule").write_text("# nothing\n")
+    with pytest.raises(ring_noise.NoiseError, match="holds no step"):
+        ring_noise.read_schedule(tmp_path / "steps.schedule")
+    with pytest.raises(ring_noise.NoiseError, match="cannot read"):
+        ring_noise.read_schedule(tmp_path / "none.schedule")
