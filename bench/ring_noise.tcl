@@ -11,11 +11,10 @@ namespace eval ring_noise {
     variable charge  1e-15     ;# C, about 5% of a ring node's swing charge
     variable width   10e-12    ;# half width of the triangular kick
     variable steps   200       ;# time steps a ring period
-    variable settle  40e-9     ;# bias and ring settle before the first kick
+    variable settle  20e-9     ;# ring start before the first kick, the lines held
     variable points  8         ;# bias points through the cycle
     variable nodes   {p0 p1 p2 p3 n0 n1 n2 n3}
     variable groups  {switching tails mirrors bias}
-    variable hold_lines 1
 
     # Staircase of the slow sources
     variable step_current 1e-6     ;# A into a line or tail node, about 0.5% of a tail
@@ -173,9 +172,9 @@ proc ring_noise::stepped {name band fine frequency sources} {
 # solver is used, because KLU breaks .noise.
 proc ring_noise::slow_deck {name band fine kind sources transfers} {
     set dir [bench::workdir]
-    set lines [list "* ring noise, slow sources on the $kind" {*}[ring_noise::circuit $band $fine high] \
-        [ring_noise::known_resistor $sources] "" "* Weighted sum" \
-        "Vprobe probe 0 dc 0 ac 1" "Rprobe probe 0 1k"]
+    set lines [list "* ring noise, slow sources on the $kind" {*}[ring_noise::circuit $band $fine high]]
+    if {$kind eq "tails"} { lappend lines [ring_noise::known_resistor $sources] }
+    lappend lines "" "* Weighted sum" "Vprobe probe 0 dc 0 ac 1" "Rprobe probe 0 1k"
     set index 0
     if {$kind eq "lines"} {
         foreach line [dict get $sources lines] {
@@ -226,7 +225,7 @@ proc ring_noise::kick_times {period} {
     return $times
 }
 
-proc ring_noise::kick_source {times} {
+proc ring_noise::kick_source {times node} {
     variable charge
     variable width
     set peak [expr {$charge / $width}]
@@ -235,15 +234,23 @@ proc ring_noise::kick_source {times} {
         lappend pwl [format %.6e [expr {$time - $width}]] 0 [format %.6e $time] $peak \
             [format %.6e [expr {$time + $width}]] 0
     }
-    return "Ikick 0 xdco.p0 pwl([join $pwl])"
+    return "Ikick 0 $node pwl([join $pwl])"
 }
 
-# Sensitivity curve and bias points of the ring at band and fine; the
-# frequency expected there sizes the step and the kick spacing. This deck
-# holds its codes through 1 kOhm and can run a few % off the band table's
-# frequency, so where the kick phases leave a gap the train is run once
-# more on the ring period that the first one measured.
-proc ring_noise::kicked {name band fine frequency lines {again 1}} {
+# Sensitivity curve and bias points of the ring at band and fine, from kicks
+# on one node (ring node p0 unless given); the frequency expected there sizes
+# the step and the kick spacing. This deck holds its codes through 1 kOhm and
+# can run a few % off the band table's frequency, so where the kick phases
+# leave a gap the train is run once more on the ring period that the first
+# one measured.
+#
+# The lines are held at their running values (node voltage pairs in lines).
+# A kick moves vbn and the fine lines through the stage devices, and each
+# line then carries the kick to all four stages for several ns, which the
+# fitted phase steps took in as sensitivity of the kicked node
+# (doc/failures/ring-noise-time-scale.md). The lines' own noise is taken by
+# the staircase.
+proc ring_noise::kicked {name band fine frequency lines {node xdco.p0} {again 1}} {
     variable spacing
     variable charge
     variable steps
@@ -253,10 +260,10 @@ proc ring_noise::kicked {name band fine frequency lines {again 1}} {
     set stop [expr {[lindex $times end] + ($spacing + 1) * $period}]
     set circuit [ring_noise::circuit $band $fine]
     lappend circuit "" "* Lines held at their running values"
-    foreach {node voltage} $lines {
-        lappend circuit "Vline_[ring_noise::label $node] $node 0 dc [format %.6f $voltage]"
+    foreach {line voltage} $lines {
+        lappend circuit "Vline_[ring_noise::label $line] $line 0 dc [format %.6f $voltage]"
     }
-    lappend circuit "" "* Charge kicks on ring node p0" [ring_noise::kick_source $times] \
+    lappend circuit "" "* Charge kicks on $node" [ring_noise::kick_source $times $node] \
         ".option method=trap"
     set wave [bench::transient $name "ring noise, kicked ring at band $band fine $fine" \
         $circuit [expr {$period / $steps}] $stop [join [ring_noise::vectors]]]
@@ -273,7 +280,7 @@ proc ring_noise::kicked {name band fine frequency lines {again 1}} {
                 && [string is double -strict $measured]} {
             regexp -line {^ring_noise: (.*)$} $result -> why
             puts "ring noise, kicks again on the measured period: $why"
-            return [ring_noise::kicked ${name}_again $band $fine [expr {1.0 / $measured}] $lines 0]
+            return [ring_noise::kicked ${name}_again $band $fine [expr {1.0 / $measured}] $lines $node 0]
         }
         bench::fail "ring sensitivity: $result"
     }
@@ -286,14 +293,15 @@ proc ring_noise::kicked {name band fine frequency lines {again 1}} {
 
 # Ring nodes held at their voltages of one phase, and the noise currents into
 # them summed through CCVS with the sensitivity of each node as transresistance.
-# The default solver is used, because KLU breaks .noise. An AC current into
-# each tail and bias node then gives the signed transfer to the same sum.
+# The default solver is used, because KLU breaks .noise. Every device's part
+# is written, and only the switching devices are kept. An AC current into
+# each line and tail node gives the transfer that the kick method would read
+# for it, printed for comparison with the staircase.
 proc ring_noise::point_deck {name band fine point sources} {
     variable nodes
     set dir [bench::workdir]
     set lines [list "* ring noise, bias point [format %.4f [dict get $point phase]]" \
-        {*}[ring_noise::circuit $band $fine high] [ring_noise::known_resistor $sources] "" \
-        "* Ring nodes held at the bias point"]
+        {*}[ring_noise::circuit $band $fine high] "" "* Ring nodes held at the bias point"]
     set index 0
     foreach node $nodes {
         set vector "v(xdco.$node)"
@@ -335,18 +343,22 @@ proc ring_noise::point_deck {name band fine point sources} {
     return $dir/$name.txt
 }
 
-# Short name of a source node: vbn, vfine, tail0, latch3
+# Short name of a source node: vbn, vfine, tail0, latch3 (as node_label of
+# model/ring_noise.py)
 proc ring_noise::label {source} {
-    if {[regexp {xstage(\d+)\.(\w+)$} $source -> stage part]} { return $part$stage }
-    return [lindex [split $source .] end]
+    set parts [split $source .]
+    if {[llength $parts] == 3} { return [lindex $parts 2][regsub -all {[^0-9]} [lindex $parts 1] ""] }
+    return [lindex $parts end]
 }
 
 # Frequency noise of the ring at band and fine as a dict: frequency_hz, and
 # for every source group (switching, tails, mirrors, bias) its white and
 # flicker terms as GROUP_white and GROUP_flicker, with the figures of the
-# measurement as printed. These are estimates from simulated device noise,
-# because ngspice devices are silent in transient.
-proc ring_noise::measure {name band fine frequency} {
+# measurement as printed. With known set, the known resistor's noise is also
+# taken by kicks on its node, and noise_method_db compares the two methods.
+# These are estimates from simulated device noise, because ngspice devices
+# are silent in transient.
+proc ring_noise::measure {name band fine frequency {known 0}} {
     set sources [ring_noise::sources]
     lassign [ring_noise::stepped ${name}_steps $band $fine $frequency $sources] steps stepped
     set transfers [ring_noise::json $steps]
@@ -354,8 +366,7 @@ proc ring_noise::measure {name band fine frequency} {
     set lines [ring_noise::slow_deck ${name}_lines $band $fine lines $sources $transfers]
     set tails [ring_noise::slow_deck ${name}_tails $band $fine tails $sources $transfers]
 
-    set held {}
-    if {$ring_noise::hold_lines} { set held [dict get [ring_noise::json $steps] lines] }
+    set held [dict get [ring_noise::json $steps] lines]
     lassign [ring_noise::kicked ${name}_kicks $band $fine $frequency $held] isf log
     set data [ring_noise::json $isf]
     set spectra {}
@@ -364,8 +375,15 @@ proc ring_noise::measure {name band fine frequency} {
         lappend spectra [ring_noise::point_deck ${name}_point$index $band $fine $point $sources]
         incr index
     }
+    set check {}
+    if {$known} {
+        set node [lindex [dict get $sources tails] 0]
+        lassign [ring_noise::kicked ${name}_known $band $fine $frequency $held $node] known_isf
+        set check [list --steps $steps --known $known_isf]
+    }
+
     set script [bench::path model/ring_noise.py]
-    if {[catch {exec python3 $script groups $isf {*}$spectra --lines $lines \
+    if {[catch {exec python3 $script groups $isf {*}$spectra {*}$check --lines $lines \
             --tails $tails --netlists {*}[ring_noise::netlists] \
             --nodes [join $ring_noise::nodes ,] 2>@1} result]} {
         bench::fail "ring noise: $result"
@@ -378,7 +396,7 @@ proc ring_noise::measure {name band fine frequency} {
             lappend figures $key $value
         }
     }
-    set keys {frequency_hz noise_method_db}
+    set keys [expr {$known ? {frequency_hz noise_method_db} : {frequency_hz}}]
     foreach group $ring_noise::groups { lappend keys ${group}_white ${group}_flicker }
     foreach key $keys {
         if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {

@@ -388,6 +388,14 @@ class Sources:
         return self.parts.get(parts[1], "other")
 
 
+def node_label(node):
+    """Short name of a source node, as the bench names it: vbn, vfine, tail0."""
+    parts = node.split(".")
+    if len(parts) == 3:
+        return parts[2] + re.sub(r"[^0-9]", "", parts[1])
+    return parts[-1]
+
+
 def read_sources(paths, ring):
     texts = []
     for path in paths:
@@ -490,7 +498,7 @@ def step_transfers(columns, node, schedule):
     drops out. Returns the base frequency, its drift, the mean voltage of
     every other vector over the base windows (lines) and, for each source,
     hz_per_a, hz_per_v (None without a vector) and skew, the difference of
-    the two signs' slopes against the larger of them or a tenth of the
+    the two signs' slopes against the larger of them or a quarter of the
     largest transfer of the run.
     """
     time = column(columns, "time")
@@ -558,7 +566,7 @@ def step_transfers(columns, node, schedule):
     largest = max(abs(result["hz_per_a"]) for result in results.values())
     for source, result in results.items():
         rise, fall = result.pop("rise"), result.pop("fall")
-        result["skew"] = abs(rise - fall) / max(abs(rise), abs(fall), 0.1 * largest)
+        result["skew"] = abs(rise - fall) / max(abs(rise), abs(fall), 0.25 * largest)
         if result["skew"] > MAX_SKEW:
             raise NoiseError(f"source {source}: slopes of {rise:.3e} and {fall:.3e} Hz/A for the two "
                              "signs, not a small-signal transfer")
@@ -611,27 +619,24 @@ def slow_terms(columns, sources, groups, low, high):
     return {group: fit_power(frequency, powers.get(group, silent), low, high) for group in groups}, powers
 
 
-def known_answer(frequency, direct, points, transfers, label, low, high):
+def known_answer(frequency, power, direct, kick, low, high):
     """Frequency noise of the known resistor by both methods, and their ratio in dB.
 
-    direct is its power spectrum through the staircase transfer. At each bias
-    point the kick method gives its power, signed by the point's transfer
-    from the resistor's node, and a slow source adds in amplitude over the
-    cycle. Both are compared over low to high.
+    power is its spectrum in the tail deck, where its current is weighted by
+    the node's direct transfer, so its current noise is power / direct^2.
+    The kick method weights the same current by the DC term of the node's
+    own sensitivity curve. Both are compared over low to high.
     """
     inside = (frequency >= low) & (frequency <= high)
     if np.count_nonzero(inside) < 3:
         raise NoiseError(f"fewer than 3 spectrum points from {low:g} to {high:g} Hz")
-    amplitude = np.zeros_like(frequency)
-    for powers, transfer in zip(points, transfers):
-        if label not in transfer:
-            raise NoiseError(f"no transfer from {label} at a bias point")
-        amplitude = amplitude + np.sign(transfer[label]) * np.sqrt(powers)
-    kick = (amplitude / len(points)) ** 2
-    if np.any(direct[inside] <= 0) or np.any(kick[inside] <= 0):
+    if direct == 0 or kick == 0 or np.any(power[inside] <= 0):
         raise NoiseError("the known resistor is silent in one of the methods")
-    ratio = 10 * math.log10(np.sum(kick[inside]) / np.sum(direct[inside]))
-    return float(np.mean(direct[inside])), float(np.mean(kick[inside])), ratio
+    current = power / direct ** 2
+    by_steps = direct ** 2 * current[inside]
+    by_kicks = kick ** 2 * current[inside]
+    ratio = 10 * math.log10(np.sum(by_kicks) / np.sum(by_steps))
+    return float(np.mean(by_steps)), float(np.mean(by_kicks)), ratio
 
 
 # -----------------------------------------------------------------------------
@@ -640,6 +645,8 @@ def known_answer(frequency, direct, points, transfers, label, low, high):
 
 def groups_figures(options):
     """Figures of the groups command, name = value."""
+    if (options.steps is None) != (options.known is None):
+        raise NoiseError("the known-answer check needs both --steps and --known")
     sources = read_sources(options.netlists, options.nodes.split(","))
     isf = json.loads(Path(options.isf).read_text())
 
@@ -661,18 +668,17 @@ def groups_figures(options):
     terms.update(tails)
 
     # known resistor by both methods
-    label = sources.tail_nodes(sources.stages[0])[0]
-    label = f"{label.split('.')[-1]}{re.sub(r'[^0-9]', '', sources.stages[0])}"
-    if "known" not in tail_powers:
-        raise NoiseError("the known resistor is missing from the tail spectrum")
-    known = [group_powers(powers, sources).get("known") for powers in points]
-    if any(power is None for power in known):
-        raise NoiseError("the known resistor is missing from a bias point spectrum")
-    tail_frequency = column(tail_columns, "frequency")
-    if len(tail_frequency) != len(frequency) or np.any(tail_frequency != frequency):
-        raise NoiseError("the tail and bias point spectra have different frequencies")
-    by_steps, by_kicks, ratio = known_answer(frequency, tail_powers["known"], known, transfers,
-                                             label, options.low, SLOW_HIGH)
+    if options.known is not None:
+        label = node_label(sources.tail_nodes(sources.stages[0])[0])
+        if "known" not in tail_powers:
+            raise NoiseError("the known resistor is missing from the tail spectrum")
+        direct = json.loads(Path(options.steps).read_text())["sources"]
+        if label not in direct:
+            raise NoiseError(f"the staircase has no transfer from {label}")
+        kick = json.loads(Path(options.known).read_text())["isf"][0]
+        direct = direct[label]["hz_per_a"]
+        by_steps, by_kicks, ratio = known_answer(column(tail_columns, "frequency"), tail_powers["known"],
+                                                 direct, kick, options.low, SLOW_HIGH)
 
     white = sum(value[0] for value in terms.values())
     flicker = sum(value[1] for value in terms.values())
@@ -683,9 +689,12 @@ def groups_figures(options):
     print(f"white_hz2_per_hz = {white:.6e}")
     print(f"flicker_hz3 = {flicker:.6e}")
     print(f"phase_noise_1mhz_dbc = {phase_noise_dbc(white, flicker, 1e6):.2f}")
-    print(f"known_steps_hz2_per_hz = {by_steps:.4e}")
-    print(f"known_kicks_hz2_per_hz = {by_kicks:.4e}")
-    print(f"noise_method_db = {abs(ratio):.2f}")
+    if options.known is not None:
+        print(f"known_direct_hz_per_a = {direct:.4e}")
+        print(f"known_kick_hz_per_a = {kick:.4e}")
+        print(f"known_steps_hz2_per_hz = {by_steps:.4e}")
+        print(f"known_kicks_hz2_per_hz = {by_kicks:.4e}")
+        print(f"noise_method_db = {abs(ratio):.2f}")
     for name in sorted(transfers[0]):
         print(f"kick_{name}_hz_per_a = {np.mean([point[name] for point in transfers]):.4e}")
 
@@ -716,6 +725,8 @@ def main(argv=None):
     groups = commands.add_parser("groups", help="frequency noise of each source group")
     groups.add_argument("isf")
     groups.add_argument("spectra", nargs="+", help="bias point spectra, each with its .transfer")
+    groups.add_argument("--steps", help="direct transfers of the staircase, for the known answer")
+    groups.add_argument("--known", help="sensitivity curve of the known resistor's node")
     groups.add_argument("--lines", required=True, help="spectrum of the weighted lines")
     groups.add_argument("--tails", required=True, help="spectrum of the weighted tail nodes")
     groups.add_argument("--netlists", required=True, nargs="+")

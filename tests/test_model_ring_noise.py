@@ -257,23 +257,31 @@ def test_switching_flicker_adds_in_amplitude_over_the_cycle():
 def test_known_answer_in_both_orders():
     frequency = np.geomspace(1e3, 1e9, 31)
     noise = 1e-22 + 1e-18 / frequency                       # A^2/Hz of the resistor
-    direct = (6e11) ** 2 * noise
-    # transfers of the node at four bias points, mean 3e11 (half the direct one)
-    transfers = [{"tail0": value} for value in (9e11, 5e11, -1e11, -1e11)]
-    points = [(point["tail0"]) ** 2 * noise for point in transfers]
-    by_steps, by_kicks, ratio = ring_noise.known_answer(frequency, direct, points, transfers,
-                                                        "tail0", 1e3, 20e6)
+    power = (6e11) ** 2 * noise
+    by_steps, by_kicks, ratio = ring_noise.known_answer(frequency, power, 6e11, 3e11, 1e3, 20e6)
     assert ratio == pytest.approx(20 * np.log10(0.5), abs=1e-6)
     assert by_kicks / by_steps == pytest.approx(0.25, rel=1e-6)
+    inside = (frequency >= 1e3) & (frequency <= 20e6)
+    assert by_steps == pytest.approx(np.mean(power[inside]))
 
-    # the other order: the kicks read twice the direct transfer
-    _, _, ratio = ring_noise.known_answer(frequency, direct / 16, points, transfers, "tail0", 1e3, 20e6)
+    # the other order, and a sign that differs only in sign
+    _, _, ratio = ring_noise.known_answer(frequency, power, 6e11, 12e11, 1e3, 20e6)
     assert ratio == pytest.approx(20 * np.log10(2.0), abs=1e-6)
+    _, _, ratio = ring_noise.known_answer(frequency, power, -6e11, 6e11, 1e3, 20e6)
+    assert ratio == pytest.approx(0.0, abs=1e-9)
 
-    with pytest.raises(ring_noise.NoiseError, match="no transfer from latch0"):
-        ring_noise.known_answer(frequency, direct, points, transfers, "latch0", 1e3, 20e6)
     with pytest.raises(ring_noise.NoiseError, match="silent"):
-        ring_noise.known_answer(frequency, direct * 0, points, transfers, "tail0", 1e3, 20e6)
+        ring_noise.known_answer(frequency, power * 0, 6e11, 6e11, 1e3, 20e6)
+    with pytest.raises(ring_noise.NoiseError, match="silent"):
+        ring_noise.known_answer(frequency, power, 6e11, 0.0, 1e3, 20e6)
+    with pytest.raises(ring_noise.NoiseError, match="fewer than 3"):
+        ring_noise.known_answer(frequency, power, 6e11, 6e11, 2e3, 2.5e3)
+
+
+def test_node_labels():
+    assert ring_noise.node_label("vbn") == "vbn"
+    assert ring_noise.node_label("xdco.vfine") == "vfine"
+    assert ring_noise.node_label("xdco.xstage3.latch") == "latch3"
 
 
 # -----------------------------------------------------------------------------
@@ -374,3 +382,12 @@ def test_garbled_schedule_fails(tmp_path):
         ring_noise.read_schedule(tmp_path / "steps.schedule")
     with pytest.raises(ring_noise.NoiseError, match="cannot read"):
         ring_noise.read_schedule(tmp_path / "none.schedule")
+
+
+def test_groups_command_needs_both_halves_of_the_check(tmp_path, capsys):
+    arguments = ["groups", "isf.json", "point0.txt", "--lines", "lines.txt", "--tails", "tails.txt",
+                 "--netlists", "cells.spice", "--nodes", "p0,n0"]
+    assert ring_noise.main([*arguments, "--steps", "steps.json"]) == 1
+    assert "both --steps and --known" in capsys.readouterr().err
+    assert ring_noise.main(arguments) == 1
+    assert "cannot read" in capsys.readouterr().err
