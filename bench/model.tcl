@@ -121,7 +121,7 @@ if {$mode eq "model"} {
         if {$name eq "noise_method_db"} {
             bench::figure $name $value
         } else {
-            bench::figure ring_[string map {ring_ ""} $name] $value
+            bench::figure ring_$name $value
         }
     }
 }

@@ -389,13 +389,12 @@ proc ring_noise::measure {name band fine frequency {known 0}} {
         bench::fail "ring noise: $result"
     }
     set values {}
-    set figures {}
     foreach line [split "$stepped\n$log\n$result" \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
-            dict set values $key $value
-            lappend figures $key $value
+            dict set values [string map {ring_ ""} $key] $value
         }
     }
+    set figures $values
     set keys [expr {$known ? {frequency_hz noise_method_db} : {frequency_hz}}]
     foreach group $ring_noise::groups { lappend keys ${group}_white ${group}_flicker }
     foreach key $keys {
