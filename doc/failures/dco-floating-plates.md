@@ -58,4 +58,4 @@ The bypass raised the model's jitter estimate. The runs below give it at tt with
 | the same resistors to VDD | `signoff sim` of the model bench on git branch wip-plate-resistor-vdd | 7 | 76.27 | 1.12e11 Hz^3 | 7.12e12 |
 | every bit switched at the top plate, its unit grounded while off | `signoff sim` of the model bench on git branch wip-top-switched-bank | 3 | 71.87 | 9.55e10 Hz^3 | 6.31e12 |
 
-The bypass tripled the tail-noise transfer against the top-switched bank with floating plates. A plate held at ground through a poly resistor, with a time constant of 4 to 8 ns, raised it further, although that bank kept band 0 at fine 127 at 955.29 MHz at ss_hot and stayed in order (dco bench on the same branch). With the resistors to VDD the switch junctions sit at full reverse bias and band 0 at fine 127 reached 1001.6 MHz at ss_hot, but the estimate stayed at 76.27 ps. A bank switched at the top plate on every bit, its PMOS switches sized with their units, gave 71.87 ps and 846.71 MHz at ss_hot, below range_high_margin. The estimate thus grows wherever an off unit is held at a defined potential, whatever that potential, and the floating plate, which the band history row refuses, gives the lowest figure. Whether the kick measurement of the ring's impulse sensitivity, which follows each kick over many cycles, reads the slow relaxation of the plates as phase noise that a locked loop would not see has not been checked. The jitter row is open in any case (signoff/pending).
+The bypass tripled the tail-noise transfer against the top-switched bank with floating plates. A plate held at ground through a poly resistor, with a time constant of 4 to 8 ns, raised it further, although that bank kept band 0 at fine 127 at 955.29 MHz at ss_hot and stayed in order (dco bench on the same branch). With the resistors to VDD the switch junctions sit at full reverse bias and band 0 at fine 127 reached 1001.6 MHz at ss_hot, but the estimate stayed at 76.27 ps. A bank switched at the top plate on every bit, its PMOS switches sized with their units, gave 71.87 ps and 846.71 MHz at ss_hot, below range_high_margin. The estimate thus grows wherever an off unit is held at a defined potential, whatever that potential, and the floating plate, which the band history row refuses, gives the lowest figure. Every figure of this table came from the kick method, which read the bias-borne noise through the kicks. Kicks on a tail node of the bank with the plate bias agree with a direct measurement, so the plates' relaxation was not the cause. The kicks took in the relaxation of the shared bias lines after each kick, and the mapping of the tail sources through the held ring nodes left out the charge of the stages' inner nodes (doc/failures/ring-noise-time-scale.md). The ring noise is now taken by source group, and the jitter row is open in any case (signoff/pending).
