@@ -12,6 +12,7 @@ namespace eval ring_noise {
     variable width   10e-12    ;# half width of the triangular kick
     variable steps   200       ;# time steps a ring period
     variable settle  20e-9     ;# ring start before the first kick, the lines held
+    variable start   10e-15    ;# C, a kick at 2 ns that starts the ring
     variable points  8         ;# bias points through the cycle
     variable nodes   {p0 p1 p2 p3 n0 n1 n2 n3}
     variable groups  {switching tails mirrors bias}
@@ -237,6 +238,17 @@ proc ring_noise::kick_source {times node} {
     return "Ikick 0 $node pwl([join $pwl])"
 }
 
+# With the lines held from the start the ring can rest at its balanced DC
+# point until the first kick, so one larger kick on p0 starts it.
+proc ring_noise::start_source {} {
+    variable start
+    variable width
+    set peak [format %.6e [expr {$start / $width}]]
+    set middle [format %.6e [expr {2e-9 + $width}]]
+    set end [format %.6e [expr {2e-9 + 2 * $width}]]
+    return "Istart 0 xdco.p0 pwl(0 0 2e-9 0 $middle $peak $end 0)"
+}
+
 # Sensitivity curve and bias points of the ring at band and fine, from kicks
 # on one node (ring node p0 unless given); the frequency expected there sizes
 # the step and the kick spacing. This deck holds its codes through 1 kOhm and
@@ -264,7 +276,7 @@ proc ring_noise::kicked {name band fine frequency lines {node xdco.p0} {again 1}
         lappend circuit "Vline_[ring_noise::label $line] $line 0 dc [format %.6f $voltage]"
     }
     lappend circuit "" "* Charge kicks on $node" [ring_noise::kick_source $times $node] \
-        ".option method=trap"
+        [ring_noise::start_source] ".option method=trap"
     set wave [bench::transient $name "ring noise, kicked ring at band $band fine $fine" \
         $circuit [expr {$period / $steps}] $stop [join [ring_noise::vectors]]]
 
