@@ -71,7 +71,7 @@ The specification's rows with a figure are listed below.
 | gear_shift | at most 1 step | 0.68 | 0.70 | 0.70 | model bench |
 | cold_start | at most 8 us | 2.31 | 2.34 | 2.31 | model bench |
 | relock | at most 2 us | 1.81 | 1.81 | 1.81 | model bench |
-| jitter | at most 15 ps, tt | 45.94 (missed) | | | model bench |
+| jitter | at most 15 ps, tt | 26.52 (missed) | | | model bench, `signoff sim` on commit 0dfa64a |
 | lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.246 | 0.396 | 0.213 | loop bench, settling run |
 | ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -37.38 | -43.78 | -40.28 | loop bench, transistor run |
 | power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.52 | 8.48 (no row) | 8.78 (no row) | loop bench, transistor run |
@@ -83,17 +83,50 @@ The bandwidth and peaking figures are each the worse of the linearised loop
 and the quantised loop under reference modulation of 2 and 4 steps, over N =
 4 to 8. They are model figures from block measurements on the schematic.
 Random jitter and phase noise are estimates from simulated device noise:
-ngspice devices are silent in transient. The ring's noise is measured by
-charge kicks for its impulse sensitivity and .noise at the cycle's bias
-points (bench/ring_noise.tcl), and the reference is taken as noiseless. The
-model bench also prints a jitter of 30.66 ps at ss_hot and 46.65 ps at
-ff_cold, which no row holds. The jitter estimate is dominated by the noise of
-bias_gen on vbn, which modulates every tail current of the ring
-(doc/failures/dco-ring-flicker.md). It rose from 26.64 ps at tt with the
-plate bias of the band bank, where the frequency's transfer from vbn at the
-first bias point of the cycle went from 2.69e12 to 4.73e12. With the bypass
-of bits 2 to 5 removed on a copy the estimate was 19.91 ps
-(doc/failures/dco-floating-plates.md section 5, signoff/pending).
+ngspice devices are silent in transient. The ring's noise is taken by source
+group (bench/ring_noise.tcl, doc/failures/ring-noise-time-scale.md), and the
+reference is taken as noiseless. The bias lines and every tail and mirror
+source are slow against the cycle, so their transfer to frequency is
+measured by small steps of both signs in a running ring and their noise by
+.noise at the ring's DC point with the real load. Only the devices that
+switch with the cycle are weighted by the impulse sensitivity of charge
+kicks, taken with the lines held. A kit resistor at an inner node of the
+first stage checks one method against the other (row noise_method_db). The
+kick method used before read vbn's transfer 3.7 times too high, which gave
+45.94 ps in the CI run of 67c3254, and every off state of the band bank
+judged on it (doc/failures/dco-floating-plates.md section 5) was judged on
+that error.
+
+The model bench gives the figures below from `signoff sim` of the model
+bench at each corner on commit 0dfa64a, which holds main's ring with tails
+of 11 and 6 vbn units. Each group's part passes the linearised loop, so the
+parts add in power to the ring part, and the jitter row takes the
+time-domain run with the quantiser and the fine code's rounding, over 20
+positions of the needed code. On commit 7996de7, before that ring, the tt
+figures were 16.49 ps in all and 17.23 ps from bias, with vbn's transfer at
+1.21e12 Hz/A against 2.09e12 Hz/A now. The free ring's phase noise by group
+at tt is plotted in doc/plots/ring-noise-tt.png (model/plot_noise.py, from
+the tt corner file of the same run).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps (row jitter at tt) | 26.52 | 21.66 | 24.24 |
+| ring part, linearised loop | 33.46 ps | 27.83 ps | 25.47 ps |
+| from switching devices (kicks) | 11.89 ps | 11.84 ps | 12.57 ps |
+| from stage tails | 2.36 ps | 1.92 ps | 2.14 ps |
+| from DAC units, keep-alive sources and fine mirrors | 2.70 ps | 2.05 ps | 3.11 ps |
+| from bias_gen (vbn and vbd) | 31.07 ps | 25.02 ps | 21.83 ps |
+| quantiser, fine LSB | 9.77, 15.60 ps | 9.82, 11.75 ps | 8.95, 18.33 ps |
+| vbn transfer, staircase | 2.09e12 Hz/A | 1.55e12 Hz/A | 1.61e12 Hz/A |
+| noise_method_db | 0.45 | | |
+| ring noise measurement, one thread | 146 s | 98 s | 101 s |
+
+The ring noise measurement took 62 s of one thread at tt before (the kicks
+and bias point decks alone, on commit 3dbac66). The staircase adds about
+40 s at each corner and the known-answer kicks 44 s at tt, so the model
+bench grows by about 2.7 CPU-minutes over the three corners, and by as much
+again in the fault stage, where dac_unit_length runs the model bench at
+every corner.
 
 The loop bench is the specification's two-run method (doc/loop_closure.md
 sections 5 and 6) and gives its figures in the CI run at every corner. A
@@ -151,6 +184,7 @@ The project's own rows are listed below.
 | loop_preset (preset_error_codes) | at most 2 codes | 1.00 | 0.20 | 0.10 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
 | loop_held_wander (held_wander_steps) | at most 2 steps | 0.842 | 0.363 | 0.346 | loop bench, transistor run |
+| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.45 | | | model bench, `signoff sim` on commit 0dfa64a, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
 
 The band bank holds the bottom plate of every off unit of bits 2 to 5 at
 the ring node through a PMOS across the unit, and switches bits 0 and 1 at

@@ -51,6 +51,8 @@ The same run gave the groups below at 789.1 MHz, and a jitter of 16.49 ps agains
 | mirrors | 63 | 5.90e7 | 2.56 |
 | bias | 2936 | 2.58e9 | 17.23 |
 
+On commit 0dfa64a, which holds main's faster ring with tails of 11 and 6 vbn units, the same bench read 0.45 dB for the check at tt and a jitter of 26.52 ps, 31.07 ps of the ring part from the bias group, with vbn's transfer at 2.09e12 Hz/A (README section 2).
+
 The input pairs and latches of the switching group also drive the inner node of their stage, so their terms may carry a departure of the same kind, about 2 dB at 789 MHz. That has not been measured.
 
 The bias group is mostly vbn. Its staircase transfer of 8.45e8 Hz/V and its flicker term of 2.6e9 Hz^3 agree with the direct measurement of the design review (8.52e8 Hz/V, about 3e9 Hz^3). The bias point decks still print the transfers that the kicks would read for each line and inner node (ring_kick_* figures of the model bench), which keep the mapping fault in view: 4.23e12 Hz/A on vbn in the same run.
