@@ -5,12 +5,15 @@
 source [file join [file dirname [info script]] oscillator.tcl]
 package require json
 
+# The kicked decks take 100 steps a ring period, not the 200 usual for
+# jitter. At tt, band 9 they moved the switching group's terms by 0.2 dB and
+# the known-answer check by 0.3 dB against 200, and took 40 s less.
 namespace eval ring_noise {
     variable kicks   16        ;# charge kicks in one transient
     variable spacing 4         ;# ring periods between kicks
     variable charge  1e-15     ;# C, about 5% of a ring node's swing charge
     variable width   10e-12    ;# half width of the triangular kick
-    variable steps   200       ;# time steps a ring period
+    variable steps   100       ;# time steps a ring period
     variable settle  20e-9     ;# ring start before the first kick, the lines held
     variable start   10e-15    ;# C, a kick at 2 ns that starts the ring
     variable points  8         ;# bias points through the cycle
