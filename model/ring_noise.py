@@ -1,19 +1,19 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# ring_noise.py   ring phase noise from kicks and .noise
+# ring_noise.py   ring frequency noise by source group
 # -----------------------------------------------------------------------------
-"""Impulse sensitivity of the ring from charge kicks, and its noise.
+"""Frequency noise of the ring by source group, from the bench's decks.
 
-The kicks land on ring node p0. The sensitivity s(x) is the lasting phase
-step (UI) per coulomb against x, the phase after p0 rises through its mid
-level. Every other ring node n has the same function delayed by its own lag,
-s(x - lag_n), because every node carries the same load. At each bias point
-the ring nodes are held at their voltages of that phase, and .noise gives
-the spectrum of sum_n s(x - lag_n) i_n, the noise current into each node
-weighted by its sensitivity, in Hz^2/Hz of frequency noise. Its white part
-averages over the cycle. Flicker noise is slow against the cycle, so its
-sensitivities add in amplitude before they are squared; taken as one
-coherent source this is an upper estimate.
+The sensitivity s(x) of a kicked node is the lasting phase step (UI) per
+coulomb against x, the phase after p0 rises through its mid level. Every
+ring node n has the function of p0 delayed by its own lag, s(x - lag_n),
+because every node carries the same load. The DC term of a node's curve is
+its transfer to frequency in Hz per ampere.
+
+Sources slow against the cycle (lines, tails, mirrors, bias_gen) are taken
+by their transfers from the staircase of small steps and by .noise at the
+DC point. The devices that switch with the cycle are taken at the bias
+points, where .noise gives each device's part of sum_n s(x - lag_n) i_n.
 """
 
 import argparse
