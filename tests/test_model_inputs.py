@@ -307,3 +307,29 @@ def test_short_record_fails():
     times = np.arange(1000) * 1.25e-9
     with pytest.raises(jitter.JitterError, match="too short"):
         jitter.integrated_jitter(times, np.zeros(1000), 800e6)
+
+
+def test_phase_noise_curves_by_group(tmp_path):
+    import plot_noise
+    noise = corner.parse(corner.nominal()).ring_noise
+    lines = plot_noise.curves(noise, np.array([1e6]))
+    assert list(lines) == ["switching", "bias", "sum"]
+    assert lines["sum"][0] == pytest.approx(-100.0, abs=0.01)
+    assert lines["bias"][0] == pytest.approx(10 * math.log10(80.0 / 2e12), abs=0.01)
+    assert lines["switching"][0] == pytest.approx(10 * math.log10(120.0 / 2e12), abs=0.01)
+
+    (tmp_path / "tt.json").write_text("{")
+    assert plot_noise.main([str(tmp_path / "tt.json"), str(tmp_path / "noise.png")]) == 1
+    assert not (tmp_path / "noise.png").exists()
+
+
+def test_group_parts_add_in_power():
+    noise = corner.parse(corner.nominal()).ring_noise
+
+    def error(f):
+        return f / (f + 2e6)
+
+    whole = jitter.linear_ring_jitter(noise, 800e6, error)
+    parts = [jitter.linear_ring_jitter(noise.group(name), 800e6, error) for name in noise.names]
+    assert math.sqrt(sum(part ** 2 for part in parts)) == pytest.approx(whole, rel=1e-9)
+    assert parts[0] != pytest.approx(parts[1], rel=0.1)
