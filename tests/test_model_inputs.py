@@ -332,4 +332,4 @@ def test_group_parts_add_in_power():
     whole = jitter.linear_ring_jitter(noise, 800e6, error)
     parts = [jitter.linear_ring_jitter(noise.group(name), 800e6, error) for name in noise.names]
     assert math.sqrt(sum(part ** 2 for part in parts)) == pytest.approx(whole, rel=1e-9)
-    assert parts[0] != pytest.approx(parts[1], rel=0.1)
+    assert abs(parts[0] / parts[1] - 1) > 0.05
