@@ -71,7 +71,7 @@ The specification's rows with a figure are listed below.
 | gear_shift | at most 1 step | 0.68 | 0.70 | 0.70 | model bench |
 | cold_start | at most 8 us | 2.31 | 2.34 | 2.31 | model bench |
 | relock | at most 2 us | 1.81 | 1.81 | 1.81 | model bench |
-| jitter | at most 15 ps, tt | 26.52 (missed) | | | model bench, `signoff sim` on commit 0dfa64a |
+| jitter | at most 15 ps, tt | 26.78 (missed) | | | model bench, `signoff sim` on commit 06c0981 |
 | lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.246 | 0.396 | 0.213 | loop bench, settling run |
 | ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -37.38 | -43.78 | -40.28 | loop bench, transistor run |
 | power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.52 | 8.48 (no row) | 8.78 (no row) | loop bench, transistor run |
@@ -98,7 +98,7 @@ judged on it (doc/failures/dco-floating-plates.md section 5) was judged on
 that error.
 
 The model bench gives the figures below from `signoff sim` of the model
-bench at each corner on commit 0dfa64a, which holds main's ring with tails
+bench at each corner on commit 06c0981, which holds main's ring with tails
 of 11 and 6 vbn units. Each group's part passes the linearised loop, so the
 parts add in power to the ring part, and the jitter row takes the
 time-domain run with the quantiser and the fine code's rounding, over 20
@@ -110,21 +110,23 @@ the tt corner file of the same run).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter_ps (row jitter at tt) | 26.52 | 21.66 | 24.24 |
-| ring part, linearised loop | 33.46 ps | 27.83 ps | 25.47 ps |
-| from switching devices (kicks) | 11.89 ps | 11.84 ps | 12.57 ps |
-| from stage tails | 2.36 ps | 1.92 ps | 2.14 ps |
-| from DAC units, keep-alive sources and fine mirrors | 2.70 ps | 2.05 ps | 3.11 ps |
-| from bias_gen (vbn and vbd) | 31.07 ps | 25.02 ps | 21.83 ps |
-| quantiser, fine LSB | 9.77, 15.60 ps | 9.82, 11.75 ps | 8.95, 18.33 ps |
+| jitter_ps (row jitter at tt) | 26.78 | 21.62 | 24.28 |
+| ring part, linearised loop | 33.53 ps | 27.76 ps | 25.60 ps |
+| from switching devices (kicks) | 12.07 ps | 11.67 ps | 12.86 ps |
+| from stage tails | 2.36 ps | 1.92 ps | 2.15 ps |
+| from DAC units, keep-alive sources and fine mirrors | 2.71 ps | 2.05 ps | 3.11 ps |
+| from bias_gen (vbn and vbd) | 31.07 ps | 25.03 ps | 21.82 ps |
+| quantiser, fine LSB | 9.77, 15.60 ps | 9.82, 11.75 ps | 8.96, 18.34 ps |
 | vbn transfer, staircase | 2.09e12 Hz/A | 1.55e12 Hz/A | 1.61e12 Hz/A |
-| noise_method_db | 0.45 | | |
-| ring noise measurement, one thread | 146 s | 98 s | 101 s |
+| noise_method_db | 0.75 | | |
+| ring noise measurement, one thread | 107 s | 87 s | 87 s |
+| model bench, CPU time | 7.2 min | 6.7 min | 7.4 min |
 
 The ring noise measurement took 62 s of one thread at tt before (the kicks
 and bias point decks alone, on commit 3dbac66). The staircase adds about
-40 s at each corner and the known-answer kicks 44 s at tt, so the model
-bench grows by about 2.7 CPU-minutes over the three corners, and by as much
+40 s at each corner and the known-answer kicks about 20 s at tt, while the
+kicked decks now take 100 steps a period instead of 200. The model bench
+thus grows by about 1.6 CPU-minutes over the three corners, and by as much
 again in the fault stage, where dac_unit_length runs the model bench at
 every corner.
 
@@ -184,7 +186,7 @@ The project's own rows are listed below.
 | loop_preset (preset_error_codes) | at most 2 codes | 1.00 | 0.20 | 0.10 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
 | loop_held_wander (held_wander_steps) | at most 2 steps | 0.842 | 0.363 | 0.346 | loop bench, transistor run |
-| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.45 | | | model bench, `signoff sim` on commit 0dfa64a, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
+| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.75 | | | model bench, `signoff sim` on commit 06c0981, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
 
 The band bank holds the bottom plate of every off unit of bits 2 to 5 at
 the ring node through a PMOS across the unit, and switches bits 0 and 1 at

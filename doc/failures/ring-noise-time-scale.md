@@ -23,7 +23,7 @@ Two faults add up. Both were found with ring_noise::measure and its decks, run a
 
 The first fault is the kick's spread to all four stages through the shared lines. A kick on p0 reaches the tail node of its stage and, through the overlap capacitance of the tail devices, vbn, vfine and vlatch. Each of these lines feeds all four stages and relaxes over several ns (vbn settles with a time constant of about 6 ns). The ring's frequency follows the lines, so the fitted phase step of each kick took in part of that relaxation, and how much depended on where the earlier kicks of the train had fallen. Holding the lines at their running values during the kicks (an ideal source on each line, in the kicked deck only) moved the latch tail's transfer from 4.7 to 13.1 dB below the staircase to 2.1 to 2.5 dB below, in three runs whose trains were timed alike.
 
-The second fault is the mapping of a source behind a stage through the held ring nodes. The bias point decks take the current that a tail or latch source drives into the held ring nodes at 1 kHz. An inner node of a stage swings at twice the ring frequency, and its own charge is left out of that mapping. With the lines held, the kicks still read the input-pair tail 2.0 dB high and the latch tail 2.5 dB low. The departure grows with the ring frequency: 0.1 and 1.9 dB at band 63 (203 MHz) and 4.5 and 2.7 dB at band 0 (1021 MHz). vbn feeds both tails with opposite effects (the input-pair tails speed the ring and the latch tails slow it), so its transfer is the difference of two large terms, and errors of 2 dB in opposite directions grow to a factor of 2.7 on vbn. Kicks on the inner node itself read its transfer within 0.2 dB of the staircase in the run listed. Over four trains timed for 789.00 to 789.93 MHz, the DC term of the latch tail's curve came within -1.2 to +0.5 dB of the staircase, which is the scatter of the kick method on a single node.
+The second fault is the mapping of a source behind a stage through the held ring nodes. The bias point decks take the current that a tail or latch source drives into the held ring nodes at 1 kHz. An inner node of a stage swings at twice the ring frequency, and its own charge is left out of that mapping. With the lines held, the kicks still read the input-pair tail 2.0 dB high and the latch tail 2.5 dB low. The departure grows with the ring frequency: 0.1 and 1.9 dB at band 63 (203 MHz) and 4.5 and 2.7 dB at band 0 (1021 MHz). vbn feeds both tails with opposite effects (the input-pair tails speed the ring and the latch tails slow it), so its transfer is the difference of two large terms, and errors of 2 dB in opposite directions grow to a factor of 2.7 on vbn. Kicks on the inner node itself read its transfer within 0.2 dB of the staircase in the run listed. Over four trains timed for 789.00 and 789.93 MHz, the DC term of the latch tail's curve came within -1.2 to +0.5 dB of the staircase, which is the scatter of the kick method on a single node.
 
 The band bank's plates were not the cause. Kicks on the tail node at band 5, where four bits are off and held, agree with the staircase. Eight periods between kicks instead of four moved the transfers by 0.2 dB at most, so nothing relaxes after a kick once the lines are held.
 
@@ -51,8 +51,8 @@ The same run gave the groups below at 789.1 MHz, and a jitter of 16.49 ps agains
 | mirrors | 63 | 5.90e7 | 2.56 |
 | bias | 2936 | 2.58e9 | 17.23 |
 
-On commit 0dfa64a, which holds main's faster ring with tails of 11 and 6 vbn units, the same bench read 0.45 dB for the check at tt and a jitter of 26.52 ps, 31.07 ps of the ring part from the bias group, with vbn's transfer at 2.09e12 Hz/A (README section 2).
+The bias group is mostly vbn. Its staircase transfer of 8.45e8 Hz/V and its flicker term of 2.6e9 Hz^3 agree with an earlier direct measurement at the same code, 8.52e8 Hz/V with a series offset of +-0.5 and +-1 mV on vbn, and about 3e9 Hz^3 from .noise of vbn. The bias point decks still print the transfers that the kicks would read for each line and inner node (ring_kick_* figures of the model bench), which keep the mapping fault in view: 4.23e12 Hz/A on vbn in the same run.
+
+On commit 06c0981, which holds main's faster ring with tails of 11 and 6 vbn units, and with the kicked decks at 100 steps a period, the same bench read 0.75 dB for the check at tt and a jitter of 26.78 ps, with 31.07 ps of the ring part from the bias group and vbn's transfer at 2.09e12 Hz/A (README section 2).
 
 The input pairs and latches of the switching group also drive the inner node of their stage, so their terms may carry a departure of the same kind, about 2 dB at 789 MHz. That has not been measured.
-
-The bias group is mostly vbn. Its staircase transfer of 8.45e8 Hz/V and its flicker term of 2.6e9 Hz^3 agree with the direct measurement of the design review (8.52e8 Hz/V, about 3e9 Hz^3). The bias point decks still print the transfers that the kicks would read for each line and inner node (ring_kick_* figures of the model bench), which keep the mapping fault in view: 4.23e12 Hz/A on vbn in the same run.
