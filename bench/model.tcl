@@ -78,8 +78,9 @@ set offsets [lmap offset $offsets {format %.8f $offset}]
 # Ring noise at the same band and code. The loop bench compares a noiseless
 # model run, so it leaves the noise at zero.
 source [bench::path bench/ring_noise.tcl]
+
 # The known-answer check of the noise method runs where the jitter row is
-# judged, at tt.
+# judged, at tt
 if {$mode eq "model"} {
     set noise [ring_noise::measure ring $near 64 [dict get $table $near 64] \
         [expr {[bench::corner] eq "tt"}]]

@@ -29,7 +29,8 @@ namespace eval ring_noise {
     variable step_start   50e-9    ;# first window, once vbn has settled to 0.1 mV
 
     # Kit resistor of the known-answer check, at an inner node of the first
-    # stage. About 600 kOhm, so its 0.5 uA moves the tail by about 0.2%.
+    # stage in the tails deck alone. About 570 kOhm, so it draws well under
+    # 1% of the tail current there.
     variable known "sky130_fd_pr__res_xhigh_po_0p35 L=100"
 }
 
@@ -376,12 +377,12 @@ proc ring_noise::label {source} {
 proc ring_noise::measure {name band fine frequency {known 0}} {
     set sources [ring_noise::sources]
     lassign [ring_noise::stepped ${name}_steps $band $fine $frequency $sources] steps stepped
-    set transfers [ring_noise::json $steps]
-    set transfers [dict get $transfers sources]
+    set staircase [ring_noise::json $steps]
+    set transfers [dict get $staircase sources]
     set lines [ring_noise::slow_deck ${name}_lines $band $fine lines $sources $transfers]
     set tails [ring_noise::slow_deck ${name}_tails $band $fine tails $sources $transfers]
 
-    set held [dict get [ring_noise::json $steps] lines]
+    set held [dict get $staircase lines]
     lassign [ring_noise::kicked ${name}_kicks $band $fine $frequency $held] isf log
     set data [ring_noise::json $isf]
     set spectra {}
