@@ -391,3 +391,31 @@ def test_groups_command_needs_both_halves_of_the_check(tmp_path, capsys):
     assert "both --steps and --known" in capsys.readouterr().err
     assert ring_noise.main(arguments) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_commands_fail_on_missing_or_garbled_files(tmp_path, capsys):
+    assert ring_noise.main(["sources", str(tmp_path / "none.spice"), "--nodes", "p0,n0"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+    (tmp_path / "cells.spice").write_text(STAGE + CORE.replace(".subckt core", ".subckt dco_core"))
+    assert ring_noise.main(["sources", str(tmp_path / "cells.spice"), "--nodes", "a,b"]) == 1
+    assert "no subcircuit cml_stage" in capsys.readouterr().err
+
+    columns, schedule = staircase(ROWS)
+    names = list(columns)
+    rows = np.array([columns[name] for name in names]).T
+    (tmp_path / "steps.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row)
+                                                                          for row in rows) + "\n")
+    (tmp_path / "steps.schedule").write_text("\n".join(
+        f"{row['source']} {row['current']} {row['start']} {row['stop']}" + (f" {row['vector']}" if row["vector"] else "")
+        for row in schedule) + "\n")
+    arguments = ["steps", str(tmp_path / "steps.txt"), "--schedule", str(tmp_path / "steps.schedule"),
+                 "--node", "v(xdco.p0)", "--out", str(tmp_path / "steps.json")]
+    assert ring_noise.main(arguments) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["direct_tail0_hz_per_a"]) == pytest.approx(-6e11, rel=0.01)
+    assert float(printed["direct_vb_hz_per_v"]) == pytest.approx(1.2e6 / 1.4e-3, rel=0.01)
+
+    (tmp_path / "steps.schedule").write_text("vb 1e-6 2e-8\n")
+    assert ring_noise.main(arguments) == 1
+    assert "not a step row" in capsys.readouterr().err
