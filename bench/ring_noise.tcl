@@ -26,7 +26,7 @@ namespace eval ring_noise {
     variable step_settle  6e-9     ;# bias lines settle after a step
     variable step_cycles  8        ;# ring periods a window, about 10 ns at 800 MHz
     variable step_steps   50       ;# time steps a ring period, as for frequency
-    variable step_start   50e-9    ;# first window, once vbn has settled to 0.1 mV
+    variable step_start   70e-9    ;# first window, the ring within 10 kHz at ss_hot
 
     # Kit resistor of the known-answer check, at an inner node of the first
     # stage in the tails deck alone. About 570 kOhm, so it draws well under
@@ -111,8 +111,10 @@ proc ring_noise::known_resistor {sources} {
 
 # One transient at band and fine: a small current into every line and into
 # the inner nodes of the first stage, positive then negative, one source
-# after the other, between two base windows. The other stages are equal, so
-# their transfers are taken from the first.
+# after the other, with base windows at both ends and half-way. The other
+# stages are equal, so their transfers are taken from the first. At ss_hot
+# the ring was still settling by 65 kHz after 50 ns, and a base drawn
+# straight from end to end read vfine's two signs 31% apart.
 proc ring_noise::stepped {name band fine frequency sources} {
     variable step_current
     variable step_edge
@@ -127,7 +129,13 @@ proc ring_noise::stepped {name band fine frequency sources} {
     set rows [list "base 0 [format %.6e $time] [format %.6e [expr {$time + $step_window}]]"]
     set time [expr {$time + $step_window}]
     set levels {}
+    set middle [expr {[llength $targets] / 2}]
     foreach target $targets {
+        if {[incr middle -1] == -1} {
+            set start [expr {$time + $step_settle}]
+            set time [expr {$start + $step_window}]
+            lappend rows "base 0 [format %.6e $start] [format %.6e $time]"
+        }
         set label [ring_noise::label $target]
         set vector [expr {$target in [dict get $sources tails] ? "" : " v($target)"}]
         set pwl [list 0 0]
