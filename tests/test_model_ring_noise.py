@@ -288,12 +288,13 @@ def test_node_labels():
 # Staircase
 # -----------------------------------------------------------------------------
 
-def staircase(rows, base=800e6, drift=0.0, step=1 / 800e6 / 100):
+def staircase(rows, base=800e6, drift=0.0, step=1 / 800e6 / 100, settling=0.0):
     """Ring node p0 and line vb whose frequency and voltage follow the rows
-    (source, current, start, stop, frequency shift, line voltage)."""
+    (source, current, start, stop, frequency shift, line voltage), with a
+    linear drift over the record and an exponential settling (10 ns)."""
     stop = max(row[3] for row in rows) + 2e-9
     time = np.arange(0, stop, step)
-    frequency = np.full_like(time, base) + drift * time / stop
+    frequency = np.full_like(time, base) + drift * time / stop + settling * np.exp(-time / 10e-9)
     voltage = np.full_like(time, 0.8)
     for _, _, start, end, shift, line in rows:
         inside = (time >= start - 2e-9) & (time < end + 1e-9)
@@ -330,6 +331,26 @@ def test_staircase_transfers():
     result = ring_noise.step_transfers(columns, "v(xdco.p0)", schedule)
     assert result["sources"]["tail0"]["hz_per_a"] == pytest.approx(-0.6e12, rel=0.01)
     assert result["sources"]["vb"]["skew"] < 0.02
+
+
+def test_staircase_base_half_way_follows_a_settling_ring():
+    # the ring settles by 2 MHz with a 10 ns time constant from t = 0; a base
+    # drawn straight from end to end reads the early source's signs apart
+    rows = [("base", 0, 10e-9, 20e-9, 0, 0.8),
+            ("vb", 1e-6, 26e-9, 36e-9, 1.2e6, 0.8014),
+            ("vb", -1e-6, 42e-9, 52e-9, -1.2e6, 0.7986),
+            ("base", 0, 58e-9, 68e-9, 0, 0.8),
+            ("tail0", 1e-6, 74e-9, 84e-9, -0.6e6, 0.8),
+            ("tail0", -1e-6, 90e-9, 100e-9, 0.6e6, 0.8),
+            ("base", 0, 106e-9, 116e-9, 0, 0.8)]
+    columns, schedule = staircase(rows, settling=2e6)
+    result = ring_noise.step_transfers(columns, "v(xdco.p0)", schedule)
+    assert result["sources"]["vb"]["skew"] < 0.25
+    assert result["sources"]["vb"]["hz_per_a"] == pytest.approx(1.2e12, rel=0.05)
+
+    ends = [row for index, row in enumerate(schedule) if index != 3]
+    with pytest.raises(ring_noise.NoiseError, match="two signs"):
+        ring_noise.step_transfers(columns, "v(xdco.p0)", ends)
 
 
 def test_staircase_refuses_a_one_sided_step():
