@@ -75,7 +75,7 @@ The specification's rows with a figure are listed below.
 | gear_shift | at most 1 step | 0.68 | 0.70 | 0.70 | model bench |
 | cold_start | at most 8 us | 2.31 | 2.34 | 2.31 | model bench |
 | relock | at most 2 us | 1.81 | 1.81 | 1.81 | model bench |
-| jitter | at most 15 ps, tt | 26.78 (missed) | | | model bench, `signoff sim` on commit 06c0981 |
+| jitter | at most 15 ps, tt | 22.33 (missed) | | | model bench, `signoff sim` on commit 7658df6 |
 | lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.246 | 0.396 | 0.213 | loop bench, settling run |
 | ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -37.38 | -43.78 | -40.28 | loop bench, transistor run |
 | power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.52 | 8.48 (no row) | 8.78 (no row) | loop bench, transistor run |
@@ -102,35 +102,37 @@ judged on it (doc/failures/dco-floating-plates.md section 5) was judged on
 that error.
 
 The model bench gives the figures below from `signoff sim` of the model
-bench at each corner on commit 06c0981, which holds main's ring with tails
-of 11 and 6 vbn units. Each group's part passes the linearised loop, so the
-parts add in power to the ring part, and the jitter row takes the
-time-domain run with the quantiser and the fine code's rounding, over 20
-positions of the needed code. On commit 7996de7, before that ring, the tt
-figures were 16.49 ps in all and 17.23 ps from bias, with vbn's transfer at
-1.21e12 Hz/A against 2.09e12 Hz/A now. The free ring's phase noise by group
-at tt is plotted in doc/plots/ring-noise-tt.png (model/plot_noise.py, from
-the tt corner file of the same run).
+bench at each corner on commit 7658df6, which holds main's ring of c73774e
+with the drawn wire loads (tails of 14 and 8 vbn units). No other bench has
+been run on that ring with the ring noise by source group. Each group's part
+passes the linearised loop, so the parts add in power to the ring part, and
+the jitter row takes the time-domain run with the quantiser and the fine
+code's rounding, over 20 positions of the needed code. On commit 7996de7,
+the ring of 67c3254, the tt figures were 16.49 ps in all and 17.23 ps from
+bias, with vbn's transfer at 1.21e12 Hz/A against 1.84e12 Hz/A now. The
+free ring's phase noise by group at tt is plotted in
+doc/plots/ring-noise-tt.png (model/plot_noise.py, from the tt corner file
+of the same run).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter_ps (row jitter at tt) | 26.78 | 21.62 | 24.28 |
-| ring part, linearised loop | 33.53 ps | 27.76 ps | 25.60 ps |
-| from switching devices (kicks) | 12.07 ps | 11.67 ps | 12.86 ps |
-| from stage tails | 2.36 ps | 1.92 ps | 2.15 ps |
-| from DAC units, keep-alive sources and fine mirrors | 2.71 ps | 2.05 ps | 3.11 ps |
-| from bias_gen (vbn and vbd) | 31.07 ps | 25.03 ps | 21.82 ps |
-| quantiser, fine LSB | 9.77, 15.60 ps | 9.82, 11.75 ps | 8.96, 18.34 ps |
-| vbn transfer, staircase | 2.09e12 Hz/A | 1.55e12 Hz/A | 1.61e12 Hz/A |
-| noise_method_db | 0.75 | | |
-| ring noise measurement, one thread | 107 s | 87 s | 87 s |
-| model bench, CPU time | 7.2 min | 6.7 min | 7.4 min |
+| jitter_ps (row jitter at tt) | 22.33 | 18.15 | 18.22 |
+| ring part, linearised loop | 29.26 ps | 20.63 ps | 24.09 ps |
+| from switching devices (kicks) | 10.55 ps | 9.72 ps | 11.24 ps |
+| from stage tails | 1.95 ps | 1.55 ps | 2.79 ps |
+| from DAC units, keep-alive sources and fine mirrors | 1.99 ps | 1.39 ps | 2.35 ps |
+| from bias_gen (vbn and vbd) | 27.15 ps | 18.08 ps | 21.00 ps |
+| quantiser, fine LSB | 9.98, 9.43 ps | 9.77, 11.44 ps | 9.77, 11.86 ps |
+| vbn transfer, staircase | 1.84e12 Hz/A | 1.12e12 Hz/A | 1.50e12 Hz/A |
+| noise_method_db | 0.56 | | |
+| ring noise measurement, one thread | 102 s | 83 s | 82 s |
+| model bench, CPU time | 7.4 min | 6.6 min | 6.7 min |
 
 The ring noise measurement took 62 s of one thread at tt before (the kicks
 and bias point decks alone, on commit 3dbac66). The staircase adds about
 40 s at each corner and the known-answer kicks about 20 s at tt, while the
 kicked decks now take 100 steps a period instead of 200. The model bench
-thus grows by about 1.6 CPU-minutes over the three corners, and by as much
+thus grows by about 1.2 CPU-minutes over the three corners, and by as much
 again in the fault stage, where dac_unit_length runs the model bench at
 every corner.
 
@@ -190,7 +192,7 @@ The project's own rows are listed below.
 | loop_preset (preset_error_codes) | at most 2 codes | 1.00 | 0.20 | 0.10 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
 | loop_held_wander (held_wander_steps) | at most 2 steps | 0.842 | 0.363 | 0.346 | loop bench, transistor run |
-| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.75 | | | model bench, `signoff sim` on commit 06c0981, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
+| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.56 | | | model bench, `signoff sim` on commit 7658df6, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
 
 The band bank holds the bottom plate of every off unit of bits 2 to 5 at
 the ring node through a PMOS across the unit, and switches bits 0 and 1 at

@@ -53,6 +53,6 @@ The same run gave the groups below at 789.1 MHz, and a jitter of 16.49 ps agains
 
 The bias group is mostly vbn. Its staircase transfer of 8.45e8 Hz/V and its flicker term of 2.6e9 Hz^3 agree with an earlier direct measurement at the same code, 8.52e8 Hz/V with a series offset of +-0.5 and +-1 mV on vbn, and about 3e9 Hz^3 from .noise of vbn. The bias point decks still print the transfers that the kicks would read for each line and inner node (ring_kick_* figures of the model bench), which keep the mapping fault in view: 4.23e12 Hz/A on vbn in the same run.
 
-On commit 06c0981, which holds main's faster ring with tails of 11 and 6 vbn units, and with the kicked decks at 100 steps a period, the same bench read 0.75 dB for the check at tt and a jitter of 26.78 ps, with 31.07 ps of the ring part from the bias group and vbn's transfer at 2.09e12 Hz/A (README section 2).
+On commit 7658df6, which holds main's ring with the drawn wire loads and tails of 14 and 8 vbn units, with the kicked decks at 100 steps a period and the staircase's first window at 70 ns with a base window half-way, the same bench read 0.56 dB for the check at tt and a jitter of 22.33 ps, with 27.15 ps of the ring part from the bias group and vbn's transfer at 1.84e12 Hz/A (README section 2).
 
 The input pairs and latches of the switching group also drive the inner node of their stage, so their terms may carry a departure of the same kind, about 2 dB at 789 MHz. That has not been measured.
