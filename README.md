@@ -129,12 +129,12 @@ of the same run).
 | model bench, CPU time | 7.4 min | 6.6 min | 6.7 min |
 
 The ring noise measurement took 62 s of one thread at tt before (the kicks
-and bias point decks alone, on commit 3dbac66). The staircase adds about
-40 s at each corner and the known-answer kicks about 20 s at tt, while the
-kicked decks now take 100 steps a period instead of 200. The model bench
-thus grows by about 1.2 CPU-minutes over the three corners, and by as much
-again in the fault stage, where dac_unit_length runs the model bench at
-every corner.
+and bias point decks alone, on commit 3dbac66). The staircase and, at tt,
+the known-answer kicks are added, while the kicked decks now take 100 steps
+a period instead of 200, so the measurement takes 20 to 40 s more a corner.
+The model bench thus grows by about 1.4 CPU-minutes over the three corners,
+and by as much again in the fault stage, where dac_unit_length runs the
+model bench at every corner.
 
 The loop bench is the specification's two-run method (doc/loop_closure.md
 sections 5 and 6) and gives its figures in the CI run at every corner. A
