@@ -1,23 +1,37 @@
 # -----------------------------------------------------------------------------
-# ring_noise.tcl  ring phase noise from charge kicks and .noise
+# ring_noise.tcl  ring phase noise by source group
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] oscillator.tcl]
 package require json
 
+# The kicked decks take 100 steps a ring period, not the 200 usual for
+# jitter. At tt, band 9 they moved the switching group's terms by 0.2 dB and
+# the known-answer check by 0.3 dB against 200, and took 40 s less.
 namespace eval ring_noise {
     variable kicks   16        ;# charge kicks in one transient
     variable spacing 4         ;# ring periods between kicks
     variable charge  1e-15     ;# C, about 5% of a ring node's swing charge
     variable width   10e-12    ;# half width of the triangular kick
-    variable steps   200       ;# time steps a ring period
-    variable settle  40e-9     ;# bias and ring settle before the first kick
+    variable steps   100       ;# time steps a ring period
+    variable settle  20e-9     ;# ring start before the first kick, the lines held
+    variable start   10e-15    ;# C, a kick at 2 ns that starts the ring
     variable points  8         ;# bias points through the cycle
     variable nodes   {p0 p1 p2 p3 n0 n1 n2 n3}
-    # nodes fed by the tail and bias current sources, for signed transfers
-    variable sources {vbn xdco.vfine xdco.vlatch
-                      xdco.xstage0.tail xdco.xstage1.tail xdco.xstage2.tail xdco.xstage3.tail
-                      xdco.xstage0.latch xdco.xstage1.latch xdco.xstage2.latch xdco.xstage3.latch}
+    variable groups  {switching tails mirrors bias}
+
+    # Staircase of the slow sources
+    variable step_current 1e-6     ;# A into a line or tail node, about 0.5% of a tail
+    variable step_edge    0.5e-9
+    variable step_settle  6e-9     ;# bias lines settle after a step
+    variable step_cycles  8        ;# ring periods a window, about 10 ns at 800 MHz
+    variable step_steps   50       ;# time steps a ring period, as for frequency
+    variable step_start   70e-9    ;# first window, the ring within 10 kHz at ss_hot
+
+    # Kit resistor of the known-answer check, at an inner node of the first
+    # stage in the tails deck alone. About 570 kOhm, so it draws well under
+    # 1% of the tail current there.
+    variable known "sky130_fd_pr__res_xhigh_po_0p35 L=100"
 }
 
 # -----------------------------------------------------------------------------
@@ -57,6 +71,148 @@ proc ring_noise::vectors {} {
     return [lmap node $nodes {string cat "v(xdco." $node ")"}]
 }
 
+# Netlists that the source groups are read from
+proc ring_noise::netlists {} {
+    return [list [bench::netlist] [bench::path spice/dco_core.spice]]
+}
+
+# Source nodes as a dict of deck node names: lines (gate lines of the stage
+# tails), upstream (bias_gen's other outputs) and tails (inner nodes of the
+# first stage), with every stage and the inner net names
+proc ring_noise::sources {} {
+    variable nodes
+    set script [bench::path model/ring_noise.py]
+    if {[catch {exec python3 $script sources {*}[ring_noise::netlists] \
+            --nodes [join $nodes ,] 2>@1} result]} {
+        bench::fail "ring noise sources: $result"
+    }
+    set sources [dict create lines {} upstream {} tails {} stages {} inner {}]
+    foreach line [split [string trim $result] \n] {
+        if {![regexp {^(lines|upstream|tails|stages|inner) (\S+)$} $line -> kind name]} {
+            bench::fail "ring noise sources gave '$line'"
+        }
+        dict lappend sources $kind $name
+    }
+    foreach kind {lines tails stages inner} {
+        if {![llength [dict get $sources $kind]]} { bench::fail "ring noise found no $kind" }
+    }
+    return $sources
+}
+
+# The known-answer resistor from an inner node of the first stage to ground
+proc ring_noise::known_resistor {sources} {
+    variable known
+    return "Xknown [lindex [dict get $sources tails] 0] 0 0 $known"
+}
+
+# -----------------------------------------------------------------------------
+# Direct transfers of the slow sources
+# -----------------------------------------------------------------------------
+
+# One transient at band and fine: a small current into every line and into
+# the inner nodes of the first stage, positive then negative, one source
+# after the other, with base windows at both ends and half-way. The other
+# stages are equal, so their transfers are taken from the first. At ss_hot
+# the ring was still settling by 65 kHz after 50 ns, and a base drawn
+# straight from end to end read vfine's two signs 31% apart.
+proc ring_noise::stepped {name band fine frequency sources} {
+    variable step_current
+    variable step_edge
+    variable step_settle
+    variable step_cycles
+    variable step_steps
+    variable step_start
+
+    set targets [concat [dict get $sources lines] [dict get $sources upstream] [dict get $sources tails]]
+    set step_window [expr {$step_cycles / double($frequency)}]
+    set time $step_start
+    set rows [list "base 0 [format %.6e $time] [format %.6e [expr {$time + $step_window}]]"]
+    set time [expr {$time + $step_window}]
+    set levels {}
+    set middle [expr {[llength $targets] / 2}]
+    foreach target $targets {
+        if {[incr middle -1] == -1} {
+            set start [expr {$time + $step_settle}]
+            set time [expr {$start + $step_window}]
+            lappend rows "base 0 [format %.6e $start] [format %.6e $time]"
+        }
+        set label [ring_noise::label $target]
+        set vector [expr {$target in [dict get $sources tails] ? "" : " v($target)"}]
+        set pwl [list 0 0]
+        foreach sign {1 -1} {
+            set current [expr {$sign * $step_current}]
+            set previous [lindex $pwl end]
+            lappend pwl [format %.6e $time] $previous [format %.6e [expr {$time + $step_edge}]] $current
+            set start [expr {$time + $step_settle}]
+            set time [expr {$start + $step_window}]
+            lappend rows "$label $current [format %.6e $start] [format %.6e $time]$vector"
+        }
+        lappend pwl [format %.6e $time] [lindex $pwl end] [format %.6e [expr {$time + $step_edge}]] 0
+        lappend levels "Istep_$label 0 $target pwl([join $pwl])"
+    }
+    set start [expr {$time + $step_settle}]
+    set time [expr {$start + $step_window}]
+    lappend rows "base 0 [format %.6e $start] [format %.6e $time]"
+
+    set dir [bench::workdir]
+    bench::write $dir/$name.schedule "# source current start stop vector\n[join $rows \n]\n"
+    set circuit [ring_noise::circuit $band $fine]
+    lappend circuit "" "* Steps into the slow sources" {*}$levels ".option method=trap"
+    set lines [concat [dict get $sources lines] [dict get $sources upstream]]
+    set vectors [list v(xdco.p0) {*}[lmap target $lines {string cat v( $target )}]]
+    set period [expr {1.0 / $frequency}]
+    set wave [bench::transient $name "ring noise, slow sources stepped at band $band fine $fine" \
+        $circuit [expr {$period / $step_steps}] $time [join $vectors]]
+
+    set script [bench::path model/ring_noise.py]
+    if {[catch {exec python3 $script steps $wave --schedule $dir/$name.schedule \
+            --node v(xdco.p0) --out $dir/$name.json 2>@1} result]} {
+        bench::fail "ring noise steps: $result"
+    }
+    return [list $dir/$name.json $result]
+}
+
+# -----------------------------------------------------------------------------
+# Noise of the slow sources
+# -----------------------------------------------------------------------------
+
+# The ring at its DC point with the enable high. The lines deck weights each
+# stage gate line by its transfer (Hz per V) and sums them, so that a source
+# seen on several lines, such as bias_gen's core on vbn and vbd, adds in
+# amplitude. The tails deck shorts every stage's inner nodes to ground for
+# AC through a 1 F capacitor, which leaves the DC point alone, and weights
+# the current of each by the first stage's transfer (Hz per A). The default
+# solver is used, because KLU breaks .noise.
+proc ring_noise::slow_deck {name band fine kind sources transfers} {
+    set dir [bench::workdir]
+    set lines [list "* ring noise, slow sources on the $kind" {*}[ring_noise::circuit $band $fine high]]
+    if {$kind eq "tails"} { lappend lines [ring_noise::known_resistor $sources] }
+    lappend lines "" "* Weighted sum" "Vprobe probe 0 dc 0 ac 1" "Rprobe probe 0 1k"
+    set index 0
+    if {$kind eq "lines"} {
+        foreach line [dict get $sources lines] {
+            set weight [dict get $transfers [ring_noise::label $line] hz_per_v]
+            set low [expr {$index ? "sum$index" : "0"}]
+            lappend lines "Eweight_$index sum[incr index] $low $line 0 [format %.6e $weight]"
+        }
+    } else {
+        set inner [dict get $sources inner]
+        foreach stage [dict get $sources stages] {
+            foreach net $inner tail [dict get $sources tails] {
+                set weight [dict get $transfers [ring_noise::label $tail] hz_per_a]
+                set low [expr {$index ? "sum$index" : "0"}]
+                lappend lines "Vshort_$index xdco.$stage.$net short$index 0" "Cshort_$index short$index 0 1" \
+                    "Hweight_$index sum[incr index] $low Vshort_[expr {$index - 1}] [format %.6e $weight]"
+            }
+        }
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "noise v(sum$index) Vprobe dec 5 1k 1g 1" "setplot noise1" "wrdata $dir/$name.txt all" \
+        ".endc" ".end"
+    bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]
+    return $dir/$name.txt
+}
+
 # -----------------------------------------------------------------------------
 # Kicked transient
 # -----------------------------------------------------------------------------
@@ -82,7 +238,7 @@ proc ring_noise::kick_times {period} {
     return $times
 }
 
-proc ring_noise::kick_source {times} {
+proc ring_noise::kick_source {times node} {
     variable charge
     variable width
     set peak [expr {$charge / $width}]
@@ -91,15 +247,34 @@ proc ring_noise::kick_source {times} {
         lappend pwl [format %.6e [expr {$time - $width}]] 0 [format %.6e $time] $peak \
             [format %.6e [expr {$time + $width}]] 0
     }
-    return "Ikick 0 xdco.p0 pwl([join $pwl])"
+    return "Ikick 0 $node pwl([join $pwl])"
 }
 
-# Sensitivity curve and bias points of the ring at band and fine; the
-# frequency expected there sizes the step and the kick spacing. This deck
-# holds its codes through 1 kOhm and can run a few % off the band table's
-# frequency, so where the kick phases leave a gap the train is run once
-# more on the ring period that the first one measured.
-proc ring_noise::kicked {name band fine frequency {again 1}} {
+# With the lines held from the start the ring can rest at its balanced DC
+# point until the first kick, so one larger kick on p0 starts it.
+proc ring_noise::start_source {} {
+    variable start
+    variable width
+    set peak [format %.6e [expr {$start / $width}]]
+    set middle [format %.6e [expr {2e-9 + $width}]]
+    set end [format %.6e [expr {2e-9 + 2 * $width}]]
+    return "Istart 0 xdco.p0 pwl(0 0 2e-9 0 $middle $peak $end 0)"
+}
+
+# Sensitivity curve and bias points of the ring at band and fine, from kicks
+# on one node (ring node p0 unless given); the frequency expected there sizes
+# the step and the kick spacing. This deck holds its codes through 1 kOhm and
+# can run a few % off the band table's frequency, so where the kick phases
+# leave a gap the train is run once more on the ring period that the first
+# one measured.
+#
+# The lines are held at their running values (node voltage pairs in lines).
+# A kick moves vbn and the fine lines through the stage devices, and each
+# line then carries the kick to all four stages for several ns, which the
+# fitted phase steps took in as sensitivity of the kicked node
+# (doc/failures/ring-noise-time-scale.md). The lines' own noise is taken by
+# the staircase.
+proc ring_noise::kicked {name band fine frequency lines {node xdco.p0} {again 1}} {
     variable spacing
     variable charge
     variable steps
@@ -108,8 +283,12 @@ proc ring_noise::kicked {name band fine frequency {again 1}} {
     set times [ring_noise::kick_times $period]
     set stop [expr {[lindex $times end] + ($spacing + 1) * $period}]
     set circuit [ring_noise::circuit $band $fine]
-    lappend circuit "" "* Charge kicks on ring node p0" [ring_noise::kick_source $times] \
-        ".option method=trap"
+    lappend circuit "" "* Lines held at their running values"
+    foreach {line voltage} $lines {
+        lappend circuit "Vline_[ring_noise::label $line] $line 0 dc [format %.6f $voltage]"
+    }
+    lappend circuit "" "* Charge kicks on $node" [ring_noise::kick_source $times $node] \
+        [ring_noise::start_source] ".option method=trap"
     set wave [bench::transient $name "ring noise, kicked ring at band $band fine $fine" \
         $circuit [expr {$period / $steps}] $stop [join [ring_noise::vectors]]]
 
@@ -125,7 +304,7 @@ proc ring_noise::kicked {name band fine frequency {again 1}} {
                 && [string is double -strict $measured]} {
             regexp -line {^ring_noise: (.*)$} $result -> why
             puts "ring noise, kicks again on the measured period: $why"
-            return [ring_noise::kicked ${name}_again $band $fine [expr {1.0 / $measured}] 0]
+            return [ring_noise::kicked ${name}_again $band $fine [expr {1.0 / $measured}] $lines $node 0]
         }
         bench::fail "ring sensitivity: $result"
     }
@@ -138,11 +317,12 @@ proc ring_noise::kicked {name band fine frequency {again 1}} {
 
 # Ring nodes held at their voltages of one phase, and the noise currents into
 # them summed through CCVS with the sensitivity of each node as transresistance.
-# The default solver is used, because KLU breaks .noise. An AC current into
-# each tail and bias node then gives the signed transfer to the same sum.
-proc ring_noise::point_deck {name band fine point} {
+# The default solver is used, because KLU breaks .noise. Every device's part
+# is written, and only the switching devices are kept. An AC current into
+# each line and tail node gives the transfer that the kick method would read
+# for it, printed for comparison with the staircase.
+proc ring_noise::point_deck {name band fine point sources} {
     variable nodes
-    variable sources
     set dir [bench::workdir]
     set lines [list "* ring noise, bias point [format %.4f [dict get $point phase]]" \
         {*}[ring_noise::circuit $band $fine high] "" "* Ring nodes held at the bias point"]
@@ -160,7 +340,8 @@ proc ring_noise::point_deck {name band fine point} {
 
     lappend lines "" "* Signed transfers"
     set controls {}
-    foreach source $sources {
+    set targets [concat [dict get $sources lines] [dict get $sources tails]]
+    foreach source $targets {
         set label [ring_noise::label $source]
         lappend lines "Iinject_$label 0 $source dc 0 ac 0"
         lappend controls "alter @iinject_$label\[acmag\] = 1" "ac lin 1 1k 1k" \
@@ -168,13 +349,13 @@ proc ring_noise::point_deck {name band fine point} {
             "alter @iinject_$label\[acmag\] = 0"
     }
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "noise v(sum$index) Vhold_[lindex $nodes 0] dec 5 1k 1g" \
-        "setplot noise1" "wrdata $dir/$name.txt onoise_spectrum" \
+        "noise v(sum$index) Vhold_[lindex $nodes 0] dec 5 1k 1g 1" \
+        "setplot noise1" "wrdata $dir/$name.txt all" \
         "alter @vhold_[lindex $nodes 0]\[acmag\] = 0" {*}$controls ".endc" ".end"
     set log [bench::ngspice [bench::write $dir/$name.cir [join $lines \n]\n]]
 
     set rows {}
-    foreach source $sources {
+    foreach source $targets {
         set label [ring_noise::label $source]
         if {![regexp -line "^transfer_$label = (\\S+)\\s*$" $log -> value]
                 || ![string is double -strict $value]} {
@@ -186,37 +367,66 @@ proc ring_noise::point_deck {name band fine point} {
     return $dir/$name.txt
 }
 
-# Short name of a source node: vbn, vfine, tail0, latch3
+# Short name of a source node: vbn, vfine, tail0, latch3 (as node_label of
+# model/ring_noise.py)
 proc ring_noise::label {source} {
-    if {[regexp {xstage(\d+)\.(\w+)$} $source -> stage part]} { return $part$stage }
-    return [lindex [split $source .] end]
+    set parts [split $source .]
+    if {[llength $parts] == 3} { return [lindex $parts 2][regsub -all {[^0-9]} [lindex $parts 1] ""] }
+    return [lindex $parts end]
 }
 
-# Frequency noise of the ring at band and fine as a dict: frequency_hz,
-# white_hz2_per_hz, flicker_hz3 (signs of the tail and bias paths kept),
-# flicker_bound_hz3 (coherent bound), flicker_explained and
-# phase_noise_1mhz_dbc. These are estimates from simulated device noise,
-# because ngspice devices are silent in transient.
-proc ring_noise::measure {name band fine frequency} {
-    lassign [ring_noise::kicked ${name}_kicks $band $fine $frequency] isf log
+# Frequency noise of the ring at band and fine as a dict: frequency_hz, and
+# for every source group (switching, tails, mirrors, bias) its white and
+# flicker terms as GROUP_white and GROUP_flicker, with the figures of the
+# measurement as printed. With known set, the known resistor's noise is also
+# taken by kicks on its node, and noise_method_db compares the two methods.
+# These are estimates from simulated device noise, because ngspice devices
+# are silent in transient.
+proc ring_noise::measure {name band fine frequency {known 0}} {
+    set sources [ring_noise::sources]
+    lassign [ring_noise::stepped ${name}_steps $band $fine $frequency $sources] steps stepped
+    set staircase [ring_noise::json $steps]
+    set transfers [dict get $staircase sources]
+    set lines [ring_noise::slow_deck ${name}_lines $band $fine lines $sources $transfers]
+    set tails [ring_noise::slow_deck ${name}_tails $band $fine tails $sources $transfers]
+
+    set held [dict get $staircase lines]
+    lassign [ring_noise::kicked ${name}_kicks $band $fine $frequency $held] isf log
     set data [ring_noise::json $isf]
     set spectra {}
     set index 0
     foreach point [dict get $data points] {
-        lappend spectra [ring_noise::point_deck ${name}_point$index $band $fine $point]
+        lappend spectra [ring_noise::point_deck ${name}_point$index $band $fine $point $sources]
         incr index
     }
+    set check {}
+    if {$known} {
+        set node [lindex [dict get $sources tails] 0]
+        lassign [ring_noise::kicked ${name}_known $band $fine $frequency $held $node] known_isf
+        set check [list --steps $steps --known $known_isf]
+    }
+
     set script [bench::path model/ring_noise.py]
-    if {[catch {exec python3 $script combine $isf {*}$spectra 2>@1} result]} {
+    if {[catch {exec python3 $script groups $isf {*}$spectra {*}$check --lines $lines \
+            --tails $tails --netlists {*}[ring_noise::netlists] \
+            --nodes [join $ring_noise::nodes ,] 2>@1} result]} {
         bench::fail "ring noise: $result"
     }
     set values {}
-    foreach line [split "$log\n$result" \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} { dict set values $key $value }
+    foreach line [split "$stepped\n$log\n$result" \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set values [string map {ring_ ""} $key] $value
+        }
     }
-    foreach key {frequency_hz white_hz2_per_hz flicker_hz3 phase_noise_1mhz_dbc} {
-        if {![dict exists $values $key]} { bench::fail "ring noise gave no $key" }
+    set figures $values
+    set keys [expr {$known ? {frequency_hz noise_method_db} : {frequency_hz}}]
+    foreach group $ring_noise::groups { lappend keys ${group}_white ${group}_flicker }
+    foreach key $keys {
+        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+            bench::fail "ring noise gave no $key"
+        }
     }
+    dict set values figures $figures
     return $values
 }
 
