@@ -8,22 +8,22 @@
 + vbn vbd vfine vlatch fine_sum fine_dump VSS
 
 * Ring nodes: the stage's output, the next stage's input, the bank and three
-* tap buffers as extracted (make layout), and 84 um of routes between them
+* tap buffers as extracted (make layout), and 86 um of routes between them
 * in the floorplan sketch, doc/layout.md sections 4 and 5
-Cwire_p0         p0         VSS 17.4f   $ cells 9.0 fF, routes 8.4 fF
-Cwire_p1         p1         VSS 17.4f   $ cells 9.0 fF, routes 8.4 fF
-Cwire_p2         p2         VSS 17.4f   $ cells 9.0 fF, routes 8.4 fF
-Cwire_p3         p3         VSS 17.4f   $ cells 9.0 fF, routes 8.4 fF
-Cwire_n0         n0         VSS 17.5f   $ cells 9.1 fF, routes 8.4 fF
-Cwire_n1         n1         VSS 17.5f   $ cells 9.1 fF, routes 8.4 fF
-Cwire_n2         n2         VSS 17.5f   $ cells 9.1 fF, routes 8.4 fF
-Cwire_n3         n3         VSS 17.5f   $ cells 9.1 fF, routes 8.4 fF
+Cwire_p0         p0         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
+Cwire_p1         p1         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
+Cwire_p2         p2         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
+Cwire_p3         p3         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
+Cwire_n0         n0         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
+Cwire_n1         n1         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
+Cwire_n2         n2         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
+Cwire_n3         n3         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
 
 * Coupling within each pair, mostly the cross-coupled latch of its stage
-Cpair_0          p0         n0  0.8f    $ cml_stage 0.69 fF, next stage 0.02 fF, taps 0.09 fF
-Cpair_1          p1         n1  0.8f    $ cml_stage 0.69 fF, next stage 0.02 fF, taps 0.09 fF
-Cpair_2          p2         n2  0.8f    $ cml_stage 0.69 fF, next stage 0.02 fF, taps 0.09 fF
-Cpair_3          p3         n3  0.8f    $ cml_stage 0.69 fF, next stage 0.02 fF, taps 0.09 fF
+Cpair_0          p0         n0  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
+Cpair_1          p1         n1  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
+Cpair_2          p2         n2  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
+Cpair_3          p3         n3  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
 
 * Tap and clock outputs: the tap buffer's own wiring and 10 um to the
 * samplers' edge of the core

@@ -11,10 +11,9 @@ oscillator, spice/wires_dco.spice, takes its ring and tap values from these
 extractions and from the routing estimate of section 5. The DAC array, the
 mirrors, bias_gen and the assembly of dco_core are not drawn.
 
-Every figure below comes from `make layout` on commit 634d7d9, with the
-schematics of main's commit 803a83a (ring and band bank resized with room
-for layout). It gave the same figures on commit 2762045, after the last
-merge of main.
+Every figure below comes from `make layout` on commit ada664e, with the
+band bank of main's commit 803a83a and the cml_stage of 73f57de (load
+1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units).
 
 ## 1. Cells
 
@@ -23,7 +22,7 @@ a ring node or a tap.
 
 | Cell | Size (um) | Devices as drawn | Ring and tap ports |
 |---|---|---|---|
-| cml_stage | 17.3 x 20.1 | M1 to M4 one finger each, M5 11 and M7 1 fingers of W 2 L 1 in one row, M6 6 and M8 1 in another, R1 and R2 res_xhigh_po_0p69 | inp, inn, outp, outn |
+| cml_stage | 21.2 x 20.9 | M1 to M4 one finger each, M5 14 and M7 1 fingers of W 2 L 1 in one row, M6 8 and M8 1 in another, R1 and R2 res_xhigh_po_0p69 | inp, inn, outp, outn |
 | band_cell | 27.0 x 38.0 | 63 MIM units of 1 x 1 um, six PMOS switches (b4n two fingers, b5n four), six grounding NMOS | node |
 | tap_buffer | 7.6 x 12.8 | M1, M2 one finger each, M3 five fingers, R1 and R2 res_xhigh_po_0p35 | inp, inn (ring), outp, outn (taps) |
 | dac_cell | 3.0 pitch, 10.5 high | M1 upright, steering pair M2 and M3, inverter M4 and M5 | none |
@@ -98,7 +97,7 @@ after parallel devices are merged.
 |---|---|---|---|
 | tap_buffer | 0 | match | 7 MOSFET fingers and 2 resistors to 3 MOSFETs and 2 resistors |
 | dac_cell | 0 | match | 5 to 5 |
-| cml_stage | 0 | match | 23 MOSFET fingers and 2 resistors to 8 MOSFETs and 2 resistors |
+| cml_stage | 0 | match | 28 MOSFET fingers and 2 resistors to 8 MOSFETs and 2 resistors |
 | band_cell | 0 | match | 63 MIM units, 10 PMOS fingers and 6 NMOS to 6, 6 and 6 |
 | dac_cell_row | 0 | not compared | four abutted units extract as five devices with M = 4 |
 
@@ -116,16 +115,16 @@ other node of the same pair.
 
 | Cell | Port | Wiring (fF) | To the partner (fF) | Largest parts |
 |---|---|---|---|---|
-| cml_stage | outp | 3.09 | 0.69 | VSS 0.98 (load heads, cross-coupling tracks), tail 0.68 and latch 0.49 (drain to source contacts of M2 and M3) |
-| cml_stage | outn | 3.14 | 0.69 | as outp |
-| cml_stage | inp, inn | 0.47 | 0.02 | tail 0.13, outn 0.13, VSS 0.12 |
+| cml_stage | outp | 3.40 | 0.71 | VSS 1.03 (load heads, cross-coupling tracks), tail 0.81 and latch 0.57 (drain to source contacts of M2 and M3) |
+| cml_stage | outn | 3.45 | 0.71 | as outp |
+| cml_stage | inp, inn | 0.52 | 0.02 | tail 0.16, outn 0.15, VSS 0.12 |
 | band_cell | node | 4.87 (+0.2 junction) | | top plates 3.29 (drain to source contacts of the switches, about 0.2 fF per um of width), VDD 0.64 (n-well under the strap), gates 0.79 |
 | tap_buffer | inp, inn | 0.39 | 0.03 | VSS 0.17, vbn 0.07, outn 0.07 |
 | tap_buffer | outp, outn | 1.35 | 0.17 | VSS 0.66 (load heads), tail 0.43 |
 
 One ring node carries the output of its stage, the input of the next
-stage, its bank and three tap buffers, so the cells put 9.8 fF on a p node
-and 9.9 fF on an n node, 0.8 fF of it to the partner. The largest single
+stage, its bank and three tap buffers, so the cells put 10.2 fF on each
+ring node, 0.8 fF of it to the partner. The largest single
 part is the coupling between the source and drain contacts of the bank's
 switches, which grows with their 16.7 um of total width whether a bit is
 on or off. Shorter contacts on the top-plate side would lower it at the
@@ -160,7 +159,7 @@ their switch rows facing it.
  | band p0  | band n0  | band p1  | band n1  |   27 x 38 um each
  +------+---+-----+----+----+-----+---+------+
  | taps 0   | stage 0  | stage 1  |   taps 1 |   taps 22.8 x 12.8 um
- | taps 3   | stage 3  | stage 2  |   taps 2 |   stages 17.3 x 20.1 um
+ | taps 3   | stage 3  | stage 2  |   taps 2 |   stages 21.2 x 20.9 um
  +------+---+-----+----+----+-----+---+------+
  | band p3  | band n3  | band p2  | band n2  |
  +----------+----------+----------+----------+
@@ -176,11 +175,11 @@ lower metal, the figure used here.
 
 | Route | Length (um) | Capacitance (fF) |
 |---|---|---|
-| stage output to the next stage's input, every hop made as long as the vertical ones | 20 | 2.0 |
+| stage output to the next stage's input, every hop made as long as the longest | 22 | 2.2 |
 | stage output along its three tap buffers | 30 | 3.0 |
 | stage output to the strap of its bank | 30 | 3.0 |
 | seven via stacks from metal1 to metal3, 0.5 um each | 3.5 | 0.35 |
-| ring node in all | 83.5 | 8.4 |
+| ring node in all | 85.5 | 8.6 |
 | tap buffer output to the samplers' edge of the core, with one via stack | 10.5 | 1.05 |
 
 The routing alone is about as large as the cells' own wiring. The bank
@@ -194,9 +193,9 @@ in a comment.
 
 | Net | Value | Made of |
 |---|---|---|
-| p0 to p3 to VSS | 17.4 fF | cells 9.8 fF less 0.8 fF to the partner, routes 8.4 fF |
-| n0 to n3 to VSS | 17.5 fF | cells 9.9 fF less 0.8 fF to the partner, routes 8.4 fF |
-| each pair, p to n | 0.8 fF | cml_stage 0.69 fF, next stage 0.02 fF, three taps 0.09 fF |
+| p0 to p3 to VSS | 17.9 fF | cells 10.16 fF less 0.82 fF to the partner, routes 8.55 fF |
+| n0 to n3 to VSS | 17.9 fF | cells 10.21 fF less 0.82 fF to the partner, routes 8.55 fF |
+| each pair, p to n | 0.8 fF | cml_stage 0.71 fF, next stage 0.02 fF, three taps 0.09 fF |
 | tap0 to tap7, cka_p to ckb_n | 2.4 fF | tap_buffer 1.35 fF, route 1.05 fF |
 | dummy outputs | 1.35 fF | tap_buffer |
 | vbn, vbd, vfine, vlatch, fine_sum, fine_dump | 5 fF | estimates, array and mirrors not drawn |
@@ -204,7 +203,10 @@ in a comment.
 These replace 4 fF a ring node and 3 fF a tap. The results of README
 section 2 were made with the earlier values.
 
-The dco bench was run with the new values at every corner
+The first drawing of cml_stage (load 2.1 kOhm, pairs W 5, latches W 2.5,
+tails of 11 and 6 units, main's 803a83a) put 3.09 and 3.14 fF on outp and
+outn and 0.47 fF on each input, which made 17.4 and 17.5 fF a ring node.
+The dco bench was run with those values at every corner
 (`signoff sim signoff/vintap.toml dco --corner CORNER` on commit 634d7d9
 for ss_hot and 9a79f10 for ff_cold and tt, which hold the same circuit
 and wire loads, about 7 minutes a corner). The table below gives its
