@@ -7,8 +7,9 @@ source [file join [file dirname [info script]] oscillator.tcl]
 set vdd           [bench::vdd]
 set dir           [bench::workdir]
 
-# Run timing
-set start_time    20e-9
+# Run timing. The first point waits for the bias, which settles 24 ns after
+# the enable at ss_hot with the tails of the faster ring.
+set start_time    32e-9
 set settle        3e-9
 set tail          1e-9
 set cycles        3
