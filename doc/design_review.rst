@@ -429,3 +429,88 @@ open with their attempts recorded until the specification stands.
        before lock rises.
      - Project row loop_settle_error (at least one UI) at every corner.
 
+
+6. Review before the DCO is drawn
+=================================
+
+The loop rows had figures in CI at every corner and the band bank held every
+off unit when the plan was reviewed again, from a whole CI run, direct
+measurements of the ring's transfer from its tail bias, the dco bench with
+added node loads, the stock OpenROAD flow on the logic, and a CI run pinned
+to two cores. Seven faults were shown. R5-3 was a proposal that was withdrawn
+before any design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The ring noise of the bias lines and tail sources was read by charge
+       kicks: 4.73e12 Hz/A for vbn against 1.26e12 Hz/A from a direct step
+       in a running ring, so its flicker term was about 14 times too large.
+     - The jitter row is judged on a wrong figure.
+     - Slow sources by a direct transfer and .noise with the real load, the
+       kicks for the switching devices alone.
+     - bench/ring_noise.tcl takes the bias lines, tails and mirrors by a
+       staircase of small steps in a running ring and .noise at its DC
+       point, the switching devices by kicks with the lines held. Project
+       row noise_method_db: a kit resistor on a latch tail read by both
+       methods within 2 dB. The model bench prints the jitter with each
+       group's part at every corner (doc/failures/ring-noise-time-scale.md).
+       Pending: ``vintap:spec:jitter``.
+   * - R5-2
+     - The ring had no room for its wiring: about 4.5 fF of layout a node
+       took band 0 below 880 MHz at ss_hot, and the first drawn band_cell
+       put 42.1 fF on its node.
+     - range_high at ss_hot on the drawn DCO.
+     - Leaf cells drawn and extracted first, wire loads taken from them;
+       every band bit switched at the top plate with its unit grounded while
+       off; the ring made faster at the same swing.
+     - ``make layout`` (cml_stage, band_cell, tap_buffer and dac_cell clean
+       in Magic's full DRC and matched by netgen LVS), spice/wires_dco.spice
+       from their extraction and a floorplan (doc/layout.md), and the dco
+       bench rows at every corner (doc/failures/dco-top-plate-switches.md).
+       Pending: ``dco_layout`` for the DAC array, mirrors and assembly.
+   * - R5-3
+     - A tail-current range as the top band bit moves the frequency only
+       0.13% per percent of current.
+     - Band order or power.
+     - Withdrawn. No such range is built.
+     - None needed.
+   * - R5-4
+     - A low-pass on the tail bias holds any load step for microseconds,
+       while band trials count 50 to 130 ns after their code change.
+     - Band search, relock and lock over temperature once the bias is
+       filtered.
+     - The filter bypassed through BIAS, BAND and GAIN and closed before
+       ACQUIRE, and no switched load on a filtered line.
+     - BIAS_FILTER_COVER
+   * - R5-5
+     - 127 DAC units drawn apart extract as 635 MOSFETs and would double the
+       loop deck.
+     - The loop rows lose their CI figures.
+     - The units of a bit share drains and steering pair.
+     - dac_cell is drawn so that abutted units share their diffusions, and
+       four abutted units extract as one device group of M = 4
+       (``make layout``, dac_cell_row). Pending: ``dco_layout`` for the
+       array itself and the CPU time of the loop on its extraction.
+   * - R5-6
+     - The stock flow misses setup at ss_100C_1v60 by 0.420 ns, and the
+       routed logic draws 4.49 mW against 4 mW.
+     - flow_setup_slack and the logic power budget.
+     - Capture at the ports without logic before the flops, a faster
+       hand-over sum, more clock gating, no stock adder map.
+     - Pending: ``flow`` and ``review_logic_power``.
+   * - R5-7
+     - A whole CI run pinned to two cores took 115 of its 120 minutes.
+     - CI passes its limit on a 2-core machine.
+     - Every change keeps the run within 200 CPU-minutes on eight cores,
+       new benches paid by cuts.
+     - CPU time of the CI run and of each bench in README section 2; the
+       buffer bench places its band from one probe run. Pending:
+       ``ci_time``.
