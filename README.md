@@ -52,7 +52,7 @@ with the kit's junction-area formulas and estimated wire loads, no layout
 yet). These runs had 4 fF of wiring on each ring node and 3 fF on each tap.
 spice/wires_dco.spice now holds 17.9 fF and 2.4 fF, taken from the drawn
 leaf cells and a routing estimate (doc/layout.md). Of the benches only the
-dco bench at ss_hot has been run with them (doc/layout.md section 6).
+dco bench has been run with them (doc/layout.md section 6).
 Unless a row says otherwise, the run is the bench of
 signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
 through .ci/run in a fresh clone of commit 67c3254 (started 21:09 on

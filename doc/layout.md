@@ -230,14 +230,13 @@ The ring was then resized on main (doc/failures/dco-top-plate-switches.md)
 and cml_stage redrawn, which gives the 17.9 fF of the table above. With
 them the dco bench at ss_hot (`signoff sim` on commit d88e7e4, about 7
 minutes) put band 0 at fine 127 at 960.9 MHz and band 63 at fine 0 at
-182.61 MHz, so range_high_margin is met there. It counted one band order
-error, so band_monotonic is missed and overlap_pct was not printed. Band 56
-at fine 0 read 210.93 MHz, above band 55 (205.38 MHz) and 11.6 MHz above
-band 57, while its value at fine 127 lies in order. Band 56 opens the last
-run of eight bands, and every band that opens a run (0, 8, 16 and on)
-shows a fine range 5 to 10% narrower than the band after it, so the first
-point of a run looks unsettled rather than the bank out of order. This has
-not been examined further, and tt and ff_cold were not run with 17.9 fF.
+182.61 MHz, so range_high_margin is met there, but it counted one band
+order error at band 56, the first band of a run. The bench then took the
+first point of a run after the bias had settled
+(doc/failures/bench-dco-first-point.md), and on commit 87eaa78 it met every
+row at every corner with 17.9 fF: band 0 at fine 127 ran at 960.57 MHz at
+ss_hot, 1125.7 MHz at tt and 1322.5 MHz at ff_cold, with no band order
+error (doc/failures/dco-top-plate-switches.md section 3).
 
 ## 7. Traps of the kit's procedures
 
