@@ -86,7 +86,10 @@ if {$mode eq "model"} {
         [expr {[bench::corner] eq "tt"}]]
 } else {
     set noise [dict create frequency_hz [dict get $table $near 64]]
-    foreach group $ring_noise::groups { dict set noise ${group}_white 0 ${group}_flicker 0 }
+    foreach group $ring_noise::groups {
+        dict set noise ${group}_white 0
+        dict set noise ${group}_flicker 0
+    }
 }
 
 # The code reaches the drivers one clock-to-output after the FREF edge
