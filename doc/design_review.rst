@@ -489,7 +489,12 @@ before any design.
        filtered.
      - The filter bypassed through BIAS, BAND and GAIN and closed before
        ACQUIRE, and no switched load on a filtered line.
-     - BIAS_FILTER_COVER
+     - Pending: ``bias_filter``. xschem/bias_filter.sch holds the low-pass
+       with its bypass, not yet wired: closed in the loop, the offset that
+       its bypass leaves as it opens moved gear_shift past one step, which
+       the model judges at three code fractions only
+       (doc/failures/model-gear-shift-fraction.md, pending
+       ``gear_shift_fraction``).
    * - R5-5
      - 127 DAC units drawn apart extract as 635 MOSFETs and would double the
        loop deck.

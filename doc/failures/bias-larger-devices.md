@@ -1,0 +1,42 @@
+# Bias: larger reference devices slow the start
+
+## 1. Failure
+
+bias_gen was to be quieted by giving its flicker devices more area. Most of
+the flicker on vbn comes from the beta multiplier's core, not from the vbn
+diode. Noise analysis of bias_gen with dco_core as its load (tt, band 5,
+fine 64, ring at its DC point) puts 1.27 uV/rtHz of the 1.67 uV/rtHz at
+1 kHz on the core diode M1 (W 2, L 1), 0.71 on the PMOS diode M4, 0.60 on M2,
+0.45 on M3, 0.32 on the vbn diode M6 and 0.11 on its mirror M5.
+
+Each variant below was run in a development testbench outside the project's
+benches, on the schematic at tt: bias_gen with dco_core at band 0 and fine
+127, the supply ramped in 2 ns, the enable at 5 ns and no bias filter. The
+start is the time from the enable until vbn stays within 1% of its final
+value, and the noise is that of vbn at 1 kHz and 1 MHz from the same noise
+analysis. The model's block stage allows 30 ns from the enable to its first
+window, and ss_hot started 4 ns later than tt before any change.
+
+| Core M1, M2 (W / L) | PMOS mirrors (W / L) | Start (ns) | vbn at 1 kHz (uV/rtHz) | vbn at 1 MHz (nV/rtHz) |
+|---|---|---|---|---|
+| 2 / 1 | 8 / 0.5 | 19.4 | 1.67 | 103 |
+| 2.8 / 1.4 | 8 / 0.5 | 22.3 | 1.42 | 92 |
+| 4 / 2 | 8 / 0.5 | 27.4 | 1.23 | 85 |
+| 2.8 / 1.4 | 16 / 0.5 | 27.5 | 1.35 | 93 |
+| 2.8 / 1.4 | 11.2 / 0.7 | 32.4 | 1.35 | 92 |
+| 4 / 2 | 16 / 0.5 | 32.3 | 1.13 | 86 |
+| 4 / 2 | 11.2 / 0.7 | 37.1 | 1.13 | 85 |
+| 2 / 1 | 16 / 1 | 42.1 | 1.58 | 104 |
+| 4 / 2 | 16 / 1 | 46.1 | not measured | not measured |
+
+## 2. Cause
+
+The start-up device pulls the mirror gate far down, the core overshoots, and
+the multiplier then settles on its own slow loop, whose time constant grows
+with the gate and drain capacitance of the core and the mirrors. Longer PMOS
+mirrors cost the most, because four of them share the gate node, so a
+quarter of the noise power costs more than the start budget allows.
+
+## 3. Status
+
+On a trial that was not kept, the core pair alone was enlarged to W 2.8 and L 1.4 (twice the area at the same W/L, 1.5 dB less noise), with the vbn and vbd diodes left at W 2 and L 1 to match the tail and DAC devices that mirror them. The filter's MOS capacitors, on the line through the bypass at start-up, then damped the overshoot enough to keep the bias start within the model's budget. Without the filter that enlargement costs start time that the budget does not have, so bias_gen stays as it was until the filter is wired (signoff/pending, bias_filter). The filter cell is xschem/bias_filter.sch.
