@@ -190,7 +190,10 @@ proc schedule {points} {
         lappend windows [list $begin $end]
         set time [ceiling [expr {$end + $period}]]
     }
-    return [list $codes $starts $windows $time]
+
+    # The span of the last window needs a crossing after it, and the period
+    # estimate runs up to a few percent short, so the run holds one more
+    return [list $codes $starts $windows [ceiling [expr {$time + $period}]]]
 }
 
 # -----------------------------------------------------------------------------

@@ -20,9 +20,9 @@ set stop     [expr {$start + ($minimum + 4) / 800e6}]
 # dco bench's table), from band search run on that table at N = 4 to 8.
 # COUNTER_TRIAL="band fine hertz" runs another code in its place.
 set trials {
-    tt      {32 64 345e6}
-    ss_hot  {32 64 257e6}
-    ff_cold {48 64 368e6}
+    tt      {48 64 313e6}
+    ss_hot  {32 64 337e6}
+    ff_cold {56 64 376e6}
 }
 if {[info exists ::env(COUNTER_TRIAL)]} {
     set trial $::env(COUNTER_TRIAL)

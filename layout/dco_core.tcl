@@ -82,24 +82,19 @@ proc via12 {x y} {
     via2 $x $y
 }
 
-# Substrate tap strip with its metal1 rail, 0.41 high from y. Local
+# Tap strip with its metal1 rail, 0.41 high from y, of p diffusion to the
+# substrate or of n diffusion to a well that the caller draws. Local
 # interconnect and metal1 run to both ends, so abutted strips join.
-proc ptap {x0 x1 y} {
-    rect psd  $x0 $y $x1 [expr {$y + 0.41}]
-    rect psc  [expr {$x0 + 0.12}] [expr {$y + 0.12}] [expr {$x1 - 0.12}] [expr {$y + 0.29}]
-    rect li   $x0 [expr {$y + 0.12}] $x1 [expr {$y + 0.29}]
-    rect mcon [expr {$x0 + 0.20}] [expr {$y + 0.12}] [expr {$x1 - 0.20}] [expr {$y + 0.29}]
-    rect m1   $x0 [expr {$y + 0.06}] $x1 [expr {$y + 0.35}]
+proc tap {diffusion contact x0 x1 y} {
+    rect $diffusion $x0 $y $x1 [expr {$y + 0.41}]
+    rect $contact   [expr {$x0 + 0.12}] [expr {$y + 0.12}] [expr {$x1 - 0.12}] [expr {$y + 0.29}]
+    rect li         $x0 [expr {$y + 0.12}] $x1 [expr {$y + 0.29}]
+    rect mcon       [expr {$x0 + 0.20}] [expr {$y + 0.12}] [expr {$x1 - 0.20}] [expr {$y + 0.29}]
+    rect m1         $x0 [expr {$y + 0.06}] $x1 [expr {$y + 0.35}]
 }
 
-# N-well tap strip, the well itself drawn by the caller
-proc ntap {x0 x1 y} {
-    rect nsd  $x0 $y $x1 [expr {$y + 0.41}]
-    rect nsc  [expr {$x0 + 0.12}] [expr {$y + 0.12}] [expr {$x1 - 0.12}] [expr {$y + 0.29}]
-    rect li   $x0 [expr {$y + 0.12}] $x1 [expr {$y + 0.29}]
-    rect mcon [expr {$x0 + 0.20}] [expr {$y + 0.12}] [expr {$x1 - 0.20}] [expr {$y + 0.29}]
-    rect m1   $x0 [expr {$y + 0.06}] $x1 [expr {$y + 0.35}]
-}
+proc ptap {x0 x1 y} { tap psd psc $x0 $x1 $y }
+proc ntap {x0 x1 y} { tap nsd nsc $x0 $x1 $y }
 
 # Port label on metal already drawn
 proc pin {name layer x0 y0 x1 y1} {

@@ -65,8 +65,10 @@ package vintap_pkg;
   localparam int GAIN_CYCLES        = 24;
   localparam int GAIN_FINE_LOW      = 32;
   localparam int GAIN_FINE_HIGH     = 96;
+  // gain counts of the DCO run 32 to 82 over the corners and words, so a
+  // gain past twice the largest is a fault, not a corner
   localparam int GAIN_COUNT_MIN     = 24;
-  localparam int GAIN_COUNT_MAX     = 240;
+  localparam int GAIN_COUNT_MAX     = 160;
   localparam int DIVIDE_CYCLES      = 16;
 
   // windows and limits in 1/16 UI

@@ -88,9 +88,10 @@ xdummy3b    p3 n3 dummy3b_p dummy3b_n vbn VDD VSS tap_buffer
 
 * Each unit steers its current to fine_sum (input pairs) or fine_dump
 * (latches), so a higher code moves tail current from the latches to the
-* input pairs and the total stays fixed. Both sides are mirrored 14:3 into
-* each stage tail. The keep-alive sources hold both mirrors on at the code
-* ends, so that they settle as fast at the ends as in the middle.
+* input pairs and the total stays fixed. Both sides are mirrored 6:1 into
+* each stage tail, which sets the fine LSB near 0.6 MHz at 800 MHz. The
+* keep-alive sources hold both mirrors on at the code ends, so that they
+* settle as fast at the ends as in the middle.
 
 xdac0  f0 fine_sum fine_dump vbd VDD VSS dac_cell m=1
 xdac1  f1 fine_sum fine_dump vbd VDD VSS dac_cell m=2
@@ -107,7 +108,7 @@ xkeep_dump    fine_dump vbd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * Mirrors to the input-pair tails
-xsum_diode    fine_sum fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=7
+xsum_diode    fine_sum fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=9
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
 xsum_mirror   vfine fine_sum VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=3
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
@@ -115,7 +116,7 @@ xfine_diode   vfine vfine VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * Mirrors to the latch tails
-xdump_diode   fine_dump fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=7
+xdump_diode   fine_dump fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=9
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833
 xdump_mirror  vlatch fine_dump VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=6 nf=1 m=3
 + ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833

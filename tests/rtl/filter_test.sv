@@ -291,7 +291,7 @@ module filter_test;
 
     run_equations(77, 64, 8, "gain 77, N = 8");
     run_equations(30, 40, 4, "gain 30, N = 4");
-    run_equations(200, 100, 6, "gain 200, N = 6");
+    run_equations(GAIN_COUNT_MAX, 100, 6, $sformatf("gain %0d, N = 6", GAIN_COUNT_MAX));
 
     report("filter_test");
     $finish;
