@@ -491,10 +491,12 @@ before any design.
        ACQUIRE, and no switched load on a filtered line.
      - Pending: ``bias_filter``. xschem/bias_filter.sch holds the low-pass
        with its bypass, not yet wired: closed in the loop, the offset that
-       its bypass leaves as it opens moved gear_shift past one step, which
-       the model judges at three code fractions only
+       its bypass leaves as it opens moved gear_shift past one step. The
+       model now judges the shift at 20 code fractions, where it reaches
+       0.99 steps at ff_cold without the filter, and a sigma-delta on the
+       fine fraction, in the model only, brings it to 0.35
        (doc/failures/model-gear-shift-fraction.md, pending
-       ``gear_shift_fraction``).
+       ``gear_shift_fraction`` and ``fine_sigma_delta``).
    * - R5-5
      - 127 DAC units drawn apart extract as 635 MOSFETs and would double the
        loop deck.

@@ -9,7 +9,14 @@ integrator D = INTEGRATOR_DELAY cycles behind its sample:
     phi_E[k] = R_R[k] - R_V[k] + 1                  (1/16 UI)
     y[k]     = L + A p[k] + I[k-D]
     I[k]     = I[k-1] + R p[k]
-    fine[k]  = clamp(round(y[k]), 0, 127)
+    fine[k]  = clamp(floor(y[k]) + c[k], 0, 127)
+    c[k]     = carry of S[k-1] + f[k-1] out of DITHER_BITS
+    S[k]     = (S[k-1] + f[k-1]) mod 2^DITHER_BITS
+
+f[k] is the fraction of y[k] in DITHER_BITS bits, so c is a first-order
+sigma-delta on the fraction and the mean code is y. S and f start at zero
+when the filter loads. The RTL has no DITHER_BITS, and c is then zero; a
+package copy that sets it runs the model with the sigma-delta.
 
 fine[k] reaches the ring 1.5 reference periods after edge k plus the
 drivers' delay. Polynomials are ascending in x = z^-1.
@@ -170,6 +177,14 @@ def bandwidth_and_peaking(magnitude, fref, low=1e-4, points=801):
 # Logic
 # -----------------------------------------------------------------------------
 
+def dithered(y, point, bits, residue, fraction):
+    """Code of y (point fractional bits) plus the sigma-delta carry of the
+    previous fraction; returns code, residue and this cycle's fraction."""
+    total = residue + fraction
+    mask = (1 << bits) - 1
+    return (y >> point) + (total >> bits), total & mask, (y >> (point - bits)) & mask
+
+
 def wrapped(value):
     """9-bit phase word as a signed number."""
     value %= PHASE_MODULO
@@ -257,6 +272,8 @@ class Logic:
         self.fine = int(fine)
         self.delay = self.constants.get("INTEGRATOR_DELAY", 1)
         self.history = [self.fine * self.one + self.one // 2] * self.delay
+        self.residue = 0
+        self.fraction = 0
         self.loop_cycle = 0
         self.shift_at = None
         self.gear = gear
@@ -467,7 +484,10 @@ class Logic:
         if clean:
             y = (self.history[-self.delay] >> shift_bits) + alpha * p
             if self.rounding:
-                self.fine = max(0, min(FINE_CODES - 1, y >> (c["COEFF_FRAC"] - shift_bits)))
+                code, self.residue, self.fraction = dithered(
+                    y, c["COEFF_FRAC"] - shift_bits, c.get("DITHER_BITS", 0),
+                    self.residue, self.fraction)
+                self.fine = max(0, min(FINE_CODES - 1, code))
             else:
                 code = y / 2 ** (c["COEFF_FRAC"] - shift_bits) - 0.5
                 self.fine = max(0.0, min(FINE_CODES - 1.0, code))

@@ -31,7 +31,7 @@ SETTLE_CYCLES = 300
 WINDOW_CYCLES = 600
 AMPLITUDES    = (2, 4)     # reference modulation in sampler steps
 SMALL_SIGNAL  = 0.5
-POSITIONS     = 20         # needed fine code fractions for jitter
+POSITIONS     = 20         # needed fine code fractions
 JITTER_CYCLES = 1 << 15
 JITTER_WORD   = 8
 SEED          = 1
@@ -381,9 +381,9 @@ def figures(corner, constants, jitter_run=True):
             figure(f"peaking_{gear}_db", peaking, 2)
             figure(f"bw_{gear}_small_signal_mhz", small / 1e6)
 
-    # gear shift over three code fractions
-    worst = max(gear_shift_steps(corner, constants, points[word], word, fraction)
-                for word in points for fraction in (0.1, 0.5, 0.9))
+    # gear shift over the code fraction
+    worst = max(gear_shift_steps(corner, constants, points[word], word, (position + 0.5) / POSITIONS)
+                for word in points for position in range(POSITIONS))
     figure("gear_shift_steps", worst, 2)
 
     # tracking bandwidth before normalisation over every band that reaches

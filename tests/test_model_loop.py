@@ -231,3 +231,22 @@ def test_step_response_at_the_lock_code(tmp_path):
     assert 13 <= whole_at_0[10] <= 18
     assert np.max(np.abs(whole_at_4)) <= 2
     assert 22 <= half_at_0[10] <= 26 and 22 <= half_at_4[10] <= 26
+
+
+def test_sigma_delta_carries_the_fraction_a_cycle_late():
+    y = (60 << 8) + (5 << 4) + 3             # code 60, fraction 5/16 and a bit
+    residue = fraction = 0
+    codes = []
+    for _ in range(33):
+        code, residue, fraction = loop.dithered(y, 8, 4, residue, fraction)
+        codes.append(code)
+    assert codes[0] == 60
+    assert set(codes) == {60, 61}
+    assert sum(codes[1:]) - 60 * 32 == 10
+
+
+def test_sigma_delta_off_truncates():
+    y = (60 << 8) + 255
+    assert loop.dithered(y, 8, 0, 0, 0) == (60, 0, 0)
+    code, residue, fraction = loop.dithered(y, 8, 4, 15, 15)
+    assert (code, residue, fraction) == (61, 14, 15)
