@@ -47,39 +47,37 @@ extraction needs.
 
 ## 2. Results
 
-Every transistor figure below comes from a schematic run (xschem netlists
-with the kit's junction-area formulas and estimated wire loads, no layout
-yet). These runs had 4 fF of wiring on each ring node and 3 fF on each tap.
-spice/wires_dco.spice now holds 17.9 fF and 2.4 fF, taken from the drawn
-leaf cells and a routing estimate (doc/layout.md). Of the benches only the
-dco bench has been run with them (doc/layout.md section 6).
-Unless a row says otherwise, the run is the bench of
-signoff/vintap.toml at each corner in one `signoff run signoff/vintap.toml`
-through .ci/run in a fresh clone of commit 67c3254 (started 21:09 on
-2026-12-21, called "the CI run" below), the first with every off unit of the
-band bank held and the band history bench in sign-off. Rows that are not met
-or have no figure are listed in signoff/pending with their reason.
+Every transistor figure below comes from a schematic run: xschem netlists
+with the kit's junction-area formulas, and wire loads on the oscillator taken
+from the drawn leaf cells and a routing estimate of its floorplan (17.9 fF a
+ring node, 2.4 fF a tap, doc/layout.md). Unless a row says otherwise, the run
+is the bench of signoff/vintap.toml at each corner in one
+`signoff run signoff/vintap.toml` through .ci/run in a fresh clone of commit
+5f0dbf3 (started 17:22 on 2026-12-22, called "the CI run" below), which
+holds the ring and bank of ee623ce and judges the gear shift over the code
+fraction. Rows that are not met or have no figure are listed in
+signoff/pending with their reason.
 
 The specification's rows with a figure are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| range_low (f_lowest_mhz) | at most 400 MHz | 189.48 | 137.67 | 273.95 | dco bench, band 63 at fine 0 |
-| range_high (f_highest_mhz) | at least 800 MHz | 1078.19 | 905.82 | 1277.80 | dco bench, band 0 at fine 127 |
-| band_overlap (smallest overlap_pct) | at least 10% | 49.8 | 44.4 | 87.0 | dco bench, 63 adjacent pairs |
-| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 49.909 to 50.849 | 49.787 to 50.547 | 49.183 to 50.958 | buffer bench |
-| bw_tracking (N = 4 to 8) | 1.5 to 2.5 MHz | 1.663 to 1.846 | 1.846 to 2.048 | 1.734 to 2.056 | model bench |
-| bw_acquisition | 3.75 to 6.25 MHz | 5.227 to 5.337 | 5.227 to 5.337 | 5.227 to 5.337 | model bench |
-| peaking_tracking | at most 1.5 dB | 0.86 | 0.86 | 0.85 | model bench |
-| peaking_acquisition | at most 3 dB | 2.03 | 2.04 | 2.01 | model bench |
-| gear_shift | at most 1 step | 0.68 | 0.70 | 0.70 | model bench |
-| cold_start | at most 8 us | 2.31 | 2.34 | 2.31 | model bench |
+| range_low (f_lowest_mhz) | at most 400 MHz | 238.85 | 184.30 | 324.63 | dco bench, band 63 at fine 0 |
+| range_high (f_highest_mhz) | at least 800 MHz | 1114.91 | 955.36 | 1307.65 | dco bench, band 0 at fine 127 |
+| band_overlap (smallest overlap_pct) | at least 10% | 66.8 | 46.1 | 107.50 | dco bench, 63 adjacent pairs |
+| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 49.611 to 50.838 | 49.436 to 50.717 | 49.441 to 50.845 | buffer bench |
+| bw_tracking (N = 4 to 8) | 1.5 to 2.5 MHz | 1.734 to 2.048 | 1.734 to 2.226 | 1.77 to 2.18 | model bench |
+| bw_acquisition | 3.75 to 6.25 MHz | 5.12 to 5.337 | 5.227 to 5.474 | 5.227 to 5.337 | model bench |
+| peaking_tracking | at most 1.5 dB | 0.85 | 0.86 | 0.84 | model bench |
+| peaking_acquisition | at most 3 dB | 2.03 | 2.04 | 2.02 | model bench |
+| gear_shift | at most 1 step | 0.61 | 0.61 | 0.99 | model bench |
+| cold_start | at most 8 us | 2.31 | 2.31 | 2.31 | model bench |
 | relock | at most 2 us | 1.81 | 1.81 | 1.81 | model bench |
-| jitter | at most 15 ps, tt | 22.33 (missed) | | | model bench, `signoff sim` on commit 7658df6 |
-| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.246 | 0.396 | 0.213 | loop bench, settling run |
-| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -37.38 | -43.78 | -40.28 | loop bench, transistor run |
-| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 8.52 | 8.48 (no row) | 8.78 (no row) | loop bench, transistor run |
-| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 10.4 | 14.6 | 8.3 | loop bench, transistor run against the noiseless model |
+| jitter | at most 15 ps, tt | 22.83 (missed) | | | model bench |
+| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.2 | 0.333 | 0.378 | loop bench, settling run |
+| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -40.135 | -47.234 | -38.942 | loop bench, transistor run |
+| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 9.668 | | | loop bench, transistor run |
+| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 10.4 | 8.3 | 2.1 | loop bench, transistor run against the noiseless model |
 | logic_failures, logic_cases | 0, at least 8 | 0, 29 | | | logic bench (cocotb on Icarus around the model) |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
 
@@ -87,54 +85,55 @@ The bandwidth and peaking figures are each the worse of the linearised loop
 and the quantised loop under reference modulation of 2 and 4 steps, over N =
 4 to 8. They are model figures from block measurements on the schematic.
 Random jitter and phase noise are estimates from simulated device noise:
-ngspice devices are silent in transient. The ring's noise is taken by source
-group (bench/ring_noise.tcl, doc/failures/ring-noise-time-scale.md), and the
-reference is taken as noiseless. The bias lines and every tail and mirror
-source are slow against the cycle, so their transfer to frequency is
+
+The bandwidth and peaking figures are each the worse of the linearised loop
+and the quantised loop under reference modulation of 2 and 4 steps, over N =
+4 to 8. They are model figures from block measurements on the schematic. The
+gear shift is the largest move over N = 4 to 8 and 20 fractions of the
+needed fine code (doc/failures/model-gear-shift-fraction.md section 4).
+Random jitter and phase noise are estimates from simulated device noise:
+ngspice devices are silent in transient, and the reference is taken as
+noiseless. The ring's noise is taken by source group (bench/ring_noise.tcl,
+doc/failures/ring-noise-time-scale.md). The bias lines and every tail and
+mirror source are slow against the cycle, so their transfer to frequency is
 measured by small steps of both signs in a running ring and their noise by
 .noise at the ring's DC point with the real load. Only the devices that
 switch with the cycle are weighted by the impulse sensitivity of charge
 kicks, taken with the lines held. A kit resistor at an inner node of the
 first stage checks one method against the other (row noise_method_db). The
 kick method used before read vbn's transfer 3.7 times too high, which gave
-45.94 ps in the CI run of 67c3254, and every off state of the band bank
-judged on it (doc/failures/dco-floating-plates.md section 5) was judged on
-that error.
+45.94 ps in the CI run of 67c3254, and every off state of the band bank was
+judged on that error (doc/failures/dco-floating-plates.md section 5).
 
-The model bench gives the figures below from `signoff sim` of the model
-bench at each corner on commit 7658df6, which holds main's ring of c73774e
-with the drawn wire loads (tails of 14 and 8 vbn units). No other bench has
-been run on that ring with the ring noise by source group. Each group's part
-passes the linearised loop, so the parts add in power to the ring part, and
-the jitter row takes the time-domain run with the quantiser and the fine
-code's rounding, over 20 positions of the needed code. On commit 7996de7,
-the ring of 67c3254, the tt figures were 16.49 ps in all and 17.23 ps from
-bias, with vbn's transfer at 1.21e12 Hz/A against 1.84e12 Hz/A now. The
-free ring's phase noise by group at tt is plotted in
-doc/plots/ring-noise-tt.png (model/plot_noise.py, from the tt corner file
-of the same run).
+The model bench of the CI run gives the jitter by source group below. Each
+group's part passes the linearised loop, so the parts add in power to the
+ring part, and the jitter row takes the time-domain run with the quantiser
+and the fine code's rounding over 20 positions of the needed code. The free
+ring's phase noise by group at tt is plotted in doc/plots/ring-noise-tt.png
+(model/plot_noise.py, from a tt corner file of `signoff sim` of the model
+bench on commit 7658df6).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter_ps (row jitter at tt) | 22.33 | 18.15 | 18.22 |
-| ring part, linearised loop | 29.26 ps | 20.63 ps | 24.09 ps |
-| from switching devices (kicks) | 10.55 ps | 9.72 ps | 11.24 ps |
-| from stage tails | 1.95 ps | 1.55 ps | 2.79 ps |
-| from DAC units, keep-alive sources and fine mirrors | 1.99 ps | 1.39 ps | 2.35 ps |
-| from bias_gen (vbn and vbd) | 27.15 ps | 18.08 ps | 21.00 ps |
-| quantiser, fine LSB | 9.98, 9.43 ps | 9.77, 11.44 ps | 9.77, 11.86 ps |
-| vbn transfer, staircase | 1.84e12 Hz/A | 1.12e12 Hz/A | 1.50e12 Hz/A |
-| noise_method_db | 0.56 | | |
-| ring noise measurement, one thread | 102 s | 83 s | 82 s |
-| model bench, CPU time | 7.4 min | 6.6 min | 6.7 min |
+| jitter_ps, worst over the code fraction (row jitter at tt) | 22.83 ps | 15.98 ps | 17.75 ps |
+| mean over the code fraction | 21.97 ps | 15.64 ps | 17.34 ps |
+| ring part, linearised loop | 29.49 ps | 20.9 ps | 24.45 ps |
+| from switching devices (kicks) | 10.67 ps | 9.73 ps | 11.27 ps |
+| from stage tails | 4.17 ps | 1.55 ps | 4.66 ps |
+| from DAC units, keep-alive sources and fine mirrors | 1.82 ps | 1.3 ps | 2.07 ps |
+| from bias_gen (vbn and vbd) | 27.11 ps | 18.38 ps | 21.09 ps |
+| quantiser, fine LSB | 9.49, 5.37 ps | 9.22, 8.13 ps | 8.75, 8.92 ps |
+| vbn transfer, staircase | 1.8003e+12 Hz/A | 1.1387e+12 Hz/A | 1.5531e+12 Hz/A |
+| noise_method_db | 0.33 | | |
 
-The ring noise measurement took 62 s of one thread at tt before (the kicks
-and bias point decks alone, on commit 3dbac66). The staircase and, at tt,
-the known-answer kicks are added, while the kicked decks now take 100 steps
-a period instead of 200, so the measurement takes 20 to 40 s more a corner.
-The model bench thus grows by about 1.4 CPU-minutes over the three corners,
-and by as much again in the fault stage, where dac_unit_length runs the
-model bench at every corner.
+The bias_gen part dominates, because vbn modulates every tail of the ring. A
+low-pass on the bias (xschem/bias_filter.sch) is drawn but not wired
+(signoff/pending, bias_filter). A first-order sigma-delta on the fraction of
+the fine code, in the model alone (model/loop.py, off in the RTL package),
+gives 19.77 ps at tt, 15.56 ps at ss_hot and 16.85 ps at ff_cold on the
+corner files of the CI run of ee623ce, whose model bench figures match
+those of the CI run below, with the gear shift at 0.34 to 0.45 steps. It is
+not built in the logic (signoff/pending, fine_sigma_delta).
 
 The loop bench is the specification's two-run method (doc/loop_closure.md
 sections 5 and 6) and gives its figures in the CI run at every corner. A
@@ -143,96 +142,81 @@ logic co-simulated starts 6 fine codes below the needed code and takes a
 FREF step of 1.5 UI four cycles into the loop. A transistor run starts in
 lock in the tracking gear, holds ten cycles and takes a FREF step of 1.5 UI.
 The power figure is the analog top's supply alone, because the logic draws
-no current in co-simulation. The logic's own figure of 2.067 mW at tt comes
-from the timing bench before the clock tree, and the routed figure is still
-open (signoff/pending, review_logic_power).
+no current in co-simulation. The logic's own figure of 2.121 mW at
+tt comes from the timing bench before the clock tree, and the routed figure
+is still open (signoff/pending, review_logic_power).
 
-The waveforms of the CI run were read at every FREF edge. In the settling run
-at tt the logic's phase error reads +27/16 UI at the step, falls through the
-acquisition gear, and lock rises at the 74th FREF edge, 42 cycles after the
-step. The gear shifts at the 92nd edge, and from there to the end of the
-run, 69 edges, lock and the tracking gear stay asserted with the phase error
-at +-1/16 UI and the fine code at 73 to 76. ss_hot gives the same picture
-(lock at edge 74, tracking from 92 for 69 edges, fine 46 to 50), and ff_cold
-reads +23/16 UI at the step, with lock at edge 78 and tracking from 96 for
-65 edges, fine 70 to 73. In the transistor runs the tracking gear is
-asserted from the 29th edge, the phase error reads +-1/16 UI over the ten
-held cycles at every corner, +23/16 UI (tt) or +25/16 UI at the step, and
-+-1/16 UI again within 17 to 19 cycles, with the fine code raised by 16 to
-20 codes at the step. The lock bit, which needs 32 cycles within 3/16 UI,
-does not rise in the transistor runs, which last 36 cycles from the aligning
-cycle.
+The waveforms of the CI run were read at every FREF edge. In the settling
+run at tt lock rises at the 85th FREF edge and the gear shifts at the 103rd,
+and from there to the end of the run, 58 edges, lock and the tracking gear
+stay asserted with the phase error at +-1/16 UI and the fine code at 50 to
+52. ss_hot gives lock at edge 88 and tracking for the last 55 edges (fine 31
+to 36), and ff_cold lock at edge 74 and tracking for the last 69 edges (fine
+45 to 48), both at +-1/16 UI. In the transistor runs the tracking gear is
+asserted from the 29th edge, the phase error reads +-1/16 UI or 0 over the
+held cycles at every corner, +25/16 UI (tt, ss_hot) or +23/16 UI (ff_cold)
+at the step, and falls by 2/16 UI a cycle after it. The lock bit, which
+needs 32 cycles within 3/16 UI, does not rise in the transistor runs.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| preset band, fine, gain | 5, 75, 0.7330 MHz | 2, 48, 0.6833 MHz | 11, 72, 0.8407 MHz | preset run |
-| largest phase error before lock, lock after the step | 27/16 UI, 42 cycles | 27/16 UI, 42 cycles | 23/16 UI, 46 cycles | settling run |
-| cycles locked in tracking, mean fine code there | 69, 74.61 | 69, 48.12 | 65, 71.75 | settling run |
-| mean fine code over the held cycles | 76.00 | 48.20 | 71.90 | transistor run |
-| sampler code over the held cycles | 3 | 0 | 3 | transistor run |
-| block stage, preset run, transistor run | 1.1, 2.2, 8.2 min | 1.1, 1.9, 7.2 min | 1.4, 3.0, 9.3 min | loop bench in the CI run, one thread each beside the other benches |
+| preset band, fine, gain | 8, 52, 0.587 MHz | 4, 34, 0.44 MHz | 14, 46, 0.672 MHz | preset run |
+| largest phase error before lock, lock after the step | 27/16 UI, 53 cycles | 25/16 UI, 56 cycles | 27/16 UI, 42 cycles | settling run |
+| cycles locked in tracking, mean fine code there | 58, 51.47 | 55, 33.56 | 69, 45.79 | settling run |
+| mean fine code over the held cycles | 53 | 35.1 | 47 | transistor run |
+| sampler code over the held cycles | 1 | 4 | 1 | transistor run |
+| power of the analog top, ten held cycles | 9.67 mW | 9.62 mW (no row) | 9.95 mW (no row) | transistor run |
+| block stage, preset run, transistor run | 1.9, 3.6, 10.3 min | 1.6, 3, 9.7 min | 1.8, 3.8, 10.2 min | loop bench in the CI run, one thread each beside the other benches |
 
 The project's own rows are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| range_low_margin (f_lowest_mhz) | at most 360 MHz | 189.48 | 137.67 | 273.95 | dco bench |
-| range_high_margin (f_highest_mhz) | at least 880 MHz | 1078.19 | 905.82 | 1277.80 | dco bench |
+| range_low_margin (f_lowest_mhz) | at most 360 MHz | 238.85 | 184.30 | 324.63 | dco bench |
+| range_high_margin (f_highest_mhz) | at least 880 MHz | 1114.91 | 955.36 | 1307.65 | dco bench |
 | band_monotonic (band_order_errors) | 0 | 0 | 0 | 0 | dco bench |
-| drift_margin (drift_margin_pct) | at least 0% | -4.16 (missed) | -6.56 (missed) | -2.85 (missed) | drift bench |
-| band_history (history_lsb) | at most 2 LSB | 0.78 (band 54) | 0.61 (band 53) | 0.75 (band 45) | band history bench |
-| duty_mean (mean of duty_pct) | 49.5 to 50.5% | 50.24 | 50.07 | 49.91 | buffer bench, 20 samples |
-| duty_spread (mean minus and plus 3 sigma) | 46 to 54% | 49.51 to 50.96 | 49.47 to 50.66 | 48.59 to 51.24 | buffer bench, 20 samples |
-| counter_misses (count_misses) | 0 | 0 at 1079.9 MHz | 0 at 905.7 MHz | 0 at 1279.6 MHz | counter bench, band 0 at fine 127 |
-| counter_wrong_cycle (wrong_cycle_reads, six FREF cycles) | 0 | 0 at 336.9 MHz | 0 at 251.4 MHz | 0 at 360.5 MHz | counter bench, slowest band trial read at the next FREF rising edge |
+| drift_margin (drift_margin_pct) | at least 0% | -2.94 (missed) | -5.64 (missed) | -2.59 (missed) | drift bench |
+| band_history (history_lsb) | at most 2 LSB | 0.71 (band 0) | 0.79 (band 1) | 0.52 (band 61) | band history bench |
+| duty_mean (mean of duty_pct) | 49.5 to 50.5% | 50.34 | 50.08 | 50.13 | buffer bench, 20 samples |
+| duty_spread (mean minus and plus 3 sigma) | 46 to 54% | 49.41 to 51.26 | 49.17 to 50.99 | 48.88 to 51.38 | buffer bench, 20 samples |
+| counter_misses (count_misses) | 0 | 0 at 1118.00 MHz | 0 at 956.60 MHz | 0 at 1310.00 MHz | counter bench, band 0 at fine 127 |
+| counter_wrong_cycle (wrong_cycle_reads, six FREF cycles) | 0 | 0 at 312.40 MHz | 0 at 337.10 MHz | 0 at 375.80 MHz | counter bench, slowest band trial read at the next FREF rising edge |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
-| timing_setup_slack, timing_hold_slack | at least 0 ns | +0.158, +0.018 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, count and code valid 4.3 ns after the FREF rise, unplaced |
-| logic_power (logic_power_mw) | at most 4 mW | 2.067 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
-| loop_settle_error (settle_phase_peak) | at least 16/16 UI | 27 | 27 | 23 | loop bench, settling run |
-| loop_preset (preset_error_codes) | at most 2 codes | 1.00 | 0.20 | 0.10 | loop bench, transistor run |
+| timing_setup_slack, timing_hold_slack | at least 0 ns | 0.158, 0.018 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, count and code valid 4.3 ns after the FREF rise, unplaced |
+| logic_power (logic_power_mw) | at most 4 mW | 2.121 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
+| loop_settle_error (settle_phase_peak) | at least 16/16 UI | 27 | 25 | 27 | loop bench, settling run |
+| loop_preset (preset_error_codes) | at most 2 codes | 1 | 1.1 | 1 | loop bench, transistor run |
 | loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
-| loop_held_wander (held_wander_steps) | at most 2 steps | 0.842 | 0.363 | 0.346 | loop bench, transistor run |
-| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.56 | | | model bench, `signoff sim` on commit 7658df6, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
+| loop_held_wander (held_wander_steps) | at most 2 steps | 0.625 | 0.084 | 0.717 | loop bench, transistor run |
+| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.33 | | | model bench, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
 
-The band bank holds the bottom plate of every off unit of bits 2 to 5 at
-the ring node through a PMOS across the unit, and switches bits 0 and 1 at
-the top plate, grounding their units while off
-(doc/failures/dco-floating-plates.md). The band history bench reads every
+The band bank switches every bit at the top plate through a PMOS whose
+width follows the bit's units, and grounds the units of an off bit through
+a small NMOS, so no bottom-plate wiring sits on the ring node
+(doc/failures/dco-top-plate-switches.md). The band history bench reads every
 band at fine 64, the code of band search, as the first band after a supply
 ramp, from the band one code lower and from the band one code higher after
-every bit has been on. It reads each band over four whole cycles from 35 ns
-after the code change, where band search starts its count, and divides the
-spread of a band by its own fine gain from the same run. On the floating
-plates a band reached from above ran up to 4.5% below the same band after
-the ramp, 70.96 fine LSBs at tt (doc/failures/dco-band-history.md). The
-bench took 8.2 to 10.6 CPU-minutes a corner in the CI run.
-
-The locked loop holds up to one fine code above the preset
-(doc/failures/loop-preset-warm-up.md). In the CI runs before the loop decks'
-fast cycles that left the phase error at ff_cold at +3/16 UI for two of the
-ten held cycles, the edge of the lock window.
+every bit has been on, and divides the spread of a band by its own fine gain
+from the same run (doc/failures/dco-band-history.md).
 
 The figures that no row holds are listed below.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| band-0 step | 8.23% | 7.35% | 7.42% | dco bench |
-| coarse step, band 31 to 32 at fine 64 | 3.56% | 4.13% | 2.99% | dco bench |
-| fine range, smallest band | 11.37% | 9.74% | 13.30% | dco bench |
-| fine LSB near 800 MHz | 0.771 MHz | 0.648 MHz | 0.886 MHz | dco bench |
-| dco_core and bias_gen power | 5.157 mW | 5.267 mW | 5.176 mW | dco bench |
-| fixed-band drift, -40 to 125 C / supply | 5.92% / 4.39% | 8.04% / 6.91% | 4.62% / 2.29% | drift bench |
-| retiming edge in sampler code, N = 4 to 8 | 3.88 to 4.12 | 4.12 to 4.38 | 3.88 | arrival bench |
-| counter bits settled after the clock edge | 0.195 UI | 0.215 UI | 0.191 UI | counter bench |
-| slowest band trial at fine 64 | band 32, 336.9 MHz | band 32, 251.4 MHz | band 48, 360.5 MHz | counter bench |
-| count settled after the FREF rise at that trial, latest seen / bound | 3.718 / 4.198 ns | 4.629 / 6.355 ns | 3.425 / 3.939 ns | counter bench |
-| counts not settled 1 ns before the FREF falling edge at that trial | 0 of 6 | 3 of 6 | 0 of 6 | counter bench |
-| sampler code settled after the FREF rise | 0.960 ns | 1.354 ns | 0.749 ns | counter bench |
-| count settled after the FREF rise at band 16, fine 64, latest seen / bound | | 3.378 / 3.827 ns at 419.3 MHz | | counter bench with COUNTER_TRIAL="16 64 415e6" on the floating plates |
-| bandwidth spread before / after normalisation | 46.8% / 3.9% | 51.3% / 2.3% | 41.5% / 3.1% | model bench |
-| bias start, DCO start, code delay | 19.56 / 6.39 / 1.808 ns | 23.63 / 8.10 / 2.031 ns | 16.39 / 4.22 / 1.636 ns | model bench |
-| model bench time | 7.3 min | 7.2 min | 7.6 min | model bench in the CI run, beside the other benches |
-| logic cells, flip-flops, clock gates | 11,458, 1,282, 8 | | | timing bench |
+| band-0 step | 5.12% | 4.78% | 4.68% | dco bench |
+| coarse step, band 31 to 32 at fine 64 | 0.7% | 1.17% | 0.35% | dco bench |
+| fine range, smallest band | 8.28% | 6.64% | 9.62% | dco bench |
+| fine LSB near 800 MHz | 0.591 MHz | 0.475 MHz | 0.676 MHz | dco bench |
+| dco_core and bias_gen power | 6.317 mW | 6.426 mW | 6.339 mW | dco bench |
+| fixed-band drift, -40 to 125 C / supply | 5.6% / 4.03% | 9.99% / 6.56% | 5.85% / 2.78% | drift bench |
+| retiming edge in sampler code, N = 4 to 8 | 3.88 to 4.12 | 4.12 to 4.38 | 3.88 to 3.88 | arrival bench |
+| counter bits settled after the clock edge | 0.202 UI | 0.227 UI | 0.196 UI | counter bench |
+| count settled after the FREF rise at the slowest trial, latest seen / bound | 4.24 / 4.632 ns | 4.114 / 4.877 ns | 3.483 / 3.615 ns | counter bench |
+| counts not settled 1 ns before the FREF falling edge at that trial | 1 of 6 | 1 of 6 | 0 of 6 | counter bench |
+| sampler code settled after the FREF rise | 1.021 ns | 1.28 ns | 0.78 ns | counter bench |
+| bandwidth spread before / after normalisation | 58.3% / 3.6% | 62.8% / 6.1% | 55.8% / 3.6% | model bench |
+| bias start, DCO start, code delay | 20.41 / 7.13 / 1.814 ns | 24.45 / 10.28 / 2.059 ns | 17.18 / 4.94 / 1.643 ns | model bench |
+| logic cells, flip-flops, clock gates | 11595.00, 1294.00, 8 | | | timing bench |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
 The count reaches the logic one DCO period after the earliest retiming at
@@ -240,42 +224,25 @@ most, so the bound above is that earliest retiming plus one period and the
 count registers, whatever DCO phases the six cycles happened to hold. Band
 trials read code and count at the FREF rising edge after their sample, and
 the loop at the falling edge (doc/failures/detector-count-arrival.md). The
-band 16 figure comes from `signoff sim` of the counter bench on the working
-tree after commit 39fac96, before the plate bias. Band search run in the
-model on the corner files of the CI run still has band 32 (tt, ss_hot) and
-band 48 (ff_cold) as its slowest trial over N = 4 to 8, the trials that the
-counter bench lists. A band or gain trial now takes one cycle more, 90 ns
-over a calibration. The arrival deck of the counter bench took 65 s of one
-thread at tt, 50 s at ss_hot and 182 s at ff_cold in an earlier run, where
-its time step is held by the circuit rather than by the step limit.
+counter bench's slowest trials (band, fine and frequency per corner) come
+from band search run in the model on the corner files of the CI run of
+ee623ce.
 
-The dco bench now measures each point over three ring cycles instead of
-five, which changed its figures by at most 0.7 points of overlap and 0.3 MHz
-(`signoff sim` of the dco bench at each corner against the CI run of
-3b1185d).
-
-The CI run took 2390 s (39.8 minutes) on 8 cores and 12,340 s (205.7
-minutes) of CPU time, user and system together: spec stage 1531 s, fault
-stage 808 s with all three faults caught. The CPU time of its ngspice
+The CI run took 2786 s (46.4 minutes) on 8 cores and 14,500 s (241.7
+minutes) of CPU time, user and system together: spec stage 1795 s, fault
+stage 904 s with all three faults caught. The CPU time of its ngspice
 processes, sampled every second, is listed below by bench, summed over the
 corners.
 
-| Bench | loop | buffer | band_history | model | arrival | drift | dco | counter | dac_unit_length fault | dco_coarse_weight fault |
+| Bench | loop | band_history | model | buffer | arrival | drift | dco | counter | dac_unit_length fault | dco_coarse_weight fault |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CPU minutes | 34.7 | 28.6 | 27.9 | 19.7 | 18.7 | 10.1 | 9.8 | 7.0 | 18.8 | 13.4 |
+| CPU minutes | 46.1 | 35.7 | 26.3 | 24.8 | 20.7 | 10.9 | 14.6 | 8.9 | 20.7 | 14.1 |
 
-The 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes are
-missed in five recorded runs: 3089bd0 (270 minutes), 39fac96 without the
-model-row fault (226 minutes), 9d5e320 (266 minutes), 0ed72b6 (252 minutes)
-and 67c3254 (205.7 minutes with the band history bench added), and the 30
-minutes that the specification aims at are missed too (signoff/pending,
-ci_time). The same deck takes widely different CPU time on this machine.
-The loop bench took 34.7 CPU-minutes in the CI run against 63.0 in that of
-9d5e320, on decks of the same length. The tt preset deck of 39fac96 took
-158 and 166 s of one thread alone at two times of the day, 193 s on average
-with seven copies beside it, and 264 s in that commit's CI run. Eight
-different decks side by side took no longer than each alone, so the spread
-is not the number of processes, and its cause has not been found.
+The CI run of ee623ce, on the same decks apart from the gear shift's
+fractions, which add about 0.5 s of model time a corner, took 38.0 minutes
+and 187.9 CPU-minutes. The same deck takes widely different CPU time on this
+machine, and its cause has not been found, so the 200 CPU-minutes are missed
+in this run (signoff/pending, ci_time).
 
 ## 3. Use
 
