@@ -73,7 +73,7 @@ timing:
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 LAYOUT_CELLS := tap_buffer dac_cell cml_stage band_cell
-LAYOUT_ROWS  := dac_cell_row
+LAYOUT_ROWS  := dac_cell_row dac_array
 MAGIC_BATCH  := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Magic ends a batch script with status 0 even after a Tcl error, so every

@@ -607,6 +607,282 @@ foreach {x orient} {0 0 6 h 6 0 12 h} {
     place dac_cell $x 0 $orient
 }
 
+# -----------------------------------------------------------------------------
+# dac_array
+# -----------------------------------------------------------------------------
+
+# Every bit but the LSB is split into two rows placed at equal distances
+# above and below the LSB's row, and every row is centred on x = 0, so the
+# seven bits share one centroid. The two halves of a bit are joined on
+# bit, bitn and the unit node, which keeps the bit one parallel group, and
+# the largest bits sit nearest the centre. Three metal4 trunks run up the
+# centre (fine_sum, vbd, fine_dump) to the mirrors above the rows, and the
+# joins run in metal4 right of each bit's rows, where the straps are
+# extended beyond the last unit.
+
+begin dac_array
+set row_pitch   10.8
+set unit_width  3.0
+set track_pitch 0.8
+set sum_x       -1.0
+set dump_x      1.0
+
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
+proc via123 {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+# A bit's row of units, centred on x = 0, every second unit mirrored
+proc units_row {count y} {
+    global unit_width
+    set left [expr {-$count * $unit_width / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2} {
+            place dac_cell [expr {$left + ($i + 1) * $unit_width}] $y h
+        } else {
+            place dac_cell [expr {$left + $i * $unit_width}] $y
+        }
+    }
+    return [expr {$count * $unit_width / 2}]
+}
+
+# Rows from the top: bit, half of its units, offset in rows from the LSB
+set rows {}
+foreach bit {1 2 3 4 5 6} {
+    lappend rows $bit [expr {1 << ($bit - 1)}] [expr {7 - $bit}]
+}
+lappend rows 0 1 0
+foreach bit {6 5 4 3 2 1} {
+    lappend rows $bit [expr {1 << ($bit - 1)}] [expr {$bit - 7}]
+}
+set top_row    [expr {6 * $row_pitch}]
+set bottom_row [expr {-6 * $row_pitch}]
+set array_left [expr {-32 * $unit_width / 2}]
+
+# Join tracks right of each bit's rows: bit, bitn, unit
+set next 2.2
+foreach bit {0 1 2 3 4 5 6} {
+    set end [expr {(1 << max($bit - 1, 0)) * $unit_width / 2}]
+    set x [expr {max($next, $end + 0.7)}]
+    set joins($bit) {}
+    foreach strap [expr {$bit ? {bit bitn unit} : {bit}}] {
+        lappend joins($bit) $x
+        set x [expr {$x + $track_pitch}]
+    }
+    set next $x
+}
+set array_right [expr {$next - $track_pitch + 1.0}]
+
+set rail_left [expr {$array_left - 2.0}]
+set vdd_x     [expr {$array_left - 1.0}]
+foreach {bit half offset} $rows {
+    set y [expr {$offset * $row_pitch}]
+    set end [units_row $half $y]
+    set rows_y($bit,[expr {$offset >= 0 ? "upper" : "lower"}]) $y
+
+    # Trunks
+    via23 $sum_x [expr {$y + 6.5}]
+    via23 $dump_x [expr {$y + 7.1}]
+    via3 0 [expr {$y + 3.1}]
+
+    # Supplies to the left: VSS to the guard ring, VDD to its strap
+    rect m1 $rail_left [expr {$y + 0.06}] [expr {-$end}] [expr {$y + 0.35}]
+    rect m1 [expr {$vdd_x - 0.16}] [expr {$y - 2.97}] [expr {-$end}] [expr {$y - 2.68}]
+    via1 $vdd_x [expr {$y - 2.825}]
+
+    # Straps out to the join tracks
+    lassign $joins($bit) bit_x bitn_x unit_x
+    rect m3 $end [expr {$y + 1.65}] [expr {$bit_x + 0.25}] [expr {$y + 2.15}]
+    via3 $bit_x [expr {$y + 1.9}]
+    if {$bit} {
+        rect m3 $end [expr {$y + 4.05}] [expr {$bitn_x + 0.25}] [expr {$y + 4.55}]
+        via3 $bitn_x [expr {$y + 4.3}]
+        rect m2 $end [expr {$y + 5.74}] [expr {$unit_x + 0.185}] [expr {$y + 6.06}]
+        via23 $unit_x [expr {$y + 5.9}]
+    }
+}
+
+# Join tracks and the bit inputs at the bottom edge
+set bottom_edge [expr {$bottom_row - 5.0}]
+foreach bit {0 1 2 3 4 5 6} {
+    lassign $joins($bit) bit_x bitn_x unit_x
+    set upper [expr {$bit ? $rows_y($bit,upper) : 0}]
+    set lower [expr {$bit ? $rows_y($bit,lower) : 0}]
+    rect m4 [expr {$bit_x - 0.25}] $bottom_edge [expr {$bit_x + 0.25}] [expr {$upper + 2.15}]
+    pin f$bit m4 [expr {$bit_x - 0.25}] $bottom_edge [expr {$bit_x + 0.25}] [expr {$bottom_edge + 0.5}]
+    if {$bit} {
+        rect m4 [expr {$bitn_x - 0.25}] [expr {$lower + 4.05}] [expr {$bitn_x + 0.25}] [expr {$upper + 4.55}]
+        rect m4 [expr {$unit_x - 0.25}] [expr {$lower + 5.65}] [expr {$unit_x + 0.25}] [expr {$upper + 6.15}]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Mirrors above the rows
+# -----------------------------------------------------------------------------
+
+# One row of single-finger devices with their gates on top. Every source
+# and drain drops to one of six buses below the row, and every gate rises
+# to a gate track above it. The PMOS of both sides are interdigitated in
+# ABBA order (sum, dump, dump, sum), with the three mirror devices of each
+# side spread over it, and the NMOS are ordered so that the two diodes and
+# the two keep-alive sources share centroids.
+
+set mirror_y   [expr {$top_row + 7.26 + 8.2}]
+set bus_top    [expr {$mirror_y - 3.0 - 0.6}]
+set bus_nets   {VDD fine_sum vfine fine_dump vlatch VSS}
+set p_pitch    1.4
+set n_pitch    2.2
+foreach net $bus_nets {
+    set bus($net) [expr {$bus_top - [lsearch $bus_nets $net] * 0.7}]
+}
+set gate_track0 [expr {$mirror_y + 3.0 + 0.8}]
+set gate_track1 [expr {$gate_track0 + 0.7}]
+set gate_track2 [expr {$gate_track0 + 1.4}]
+set gate_track3 [expr {$gate_track0 + 3.0}]
+
+# name, type, w, l, x, source, drain, gate track
+set devices {}
+set sum_mirrors  {4 11 20}
+set dump_mirrors {5 13 17}
+for {set p 0} {$p < 24} {incr p} {
+    set x [expr {($p - 11.5) * $p_pitch}]
+    set sum [expr {$p % 4 == 0 || $p % 4 == 3}]
+    if {$sum} {
+        set drain [expr {$p in $sum_mirrors ? "vfine" : "fine_sum"}]
+        lappend devices pfet_01v8 6 0.35 $x VDD $drain fine_sum $gate_track0
+    } else {
+        set drain [expr {$p in $dump_mirrors ? "vlatch" : "fine_dump"}]
+        lappend devices pfet_01v8 6 0.35 $x VDD $drain fine_dump $gate_track1
+    }
+}
+foreach {p drain} {-3 fine_sum -2 fine_dump} {
+    lappend devices pfet_01v8 0.42 0.15 [expr {($p - 11.5) * $p_pitch}] VDD $drain en $gate_track0
+}
+set n_first [expr {12.5 * $p_pitch + 2.0}]
+set k 0
+foreach {drain gate} {vfine vfine vlatch vlatch fine_sum vbd fine_dump vbd vlatch vlatch vfine vfine} {
+    lappend devices nfet_01v8 2 1 [expr {$n_first + $k * $n_pitch}] VSS $drain $gate \
+        [expr {$gate eq "vbd" ? $gate_track3 : $gate eq "vfine" ? $gate_track1 : $gate_track2}]
+    incr k
+}
+
+set low 1e9
+set high -1e9
+foreach {type w l x source drain gate track} $devices {
+    set y [expr {$mirror_y - 3.0 + $w / 2.0}]
+    lassign [mos $type $x $y w $w l $l topc 1 botc 0] channel pads
+    set stripe [expr {$l / 2.0 + 0.145}]
+    foreach {sx net} [list [expr {$x - $stripe}] $source [expr {$x + $stripe}] $drain] {
+        rect m1 [expr {$sx - 0.115}] $bus($net) [expr {$sx + 0.115}] [expr {$y - $w / 2 + 0.1}]
+        via1 $sx $bus($net)
+    }
+    lassign $pads x0 y0 x1 y1
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $track
+    via1 $x $track
+    lappend tracks($gate,$track) $x
+    set low [expr {min($low, $x - 1.0)}]
+    set high [expr {max($high, $x + 1.0)}]
+}
+
+# Exits of the bias lines and of en, at the right and left ends
+set vfine_x  [expr {$high + 0.6}]
+set vlatch_x [expr {$high + 1.4}]
+set en_x     [expr {(-3 - 11.5) * $p_pitch - 1.4}]
+
+# Gate tracks, one per gate net and group, each reaching its exit or trunk
+foreach key [array names tracks] {
+    lassign [split $key ,] gate track
+    set xs [lsort -real $tracks($key)]
+    set x0 [lindex $xs 0]
+    set x1 [lindex $xs end]
+    switch $gate {
+        fine_sum  { set x0 [expr {min($x0, $sum_x)}] }
+        fine_dump { set x1 [expr {max($x1, $dump_x)}] }
+        vbd       { set x0 0 }
+        vfine     { set x1 $vfine_x }
+        vlatch    { set x1 $vlatch_x }
+        en        { set x0 $en_x }
+    }
+    rect m2 [expr {$x0 - 0.16}] [expr {$track - 0.16}] [expr {$x1 + 0.16}] [expr {$track + 0.16}]
+}
+
+# Buses, VDD out to the strap of the rows
+foreach net $bus_nets {
+    set x0 [expr {$net eq "VDD" ? $vdd_x - 0.16 : $low - 1.0}]
+    rect m2 $x0 [expr {$bus($net) - 0.16}] [expr {$vlatch_x + 0.6}] [expr {$bus($net) + 0.16}]
+}
+
+# Wells and body ties: an n tap along the top of the PMOS well and a p tap
+# under the buses
+set p_left  [expr {(-3 - 11.5) * $p_pitch - 1.0}]
+set p_right [expr {12.5 * $p_pitch}]
+set well_tap [expr {$gate_track2 + 0.5}]
+rect nwell [expr {$p_left - 0.4}] [expr {$mirror_y - 3.5}] [expr {$p_right + 0.2}] [expr {$well_tap + 0.6}]
+ntap $p_left $p_right $well_tap
+rect m1 [expr {$p_left + 0.05}] $bus(VDD) [expr {$p_left + 0.35}] [expr {$well_tap + 0.2}]
+via1 [expr {$p_left + 0.2}] $bus(VDD)
+
+set body_tap [expr {$bus(VSS) - 0.9}]
+set n_right [expr {$n_first + 5 * $n_pitch + 1.2}]
+rect m1 [expr {$n_right - 0.15}] [expr {$body_tap + 0.2}] [expr {$n_right + 0.15}] $bus(VSS)
+via1 $n_right $bus(VSS)
+
+# Trunks from the rows to the mirrors, and the exits to the top edge
+set top_edge [expr {$gate_track3 + 2.5}]
+rect m4 [expr {$sum_x - 0.25}] [expr {$bottom_row + 6.25}] [expr {$sum_x + 0.25}] [expr {$gate_track0 + 0.25}]
+via23 $sum_x $bus(fine_sum)
+via23 $sum_x $gate_track0
+rect m4 [expr {$dump_x - 0.25}] [expr {$bottom_row + 6.85}] [expr {$dump_x + 0.25}] [expr {$gate_track1 + 0.25}]
+via23 $dump_x $bus(fine_dump)
+via23 $dump_x $gate_track1
+rect m4 -0.25 [expr {$bottom_row + 2.85}] 0.25 $top_edge
+via23 0 $gate_track3
+foreach {x net track} [list $vfine_x vfine $gate_track1 $vlatch_x vlatch $gate_track2] {
+    via23 $x $bus($net)
+    via23 $x $track
+    rect m4 [expr {$x - 0.25}] [expr {$bus($net) - 0.25}] [expr {$x + 0.25}] $top_edge
+    pin $net m4 [expr {$x - 0.25}] [expr {$top_edge - 0.5}] [expr {$x + 0.25}] $top_edge
+}
+via23 $en_x $gate_track0
+rect m4 [expr {$en_x - 0.25}] [expr {$gate_track0 - 0.25}] [expr {$en_x + 0.25}] $top_edge
+pin en  m4 [expr {$en_x - 0.25}] [expr {$top_edge - 0.5}] [expr {$en_x + 0.25}] $top_edge
+pin vbd m4 -0.25 [expr {$top_edge - 0.5}] 0.25 $top_edge
+rect m2 [expr {$vdd_x - 0.16}] [expr {$bottom_row - 2.97}] [expr {$vdd_x + 0.16}] $top_edge
+pin VDD m2 [expr {$vdd_x - 0.16}] [expr {$top_edge - 0.5}] [expr {$vdd_x + 0.16}] $top_edge
+box values [expr {$sum_x - 0.25}]um 0um [expr {$sum_x + 0.25}]um 0.5um
+label fine_sum c m4
+box values [expr {$dump_x - 0.25}]um 0um [expr {$dump_x + 0.25}]um 0.5um
+label fine_dump c m4
+
+# Guard ring on VSS, which the rails of the rows and the body tap touch
+proc vtap {x y0 y1} {
+    rect psd  $x $y0 [expr {$x + 0.41}] $y1
+    rect psc  [expr {$x + 0.12}] [expr {$y0 + 0.2}] [expr {$x + 0.29}] [expr {$y1 - 0.2}]
+    rect li   [expr {$x + 0.12}] [expr {$y0 - 0.2}] [expr {$x + 0.29}] [expr {$y1 + 0.2}]
+    rect mcon [expr {$x + 0.12}] [expr {$y0 + 0.2}] [expr {$x + 0.29}] [expr {$y1 - 0.2}]
+    rect m1   [expr {$x + 0.06}] [expr {$y0 - 0.2}] [expr {$x + 0.35}] [expr {$y1 + 0.2}]
+}
+proc guard {x0 y0 x1 y1} {
+    ptap [expr {$x0 - 0.41}] [expr {$x1 + 0.41}] [expr {$y0 - 0.41}]
+    ptap [expr {$x0 - 0.41}] [expr {$x1 + 0.41}] $y1
+    vtap [expr {$x0 - 0.41}] $y0 $y1
+    vtap $x1 $y0 $y1
+}
+set ring_left   [expr {$rail_left + 0.1}]
+set ring_right  [expr {max($array_right, $vlatch_x + 0.6) + 1.0}]
+set ring_bottom [expr {$bottom_row - 4.0}]
+set ring_top    [expr {$gate_track3 + 1.2}]
+guard $ring_left $ring_bottom $ring_right $ring_top
+ptap [expr {$ring_left + 0.3}] [expr {$ring_right - 0.3}] $body_tap
+rect m1 [expr {$ring_left - 0.2}] [expr {$body_tap + 0.06}] [expr {$ring_right + 0.2}] [expr {$body_tap + 0.35}]
+pin VSS m1 [expr {$ring_left - 0.41}] [expr {$ring_top + 0.06}] [expr {$ring_right + 0.41}] [expr {$ring_top + 0.35}]
+
 cellname delete (UNNAMED)
 writeall force
 quit -noprompt

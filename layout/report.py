@@ -20,9 +20,15 @@ LOAD_PORTS = {
 # as a capacitor between the two nodes
 PARTNER = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
 
-# Devices of one unit, and units in the abutment row
-ROW_DEVICES = 5
-ROW_UNITS   = 4
+# Multipliers that the merged extraction of each grouping check must give:
+# four abutted units, and the fine DAC's seven bits with the mirrors,
+# keep-alive sources and disable switches
+UNIT_DEVICES = 5
+GROUPS = {
+    "dac_cell_row": [4] * UNIT_DEVICES,
+    "dac_array":    [1 << bit for bit in range(7) for _ in range(UNIT_DEVICES)]
+                    + [9, 9, 3, 3, 2, 2, 1, 1, 1, 1],
+}
 
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
@@ -135,12 +141,13 @@ def report_cell(folder, cell):
 def report_row(folder, cell):
     errors = drc_errors(folder / f"{cell}.drc")
     counts = merged_devices(folder / f"{cell}.merged.spice")
-    grouped = len(counts) == ROW_DEVICES and all(count == ROW_UNITS for count in counts)
-    if grouped:
-        text = f"{ROW_DEVICES} devices with M = {ROW_UNITS}"
-    else:
-        text = f"{len(counts)} devices with M = {', '.join(map(str, counts))}"
-    line = f"{cell:<12} drc {errors:<3} {ROW_UNITS} abutted units extract as {text}"
+    expected = GROUPS.get(cell)
+    if expected is None:
+        raise ReportError(f"{cell}: no device groups listed")
+    grouped = sorted(counts) == sorted(expected)
+    text = f"{len(counts)} devices, M = {' '.join(map(str, sorted(counts, reverse=True)))}"
+    verdict = "as expected" if grouped else f"expected M = {' '.join(map(str, sorted(expected, reverse=True)))}"
+    line = f"{cell:<12} drc {errors:<3} merged extraction {text}, {verdict}"
     return line, errors == 0 and grouped
 
 
