@@ -74,6 +74,7 @@ MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 LAYOUT_CELLS := tap_buffer dac_cell cml_stage band_cell
 LAYOUT_ROWS  := dac_cell_row dac_array
+LAYOUT_NETS  := dco_ring
 MAGIC_BATCH  := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Magic ends a batch script with status 0 even after a Tcl error, so every
@@ -85,13 +86,13 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/netlist/%.spice)
 	@test -f $(MAGICRC) -a -f $(NETGEN_SETUP) || { echo "layout: kit files missing under $(PDK_ROOT)"; exit 1; }
 	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC_BATCH) $(CURDIR)/layout/dco_core.tcl < /dev/null > draw.log 2>&1
-	cd $(BUILD)/layout && LAYOUT_CELLS="$(LAYOUT_CELLS) $(LAYOUT_ROWS)" \
+	cd $(BUILD)/layout && LAYOUT_CELLS="$(LAYOUT_CELLS) $(LAYOUT_ROWS) $(LAYOUT_NETS)" \
 	    $(MAGIC_BATCH) $(CURDIR)/layout/check.tcl < /dev/null > check.log 2>&1
 	@cd $(BUILD)/layout && for cell in $(LAYOUT_CELLS); do \
 	    netgen -batch lvs "$$cell.lvs.spice $${cell}_flat" "$(CURDIR)/$(BUILD)/netlist/$$cell.spice $$cell" \
 	        $(NETGEN_SETUP) $$cell.lvs.out > $$cell.netgen.log 2>&1 || { cat $$cell.netgen.log; exit 1; }; \
 	done
-	@$(PYTHON) layout/report.py $(BUILD)/layout $(LAYOUT_CELLS) --rows $(LAYOUT_ROWS)
+	@$(PYTHON) layout/report.py $(BUILD)/layout $(LAYOUT_CELLS) --rows $(LAYOUT_ROWS) --nets $(LAYOUT_NETS)
 
 # -----------------------------------------------------------------------------
 # Tests and runs

@@ -883,6 +883,217 @@ ptap [expr {$ring_left + 0.3}] [expr {$ring_right - 0.3}] $body_tap
 rect m1 [expr {$ring_left - 0.2}] [expr {$body_tap + 0.06}] [expr {$ring_right + 0.2}] [expr {$body_tap + 0.35}]
 pin VSS m1 [expr {$ring_left - 0.41}] [expr {$ring_top + 0.06}] [expr {$ring_right + 0.41}] [expr {$ring_top + 0.35}]
 
+# -----------------------------------------------------------------------------
+# ring_arm
+# -----------------------------------------------------------------------------
+
+# One stage with its three tap buffers and its two banks, drawn once and
+# placed four times around the centre of the ring, each turned by a
+# quarter, so that every hop and every node is a rotated copy of the
+# others. The stage's inputs and outputs leave in metal4 towards the
+# centre (y < 0). The outputs also rise over the taps, which are mirrored
+# so that each pin lies under its node, to the node straps of the banks.
+# The banks stand back to back on the axis, n on the left, p on the right.
+
+begin ring_arm
+set tap_y      22.0
+set tap_pitch  8.0
+set band_y     50.0
+set band_x     2.3
+set edge_y     -0.6
+set out_x      0.895
+set in_x       1.6
+set stack_y    10.5
+set pin_y      8.025
+
+place cml_stage 0 0
+foreach k {-1 0 1} {
+    place tap_buffer [expr {$k * $tap_pitch + 3.8}] $tap_y h
+}
+place band_cell $band_x $band_y
+place band_cell -$band_x $band_y h
+
+# Stage pins to metal4
+foreach side {-1 1} {
+    via123 [expr {$side * $out_x}] $stack_y
+    rect m1 [expr {$side * 0.4}] [expr {$pin_y - 0.115}] [expr {$side * $in_x}] [expr {$pin_y + 0.115}]
+    via123 [expr {$side * $in_x}] $pin_y
+    rect m4 [expr {$side * $in_x - 0.15}] $edge_y [expr {$side * $in_x + 0.15}] $pin_y
+}
+
+# Node lines: down to the edge, up over the taps to the banks
+set node_top $band_y
+foreach side {-1 1} {
+    set x [expr {$side * $out_x}]
+    rect m4 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$node_top + 0.15}]
+    set strap [expr {$side * ($band_x + 2.4)}]
+    rect m4 [expr {min($x, $strap) - 0.15}] [expr {$node_top - 0.15}] [expr {max($x, $strap) + 0.15}] [expr {$node_top + 0.15}]
+    via123 $strap $band_y
+}
+
+# Tap inputs. The middle tap's pins lie under the node lines. The side
+# taps are reached by four metal3 runs at their own heights, ordered so
+# that no drop crosses another run, and each node has one near and one
+# far run of equal total length.
+set tap_pin [expr {$tap_y + 4.075}]
+foreach side {-1 1} {
+    via123 [expr {$side * 1.2}] $tap_pin
+    rect m4 [expr {min($side * 1.2, $side * $out_x) - 0.15}] [expr {$tap_pin - 0.15}] [expr {max($side * 1.2, $side * $out_x) + 0.15}] [expr {$tap_pin + 0.15}]
+}
+# node side, target x, level
+set runs [list \
+    1 [expr {-$tap_pitch + 1.2}] 1 \
+   -1 [expr {$tap_pitch - 1.2}]  2 \
+   -1 [expr {-$tap_pitch - 1.2}] 3 \
+    1 [expr {$tap_pitch + 1.2}]  4]
+foreach {side target level} $runs {
+    set x [expr {$side * $out_x}]
+    set y [expr {$tap_pin + 0.4 + $level * 0.8}]
+    via3 $x $y
+    rect m3 [expr {min($x, $target) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $target) + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$target - 0.15}] $tap_pin [expr {$target + 0.15}] $y
+    via12 $target $tap_pin
+}
+
+
+# Tap rails and vbn straps bridged across the gaps between the taps
+foreach k {-1 0} {
+    set x0 [expr {$k * $tap_pitch + 3.5}]
+    set x1 [expr {$x0 + 1.0}]
+    rect m1 $x0 [expr {$tap_y + 0.06}] $x1 [expr {$tap_y + 0.35}]
+    rect m1 $x0 [expr {$tap_y + 12.4}] $x1 [expr {$tap_y + 12.8}]
+    rect m1 [expr {$x0 - 0.5}] [expr {$tap_y + 3.16}] [expr {$x1 + 0.5}] [expr {$tap_y + 3.39}]
+}
+
+# Supply straps, VDD on the left and VSS on the right
+set strap_x 14.0
+set strap_top [expr {$band_y + 0.4}]
+rect m2 [expr {-$strap_x - 0.4}] 0 [expr {-$strap_x + 0.4}] $strap_top
+rect m2 [expr {$strap_x - 0.4}] 0 [expr {$strap_x + 0.4}] $strap_top
+foreach {side y0 y1 x} [list \
+    1  0.06 0.35 11.6 \
+   -1  20.545 20.945 2.0 \
+    1  [expr {$tap_y + 0.06}] [expr {$tap_y + 0.35}] 11.6 \
+   -1  [expr {$tap_y + 12.4}] [expr {$tap_y + 12.8}] 11.6 \
+    1  [expr {$band_y - 5.25}] [expr {$band_y - 4.96}] 14.0] {
+    set x1 [expr {$side * ($strap_x + 0.4)}]
+    rect m1 [expr {min($side * $x, $x1)}] $y0 [expr {max($side * $x, $x1)}] $y1
+    via1 [expr {$side * $strap_x}] [expr {($y0 + $y1) / 2}]
+}
+rect m1 -1.5 [expr {$band_y - 5.25}] 1.5 [expr {$band_y - 4.96}]
+rect m1 -1.5 [expr {$band_y - 0.145}] 1.5 [expr {$band_y + 0.145}]
+rect m1 [expr {-$strap_x - 0.4}] [expr {$band_y - 0.145}] [expr {-$band_x - 5.8}] [expr {$band_y + 0.145}]
+via1 -$strap_x $band_y
+pin VDD m2 [expr {-$strap_x - 0.4}] 0 [expr {-$strap_x + 0.4}] 0.5
+pin VSS m2 [expr {$strap_x - 0.4}] 0 [expr {$strap_x + 0.4}] 0.5
+
+# Bias lines to the edge: vbn on the left, which also feeds the taps,
+# vfine and vlatch on the right
+set vbn_x -10.6
+rect m1 $vbn_x 3.16 -8.865 3.39
+via12 $vbn_x 3.275
+via12 $vbn_x [expr {$tap_y + 3.275}]
+rect m3 [expr {$vbn_x - 0.15}] $edge_y [expr {$vbn_x + 0.15}] [expr {$tap_y + 3.275}]
+foreach {net x y pin_x} {vfine 12.3 3.275 10.3 vlatch 13.05 7.075 7.735} {
+    via1 $pin_x $y
+    rect m2 $pin_x [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
+    via2 $x $y
+    rect m3 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] $y
+    pin $net m3 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$edge_y + 0.3}]
+}
+pin vbn m3 [expr {$vbn_x - 0.15}] $edge_y [expr {$vbn_x + 0.15}] [expr {$edge_y + 0.3}]
+foreach {name x} [list inp -$in_x outn -$out_x outp $out_x inn $in_x] {
+    pin $name m4 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$edge_y + 0.3}]
+}
+
+# -----------------------------------------------------------------------------
+# dco_ring
+# -----------------------------------------------------------------------------
+
+# Stage k's arm is turned clockwise by k quarters about the centre, so the
+# ring runs N, E, S, W. In the centre square every node goes from its
+# stage's line (metal4 from N and S, metal3 from E and W) to the next
+# stage's input line and turns once. The arms stand off the centre by
+# offset across their axis, so that no two parallel lines meet, and each
+# node's vertical part runs on past its corner until every node in the
+# square has the length of the longest.
+
+begin dco_ring
+set reach  13.0
+set offset 2.5
+set arm_edge -0.6
+
+# Global point of a point of arm k
+proc arm_point {k x y} {
+    global reach offset
+    switch $k {
+        0 { return [list [expr {$offset + $x}] [expr {$reach + $y}]] }
+        1 { return [list [expr {$reach + $y}] [expr {-$offset - $x}]] }
+        2 { return [list [expr {-$offset - $x}] [expr {-$reach - $y}]] }
+        3 { return [list [expr {-$reach - $y}] [expr {$offset + $x}]] }
+    }
+}
+
+foreach k {0 1 2 3} orient {0 90 180 270} {
+    lassign [arm_point $k 0 0] x y
+    place ring_arm $x $y $orient
+}
+
+# Hops: from, to, output line, input line, node name
+set hops {}
+foreach k {0 1 2} {
+    set next [expr {$k + 1}]
+    lappend hops $k $next $out_x $in_x p$k $k $next -$out_x -$in_x n$k
+}
+lappend hops 3 0 $out_x $in_x p3 3 0 -$out_x -$in_x n3
+
+set longest 0
+foreach {from to out in name} $hops {
+    set vertical [expr {$from % 2 == 0 ? $from : $to}]
+    set a [arm_point $from $out $arm_edge]
+    set b [arm_point $to $in $arm_edge]
+    if {$from % 2 == 0} {
+        set corner [list [lindex $a 0] [lindex $b 1]]
+    } else {
+        set corner [list [lindex $b 0] [lindex $a 1]]
+    }
+    set length [expr {abs([lindex $a 0] - [lindex $corner 0]) + abs([lindex $a 1] - [lindex $corner 1]) \
+                    + abs([lindex $b 0] - [lindex $corner 0]) + abs([lindex $b 1] - [lindex $corner 1])}]
+    set longest [expr {max($longest, $length)}]
+    set paths($name) [list $a $b $corner $length]
+}
+
+foreach name [lsort [array names paths]] {
+    lassign $paths($name) a b corner length
+    lassign $corner cx cy
+    set stub [expr {$longest - $length}]
+    foreach end [list $a $b] {
+        lassign $end ex ey
+        if {$ex == $cx} {
+            # Vertical part in metal4, run on past the corner by the stub
+            set far [expr {$cy + ($cy < $ey ? -$stub : $stub)}]
+            rect m4 [expr {$cx - 0.15}] [expr {min($ey, $far)}] [expr {$cx + 0.15}] [expr {max($ey, $far)}]
+        } else {
+            # Horizontal part in metal3, up from the arm's metal4, which
+            # runs on by 0.8 um on the outputs so that neighbouring vias
+            # are staggered
+            set inward [expr {$ex < $cx ? 1 : -1}]
+            set vx [expr {$end eq $a ? $ex + $inward * 0.8 : $ex}]
+            rect m4 [expr {min($ex, $vx)}] [expr {$ey - 0.15}] [expr {max($ex, $vx)}] [expr {$ey + 0.15}]
+            via3 $vx $ey
+            rect m3 [expr {min($vx, $cx)}] [expr {$cy - 0.15}] [expr {max($vx, $cx)}] [expr {$cy + 0.15}]
+        }
+    }
+    via3 $cx $cy
+    box values ${cx}um ${cy}um ${cx}um ${cy}um
+    label $name c m4
+    set node_length($name) $longest
+}
+
+# Guard ring on VSS around the four arms
+set ring_half [expr {$reach + 74.5}]
+guard -$ring_half -$ring_half $ring_half $ring_half
+
 cellname delete (UNNAMED)
 writeall force
 quit -noprompt

@@ -16,6 +16,12 @@ LOAD_PORTS = {
     "dac_cell":   [],
 }
 
+# Labelled nets of the assembled parts whose loads are printed
+NET_LOADS = {
+    "dac_array": ["vbd", "fine_sum", "fine_dump", "vfine", "vlatch"],
+    "dco_ring":  [f"{side}{stage}" for side in "pn" for stage in range(4)],
+}
+
 # The other side of a differential pair, whose coupling a wire file keeps
 # as a capacitor between the two nodes
 PARTNER = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
@@ -138,6 +144,28 @@ def report_cell(folder, cell):
     return line, errors == 0 and result == "match"
 
 
+def net_loads(folder, cell):
+    """Loads of the labelled nets of CELL, each ring node with its partner."""
+    elements = capacitors(folder / f"{cell}.pex.spice")
+    nets = {name for first, second, _ in elements for name in (first, second)}
+    loads = []
+    for net in NET_LOADS.get(cell, []):
+        if net not in nets:
+            raise ReportError(f"{cell}: net {net} not in the extracted netlist")
+        text = f"{net} {port_load(elements, net) * 1e15:.2f} fF"
+        partner = {"p": "n", "n": "p"}.get(net[0]) + net[1:] if re.fullmatch(r"[pn]\d", net) else None
+        if partner:
+            text += f" ({port_load(elements, net, partner) * 1e15:.2f} to {partner})"
+        loads.append(text)
+    return loads
+
+
+def report_net(folder, cell):
+    errors = drc_errors(folder / f"{cell}.drc")
+    line = f"{cell:<12} drc {errors:<3} " + ", ".join(net_loads(folder, cell))
+    return line, errors == 0
+
+
 def report_row(folder, cell):
     errors = drc_errors(folder / f"{cell}.drc")
     counts = merged_devices(folder / f"{cell}.merged.spice")
@@ -148,6 +176,8 @@ def report_row(folder, cell):
     text = f"{len(counts)} devices, M = {' '.join(map(str, sorted(counts, reverse=True)))}"
     verdict = "as expected" if grouped else f"expected M = {' '.join(map(str, sorted(expected, reverse=True)))}"
     line = f"{cell:<12} drc {errors:<3} merged extraction {text}, {verdict}"
+    if cell in NET_LOADS:
+        line += "\n" + " " * 13 + ", ".join(net_loads(folder, cell))
     return line, errors == 0 and grouped
 
 
@@ -156,6 +186,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--rows", nargs="*", default=[])
+    parser.add_argument("--nets", nargs="*", default=[])
     args = parser.parse_args(argv)
 
     passed = True
@@ -168,6 +199,10 @@ def main(argv=None):
             passed &= good
         for cell in args.rows:
             line, good = report_row(args.folder, cell)
+            print(line)
+            passed &= good
+        for cell in args.nets:
+            line, good = report_net(args.folder, cell)
             print(line)
             passed &= good
     except ReportError as error:
