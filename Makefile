@@ -5,6 +5,7 @@
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 PYTHON      ?= python3
+PYTHON_EXE  ?= python3
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD       := build
 CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -15,7 +16,7 @@ CONFIGS     := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 # xschem wants a writable .xschem folder under HOME
 export HOME := $(if $(HOME),$(HOME),/tmp)
 
-.PHONY: all packages netlists rtl timing layout test loop arrival-full loop-behavioural signoff clean
+.PHONY: all packages netlists rtl timing layout layout-plot test loop arrival-full loop-behavioural signoff clean
 
 all: netlists rtl
 
@@ -93,6 +94,10 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/netlist/%.spice)
 	        $(NETGEN_SETUP) $$cell.lvs.out > $$cell.netgen.log 2>&1 || { cat $$cell.netgen.log; exit 1; }; \
 	done
 	@$(PYTHON) layout/report.py $(BUILD)/layout $(LAYOUT_CELLS) --rows $(LAYOUT_ROWS) --nets $(LAYOUT_NETS)
+
+# Picture of the ring and the DAC array for doc/layout.md, through KLayout
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout doc/plots/dco_core-layout.png
 
 # -----------------------------------------------------------------------------
 # Tests and runs
