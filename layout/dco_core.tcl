@@ -1039,11 +1039,12 @@ foreach k {0 1 2 3} orient {0 90 180 270} {
     place ring_arm $x $y $orient
 }
 
-# Hops: from, to, output line, input line, node name
+# Hops: from, to, output line, input line, node name. An input line at
+# -in_x is inp, so the last hop, p3 to inn, closes the ring inverted.
 set hops {}
 foreach k {0 1 2} {
     set next [expr {$k + 1}]
-    lappend hops $k $next $out_x $in_x p$k $k $next -$out_x -$in_x n$k
+    lappend hops $k $next $out_x -$in_x p$k $k $next -$out_x $in_x n$k
 }
 lappend hops 3 0 $out_x $in_x p3 3 0 -$out_x -$in_x n3
 
@@ -1087,8 +1088,8 @@ foreach name [lsort [array names paths]] {
     via3 $cx $cy
     box values ${cx}um ${cy}um ${cx}um ${cy}um
     label $name c m4
-    set node_length($name) $longest
 }
+puts "hops: longest $longest um in the centre square"
 
 # Guard ring on VSS around the four arms
 set ring_half [expr {$reach + 74.5}]
