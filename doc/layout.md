@@ -1,19 +1,25 @@
 # Layout of the DCO leaf cells
 
-The leaf cells that load the ring of dco_core (cml_stage, band_cell and
-tap_buffer) and the unit of the fine DAC (dac_cell) are drawn in Magic by
-one Tcl script, layout/dco_core.tcl, from the kit's device procedures and
-hand wiring. `make layout` draws them into build/layout, checks each in
-Magic's full DRC and by netgen LVS against its xschem netlist, extracts
-capacitance only at the typical style and prints the wiring capacitance on
-every port that touches a ring node or a tap. The wire-load file of the
-oscillator, spice/wires_dco.spice, takes its ring and tap values from these
-extractions and from the routing estimate of section 5. The DAC array, the
-mirrors, bias_gen and the assembly of dco_core are not drawn.
+The leaf cells that load the ring (cml_stage, band_cell and tap_buffer) and
+the unit of the fine DAC (dac_cell) are drawn in Magic by one Tcl script,
+layout/dco_core.tcl, from the kit's device procedures and hand wiring. The
+same script places them into the two large parts of dco_core: dac_array,
+the 127 units of the fine DAC with its mirrors, and dco_ring, the four
+stages with their banks and tap buffers. `make layout` draws every cell
+into build/layout, checks each in Magic's full DRC, compares the leaf cells
+by netgen LVS against their xschem netlists, extracts capacitance only at
+the typical style and prints the wiring capacitance on every port that
+touches a ring node or a tap, and on the ring nodes and bias lines of the
+two parts. The oscillator's wire-load file, spice/wires_dco.spice, takes
+its ring and tap values from the leaf extractions and from the routing
+estimate of section 5. The two parts are not yet joined into dco_core
+(section 8), and bias_gen is not drawn.
 
-Every figure below comes from `make layout` on commit ada664e, with the
-band bank of main's commit 803a83a and the cml_stage of 73f57de (load
-1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units).
+The leaf-cell figures below come from `make layout` on commit ada664e, with
+the band bank of main's commit 803a83a and the cml_stage of 73f57de (load
+1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units). The
+figures of dac_array and dco_ring come from `make layout` on commit
+42d3bba.
 
 ## 1. Cells
 
@@ -26,6 +32,9 @@ a ring node or a tap.
 | band_cell | 27.0 x 38.0 | 63 MIM units of 1 x 1 um, six PMOS switches (b4n two fingers, b5n four), six grounding NMOS | node |
 | tap_buffer | 7.6 x 12.8 | M1, M2 one finger each, M3 five fingers, R1 and R2 res_xhigh_po_0p35 | inp, inn (ring), outp, outn (taps) |
 | dac_cell | 3.0 pitch, 10.5 high | M1 upright, steering pair M2 and M3, inverter M4 and M5 | none |
+| dac_array | 103.0 x 159.4 | 127 dac_cell in 13 rows, 24 PMOS and 6 NMOS mirror and keep-alive devices, two disable switches, VSS guard ring | none |
+| ring_arm | 55.4 x 74.4 | one cml_stage, three tap_buffer, two band_cell | inp, inn, outp, outn |
+| dco_ring | 175.8 x 175.8 | four ring_arm, VSS guard ring | p0 to p3, n0 to n3 |
 
 A fifth cell, dac_cell_row, holds four units as a bit places them and is
 drawn only for the abutment check of section 3.
@@ -86,6 +95,67 @@ with M = 2^k. The bit, bitn and unit straps must break between two bits,
 so each bit is its own row, and the rows meet only on out, dump, vbd and
 the supplies.
 
+### 2.5 dac_array
+
+Every bit except the LSB is split into two rows of 2^(k-1) units, placed
+at equal distances above and below the single unit of bit 0, and every row
+is centred on the array's vertical axis. The centroid of every bit is
+therefore the centre of the array. The largest bits sit next to the centre
+(bit 6 at one row pitch, bit 1 at six), and the row pitch is 10.8 um. The
+two halves of a bit are joined on bit, bitn and the unit node by three
+metal4 tracks right of its rows, where the straps of the rows are extended
+beyond the last unit. The bit track runs on to the bottom edge as the input
+(f0 to f6). Three metal4 trunks run up the array's axis and take out
+(fine_sum), vbd and dump (fine_dump) from every row. The rows carry no
+dummy units, so the two end units of every row see the array's edge.
+
+The mirrors lie above the rows in one line of single-finger devices with
+their gates on top. The 24 PMOS (W 6, L 0.35) of both sides are
+interdigitated in the order sum, dump, dump, sum, and the three mirror
+devices of each side sit at positions 4, 11 and 20 (sum) and 5, 13 and 17
+(dump) of the 24, so that the centroids of the four groups lie within
+0.23 of a device pitch of each other. The NMOS are ordered fine diode,
+latch diode, keep-alive of fine_sum, keep-alive of fine_dump, latch diode,
+fine diode, which puts each pair on one centroid. The two disable
+switches sit at the left end. Every source and drain drops to one of six
+metal2 buses below the line, and every gate rises to a gate track above
+it. The fine_sum and fine_dump trunks land on their drain bus and on the
+gate track of their PMOS group, which makes the diodes. vfine, vlatch, vbd
+and en leave at the top edge in metal4. A p-tap guard ring on VSS
+surrounds the array and the mirrors, and the VSS rails of the rows end on
+it.
+
+Magic's extraction with parallel merging gives the array as 45 devices:
+five for each bit with M = 2^k and the ten devices of the mirrors, as R5-5
+of the design review requires.
+
+### 2.6 dco_ring
+
+One arm (ring_arm) holds a stage, its three tap buffers and its two banks.
+The stage sits at the arm's inner end with its sources towards the centre.
+The tap buffers stand in a row above it, mirrored so that each input pin
+lies under the node that feeds it, and the two banks stand back to back
+above the taps, n on the left, p on the right. The outputs leave the stage
+at x = +-0.895 um in metal4 and run up over the taps to the node straps of
+the banks. The middle tap is reached straight from these lines, and the
+side taps by four metal3 runs at their own heights. Each node has one near
+and one far run, so both nodes of a pair carry 16.0 um of run and 4.65 um
+of drop.
+
+dco_ring places the arm four times, turned clockwise by a quarter each, so
+the ring runs N (stage 0), E, S and W. Every arm stands 13 um off the
+centre and 2.5 um off its axis, so that no two parallel lines in the
+centre square meet. There each node turns once, from its stage's output
+line to the next stage's input line, and the crossing of the ring is made
+by the hop from W to N. Each node's vertical part runs on past its corner
+until every node has the length of the longest, 27.3 um in the square.
+Every hop is then 47.0 um of line from the output via of one stage to the
+input via of the next, the run-on included. A p-tap guard ring on VSS
+surrounds the four arms. The extraction of dco_ring gives each stage's
+input pair on the nodes of the schematic (stage 0 on n3 and p3, stage k on
+p(k-1) and n(k-1)), each bank on its node and each tap buffer on the nodes
+of its stage.
+
 ## 3. DRC and LVS
 
 The checks of `make layout` gave the results below. DRC is Magic's style
@@ -100,6 +170,12 @@ after parallel devices are merged.
 | cml_stage | 0 | match | 28 MOSFET fingers and 2 resistors to 8 MOSFETs and 2 resistors |
 | band_cell | 0 | match | 63 MIM units, 10 PMOS fingers and 6 NMOS to 6, 6 and 6 |
 | dac_cell_row | 0 | not compared | four abutted units extract as five devices with M = 4 |
+| dac_array | 0 | not compared | 45 devices, M = 2^k for the five devices of bit k |
+| ring_arm | 0 | not compared | |
+| dco_ring | 0 | not compared | 700 devices after merging |
+
+dac_array and dco_ring have no schematic of their own, and dco_core, which
+holds them, is not assembled (section 8), so no LVS runs on them yet.
 
 ## 4. Extracted loads
 
@@ -144,6 +220,34 @@ abutted row of four.
 With 127 units that is about 100 fF on fine_sum, 80 fF on fine_dump and
 320 fF on vbd before the array's own routing, against the 5 fF estimates
 still in the wire-load file.
+
+The two drawn parts put the loads below on their nets, as printed by
+`make layout` on commit 42d3bba, beside the values of
+spice/wires_dco.spice. A ring node's figure holds everything on the node
+in dco_ring: the cells, the hop and the lines to the banks and taps.
+
+| Net | Extracted (fF) | To the partner (fF) | wires_dco (fF) |
+|---|---|---|---|
+| p0 | 24.93 | 5.24 | 17.9 to VSS and 0.8 to the partner |
+| p1 | 25.19 | 5.02 | 17.9 and 0.8 |
+| p2 | 24.95 | 5.24 | 17.9 and 0.8 |
+| p3 | 25.04 | 5.02 | 17.9 and 0.8 |
+| n0 | 25.28 | 5.24 | 17.9 and 0.8 |
+| n1 | 24.97 | 5.02 | 17.9 and 0.8 |
+| n2 | 25.28 | 5.24 | 17.9 and 0.8 |
+| n3 | 25.09 | 5.02 | 17.9 and 0.8 |
+| vbd | 359.78 | | 5 |
+| fine_sum | 162.56 | | 5 |
+| fine_dump | 148.53 | | 5 |
+| vfine | 23.35 (DAC side only) | | 5 |
+| vlatch | 24.21 (DAC side only) | | 5 |
+
+The ring nodes lie within 1.4% of each other, but each carries about
+6.5 fF more than the wire-load file, and the coupling to the partner is
+six times the file's value (doc/failures/layout-ring-node-load.md). The bias
+lines carry the gates' wiring of all 127 units, as section 4 foresaw. The
+tap outputs, vbn and the ring's halves of vfine and vlatch are not yet
+routed, so they have no figure here.
 
 ## 5. Floorplan and routing estimate
 
@@ -257,3 +361,20 @@ cell. Magic in batch ends with status 0 after a Tcl error, and netgen
 reports property mismatches after "Circuits match uniquely", so
 layout/report.py judges the files that each step leaves and fails on any
 that is missing or unread.
+
+## 8. Open items
+
+The items below are needed before dco_core can be checked whole.
+
+| Item | State |
+|---|---|
+| dco_core cell | not placed; dco_ring and dac_array are drawn and DRC clean apart |
+| band code drivers | not drawn; the gate pins of band_cell lie between the switch columns and have no free metal2 landing, so the cell needs an access point for each bit first |
+| supplies and bias between the arms | each arm has its own VDD and VSS straps and its vbn, vfine and vlatch ends at its inner edge, not yet joined |
+| tap outputs | labelled in tap_buffer only, not routed to the edge |
+| LVS of dco_core | not run; the reference must give the DAC's bits with shared unit nodes (doc/failures/layout-dac-instance-multiplier.md) |
+| ring-node load | above the wire-load file (doc/failures/layout-ring-node-load.md) |
+
+The picture doc/plots/dco_core-layout.png shows dco_ring (left) and
+dac_array (right) side by side, not joined. It was made by
+`make layout-plot` on commit 42d3bba.
