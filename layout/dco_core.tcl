@@ -730,8 +730,8 @@ foreach bit {0 1 2 3 4 5 6} {
 # and drain drops to one of six buses below the row, and every gate rises
 # to a gate track above it. The PMOS of both sides are interdigitated in
 # ABBA order (sum, dump, dump, sum), with the three mirror devices of each
-# side spread over it, and the NMOS are ordered so that the two diodes and
-# the two keep-alive sources share centroids.
+# side spread over it. The NMOS diodes of vfine and vlatch share one
+# centroid, with the two keep-alive sources side by side between them.
 
 set mirror_y   [expr {$top_row + 7.26 + 8.2}]
 set bus_top    [expr {$mirror_y - 3.0 - 0.6}]
@@ -746,7 +746,7 @@ set gate_track1 [expr {$gate_track0 + 0.7}]
 set gate_track2 [expr {$gate_track0 + 1.4}]
 set gate_track3 [expr {$gate_track0 + 3.0}]
 
-# name, type, w, l, x, source, drain, gate track
+# type, w, l, x, source, drain, gate, gate track
 set devices {}
 set sum_mirrors  {4 11 20}
 set dump_mirrors {5 13 17}

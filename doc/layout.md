@@ -116,7 +116,8 @@ devices of each side sit at positions 4, 11 and 20 (sum) and 5, 13 and 17
 (dump) of the 24, so that the centroids of the four groups lie within
 0.23 of a device pitch of each other. The NMOS are ordered fine diode,
 latch diode, keep-alive of fine_sum, keep-alive of fine_dump, latch diode,
-fine diode, which puts each pair on one centroid. The two disable
+fine diode, which puts both pairs of diodes on one centroid with the
+keep-alive sources side by side between them. The two disable
 switches sit at the left end. Every source and drain drops to one of six
 metal2 buses below the line, and every gate rises to a gate track above
 it. The fine_sum and fine_dump trunks land on their drain bus and on the
