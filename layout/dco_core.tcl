@@ -921,13 +921,20 @@ foreach side {-1 1} {
     rect m4 [expr {$side * $in_x - 0.15}] $edge_y [expr {$side * $in_x + 0.15}] $pin_y
 }
 
-# Node lines: down to the edge, up over the taps to the banks
+# Node lines: down to the edge, up over the taps, then 3.5 um apart to the
+# banks, as far apart as the banks' own metal4 allows, to cut the coupling
+# within the pair
 set node_top $band_y
+set spread_y [expr {$tap_y + 9.0}]
+set spread_x 1.75
 foreach side {-1 1} {
     set x [expr {$side * $out_x}]
-    rect m4 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$node_top + 0.15}]
+    set wide [expr {$side * $spread_x}]
+    rect m4 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$spread_y + 0.15}]
+    rect m4 [expr {min($x, $wide) - 0.15}] [expr {$spread_y - 0.15}] [expr {max($x, $wide) + 0.15}] [expr {$spread_y + 0.15}]
+    rect m4 [expr {$wide - 0.15}] $spread_y [expr {$wide + 0.15}] [expr {$node_top + 0.15}]
     set strap [expr {$side * ($band_x + 2.4)}]
-    rect m4 [expr {min($x, $strap) - 0.15}] [expr {$node_top - 0.15}] [expr {max($x, $strap) + 0.15}] [expr {$node_top + 0.15}]
+    rect m4 [expr {min($wide, $strap) - 0.15}] [expr {$node_top - 0.15}] [expr {max($wide, $strap) + 0.15}] [expr {$node_top + 0.15}]
     via123 $strap $band_y
 }
 
