@@ -19,7 +19,7 @@ The leaf-cell figures below come from `make layout` on commit ada664e, with
 the band bank of main's commit 803a83a and the cml_stage of 73f57de (load
 1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units). The
 figures of dac_array and dco_ring come from `make layout` on commit
-42d3bba.
+bc6c320.
 
 ## 1. Cells
 
@@ -137,8 +137,8 @@ The stage sits at the arm's inner end with its sources towards the centre.
 The tap buffers stand in a row above it, mirrored so that each input pin
 lies under the node that feeds it, and the two banks stand back to back
 above the taps, n on the left, p on the right. The outputs leave the stage
-at x = +-0.895 um in metal4 and run up over the taps to the node straps of
-the banks. The middle tap is reached straight from these lines, and the
+at x = +-0.895 um in metal4 and run up over the taps, then 3.5 um apart to
+the node straps of the banks. The middle tap is reached straight from these lines, and the
 side taps by four metal3 runs at their own heights. Each node has one near
 and one far run, so both nodes of a pair carry 16.0 um of run and 4.65 um
 of drop.
@@ -223,20 +223,20 @@ With 127 units that is about 100 fF on fine_sum, 80 fF on fine_dump and
 still in the wire-load file.
 
 The two drawn parts put the loads below on their nets, as printed by
-`make layout` on commit 42d3bba, beside the values of
+`make layout` on commit bc6c320, beside the values of
 spice/wires_dco.spice. A ring node's figure holds everything on the node
 in dco_ring: the cells, the hop and the lines to the banks and taps.
 
 | Net | Extracted (fF) | To the partner (fF) | wires_dco (fF) |
 |---|---|---|---|
-| p0 | 24.93 | 5.24 | 17.9 to VSS and 0.8 to the partner |
-| p1 | 25.19 | 5.02 | 17.9 and 0.8 |
-| p2 | 24.95 | 5.24 | 17.9 and 0.8 |
-| p3 | 25.04 | 5.02 | 17.9 and 0.8 |
-| n0 | 25.28 | 5.24 | 17.9 and 0.8 |
-| n1 | 24.97 | 5.02 | 17.9 and 0.8 |
-| n2 | 25.28 | 5.24 | 17.9 and 0.8 |
-| n3 | 25.09 | 5.02 | 17.9 and 0.8 |
+| p0 | 24.95 | 4.85 | 17.9 to VSS and 0.8 to the partner |
+| p1 | 25.21 | 4.62 | 17.9 and 0.8 |
+| p2 | 24.97 | 4.85 | 17.9 and 0.8 |
+| p3 | 25.05 | 4.62 | 17.9 and 0.8 |
+| n0 | 25.30 | 4.85 | 17.9 and 0.8 |
+| n1 | 24.99 | 4.62 | 17.9 and 0.8 |
+| n2 | 25.30 | 4.85 | 17.9 and 0.8 |
+| n3 | 25.11 | 4.62 | 17.9 and 0.8 |
 | vbd | 359.78 | | 5 |
 | fine_sum | 162.56 | | 5 |
 | fine_dump | 148.53 | | 5 |
@@ -245,7 +245,12 @@ in dco_ring: the cells, the hop and the lines to the banks and taps.
 
 The ring nodes lie within 1.4% of each other, but each carries about
 6.5 fF more than the wire-load file, and the coupling to the partner is
-six times the file's value (doc/failures/layout-ring-node-load.md). The bias
+six times the file's value (doc/failures/layout-ring-node-load.md).
+Within one arm the two output lines couple by 3.97 fF, 0.8 fF of it in the
+stage and the taps' inputs, the rest along the 31.6 um that the lines run
+1.79 um apart from the centre square to above the taps, over the stage's
+cross-coupling tracks and where the side-tap runs of the two nodes lie
+next to each other in metal3. The bias
 lines carry the gates' wiring of all 127 units, as section 4 foresaw. The
 tap outputs, vbn and the ring's halves of vfine and vlatch are not yet
 routed, so they have no figure here.
@@ -378,4 +383,4 @@ The items below are needed before dco_core can be checked whole.
 
 The picture doc/plots/dco_core-layout.png shows dco_ring (left) and
 dac_array (right) side by side, not joined. It was made by
-`make layout-plot` on commit 42d3bba.
+`make layout-plot` on commit bc6c320.
