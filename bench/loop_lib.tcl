@@ -181,7 +181,7 @@ proc loop::logic_lines {table} {
     set registers [concat rst_n [loop::names a 3] [loop::names w 8] we]
     set din [concat fref_d rst_n [loop::names ph_d 8] [loop::names cnt_d 5] [lrange $registers 1 end]]
     set dout [concat [loop::names b_d $band_bits] [loop::names f_d 7] dco_en_d lock cal_fail \
-        [loop::names rd 8] [loop::names pe 8] gear]
+        [loop::names rd 8] [loop::names pe 8] gear bypass_d]
     set debug [concat [loop::names pe 8] gear lock]
 
     return [join [list \
@@ -240,8 +240,8 @@ proc loop::deck {title fref table wave vectors stop step} {
     if {[llength $bands] != $band_bits} {
         bench::fail "vintap_analog has [llength $bands] band inputs, the logic drives $band_bits"
     }
-    set codes [concat en_in $bands [loop::names fi 7]]
-    set codes_d [concat dco_en_d [loop::names b_d $band_bits] [loop::names f_d 7]]
+    set codes [concat en_in $bands [loop::names fi 7] bypass_in]
+    set codes_d [concat dco_en_d [loop::names b_d $band_bits] [loop::names f_d 7] bypass_d]
 
     set lines [list "* $title"]
     foreach file [loop::includes] { lappend lines ".include $file" }

@@ -7,20 +7,28 @@
 
 // Loop equations as built. phi is in 1/16 UI. V and H are in 2^-F fine codes
 // and A in 2^-(F-4) fine codes per 1/16 UI, with F = COEFF_FRAC. k counts
-// FREF cycles, the first loop cycle k0 has phi = +1 by alignment, and D is
-// INTEGRATOR_DELAY (2).
+// FREF cycles, the first loop cycle k0 has phi = +1 by alignment, D is
+// INTEGRATOR_DELAY (2) and B is DITHER_BITS (4).
 //
 //   p[k]       = clamp(phi[k], -PHI_CLIP, PHI_CLIP)
 //   V[k0-D..]  = L * 2^F + 2^(F-1)                    (L start code)
 //   y[k]       = floor(V[k-D] / 16) + A[k] p[k]
-//   fine[k]    = clamp(floor(y[k] / 2^(F-4)), 0, 127) (falling edge k+1)
+//   fine[k]    = clamp(floor(y[k] / 2^(F-4)) + c[k], 0, 127)
+//                                                     (falling edge k+1)
+//   c[k]       = carry of S[k-1] + f[k-1] out of B bits
+//   S[k]       = (S[k-1] + f[k-1]) mod 2^B
+//   f[k]       = floor(y[k] / 2^(F-4-B)) mod 2^B
 //   V[k]       = V[k-1] + H[k] p[k]
 //
-// V is L + I + 1/2 code, so fine[k] is L + A p[k] + I[k-D] rounded half up.
-// Two cases hold values for a cycle: a bubbled sampler code keeps the code
-// and the integrator (fine[k] = fine[k-1], V[k] = V[k-1]), and a code at the
-// rail that p pushes against keeps the integrator (V[k] = V[k-1] when
-// fine[k-1] is 127 and p[k] > 0, or fine[k-1] is 0 and p[k] < 0).
+// V is L + I + 1/2 code, so floor(y[k] / 2^(F-4)) is L + A p[k] + I[k-D]
+// rounded half up. f is the fraction of y in B bits just below the code,
+// and c is a first-order sigma-delta on it, so the mean code is y. S and f
+// are zero in the cycle after a load and at k0.
+// Two cases hold values for a cycle: a bubbled sampler code keeps the code,
+// the integrator and the sigma-delta (fine[k] = fine[k-1], V[k] = V[k-1],
+// S[k] = S[k-1], f[k] = f[k-1]), and a code at the rail that p pushes
+// against keeps the integrator (V[k] = V[k-1] when fine[k-1] is 127 and
+// p[k] > 0, or fine[k-1] is 0 and p[k] < 0).
 //
 //   H[k] = R_acq, A[k] = A_acq                          acquisition
 //   H[k] = R_acq + 16 (A_acq - A_trk)                   shift cycle k = s
@@ -221,38 +229,77 @@ module vintap_filter
   // p = 31 and -31.
   // Bases are held within 16 bits and rows stay below 2^15, so a code needs
   // 17 bits of its sum: bit 16 is the sign and bit 15 the top rail. A base
-  // flagged over or under forces its rail.
-  function automatic logic [6:0] code(input logic [SUM_BITS-1:0] value, input logic over, input logic under);
-    return {7{!under && (over || !value[16])}} & ({7{over || value[15]}} | value[14:8]);
+  // flagged over or under forces its rail. The carry of the sigma-delta is
+  // added to every candidate, clamped, before the capture picks one.
+  function automatic logic [6:0] code(input logic [SUM_BITS-1:0] value, input logic over,
+                                      input logic under, input logic carry);
+    logic bottom;
+    logic top;
+    bottom = under || (!over && value[16]);
+    top    = over || value[15] || (carry && value[14:8] == 7'd127);
+    if (bottom)
+      return 7'd0;
+    else if (top)
+      return 7'd127;
+    else
+      return value[14:8] + 7'(carry);
   endfunction
 
-  logic [6:0] code_of [4][8];
-  logic [6:0] code_align;
-  logic [6:0] code_above;
-  logic [6:0] code_below;
+  // the B bits of y below the code
+  function automatic logic [DITHER_BITS-1:0] dither(input logic [SUM_BITS-1:0] value);
+    return value[7 -: DITHER_BITS];
+  endfunction
+
+  logic                   dither_carry;
+  logic [SUM_BITS-1:0]    sum_of [4][8];
+  logic [SUM_BITS-1:0]    sum_align;
+  logic [SUM_BITS-1:0]    sum_above;
+  logic [SUM_BITS-1:0]    sum_below;
+  logic [6:0]             code_of [4][8];
+  logic [6:0]             code_align;
+  logic [6:0]             code_above;
+  logic [6:0]             code_below;
+  logic [DITHER_BITS-1:0] dither_of [4][8];
+  logic [DITHER_BITS-1:0] dither_align;
+  logic [DITHER_BITS-1:0] dither_above;
+  logic [DITHER_BITS-1:0] dither_below;
 
   for (genvar j = 0; j < 4; j++) begin : candidate_high
     for (genvar e = 0; e < 8; e++) begin : candidate_low
-      assign code_of[j][e] = code(fast_sum(base[j], alpha_row[e]), base_over[j], base_under[j]);
+      assign sum_of[j][e]    = fast_sum(base[j], alpha_row[e]);
+      assign code_of[j][e]   = code(sum_of[j][e], base_over[j], base_under[j], dither_carry);
+      assign dither_of[j][e] = dither(sum_of[j][e]);
     end
   end
 
-  assign code_align = code(fast_sum(base[0], alpha_one), base_over[0], base_under[0]);
-  assign code_above = code(fast_sum(base[1], alpha_top), base_over[1], base_under[1]);
-  assign code_below = code(fast_sum(base[2], alpha_one), base_over[2], base_under[2]);
+  assign sum_align  = fast_sum(base[0], alpha_one);
+  assign sum_above  = fast_sum(base[1], alpha_top);
+  assign sum_below  = fast_sum(base[2], alpha_one);
+  assign code_align = code(sum_align, base_over[0], base_under[0], dither_carry);
+  assign code_above = code(sum_above, base_over[1], base_under[1], dither_carry);
+  assign code_below = code(sum_below, base_over[2], base_under[2], dither_carry);
 
-  logic [6:0] code_of_edge [8];
-  logic [6:0] code_linear;
-  logic [6:0] fine_next;
+  assign dither_align = dither(sum_align);
+  assign dither_above = dither(sum_above);
+  assign dither_below = dither(sum_below);
+
+  logic [6:0]             code_of_edge   [8];
+  logic [DITHER_BITS-1:0] dither_of_edge [8];
+  logic [6:0]             code_linear;
+  logic [DITHER_BITS-1:0] dither_linear;
+  logic [6:0]             fine_next;
 
   // each edge picks its integer part or a clip case, then the segment
   // picks the edge
   always_comb begin
-    for (int e = 0; e < 8; e++)
-      code_of_edge[e] = above_of[e] ? code_above : below_of[e] ? code_below : code_of[high_of[e]][e];
+    for (int e = 0; e < 8; e++) begin
+      code_of_edge[e]   = above_of[e] ? code_above : below_of[e] ? code_below : code_of[high_of[e]][e];
+      dither_of_edge[e] = above_of[e] ? dither_above : below_of[e] ? dither_below : dither_of[high_of[e]][e];
+    end
   end
 
-  assign code_linear = code_of_edge[segment];
+  assign code_linear   = code_of_edge[segment];
+  assign dither_linear = dither_of_edge[segment];
 
   always_comb begin
     if (aligning)
@@ -262,6 +309,19 @@ module vintap_filter
     else
       fine_next = code_linear;
   end
+
+  // ---------------------------------------------------------------------------
+  // Sigma-delta on the fraction
+  // ---------------------------------------------------------------------------
+
+  // S and f of the previous cycle are registers, so the carry settles early
+  // in the cycle and only picks among candidates that wait for the capture.
+  logic [DITHER_BITS-1:0] dither_sum;
+  logic [DITHER_BITS-1:0] dither_fraction;
+  logic [DITHER_BITS:0]   dither_total;
+
+  assign dither_total = {1'b0, dither_sum} + {1'b0, dither_fraction};
+  assign dither_carry = dither_total[DITHER_BITS];
 
   // ---------------------------------------------------------------------------
   // Integrator
@@ -462,6 +522,9 @@ module vintap_filter
       base_under    <= '0;
       step_up       <= '0;
       step_down     <= '0;
+
+      dither_sum      <= '0;
+      dither_fraction <= '0;
     end else begin
       step_up    <= (gear_next ? alpha_trk : alpha_acq) << 8;
       step_down  <= gear_next ? fast_minus('0, alpha_trk << 8) : fast_minus('0, alpha_acq << 8);
@@ -486,6 +549,14 @@ module vintap_filter
       end else begin
         level <= LEVEL_WIDTH'(level_next);
         fine  <= fine_next;
+      end
+
+      if (load) begin
+        dither_sum      <= '0;
+        dither_fraction <= '0;
+      end else if (aligning || clean) begin
+        dither_sum      <= dither_total[DITHER_BITS-1:0];
+        dither_fraction <= aligning ? dither_align : dither_linear;
       end
     end
   end

@@ -22,6 +22,7 @@ module vintap_logic
   output logic [5:0] band,
   output logic [6:0] fine,
   output logic       dco_en,
+  output logic       bias_bypass,
   output logic       lock,
   output logic       cal_fail,
 
@@ -34,6 +35,7 @@ module vintap_logic
   localparam int TRIAL_LAST   = BAND_SETTLE_CYCLES + BAND_TRIAL_CYCLES;
   localparam int GAIN_LAST    = BAND_SETTLE_CYCLES + GAIN_CYCLES;
   localparam int MEASURE_BITS = 13;
+  localparam int BYPASS_WIDTH = $clog2(BYPASS_CYCLES + 1);
 
   // ---------------------------------------------------------------------------
   // Reset release
@@ -644,6 +646,20 @@ module vintap_logic
              || (looping && load);
 
   // ---------------------------------------------------------------------------
+  // Bias filter bypass
+  // ---------------------------------------------------------------------------
+
+  // The filter is bypassed outside the loop states, where calibration needs a
+  // settled bias line, and for BYPASS_CYCLES after every DCO start.
+  logic                    dco_start;
+  logic [BYPASS_WIDTH-1:0] bypass_count;
+  logic                    bypass_next;
+
+  assign dco_start   = dco_next && !dco_en;
+  assign bypass_next = (state_next != STATE_ACQUIRE && state_next != STATE_TRACK)
+                    || dco_start || bypass_count != '0;
+
+  // ---------------------------------------------------------------------------
   // Clock gate of the results
   // ---------------------------------------------------------------------------
 
@@ -722,6 +738,8 @@ module vintap_logic
       search        <= '0;
       band          <= 6'(BAND_START);
       dco_en        <= 1'b0;
+      bias_bypass   <= 1'b1;
+      bypass_count  <= '0;
       waiting       <= 1'b0;
       aligning      <= 1'b0;
       lock          <= 1'b0;
@@ -744,6 +762,7 @@ module vintap_logic
       search      <= search_next;
       band        <= band_next;
       dco_en      <= dco_next;
+      bias_bypass <= bypass_next;
       waiting     <= waiting_next;
       aligning    <= waiting && enable && !restart && !word_changed;
       cal_fail    <= state_next == STATE_FAIL;
@@ -755,6 +774,12 @@ module vintap_logic
         wraps <= '0;
       else
         wraps <= wraps + 5'(wrap_pending);
+
+      // bypass after a DCO start
+      if (dco_start)
+        bypass_count <= BYPASS_WIDTH'(BYPASS_CYCLES - 1);
+      else if (bypass_count != '0)
+        bypass_count <= bypass_count - 1'b1;
 
       // coefficient validity
       dividing_last <= dividing;

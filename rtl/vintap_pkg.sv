@@ -49,6 +49,9 @@ package vintap_pkg;
   localparam int COEFF_FRAC         = 12;
   localparam int INTEGRATOR_DELAY   = 2;
 
+  // fraction bits of the code that the sigma-delta carries into its mean
+  localparam int DITHER_BITS        = 4;
+
   // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
@@ -70,6 +73,10 @@ package vintap_pkg;
   localparam int GAIN_COUNT_MIN     = 24;
   localparam int GAIN_COUNT_MAX     = 160;
   localparam int DIVIDE_CYCLES      = 16;
+
+  // The bias filter stays bypassed for this many cycles after the DCO
+  // starts, because a preset start enters the loop a few cycles later.
+  localparam int BYPASS_CYCLES      = 10;
 
   // windows and limits in 1/16 UI
   localparam int GEAR_CYCLES        = 48;

@@ -188,6 +188,8 @@ class Sample:
     status_read: bool
     phase:       float
     word:        int
+    count:       int
+    bias_bypass: int
 
 
 def _value(handle, signed=False):
@@ -252,8 +254,9 @@ class Loop:
         if self.read_address is not None and reading == self.read_address and not written:
             self.read_value = rdata
 
+        bias_bypass = _value(dut.bias_bypass)
         outputs = (band, fine, dco_en, _value(dut.lock), _value(dut.cal_fail), _value(dut.phase_error),
-                   _value(dut.gear), rdata)
+                   _value(dut.gear), rdata, bias_bypass)
         if self.released and None in outputs:
             self.unknown += 1
 
@@ -261,7 +264,7 @@ class Loop:
         sample = Sample(self.cycle, band, fine, dco_en or 0, _value(dut.lock) or 0,
                         _value(dut.cal_fail) or 0, _value(dut.phase_error, signed=True) or 0,
                         _value(dut.gear) or 0, self.state, self.word_error, status_read,
-                        self.plant.phase, word)
+                        self.plant.phase, word, count, bias_bypass)
         self.samples.append(sample)
         self._detector(sample)
 

@@ -13,6 +13,10 @@ from closed_loop import (ADDR_BAND, ADDR_CONTROL, ADDR_FINE, ADDR_GAIN, ADDR_SPA
                          Record, const, expected_gain_count, nearest_bands, needed_fine,
                          nominal_oscillator, plant, table_oscillator)
 
+# model/ is on the path once closed_loop is imported
+import loop as model_loop  # noqa: E402
+import package             # noqa: E402
+
 # -----------------------------------------------------------------------------
 # Bounds
 # -----------------------------------------------------------------------------
@@ -30,6 +34,8 @@ LOCK_WINDOW   = const("LOCK_WINDOW", 3)
 UNLOCK_WINDOW = const("UNLOCK_WINDOW", 8)
 UNLOCK_CYCLES = const("UNLOCK_CYCLES", 16)
 RESTART_LIMIT = const("RESTART_LIMIT", 3)
+
+MODEL_CONSTANTS = package.load()
 
 # Lock rises LOCK_CYCLES after the phase error has settled, so every lock
 # bound adds them to the settling time it stands for.
@@ -123,7 +129,7 @@ async def preset_start(loop, oscillator, word, test):
 
 
 def check_sequence(record, loop, start):
-    """BIAS, BAND and GAIN hold the codes that the sequencer gives them."""
+    """BIAS, BAND and GAIN hold the codes that the sequencer gives them, with the bias filter bypassed."""
     bias_band = 1 << (loop.band_width - 1)
     samples = [s for s in loop.since(start) if s.status_read]
     inner = [s for before, s, after in zip(samples, samples[1:], samples[2:])
@@ -139,6 +145,8 @@ def check_sequence(record, loop, start):
     low, high = const("GAIN_FINE_LOW", 32), const("GAIN_FINE_HIGH", 96)
     record.check(gain and {low, high} <= codes <= {low, high, FINE_MID},
                  f"GAIN runs at fine {low} and {high} (codes seen {sorted(codes)})")
+    closed = [s.cycle for s in bias + band + gain if s.bias_bypass != 1]
+    record.check(not closed, f"bias_bypass high through BIAS, BAND and GAIN (low at cycles {closed[:3]})")
 
 
 async def check_locked(record, loop, oscillator, word, cycles=HOLD_CYCLES, label="after lock", gain=True):
@@ -152,6 +160,7 @@ async def check_locked(record, loop, oscillator, word, cycles=HOLD_CYCLES, label
     worst = max(abs(s.phase_error) for s in held)
     record.check(worst <= UNLOCK_WINDOW, f"|phi_E| {label} at most {UNLOCK_WINDOW}/16 UI (worst {worst})")
     record.check(loop.seen("TRACK", start) and held[-1].gear == 1, f"tracking gear reached {label}")
+    record.check(all(s.bias_bypass == 0 for s in held), f"bias filter closed {label}")
 
     band = held[-1].band
     nearest = nearest_bands(oscillator, target, 1 << loop.band_width)
@@ -736,4 +745,101 @@ async def preset_track(dut):
     locked = [s for s in after if s.lock]
     record.check(locked and all(abs(s.fine - fine) <= 3 for s in locked), f"fine within 3 codes of {fine} in lock")
     record.check(locked and all(abs(s.phase_error) <= UNLOCK_WINDOW for s in locked), "phi_E small in lock")
+    conclude(record, loop)
+
+
+# -----------------------------------------------------------------------------
+# Sigma-delta against the model
+# -----------------------------------------------------------------------------
+
+# The model's fine code after step k is the one the logic registers on the
+# falling edge after the next rising edge, read two samples later.
+MODEL_LAG      = 2
+MODEL_CYCLES   = 400
+MODEL_FRACTION = 0.4          # of a fine step, above the band's code 64
+
+
+def model_codes(samples, word, band, fine, gain_count, dither_bits=None, early=False):
+    """Fine codes of model/loop.py's Logic fed the given captures after a preset start.
+
+    dither_bits replaces the package's DITHER_BITS, and early takes the carry
+    of S[k-1] + f[k] in place of S[k-1] + f[k-1]; both stand for faults that
+    the comparison must catch.
+    """
+    constants = dict(MODEL_CONSTANTS)
+    if dither_bits is not None:
+        constants["DITHER_BITS"] = dither_bits
+    logic = model_loop.Logic(constants, word)
+    logic.preset(band, fine, gain_count)
+
+    def early_carry(y, point, bits, residue, fraction):
+        mask = (1 << bits) - 1
+        fraction = (y >> (point - bits)) & mask
+        total = residue + fraction
+        return (y >> point) + (total >> bits), total & mask, fraction
+
+    dithered = model_loop.dithered
+    if early:
+        model_loop.dithered = early_carry
+    try:
+        codes = []
+        for sample in samples:
+            logic.step(sample.word, sample.count)
+            codes.append(logic.fine)
+    finally:
+        model_loop.dithered = dithered
+    return codes
+
+
+def code_mismatches(codes, samples):
+    return [(sample.cycle, sample.fine, code) for code, sample in zip(codes, samples) if sample.fine != code]
+
+
+@cocotb.test()
+async def sigma_delta_model(dut):
+    # The band's fine-64 frequency sits MODEL_FRACTION of a step below the
+    # target, so the carry toggles in lock. The preset code starts six codes
+    # low, so acquisition and the gear shift are compared too.
+    word = 8
+    target = word * F_REF
+    band = 40
+    gain = RANGE_SHARE * target
+    oscillator = geometric_table(near=(band, target - MODEL_FRACTION * gain))
+    record, loop = await begin(dut, "sigma_delta_model", oscillator, phase=0.27)
+    record.check(MODEL_CONSTANTS.get("DITHER_BITS", 0) > 0,
+                 f"the package sets DITHER_BITS ({MODEL_CONSTANTS.get('DITHER_BITS')})")
+
+    fine = needed_fine(oscillator, band, target) - 6
+    gain_count = round(expected_gain_count(oscillator, band))
+    await set_word(loop, word)
+    await loop.write(ADDR_BAND, band)
+    await loop.write(ADDR_FINE, fine)
+    await loop.write(ADDR_GAIN, gain_count)
+    await loop.write(ADDR_TEST, TEST_PRESET | TEST_OSCILLATOR)
+    await loop.run(20)
+
+    # The enable is registered on the falling edge of its write cycle, so the
+    # capture after it is the model's first, taken in IDLE.
+    await loop.write(ADDR_CONTROL, CONTROL_ENABLE)
+    start = loop.cycle
+    await loop.run(MODEL_CYCLES + MODEL_LAG)
+
+    captures = loop.since(start)[:MODEL_CYCLES]
+    read = loop.since(start + MODEL_LAG)[:MODEL_CYCLES]
+    codes = model_codes(captures, word, band, fine, gain_count)
+    misses = code_mismatches(codes, read)
+    record.check(not misses, f"fine agrees with the model in {len(read)} cycles"
+                 + (f", first misses (cycle, logic, model) {misses[:3]}" if misses else ""))
+    record.check(loop.seen("TRACK", start) and read[-1].lock, "the compared run locks in the tracking gear")
+
+    # The carry must move the code in lock, and a model without it or with it
+    # a cycle early must not match.
+    dropped = code_mismatches(model_codes(captures, word, band, fine, gain_count, dither_bits=0), read)
+    early = code_mismatches(model_codes(captures, word, band, fine, gain_count, early=True), read)
+    locked = [s.cycle for s in read if s.lock]
+    carried = [cycle for cycle, _, _ in dropped if cycle in locked]
+    record.check(len(carried) >= len(locked) // 5,
+                 f"the carry raises the code in {len(carried)} of {len(locked)} locked cycles")
+    record.check(len(early) >= len(locked) // 10,
+                 f"a carry a cycle early misses in {len(early)} cycles")
     conclude(record, loop)

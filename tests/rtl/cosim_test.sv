@@ -22,9 +22,9 @@ module cosim_test;
   logic [14:0] capture_inputs;
   logic [0:26] logic_din;
   logic [0:14] capture_din;
-  logic [0:32] logic_port;
+  logic [0:33] logic_port;
   logic [0:8]  capture_port;
-  logic [32:0] logic_dout;
+  logic [33:0] logic_dout;
   logic [8:0]  capture_dout;
 
   assign logic_inputs   = {reg_we, reg_wdata, reg_addr, count, phase, rst_n, fref};
@@ -36,7 +36,7 @@ module cosim_test;
   for (genvar b = 0; b < 15; b++) begin : capture_in
     assign capture_din[b] = capture_inputs[b];
   end
-  for (genvar b = 0; b < 33; b++) begin : logic_out
+  for (genvar b = 0; b < 34; b++) begin : logic_out
     assign logic_dout[b] = logic_port[b];
   end
   for (genvar b = 0; b < 9; b++) begin : capture_out
@@ -44,7 +44,7 @@ module cosim_test;
   end
 
   vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_port[0:31]),
-                                        .dout_gear(logic_port[32]));
+                                        .dout_gear(logic_port[32]), .dout_bypass(logic_port[33]));
   vintap_capture_cosim capture_wrapper (.din(capture_din), .dout(capture_port));
 
   vintap_logic bare_logic (.*);
@@ -95,8 +95,8 @@ module cosim_test;
   // ---------------------------------------------------------------------------
 
   task automatic compare(input string when);
-    logic [32:0] expected_logic;
-    expected_logic = {gear, phase_error, reg_rdata, cal_fail, lock, dco_en, fine, band};
+    logic [33:0] expected_logic;
+    expected_logic = {bias_bypass, gear, phase_error, reg_rdata, cal_fail, lock, dco_en, fine, band};
     check(logic_dout === expected_logic && capture_dout === rv,
           $sformatf("%s: logic dout %h expected %h, capture dout %h expected %h", when,
                     logic_dout, expected_logic, capture_dout, rv));

@@ -75,6 +75,16 @@ module filter_test;
   int     settle_model;
   bit     full_model;
 
+  // sigma-delta as built, and two faults the comparison must tell from it:
+  // no carry, and the carry of S[k-1] + f[k] in place of S[k-1] + f[k-1]
+  localparam int DITHER_MASK = (1 << DITHER_BITS) - 1;
+
+  int     dither_sum;
+  int     dither_fraction;
+  int     early_sum;
+  int     fine_undithered;
+  int     fine_early;
+
   function automatic longint coefficient(input longint value, input int gain);
     return (value + gain / 2) / gain;
   endfunction
@@ -93,7 +103,17 @@ module filter_test;
     shift_model  = 1'b0;
     settle_model = 0;
     full_model   = 1'b0;
+
+    dither_sum      = 0;
+    dither_fraction = 0;
+    early_sum       = 0;
+    fine_undithered = start_fine;
+    fine_early      = start_fine;
   endtask
+
+  function automatic int clamp_code(input longint value);
+    return (value < 0) ? 0 : (value > 127) ? 127 : int'(value);
+  endfunction
 
   // one sample; a bubbled code holds the code and the integrator
   task automatic model_step(input int phi, input bit bubbled);
@@ -101,6 +121,8 @@ module filter_test;
     longint eta;
     longint y;
     longint code;
+    int     fraction;
+    int     total;
     int     p;
     bit     running;
     bit     quiet;
@@ -113,15 +135,24 @@ module filter_test;
     running = gear_model || shift_model;
     quiet   = phi >= -GEAR_WINDOW && phi <= GEAR_WINDOW;
 
-    y    = (level_before >>> 4) + alpha * p;
-    code = y >>> 8;
-    code = (code < 0) ? 0 : (code > 127) ? 127 : code;
+    y        = (level_before >>> 4) + alpha * p;
+    code     = y >>> 8;
+    fraction = int'((y >>> (8 - DITHER_BITS)) & DITHER_MASK);
 
     level_before = level_now;
     if (!bubbled && !(p > 0 && fine_model == 127) && !(p < 0 && fine_model == 0))
       level_now = level_now + eta * p;
-    if (!bubbled)
-      fine_model = int'(code);
+    if (!bubbled) begin
+      total           = dither_sum + dither_fraction;
+      fine_model      = clamp_code(code + (total >> DITHER_BITS));
+      dither_sum      = total & DITHER_MASK;
+      dither_fraction = fraction;
+
+      total           = early_sum + fraction;
+      fine_early      = clamp_code(code + (total >> DITHER_BITS));
+      early_sum       = total & DITHER_MASK;
+      fine_undithered = clamp_code(code);
+    end
 
     settle_next  = (running || !quiet) ? 0 : (settle_model == GEAR_CYCLES) ? settle_model : settle_model + 1;
     due          = full_model && !running;
@@ -185,6 +216,8 @@ module filter_test;
     int                     phi;
     int                     mismatches;
     int                     level_mismatches;
+    int                     undithered_mismatches;
+    int                     early_mismatches;
     int                     shift_cycle;
     int                     waited;
     bit                     stopped;
@@ -219,8 +252,10 @@ module filter_test;
     check(dut.aligning, $sformatf("%s: loop aligned", name));
     model_start(gain, start_fine);
 
-    mismatches       = 0;
-    level_mismatches = 0;
+    mismatches            = 0;
+    level_mismatches      = 0;
+    undithered_mismatches = 0;
+    early_mismatches      = 0;
     shift_cycle      = -1;
     phi              = 1;
     bubbled          = 1'b0;
@@ -255,6 +290,8 @@ module filter_test;
       end
       if (longint'(dut.filter.level) != level_expected)
         level_mismatches++;
+      undithered_mismatches += fine !== 7'(fine_undithered);
+      early_mismatches      += fine !== 7'(fine_early);
       if (gear && shift_cycle < 0)
         shift_cycle = k;
       stopped = dut.state != STATE_ACQUIRE && dut.state != STATE_TRACK;
@@ -263,6 +300,9 @@ module filter_test;
     check(mismatches == 0 && level_mismatches == 0,
           $sformatf("%s: %0d code and %0d integrator mismatches against the equations", name, mismatches,
                     level_mismatches));
+    check(undithered_mismatches >= 10 && early_mismatches >= 10,
+          $sformatf("%s: the code moves off the equations without the carry in %0d cycles and with it a cycle early in %0d",
+                    name, undithered_mismatches, early_mismatches));
     check(shift_cycle > 24 + GEAR_CYCLES && gear && lock, $sformatf("%s: shifted at cycle %0d with lock", name, shift_cycle));
     write_register(ADDR_CONTROL, 8'h00);
   endtask

@@ -43,6 +43,7 @@ module gating_test;
   logic [5:0] reference_band;
   logic [6:0] reference_fine;
   logic       reference_dco_en;
+  logic       reference_bias_bypass;
   logic       reference_lock;
   logic       reference_cal_fail;
   logic [7:0] reference_phase_error;
@@ -64,6 +65,7 @@ module gating_test;
     .band        (reference_band),
     .fine        (reference_fine),
     .dco_en      (reference_dco_en),
+    .bias_bypass (reference_bias_bypass),
     .lock        (reference_lock),
     .cal_fail    (reference_cal_fail),
     .phase_error (reference_phase_error),
@@ -175,9 +177,9 @@ module gating_test;
 
   function automatic bit outputs_agree();
     return reg_rdata === reference_rdata && band === reference_band && fine === reference_fine
-        && dco_en === reference_dco_en && lock === reference_lock
-        && cal_fail === reference_cal_fail && phase_error === reference_phase_error
-        && gear === reference_gear;
+        && dco_en === reference_dco_en && bias_bypass === reference_bias_bypass
+        && lock === reference_lock && cal_fail === reference_cal_fail
+        && phase_error === reference_phase_error && gear === reference_gear;
   endfunction
 
   always @(negedge fref) begin

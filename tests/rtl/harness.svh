@@ -128,6 +128,7 @@
   logic [5:0] band;
   logic [6:0] fine;
   logic       dco_en;
+  logic       bias_bypass;
   logic       lock;
   logic       cal_fail;
   logic [7:0] phase_error;

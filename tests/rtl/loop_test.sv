@@ -86,6 +86,9 @@ module loop_test;
     int  worst_after;
     int  fine_low;
     int  fine_high;
+    int  code;
+    real fine_mean;
+    bit  carried;
     bit  lock_kept;
 
     free_running    = word * 100.0e6 - GAIN_HZ * (64.0 + offset_codes);
@@ -114,20 +117,27 @@ module loop_test;
     lock_kept   = 1'b1;
     fine_low    = 127;
     fine_high   = 0;
+    fine_mean   = 0.0;
     for (int k = 0; k < RUN_CYCLES; k++) begin
       @(posedge fref);
       #1;
       phi[k]      = int'(dut.phi);
       error_ui[k] = true_error;
+      carried     = dut.filter.dither_carry;
       @(negedge fref);
       #1;
       if (gear && shift_cycle < 0)
         shift_cycle = k;
       if (shift_cycle >= 0 && !lock)
         lock_kept = 1'b0;
+      // The span is judged on the code before the sigma-delta's carry, which
+      // adds a code in some cycles by design. The captures are never
+      // bubbled here, so every cycle takes the carry.
       if (k >= RUN_CYCLES - 100) begin
-        fine_low  = (fine < fine_low)  ? fine : fine_low;
-        fine_high = (fine > fine_high) ? fine : fine_high;
+        code      = int'(fine) - int'(carried);
+        fine_low  = (code < fine_low)  ? code : fine_low;
+        fine_high = (code > fine_high) ? code : fine_high;
+        fine_mean = fine_mean + fine / 100.0;
       end
     end
 
@@ -157,8 +167,8 @@ module loop_test;
         end
       end
 
-    $display("  %s: lock run ends at %0d, shift at %0d, fine %0d..%0d", name, lock_cycle, shift_cycle,
-             fine_low, fine_high);
+    $display("  %s: lock run ends at %0d, shift at %0d, code %0d..%0d before the carry, fine %0.2f on average",
+             name, lock_cycle, shift_cycle, fine_low, fine_high, fine_mean);
     $display("    after the shift: |phi_E| up to %0d/16 UI, %0d cycles beyond 2/16 (last %0d), true |error| up to %0.3f UI",
              worst_after, beyond, beyond_last, worst_true);
 

@@ -11,7 +11,7 @@ module reset_test;
   logic        fref = 1'b0;
   logic        rst_n = 1'b1;
   logic [0:26] logic_din;
-  logic [0:32] logic_dout;
+  logic [0:33] logic_dout;
   logic [0:14] capture_din;
   logic [0:8]  capture_dout;
 
@@ -23,20 +23,20 @@ module reset_test;
   assign capture_din = {fref, rst_n, 13'd0};
 
   vintap_logic_cosim   logic_wrapper   (.din(logic_din),   .dout(logic_dout[0:31]),
-                                        .dout_gear(logic_dout[32]));
+                                        .dout_gear(logic_dout[32]), .dout_bypass(logic_dout[33]));
   vintap_capture_cosim capture_wrapper (.din(capture_din), .dout(capture_dout));
 
   // ---------------------------------------------------------------------------
   // Unknown bits, accumulated over every check
   // ---------------------------------------------------------------------------
 
-  logic [41:0] unknown = '0;
+  logic [42:0] unknown = '0;
 
   task automatic sample(input string when);
-    logic [41:0] outputs;
-    logic [41:0] now;
+    logic [42:0] outputs;
+    logic [42:0] now;
     outputs = {capture_dout, logic_dout};
-    for (int b = 0; b < 42; b++)
+    for (int b = 0; b < 43; b++)
       now[b] = $isunknown(outputs[b]);
     unknown |= now;
     if (now != '0) begin

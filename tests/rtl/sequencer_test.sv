@@ -86,6 +86,33 @@ module sequencer_test;
   endtask
 
   // ---------------------------------------------------------------------------
+  // Bias filter bypass
+  // ---------------------------------------------------------------------------
+
+  // cycles seen in each state, and those with bias_bypass high, counted
+  // after the falling edge that registers both
+  int bypass_cycles [16];
+  int bypass_high   [16];
+
+  task automatic bypass_clear();
+    for (int s = 0; s < 16; s++) begin
+      bypass_cycles[s] = 0;
+      bypass_high[s]   = 0;
+    end
+  endtask
+
+  always @(negedge fref) begin
+    #1;
+    bypass_cycles[dut.state]++;
+    bypass_high[dut.state] += bias_bypass;
+  end
+
+  // bypass high in every cycle seen in the state
+  function automatic bit bypassed_in(input state_t state);
+    return bypass_cycles[state] > 0 && bypass_high[state] == bypass_cycles[state];
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
 
@@ -154,6 +181,7 @@ module sequencer_test;
     int gain_found;
     dco_table(1200.0e6, 13.0e6, 0.63e6);
     cold_start(8);
+    bypass_clear();
     wait_state(STATE_BIAS, 10, cycles);
     check(cycles >= 0 && dco_en && band == 6'(BAND_START) && fine == 7'(FINE_START),
           "BIAS runs the DCO at band 32 and fine 64");
@@ -189,6 +217,20 @@ module sequencer_test;
     check(cycles > LOCK_CYCLES, $sformatf("lock after %0d cycles in ACQUIRE", cycles));
     wait_state(STATE_TRACK, 100, cycles);
     check(cycles >= 0 && gear && lock, "gear shifts to TRACK with lock");
+
+    repeat (20) @(negedge fref);
+    #1;
+    check(bypassed_in(STATE_BIAS) && bypassed_in(STATE_BAND) && bypassed_in(STATE_GAIN)
+          && bypassed_in(STATE_DIVIDE),
+          $sformatf("bias_bypass high through BIAS, BAND, GAIN and DIVIDE (%0d/%0d, %0d/%0d, %0d/%0d, %0d/%0d cycles)",
+                    bypass_high[STATE_BIAS], bypass_cycles[STATE_BIAS], bypass_high[STATE_BAND],
+                    bypass_cycles[STATE_BAND], bypass_high[STATE_GAIN], bypass_cycles[STATE_GAIN],
+                    bypass_high[STATE_DIVIDE], bypass_cycles[STATE_DIVIDE]));
+    check(bypass_cycles[STATE_TRACK] >= 20 && bypass_high[STATE_TRACK] == 0
+          && bypass_cycles[STATE_ACQUIRE] > 0 && bypass_high[STATE_ACQUIRE] == 0,
+          $sformatf("bias_bypass low in ACQUIRE and TRACK (%0d of %0d and %0d of %0d cycles high)",
+                    bypass_high[STATE_ACQUIRE], bypass_cycles[STATE_ACQUIRE],
+                    bypass_high[STATE_TRACK], bypass_cycles[STATE_TRACK]));
   endtask
 
   // Bands 30 and 31 at 805 and 792 MHz: the seventh trial, band 30, is nearer.
@@ -330,10 +372,12 @@ module sequencer_test;
     #1;
     check(dut.state == STATE_TRACK && dut.word == 4'd8 && reg_rdata !== 8'hxx,
           "refused words 3, 9 and 15 leave the loop alone");
+    check(!bias_bypass, "bias filter closed in TRACK before the new word");
     write_register(ADDR_WORD, 8'd6);
     repeat (2) @(negedge fref);
     #1;
     check(dut.state == STATE_BAND && band == 6'(BAND_START), "a new word restarts at BAND");
+    check(bias_bypass, "bias_bypass high again at BAND after the new word");
     wait_state(STATE_TRACK, 500, cycles);
     check(cycles > 0 && dut.word == 4'd6, "relocks at N = 6");
   endtask
@@ -366,6 +410,52 @@ module sequencer_test;
     write_register(ADDR_CONTROL, 8'h00);
   endtask
 
+  // A preset start whose coefficients are divided while idle enters ACQUIRE
+  // on the edge that starts the DCO, and the bypass holds for BYPASS_CYCLES.
+  task automatic case_preset_bypass();
+    int high_cycles;
+    bit reopened;
+    bit state_held;
+    steer = 1'b0;
+    pulse_reset();
+    repeat (3) @(posedge fref);
+    check(bias_bypass && !dco_en, "bias_bypass high from reset");
+    write_register(ADDR_GAIN, 8'd77);
+    write_register(ADDR_WORD, 8'd8);
+    write_register(ADDR_BAND, 8'd31);
+    write_register(ADDR_FINE, 8'd69);
+    write_register(ADDR_TEST, 8'h01);
+    repeat (DIVIDE_CYCLES + 4) @(posedge fref);
+    check(!dco_en && bias_bypass, "preset waits idle with the DCO off and the filter bypassed");
+    write_register(ADDR_CONTROL, 8'h01);
+    cycles = 0;
+    while (!dco_en && cycles < 10) begin
+      @(negedge fref);
+      #1;
+      cycles++;
+    end
+    check(dco_en && dut.state == STATE_ACQUIRE, $sformatf("DCO starts on the edge that enters ACQUIRE (%s)",
+                                                          state_name(dut.state)));
+
+    // high from the DCO start for exactly BYPASS_CYCLES, then low
+    high_cycles = 0;
+    reopened    = 1'b0;
+    state_held  = 1'b1;
+    for (int k = 0; k < BYPASS_CYCLES + 20; k++) begin
+      if (bias_bypass && high_cycles == k)
+        high_cycles++;
+      else if (bias_bypass)
+        reopened = 1'b1;
+      state_held &= dut.state == STATE_ACQUIRE || dut.state == STATE_TRACK;
+      @(negedge fref);
+      #1;
+    end
+    check(state_held && high_cycles == BYPASS_CYCLES && !reopened,
+          $sformatf("bias_bypass high for %0d cycles after the DCO start, then low%s", high_cycles,
+                    reopened ? " until it rises again" : ""));
+    write_register(ADDR_CONTROL, 8'h00);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
@@ -388,6 +478,7 @@ module sequencer_test;
     case_target_outside();
     case_words();
     case_preset();
+    case_preset_bypass();
 
     report("sequencer_test");
     $finish;
