@@ -314,14 +314,20 @@ module vintap_filter
   // Sigma-delta on the fraction
   // ---------------------------------------------------------------------------
 
-  // S and f of the previous cycle are registers, so the carry settles early
-  // in the cycle and only picks among candidates that wait for the capture.
+  // The carry of the next cycle is formed from S and f as they are
+  // registered and kept in a register of its own, so it leaves a flop and
+  // only picks among candidates that wait for the capture. Formed from the
+  // S and f registers in the cycle of its use, it left -0.05 ns of setup
+  // slack at ss_100C_1v60.
   logic [DITHER_BITS-1:0] dither_sum;
   logic [DITHER_BITS-1:0] dither_fraction;
   logic [DITHER_BITS:0]   dither_total;
+  logic [DITHER_BITS-1:0] dither_next;
+  logic [DITHER_BITS:0]   dither_ahead;
 
   assign dither_total = {1'b0, dither_sum} + {1'b0, dither_fraction};
-  assign dither_carry = dither_total[DITHER_BITS];
+  assign dither_next  = aligning ? dither_align : dither_linear;
+  assign dither_ahead = {1'b0, dither_total[DITHER_BITS-1:0]} + {1'b0, dither_next};
 
   // ---------------------------------------------------------------------------
   // Integrator
@@ -525,6 +531,7 @@ module vintap_filter
 
       dither_sum      <= '0;
       dither_fraction <= '0;
+      dither_carry    <= 1'b0;
     end else begin
       step_up    <= (gear_next ? alpha_trk : alpha_acq) << 8;
       step_down  <= gear_next ? fast_minus('0, alpha_trk << 8) : fast_minus('0, alpha_acq << 8);
@@ -554,9 +561,11 @@ module vintap_filter
       if (load) begin
         dither_sum      <= '0;
         dither_fraction <= '0;
+        dither_carry    <= 1'b0;
       end else if (aligning || clean) begin
         dither_sum      <= dither_total[DITHER_BITS-1:0];
-        dither_fraction <= aligning ? dither_align : dither_linear;
+        dither_fraction <= dither_next;
+        dither_carry    <= dither_ahead[DITHER_BITS];
       end
     end
   end
