@@ -450,9 +450,8 @@ module sequencer_test;
       @(negedge fref);
       #1;
     end
-    check(state_held && high_cycles == BYPASS_CYCLES && !reopened,
-          $sformatf("bias_bypass high for %0d cycles after the DCO start, then low%s", high_cycles,
-                    reopened ? " until it rises again" : ""));
+    check(high_cycles == BYPASS_CYCLES, $sformatf("bias_bypass high for %0d cycles after the DCO start", high_cycles));
+    check(state_held && !reopened, "bias_bypass stays low in the loop after them");
     write_register(ADDR_CONTROL, 8'h00);
   endtask
 
