@@ -44,3 +44,26 @@ A later pass aimed at the 1 ns kept for placement and the clock tree. ABC report
 - The gain words and their bounds use the carry-save and prefix functions of the package in place of plain subtractions, which ABC had mapped to a ripple chain.
 
 The RTL tests (seven testbenches), the Python tests and the logic bench (29 cases, no failure) pass on the result. `make timing` then gives +0.876 ns of setup slack at ss_100C_1v60 with 11,307 cells, and the worst path runs from the count register through the count choice to the integral row. Versions of the same logic that differ only in declarations read between +0.74 and +1.27 ns, because ABC relaxes every path up to its own worst delay. The margin of 1 ns is therefore not held.
+
+## 5. Sigma-delta on the fine code
+
+The first-order sigma-delta on the fine code's fraction (DITHER_BITS = 4, rtl/vintap_filter.sv) adds a carry c[k] to the code, taken from S[k-1] + f[k-1]. Its first build formed the carry from the S and f registers in the cycle of its use and added it to each of the 35 candidate codes before the capture picks one. `make timing` on that build (commit 2b6f8cd) gave -0.050 ns of setup slack at ss_100C_1v60. The worst path ran from the capture's prediction register to the reference register and does not pass through the stage, so the loss came from ABC's mapping of the larger cone.
+
+Every structure below was built on a copy of commit 2b6f8cd that differs only in the stage, and timed by `make timing`. The register and fine-code columns come from OpenSTA on the same netlist and constraints, with the report limited to register-to-register paths and to paths that end at the fine register. Hold slack at ff_n40C_1v95 was +0.018 ns in every case, on the rising-edge registers of the band trials.
+
+| Structure of the carry | Worst setup (ns) | Register paths (ns) | Fine register (ns) | Cells |
+|---|---|---|---|---|
+| no stage (commit 08a6751) | +0.158 | +0.328 | +0.858 | 11,595 |
+| formed in its cycle, added to every candidate | -0.050 | -0.050 | +0.239 | 12,647 |
+| formed in its cycle, added to the four bases | -0.341 | +0.496 | +0.763 | 12,316 |
+| as above, increment written on the upper base bits | -0.235 | -0.235 | +0.077 | 12,173 |
+| formed in its cycle, code and code + 1 selected apart and picked after the segment select | -0.543 | -0.543 | -0.543 | 13,425 |
+| registered on the rising edge, added to every candidate | -1.917 | -1.917 | -1.917 | 12,616 |
+| registered on the rising edge, picked after the segment select | +0.011 | +0.011 | +0.059 | 13,350 |
+| registered a cycle ahead, picked after the segment select | +0.125 | +0.125 | +0.125 | 13,372 |
+| registered a cycle ahead, added to the four bases | +0.158 | +0.220 | +0.220 | 12,351 |
+| registered a cycle ahead, added to every candidate (kept) | +0.158 | +0.240 | +0.289 | 12,777 |
+
+The base case with -0.341 ns failed on a detector input, where ABC mapped the capture's hold multiplexer to a single mux2_1 of 0.64 ns in place of two NAND gates. That path holds no logic of the stage.
+
+The kept structure registers c[k + 1] together with S[k] and f[k], from S[k] and the selected f[k], so the carry leaves a flop at the start of the cycle in which it is used. The carry register's own input follows the 4-bit fraction through the same select as the code, which settles before the code. The worst setup path is again a detector input at +0.158 ns, as before the stage. The register paths lose 0.09 ns (count_held to rv_start, +0.240 ns), and the fine register loses 0.57 ns (from base[1] through a candidate's increment, +0.289 ns). Power at tt with the activity of the cold start at N = 8 rose from 2.121 to 2.421 mW. The RTL tests, the Python tests and the logic bench (30 cases, no failure) pass on it. The margin of 1 ns for placement is further away than before, and the remark of section 4 on ABC's spread applies to these figures as well.
