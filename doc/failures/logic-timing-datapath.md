@@ -66,4 +66,4 @@ Every structure below was built on a copy of commit 2b6f8cd that differs only in
 
 The base case with -0.341 ns failed on a detector input, where ABC mapped the capture's hold multiplexer to a single mux2_1 of 0.64 ns in place of two NAND gates. That path holds no logic of the stage.
 
-The kept structure registers c[k + 1] together with S[k] and f[k], from S[k] and the selected f[k], so the carry leaves a flop at the start of the cycle in which it is used. The carry register's own input follows the 4-bit fraction through the same select as the code, which settles before the code. The worst setup path is again a detector input at +0.158 ns, as before the stage. The register paths lose 0.09 ns (count_held to rv_start, +0.240 ns), and the fine register loses 0.57 ns (from base[1] through a candidate's increment, +0.289 ns). Power at tt with the activity of the cold start at N = 8 rose from 2.121 to 2.421 mW. The RTL tests, the Python tests and the logic bench (30 cases, no failure) pass on it. The margin of 1 ns for placement is further away than before, and the remark of section 4 on ABC's spread applies to these figures as well.
+The kept structure registers c[k + 1] together with S[k] and f[k], from S[k] and the selected f[k], so the carry leaves a flop at the start of the cycle in which it is used. The carry register's own input takes the 4-bit fraction through the same select as the code and a 4-bit sum, with +0.596 ns. The worst setup path is again a detector input at +0.158 ns, as before the stage. The register paths lose 0.09 ns (count_held to rv_start, +0.240 ns), and the fine register loses 0.57 ns (from base[1] through a candidate's increment, +0.289 ns). Power at tt with the activity of the cold start at N = 8 rose from 2.121 to 2.421 mW. The RTL tests, the Python tests and the logic bench (30 cases, no failure) pass on it. The margin of 1 ns for placement is further away than before, and the remark of section 4 on ABC's spread applies to these figures as well.
