@@ -22,8 +22,8 @@
 //
 // V is L + I + 1/2 code, so floor(y[k] / 2^(F-4)) is L + A p[k] + I[k-D]
 // rounded half up. f is the fraction of y in B bits just below the code,
-// and c is a first-order sigma-delta on it, so the mean code is y. S and f
-// are zero in the cycle after a load and at k0.
+// and c is a first-order sigma-delta on it, so the mean code is y. A load
+// clears S and f, so S[k0-1] = f[k0-1] = 0.
 // Two cases hold values for a cycle: a bubbled sampler code keeps the code,
 // the integrator and the sigma-delta (fine[k] = fine[k-1], V[k] = V[k-1],
 // S[k] = S[k-1], f[k] = f[k-1]), and a code at the rail that p pushes
