@@ -128,12 +128,13 @@ bench on commit 7658df6).
 
 The bias_gen part dominates, because vbn modulates every tail of the ring. A
 low-pass on the bias (xschem/bias_filter.sch) is drawn but not wired
-(signoff/pending, bias_filter). A first-order sigma-delta on the fraction of
-the fine code, in the model alone (model/loop.py, off in the RTL package),
-gives 19.77 ps at tt, 15.56 ps at ss_hot and 16.85 ps at ff_cold on the
-corner files of the CI run of ee623ce, whose model bench figures match
-those of the CI run below, with the gear shift at 0.34 to 0.45 steps. It is
-not built in the logic (signoff/pending, fine_sigma_delta).
+(signoff/pending, bias_filter). The logic now carries a first-order
+sigma-delta on the fraction of the fine code (DITHER_BITS = 4), which the
+CI run above predates. `signoff sim` of the model bench at tt on commit
+761dd37 gives 19.77 ps and a gear shift of 0.45 steps with it. The model
+alone, on the corner files of the CI run of ee623ce, gave 15.56 ps at
+ss_hot and 16.85 ps at ff_cold with the gear shift at 0.34 and 0.35 steps
+(signoff/pending, fine_sigma_delta).
 
 The loop bench is the specification's two-run method (doc/loop_closure.md
 sections 5 and 6) and gives its figures in the CI run at every corner. A
