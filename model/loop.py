@@ -15,8 +15,7 @@ integrator D = INTEGRATOR_DELAY cycles behind its sample:
 
 f[k] is the fraction of y[k] in DITHER_BITS bits, so c is a first-order
 sigma-delta on the fraction and the mean code is y. S and f start at zero
-when the filter loads. The RTL has no DITHER_BITS, and c is then zero; a
-package copy that sets it runs the model with the sigma-delta.
+when the filter loads. A package without DITHER_BITS leaves c at zero.
 
 fine[k] reaches the ring 1.5 reference periods after edge k plus the
 drivers' delay. Polynomials are ascending in x = z^-1.
