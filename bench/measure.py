@@ -459,6 +459,80 @@ def step_delay(time, value, at, before, after, level=0.0):
     return (n_before - n_after) / (f_after - f_before) - at
 
 
+def read_settling_schedule(path):
+    """Points 'point BAND FINE START STOP' and one 'release' row of the
+    windows before and after the bypass opens, in s."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    points, release = [], None
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        try:
+            if words[0] == "point" and len(words) == 5:
+                band, fine = int(words[1]), int(words[2])
+                start, stop = float(words[3]), float(words[4])
+                if not start < stop:
+                    raise MeasureError(f"{where}: window ends before it starts")
+                points.append((band, fine, start, stop))
+                continue
+            if words[0] == "release" and len(words) == 5 and release is None:
+                release = [float(word) for word in words[1:]]
+                continue
+        except ValueError:
+            raise MeasureError(f"{where}: not a number: {line.strip()!r}")
+        raise MeasureError(f"{where}: not a schedule row: {line.strip()!r}")
+    if len(points) < 2:
+        raise MeasureError(f"{path}: a step needs two points")
+    if release is None:
+        raise MeasureError(f"{path}: no release row")
+    return points, release
+
+
+def fine_lsbs(points, hertz):
+    """Hz a fine code of every band, from its lowest and highest fine codes."""
+    codes = {}
+    for (band, fine, _, _), value in zip(points, hertz):
+        codes.setdefault(band, {}).setdefault(fine, []).append(value)
+    lsbs = {}
+    for band, fines in codes.items():
+        low, high = min(fines), max(fines)
+        if low == high:
+            raise MeasureError(f"band {band} has one fine code, so no fine LSB")
+        lsb = (np.mean(fines[high]) - np.mean(fines[low])) / (high - low)
+        if lsb <= 0:
+            raise MeasureError(f"band {band}: the frequency falls with the fine code")
+        lsbs[band] = lsb
+    return lsbs
+
+
+def settling(closed, settled, points, release):
+    """Step error and bypass release in fine LSBs.
+
+    closed and settled are (time, value) of the same schedule with the
+    filter closed and with its bypass kept on. Each point after the first
+    follows a code step, and its error is the closed deck's frequency less
+    the settled deck's in the same window, in fine LSBs of its band from the
+    settled deck. Returns the error of largest magnitude, the step it
+    follows (1 for the first step) and the closed deck's frequency change
+    across the release windows in LSBs of the first point's band.
+    """
+    windows = [(start, stop) for _, _, start, stop in points]
+    closed_hz = frequencies(*closed, windows)
+    settled_hz = frequencies(*settled, windows)
+    lsbs = fine_lsbs(points, settled_hz)
+    errors = [(closed_hz[index] - settled_hz[index]) / lsbs[points[index][0]]
+              for index in range(1, len(points))]
+    worst = int(np.argmax(np.abs(errors)))
+    before, after = frequencies(*closed, [release[:2], release[2:]])
+    return [errors[worst], worst + 1, (after - before) / lsbs[points[0][0]]]
+
+
 def offsets(time, taps, start=None, stop=None, level=0.0):
     """Sampler offsets in UI from eight tap waveforms, sampler 0 first.
 
@@ -737,6 +811,12 @@ def parser():
     command.add_argument("--before", type=float, nargs=2, required=True, metavar=("START", "STOP"))
     command.add_argument("--after", type=float, nargs=2, required=True, metavar=("START", "STOP"))
 
+    command = wave_command("settling")
+    command.add_argument("settled")
+    command.add_argument("--column", required=True)
+    command.add_argument("--minus")
+    command.add_argument("--schedule", required=True)
+
     command = wave_command("offsets")
     command.add_argument("--taps", nargs=8, required=True)
     command.add_argument("--start", type=float)
@@ -836,6 +916,12 @@ def run(options):
     if options.command == "delay":
         value = column(wave, options.column, options.minus)
         return [step_delay(time, value, options.at, options.before, options.after)]
+    if options.command == "settling":
+        points, release = read_settling_schedule(options.schedule)
+        other = read_wave(options.settled)
+        return settling((time, column(wave, options.column, options.minus)),
+                        (other["time"], column(other, options.column, options.minus)),
+                        points, release)
     if options.command == "offsets":
         taps = [column(wave, name) for name in options.taps]
         return offsets(time, taps, options.start, options.stop, options.level)

@@ -42,13 +42,26 @@ proc oscillator::includes {} {
 # Bias and oscillator, the bias fed from its own supply net. Ports join by
 # name, so any further vb* output of bias_gen reaches dco_core.
 #
+# With a bypass level (a source value through 1 kOhm, as from its driver)
+# bias_filter sits between them. Its outputs keep the names vbn and vbd,
+# which the ring noise decks step and hold, and bias_gen drives vbn_bias and
+# vbd_bias.
+#
 # With the enable low the operating point can land on a false solution with
 # the ring nodes far below ground, and the ring never starts. The nodeset
 # steers them to the supply, where the idle ring rests.
-proc oscillator::core {bias_supply} {
-    set lines [list \
-        [bench::instance xbias [bench::netlist] bias_gen [list VDD $bias_supply]] \
-        [bench::instance xdco [bench::path spice/dco_core.spice] dco_core]]
+proc oscillator::core {bias_supply {bypass ""}} {
+    if {$bypass eq ""} {
+        set lines [list [bench::instance xbias [bench::netlist] bias_gen [list VDD $bias_supply]]]
+    } else {
+        set lines [oscillator::drive bypass $bypass]
+        lappend lines \
+            [bench::instance xbias [bench::netlist] bias_gen \
+                [list VDD $bias_supply vbn vbn_bias vbd vbd_bias]] \
+            [bench::instance xfilter [bench::netlist] bias_filter \
+                [list vbn vbn_bias vbd vbd_bias vbn_filtered vbn vbd_filtered vbd]]
+    }
+    lappend lines [bench::instance xdco [bench::path spice/dco_core.spice] dco_core]
     set nodes [lmap node {p0 p1 p2 p3 n0 n1 n2 n3} {string cat "v(xdco." $node ")=" [oscillator::supply]}]
     lappend lines ".nodeset [join $nodes]"
     return $lines

@@ -22,6 +22,15 @@ Cen  en  VSS 15f
 Cvbn vbn VSS 10f
 .ends wires_top
 
+.subckt wires_filter bypass vbd VSS
+
+* Bypass from its driver, routed as a code line
+Cbypass bypass VSS 15f
+
+* vbd from bias_gen to the filter, beside vbn
+Cvbd    vbd    VSS 5f
+.ends wires_filter
+
 .subckt wires_detector fref_i dclk dclk_b ckr c0 c1 c2 c3 c4 cnt0 cnt1 cnt2
 + cnt3 cnt4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6
 + tap7 fref_b replica fref_r VSS

@@ -903,3 +903,115 @@ def test_mean_over_a_window(tmp_path, capsys):
     assert numbers(capsys) == [pytest.approx(0.5, abs=1e-3), pytest.approx(0.25, abs=2e-3)]
     fails(capsys, "mean", path, "--column", "v(a)", "--start", 5e-9, "--stop", 4e-9)
     fails(capsys, "mean", path, "--column", "v(a)", "--stop", 30e-9)
+
+
+# -----------------------------------------------------------------------------
+# Step settling
+# -----------------------------------------------------------------------------
+
+# Band 0 runs from 800 MHz at fine 0 to 876.2 MHz at fine 127 (0.6 MHz a
+# code), band 63 from 300 to 325.4 MHz (0.2 MHz a code)
+SETTLED_HZ = {(0, 0): 800e6, (0, 127): 876.2e6, (63, 0): 300e6, (63, 127): 325.4e6}
+SETTLING_POINTS = [(0, 0), (63, 0), (63, 127), (0, 127), (0, 0)]
+SETTLING_DWELL = 80e-9
+SETTLING_FIRST = 100e-9
+
+
+def settling_wave(path, offsets=None, release=0.0):
+    """Ring of the settling schedule; offsets adds Hz at the point of that
+    index, and release adds Hz to the first point from half-way through it."""
+    offsets = offsets or {}
+    step = 1 / 876.2e6 / 60
+    time = np.arange(0, SETTLING_FIRST + len(SETTLING_POINTS) * SETTLING_DWELL, step)
+    hertz = np.full_like(time, SETTLED_HZ[SETTLING_POINTS[0]])
+    hertz[time >= SETTLING_FIRST / 2] += release
+    for index, point in enumerate(SETTLING_POINTS):
+        chosen = time >= SETTLING_FIRST + index * SETTLING_DWELL
+        hertz[chosen] = SETTLED_HZ[point] + offsets.get(index, 0.0)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (hertz[1:] + hertz[:-1]) * np.diff(time))))
+    value = np.sin(2 * np.pi * phase)
+    return write_wave(path, time, **{"v(tap0)": value, "v(tap4)": -value})
+
+
+def settling_schedule(path, points=None, release=True):
+    points = SETTLING_POINTS if points is None else points
+    lines = ["# point band fine start stop"]
+    for index, (band, fine) in enumerate(points):
+        start = SETTLING_FIRST + index * SETTLING_DWELL + 50e-9
+        lines.append(f"point {band} {fine} {start:.6e} {start + 20e-9:.6e}")
+    if release:
+        lines.append(f"release 20e-9 45e-9 {SETTLING_FIRST / 2 + 5e-9:.6e} {SETTLING_FIRST:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def settling_cli(closed, settled, schedule):
+    return cli("settling", closed, settled, "--column", "v(tap0)", "--minus", "v(tap4)",
+               "--schedule", schedule)
+
+
+def test_settling_known_errors(tmp_path, capsys):
+    # +0.3 MHz at band 0 (0.5 LSB) and -0.5 MHz at band 63 (-2.5 LSB), a
+    # release of +0.12 MHz (0.2 LSB of band 0)
+    settled = settling_wave(tmp_path / "settled.txt")
+    closed = settling_wave(tmp_path / "closed.txt", {1: -0.5e6, 3: 0.3e6}, release=0.12e6)
+    schedule = settling_schedule(tmp_path / "schedule.txt")
+    assert settling_cli(closed, settled, schedule) == 0
+    worst, step, release = numbers(capsys)
+    assert worst == pytest.approx(-2.5, abs=0.01)
+    assert step == 1
+    assert release == pytest.approx(0.2, abs=0.01)
+
+    # The same deck against itself has no error
+    assert settling_cli(settled, settled, schedule) == 0
+    assert numbers(capsys)[0] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.9e6, -0.3e6), (0.3e6, -0.9e6)])
+def test_settling_takes_the_larger_error(tmp_path, capsys, early, late):
+    # Both at band 0: 0.6 MHz a code
+    settled = settling_wave(tmp_path / "settled.txt")
+    closed = settling_wave(tmp_path / "closed.txt", {3: early, 4: late})
+    assert settling_cli(closed, settled, settling_schedule(tmp_path / "schedule.txt")) == 0
+    worst, step, _ = numbers(capsys)
+    larger = early if abs(early) > abs(late) else late
+    assert worst == pytest.approx(larger / 0.6e6, abs=0.01)
+    assert step == (3 if abs(early) > abs(late) else 4)
+
+
+def test_settling_bad_inputs_fail(tmp_path, capsys):
+    settled = settling_wave(tmp_path / "settled.txt")
+    closed = settling_wave(tmp_path / "closed.txt")
+    schedule = settling_schedule(tmp_path / "schedule.txt")
+
+    # A missing wave or schedule
+    fails(capsys, "settling", tmp_path / "none.txt", settled, "--column", "v(tap0)",
+          "--schedule", schedule)
+    fails(capsys, "settling", closed, tmp_path / "none.txt", "--column", "v(tap0)",
+          "--schedule", schedule)
+    fails(capsys, "settling", closed, settled, "--column", "v(tap0)", "--schedule",
+          tmp_path / "none.txt")
+
+    # A window past the end of the wave holds no crossing
+    late = settling_schedule(tmp_path / "late.txt", SETTLING_POINTS + [(0, 0)])
+    assert "crossings" in fails(capsys, "settling", closed, settled, "--column", "v(tap0)",
+                                "--schedule", late)
+
+    # A settled deck whose frequency falls with the fine code
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text(schedule.read_text().replace("point 0 127", "point 0 999", 1)
+                       .replace("point 0 0", "point 0 127", 1).replace("point 0 999", "point 0 0", 1))
+    assert "falls" in fails(capsys, "settling", closed, settled, "--column", "v(tap0)",
+                            "--schedule", swapped)
+
+    # A band without both fine ends, no release row, a garbled row
+    one_end = settling_schedule(tmp_path / "one.txt", [(0, 0), (63, 0), (63, 127), (0, 0)])
+    assert "one fine code" in fails(capsys, "settling", closed, settled, "--column", "v(tap0)",
+                                    "--schedule", one_end)
+    bare = settling_schedule(tmp_path / "bare.txt", release=False)
+    assert "release" in fails(capsys, "settling", closed, settled, "--column", "v(tap0)",
+                              "--schedule", bare)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(schedule.read_text().replace("point 63 0", "point 63 x", 1))
+    assert ":" in fails(capsys, "settling", closed, settled, "--column", "v(tap0)",
+                        "--schedule", garbled)

@@ -26,10 +26,10 @@ N 0 180 0 210 {lab=vbn_filtered}
 C {lab_pin.sym} 0 210 0 1 {name=l13 sig_type=std_logic lab=vbn_filtered}
 N -20 150 -50 150 {lab=VSS}
 C {lab_pin.sym} -50 150 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {350 k, corner 115 to 170 kHz on the line's 3 pF} -60 230 0 0 0.25 0.25 {}
+T {350 k, corner 107 to 150 kHz on the tails and tap buffers} -60 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 150 0 0 {name=M1
 L=0.15
-W=4
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,12 +47,13 @@ N 320 120 380 120 {lab=vbn_filtered}
 C {lab_pin.sym} 380 120 0 1 {name=l21 sig_type=std_logic lab=vbn_filtered}
 N 320 180 380 180 {lab=vbn}
 C {lab_pin.sym} 380 180 0 1 {name=l23 sig_type=std_logic lab=vbn}
-N 320 150 350 150 {lab=VSS}
-C {lab_pin.sym} 350 150 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {bypass, LVT: still on at ss_hot with vbn at 0.9 V} 240 230 0 0 0.25 0.25 {}
+N 320 150 350 150 {lab=vbn}
+C {lab_pin.sym} 350 150 0 1 {name=l25 sig_type=std_logic lab=vbn}
+T {bypass, 0.53 k at ss_hot. Its p-well sits in deep n-well on vbn, so the
+filtered side's junctions hold no voltage and leak nothing into 350 k} 240 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=M2
 L=0.15
-W=2
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,9 +71,9 @@ N 620 120 680 120 {lab=vbn_filtered}
 C {lab_pin.sym} 680 120 0 1 {name=l31 sig_type=std_logic lab=vbn_filtered}
 N 620 180 680 180 {lab=vbn_filtered}
 C {lab_pin.sym} 680 180 0 1 {name=l33 sig_type=std_logic lab=vbn_filtered}
-N 620 150 650 150 {lab=VSS}
-C {lab_pin.sym} 650 150 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {half-size dummy takes back M1's charge} 540 230 0 0 0.25 0.25 {}
+N 620 150 650 150 {lab=vbn}
+C {lab_pin.sym} 650 150 0 1 {name=l35 sig_type=std_logic lab=vbn}
+T {half-size dummy takes back M1's charge, same well} 540 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=M3
 L=10
 W=10
@@ -95,7 +96,7 @@ N 920 180 980 180 {lab=VSS}
 C {lab_pin.sym} 980 180 0 1 {name=l43 sig_type=std_logic lab=VSS}
 N 920 150 950 150 {lab=VSS}
 C {lab_pin.sym} 950 150 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {1.5 pF MOS cap, inverted at vbn, beside the tail gates} 840 230 0 0 0.25 0.25 {}
+T {1.5 pF MOS cap, inverted 0.27 V or more above threshold at every corner} 840 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 550 0 0 {name=R2
 L=48
 model=res_xhigh_po_0p35
@@ -107,10 +108,10 @@ N 0 580 0 610 {lab=vbd_filtered}
 C {lab_pin.sym} 0 610 0 1 {name=l53 sig_type=std_logic lab=vbd_filtered}
 N -20 550 -50 550 {lab=VSS}
 C {lab_pin.sym} -50 550 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {same as R1, vbd carries the same core noise} -60 630 0 0 0.25 0.25 {}
+T {same as R1, 142 to 188 kHz on the DAC units} -60 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 550 0 0 {name=M4
 L=0.15
-W=4
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,12 +129,12 @@ N 320 520 380 520 {lab=vbd_filtered}
 C {lab_pin.sym} 380 520 0 1 {name=l61 sig_type=std_logic lab=vbd_filtered}
 N 320 580 380 580 {lab=vbd}
 C {lab_pin.sym} 380 580 0 1 {name=l63 sig_type=std_logic lab=vbd}
-N 320 550 350 550 {lab=VSS}
-C {lab_pin.sym} 350 550 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {same as M1} 240 630 0 0 0.25 0.25 {}
+N 320 550 350 550 {lab=vbd}
+C {lab_pin.sym} 350 550 0 1 {name=l65 sig_type=std_logic lab=vbd}
+T {same as M1, well on vbd} 240 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 550 0 0 {name=M5
 L=0.15
-W=2
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,9 +152,9 @@ N 620 520 680 520 {lab=vbd_filtered}
 C {lab_pin.sym} 680 520 0 1 {name=l71 sig_type=std_logic lab=vbd_filtered}
 N 620 580 680 580 {lab=vbd_filtered}
 C {lab_pin.sym} 680 580 0 1 {name=l73 sig_type=std_logic lab=vbd_filtered}
-N 620 550 650 550 {lab=VSS}
-C {lab_pin.sym} 650 550 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {same as M2} 540 630 0 0 0.25 0.25 {}
+N 620 550 650 550 {lab=vbd}
+C {lab_pin.sym} 650 550 0 1 {name=l75 sig_type=std_logic lab=vbd}
+T {same as M2, well on vbd} 540 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 550 0 0 {name=M6
 L=10
 W=10
