@@ -899,17 +899,18 @@ begin ring_arm
 set tap_y      22.0
 set tap_pitch  8.0
 set band_y     50.0
-set band_x     2.3
+set band_x     4.6
 set edge_y     -0.6
 set out_x      0.895
+set line_x     [expr {$band_x - 0.55}]
 set in_x       1.6
 set stack_y    10.5
 set pin_y      8.025
 
 place cml_stage 0 0
-foreach k {-1 0 1} {
-    place tap_buffer [expr {$k * $tap_pitch + 3.8}] $tap_y h
-}
+place tap_buffer [expr {-$tap_pitch - 3.8}] $tap_y
+place tap_buffer 3.8 $tap_y h
+place tap_buffer [expr {$tap_pitch - 3.8}] $tap_y
 place band_cell $band_x $band_y
 place band_cell -$band_x $band_y h
 
@@ -921,47 +922,43 @@ foreach side {-1 1} {
     rect m4 [expr {$side * $in_x - 0.15}] $edge_y [expr {$side * $in_x + 0.15}] $pin_y
 }
 
-# Node lines: down to the edge, up over the taps, then 3.5 um apart to the
-# banks, as far apart as the banks' own metal4 allows, to cut the coupling
-# within the pair
+# Node lines leave the stage's output stack sideways to line_x, so that
+# the two nodes of a pair run 8 um apart, and pass left of the banks'
+# first switch columns up to their straps
 set node_top $band_y
-set spread_y [expr {$tap_y + 9.0}]
-set spread_x 1.75
 foreach side {-1 1} {
     set x [expr {$side * $out_x}]
-    set wide [expr {$side * $spread_x}]
-    rect m4 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$spread_y + 0.15}]
-    rect m4 [expr {min($x, $wide) - 0.15}] [expr {$spread_y - 0.15}] [expr {max($x, $wide) + 0.15}] [expr {$spread_y + 0.15}]
-    rect m4 [expr {$wide - 0.15}] $spread_y [expr {$wide + 0.15}] [expr {$node_top + 0.15}]
+    set line [expr {$side * $line_x}]
+    rect m4 [expr {min($x, $line) - 0.15}] [expr {$stack_y - 0.15}] [expr {max($x, $line) + 0.15}] [expr {$stack_y + 0.15}]
+    rect m4 [expr {$line - 0.15}] $edge_y [expr {$line + 0.15}] [expr {$node_top + 0.15}]
     set strap [expr {$side * ($band_x + 2.4)}]
-    rect m4 [expr {min($wide, $strap) - 0.15}] [expr {$node_top - 0.15}] [expr {max($wide, $strap) + 0.15}] [expr {$node_top + 0.15}]
+    rect m4 [expr {min($line, $strap) - 0.15}] [expr {$node_top - 0.15}] [expr {max($line, $strap) + 0.15}] [expr {$node_top + 0.15}]
     via123 $strap $band_y
 }
 
-# Tap inputs. The middle tap's pins lie under the node lines. The side
-# taps are reached by four metal3 runs at their own heights, ordered so
-# that no drop crosses another run, and each node has one near and one
-# far run of equal total length.
+# Tap inputs. The middle tap is reached by two short stubs, the side taps
+# by metal3 runs above the taps, the two short runs on one level and the
+# two long ones 2 um apart above it, to keep the pair's coupling low. No
+# drop crosses a lower run.
 set tap_pin [expr {$tap_y + 4.075}]
 foreach side {-1 1} {
     via123 [expr {$side * 1.2}] $tap_pin
-    rect m4 [expr {min($side * 1.2, $side * $out_x) - 0.15}] [expr {$tap_pin - 0.15}] [expr {max($side * 1.2, $side * $out_x) + 0.15}] [expr {$tap_pin + 0.15}]
+    rect m4 [expr {min($side * 1.2, $side * $line_x) - 0.15}] [expr {$tap_pin - 0.15}] [expr {max($side * 1.2, $side * $line_x) + 0.15}] [expr {$tap_pin + 0.15}]
 }
-# node side, target x, level
+# node side, target x, height above the pins
 set runs [list \
-    1 [expr {-$tap_pitch + 1.2}] 1 \
-   -1 [expr {$tap_pitch - 1.2}]  2 \
-   -1 [expr {-$tap_pitch - 1.2}] 3 \
-    1 [expr {$tap_pitch + 1.2}]  4]
-foreach {side target level} $runs {
-    set x [expr {$side * $out_x}]
-    set y [expr {$tap_pin + 0.4 + $level * 0.8}]
+    1 [expr {$tap_pitch - 1.2}]  1.2 \
+   -1 [expr {-$tap_pitch + 1.2}] 1.2 \
+    1 [expr {-$tap_pitch - 1.2}] 3.2 \
+   -1 [expr {$tap_pitch + 1.2}]  5.2]
+foreach {side target height} $runs {
+    set x [expr {$side * $line_x}]
+    set y [expr {$tap_pin + $height}]
     via3 $x $y
     rect m3 [expr {min($x, $target) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $target) + 0.15}] [expr {$y + 0.15}]
     rect m3 [expr {$target - 0.15}] $tap_pin [expr {$target + 0.15}] $y
     via12 $target $tap_pin
 }
-
 
 # Tap rails and vbn straps bridged across the gaps between the taps
 foreach k {-1 0} {
@@ -1009,7 +1006,7 @@ foreach {net x y pin_x} {vfine 12.3 3.275 10.3 vlatch 13.05 7.075 7.735} {
     pin $net m3 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$edge_y + 0.3}]
 }
 pin vbn m3 [expr {$vbn_x - 0.15}] $edge_y [expr {$vbn_x + 0.15}] [expr {$edge_y + 0.3}]
-foreach {name x} [list inp -$in_x outn -$out_x outp $out_x inn $in_x] {
+foreach {name x} [list inp -$in_x outn -$line_x outp $line_x inn $in_x] {
     pin $name m4 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$edge_y + 0.3}]
 }
 
@@ -1026,8 +1023,8 @@ foreach {name x} [list inp -$in_x outn -$out_x outp $out_x inn $in_x] {
 # square has the length of the longest.
 
 begin dco_ring
-set reach  13.0
-set offset 2.5
+set reach  12.6
+set offset 2.0
 set arm_edge -0.6
 
 # Global point of a point of arm k
@@ -1051,9 +1048,9 @@ foreach k {0 1 2 3} orient {0 90 180 270} {
 set hops {}
 foreach k {0 1 2} {
     set next [expr {$k + 1}]
-    lappend hops $k $next $out_x -$in_x p$k $k $next -$out_x $in_x n$k
+    lappend hops $k $next $line_x -$in_x p$k $k $next -$line_x $in_x n$k
 }
-lappend hops 3 0 $out_x $in_x p3 3 0 -$out_x -$in_x n3
+lappend hops 3 0 $line_x $in_x p3 3 0 -$line_x -$in_x n3
 
 set longest 0
 foreach {from to out in name} $hops {
