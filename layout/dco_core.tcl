@@ -582,12 +582,14 @@ via2 2.58 4.3
 rect m3 0 1.65 $width 2.15
 rect m3 0 4.05 $width 4.55
 pin bit m3 0 1.65 $width 2.15
+pin bitn m3 0 4.05 $width 4.55
 
 # Unit node
 rect m1 0.325 [expr {$steering_y - 0.21}] 2.675 [expr {$steering_y + 0.21}]
 rect m1 [expr {$middle - 0.115}] [expr {$source_y + 2.0}] [expr {$middle + 0.115}] $steering_y
 via1 $middle $steering_y
 rect m2 0 [expr {$steering_y - 0.16}] $width [expr {$steering_y + 0.16}]
+pin unit m2 0 [expr {$steering_y - 0.16}] $width [expr {$steering_y + 0.16}]
 
 # Outputs on the shared edges
 rect m1 -0.115 $steering_y 0.115 [expr {$steering_y + 0.6}]

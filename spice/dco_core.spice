@@ -93,13 +93,13 @@ xdummy3b    p3 n3 dummy3b_p dummy3b_n vbn VDD VSS tap_buffer
 * keep-alive sources hold both mirrors on at the code ends, so that they
 * settle as fast at the ends as in the middle.
 
-xdac0  f0 fine_sum fine_dump vbd VDD VSS dac_cell m=1
-xdac1  f1 fine_sum fine_dump vbd VDD VSS dac_cell m=2
-xdac2  f2 fine_sum fine_dump vbd VDD VSS dac_cell m=4
-xdac3  f3 fine_sum fine_dump vbd VDD VSS dac_cell m=8
-xdac4  f4 fine_sum fine_dump vbd VDD VSS dac_cell m=16
-xdac5  f5 fine_sum fine_dump vbd VDD VSS dac_cell m=32
-xdac6  f6 fine_sum fine_dump vbd VDD VSS dac_cell m=64
+xdac0  f0 f0n unit0 fine_sum fine_dump vbd VDD VSS dac_cell m=1
+xdac1  f1 f1n unit1 fine_sum fine_dump vbd VDD VSS dac_cell m=2
+xdac2  f2 f2n unit2 fine_sum fine_dump vbd VDD VSS dac_cell m=4
+xdac3  f3 f3n unit3 fine_sum fine_dump vbd VDD VSS dac_cell m=8
+xdac4  f4 f4n unit4 fine_sum fine_dump vbd VDD VSS dac_cell m=16
+xdac5  f5 f5n unit5 fine_sum fine_dump vbd VDD VSS dac_cell m=32
+xdac6  f6 f6n unit6 fine_sum fine_dump vbd VDD VSS dac_cell m=64
 
 * Keep-alive currents
 xkeep_sum     fine_sum vbd VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1

@@ -153,14 +153,14 @@ def test_missing_port_fails(tmp_path, capsys):
 
 
 def test_abutment_row(tmp_path):
-    (tmp_path / "row.drc").write_text("errors 0\n")
+    (tmp_path / "dac_cell_row.drc").write_text("errors 0\n")
     merged = "".join(f"X{i} a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 M=4\n" for i in range(5))
-    (tmp_path / "row.merged.spice").write_text(merged)
-    line, good = report.report_row(tmp_path, "row")
+    (tmp_path / "dac_cell_row.merged.spice").write_text(merged)
+    line, good = report.report_row(tmp_path, "dac_cell_row")
     assert good
-    (tmp_path / "row.merged.spice").write_text(merged.replace("M=4", "M=2", 1))
-    line, good = report.report_row(tmp_path, "row")
+    (tmp_path / "dac_cell_row.merged.spice").write_text(merged.replace("M=4", "M=2", 1))
+    line, good = report.report_row(tmp_path, "dac_cell_row")
     assert not good
-    (tmp_path / "row.merged.spice").write_text(merged + "X5 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n")
-    line, good = report.report_row(tmp_path, "row")
+    (tmp_path / "dac_cell_row.merged.spice").write_text(merged + "X5 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n")
+    line, good = report.report_row(tmp_path, "dac_cell_row")
     assert not good

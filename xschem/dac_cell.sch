@@ -9,11 +9,11 @@ T {------------------------------------------------------------
 dac_cell.sch    current-steering unit of the fine DAC
 ------------------------------------------------------------} 0 -420 0 0 0.3 0.3 {font=monospace}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=bit sim_pinnumber=1}
-C {opin.sym} -400 -260 0 0 {name=p2 lab=out sim_pinnumber=2}
-C {opin.sym} -400 -220 0 0 {name=p3 lab=dump sim_pinnumber=3}
-C {ipin.sym} -400 -180 0 0 {name=p4 lab=vbd sim_pinnumber=4}
-C {iopin.sym} -400 -140 0 0 {name=p5 lab=VDD sim_pinnumber=5}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=VSS sim_pinnumber=6}
+C {opin.sym} -400 -260 0 0 {name=p2 lab=out sim_pinnumber=4}
+C {opin.sym} -400 -220 0 0 {name=p3 lab=dump sim_pinnumber=5}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=vbd sim_pinnumber=6}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=VDD sim_pinnumber=7}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=VSS sim_pinnumber=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2
 L=0.15
 W=0.42
@@ -129,3 +129,5 @@ C {lab_pin.sym} 680 180 0 1 {name=l52 sig_type=std_logic lab=VSS}
 N 620 150 650 150 {lab=VSS}
 C {lab_pin.sym} 650 150 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {local inverter, min size} 540 200 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=bitn sim_pinnumber=2}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=unit sim_pinnumber=3}
