@@ -19,7 +19,7 @@ The leaf-cell figures below come from `make layout` on commit ada664e, with
 the band bank of main's commit 803a83a and the cml_stage of 73f57de (load
 1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units). The
 figures of dac_array and dco_ring come from `make layout` on commit
-bc6c320.
+2b6a323.
 
 ## 1. Cells
 
@@ -33,8 +33,8 @@ a ring node or a tap.
 | tap_buffer | 7.6 x 12.8 | M1, M2 one finger each, M3 five fingers, R1 and R2 res_xhigh_po_0p35 | inp, inn (ring), outp, outn (taps) |
 | dac_cell | 3.0 pitch, 10.5 high | M1 upright, steering pair M2 and M3, inverter M4 and M5 | none |
 | dac_array | 103.0 x 159.4 | 127 dac_cell in 13 rows, 24 PMOS and 6 NMOS mirror and keep-alive devices, two disable switches, VSS guard ring | none |
-| ring_arm | 55.4 x 74.4 | one cml_stage, three tap_buffer, two band_cell | inp, inn, outp, outn |
-| dco_ring | 175.8 x 175.8 | four ring_arm, VSS guard ring | p0 to p3, n0 to n3 |
+| ring_arm | 60.0 x 74.4 | one cml_stage, three tap_buffer, two band_cell | inp, inn, outp, outn |
+| dco_ring | 175.0 x 175.0 | four ring_arm, VSS guard ring | p0 to p3, n0 to n3 |
 
 A fifth cell, dac_cell_row, holds four units as a bit places them and is
 drawn only for the abutment check of section 3.
@@ -93,7 +93,11 @@ their unit node, bit and bitn, so their five devices are in parallel, and
 Magic's extraction with parallel merging keeps each bit as five devices
 with M = 2^k. The bit, bitn and unit straps must break between two bits,
 so each bit is its own row, and the rows meet only on out, dump, vbd and
-the supplies.
+the supplies. The unit node and bitn are ports of dac_cell for that
+reason, and spice/dco_core.spice joins every unit of bit k to them by
+name (f<k>n and unit<k>), so netgen reads an instance with m = 2^k as
+one parallel group, as ngspice does
+(doc/failures/layout-dac-instance-multiplier.md).
 
 ### 2.5 dac_array
 
@@ -134,28 +138,32 @@ of the design review requires.
 
 One arm (ring_arm) holds a stage, its three tap buffers and its two banks.
 The stage sits at the arm's inner end with its sources towards the centre.
-The tap buffers stand in a row above it, mirrored so that each input pin
-lies under the node that feeds it, and the two banks stand back to back
-above the taps, n on the left, p on the right. The outputs leave the stage
-at x = +-0.895 um in metal4 and run up over the taps, then 3.5 um apart to
-the node straps of the banks. The middle tap is reached straight from these lines, and the
-side taps by four metal3 runs at their own heights. Each node has one near
-and one far run, so both nodes of a pair carry 16.0 um of run and 4.65 um
-of drop.
+The tap buffers stand in a row above it, the middle one mirrored so that
+its pins lie under the stage's outputs, and the two banks stand back to
+back above the taps, 4.6 um off the axis, n on the left, p on the right.
+The outputs leave the stage's via stack at y = 10.5 um and turn at once
+to x = +-4.05 um in metal4, so the two nodes of a pair run 8.1 um apart
+from there down to the arm's edge and up past the taps, left of the
+banks' first switch columns, to the node straps. The middle tap is
+reached by two stubs of 2.85 um. The side taps are not mirrored, so each
+node has one short run of 2.75 um and one long run of 13.25 um in metal3
+above the taps. Both short runs lie on one level, and the long runs lie
+2 um and 4 um above it.
 
 dco_ring places the arm four times, turned clockwise by a quarter each, so
-the ring runs N (stage 0), E, S and W. Every arm stands 13 um off the
-centre and 2.5 um off its axis, so that no two parallel lines in the
-centre square meet. There each node turns once, from its stage's output
-line to the next stage's input line, and the crossing of the ring is made
-by the hop from W to N. Each node's vertical part runs on past its corner
-until every node has the length of the longest, 27.3 um in the square.
-Every hop is then 47.0 um of line from the output via of one stage to the
-input via of the next, the run-on included. A p-tap guard ring on VSS
-surrounds the four arms. The extraction of dco_ring gives each stage's
-input pair on the nodes of the schematic (stage 0 on n3 and p3, stage k on
-p(k-1) and n(k-1)), each bank on its node and each tap buffer on the nodes
-of its stage.
+the ring runs N (stage 0), E, S and W. Every arm stands 12.6 um off the
+centre and 2.0 um off its axis, which keeps every pair of parallel lines
+in the centre square at least 0.8 um apart between centres and the supply
+straps of neighbouring arms apart. There each node turns once, from its
+stage's output line to the next stage's input line, and the crossing of
+the ring is made by the hop from W to N. Each node's vertical part runs on
+past its corner until every node has the length of the longest, 29.65 um
+in the square. Every hop is then 52.5 um of line from the output stack of
+one stage to the input via of the next, the turn to 4.05 um and the
+run-on included. A p-tap guard ring on VSS surrounds the four arms. The
+extraction of dco_ring gives each stage's input pair on the nodes of the
+schematic (stage 0 on n3 and p3, stage k on p(k-1) and n(k-1)), each bank
+on its node and each tap buffer on the nodes of its stage.
 
 ## 3. DRC and LVS
 
@@ -167,7 +175,7 @@ after parallel devices are merged.
 | Cell | DRC errors | LVS | Devices, layout to schematic |
 |---|---|---|---|
 | tap_buffer | 0 | match | 7 MOSFET fingers and 2 resistors to 3 MOSFETs and 2 resistors |
-| dac_cell | 0 | match | 5 to 5 |
+| dac_cell | 0 | match | 5 to 5, eight pins with bitn and unit |
 | cml_stage | 0 | match | 28 MOSFET fingers and 2 resistors to 8 MOSFETs and 2 resistors |
 | band_cell | 0 | match | 63 MIM units, 10 PMOS fingers and 6 NMOS to 6, 6 and 6 |
 | dac_cell_row | 0 | not compared | four abutted units extract as five devices with M = 4 |
@@ -223,37 +231,42 @@ With 127 units that is about 100 fF on fine_sum, 80 fF on fine_dump and
 still in the wire-load file.
 
 The two drawn parts put the loads below on their nets, as printed by
-`make layout` on commit bc6c320, beside the values of
+`make layout` on commit 2b6a323, beside the values of
 spice/wires_dco.spice. A ring node's figure holds everything on the node
-in dco_ring: the cells, the hop and the lines to the banks and taps.
+in dco_ring: the cells, the hop and the lines to the banks and taps. The
+effective load counts the coupling to the partner twice, as the
+differential swing sees it, and the file's effective load is 19.5 fF.
 
-| Net | Extracted (fF) | To the partner (fF) | wires_dco (fF) |
-|---|---|---|---|
-| p0 | 24.95 | 4.85 | 17.9 to VSS and 0.8 to the partner |
-| p1 | 25.21 | 4.62 | 17.9 and 0.8 |
-| p2 | 24.97 | 4.85 | 17.9 and 0.8 |
-| p3 | 25.05 | 4.62 | 17.9 and 0.8 |
-| n0 | 25.30 | 4.85 | 17.9 and 0.8 |
-| n1 | 24.99 | 4.62 | 17.9 and 0.8 |
-| n2 | 25.30 | 4.85 | 17.9 and 0.8 |
-| n3 | 25.11 | 4.62 | 17.9 and 0.8 |
-| vbd | 359.78 | | 5 |
-| fine_sum | 162.56 | | 5 |
-| fine_dump | 148.53 | | 5 |
-| vfine | 23.35 (DAC side only) | | 5 |
-| vlatch | 24.21 (DAC side only) | | 5 |
+| Net | Extracted (fF) | To the partner (fF) | Effective (fF) | wires_dco (fF) |
+|---|---|---|---|---|
+| p0 | 21.98 | 2.70 | 24.68 | 17.9 to VSS and 0.8 to the partner |
+| p1 | 22.94 | 2.76 | 25.70 | 17.9 and 0.8 |
+| p2 | 21.98 | 2.70 | 24.68 | 17.9 and 0.8 |
+| p3 | 22.32 | 2.77 | 25.10 | 17.9 and 0.8 |
+| n0 | 22.90 | 2.70 | 25.60 | 17.9 and 0.8 |
+| n1 | 22.78 | 2.76 | 25.54 | 17.9 and 0.8 |
+| n2 | 22.89 | 2.70 | 25.59 | 17.9 and 0.8 |
+| n3 | 23.31 | 2.77 | 26.08 | 17.9 and 0.8 |
+| vbd | 359.78 | | | 5 |
+| fine_sum | 162.56 | | | 5 |
+| fine_dump | 148.53 | | | 5 |
+| vfine | 23.35 (DAC side only) | | | 5 |
+| vlatch | 24.21 (DAC side only) | | | 5 |
 
-The ring nodes lie within 1.4% of each other, but each carries about
-6.5 fF more than the wire-load file, and the coupling to the partner is
-six times the file's value (doc/failures/layout-ring-node-load.md).
-Within one arm the two output lines couple by 3.97 fF, 0.8 fF of it in the
-stage and the taps' inputs, the rest along the 31.6 um that the lines run
-1.79 um apart from the centre square to above the taps, over the stage's
-cross-coupling tracks and where the side-tap runs of the two nodes lie
-next to each other in metal3. The bias
-lines carry the gates' wiring of all 127 units, as section 4 foresaw. The
-tap outputs, vbn and the ring's halves of vfine and vlatch are not yet
-routed, so they have no figure here.
+The ring nodes carry 24.7 to 26.1 fF of effective load, about 5.2 to
+6.6 fF more than the wire-load file, so the drawn ring is still heavier
+than the benches assume (doc/failures/layout-ring-node-load.md). Within
+one arm the pair couples by 2.20 fF, 0.8 fF of it in the cells. The side
+taps' runs and drops add 3.2 fF to each node and 0.84 fF to the pair's
+coupling, the largest part left in the arm. The n nodes carry 0.2 to
+0.9 fF more than the p nodes. The arm holds 0.25 fF of that difference
+(outn 17.73 fF against outp 17.48 fF in ring_arm alone), and the rest lies
+in the centre square, where each node couples to the lines of the other
+stages by up to 1.4 fF. Taken from this extraction, the file's ring lines would be
+19.3 to 20.5 fF to VSS (the extracted figure less the partner's part)
+and 2.7 to 2.8 fF from p to n. The bias lines carry the gates' wiring of
+all 127 units. The tap outputs, vbn and the ring's halves of vfine and
+vlatch are not yet routed, so they have no figure here.
 
 ## 5. Floorplan and routing estimate
 
@@ -374,13 +387,13 @@ The items below are needed before dco_core can be checked whole.
 
 | Item | State |
 |---|---|
+| ring-node load | 24.7 to 26.1 fF effective against 19.5 fF in the wire-load file (doc/failures/layout-ring-node-load.md); the dco bench has not been run on these figures |
 | dco_core cell | not placed; dco_ring and dac_array are drawn and DRC clean apart |
 | band code drivers | not drawn; the gate pins of band_cell lie between the switch columns and have no free metal2 landing, so the cell needs an access point for each bit first |
-| supplies and bias between the arms | each arm has its own VDD and VSS straps and its vbn, vfine and vlatch ends at its inner edge, not yet joined |
+| supplies and bias between the arms | each arm has its own VDD and VSS straps and its vbn, vfine and vlatch ends at its inner edge, not yet joined; no rail is sized for the core's current |
 | tap outputs | labelled in tap_buffer only, not routed to the edge |
-| LVS of dco_core | not run; the reference must give the DAC's bits with shared unit nodes (doc/failures/layout-dac-instance-multiplier.md) |
-| ring-node load | above the wire-load file (doc/failures/layout-ring-node-load.md) |
+| LVS of dco_core | not run; the reference now gives each DAC bit with shared unit and bitn nodes, and the extraction of the array gives the same 45 groups |
 
 The picture doc/plots/dco_core-layout.png shows dco_ring (left) and
 dac_array (right) side by side, not joined. It was made by
-`make layout-plot` on commit bc6c320.
+`make layout-plot` on commit 2b6a323.
