@@ -893,9 +893,9 @@ pin VSS m1 [expr {$ring_left - 0.41}] [expr {$ring_top + 0.06}] [expr {$ring_rig
 # placed four times around the centre of the ring, each turned by a
 # quarter, so that every hop and every node is a rotated copy of the
 # others. The stage's inputs and outputs leave in metal4 towards the
-# centre (y < 0). The outputs also rise over the taps, which are mirrored
-# so that each pin lies under its node, to the node straps of the banks.
-# The banks stand back to back on the axis, n on the left, p on the right.
+# centre (y < 0). The outputs also rise past the taps to the node straps
+# of the banks, which stand back to back off the axis, n on the left, p on
+# the right.
 
 begin ring_arm
 set tap_y      22.0

@@ -18,7 +18,7 @@ The lines ran 3.5 um apart from above the taps to the banks (commit bc6c320). Th
 
 ### 3.2 Lines apart from the output stack
 
-The outputs turn to x = +-4.05 um at the stage's via stack, so the pair runs 8.1 um apart down to the centre and up to the banks, which moved 2.3 um outwards so that the lines pass left of their first switch columns. The side taps stayed mirrored and their four runs lay on four levels 0.8 um apart. The arms stand 12.6 um off the centre and 2.0 um off their axis, the nearest that keeps the lines of the centre square and the straps of neighbouring arms apart with the wider line spacing, and the hop grew from 47.0 to 52.5 um. The nodes carried 22.55 to 23.58 fF, 3.26 to 3.33 fF to the partner, or 25.8 to 26.9 fF effective. In ring_arm alone the side-tap runs accounted for 1.4 fF of the pair's coupling. Replaced by 3.3.
+The outputs turn to x = +-4.05 um at the stage's via stack, so the pair runs 8.1 um apart down to the centre and up to the banks, which moved 2.3 um outwards so that the lines pass left of their first switch columns. The side taps stayed mirrored and their four runs lay on four levels 0.8 um apart. The arms stand 12.6 um off the centre and 2.0 um off their axis, the nearest that keeps the lines of the centre square and the straps of neighbouring arms apart with the wider line spacing, and the hop grew from 47.0 to 52.5 um. `make layout` on that drawing, never committed and the parent of a767298's runs, gave the nodes 22.55 to 23.58 fF, 3.26 to 3.33 fF to the partner, or 25.8 to 26.9 fF effective. In ring_arm alone the side-tap runs accounted for 1.4 fF of the pair's coupling. Replaced by 3.3.
 
 ### 3.3 Side taps unmirrored, long runs apart
 
