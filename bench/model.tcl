@@ -105,6 +105,9 @@ proc write_corner {path bands_file} {
         --bias-start [dict get $probe bias_start] \
         --dco-start [dict get $probe dco_start] \
         --driver-delay $driver_delay]
+    if {[dict exists $noise bias_corner_hz] && [dict get $noise bias_corner_hz] > 0} {
+        lappend arguments --noise-corner bias [dict get $noise bias_corner_hz]
+    }
     if {$mode eq "loop"} { lappend arguments --partial }
     if {[catch {exec python3 [bench::path model/corner.py] {*}$arguments 2>@1} message]} {
         bench::fail "corner file: $message"

@@ -23,7 +23,7 @@ namespace eval ring_noise {
     # Staircase of the slow sources
     variable step_current 1e-6     ;# A into a line or tail node, about 0.5% of a tail
     variable step_edge    0.5e-9
-    variable step_settle  6e-9     ;# bias lines settle after a step
+    variable step_settle  20e-9    ;# bias lines settle after a step
     variable step_cycles  8        ;# ring periods a window, about 10 ns at 800 MHz
     variable step_steps   50       ;# time steps a ring period, as for frequency
     variable step_start   70e-9    ;# first window, the ring within 10 kHz at ss_hot
@@ -55,13 +55,19 @@ proc ring_noise::codes {band fine {enable ramp}} {
     return $lines
 }
 
-# Bias and ring with the loads of the DCO bench: two sampler input devices on
-# every tap and one clock_buffer input device on every clock output
+# Bias, bias filter and ring with the loads of the DCO bench: two sampler
+# input devices on every tap and one clock_buffer input device on every clock
+# output. The transients run with the bypass on, so that a step on a line
+# settles in ns and the transfer per volt of the line at the tail gates is
+# the same. The noise decks run with the filter closed, as in lock, so that
+# bias_gen reaches the tails through it and its own resistors are counted.
 proc ring_noise::circuit {band fine {enable ramp}} {
+    set vdd [bench::vdd]
+    set bypass [expr {$enable eq "ramp" ? "dc $vdd" : "dc 0"}]
     set lines [oscillator::includes]
-    lappend lines "" "Vcore VDD 0 [bench::vdd]" "Vbias VDD_BIAS 0 [bench::vdd]"
+    lappend lines "" "Vcore VDD 0 $vdd" "Vbias VDD_BIAS 0 $vdd"
     lappend lines "" "* Codes" {*}[ring_noise::codes $band $fine $enable]
-    lappend lines "" "* Oscillator" {*}[oscillator::core VDD_BIAS]
+    lappend lines "" "* Oscillator" {*}[oscillator::core VDD_BIAS $bypass]
     lappend lines "" "* Loads" {*}[oscillator::loads]
     return $lines
 }
@@ -115,6 +121,11 @@ proc ring_noise::known_resistor {sources} {
 # stages are equal, so their transfers are taken from the first. At ss_hot
 # the ring was still settling by 65 kHz after 50 ns, and a base drawn
 # straight from end to end read vfine's two signs 31% apart.
+#
+# Each window opens 20 ns after its step. With the filter's capacitors on
+# the bypassed lines, vbn recovers from a step with a time constant of 6 ns
+# at tt, and 6 ns read vbn's signs 27% apart and carried 0.27 mV of vbn's
+# tail into vfine's window.
 proc ring_noise::stepped {name band fine frequency sources} {
     variable step_current
     variable step_edge
@@ -377,8 +388,9 @@ proc ring_noise::label {source} {
 
 # Frequency noise of the ring at band and fine as a dict: frequency_hz, and
 # for every source group (switching, tails, mirrors, bias) its white and
-# flicker terms as GROUP_white and GROUP_flicker, with the figures of the
-# measurement as printed. With known set, the known resistor's noise is also
+# flicker terms as GROUP_white and GROUP_flicker, the corner of the low-pass
+# behind which the bias group lies as bias_corner_hz (0 for none), with the
+# figures of the measurement as printed. With known set, the known resistor's noise is also
 # taken by kicks on its node, and noise_method_db compares the two methods.
 # These are estimates from simulated device noise, because ngspice devices
 # are silent in transient.
@@ -419,7 +431,7 @@ proc ring_noise::measure {name band fine frequency {known 0}} {
         }
     }
     set figures $values
-    set keys [expr {$known ? {frequency_hz noise_method_db} : {frequency_hz}}]
+    set keys [expr {$known ? {frequency_hz noise_method_db bias_corner_hz} : {frequency_hz bias_corner_hz}}]
     foreach group $ring_noise::groups { lappend keys ${group}_white ${group}_flicker }
     foreach key $keys {
         if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {

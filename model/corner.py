@@ -55,26 +55,30 @@ class CornerError(Exception):
 class RingNoise:
     """Frequency noise of the free ring, the sum of its source groups.
 
-    groups holds (name, white Hz^2/Hz, flicker Hz^3) for each group.
+    groups holds (name, white Hz^2/Hz, flicker Hz^3, corner Hz) for each
+    group. A group behind a first-order low-pass has its corner there, and
+    every other group None.
     """
     frequency_hz: float
     groups:       tuple
 
     @classmethod
     def single(cls, frequency, white, flicker, name="ring"):
-        return cls(frequency, ((name, white, flicker),))
+        return cls(frequency, ((name, white, flicker, None),))
 
     @property
     def white_hz2_per_hz(self):
-        return sum(white for _, white, _ in self.groups)
+        """White terms summed, each before its own low-pass."""
+        return sum(white for _, white, _, _ in self.groups)
 
     @property
     def flicker_hz3(self):
-        return sum(flicker for _, _, flicker in self.groups)
+        """Flicker terms summed, each before its own low-pass."""
+        return sum(flicker for _, _, flicker, _ in self.groups)
 
     @property
     def names(self):
-        return [name for name, _, _ in self.groups]
+        return [name for name, _, _, _ in self.groups]
 
     def group(self, name):
         """The noise of one group alone."""
@@ -86,12 +90,19 @@ class RingNoise:
     def at(self, frequency):
         """Noise scaled to another ring frequency, S_f growing as f^2."""
         scale = (frequency / self.frequency_hz) ** 2
-        return RingNoise(frequency, tuple((name, white * scale, flicker * scale)
-                                          for name, white, flicker in self.groups))
+        return RingNoise(frequency, tuple((name, white * scale, flicker * scale, corner)
+                                          for name, white, flicker, corner in self.groups))
 
     def frequency_psd(self, offset):
         """One-sided S_f (Hz^2/Hz) at offset (Hz)."""
-        return self.white_hz2_per_hz + self.flicker_hz3 / np.asarray(offset, dtype=float)
+        offset = np.asarray(offset, dtype=float)
+        total = np.zeros_like(offset)
+        for _, white, flicker, corner in self.groups:
+            part = white + flicker / offset
+            if corner is not None:
+                part = part / (1 + (offset / corner) ** 2)
+            total = total + part
+        return total
 
     def phase_noise_dbc(self, offset):
         """L(f) in dBc/Hz."""
@@ -138,7 +149,9 @@ def build(name, bands_hz, gain_hz, sampler_offsets_ui, ring_noise, bias_start_s,
         "sampler_offsets_ui": [float(value) for value in sampler_offsets_ui],
         "retime_ui":          float(retime_ui),
         "ring_noise":         {"frequency_hz": float(ring_noise["frequency_hz"]),
-                               "groups": {str(name): {key: float(terms[key]) for key in TERM_KEYS}
+                               "groups": {str(name): {key: float(terms[key])
+                                                      for key in TERM_KEYS + ("corner_hz",)
+                                                      if key in terms}
                                           for name, terms in ring_noise["groups"].items()}},
         "bias_start_s":       float(bias_start_s),
         "dco_start_s":        float(dco_start_s),
@@ -254,8 +267,9 @@ def parse(data):
         if not isinstance(group, dict) or any(key not in group for key in TERM_KEYS):
             raise CornerError(f"ring_noise group {name} needs {', '.join(TERM_KEYS)}")
         try:
+            corner = number(group, "corner_hz", 1.0, 1e12) if "corner_hz" in group else None
             terms.append((name, number(group, "white_hz2_per_hz", 0.0),
-                          number(group, "flicker_hz3", 0.0)))
+                          number(group, "flicker_hz3", 0.0), corner))
         except CornerError as error:
             raise CornerError(f"ring_noise group {name}: {error}")
     ring_noise = RingNoise(number(noise, "frequency_hz", 1e6, 1e10), tuple(terms))
@@ -338,6 +352,9 @@ def main(argv=None):
     parser.add_argument("--noise-group", required=True, action="append", nargs=3,
                         metavar=("NAME", "WHITE", "FLICKER"),
                         help="a source group's white (Hz^2/Hz) and flicker (Hz^3) terms")
+    parser.add_argument("--noise-corner", action="append", nargs=2, default=[],
+                        metavar=("NAME", "HZ"),
+                        help="corner of the low-pass that a source group passes through")
     parser.add_argument("--bias-start", required=True, type=float, metavar="S")
     parser.add_argument("--dco-start", required=True, type=float, metavar="S")
     parser.add_argument("--driver-delay", required=True, type=float, metavar="S")
@@ -356,6 +373,15 @@ def main(argv=None):
                 groups[name] = {"white_hz2_per_hz": float(white), "flicker_hz3": float(flicker)}
             except ValueError:
                 raise CornerError(f"noise group {name}: not a number")
+        for name, hertz in options.noise_corner:
+            if name not in groups:
+                raise CornerError(f"noise corner of {name}, which is no noise group")
+            if "corner_hz" in groups[name]:
+                raise CornerError(f"noise corner of {name} is given twice")
+            try:
+                groups[name]["corner_hz"] = float(hertz)
+            except ValueError:
+                raise CornerError(f"noise corner of {name}: not a number")
         noise = {"frequency_hz": options.noise_frequency, "groups": groups}
         data = build(options.corner, bands, gains, options.offsets, noise, options.bias_start,
                      options.dco_start, options.driver_delay, options.retime, options.fref)

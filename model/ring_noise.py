@@ -237,6 +237,40 @@ def fit_spectrum(frequency, density, low, high):
     return float(white), float(flicker)
 
 
+def fit_low_pass(frequency, power, low, high):
+    """White W, flicker F and corner fc of S = (W + F / f) / (1 + (f / fc)^2),
+    fitted from low to high Hz on a power spectrum.
+
+    The corner is taken from a grid of 20 a decade, each with the relative
+    weights of fit_spectrum. A spectrum that the plain W + F / f fits as well
+    (within 1% of the residual) gets no corner (None).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if not np.all(np.isfinite(power)) or np.any(power < 0):
+        raise NoiseError("a noise spectrum holds a value that is not finite and positive")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 4:
+        raise NoiseError(f"fewer than 4 spectrum points from {low:g} to {high:g} Hz")
+    if np.max(power[inside]) <= 0:
+        return 0.0, 0.0, None
+    f = frequency[inside]
+    p = np.maximum(power[inside], 1e-30 * np.max(power[inside]))
+
+    def fit(corner):
+        shape = 1.0 if corner is None else 1 / (1 + (f / corner) ** 2)
+        rows = np.array([shape / p, shape / (f * p)]).T
+        (white, flicker), residual = nnls(rows, np.ones(len(f)))
+        return residual, float(white), float(flicker), corner
+
+    plain = fit(None)
+    best = min((fit(corner) for corner in np.geomspace(low, 10 * high, 20 * round(np.log10(10 * high / low)) + 1)),
+               key=lambda result: result[0])
+    if plain[0] <= 1.01 * best[0]:
+        return plain[1:]
+    return best[1:]
+
+
 def read_transfers(path):
     transfers = {}
     try:
@@ -317,11 +351,13 @@ class Sources:
     The other devices of a stage feed its inner nodes from the lines at their
     gates (tails). Devices of dco_core off the ring set those lines
     (mirrors: DAC units, keep-alive sources, fine mirrors), and bias_gen sets
-    its own outputs (bias).
+    its own outputs (bias). The bias filter between them is counted with
+    bias, and group() names it filter so that its part can be shown.
     """
 
     def __init__(self, cells, ring, core="dco_core", stage="cml_stage", bias="bias_gen",
-                 core_instance="xdco", bias_instance="xbias", known_instance="xknown"):
+                 core_instance="xdco", bias_instance="xbias", known_instance="xknown",
+                 filter_instance="xfilter"):
         for name in (core, stage, bias):
             if name not in cells:
                 raise NoiseError(f"no subcircuit {name} in the netlists")
@@ -329,6 +365,7 @@ class Sources:
         self.core_instance = core_instance
         self.bias_instance = bias_instance
         self.known_instance = known_instance
+        self.filter_instance = filter_instance
         self.core_ports = cells[core]["ports"]
         self.stages, self.parts, mapping = [], {}, None
         stage_ports = cells[stage]["ports"]
@@ -381,6 +418,8 @@ class Sources:
             return "bias"
         if parts[0] == self.known_instance:
             return "known"
+        if parts[0] == self.filter_instance:
+            return "filter"
         if parts[0] != self.core_instance or len(parts) < 2:
             return "other"
         if parts[1] in self.stages:
@@ -660,8 +699,15 @@ def groups_figures(options):
     terms = {"switching": switching_terms(frequency, points, sources, options.low, options.high)}
 
     # slow sources by their direct transfers
-    lines, _ = slow_terms(read_columns(options.lines), sources, ("bias", "mirrors"),
-                          options.low, SLOW_HIGH)
+    # bias_gen and its filter together, behind the filter's low-pass
+    lines, line_powers = slow_terms(read_columns(options.lines), sources, ("mirrors",),
+                                    options.low, SLOW_HIGH)
+    frequency_lines = column(read_columns(options.lines), "frequency")
+    bias_power = sum(line_powers.get(group, np.zeros_like(frequency_lines))
+                     for group in ("bias", "filter"))
+    bias_white, bias_flicker, bias_corner = fit_low_pass(frequency_lines, bias_power,
+                                                         options.low, SLOW_HIGH)
+    lines["bias"] = (bias_white, bias_flicker)
     tail_columns = read_columns(options.tails)
     tails, tail_powers = slow_terms(tail_columns, sources, ("tails",), options.low, SLOW_HIGH)
     terms.update(lines)
@@ -686,9 +732,12 @@ def groups_figures(options):
     for group in GROUPS:
         print(f"{group}_white = {terms[group][0]:.6e}")
         print(f"{group}_flicker = {terms[group][1]:.6e}")
+    print(f"bias_corner_hz = {0.0 if bias_corner is None else bias_corner:.6e}")
     print(f"white_hz2_per_hz = {white:.6e}")
     print(f"flicker_hz3 = {flicker:.6e}")
-    print(f"phase_noise_1mhz_dbc = {phase_noise_dbc(white, flicker, 1e6):.2f}")
+    at_1mhz = sum(value[0] + value[1] / 1e6 for group, value in terms.items() if group != "bias")
+    at_1mhz += (bias_white + bias_flicker / 1e6) / (1 + (1e6 / bias_corner) ** 2 if bias_corner else 1)
+    print(f"phase_noise_1mhz_dbc = {phase_noise_dbc(at_1mhz, 0.0, 1e6):.2f}")
     if options.known is not None:
         print(f"known_direct_hz_per_a = {direct:.4e}")
         print(f"known_kick_hz_per_a = {kick:.4e}")

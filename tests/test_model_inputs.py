@@ -87,6 +87,26 @@ def test_ring_noise_is_the_sum_of_its_groups():
         noise.group("tails")
 
 
+def test_group_behind_a_low_pass():
+    data = json.loads(json.dumps(corner.nominal()))
+    data["ring_noise"]["groups"]["bias"]["corner_hz"] = 100e3
+    noise = corner.parse(data).ring_noise
+    bias = noise.group("bias")
+
+    # 50 + 30e6 / f, a quarter of it 3 corners up and all of it well below
+    assert bias.frequency_psd(300e3) == pytest.approx((50 + 100) / 10)
+    assert bias.frequency_psd(1e3) == pytest.approx((50 + 30e3) / 1.0001)
+    assert noise.frequency_psd(300e3) == pytest.approx(100 + 20e6 / 300e3 + 15.0)
+
+    # the corner does not move with the ring frequency
+    assert noise.at(1.6e9).group("bias").frequency_psd(300e3) == pytest.approx(4 * 15.0)
+    assert noise.group("switching").frequency_psd(300e3) == pytest.approx(100 + 20e6 / 300e3)
+
+    data["ring_noise"]["groups"]["bias"]["corner_hz"] = 0.0
+    with pytest.raises(corner.CornerError, match="corner_hz"):
+        corner.parse(data)
+
+
 def test_corner_command_line_groups(tmp_path):
     data = corner.nominal()
     rows = [f"{band} {' '.join(map(str, row))} {gain}"
@@ -103,8 +123,17 @@ def test_corner_command_line_groups(tmp_path):
     assert noise.white_hz2_per_hz == pytest.approx(100.0)
     assert noise.flicker_hz3 == pytest.approx(5e6)
 
+    subprocess.run([*command, "--noise-corner", "bias", "1e5"], check=True)
+    noise = corner.read(tmp_path / "tt.json").ring_noise
+    assert noise.group("bias").frequency_psd(1e5) == pytest.approx((70 + 40) / 2)
+    assert noise.group("tails").frequency_psd(1e5) == pytest.approx(30 + 10)
+
     for extra, message in ((["--noise-group", "bias", "1", "1"], "given twice"),
-                           (["--noise-group", "mirrors", "fast", "1"], "not a number")):
+                           (["--noise-group", "mirrors", "fast", "1"], "not a number"),
+                           (["--noise-corner", "mirrors", "1e5"], "no noise group"),
+                           (["--noise-corner", "bias", "1e5", "--noise-corner", "bias", "2e5"],
+                            "given twice"),
+                           (["--noise-corner", "bias", "0"], "corner_hz")):
         result = subprocess.run([*command, *extra], capture_output=True, text=True)
         assert result.returncode == 1 and message in result.stderr
 

@@ -187,6 +187,7 @@ def test_sources_of_a_known_netlist():
     assert found.group("xdco.xmirror") == "mirrors"
     assert found.group("xbias.xm2") == "bias"
     assert found.group("xknown.x0.rbody") == "known"
+    assert found.group("xfilter.xr1.x0.rbody") == "filter"
     assert found.group("rb0") == "other"
 
 
@@ -232,6 +233,40 @@ def test_device_powers_must_add_up():
         ring_noise.device_powers(columns)
     with pytest.raises(ring_noise.NoiseError, match="no per-device"):
         ring_noise.device_powers({"frequency": frequency, "onoise_spectrum": frequency})
+
+
+def test_filter_counts_with_bias():
+    frequency = np.logspace(3, 7, 21)
+    columns = {"frequency": frequency,
+               "onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8": np.full(21, np.sqrt(3e3)),
+               "onoise_r.xfilter.xr1.x0.rbody": np.full(21, 1e3 ** 0.5),
+               "onoise_spectrum": np.full(21, 4e3 ** 0.5)}
+    terms, powers = ring_noise.slow_terms(columns, sources(), ("bias", "filter"), 1e3, 1e7)
+    assert terms["bias"][0] == pytest.approx(3e3, rel=1e-3)
+    assert powers["filter"] == pytest.approx([1e3] * 21)
+
+
+@pytest.mark.parametrize("corner", [30e3, 130e3, 2e6])
+def test_low_pass_fit_of_a_known_spectrum(corner):
+    # bias_gen's terms of the run before the filter, behind one pole
+    frequency = np.logspace(3, 9, 31)
+    power = (2936 + 2.58e9 / frequency) / (1 + (frequency / corner) ** 2)
+    white, flicker, found = ring_noise.fit_low_pass(frequency, power, 1e3, 20e6)
+    assert found == pytest.approx(corner, rel=0.06)
+    assert white == pytest.approx(2936, rel=0.15)
+    assert flicker == pytest.approx(2.58e9, rel=0.15)
+
+
+def test_low_pass_fit_keeps_a_plain_spectrum_plain():
+    frequency = np.logspace(3, 9, 31)
+    white, flicker, found = ring_noise.fit_low_pass(frequency, 500 + 1e9 / frequency, 1e3, 20e6)
+    assert found is None
+    assert (white, flicker) == pytest.approx((500, 1e9), rel=1e-3)
+    assert ring_noise.fit_low_pass(frequency, 0 * frequency, 1e3, 20e6) == (0.0, 0.0, None)
+    with pytest.raises(ring_noise.NoiseError):
+        ring_noise.fit_low_pass(frequency, np.full(31, np.nan), 1e3, 20e6)
+    with pytest.raises(ring_noise.NoiseError):
+        ring_noise.fit_low_pass(frequency, 500 + 1e9 / frequency, 1e8, 2e8)
 
 
 def test_switching_flicker_adds_in_amplitude_over_the_cycle():

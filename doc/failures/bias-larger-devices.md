@@ -37,6 +37,36 @@ with the gate and drain capacitance of the core and the mirrors. Longer PMOS
 mirrors cost the most, because four of them share the gate node, so a
 quarter of the noise power costs more than the start budget allows.
 
-## 3. Status
+## 3. Earlier trial
 
 On a trial that was not kept, the core pair alone was enlarged to W 2.8 and L 1.4 (twice the area at the same W/L, 1.5 dB less noise), with the vbn and vbd diodes left at W 2 and L 1 to match the tail and DAC devices that mirror them. The filter's MOS capacitors, on the line through the bypass at start-up, then damped the overshoot enough to keep the bias start within the model's budget. Without the filter that enlargement costs start time that the budget does not have, so bias_gen stays as it was until the filter is wired (signoff/pending, bias_filter). The filter cell is xschem/bias_filter.sch.
+
+## 4. Fix
+
+With the filter wired, the core pair alone was enlarged to W 2.8, L 1.4 and
+the start measured again in the block stage's probe deck of the model bench
+(bench/blocks.tcl, band 0 at fine 127 from the enable at 5 ns), copied from
+`signoff sim` of the model bench at tt on the working tree of commit
+5ee6e10 and run at tt and ss_hot. With the filter, bias_filter sits between
+bias_gen and dco_core with its bypass driven high from the supply ramp
+through the kit buffer, as the analog top has it, and the start is read on
+the filtered vbn at the tails. The model's block stage allows 30 ns from the
+enable to its first window.
+
+| Core M1, M2 (W / L) | Filter | Corner | Bias start (ns) | DCO start (ns) |
+|---|---|---|---|---|
+| 2 / 1 | none | tt | 20.43 | 7.05 |
+| 2 / 1 | bypassed | tt | 15.23 | 13.83 |
+| 2.8 / 1.4 | none | tt | 23.16 | 6.72 |
+| 2.8 / 1.4 | bypassed | tt | 22.29 | 10.64 |
+| 2 / 1 | none | ss_hot | 24.41 | 9.43 |
+| 2 / 1 | bypassed | ss_hot | 24.23 | 19.43 |
+| 2.8 / 1.4 | none | ss_hot | 27.71 | 9.36 |
+| 2.8 / 1.4 | bypassed | ss_hot | 17.55 | 15.57 |
+
+Every start stays within the 30 ns, so the larger core pair is kept. The
+decks that calibrate run bias_gen without the filter, where it now starts
+2.3 ns before the block stage's first window at ss_hot. The filter's
+capacitors delay the ring's own start by 4 to 10 ns, which the block stage,
+run without the filter, does not see.
+
