@@ -84,15 +84,51 @@ and 6 us of a running ring would cost about 45 CPU-minutes a corner. The
 bench also prints the step in frequency from just before the bypass opens to
 40 ns after, which has no row.
 
-The figures below come from `signoff sim signoff/vintap.toml settle` on the
-working tree of commit 5ee6e10 with bias_gen's larger core pair (section 5).
+The figures below come from `signoff sim signoff/vintap.toml settle` at each
+corner on commit 0f90e63, with the CPU time of that command. The row allows
+2 LSB.
 
 | Corner | Step error (LSB) | Worst step | Bypass release (LSB) | CPU time (s) |
 |---|---|---|---|---|
-| tt | 0.574 | band 0 to 63 at fine 0 | -0.334 | 193 |
+| tt | 0.574 | fine 0 to 127 at band 63 | -0.334 | 193 |
+| ss_hot | 0.544 | band 0 to 63 at fine 0 | -0.060 | 202 |
+| ff_cold | 0.680 | fine 0 to 127 at band 63 | -0.701 | 215 |
 
-## 5. bias_gen with the filter
+The worst errors fall at band 63, whose fine LSB is the smallest, and they
+still hold part of the release, which decays with the filter's time
+constant.
 
-With the filter wired, bias_gen's core pair (M1, M2) is W 2.8, L 1.4, twice
-the area at the same W/L, for 1.5 dB less flicker
-(doc/failures/bias-larger-devices.md section 4).
+## 5. Jitter
+
+The ring noise of the model bench is taken with the filter in place
+(bench/ring_noise.tcl). The transfers come from the staircase with the
+bypass on, and the noise from .noise with the filter closed, so that
+bias_gen's noise reaches the tails through the filter and the filter's own
+resistors count with bias_gen. The bias group is fitted behind a first-order
+low-pass (doc/failures/model-noise-fit-low-pass.md). With the filter wired,
+bias_gen's core pair (M1, M2) is W 2.8, L 1.4, twice the area at the same
+W/L (doc/failures/bias-larger-devices.md section 4).
+
+The table compares the model bench at tt before the filter (CI run of
+5f0dbf3) with `signoff sim signoff/vintap.toml model --corner tt` on commit
+0f90e63 and on the same tree with bias_gen's core pair at W 2, L 1.
+
+| Figure | No filter | Filter, core W 2 / L 1 | Filter, core W 2.8 / L 1.4 |
+|---|---|---|---|
+| jitter_ps (row jitter, at most 15 ps) | 22.83 | 10.76 | 11.66 |
+| mean over the code fraction (ps) | 21.97 | 10.41 | 11.30 |
+| ring part, linearised loop (ps) | 29.49 | 14.44 | 13.38 |
+| from switching devices (ps) | 10.67 | 10.67 | 11.03 |
+| from stage tails (ps) | 4.17 | 4.17 | 1.72 |
+| from DAC units, keep-alive sources and fine mirrors (ps) | 1.82 | 1.83 | 1.81 |
+| from bias_gen and the filter (ps) | 27.11 | 8.60 | 7.14 |
+| quantiser, fine LSB (ps) | 9.49, 5.37 | 9.49, 5.37 | 9.82, 4.39 |
+| bias group corner (kHz) | | 190 | 190 |
+| noise_method_db | 0.33 | 0.28 | 0.09 |
+
+The larger core pair lowers the bias part by 1.5 ps and the ring part by
+1.1 ps. Its bias current is 1.5% lower, which moves the band table, and the
+time-domain figure, which is dominated by the quantiser and the fine code's
+rounding, rose by 0.9 ps. The tails part fell from 4.17 to 1.72 ps with the
+same transfers, and the tails deck's DC point has not been compared between
+the two runs.

@@ -64,7 +64,12 @@ enable to its first window.
 | 2.8 / 1.4 | none | ss_hot | 27.71 | 9.36 |
 | 2.8 / 1.4 | bypassed | ss_hot | 17.55 | 15.57 |
 
-Every start stays within the 30 ns, so the larger core pair is kept. The
+Every start stays within the 30 ns, so the larger core pair is kept. In
+`signoff sim` of the model bench at tt with the filter closed in the ring
+noise decks, it lowered the bias part of the jitter from 8.60 to 7.14 ps and
+the ring part from 14.44 to 13.38 ps, while the jitter row's time-domain
+figure moved from 10.76 to 11.66 ps with the band table (doc/bias_filter.md
+section 5). The dco bench meets every row with it at tt and ss_hot. The
 decks that calibrate run bias_gen without the filter, where it now starts
 2.3 ns before the block stage's first window at ss_hot. The filter's
 capacitors delay the ring's own start by 4 to 10 ns, which the block stage,
