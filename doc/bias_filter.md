@@ -130,5 +130,5 @@ The larger core pair lowers the bias part by 1.5 ps and the ring part by
 1.1 ps. Its bias current is 1.5% lower, which moves the band table, and the
 time-domain figure, which is dominated by the quantiser and the fine code's
 rounding, rose by 0.9 ps. The tails part fell from 4.17 to 1.72 ps with the
-same transfers, and the tails deck's DC point has not been compared between
-the two runs.
+same transfers, because the tails deck of the smaller core stood on a
+lopsided DC point (doc/failures/ring-noise-tails-dc-point.md).
