@@ -69,6 +69,10 @@ proc deck {name title bypass} {
         "v(tap0) v(tap4) v(vbn) v(vbd) v(vbn_bias) v(vbd_bias)"]
 }
 
+# The held deck stands in for the closed line five time constants later.
+# Both lines settle to the same DC level, because the switch's own well
+# keeps leakage out of the resistor, and 6 us of a running ring would cost
+# about 45 CPU-minutes a corner.
 set closed [deck closed "settle bench, filter closed at [expr {$open_at * 1e9}] ns" \
     "pwl(0 $vdd $open_at $vdd [expr {$open_at + $edge}] 0)"]
 set held [deck held "settle bench, bypass held" "dc $vdd"]
