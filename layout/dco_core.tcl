@@ -893,26 +893,29 @@ pin VSS m1 [expr {$ring_left - 0.41}] [expr {$ring_top + 0.06}] [expr {$ring_rig
 # placed four times around the centre of the ring, each turned by a
 # quarter, so that every hop and every node is a rotated copy of the
 # others. The stage's inputs and outputs leave in metal4 towards the
-# centre (y < 0). The outputs also rise past the taps to the node straps
-# of the banks, which stand back to back off the axis, n on the left, p on
-# the right.
+# centre (y < 0). The taps stand in a column above the stage, between the
+# two node lines, and the banks flank the column, n on the left, p on the
+# right, so each line rises straight past the taps and the bank's strap.
 
 begin ring_arm
-set tap_y      22.0
-set tap_pitch  8.0
-set band_y     50.0
-set band_x     4.6
+set column_y   21.4
+set tap_pitch  13.25
+set band_y     41.0
+set band_x     6.0
 set edge_y     -0.6
 set out_x      0.895
-set line_x     [expr {$band_x - 0.55}]
+set line_x     4.05
 set in_x       1.6
 set stack_y    10.5
 set pin_y      8.025
+set vbn_x      -2.3
+set vdd_x      2.3
+set vss_x      3.1
 
 place cml_stage 0 0
-place tap_buffer [expr {-$tap_pitch - 3.8}] $tap_y
-place tap_buffer 3.8 $tap_y h
-place tap_buffer [expr {$tap_pitch - 3.8}] $tap_y
+foreach k {0 1 2} {
+    place tap_buffer 3.8 [expr {$column_y + $k * $tap_pitch}] h
+}
 place band_cell $band_x $band_y
 place band_cell -$band_x $band_y h
 
@@ -924,82 +927,70 @@ foreach side {-1 1} {
     rect m4 [expr {$side * $in_x - 0.15}] $edge_y [expr {$side * $in_x + 0.15}] $pin_y
 }
 
-# Node lines leave the stage's output stack sideways to line_x, so that
-# the two nodes of a pair run 8 um apart, and pass left of the banks'
-# first switch columns up to their straps
-set node_top $band_y
+# Node lines, 8.1 um apart from the output stack, up to the top tap
+set top_pin [expr {$column_y + 2 * $tap_pitch + 4.075}]
 foreach side {-1 1} {
     set x [expr {$side * $out_x}]
     set line [expr {$side * $line_x}]
     rect m4 [expr {min($x, $line) - 0.15}] [expr {$stack_y - 0.15}] [expr {max($x, $line) + 0.15}] [expr {$stack_y + 0.15}]
-    rect m4 [expr {$line - 0.15}] $edge_y [expr {$line + 0.15}] [expr {$node_top + 0.15}]
-    set strap [expr {$side * ($band_x + 2.4)}]
-    rect m4 [expr {min($line, $strap) - 0.15}] [expr {$node_top - 0.15}] [expr {max($line, $strap) + 0.15}] [expr {$node_top + 0.15}]
+    rect m4 [expr {$line - 0.15}] $edge_y [expr {$line + 0.15}] [expr {$top_pin + 0.15}]
+    set strap [expr {$side * ($band_x + 0.6)}]
+    rect m4 [expr {min($line, $strap) - 0.15}] [expr {$band_y - 0.15}] [expr {max($line, $strap) + 0.15}] [expr {$band_y + 0.15}]
     via123 $strap $band_y
 }
 
-# Tap inputs. The middle tap is reached by two short stubs, the side taps
-# by metal3 runs above the taps, the two short runs on one level and the
-# two long ones 2 um apart above it, to keep the pair's coupling low. No
-# drop crosses a lower run.
-set tap_pin [expr {$tap_y + 4.075}]
-foreach side {-1 1} {
-    via123 [expr {$side * 1.2}] $tap_pin
-    rect m4 [expr {min($side * 1.2, $side * $line_x) - 0.15}] [expr {$tap_pin - 0.15}] [expr {max($side * 1.2, $side * $line_x) + 0.15}] [expr {$tap_pin + 0.15}]
-}
-# node side, target x, height above the pins
-set runs [list \
-    1 [expr {$tap_pitch - 1.2}]  1.2 \
-   -1 [expr {-$tap_pitch + 1.2}] 1.2 \
-    1 [expr {-$tap_pitch - 1.2}] 3.2 \
-   -1 [expr {$tap_pitch + 1.2}]  5.2]
-foreach {side target height} $runs {
-    set x [expr {$side * $line_x}]
-    set y [expr {$tap_pin + $height}]
-    via3 $x $y
-    rect m3 [expr {min($x, $target) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $target) + 0.15}] [expr {$y + 0.15}]
-    rect m3 [expr {$target - 0.15}] $tap_pin [expr {$target + 0.15}] $y
-    via12 $target $tap_pin
+# Tap inputs by stubs
+foreach k {0 1 2} {
+    set y [expr {$column_y + $k * $tap_pitch + 4.075}]
+    foreach side {-1 1} {
+        via123 [expr {$side * 1.2}] $y
+        rect m4 [expr {min($side * 1.2, $side * $line_x) - 0.15}] [expr {$y - 0.15}] [expr {max($side * 1.2, $side * $line_x) + 0.15}] [expr {$y + 0.15}]
+    }
 }
 
-# Tap rails and vbn straps bridged across the gaps between the taps
-foreach k {-1 0} {
-    set x0 [expr {$k * $tap_pitch + 3.5}]
-    set x1 [expr {$x0 + 1.0}]
-    rect m1 $x0 [expr {$tap_y + 0.06}] $x1 [expr {$tap_y + 0.35}]
-    rect m1 $x0 [expr {$tap_y + 12.4}] $x1 [expr {$tap_y + 12.8}]
-    rect m1 [expr {$x0 - 0.5}] [expr {$tap_y + 3.16}] [expr {$x1 + 0.5}] [expr {$tap_y + 3.39}]
+# Column supplies and vbn in metal3, on the taps' rails
+set column_top [expr {$column_y + 2 * $tap_pitch}]
+foreach k {0 1 2} {
+    set y [expr {$column_y + $k * $tap_pitch}]
+    via12 $vss_x [expr {$y + 0.205}]
+    via12 $vbn_x [expr {$y + 3.275}]
+    via12 $vdd_x [expr {$y + 12.6}]
 }
+rect m3 [expr {$vdd_x - 0.15}] 20.745 [expr {$vdd_x + 0.15}] [expr {$column_top + 12.6}]
+rect m3 [expr {$vss_x - 0.15}] 20.0 [expr {$vss_x + 0.15}] [expr {$column_y + 0.205}]
+rect m3 [expr {$vbn_x - 0.15}] 20.8 [expr {$vbn_x + 0.15}] [expr {$column_top + 3.275}]
 
-# Supply straps, VDD on the left and VSS on the right
+# Supply straps, VDD on the left and VSS on the right, below the banks
 set strap_x 14.0
-set strap_top [expr {$band_y + 0.4}]
+set strap_top 21.0
 rect m2 [expr {-$strap_x - 0.4}] 0 [expr {-$strap_x + 0.4}] $strap_top
 rect m2 [expr {$strap_x - 0.4}] 0 [expr {$strap_x + 0.4}] $strap_top
-foreach {side y0 y1 x} [list \
-    1  0.06 0.35 11.6 \
-   -1  20.545 20.945 2.0 \
-    1  [expr {$tap_y + 0.06}] [expr {$tap_y + 0.35}] 11.6 \
-   -1  [expr {$tap_y + 12.4}] [expr {$tap_y + 12.8}] 11.6 \
-    1  [expr {$band_y - 5.25}] [expr {$band_y - 4.96}] 14.0] {
-    set x1 [expr {$side * ($strap_x + 0.4)}]
-    rect m1 [expr {min($side * $x, $x1)}] $y0 [expr {max($side * $x, $x1)}] $y1
-    via1 [expr {$side * $strap_x}] [expr {($y0 + $y1) / 2}]
-}
-rect m1 -1.5 [expr {$band_y - 5.25}] 1.5 [expr {$band_y - 4.96}]
-rect m1 -1.5 [expr {$band_y - 0.145}] 1.5 [expr {$band_y + 0.145}]
-rect m1 [expr {-$strap_x - 0.4}] [expr {$band_y - 0.145}] [expr {-$band_x - 5.8}] [expr {$band_y + 0.145}]
-via1 -$strap_x $band_y
+rect m1 11.6 0.06 [expr {$strap_x + 0.4}] 0.35
+via1 $strap_x 0.205
+rect m1 [expr {-$strap_x - 0.4}] 20.545 $vdd_x 20.945
+via1 -$strap_x 20.745
+via12 $vdd_x 20.745
+via2 $vss_x 20.0
+rect m2 $vss_x 19.84 [expr {$strap_x + 0.4}] 20.16
 pin VDD m2 [expr {-$strap_x - 0.4}] 0 [expr {-$strap_x + 0.4}] 0.5
 pin VSS m2 [expr {$strap_x - 0.4}] 0 [expr {$strap_x + 0.4}] 0.5
 
+# Banks' VDD taps and VSS rails across the column, at their inner ends
+set bank_end [expr {$band_x - 0.85}]
+foreach {net y x} [list VDD $band_y $vdd_x VSS [expr {$band_y + 5.105}] $vss_x] {
+    rect m2 -$bank_end [expr {$y - 0.16}] $bank_end [expr {$y + 0.16}]
+    via1 -$bank_end $y
+    via1 $bank_end $y
+    via2 $x $y
+}
+
 # Bias lines to the edge: vbn on the left, which also feeds the taps,
 # vfine and vlatch on the right
-set vbn_x -10.6
-rect m1 $vbn_x 3.16 -8.865 3.39
-via12 $vbn_x 3.275
-via12 $vbn_x [expr {$tap_y + 3.275}]
-rect m3 [expr {$vbn_x - 0.15}] $edge_y [expr {$vbn_x + 0.15}] [expr {$tap_y + 3.275}]
+set edge_vbn -10.6
+rect m1 $edge_vbn 3.16 -8.865 3.39
+via12 $edge_vbn 3.275
+rect m3 [expr {$edge_vbn - 0.15}] $edge_y [expr {$edge_vbn + 0.15}] 20.95
+rect m3 [expr {$edge_vbn - 0.15}] 20.65 [expr {$vbn_x + 0.15}] 20.95
 foreach {net x y pin_x} {vfine 12.3 3.275 10.3 vlatch 13.05 7.075 7.735} {
     via1 $pin_x $y
     rect m2 $pin_x [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
@@ -1007,7 +998,7 @@ foreach {net x y pin_x} {vfine 12.3 3.275 10.3 vlatch 13.05 7.075 7.735} {
     rect m3 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] $y
     pin $net m3 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$edge_y + 0.3}]
 }
-pin vbn m3 [expr {$vbn_x - 0.15}] $edge_y [expr {$vbn_x + 0.15}] [expr {$edge_y + 0.3}]
+pin vbn m3 [expr {$edge_vbn - 0.15}] $edge_y [expr {$edge_vbn + 0.15}] [expr {$edge_y + 0.3}]
 foreach {name x} [list inp -$in_x outn -$line_x outp $line_x inn $in_x] {
     pin $name m4 [expr {$x - 0.15}] $edge_y [expr {$x + 0.15}] [expr {$edge_y + 0.3}]
 }
@@ -1098,7 +1089,7 @@ foreach name [lsort [array names paths]] {
 puts "hops: longest $longest um in the centre square"
 
 # Guard ring on VSS around the four arms
-set ring_half [expr {$reach + 74.5}]
+set ring_half [expr {$reach + 66.5}]
 guard -$ring_half -$ring_half $ring_half $ring_half
 
 cellname delete (UNNAMED)
