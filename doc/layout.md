@@ -18,8 +18,8 @@ estimate of section 5. The two parts are not yet joined into dco_core
 The leaf-cell figures below come from `make layout` on commit ada664e, with
 the band bank of main's commit 803a83a and the cml_stage of 73f57de (load
 1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units). The
-figures of dac_array and dco_ring come from `make layout` on commit
-2b6a323.
+figures of dac_array come from `make layout` on commit 2b6a323, and those
+of dco_ring from `make layout` on commit 389b64a.
 
 ## 1. Cells
 
@@ -33,8 +33,8 @@ a ring node or a tap.
 | tap_buffer | 7.6 x 12.8 | M1, M2 one finger each, M3 five fingers, R1 and R2 res_xhigh_po_0p35 | inp, inn (ring), outp, outn (taps) |
 | dac_cell | 3.0 pitch, 10.5 high | M1 upright, steering pair M2 and M3, inverter M4 and M5 | none |
 | dac_array | 103.0 x 159.4 | 127 dac_cell in 13 rows, 24 PMOS and 6 NMOS mirror and keep-alive devices, two disable switches, VSS guard ring | none |
-| ring_arm | 60.0 x 74.4 | one cml_stage, three tap_buffer, two band_cell | inp, inn, outp, outn |
-| dco_ring | 175.0 x 175.0 | four ring_arm, VSS guard ring | p0 to p3, n0 to n3 |
+| ring_arm | 62.8 x 65.4 | one cml_stage, three tap_buffer, two band_cell | inp, inn, outp, outn |
+| dco_ring | 159.0 x 159.0 | four ring_arm, VSS guard ring | p0 to p3, n0 to n3 |
 
 A fifth cell, dac_cell_row, holds four units as a bit places them and is
 drawn only for the abutment check of section 3.
@@ -138,17 +138,20 @@ of the design review requires.
 
 One arm (ring_arm) holds a stage, its three tap buffers and its two banks.
 The stage sits at the arm's inner end with its sources towards the centre.
-The tap buffers stand in a row above it, the middle one mirrored so that
-its pins lie under the stage's outputs, and the two banks stand back to
-back above the taps, 4.6 um off the axis, n on the left, p on the right.
-The outputs leave the stage's via stack at y = 10.5 um and turn at once
-to x = +-4.05 um in metal4, so the two nodes of a pair run 8.1 um apart
-from there down to the arm's edge and up past the taps, left of the
-banks' first switch columns, to the node straps. The middle tap is
-reached by two stubs of 2.85 um. The side taps are not mirrored, so each
-node has one short run of 2.75 um and one long run of 13.25 um in metal3
-above the taps. Both short runs lie on one level, and the long runs lie
-2 um and 4 um above it.
+The outputs leave the stage's via stack at y = 10.5 um and turn at once to
+x = +-4.05 um in metal4, so the two nodes of a pair run 8.1 um apart from
+there down to the arm's edge and straight up to the top tap. The tap
+buffers are stacked in a column between the two lines, each mirrored so
+that its inputs face the stage's outputs, at a pitch of 13.25 um from
+y = 21.4 um. Each tap is reached by two stubs of 2.85 um, and no node has
+a run across the column. The pitch keeps the load resistors of one tap
+0.48 um from the tap strip of the next (poly.9). The taps' VDD, VSS and
+vbn run up the column in metal3 and join every tap on its rails. The two
+banks flank the column with their straps at y = 41 um, n on the left and
+p on the right, and each line reaches its strap by 2.55 um of metal4. The
+banks' VDD taps and VSS rails are joined across the column in metal2 at
+their inner ends. Below the banks, VDD of the column and the stage goes
+to the arm's left strap and VSS to its right one.
 
 dco_ring places the arm four times, turned clockwise by a quarter each, so
 the ring runs N (stage 0), E, S and W. Every arm stands 12.6 um off the
@@ -231,42 +234,41 @@ With 127 units that is about 100 fF on fine_sum, 80 fF on fine_dump and
 still in the wire-load file.
 
 The two drawn parts put the loads below on their nets, as printed by
-`make layout` on commit 2b6a323, beside the values of
-spice/wires_dco.spice. A ring node's figure holds everything on the node
-in dco_ring: the cells, the hop and the lines to the banks and taps. The
-effective load counts the coupling to the partner twice, as the
-differential swing sees it, and the file's effective load is 19.5 fF.
+`make layout` on commit 2b6a323 (dac_array) and 389b64a (dco_ring),
+beside the values of spice/wires_dco.spice. A ring node's figure holds
+everything on the node in dco_ring: the cells, the hop and the lines to
+the banks and taps. The effective load counts the coupling to the partner
+twice, as the differential swing sees it, and the file's effective load
+is 19.5 fF.
 
 | Net | Extracted (fF) | To the partner (fF) | Effective (fF) | wires_dco (fF) |
 |---|---|---|---|---|
-| p0 | 21.98 | 2.70 | 24.68 | 17.9 to VSS and 0.8 to the partner |
-| p1 | 22.94 | 2.76 | 25.70 | 17.9 and 0.8 |
-| p2 | 21.98 | 2.70 | 24.68 | 17.9 and 0.8 |
-| p3 | 22.32 | 2.77 | 25.10 | 17.9 and 0.8 |
-| n0 | 22.90 | 2.70 | 25.60 | 17.9 and 0.8 |
-| n1 | 22.78 | 2.76 | 25.54 | 17.9 and 0.8 |
-| n2 | 22.89 | 2.70 | 25.59 | 17.9 and 0.8 |
-| n3 | 23.31 | 2.77 | 26.08 | 17.9 and 0.8 |
+| p0 | 20.57 | 2.02 | 22.59 | 17.9 to VSS and 0.8 to the partner |
+| p1 | 21.53 | 2.07 | 23.60 | 17.9 and 0.8 |
+| p2 | 20.57 | 2.02 | 22.59 | 17.9 and 0.8 |
+| p3 | 20.92 | 2.09 | 23.01 | 17.9 and 0.8 |
+| n0 | 21.21 | 2.02 | 23.23 | 17.9 and 0.8 |
+| n1 | 21.09 | 2.07 | 23.16 | 17.9 and 0.8 |
+| n2 | 21.20 | 2.02 | 23.22 | 17.9 and 0.8 |
+| n3 | 21.62 | 2.09 | 23.71 | 17.9 and 0.8 |
 | vbd | 359.78 | | | 5 |
 | fine_sum | 162.56 | | | 5 |
 | fine_dump | 148.53 | | | 5 |
 | vfine | 23.35 (DAC side only) | | | 5 |
 | vlatch | 24.21 (DAC side only) | | | 5 |
 
-The ring nodes carry 24.7 to 26.1 fF of effective load, about 5.2 to
-6.6 fF more than the wire-load file, so the drawn ring is still heavier
-than the benches assume (doc/failures/layout-ring-node-load.md). Within
-one arm the pair couples by 2.20 fF, 0.8 fF of it in the cells. The side
-taps' runs and drops add 3.2 fF to each node and 0.84 fF to the pair's
-coupling, the largest part left in the arm. The n nodes carry 0.2 to
-0.9 fF more than the p nodes. The arm holds 0.25 fF of that difference
-(outn 17.73 fF against outp 17.48 fF in ring_arm alone), and the rest lies
-in the centre square, where each node couples to the lines of the other
-stages by up to 1.4 fF. Taken from this extraction, the file's ring lines would be
-19.3 to 20.5 fF to VSS (the extracted figure less the partner's part)
-and 2.7 to 2.8 fF from p to n. The bias lines carry the gates' wiring of
-all 127 units. The tap outputs, vbn and the ring's halves of vfine and
-vlatch are not yet routed, so they have no figure here.
+The ring nodes carry 22.6 to 23.7 fF of effective load, about 3.1 to
+4.2 fF more than the wire-load file, so the drawn ring is still heavier
+than the benches assume (doc/failures/layout-ring-node-load.md). The
+column of taps took 2.1 to 2.4 fF of effective load off every node
+against the row of taps with side runs. The n nodes carry up to 0.64 fF
+more than the p nodes of the same stage (n0 against p0), most of it in
+the centre square, where each node couples to the lines of the other
+stages. Taken from this extraction, the file's ring lines would be 18.6
+to 19.5 fF to VSS (the extracted figure less the partner's part) and 2.0
+to 2.1 fF from p to n. The bias lines carry the gates' wiring of all 127
+units. The tap outputs, vbn and the ring's halves of vfine and vlatch are
+not yet routed, so they have no figure here.
 
 ## 5. Floorplan and routing estimate
 
@@ -387,7 +389,7 @@ The items below are needed before dco_core can be checked whole.
 
 | Item | State |
 |---|---|
-| ring-node load | 24.7 to 26.1 fF effective against 19.5 fF in the wire-load file (doc/failures/layout-ring-node-load.md); the dco bench has not been run on these figures |
+| ring-node load | 22.6 to 23.7 fF effective against 19.5 fF in the wire-load file (doc/failures/layout-ring-node-load.md); the dco bench has not been run on these figures |
 | dco_core cell | not placed; dco_ring and dac_array are drawn and DRC clean apart |
 | band code drivers | not drawn; the gate pins of band_cell lie between the switch columns and have no free metal2 landing, so the cell needs an access point for each bit first |
 | supplies and bias between the arms | each arm has its own VDD and VSS straps and its vbn, vfine and vlatch ends at its inner edge, not yet joined; no rail is sized for the core's current |
@@ -396,4 +398,4 @@ The items below are needed before dco_core can be checked whole.
 
 The picture doc/plots/dco_core-layout.png shows dco_ring (left) and
 dac_array (right) side by side, not joined. It was made by
-`make layout-plot` on commit 2b6a323.
+`make layout-plot` on commit 389b64a.

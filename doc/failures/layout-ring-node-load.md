@@ -37,6 +37,39 @@ With the side taps unmirrored each node has one short run (2.75 um) and one long
 
 This is a measurement of ring_arm only, not a circuit, because the side taps are left unconnected. Without the runs outp carries 14.26 fF, 1.36 fF to outn, against 17.48 fF and 2.20 fF with them. The runs, their drops and the two side-tap inputs therefore cost 3.2 fF a node and 0.84 fF of the pair's coupling, about 4.9 fF of effective load. Without the middle tap's stubs as well, outp carries 13.45 fF and 1.29 fF to outn. Dropped.
 
+### 3.5 Taps in a column between the lines
+
+The three tap buffers stand in a column above the stage, between the two
+node lines, each mirrored and reached by two stubs of 2.85 um, and the
+banks flank the column with their straps at y = 41 um (commit 389b64a).
+The taps' VDD, VSS and vbn run up the column in metal3, and the banks'
+supplies cross it in metal2. The lines still rise to the top tap, 41.4 um
+above the output stack, so the gain is the side runs and their drops.
+At a tap pitch of 13.2 um the load resistors of one tap came 0.47 um
+from the tap strip of the next (poly.9), so the pitch is 13.25 um. The
+nodes carry 20.57 to 21.62 fF, 2.02 to 2.09 fF to the partner, or 22.6
+to 23.7 fF effective, which is 2.1 to 2.4 fF less than in 3.3. Kept.
+
+| Node | Extracted (fF) | To the partner (fF) | Effective (fF) |
+|---|---|---|---|
+| p0, p2 | 20.57 | 2.02 | 22.59 |
+| p1 | 21.53 | 2.07 | 23.60 |
+| p3 | 20.92 | 2.09 | 23.01 |
+| n0 | 21.21 | 2.02 | 23.23 |
+| n1 | 21.09 | 2.07 | 23.16 |
+| n2 | 21.20 | 2.02 | 23.22 |
+| n3 | 21.62 | 2.09 | 23.71 |
+
 ## 4. Status
 
-Open. The drawn nodes carry 24.7 to 26.1 fF effective against 19.5 fF. The largest parts left are the side-tap runs (section 3.4) and the 40 um from the stage to the banks that the tap row sets. A floorplan with the three taps stacked between the two node lines, each reached by stubs alone, and the banks flanking that column down to the stage would remove the runs and shorten the lines to the banks, about 3 fF a node by the figures above, but the supplies and vbn of the taps must then run inside the column. The wire-load file must take its ring values from the kept extraction (19.3 to 20.5 fF to VSS and 2.7 to 2.8 fF between the nodes of a pair) and the dco bench must be run again before range_high_margin at ss_hot can be judged.
+Open. The drawn nodes carry 22.6 to 23.7 fF effective against 19.5 fF.
+The column of section 3.5 removes about 2.1 fF of effective load, more
+than the 1.5 fF that range_high_margin at ss_hot needs by the dco bench
+run on the loads of 3.3, but less than the 3 fF that would leave room.
+The lines to the top tap and the hops are now the largest parts. The
+hops are set by the arms' supply straps at x = +-14 um, which keep every
+arm 12.6 um off the centre, so straps that stop short of the centre
+square would allow shorter hops. The wire-load file must take its ring
+values from the kept extraction (18.6 to 19.5 fF to VSS and 2.0 to
+2.1 fF between the nodes of a pair) and the dco bench must be run again
+before range_high_margin at ss_hot can be judged.
