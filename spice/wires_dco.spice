@@ -7,23 +7,22 @@
 + dummy3a_p dummy3a_n dummy3b_p dummy3b_n
 + vbn vbd vfine vlatch fine_sum fine_dump VSS
 
-* Ring nodes: the stage's output, the next stage's input, the bank and three
-* tap buffers as extracted (make layout), and 86 um of routes between them
-* in the floorplan sketch, doc/layout.md sections 4 and 5
-Cwire_p0         p0         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
-Cwire_p1         p1         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
-Cwire_p2         p2         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
-Cwire_p3         p3         VSS 17.9f   $ cells 9.3 fF, routes 8.6 fF
-Cwire_n0         n0         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
-Cwire_n1         n1         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
-Cwire_n2         n2         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
-Cwire_n3         n3         VSS 17.9f   $ cells 9.4 fF, routes 8.6 fF
+* Ring nodes as extracted from the drawn dco_ring (make layout on 389b64a,
+* doc/layout.md section 4), less the part to the partner, which Cpair holds
+Cwire_p0         p0         VSS 18.55f  $ dco_ring
+Cwire_p1         p1         VSS 19.46f  $ dco_ring
+Cwire_p2         p2         VSS 18.55f  $ dco_ring
+Cwire_p3         p3         VSS 18.83f  $ dco_ring
+Cwire_n0         n0         VSS 19.19f  $ dco_ring
+Cwire_n1         n1         VSS 19.02f  $ dco_ring
+Cwire_n2         n2         VSS 19.18f  $ dco_ring
+Cwire_n3         n3         VSS 19.53f  $ dco_ring
 
-* Coupling within each pair, mostly the cross-coupled latch of its stage
-Cpair_0          p0         n0  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
-Cpair_1          p1         n1  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
-Cpair_2          p2         n2  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
-Cpair_3          p3         n3  0.8f    $ cml_stage 0.71 fF, next stage 0.02 fF, taps 0.09 fF
+* Coupling within each pair, as extracted from dco_ring
+Cpair_0          p0         n0  2.02f   $ dco_ring
+Cpair_1          p1         n1  2.07f   $ dco_ring
+Cpair_2          p2         n2  2.02f   $ dco_ring
+Cpair_3          p3         n3  2.09f   $ dco_ring
 
 * Tap and clock outputs: the tap buffer's own wiring and 10 um to the
 * samplers' edge of the core
@@ -54,11 +53,12 @@ Cwire_dummy3a_n  dummy3a_n  VSS 1.35f   $ tap_buffer
 Cwire_dummy3b_p  dummy3b_p  VSS 1.35f   $ tap_buffer
 Cwire_dummy3b_n  dummy3b_n  VSS 1.35f   $ tap_buffer
 
-* Bias lines, estimates until the DAC array and the mirrors are drawn
+* Bias lines: the drawn dac_array (make layout on 49ec680) where it holds
+* the whole line, plus 5 fF for the links to the ring, which are not drawn
 Cwire_vbn        vbn        VSS 5f      $ estimate
-Cwire_vbd        vbd        VSS 5f      $ estimate
-Cwire_vfine      vfine      VSS 5f      $ estimate
-Cwire_vlatch     vlatch     VSS 5f      $ estimate
-Cwire_fine_sum   fine_sum   VSS 5f      $ estimate
-Cwire_fine_dump  fine_dump  VSS 5f      $ estimate
+Cwire_vbd        vbd        VSS 360f    $ dac_array 359.8 fF
+Cwire_vfine      vfine      VSS 28f     $ dac_array 23.4 fF, link 5 fF
+Cwire_vlatch     vlatch     VSS 29f     $ dac_array 24.2 fF, link 5 fF
+Cwire_fine_sum   fine_sum   VSS 163f    $ dac_array 162.6 fF
+Cwire_fine_dump  fine_dump  VSS 149f    $ dac_array 148.5 fF
 .ends wires_dco

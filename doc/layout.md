@@ -314,19 +314,42 @@ banks' switch rows and the tap buffers to the stage cores saves most.
 ## 6. Wire-load file
 
 spice/wires_dco.spice holds the values below. Each line names its source
-in a comment.
+in a comment. The ring nodes and the DAC's bias lines come from the drawn
+dco_ring and dac_array, the rest from the leaf cells and estimates.
 
 | Net | Value | Made of |
 |---|---|---|
-| p0 to p3 to VSS | 17.9 fF | cells 10.16 fF less 0.82 fF to the partner, routes 8.55 fF |
-| n0 to n3 to VSS | 17.9 fF | cells 10.21 fF less 0.82 fF to the partner, routes 8.55 fF |
-| each pair, p to n | 0.8 fF | cml_stage 0.71 fF, next stage 0.02 fF, three taps 0.09 fF |
-| tap0 to tap7, cka_p to ckb_n | 2.4 fF | tap_buffer 1.35 fF, route 1.05 fF |
+| p0 to p3 to VSS | 18.55 to 19.46 fF | dco_ring (389b64a), extracted less the part to the partner |
+| n0 to n3 to VSS | 19.02 to 19.53 fF | dco_ring (389b64a), as above |
+| each pair, p to n | 2.02 to 2.09 fF | dco_ring (389b64a) |
+| tap0 to tap7, cka_p to ckb_n | 2.4 fF | tap_buffer 1.35 fF, route 1.05 fF (taps not routed to the edge) |
 | dummy outputs | 1.35 fF | tap_buffer |
-| vbn, vbd, vfine, vlatch, fine_sum, fine_dump | 5 fF | estimates, array and mirrors not drawn |
+| vbd, fine_sum, fine_dump | 360, 163, 149 fF | dac_array (49ec680) |
+| vfine, vlatch | 28, 29 fF | dac_array 23.4 and 24.2 fF, 5 fF estimated for the link to the ring |
+| vbn | 5 fF | estimate, the links between the arms are not drawn |
 
-These replace 4 fF a ring node and 3 fF a tap. The results of README
-section 2 were made with the earlier values.
+With the coupling to the partner counted twice, a ring node carries
+22.6 to 23.7 fF, against 19.5 fF in the earlier file (17.9 fF to VSS and
+0.8 fF to the partner). The dco bench with these values
+(`signoff sim signoff/vintap.toml dco --corner CORNER` on the tree of
+commit WIRES_COMMIT, about 5 CPU-minutes a corner) meets every row at every
+corner, as listed below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 0 at fine 127 (MHz), range_high_margin at least 880 | 1049.1 | 902.0 | 1242.3 |
+| band 63 at fine 0 (MHz), range_low_margin at most 360 | 234.57 | 180.69 | 320.97 |
+| band 0 at fine 64 (MHz) | 1008.6 | 873.35 | 1188.2 |
+| fine LSB (MHz) | 0.589 | 0.453 | 0.660 |
+| smallest band overlap (%) | 72.6 | 47.7 | 119.4 |
+| band order errors | 0 | 0 | 0 |
+
+The same bench at ss_hot with the ring of commit 49ec680 (22.0 to 23.3 fF
+a node, 2.70 to 2.77 fF to the partner) put band 0 at fine 127 at
+875.11 MHz, below the margin row, which the tap column of 389b64a mended
+(doc/failures/layout-ring-node-load.md).
+
+### 6.1 Earlier values
 
 The first drawing of cml_stage (load 2.1 kOhm, pairs W 5, latches W 2.5,
 tails of 11 and 6 units, main's 803a83a) put 3.09 and 3.14 fF on outp and
