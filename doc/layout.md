@@ -332,7 +332,7 @@ With the coupling to the partner counted twice, a ring node carries
 22.6 to 23.7 fF, against 19.5 fF in the earlier file (17.9 fF to VSS and
 0.8 fF to the partner). The dco bench with these values
 (`signoff sim signoff/vintap.toml dco --corner CORNER` on the tree of
-commit WIRES_COMMIT, about 5 CPU-minutes a corner) meets every row at every
+commit a332ee2, about 5 CPU-minutes a corner) meets every row at every
 corner, as listed below.
 
 | Figure | tt | ss_hot | ff_cold |
