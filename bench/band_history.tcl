@@ -67,18 +67,26 @@ proc ceiling {time} { expr {ceil($time / 100e-12 - 1e-6) * 100e-12} }
 # Probe: five bands at the trial code
 # -----------------------------------------------------------------------------
 
+# The probe only sizes steps and windows, so it reads the first band 30 ns
+# after the enable and each other band a fine code's settling time after
+# its change, over 12 ns. At tt its periods came within 0.4% of readings
+# 35 ns after the change over 25 ns, and every group kept its step.
+set probe_first  [expr {$blocks::enable_at + $blocks::bias_wait}]
+set probe_settle $quick_settle
+set probe_window 12e-9
+
 # The step is sized for 2 GHz, above the fastest corner
 set step   [expr {1.0 / 2e9 / $steps}]
 set last   [expr {$bands - 1}]
 set probe_bands [list 0 [expr {$bands / 4}] [expr {$bands / 2}] [expr {3 * $bands / 4}] $last]
 set points  [lmap band $probe_bands {list $band $trial_fine}]
 set starts  [list $blocks::codes_at]
-set windows [list [list $first_window [expr {$first_window + 6e-9}]]]
-set time    [expr {$first_window + 8e-9}]
+set windows [list [list $probe_first [expr {$probe_first + 6e-9}]]]
+set time    [expr {$probe_first + 7e-9}]
 foreach band [lrange $probe_bands 1 end] {
     lappend starts $time
-    lappend windows [list [expr {$time + $count_start}] [expr {$time + $count_start + 25e-9}]]
-    set time [expr {$time + $count_start + 25e-9}]
+    lappend windows [list [expr {$time + $probe_settle}] [expr {$time + $probe_settle + $probe_window}]]
+    set time [expr {$time + $probe_settle + $probe_window + 1e-9}]
 }
 set stop $time
 set probe [deck probe "band history, probe" $points $starts $stop $step]
@@ -113,11 +121,14 @@ proc period {band} {
 # with a gain reading after each. The bits off in a chain band have been
 # off since the ramp, as in the first band after it, and a bit that turns
 # on is tied down by its switch within a cycle, so a chain band is read
-# after the settling time of a fine code step. The run then steps the band
-# by one code and reads each band where band search starts its count. The
-# readings from above follow a short pass through the last band, so that
-# every bit has been on before them, as after a search that came down from
-# the higher bands. A bit that turns on forgets its history within a cycle.
+# after the settling time of a fine code step. Two of the runs then step
+# the band by one code through the whole group, one up and one down, and
+# read each band where band search starts its count. The readings from
+# above follow a short pass through the last band, so that every bit has
+# been on before them, as after a search that came down from the higher
+# bands. A bit that turns on forgets its history within a cycle. With the
+# steps of one direction split over two runs, each group took a further
+# pass and a further pass through the last band, 5% more time steps.
 #   ramp   first band after the ramp, or a chain band
 #   gain   same band at gain_fine
 #   below  reached from the band one code lower
@@ -126,11 +137,10 @@ proc period {band} {
 #   pass   the band that the next reading comes from, not used
 set walks {
     {{ramp 0} {gain 0} {ramp 1} {gain 1} {ramp 3} {gain 3} {ramp 7} {gain 7}
-     {top} {above 7} {above 6} {above 5} {above 4}}
+     {top} {above 7} {above 6} {above 5} {above 4} {above 3} {above 2} {above 1} {above 0}}
     {{ramp 2} {gain 2} {ramp 6} {gain 6}
-     {below 0} {below 1} {below 2} {below 3} {below 4} {below 5}}
-    {{ramp 4} {gain 4} {ramp 5} {gain 5} {below 6} {below 7}
-     {top} {above 3} {above 2} {above 1} {above 0}}
+     {below 0} {below 1} {below 2} {below 3} {below 4} {below 5} {below 6} {below 7}}
+    {{ramp 4} {gain 4} {ramp 5} {gain 5}}
 }
 
 # Points {kind band} of one walk from the group's first band. A below or
