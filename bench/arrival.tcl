@@ -13,7 +13,11 @@ set vdd    [bench::vdd]
 set dir    [bench::workdir]
 set period 10e-9
 set words  {4 5 6 7 8}
-set skip   6
+
+# Four cycles settle the replica path and give the capture logic its two
+# captures. On the sweeps at tt every N read no jump and the same retiming
+# code with three cycles skipped, and one jump with two.
+set skip   4
 
 # Sweep resolution in steps a DCO period, and periods swept. Sign-off runs
 # one period in 1/32 steps at every N to stay within the CI time; make
