@@ -14,12 +14,17 @@ set dir      [bench::workdir]
 
 set enable   1e-9
 set start    12e-9
-set step     20e-12
 set minimum  64
 
-# The window holds 64 counts down to 800 MHz, which the oscillator must
-# exceed at band 0 and fine 127 at every corner.
-set stop     [expr {$start + ($minimum + 4) / 800e6}]
+# At 25 ps the counter bits settled 0.203 UI after the clock edge at tt,
+# against 0.202 UI at 20 ps. The solver still shortens the step at the
+# edges on its own.
+set step     25e-12
+
+# The window holds 64 counts down to 880 MHz, the least that band 0 at
+# fine 127 may give (row range_high_margin). A slower oscillator reads
+# fewer counts and fails the bench.
+set stop     [expr {$start + ($minimum + 4) / 880e6}]
 
 # Slowest band trial of each corner (band, fine and its frequency in the
 # dco bench's table), from band search run on that table at N = 4 to 8.
