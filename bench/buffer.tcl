@@ -22,9 +22,15 @@ set start_time   10e-9
 set band_window  10e-9
 set band_settle  3e-9
 
+# At 25 steps a cycle of the target the search placed 17 of the 20 samples
+# at tt in the band of a search at 50 steps, and the other three in the
+# band nearer 800 MHz as their duty runs read it.
+set search_steps 25
+
 # Duty run: settling, then the measured cycles
 set duty_settle  20e-9
 set duty_cycles  20
+set duty_steps   50
 
 # -----------------------------------------------------------------------------
 # Decks
@@ -68,16 +74,18 @@ proc run {name title bands stop step vectors} {
 
 # Frequency of each band of the list in turn, from one transient
 proc frequencies {name bands} {
-    global start_time band_window band_settle target
+    global start_time band_window band_settle target search_steps
     set stop [expr {$start_time + [llength $bands] * $band_window}]
     set wave [run $name "clock buffer bench, bands $bands at fine 64" $bands $stop \
-        [expr {1.0 / $target / 50}] cka]
-    set result {}
+        [expr {1.0 / $target / $search_steps}] cka]
+    set windows {}
     for {set index 0} {$index < [llength $bands]} {incr index} {
         set end [expr {$start_time + ($index + 1) * $band_window}]
-        set hertz [oscillator::frequency $wave [expr {$end - $band_window + $band_settle}] $end \
-            {--column cka}]
-        lappend result [lindex $bands $index] $hertz
+        lappend windows --window [expr {$end - $band_window + $band_settle}] $end
+    }
+    set result {}
+    foreach band $bands hertz [bench::measure frequency $wave --column cka {*}$windows] {
+        lappend result $band [expr {double($hertz)}]
     }
     return $result
 }
@@ -113,7 +121,7 @@ set period [expr {1.0 / $target}]
 set first  $duty_settle
 set last   [expr {$first + ($duty_cycles + 0.5) * $period}]
 set wave [run duty "clock buffer bench, duty cycle at band $band" [list $band] \
-    [expr {$last + $period}] [expr {$low_period / 50}] "v(out) v(clock) cka i(Vbuffer)"]
+    [expr {$last + $period}] [expr {$low_period / $duty_steps}] "v(out) v(clock) cka i(Vbuffer)"]
 
 set level [expr {$vdd / 2}]
 lassign [bench::measure duty $wave --column v(out) --level $level --start $first --stop $last] duty
