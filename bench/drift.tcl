@@ -68,17 +68,24 @@ proc run {name points starts stop step temperature supply} {
     return [file rootname $deck].txt
 }
 
-# Frequency in one window; too few cycles or time steps end the bench
-proc frequency {wave start stop step} {
+# Frequency in each window; too few cycles or time steps end the bench
+proc frequencies {wave windows step} {
     global cycles steps
-    set hertz [oscillator::frequency $wave $start $stop]
-    if {$hertz * ($stop - $start) < $cycles} {
-        bench::fail "$wave: [format %.1f [expr {$hertz * ($stop - $start)}]] cycles from $start to $stop"
+    set arguments {}
+    foreach window $windows { lappend arguments --window {*}$window }
+    set result {}
+    foreach window $windows hertz [bench::measure frequency $wave --column v(tap0) --minus v(tap4) {*}$arguments] {
+        lassign $window start stop
+        set hertz [expr {double($hertz)}]
+        if {$hertz * ($stop - $start) < $cycles} {
+            bench::fail "$wave: [format %.1f [expr {$hertz * ($stop - $start)}]] cycles from $start to $stop"
+        }
+        if {$hertz * $step * $steps > 1.0} {
+            bench::fail "$wave: [format %.1f [expr {1.0 / $hertz / $step}]] steps a cycle at [format %.4g $hertz] Hz"
+        }
+        lappend result $hertz
     }
-    if {$hertz * $step * $steps > 1.0} {
-        bench::fail "$wave: [format %.1f [expr {1.0 / $hertz / $step}]] steps a cycle at [format %.4g $hertz] Hz"
-    }
-    return $hertz
+    return $result
 }
 
 # Windows of consecutive points, each long enough for the slowest period
@@ -151,8 +158,8 @@ foreach band $bands {
 bench::ngspice_all [lmap run $runs {lindex $run 0}]
 foreach run $runs {
     lassign $run deck supply temperature group windows step
-    foreach point $group window $windows {
-        dict set table $supply $temperature {*}$point [frequency [file rootname $deck].txt {*}$window $step]
+    foreach point $group hertz [frequencies [file rootname $deck].txt $windows $step] {
+        dict set table $supply $temperature {*}$point $hertz
     }
 }
 
