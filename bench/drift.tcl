@@ -4,6 +4,11 @@
 
 source [file join [file dirname [info script]] oscillator.tcl]
 
+# NumPy's BLAS starts a thread a core on import, which cost about 0.6 s of
+# CPU time a measurement call on eight cores against 0.2 s for the call
+# itself, so every measurement here runs on one thread as ngspice does.
+set ::env(OPENBLAS_NUM_THREADS) 1
+
 set dir           [bench::workdir]
 
 set temperatures  {-40 27 125}
@@ -63,17 +68,24 @@ proc run {name points starts stop step temperature supply} {
     return [file rootname $deck].txt
 }
 
-# Frequency in one window; too few cycles or time steps end the bench
-proc frequency {wave start stop step} {
+# Frequency in each window; too few cycles or time steps end the bench
+proc frequencies {wave windows step} {
     global cycles steps
-    set hertz [oscillator::frequency $wave $start $stop]
-    if {$hertz * ($stop - $start) < $cycles} {
-        bench::fail "$wave: [format %.1f [expr {$hertz * ($stop - $start)}]] cycles from $start to $stop"
+    set arguments {}
+    foreach window $windows { lappend arguments --window {*}$window }
+    set result {}
+    foreach window $windows hertz [bench::measure frequency $wave --column v(tap0) --minus v(tap4) {*}$arguments] {
+        lassign $window start stop
+        set hertz [expr {double($hertz)}]
+        if {$hertz * ($stop - $start) < $cycles} {
+            bench::fail "$wave: [format %.1f [expr {$hertz * ($stop - $start)}]] cycles from $start to $stop"
+        }
+        if {$hertz * $step * $steps > 1.0} {
+            bench::fail "$wave: [format %.1f [expr {1.0 / $hertz / $step}]] steps a cycle at [format %.4g $hertz] Hz"
+        }
+        lappend result $hertz
     }
-    if {$hertz * $step * $steps > 1.0} {
-        bench::fail "$wave: [format %.1f [expr {1.0 / $hertz / $step}]] steps a cycle at [format %.4g $hertz] Hz"
-    }
-    return $hertz
+    return $result
 }
 
 # Windows of consecutive points, each long enough for the slowest period
@@ -146,8 +158,8 @@ foreach band $bands {
 bench::ngspice_all [lmap run $runs {lindex $run 0}]
 foreach run $runs {
     lassign $run deck supply temperature group windows step
-    foreach point $group window $windows {
-        dict set table $supply $temperature {*}$point [frequency [file rootname $deck].txt {*}$window $step]
+    foreach point $group hertz [frequencies [file rootname $deck].txt $windows $step] {
+        dict set table $supply $temperature {*}$point $hertz
     }
 }
 
