@@ -4,11 +4,6 @@
 
 source [file join [file dirname [info script]] oscillator.tcl]
 
-# NumPy's BLAS starts a thread a core on import, which cost about 0.6 s of
-# CPU time a measurement call on eight cores against 0.2 s for the call
-# itself, so every measurement here runs on one thread as ngspice does.
-set ::env(OPENBLAS_NUM_THREADS) 1
-
 set dir           [bench::workdir]
 
 set temperatures  {-40 27 125}

@@ -6,6 +6,13 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# NumPy's BLAS starts a thread a core on import, which cost about 0.6 s of
+# CPU time a measurement call on eight cores against 0.2 s for the call
+# itself, so every script that a bench starts runs on one thread, as
+# ngspice does.
+set ::env(OPENBLAS_NUM_THREADS) 1
+set ::env(OMP_NUM_THREADS)      1
+
 # -----------------------------------------------------------------------------
 # Environment
 # -----------------------------------------------------------------------------

@@ -461,8 +461,9 @@ before any design.
        point, the switching devices by kicks with the lines held. Project
        row noise_method_db: a kit resistor on a latch tail read by both
        methods within 2 dB. The model bench prints the jitter with each
-       group's part at every corner (doc/failures/ring-noise-time-scale.md).
-       Pending: ``vintap:spec:jitter``.
+       group's part at every corner (doc/failures/ring-noise-time-scale.md);
+       with the bias filter the jitter row is met at tt (doc/bias_filter.md
+       section 5).
    * - R5-2
      - The ring had no room for its wiring: about 4.5 fF of layout a node
        took band 0 below 880 MHz at ss_hot, and the first drawn band_cell
@@ -472,10 +473,11 @@ before any design.
        every band bit switched at the top plate with its unit grounded while
        off; the ring made faster at the same swing.
      - ``make layout`` (cml_stage, band_cell, tap_buffer and dac_cell clean
-       in Magic's full DRC and matched by netgen LVS), spice/wires_dco.spice
-       from their extraction and a floorplan (doc/layout.md), and the dco
-       bench rows at every corner (doc/failures/dco-top-plate-switches.md).
-       Pending: ``dco_layout`` for the DAC array, mirrors and assembly.
+       in Magic's full DRC and matched by netgen LVS, dco_ring and dac_array
+       clean in DRC), spice/wires_dco.spice from the extraction of the drawn
+       ring and array (doc/layout.md section 6), and the dco bench rows at
+       every corner with those loads. Pending: ``dco_layout`` for the
+       assembly of dco_core and its LVS.
    * - R5-3
      - A tail-current range as the top band bit moves the frequency only
        0.13% per percent of current.
@@ -489,14 +491,16 @@ before any design.
        filtered.
      - The filter bypassed through BIAS, BAND and GAIN and closed before
        ACQUIRE, and no switched load on a filtered line.
-     - Pending: ``bias_filter``. xschem/bias_filter.sch holds the low-pass
-       with its bypass, not yet wired: closed in the loop, the offset that
-       its bypass leaves as it opens moved gear_shift past one step. The
-       model now judges the shift at 20 code fractions, where it reaches
-       0.99 steps at ff_cold without the filter, and a sigma-delta on the
-       fine fraction, in the model only, brings it to 0.35
-       (doc/failures/model-gear-shift-fraction.md, pending
-       ``gear_shift_fraction`` and ``fine_sigma_delta``).
+     - xschem/bias_filter.sch between bias_gen and dco_core, bypassed by
+       the logic's bias_bypass outside ACQUIRE and TRACK and for 10 cycles
+       after a DCO start (doc/bias_filter.md). Project row
+       bias_filter_settle (settle bench): the frequency 50 ns after a
+       full-scale band or fine step with the filter closed, within two fine
+       LSBs of the settled line, at every corner. The model judges
+       gear_shift at 20 code fractions, and the first-order sigma-delta on
+       the fine fraction (rtl/vintap_filter.sv) keeps it near a third of a
+       step (doc/failures/model-gear-shift-fraction.md). Pending:
+       ``bias_release_model``.
    * - R5-5
      - 127 DAC units drawn apart extract as 635 MOSFETs and would double the
        loop deck.
@@ -504,8 +508,10 @@ before any design.
      - The units of a bit share drains and steering pair.
      - dac_cell is drawn so that abutted units share their diffusions, and
        four abutted units extract as one device group of M = 4
-       (``make layout``, dac_cell_row). Pending: ``dco_layout`` for the
-       array itself and the CPU time of the loop on its extraction.
+       (``make layout``, dac_cell_row); the drawn dac_array extracts as 45
+       devices, five a bit with M = 2^k and the mirrors. Pending:
+       ``dco_layout`` for the CPU time of the loop on the extracted
+       dco_core.
    * - R5-6
      - The stock flow misses setup at ss_100C_1v60 by 0.420 ns, and the
        routed logic draws 4.49 mW against 4 mW.
