@@ -25,9 +25,9 @@ set stop     [expr {$start + ($minimum + 4) / 880e6}]
 # dco bench's table), from band search run on that table at N = 4 to 8.
 # COUNTER_TRIAL="band fine hertz" runs another code in its place.
 set trials {
-    tt      {48 64 313e6}
-    ss_hot  {32 64 337e6}
-    ff_cold {56 64 376e6}
+    tt      {48 64 306e6}
+    ss_hot  {32 64 327e6}
+    ff_cold {56 64 372e6}
 }
 if {[info exists ::env(COUNTER_TRIAL)]} {
     set trial $::env(COUNTER_TRIAL)

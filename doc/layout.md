@@ -412,7 +412,7 @@ The items below are needed before dco_core can be checked whole.
 
 | Item | State |
 |---|---|
-| ring-node load | 22.6 to 23.7 fF effective against 19.5 fF in the wire-load file (doc/failures/layout-ring-node-load.md); the dco bench has not been run on these figures |
+| ring-node load | 22.6 to 23.7 fF effective, now in the wire-load file (section 6); a shorter hop would leave more room at ss_hot (doc/failures/layout-ring-node-load.md) |
 | dco_core cell | not placed; dco_ring and dac_array are drawn and DRC clean apart |
 | band code drivers | not drawn; the gate pins of band_cell lie between the switch columns and have no free metal2 landing, so the cell needs an access point for each bit first |
 | supplies and bias between the arms | each arm has its own VDD and VSS straps and its vbn, vfine and vlatch ends at its inner edge, not yet joined; no rail is sized for the core's current |
