@@ -356,6 +356,7 @@ proc switches {side bits} {
     set x 0.0
     set columns {}
     set drains {}
+    set access {}
     foreach {gate units width fingers ground where} $bits {
         if {$where != $side} continue
         set finger [expr {$width / $fingers}]
@@ -412,7 +413,7 @@ proc switches {side bits} {
             set strip [list [expr {$x0 - 0.06}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]]
             set from [lindex $strip [expr {$side > 0 ? 3 : 1}]]
         }
-        pin $gate m1 {*}$strip
+        lappend access $gate [expr {$fingers > 1 ? $gate_x - 0.1 : $x + 0.505}] $gate_x
 
         # Grounding NMOS with its gate contact facing the switch
         set xg [expr {$x + ($fingers > 1 ? 0.24 : 0)}]
@@ -431,7 +432,7 @@ proc switches {side bits} {
         via3 $x [expr {$side * $land_d}]
         set x [expr {$x + $span / 2 + 0.5}]
     }
-    return [list $columns [tcl::mathfunc::min {*}$drains] [tcl::mathfunc::max {*}$drains] $x]
+    return [list $columns [tcl::mathfunc::min {*}$drains] [tcl::mathfunc::max {*}$drains] $x $access]
 }
 
 # MIM units of the bits on one side in blocks, each bit reached by its own
@@ -483,7 +484,7 @@ set first 1e9
 set last -1e9
 set right 0.0
 foreach side {1 -1} {
-    lassign [switches $side $bits] columns($side) low high end
+    lassign [switches $side $bits] columns($side) low high end access($side)
     set first [expr {min($first, $low)}]
     set last  [expr {max($last, $high)}]
     set right [expr {max($right, $end)}]
@@ -515,6 +516,32 @@ foreach side {1 -1} {
 }
 rect m1 [expr {$plane_right - 0.4}] [expr {-$rail_d + 0.2}] [expr {$plane_right - 0.1}] [expr {$rail_d - 0.2}]
 pin VSS m1 -1.3 [expr {-$rail_d + 0.06}] $plane_right [expr {-$rail_d + 0.35}]
+
+# Gate access in metal4 between the rails, out to the far end, where the
+# banks of the core are joined per bit. Each gate drops a via stack beside
+# its column, b3n's past the end of the row along its grounding gate, and
+# the tracks are stacked so that none crosses another's stub.
+set access_tracks {
+    b5n  3.5    3.5    0
+    b4n  3.5    4.2    0
+    b3n -3.815 -3.815  0.44
+    b2n -3.4   -3.1    0
+    b1n -3.4   -4.515  0
+    b0n -3.4   -5.115  0
+}
+foreach {gate via_x gate_x} [concat $access(1) $access(-1)] {
+    set via($gate) [list $via_x $gate_x]
+}
+foreach {gate y track shift} $access_tracks {
+    lassign $via($gate) via_x gate_x
+    set via_x [expr {$via_x + $shift}]
+    rect m1 [expr {min($gate_x, $via_x) - 0.115}] [expr {$y - 0.115}] [expr {max($gate_x, $via_x) + 0.115}] [expr {$y + 0.115}]
+    via12 $via_x $y
+    via3 $via_x $y
+    rect m4 [expr {$via_x - 0.15}] [expr {min($y, $track) - 0.15}] [expr {$via_x + 0.15}] [expr {max($y, $track) + 0.15}]
+    rect m4 [expr {$via_x - 0.15}] [expr {$track - 0.15}] $plane_right [expr {$track + 0.15}]
+    pin $gate m4 [expr {$plane_right - 0.5}] [expr {$track - 0.15}] $plane_right [expr {$track + 0.15}]
+}
 
 # -----------------------------------------------------------------------------
 # dac_cell
