@@ -76,6 +76,7 @@ NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 LAYOUT_CELLS := tap_buffer dac_cell cml_stage band_cell
 LAYOUT_ROWS  := dac_cell_row dac_array
 LAYOUT_NETS  := dco_ring
+LAYOUT_TOP   := dco_core
 MAGIC_BATCH  := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Magic ends a batch script with status 0 even after a Tcl error, so every
@@ -87,15 +88,22 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/netlist/%.spice)
 	@test -f $(MAGICRC) -a -f $(NETGEN_SETUP) || { echo "layout: kit files missing under $(PDK_ROOT)"; exit 1; }
 	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC_BATCH) $(CURDIR)/layout/dco_core.tcl < /dev/null > draw.log 2>&1
-	cd $(BUILD)/layout && LAYOUT_CELLS="$(LAYOUT_CELLS) $(LAYOUT_ROWS) $(LAYOUT_NETS)" \
+	cd $(BUILD)/layout && LAYOUT_CELLS="$(LAYOUT_CELLS) $(LAYOUT_ROWS) $(LAYOUT_NETS) $(LAYOUT_TOP)" \
 	    $(MAGIC_BATCH) $(CURDIR)/layout/check.tcl < /dev/null > check.log 2>&1
 	@cd $(BUILD)/layout && for cell in $(LAYOUT_CELLS); do \
 	    netgen -batch lvs "$$cell.lvs.spice $${cell}_flat" "$(CURDIR)/$(BUILD)/netlist/$$cell.spice $$cell" \
 	        $(NETGEN_SETUP) $$cell.lvs.out > $$cell.netgen.log 2>&1 || { cat $$cell.netgen.log; exit 1; }; \
 	done
-	@$(PYTHON) layout/report.py $(BUILD)/layout $(LAYOUT_CELLS) --rows $(LAYOUT_ROWS) --nets $(LAYOUT_NETS)
+	@{ echo '* dco_core with the netlists of its cells'; \
+	   printf '.include %s\n' $(LAYOUT_CELLS:%=$(CURDIR)/$(BUILD)/netlist/%.spice) \
+	       $(CURDIR)/spice/wires_dco.spice $(CURDIR)/spice/dco_core.spice; } > $(BUILD)/layout/dco_core.reference.spice
+	@cd $(BUILD)/layout && NETGEN_SETUP=$(NETGEN_SETUP) netgen -batch lvs "dco_core.lvs.spice dco_core_flat" \
+	    "dco_core.reference.spice dco_core" $(CURDIR)/layout/dco_core_setup.tcl dco_core.lvs.out \
+	    > dco_core.netgen.log 2>&1 || { cat dco_core.netgen.log; exit 1; }
+	@$(PYTHON) layout/report.py $(BUILD)/layout $(LAYOUT_CELLS) --rows $(LAYOUT_ROWS) --nets $(LAYOUT_NETS) \
+	    --top $(LAYOUT_TOP)
 
-# Picture of the ring and the DAC array for doc/layout.md, through KLayout
+# Picture of dco_core for doc/layout.md, through KLayout
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout doc/plots/dco_core-layout.png
 

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# dco_core.tcl    leaf cells of the DCO core in Magic
+# dco_core.tcl    DCO core and its cells in Magic
 # -----------------------------------------------------------------------------
 
 # -----------------------------------------------------------------------------
@@ -527,7 +527,7 @@ set access_tracks {
     b3n -3.815 -3.815  0.44
     b2n -3.4   -3.1    0
     b1n -3.4   -4.515  0
-    b0n -3.4   -5.115  0
+    b0n -3.4   -5.215  0
 }
 foreach {gate via_x gate_x} [concat $access(1) $access(-1)] {
     set via($gate) [list $via_x $gate_x]
@@ -1118,6 +1118,351 @@ puts "hops: longest $longest um in the centre square"
 # Guard ring on VSS around the four arms
 set ring_half [expr {$reach + 66.5}]
 guard -$ring_half -$ring_half $ring_half $ring_half
+
+# -----------------------------------------------------------------------------
+# dco_core
+# -----------------------------------------------------------------------------
+
+# dco_ring sits at the origin inside its guard ring. Outside it run, from
+# the inside: the six band bits in metal2 squares, the VSS ring in metal4,
+# the VDD ring in metal5, and the band drivers to the north. The DAC array sits below,
+# east of the south arm's taps. Every corner between two arms joins the
+# access tracks of its two banks, and the corner channels carry the
+# supplies in to the arms' straps and the bias lines out to the DAC.
+
+begin dco_core
+set bank_end    [expr {2.0 + 6.0 + $plane_right}]
+set bank_axis   [expr {$reach + 41.0}]
+set band_tracks {b0n -5.215 b1n -4.515 b2n -3.1 b3n -3.815 b4n 4.2 b5n 3.5}
+set bus_first   81.0
+set bus_pitch   0.7
+
+place dco_ring 0 0
+
+# Point (x, y) of the north-east corner turned clockwise by c quarters
+proc turn {c x y} {
+    for {set i 0} {$i < $c} {incr i} {
+        lassign [list $y [expr {-$x}]] x y
+    }
+    return [list $x $y]
+}
+
+proc turned {c layer x0 y0 x1 y1} {
+    rect $layer {*}[turn $c $x0 $y0] {*}[turn $c $x1 $y1]
+}
+
+# Vias with the least metal around them, where tracks pass at 0.7 um
+proc via2_slim {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect v2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3_slim {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect v3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Square of the given half-size about the origin
+proc square_ring {layer half width} {
+    set a [expr {$half + $width / 2}]
+    set b [expr {$half - $width / 2}]
+    rect $layer -$a -$a $a -$b
+    rect $layer -$a $b $a $a
+    rect $layer -$a -$a -$b $a
+    rect $layer $b -$a $a $a
+}
+
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect v4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# -----------------------------------------------------------------------------
+# Band bits
+# -----------------------------------------------------------------------------
+
+# In each corner the tracks of the two banks meet in nested L shapes in
+# metal4, and each bend rises in metal3 to its own square of the bus.
+set k 0
+foreach {gate t} $band_tracks {
+    set bus($gate) [expr {$bus_first + $k * $bus_pitch}]
+    incr k
+}
+foreach c {0 1 2 3} {
+    foreach {gate t} $band_tracks {
+        set across [expr {$bank_axis + $t}]
+        turned $c m4 [expr {$bank_end - 0.3}] [expr {$across - 0.15}] [expr {$across + 0.15}] [expr {$across + 0.15}]
+        turned $c m4 [expr {$across - 0.15}] [expr {$bank_end - 4.0 - 0.3}] [expr {$across + 0.15}] [expr {$across + 0.15}]
+        via3_slim {*}[turn $c $across $across]
+        turned $c m3 [expr {$across - 0.15}] $across [expr {$across + 0.15}] $bus($gate)
+        via2_slim {*}[turn $c $across $bus($gate)]
+    }
+}
+foreach {gate t} $band_tracks {
+    square_ring m2 $bus($gate) 0.3
+}
+
+# Drivers, one inverter a bit in a row north of the supply rings, inputs
+# up to the top edge in metal2, outputs down to the bus in metal3
+set driver_y    97.0
+set driver_x0  -70.0
+set top_edge   [expr {$driver_y + 8.0}]
+set drivers {
+    b0n b0 0.84 0.42
+    b1n b1 0.84 0.42
+    b2n b2 0.84 0.42
+    b3n b3 0.84 0.42
+    b4n b4 1.68 0.84
+    b5n b5 1.68 0.84
+}
+set n_y [expr {$driver_y + 1.4}]
+set p_y [expr {$driver_y + 4.2}]
+set k 0
+foreach {gate input p_width n_width} $drivers {
+    set x [expr {$driver_x0 + 3.0 * $k}]
+    lassign [mos nfet_01v8 $x $n_y w $n_width l 0.15 topc 1 botc 0] channel n_pads
+    lassign [mos pfet_01v8 $x $p_y w $p_width l 0.15 topc 0 botc 1] channel p_pads
+    lassign $n_pads x0 y0 x1 y1
+    rect m1 [expr {$x0 - 0.06}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]
+    set gate_low $y0
+    lassign $p_pads x0 y0 x1 y1
+    rect m1 [expr {$x0 - 0.06}] [expr {$y0 - 0.03}] [expr {$x1 + 0.06}] [expr {$y1 + 0.03}]
+    rect m1 [expr {$x - 0.115}] $gate_low [expr {$x + 0.115}] $y1
+    set in_y [expr {$driver_y + 2.6}]
+    rect m1 [expr {$x - 0.6}] [expr {$in_y - 0.115}] $x [expr {$in_y + 0.115}]
+    via1 [expr {$x - 0.6}] $in_y
+    rect m2 [expr {$x - 0.74}] $in_y [expr {$x - 0.46}] $top_edge
+    pin $input m2 [expr {$x - 0.74}] [expr {$top_edge - 0.5}] [expr {$x - 0.46}] $top_edge
+
+    # Sources to the rails, drains joined in metal2 and down to the bus
+    rect m1 [expr {$x - 0.335}] [expr {$driver_y + 0.2}] [expr {$x - 0.105}] $n_y
+    rect m1 [expr {$x - 0.335}] $p_y [expr {$x - 0.105}] [expr {$driver_y + 5.8}]
+    set out_x [expr {$x + 0.22}]
+    via1 $out_x $n_y
+    via1 $out_x $p_y
+    rect m2 [expr {$out_x - 0.14}] $n_y [expr {$out_x + 0.14}] $p_y
+    via2 $out_x $n_y
+    rect m3 [expr {$out_x - 0.15}] $bus($gate) [expr {$out_x + 0.15}] $n_y
+    via2_slim $out_x $bus($gate)
+    incr k
+}
+set row_left  [expr {$driver_x0 - 1.6}]
+set row_right [expr {$driver_x0 + 3.0 * 5 + 1.6}]
+ptap $row_left $row_right $driver_y
+rect nwell [expr {$row_left - 0.2}] [expr {$driver_y + 2.5}] [expr {$row_right + 0.2}] [expr {$driver_y + 6.3}]
+ntap $row_left $row_right [expr {$driver_y + 5.6}]
+
+# -----------------------------------------------------------------------------
+# Supplies
+# -----------------------------------------------------------------------------
+
+# VSS is a metal4 ring 3.6 um wide and VDD a metal5 ring 3 um wide, each
+# above the core's 5 mA at 1.5 and 2.3 mA/um. The kit gives no current
+# rule, so these are its maintainers' estimates for its aluminium. In each
+# corner channel one arm's VSS strap and the next arm's VDD strap are fed
+# in metal5.
+set vss_ring 88.0
+set vdd_ring 92.6
+square_ring m4 $vss_ring 3.6
+square_ring m5 $vdd_ring 3.0
+pin VSS m4 [expr {-$vss_ring - 1.8}] [expr {$vss_ring - 1.8}] [expr {-$vss_ring + 1.8}] [expr {$vss_ring + 1.8}]
+pin VDD m5 [expr {-$vdd_ring - 1.5}] [expr {$vdd_ring - 1.5}] [expr {-$vdd_ring + 1.5}] [expr {$vdd_ring + 1.5}]
+
+proc stack24 {x y} {
+    via2 $x $y
+    via3 $x $y
+    via4 $x $y
+}
+foreach c {0 1 2 3} {
+    stack24 {*}[turn $c 16.0 28.0]
+    turned $c m5 15.2 27.2 35.8 28.8
+    turned $c m5 34.2 27.2 35.8 [expr {$vss_ring + 0.8}]
+    via4 {*}[turn $c 35.0 $vss_ring]
+    stack24 {*}[turn $c 28.0 12.0]
+    turned $c m5 27.2 11.2 39.0 12.8
+    turned $c m5 37.4 11.2 39.0 $vdd_ring
+}
+
+# Drivers' rails to the rings
+set x [expr {$row_left + 0.6}]
+via1 $x [expr {$driver_y + 0.205}]
+via2 $x [expr {$driver_y + 0.205}]
+via3 $x [expr {$driver_y + 0.205}]
+rect m4 [expr {$x - 0.6}] $vss_ring [expr {$x + 0.6}] [expr {$driver_y + 0.455}]
+set x [expr {$row_right - 1.0}]
+via1 $x [expr {$driver_y + 5.805}]
+via2 $x [expr {$driver_y + 5.805}]
+via3 $x [expr {$driver_y + 5.805}]
+via4 $x [expr {$driver_y + 5.805}]
+rect m5 [expr {$x - 0.8}] $vdd_ring [expr {$x + 0.8}] [expr {$driver_y + 5.805}]
+
+# -----------------------------------------------------------------------------
+# Bias lines
+# -----------------------------------------------------------------------------
+
+# Each arm's vbn, vfine and vlatch end at its inner edge. Three metal1
+# squares in the centre join them, under the hops, and each line reaches
+# its square by a short spur in metal2.
+proc arm_rect {k layer x0 y0 x1 y1} {
+    rect $layer {*}[arm_point $k $x0 $y0] {*}[arm_point $k $x1 $y1]
+}
+proc arm_at {k x y} {
+    return [arm_point $k $x $y]
+}
+
+# net, half-size of its square, x of its line in the arm
+set bias_lines {
+    vbn    11.9 -10.6
+    vfine  11.1  12.3
+    vlatch 10.3  13.05
+}
+foreach {net half x} $bias_lines {
+    square_ring m1 $half 0.3
+    set y [expr {$half - $reach}]
+    foreach k {0 1 2 3} {
+        arm_rect $k m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $arm_edge
+        via2 {*}[arm_at $k $x $y]
+        if {$net eq "vbn"} {
+            via1 {*}[arm_at $k $x $y]
+            continue
+        }
+        set corner [expr {$half - $offset}]
+        arm_rect $k m2 $corner [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+        via1 {*}[arm_at $k $corner $y]
+    }
+}
+
+# vbn leaves through the north-west channel to the top edge
+set vbn_x -34.0
+via3 {*}[arm_at 0 -10.6 4.9]
+rect m4 $vbn_x 17.35 -8.6 17.65
+via3 $vbn_x 17.5
+rect m3 [expr {$vbn_x - 0.15}] 17.5 [expr {$vbn_x + 0.15}] $top_edge
+pin vbn m3 [expr {$vbn_x - 0.15}] [expr {$top_edge - 0.5}] [expr {$vbn_x + 0.15}] $top_edge
+
+# vfine and vlatch leave the east arm's lines through the south-east
+# channel and drop in metal3 past the bank joins to the DAC array below
+set dac_x   54.0
+set dac_top -97.5
+set dac_y   [expr {$dac_top - 89.56}]
+place dac_array $dac_x $dac_y
+
+# net, point on the arm's line, down x, turn y, drop x, run y, pin x
+set escapes [list \
+    vfine  12.3  0.7 13.3 -37.3 33.0 -96.6 [expr {$dac_x + 32.1}] \
+    vlatch 13.05 1.5 14.1 -36.5 33.8 -95.8 [expr {$dac_x + 32.9}]]
+foreach {net line_x line_y down turn drop run pin_x} $escapes {
+    lassign [arm_at 1 $line_x $line_y] x0 y0
+    via3_slim $x0 $y0
+    rect m4 [expr {$down - 0.15}] $turn [expr {$down + 0.15}] $y0
+    rect m4 [expr {$down - 0.15}] [expr {$turn - 0.15}] $drop [expr {$turn + 0.15}]
+    via3 $drop $turn
+    rect m3 [expr {$drop - 0.15}] $run [expr {$drop + 0.15}] $turn
+    via3 $drop $run
+    rect m4 $drop [expr {$run - 0.15}] [expr {$pin_x + 0.25}] [expr {$run + 0.15}]
+    rect m4 [expr {$pin_x - 0.25}] $dac_top [expr {$pin_x + 0.25}] $run
+    box values [expr {$drop - 0.15}]um [expr {$run + 1.0}]um [expr {$drop + 0.15}]um [expr {$run + 1.3}]um
+    label $net c m3
+}
+
+# DAC inputs and supplies
+foreach {net x} [list en [expr {$dac_x - 21.7}] vbd $dac_x] {
+    rect m4 [expr {$x - 0.25}] $dac_top [expr {$x + 0.25}] [expr {$dac_top + 0.3}]
+    pin $net m4 [expr {$x - 0.25}] $dac_top [expr {$x + 0.25}] [expr {$dac_top + 0.3}]
+}
+set dac_bottom [expr {$dac_y - 69.8}]
+foreach {net x} {f0 2.2 f1 3.0 f2 5.4 f3 7.8 f4 12.7 f5 24.7 f6 48.7} {
+    set x [expr {$dac_x + $x}]
+    rect m4 [expr {$x - 0.25}] $dac_bottom [expr {$x + 0.25}] [expr {$dac_bottom + 0.5}]
+    pin $net m4 [expr {$x - 0.25}] $dac_bottom [expr {$x + 0.25}] [expr {$dac_bottom + 0.5}]
+}
+set x [expr {$dac_x - 49.0}]
+rect m2 [expr {$x - 0.16}] $dac_top [expr {$x + 0.16}] [expr {$dac_top + 2.5}]
+stack24 $x [expr {$dac_top + 2.1}]
+rect m5 [expr {$x - 0.8}] [expr {$dac_top + 2.1}] [expr {$x + 0.8}] -$vdd_ring
+set x 20.0
+rect m1 [expr {$x - 0.4}] [expr {$dac_top - 1.24}] [expr {$x + 0.4}] [expr {$dac_top - 0.1}]
+via1 $x [expr {$dac_top - 0.45}]
+via2 $x [expr {$dac_top - 0.45}]
+via3 $x [expr {$dac_top - 0.45}]
+rect m4 [expr {$x - 0.6}] [expr {$dac_top - 0.7}] [expr {$x + 0.6}] -$vss_ring
+
+# -----------------------------------------------------------------------------
+# Tap outputs
+# -----------------------------------------------------------------------------
+
+# The outputs leave each arm up the tap column between the node lines:
+# the top tap's in metal2, the middle tap's in metal3 and the bottom
+# tap's in metal4, which pass the taps above them clear of their input
+# stubs. Above the column each pair turns to metal3 and runs straight to
+# the edge of the core.
+set west_edge -105.0
+set edge_distance [list 105.0 105.0 0.0 [expr {-$west_edge}]]
+
+# arm, tap from the bottom, outp, outn
+set outputs {
+    0 2 tap0  tap4
+    0 1 cka_p cka_n
+    0 0 ckb_p ckb_n
+    1 2 tap1  tap5
+    2 2 tap2  tap6
+    3 2 tap3  tap7
+}
+foreach {k position outp outn} $outputs {
+    set tap_y [expr {$column_y + $position * $tap_pitch}]
+    set out_y [expr {$tap_y + 7.25}]
+    set edge [expr {[lindex $edge_distance $k] - $reach}]
+    foreach side {-1 1} name [list $outp $outn] {
+        set out [expr {$side * 0.77}]
+        switch $position {
+            2 {
+                set lane [expr {$side * 0.4}]
+                via1 {*}[arm_at $k $out $out_y]
+                arm_rect $k m2 [expr {$out - 0.14}] $out_y [expr {$out + 0.14}] 63.5
+                arm_rect $k m2 [expr {$lane - $side * 0.185}] 63.315 [expr {$out + $side * 0.14}] 63.685
+                via2_slim {*}[arm_at $k $lane 63.5]
+                set start 63.5
+            }
+            1 {
+                set lane [expr {$side * 1.2}]
+                set run [expr {$side * 0.35}]
+                via12 {*}[arm_at $k $out $out_y]
+                arm_rect $k m3 [expr {$run - $side * 0.15}] [expr {$out_y - 0.25}] $out [expr {$out_y + 0.25}]
+                arm_rect $k m3 [expr {$run - 0.15}] $out_y [expr {$run + 0.15}] 61.5
+                arm_rect $k m3 [expr {$run - $side * 0.15}] 61.35 [expr {$lane + $side * 0.15}] 61.65
+                set start 61.5
+            }
+            0 {
+                set lane [expr {$side * 2.0}]
+                set run [expr {$side * 0.325}]
+                via123 {*}[arm_at $k $out $out_y]
+                arm_rect $k m4 [expr {$run - $side * 0.15}] [expr {$out_y - 0.25}] $out [expr {$out_y + 0.25}]
+                arm_rect $k m4 [expr {$run - 0.15}] $out_y [expr {$run + 0.15}] 62.5
+                arm_rect $k m4 [expr {$run - $side * 0.15}] 62.35 [expr {$lane + $side * 0.15}] 62.65
+                arm_rect $k m4 [expr {$lane - 0.15}] 62.5 [expr {$lane + 0.15}] 64.5
+                via3_slim {*}[arm_at $k $lane 64.5]
+                set start 64.5
+            }
+        }
+        if {$k != 2} {
+            arm_rect $k m3 [expr {$lane - 0.15}] $start [expr {$lane + 0.15}] $edge
+            lassign [arm_at $k [expr {$lane - 0.15}] [expr {$edge - 0.5}]] x0 y0
+            lassign [arm_at $k [expr {$lane + 0.15}] $edge] x1 y1
+            pin $name m3 [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+            continue
+        }
+
+        # The south taps turn west above the DAC array
+        set turn [expr {$side > 0 ? 96.5 : 97.3}]
+        arm_rect $k m3 [expr {$lane - 0.15}] $start [expr {$lane + 0.15}] [expr {$turn - $reach + 0.15}]
+        lassign [arm_at $k $lane 0] x y
+        rect m3 $west_edge [expr {-$turn - 0.15}] [expr {$x + 0.15}] [expr {-$turn + 0.15}]
+        pin $name m3 $west_edge [expr {-$turn - 0.15}] [expr {$west_edge + 0.5}] [expr {-$turn + 0.15}]
+    }
+}
 
 cellname delete (UNNAMED)
 writeall force

@@ -22,6 +22,16 @@ NET_LOADS = {
     "dco_ring":  [f"{side}{stage}" for side in "pn" for stage in range(4)],
 }
 
+# Nets of the assembled core whose loads are printed, in groups, under
+# their own names or, inside a placed part, under CELL_N.NAME
+TOP_LOADS = {
+    "dco_core": [
+        [f"tap{index}" for index in range(8)] + ["cka_p", "cka_n", "ckb_p", "ckb_n"],
+        ["vbn", "vbd", "vfine", "vlatch"],
+        [f"{side}{stage}" for side in "pn" for stage in range(4)],
+    ],
+}
+
 # The other side of a differential pair, whose coupling a wire file keeps
 # as a capacitor between the two nodes
 PARTNER = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
@@ -181,12 +191,42 @@ def report_row(folder, cell):
     return line, errors == 0 and grouped
 
 
+def find_net(nets, cell, name):
+    """The extracted name of net name: its own, or one placed part's."""
+    if name in nets:
+        return name
+    found = [net for net in nets if net.endswith("." + name) and net.count(".") == 1]
+    if len(found) != 1:
+        raise ReportError(f"{cell}: net {name} not in the extracted netlist")
+    return found[0]
+
+
+def report_top(folder, cell):
+    errors = drc_errors(folder / f"{cell}.drc")
+    result = lvs_result(folder / f"{cell}.lvs.out")
+    elements = capacitors(folder / f"{cell}.pex.spice")
+    nets = {name for first, second, _ in elements for name in (first, second)}
+    lines = [f"{cell:<12} drc {errors:<3} lvs {result}"]
+    for group in TOP_LOADS.get(cell, []):
+        loads = []
+        for name in group:
+            net = find_net(nets, cell, name)
+            text = f"{name} {port_load(elements, net) * 1e15:.2f} fF"
+            if re.fullmatch(r"[pn]\d", name):
+                partner = find_net(nets, cell, {"p": "n", "n": "p"}[name[0]] + name[1:])
+                text += f" ({port_load(elements, net, partner) * 1e15:.2f} to {partner.split('.')[-1]})"
+            loads.append(text)
+        lines.append(" " * 13 + ", ".join(loads))
+    return "\n".join(lines), errors == 0 and result == "match"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DRC, LVS and port loads of the drawn cells")
     parser.add_argument("folder", type=Path)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--rows", nargs="*", default=[])
     parser.add_argument("--nets", nargs="*", default=[])
+    parser.add_argument("--top", nargs="*", default=[])
     args = parser.parse_args(argv)
 
     passed = True
@@ -203,6 +243,10 @@ def main(argv=None):
             passed &= good
         for cell in args.nets:
             line, good = report_net(args.folder, cell)
+            print(line)
+            passed &= good
+        for cell in args.top:
+            line, good = report_top(args.folder, cell)
             print(line)
             passed &= good
     except ReportError as error:
