@@ -1456,7 +1456,7 @@ foreach {k position outp outn} $outputs {
         }
 
         # The south taps turn west above the DAC array
-        set turn [expr {$side > 0 ? 96.5 : 97.3}]
+        set turn [expr {$side > 0 ? 96.5 : 99.5}]
         arm_rect $k m3 [expr {$lane - 0.15}] $start [expr {$lane + 0.15}] [expr {$turn - $reach + 0.15}]
         lassign [arm_at $k $lane 0] x y
         rect m3 $west_edge [expr {-$turn - 0.15}] [expr {$x + 0.15}] [expr {-$turn + 0.15}]

@@ -2,9 +2,8 @@
 # -----------------------------------------------------------------------------
 # plot.py         picture of the drawn DCO parts
 # -----------------------------------------------------------------------------
-"""Writes doc/plots/dco_core-layout.png from the cells that `make layout`
-leaves in build/layout, the ring on the left and the DAC array on the
-right. Run with the Python that has the klayout module:
+"""Writes doc/plots/dco_core-layout.png from the dco_core that `make layout`
+leaves in build/layout. Run with the Python that has the klayout module:
 
     $PYTHON_EXE layout/plot.py build/layout doc/plots/dco_core-layout.png
 """
@@ -19,8 +18,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS   = ("dco_ring", "dac_array")
-GAP     = 10.0
+CELLS   = ("dco_core",)
 WIDTH   = 1600
 PDK     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 MAGICRC = PDK / "magic" / "sky130A.magicrc"
@@ -45,18 +43,10 @@ def write_gds(folder):
 
 
 def compose(folder):
-    """One layout with the cells side by side, bottoms aligned."""
+    """The core as Magic wrote it."""
     layout = db.Layout()
-    for cell in CELLS:
-        layout.read(str(folder / f"{cell}.gds"))
-    top = layout.create_cell("dco_core_plot")
-    x = 0.0
-    for name in CELLS:
-        cell = layout.cell(name)
-        box = cell.dbbox()
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP
-    return layout, top
+    layout.read(str(folder / f"{CELLS[0]}.gds"))
+    return layout, layout.cell(CELLS[0])
 
 
 def main(argv=None):
