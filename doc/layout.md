@@ -1,25 +1,25 @@
-# Layout of the DCO leaf cells
+# Layout of the DCO core
 
-The leaf cells that load the ring (cml_stage, band_cell and tap_buffer) and
-the unit of the fine DAC (dac_cell) are drawn in Magic by one Tcl script,
+The DCO core (dco_core) is drawn in Magic by one Tcl script,
 layout/dco_core.tcl, from the kit's device procedures and hand wiring. The
-same script places them into the two large parts of dco_core: dac_array,
-the 127 units of the fine DAC with its mirrors, and dco_ring, the four
-stages with their banks and tap buffers. `make layout` draws every cell
-into build/layout, checks each in Magic's full DRC, compares the leaf cells
-by netgen LVS against their xschem netlists, extracts capacitance only at
-the typical style and prints the wiring capacitance on every port that
-touches a ring node or a tap, and on the ring nodes and bias lines of the
-two parts. The oscillator's wire-load file, spice/wires_dco.spice, takes
-its ring and tap values from the leaf extractions and from the routing
-estimate of section 5. The two parts are not yet joined into dco_core
-(section 8), and bias_gen is not drawn.
+script draws the leaf cells that load the ring (cml_stage, band_cell and
+tap_buffer) and the unit of the fine DAC (dac_cell), places them into the
+two large parts, dac_array (the 127 units of the fine DAC with its
+mirrors) and dco_ring (the four stages with their banks and tap buffers),
+and assembles both parts with the band code drivers, the supplies, the
+bias lines and the tap outputs into dco_core. `make layout` draws every
+cell into build/layout, checks each in Magic's full DRC, compares the leaf
+cells and dco_core by netgen LVS against their netlists, extracts
+capacitance only at the typical style and prints the wiring capacitance on
+every port that touches a ring node or a tap, on the ring nodes and bias
+lines of the two parts, and on the taps, bias lines and ring nodes of
+dco_core. The oscillator's wire-load file, spice/wires_dco.spice, takes its
+ring values from dco_ring. bias_gen is not drawn, so vbn and vbd are ports
+of the core.
 
-The leaf-cell figures below come from `make layout` on commit ada664e, with
-the band bank of main's commit 803a83a and the cml_stage of 73f57de (load
-1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units). The
-figures of dac_array come from `make layout` on commit 2b6a323, and those
-of dco_ring from `make layout` on commit 389b64a.
+Every figure below comes from `make layout` on commit db6d5c1 unless its
+section names another run. The cml_stage is that of commit 73f57de (load
+1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units).
 
 ## 1. Cells
 
@@ -29,12 +29,13 @@ a ring node or a tap.
 | Cell | Size (um) | Devices as drawn | Ring and tap ports |
 |---|---|---|---|
 | cml_stage | 21.2 x 20.9 | M1 to M4 one finger each, M5 14 and M7 1 fingers of W 2 L 1 in one row, M6 8 and M8 1 in another, R1 and R2 res_xhigh_po_0p69 | inp, inn, outp, outn |
-| band_cell | 27.0 x 38.0 | 63 MIM units of 1 x 1 um, six PMOS switches (b4n two fingers, b5n four), six grounding NMOS | node |
+| band_cell | 27.1 x 38.0 | 63 MIM units of 1 x 1 um, six PMOS switches (b4n two fingers, b5n four), six grounding NMOS, a metal4 access track for each bit | node |
 | tap_buffer | 7.6 x 12.8 | M1, M2 one finger each, M3 five fingers, R1 and R2 res_xhigh_po_0p35 | inp, inn (ring), outp, outn (taps) |
 | dac_cell | 3.0 pitch, 10.5 high | M1 upright, steering pair M2 and M3, inverter M4 and M5 | none |
 | dac_array | 103.0 x 159.4 | 127 dac_cell in 13 rows, 24 PMOS and 6 NMOS mirror and keep-alive devices, two disable switches, VSS guard ring | none |
 | ring_arm | 62.8 x 65.4 | one cml_stage, three tap_buffer, two band_cell | inp, inn, outp, outn |
 | dco_ring | 159.0 x 159.0 | four ring_arm, VSS guard ring | p0 to p3, n0 to n3 |
+| dco_core | 211.8 x 361.9 | dco_ring, dac_array, six band code inverters | tap0 to tap7, cka_p, cka_n, ckb_p, ckb_n |
 
 A fifth cell, dac_cell_row, holds four units as a bit places them and is
 drawn only for the abutment check of section 3.
@@ -70,6 +71,14 @@ units through a metal4 track. The tracks are ordered so that none crosses
 another. The bottom plates of all units are one metal3 plane on each side,
 tied to VSS at the far end, so no bottom-plate wiring exists and no top
 plate is ever on the node while its bit is off.
+
+Each gate is brought out for the assembly on a metal4 track between the
+two VSS rails, where the cell holds no other metal4. A gate drops a via
+stack about 3.5 um from the strap in the gap beside its switch column (b3n's at
+the end of the row, along its grounding gate), and the six tracks run
+0.7 um apart to the far end of the cell, 3.5 to 4.2 um above the strap
+(b5n, b4n) and 3.1 to 5.2 um below it (b2n, b3n, b1n, b0n). The gate pins
+are on these tracks at the far end. They add 0.05 fF to the node.
 
 ### 2.3 tap_buffer
 
@@ -168,6 +177,64 @@ extraction of dco_ring gives each stage's input pair on the nodes of the
 schematic (stage 0 on n3 and p3, stage k on p(k-1) and n(k-1)), each bank
 on its node and each tap buffer on the nodes of its stage.
 
+### 2.7 dco_core
+
+dco_ring is placed at the origin and dac_array below it, its top edge
+18 um below the ring's guard and its axis 54 um east of the ring's, so
+that the south arm's taps pass west of it. Every corner of the ring,
+between two arms, holds the far ends of two banks, whose access tracks
+point into the corner. The tracks of the two banks meet per bit in six
+nested L shapes in metal4, and each bend rises through a via to a metal3
+track that runs out past the guard ring to the bit's own square of the
+band bus. The bus is six metal2 squares around the guard, 0.7 um apart,
+so the eight banks of every bit are joined through the four corners. The
+six band code drivers are inverters of the schematic's sizes in one row
+north of the supply rings, each input in metal2 up to the top edge and
+each output in metal3 down to its square.
+
+VSS is a metal4 ring 3.6 um wide and VDD a metal5 ring 3 um wide around
+the bus. The kit gives no current rule for its metals. The estimate of
+its maintainers for the kit's aluminium (0.65 mA/um on metal1 and
+metal2, 1.5 mA/um on metal3 and metal4, 2.3 mA/um on metal5) gives the
+rings 5.4 and 6.9 mA, above the core's 5 mA. The arms' supplies enter
+through the corners. One arm's VSS strap and the next arm's VDD strap
+both lie along a corner, and each is fed by a metal5 line 1.6 um wide
+(3.7 mA) that climbs through the channel between the two banks to its
+ring. The drivers' rails and the DAC array's VDD and VSS join the rings
+by their own stacks.
+
+The arms' vbn, vfine and vlatch end at their inner edges. Three metal1
+squares in the centre of the ring, 10.3 to 11.9 um from the axis, join
+them under the hops, and each arm's lines reach their squares by spurs of
+at most 4.8 um in metal2 and metal3. vbn leaves the north arm's line in
+metal4 and climbs the north-west channel in metal3 to the top edge. vfine
+and vlatch leave the east arm's lines in metal4, cross to the south-east
+channel, drop in metal3 past the bank joins and the rings, and reach the
+DAC array's pins in metal4.
+
+The outputs of the used tap buffers leave each arm up its tap column,
+between the node lines and clear of the tap inputs. The top tap's run in
+metal2 0.77 um off the column's axis, the middle tap's in metal3 at
+0.35 um and the bottom tap's in metal4 at 0.325 um. Above the column each
+pair turns to metal3, 0.8 um apart, and runs straight out to the cell's
+edge. The south arm's pair turns west above the DAC array, 3 um apart, to
+the west edge.
+
+The ports of dco_core are labelled on its own metal as listed below.
+
+| Port | Layer | Place |
+|---|---|---|
+| b0 to b5 | metal2 | top edge, west of the ring |
+| vbn | metal3 | top edge, 34 um west of the ring's axis |
+| tap0, tap4, cka_p, cka_n, ckb_p, ckb_n | metal3 | top edge, at the north arm's column |
+| tap1, tap5 | metal3 | east edge |
+| tap2, tap6 | metal3 | west edge, above the DAC array |
+| tap3, tap7 | metal3 | west edge |
+| en, vbd | metal4 | on the DAC array's pins at its top edge, inside the cell |
+| f0 to f6 | metal4 | bottom edge, on the DAC array's pins |
+| VDD | metal5 | VDD ring |
+| VSS | metal4 | VSS ring |
+
 ## 3. DRC and LVS
 
 The checks of `make layout` gave the results below. DRC is Magic's style
@@ -185,9 +252,20 @@ after parallel devices are merged.
 | dac_array | 0 | not compared | 45 devices, M = 2^k for the five devices of bit k |
 | ring_arm | 0 | not compared | |
 | dco_ring | 0 | not compared | 700 devices after merging |
+| dco_core | 0 | match | 1,539 devices to 1,507, 301 on both sides after merging, 142 nets |
 
-dac_array and dco_ring have no schematic of their own, and dco_core, which
-holds them, is not assembled (section 8), so no LVS runs on them yet.
+dac_array and dco_ring have no schematic of their own and are compared as
+parts of dco_core. Its reference is spice/dco_core.spice with the xschem
+netlists of its four cells and spice/wires_dco.spice, which `make layout`
+includes in build/layout/dco_core.reference.spice. The xwires instance
+holds the benches' wire capacitors, which are not drawn, and is left out
+by netgen itself. layout/dco_core_setup.tcl sources the kit's setup and
+adds `ignore class "-circuit2 wires_dco"`, so that every instance of
+wires_dco is removed from the reference before the comparison. netgen
+then flattens the cells of the reference, merges parallel devices on both
+sides and matches every port by name. The 24 symmetries it resolves are
+those of the interchangeable tap buffers of a stage. `make layout` fails
+unless the result is a unique match.
 
 ## 4. Extracted loads
 
@@ -206,12 +284,12 @@ other node of the same pair.
 | cml_stage | outp | 3.40 | 0.71 | VSS 1.03 (load heads, cross-coupling tracks), tail 0.81 and latch 0.57 (drain to source contacts of M2 and M3) |
 | cml_stage | outn | 3.45 | 0.71 | as outp |
 | cml_stage | inp, inn | 0.52 | 0.02 | tail 0.16, outn 0.15, VSS 0.12 |
-| band_cell | node | 4.87 (+0.2 junction) | | top plates 3.29 (drain to source contacts of the switches, about 0.2 fF per um of width), VDD 0.64 (n-well under the strap), gates 0.79 |
+| band_cell | node | 4.92 (+0.2 junction) | | top plates 3.29 (drain to source contacts of the switches, about 0.2 fF per um of width), VDD 0.64 (n-well under the strap), gates 0.79 |
 | tap_buffer | inp, inn | 0.39 | 0.03 | VSS 0.17, vbn 0.07, outn 0.07 |
 | tap_buffer | outp, outn | 1.35 | 0.17 | VSS 0.66 (load heads), tail 0.43 |
 
 One ring node carries the output of its stage, the input of the next
-stage, its bank and three tap buffers, so the cells put 10.2 fF on each
+stage, its bank and three tap buffers, so the cells put 10.3 fF on each
 ring node, 0.8 fF of it to the partner. The largest single
 part is the coupling between the source and drain contacts of the bank's
 switches, which grows with their 16.7 um of total width whether a bit is
@@ -233,9 +311,8 @@ With 127 units that is about 100 fF on fine_sum, 80 fF on fine_dump and
 320 fF on vbd before the array's own routing, against the 5 fF estimates
 still in the wire-load file.
 
-The two drawn parts put the loads below on their nets, as printed by
-`make layout` on commit 2b6a323 (dac_array) and 389b64a (dco_ring),
-beside the values of spice/wires_dco.spice. A ring node's figure holds
+The two drawn parts put the loads below on their nets, beside the values
+of spice/wires_dco.spice. A ring node's figure holds
 everything on the node in dco_ring: the cells, the hop and the lines to
 the banks and taps. The effective load counts the coupling to the partner
 twice, as the differential swing sees it, and the file's effective load
@@ -243,36 +320,81 @@ is 19.5 fF.
 
 | Net | Extracted (fF) | To the partner (fF) | Effective (fF) | wires_dco (fF) |
 |---|---|---|---|---|
-| p0 | 20.57 | 2.02 | 22.59 | 17.9 to VSS and 0.8 to the partner |
-| p1 | 21.53 | 2.07 | 23.60 | 17.9 and 0.8 |
-| p2 | 20.57 | 2.02 | 22.59 | 17.9 and 0.8 |
-| p3 | 20.92 | 2.09 | 23.01 | 17.9 and 0.8 |
-| n0 | 21.21 | 2.02 | 23.23 | 17.9 and 0.8 |
-| n1 | 21.09 | 2.07 | 23.16 | 17.9 and 0.8 |
-| n2 | 21.20 | 2.02 | 23.22 | 17.9 and 0.8 |
-| n3 | 21.62 | 2.09 | 23.71 | 17.9 and 0.8 |
-| vbd | 359.78 | | | 5 |
-| fine_sum | 162.56 | | | 5 |
-| fine_dump | 148.53 | | | 5 |
-| vfine | 23.35 (DAC side only) | | | 5 |
-| vlatch | 24.21 (DAC side only) | | | 5 |
+| p0 | 20.62 | 2.02 | 22.64 | 18.55 to VSS and 2.02 to the partner |
+| p1 | 21.58 | 2.07 | 23.65 | 19.46 and 2.07 |
+| p2 | 20.62 | 2.02 | 22.64 | 18.55 and 2.02 |
+| p3 | 20.97 | 2.09 | 23.06 | 18.83 and 2.09 |
+| n0 | 21.26 | 2.02 | 23.28 | 19.19 and 2.02 |
+| n1 | 21.14 | 2.07 | 23.21 | 19.02 and 2.07 |
+| n2 | 21.25 | 2.02 | 23.27 | 19.18 and 2.02 |
+| n3 | 21.68 | 2.09 | 23.77 | 19.53 and 2.09 |
+| vbd | 359.78 | | | 360 |
+| fine_sum | 162.56 | | | 163 |
+| fine_dump | 148.53 | | | 149 |
+| vfine | 23.35 (DAC side only) | | | 28 |
+| vlatch | 24.21 (DAC side only) | | | 29 |
 
-The ring nodes carry 22.6 to 23.7 fF of effective load, about 3.1 to
-4.2 fF more than the wire-load file, so the drawn ring is still heavier
-than the benches assume (doc/failures/layout-ring-node-load.md). The
+The ring nodes carry 22.6 to 23.8 fF of effective load. The wire-load
+file holds the figures of commit 389b64a, which differ from these by at
+most 0.06 fF, the bank's access tracks of section 2.2. The
 column of taps took 2.1 to 2.4 fF of effective load off every node
 against the row of taps with side runs. The n nodes carry up to 0.64 fF
 more than the p nodes of the same stage (n0 against p0), most of it in
 the centre square, where each node couples to the lines of the other
-stages. Taken from this extraction, the file's ring lines would be 18.6
-to 19.5 fF to VSS (the extracted figure less the partner's part) and 2.0
-to 2.1 fF from p to n. The bias lines carry the gates' wiring of all 127
-units. The tap outputs, vbn and the ring's halves of vfine and vlatch are
-not yet routed, so they have no figure here.
+stages. The bias lines carry the gates' wiring of all 127 units.
+
+### 4.1 Loads of the assembled core
+
+The extraction of dco_core gives the loads below. A tap's figure holds
+the tap buffer's own output wiring and its run to the edge of the core. A
+ring node's figure holds everything on the node in dco_core, which adds
+to the figure of dco_ring the tap outputs that pass it in the column and
+the bias squares under the hops.
+
+| Net | dco_core (fF) | wires_dco (fF) |
+|---|---|---|
+| tap0, tap4 | 8.40, 8.45 | 2.4 |
+| cka_p, cka_n | 11.74, 11.83 | 2.4 |
+| ckb_p, ckb_n | 12.08, 12.09 | 2.4 |
+| tap1, tap5 | 6.81, 6.86 | 2.4 |
+| tap2, tap6 | 14.71, 15.26 | 2.4 |
+| tap3, tap7 | 6.81, 6.86 | 2.4 |
+| vbn | 162.43 | 5 |
+| vbd | 359.97 | 360 |
+| vfine | 70.00 | 28 |
+| vlatch | 70.19 | 29 |
+
+The ring nodes in dco_core are listed below beside those of dco_ring.
+
+| Node | dco_core (fF) | To the partner (fF) | Effective (fF) | dco_ring effective (fF) |
+|---|---|---|---|---|
+| p0 | 20.91 | 1.70 | 22.61 | 22.64 |
+| p1 | 21.65 | 2.07 | 23.72 | 23.65 |
+| p2 | 20.73 | 2.02 | 22.75 | 22.64 |
+| p3 | 21.04 | 2.09 | 23.13 | 23.06 |
+| n0 | 21.52 | 1.70 | 23.22 | 23.28 |
+| n1 | 21.22 | 2.07 | 23.29 | 23.21 |
+| n2 | 21.34 | 2.02 | 23.36 | 23.27 |
+| n3 | 21.75 | 2.09 | 23.84 | 23.77 |
+
+The assembly moves no ring node's effective load by more than 0.11 fF.
+On p0 and n0 the outputs of the two lower taps of the north arm, which
+run up the column between the pair's lines, take 0.32 fF of the pair's
+coupling and add it to VSS and the taps. The taps carry 2.8 to 6.4 times
+the 2.4 fF of the wire-load file. Their runs to the edges are about 37 um
+(east and west arms, top tap of the north arm) to 135 um (south arm) of
+metal3, and the two outputs of a buffer run side by side, so a fifth to
+two fifths of each figure is the coupling between them. vbn
+carries 34 fF in each arm (the rails of its three taps and its stage's
+sources) and its run to the top edge. vfine and vlatch carry the DAC
+side's 23 fF and 24 fF, the centre squares and a run of about 150 um to
+the DAC array (doc/failures/layout-core-wire-loads.md).
 
 ## 5. Floorplan and routing estimate
 
-The routes between the cells are estimated from the floorplan sketch below.
+The routes between the cells were first estimated from the floorplan
+sketch below, which the drawn dco_ring and dco_core have since replaced
+(sections 2.6 and 2.7).
 The four stages form a 2 x 2 block with their cores facing its centre
 (stage 0 top left, 1 top right, 2 bottom right, 3 bottom left), so that
 every hop of the ring is short. Each stage has its three tap buffers in a
@@ -322,11 +444,15 @@ dco_ring and dac_array, the rest from the leaf cells and estimates.
 | p0 to p3 to VSS | 18.55 to 19.46 fF | dco_ring (389b64a), extracted less the part to the partner |
 | n0 to n3 to VSS | 19.02 to 19.53 fF | dco_ring (389b64a), as above |
 | each pair, p to n | 2.02 to 2.09 fF | dco_ring (389b64a) |
-| tap0 to tap7, cka_p to ckb_n | 2.4 fF | tap_buffer 1.35 fF, route 1.05 fF (taps not routed to the edge) |
+| tap0 to tap7, cka_p to ckb_n | 2.4 fF | tap_buffer 1.35 fF, route 1.05 fF estimated before the core was assembled |
 | dummy outputs | 1.35 fF | tap_buffer |
 | vbd, fine_sum, fine_dump | 360, 163, 149 fF | dac_array (49ec680) |
 | vfine, vlatch | 28, 29 fF | dac_array 23.4 and 24.2 fF, 5 fF estimated for the link to the ring |
-| vbn | 5 fF | estimate, the links between the arms are not drawn |
+| vbn | 5 fF | estimate made before the core was assembled |
+
+The assembled core puts far more on the taps, vbn, vfine and vlatch than
+these rows hold (section 4.1), and the file has not taken those figures
+yet (section 8).
 
 With the coupling to the partner counted twice, a ring node carries
 22.6 to 23.7 fF, against 19.5 fF in the earlier file (17.9 fF to VSS and
@@ -398,6 +524,8 @@ The facts below were found while drawing and cost time.
 | MOSFETs, w | w is the width of one finger, while a schematic's W with nf is the total | the script passes W / nf |
 | MOSFETs, W = 0.525 | drawn and extracted as 0.53, because half of 0.525 um is off the 5 nm grid of a device centred at the origin; netgen passes it at 0.95%, just inside its 1% | none; the b1n switch of the schematic would be exact at 0.52 or 0.53 |
 | res_xhigh_po | each head is 2.1 um of metal1 over a 2.16 um poly contact, fixed by licon.1c; the body is drawn L - 0.16 between them and extracted as L | the output head sits on the node and is counted in section 4 |
+| Magic's own commands | a script procedure that takes the name of a Magic command (snap was tried) replaces it for the kit's device procedures too, which then draw their devices wrongly without an error | the script's procedures use names that Magic does not have |
+| vias 0.7 um apart on a diagonal | the kit's via pads of 0.5 um on the nested bends of the bank joins are 0.28 um apart at their corners, below met3.2 and met4.2 | the bends take vias with the least metal the rules allow, 0.34 to 0.38 um |
 
 Two facts of the tools belong here too. `ext2spice lvs` turns the netlist
 hierarchy back on, so every extraction runs on a flattened copy of the
@@ -408,17 +536,16 @@ that is missing or unread.
 
 ## 8. Open items
 
-The items below are needed before dco_core can be checked whole.
+The items below remain open on the drawn core.
 
 | Item | State |
 |---|---|
-| ring-node load | 22.6 to 23.7 fF effective against 19.5 fF in the wire-load file (doc/failures/layout-ring-node-load.md); the dco bench has not been run on these figures |
-| dco_core cell | not placed; dco_ring and dac_array are drawn and DRC clean apart |
-| band code drivers | not drawn; the gate pins of band_cell lie between the switch columns and have no free metal2 landing, so the cell needs an access point for each bit first |
-| supplies and bias between the arms | each arm has its own VDD and VSS straps and its vbn, vfine and vlatch ends at its inner edge, not yet joined; no rail is sized for the core's current |
-| tap outputs | labelled in tap_buffer only, not routed to the edge |
-| LVS of dco_core | not run; the reference now gives each DAC bit with shared unit and bitn nodes, and the extraction of the array gives the same 45 groups |
+| tap and bias loads | dco_core puts 6.8 to 15.3 fF on the taps, 162 fF on vbn and 70 fF on vfine and vlatch, against 2.4, 5, 28 and 29 fF in spice/wires_dco.spice; the file and the benches have not taken them (doc/failures/layout-core-wire-loads.md) |
+| arm supply straps | metal2 0.8 um wide in ring_arm, 0.52 mA at the estimate of section 2.7, below an arm's share of the core's 5 mA (doc/failures/layout-arm-supply-straps.md) |
+| extracted core in simulation | no bench runs the extraction of dco_core; R5-2 of the design review asks for it in a configuration of kind analog |
+| en and vbd | labelled on the DAC array's pins inside the core, not brought to its edge; vbn and vbd wait for bias_gen |
+| tap outputs | at three edges (north, east and west); a sampler row on one side would lengthen the east, west and south runs |
 
-The picture doc/plots/dco_core-layout.png shows dco_ring (left) and
-dac_array (right) side by side, not joined. It was made by
-`make layout-plot` on commit 389b64a.
+The picture doc/plots/dco_core-layout.png shows dco_core, the ring above
+and the DAC array below to the east. It was made by `make layout-plot` on
+commit db6d5c1.
