@@ -1309,9 +1309,6 @@ rect m5 [expr {$x - 0.8}] $vdd_ring [expr {$x + 0.8}] [expr {$driver_y + 5.805}]
 proc arm_rect {k layer x0 y0 x1 y1} {
     rect $layer {*}[arm_point $k $x0 $y0] {*}[arm_point $k $x1 $y1]
 }
-proc arm_at {k x y} {
-    return [arm_point $k $x $y]
-}
 
 # net, half-size of its square, x of its line in the arm
 set bias_lines {
@@ -1324,20 +1321,20 @@ foreach {net half x} $bias_lines {
     set y [expr {$half - $reach}]
     foreach k {0 1 2 3} {
         arm_rect $k m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $arm_edge
-        via2 {*}[arm_at $k $x $y]
+        via2 {*}[arm_point $k $x $y]
         if {$net eq "vbn"} {
-            via1 {*}[arm_at $k $x $y]
+            via1 {*}[arm_point $k $x $y]
             continue
         }
         set corner [expr {$half - $offset}]
         arm_rect $k m2 $corner [expr {$y - 0.16}] $x [expr {$y + 0.16}]
-        via1 {*}[arm_at $k $corner $y]
+        via1 {*}[arm_point $k $corner $y]
     }
 }
 
 # vbn leaves through the north-west channel to the top edge
 set vbn_x -34.0
-via3 {*}[arm_at 0 -10.6 4.9]
+via3 {*}[arm_point 0 -10.6 4.9]
 rect m4 $vbn_x 17.35 -8.6 17.65
 via3 $vbn_x 17.5
 rect m3 [expr {$vbn_x - 0.15}] 17.5 [expr {$vbn_x + 0.15}] $top_edge
@@ -1355,7 +1352,7 @@ set escapes [list \
     vfine  12.3  0.7 13.3 -37.3 33.0 -96.6 [expr {$dac_x + 32.1}] \
     vlatch 13.05 1.5 14.1 -36.5 33.8 -95.8 [expr {$dac_x + 32.9}]]
 foreach {net line_x line_y down turn drop run pin_x} $escapes {
-    lassign [arm_at 1 $line_x $line_y] x0 y0
+    lassign [arm_point 1 $line_x $line_y] x0 y0
     via3_slim $x0 $y0
     rect m4 [expr {$down - 0.15}] $turn [expr {$down + 0.15}] $y0
     rect m4 [expr {$down - 0.15}] [expr {$turn - 0.15}] $drop [expr {$turn + 0.15}]
@@ -1420,16 +1417,16 @@ foreach {k position outp outn} $outputs {
         switch $position {
             2 {
                 set lane [expr {$side * 0.4}]
-                via1 {*}[arm_at $k $out $out_y]
+                via1 {*}[arm_point $k $out $out_y]
                 arm_rect $k m2 [expr {$out - 0.14}] $out_y [expr {$out + 0.14}] 63.5
                 arm_rect $k m2 [expr {$lane - $side * 0.185}] 63.315 [expr {$out + $side * 0.14}] 63.685
-                via2_slim {*}[arm_at $k $lane 63.5]
+                via2_slim {*}[arm_point $k $lane 63.5]
                 set start 63.5
             }
             1 {
                 set lane [expr {$side * 1.2}]
                 set run [expr {$side * 0.35}]
-                via12 {*}[arm_at $k $out $out_y]
+                via12 {*}[arm_point $k $out $out_y]
                 arm_rect $k m3 [expr {$run - $side * 0.15}] [expr {$out_y - 0.25}] $out [expr {$out_y + 0.25}]
                 arm_rect $k m3 [expr {$run - 0.15}] $out_y [expr {$run + 0.15}] 61.5
                 arm_rect $k m3 [expr {$run - $side * 0.15}] 61.35 [expr {$lane + $side * 0.15}] 61.65
@@ -1438,19 +1435,19 @@ foreach {k position outp outn} $outputs {
             0 {
                 set lane [expr {$side * 2.0}]
                 set run [expr {$side * 0.325}]
-                via123 {*}[arm_at $k $out $out_y]
+                via123 {*}[arm_point $k $out $out_y]
                 arm_rect $k m4 [expr {$run - $side * 0.15}] [expr {$out_y - 0.25}] $out [expr {$out_y + 0.25}]
                 arm_rect $k m4 [expr {$run - 0.15}] $out_y [expr {$run + 0.15}] 62.5
                 arm_rect $k m4 [expr {$run - $side * 0.15}] 62.35 [expr {$lane + $side * 0.15}] 62.65
                 arm_rect $k m4 [expr {$lane - 0.15}] 62.5 [expr {$lane + 0.15}] 64.5
-                via3_slim {*}[arm_at $k $lane 64.5]
+                via3_slim {*}[arm_point $k $lane 64.5]
                 set start 64.5
             }
         }
         if {$k != 2} {
             arm_rect $k m3 [expr {$lane - 0.15}] $start [expr {$lane + 0.15}] $edge
-            lassign [arm_at $k [expr {$lane - 0.15}] [expr {$edge - 0.5}]] x0 y0
-            lassign [arm_at $k [expr {$lane + 0.15}] $edge] x1 y1
+            lassign [arm_point $k [expr {$lane - 0.15}] [expr {$edge - 0.5}]] x0 y0
+            lassign [arm_point $k [expr {$lane + 0.15}] $edge] x1 y1
             pin $name m3 [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
             continue
         }
@@ -1458,7 +1455,7 @@ foreach {k position outp outn} $outputs {
         # The south taps turn west above the DAC array
         set turn [expr {$side > 0 ? 96.5 : 99.5}]
         arm_rect $k m3 [expr {$lane - 0.15}] $start [expr {$lane + 0.15}] [expr {$turn - $reach + 0.15}]
-        lassign [arm_at $k $lane 0] x y
+        lassign [arm_point $k $lane 0] x y
         rect m3 $west_edge [expr {-$turn - 0.15}] [expr {$x + 0.15}] [expr {-$turn + 0.15}]
         pin $name m3 $west_edge [expr {-$turn - 0.15}] [expr {$west_edge + 0.5}] [expr {-$turn + 0.15}]
     }
