@@ -1395,7 +1395,8 @@ rect m4 [expr {$x - 0.6}] [expr {$dac_top - 0.7}] [expr {$x + 0.6}] -$vss_ring
 # the top tap's in metal2, the middle tap's in metal3 and the bottom
 # tap's in metal4, which pass the taps above them clear of their input
 # stubs. Above the column each pair turns to metal3 and runs straight to
-# the edge of the core, the top tap's outermost, 5.6 um apart.
+# the edge of the core. The pair that ran longest together in the column
+# goes outermost, 5.6 um apart.
 set west_edge -105.0
 set edge_distance [list 105.0 105.0 0.0 [expr {-$west_edge}]]
 
@@ -1416,7 +1417,7 @@ foreach {k position outp outn} $outputs {
         set out [expr {$side * 0.77}]
         switch $position {
             2 {
-                set lane [expr {$side * 2.8}]
+                set lane [expr {$side * ($k == 0 ? 0.5 : 2.8)}]
                 via1 {*}[arm_point $k $out $out_y]
                 arm_rect $k m2 [expr {$out - 0.14}] $out_y [expr {$out + 0.14}] 63.5
                 arm_rect $k m2 [expr {$lane - $side * 0.185}] 63.315 [expr {$out + $side * 0.14}] 63.685
@@ -1433,7 +1434,7 @@ foreach {k position outp outn} $outputs {
                 set start 61.5
             }
             0 {
-                set lane [expr {$side * 0.5}]
+                set lane [expr {$side * 2.8}]
                 set run [expr {$side * 0.325}]
                 via123 {*}[arm_point $k $out $out_y]
                 arm_rect $k m4 [expr {$run - $side * 0.15}] [expr {$out_y - 0.25}] $out [expr {$out_y + 0.25}]
