@@ -17,7 +17,7 @@ dco_core. The oscillator's wire-load file, spice/wires_dco.spice, takes its
 ring values from dco_ring. bias_gen is not drawn, so vbn and vbd are ports
 of the core.
 
-Every figure below comes from `make layout` on commit db6d5c1 unless its
+Every figure below comes from `make layout` on commit 6e8deb1 unless its
 section names another run. The cml_stage is that of commit 73f57de (load
 1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units).
 
@@ -216,9 +216,11 @@ The outputs of the used tap buffers leave each arm up its tap column,
 between the node lines and clear of the tap inputs. The top tap's run in
 metal2 0.77 um off the column's axis, the middle tap's in metal3 at
 0.35 um and the bottom tap's in metal4 at 0.325 um. Above the column each
-pair turns to metal3, 0.8 um apart, and runs straight out to the cell's
-edge. The south arm's pair turns west above the DAC array, 3 um apart, to
-the west edge.
+pair turns to metal3 and runs straight out to the cell's edge. The pair
+that shared the column longest leaves outermost, 5.6 um apart (the bottom
+tap's on the north arm, the only pair on the others), then the middle
+tap's, 3.2 um apart, and the top tap's, 1 um apart. The south arm's pair
+turns west above the DAC array, 3 um apart, to the west edge.
 
 The ports of dco_core are labelled on its own metal as listed below.
 
@@ -353,12 +355,12 @@ the bias squares under the hops.
 
 | Net | dco_core (fF) | wires_dco (fF) |
 |---|---|---|
-| tap0, tap4 | 8.40, 8.45 | 2.4 |
-| cka_p, cka_n | 11.74, 11.83 | 2.4 |
-| ckb_p, ckb_n | 12.08, 12.09 | 2.4 |
-| tap1, tap5 | 6.81, 6.86 | 2.4 |
-| tap2, tap6 | 14.71, 15.26 | 2.4 |
-| tap3, tap7 | 6.81, 6.86 | 2.4 |
+| tap0, tap4 | 7.48, 7.54 | 2.4 |
+| cka_p, cka_n | 10.65, 10.74 | 2.4 |
+| ckb_p, ckb_n | 11.53, 11.54 | 2.4 |
+| tap1, tap5 | 5.66, 5.71 | 2.4 |
+| tap2, tap6 | 14.20, 14.30 | 2.4 |
+| tap3, tap7 | 5.66, 5.71 | 2.4 |
 | vbn | 162.43 | 5 |
 | vbd | 359.97 | 360 |
 | vfine | 70.00 | 28 |
@@ -380,11 +382,11 @@ The ring nodes in dco_core are listed below beside those of dco_ring.
 The assembly moves no ring node's effective load by more than 0.11 fF.
 On p0 and n0 the outputs of the two lower taps of the north arm, which
 run up the column between the pair's lines, take 0.32 fF of the pair's
-coupling and add it to VSS and the taps. The taps carry 2.8 to 6.4 times
+coupling and add it to VSS and the taps. The taps carry 2.4 to 6.0 times
 the 2.4 fF of the wire-load file. Their runs to the edges are about 37 um
 (east and west arms, top tap of the north arm) to 135 um (south arm) of
-metal3, and the two outputs of a buffer run side by side, so a fifth to
-two fifths of each figure is the coupling between them. vbn
+metal3, and the two outputs of a buffer run side by side for part of the
+way, so 15% to 33% of each figure is the coupling between them. vbn
 carries 34 fF in each arm (the rails of its three taps and its stage's
 sources) and its run to the top edge. vfine and vlatch carry the DAC
 side's 23 fF and 24 fF, the centre squares and a run of about 150 um to
@@ -540,7 +542,7 @@ The items below remain open on the drawn core.
 
 | Item | State |
 |---|---|
-| tap and bias loads | dco_core puts 6.8 to 15.3 fF on the taps, 162 fF on vbn and 70 fF on vfine and vlatch, against 2.4, 5, 28 and 29 fF in spice/wires_dco.spice; the file and the benches have not taken them (doc/failures/layout-core-wire-loads.md) |
+| tap and bias loads | dco_core puts 5.7 to 14.3 fF on the taps, 162 fF on vbn and 70 fF on vfine and vlatch, against 2.4, 5, 28 and 29 fF in spice/wires_dco.spice; the file and the benches have not taken them (doc/failures/layout-core-wire-loads.md) |
 | arm supply straps | metal2 0.8 um wide in ring_arm, 0.52 mA at the estimate of section 2.7, below an arm's share of the core's 5 mA (doc/failures/layout-arm-supply-straps.md) |
 | extracted core in simulation | no bench runs the extraction of dco_core; R5-2 of the design review asks for it in a configuration of kind analog |
 | en and vbd | labelled on the DAC array's pins inside the core, not brought to its edge; vbn and vbd wait for bias_gen |
@@ -548,4 +550,4 @@ The items below remain open on the drawn core.
 
 The picture doc/plots/dco_core-layout.png shows dco_core, the ring above
 and the DAC array below to the east. It was made by `make layout-plot` on
-commit db6d5c1.
+commit 6e8deb1.
