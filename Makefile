@@ -94,12 +94,9 @@ layout: $(LAYOUT_CELLS:%=$(BUILD)/netlist/%.spice)
 	    netgen -batch lvs "$$cell.lvs.spice $${cell}_flat" "$(CURDIR)/$(BUILD)/netlist/$$cell.spice $$cell" \
 	        $(NETGEN_SETUP) $$cell.lvs.out > $$cell.netgen.log 2>&1 || { cat $$cell.netgen.log; exit 1; }; \
 	done
-	@{ echo '* dco_core with the netlists of its cells'; \
-	   printf '.include %s\n' $(LAYOUT_CELLS:%=$(CURDIR)/$(BUILD)/netlist/%.spice) \
-	       $(CURDIR)/spice/wires_dco.spice $(CURDIR)/spice/dco_core.spice; } > $(BUILD)/layout/dco_core.reference.spice
-	@cd $(BUILD)/layout && NETGEN_SETUP=$(NETGEN_SETUP) netgen -batch lvs "dco_core.lvs.spice dco_core_flat" \
-	    "dco_core.reference.spice dco_core" $(CURDIR)/layout/dco_core_setup.tcl dco_core.lvs.out \
-	    > dco_core.netgen.log 2>&1 || { cat dco_core.netgen.log; exit 1; }
+	@cd $(BUILD)/layout && NETLISTS=$(CURDIR)/$(BUILD)/netlist SPICE=$(CURDIR)/spice NETGEN_SETUP=$(NETGEN_SETUP) \
+	    netgen -batch source $(CURDIR)/layout/dco_core_lvs.tcl > dco_core.netgen.log 2>&1 || \
+	    { cat dco_core.netgen.log; exit 1; }
 	@$(PYTHON) layout/report.py $(BUILD)/layout $(LAYOUT_CELLS) --rows $(LAYOUT_ROWS) --nets $(LAYOUT_NETS) \
 	    --top $(LAYOUT_TOP)
 

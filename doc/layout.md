@@ -258,12 +258,13 @@ after parallel devices are merged.
 
 dac_array and dco_ring have no schematic of their own and are compared as
 parts of dco_core. Its reference is spice/dco_core.spice with the xschem
-netlists of its four cells and spice/wires_dco.spice, which `make layout`
-includes in build/layout/dco_core.reference.spice. The xwires instance
-holds the benches' wire capacitors, which are not drawn, and is left out
-by netgen itself. layout/dco_core_setup.tcl sources the kit's setup and
-adds `ignore class "-circuit2 wires_dco"`, so that every instance of
-wires_dco is removed from the reference before the comparison. netgen
+netlists of its four cells and spice/wires_dco.spice, which
+layout/dco_core_lvs.tcl reads into one netlist. The xwires instance holds
+the benches' wire capacitors, which are not drawn, and is left out by
+netgen itself. layout/dco_core_setup.tcl sources the kit's setup and adds
+`ignore class "-circuit2 wires_dco"`, so that every instance of wires_dco
+is removed from the reference before the comparison. Without that line
+the same run fails on the unmatched wires_dco instance. netgen
 then flattens the cells of the reference, merges parallel devices on both
 sides and matches every port by name. The 24 symmetries it resolves are
 those of the interchangeable tap buffers of a stage. `make layout` fails

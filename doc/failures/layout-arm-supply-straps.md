@@ -6,8 +6,8 @@ Each ring_arm takes VDD and VSS on a metal2 strap 0.8 um wide beside its stage. 
 
 ## 2. Cause
 
-ring_arm was drawn for its ring-node loads before the supply plan of the core, and its straps were sized for DRC only. dco_core feeds each strap at one point from its metal5 supply line (section 2.7 of doc/layout.md), so the strap's whole current passes through its metal2.
+ring_arm was drawn for its ring-node loads before the supply plan of the core, and its straps were sized for DRC only. dco_core feeds each strap at one point from its metal5 supply line (section 2.7 of doc/layout.md), so the strap's whole current passes through its metal2. The tap rails of cml_stage and tap_buffer, which take the current from the strap to the devices, are metal1 0.29 um wide, 0.19 mA at the same estimate.
 
 ## 3. Status
 
-Open. The straps can be doubled in metal3 and metal4 over their metal2, or fed at both ends, without moving the ring's lines, but every change to ring_arm must keep the extracted loads of the ring nodes of dco_ring within 0.2 fF of their present figures. The arm's supply current at every corner should be read from the dco bench first.
+Open. The straps can be doubled in metal3 and metal4 over their metal2, or fed at both ends, without moving the ring's lines, and the cells' rails can be widened or doubled in metal2, but every change to ring_arm must keep the extracted loads of the ring nodes of dco_ring within 0.2 fF of their present figures. The arm's supply current at every corner should be read from the dco bench first.
