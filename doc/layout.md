@@ -196,7 +196,9 @@ VSS is a metal4 ring 3.6 um wide and VDD a metal5 ring 3 um wide around
 the bus. The kit gives no current rule for its metals. The estimate of
 its maintainers for the kit's aluminium (0.65 mA/um on metal1 and
 metal2, 1.5 mA/um on metal3 and metal4, 2.3 mA/um on metal5) gives the
-rings 5.4 and 6.9 mA, above the core's 5 mA. The arms' supplies enter
+rings 5.4 and 6.9 mA. The rings are sized for 5 mA, above the 3.5 to
+3.6 mA that the dco bench's 6.3 to 6.4 mW of dco_core and bias_gen
+draws at 1.8 V (README). The arms' supplies enter
 through the corners. One arm's VSS strap and the next arm's VDD strap
 both lie along a corner, and each is fed by a metal5 line 1.6 um wide
 (3.7 mA) that climbs through the channel between the two banks to its
@@ -544,7 +546,7 @@ The items below remain open on the drawn core.
 | Item | State |
 |---|---|
 | tap and bias loads | dco_core puts 5.7 to 14.3 fF on the taps, 162 fF on vbn and 70 fF on vfine and vlatch, against 2.4, 5, 28 and 29 fF in spice/wires_dco.spice; the file and the benches have not taken them (doc/failures/layout-core-wire-loads.md) |
-| arm supply straps | metal2 0.8 um wide in ring_arm, 0.52 mA at the estimate of section 2.7, below an arm's share of the core's 5 mA (doc/failures/layout-arm-supply-straps.md) |
+| arm supply straps | metal2 0.8 um wide in ring_arm, 0.52 mA at the estimate of section 2.7, below an arm's share of the core's 3.5 mA (doc/failures/layout-arm-supply-straps.md) |
 | extracted core in simulation | no bench runs the extraction of dco_core; R5-2 of the design review asks for it in a configuration of kind analog |
 | en and vbd | labelled on the DAC array's pins inside the core, not brought to its edge; vbn and vbd wait for bias_gen |
 | tap outputs | at three edges (north, east and west); a sampler row on one side would lengthen the east, west and south runs |
