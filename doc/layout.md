@@ -196,9 +196,10 @@ VSS is a metal4 ring 3.6 um wide and VDD a metal5 ring 3 um wide around
 the bus. The kit gives no current rule for its metals. The estimate of
 its maintainers for the kit's aluminium (0.65 mA/um on metal1 and
 metal2, 1.5 mA/um on metal3 and metal4, 2.3 mA/um on metal5) gives the
-rings 5.4 and 6.9 mA. The rings are sized for 5 mA, above the 3.5 to
-3.6 mA that the dco bench's 6.3 to 6.4 mW of dco_core and bias_gen
-draws at 1.8 V (README). The arms' supplies enter
+rings 5.4 and 6.9 mA. The rings are sized for 5 mA. The dco bench gives
+dco_core and bias_gen 6.3 to 6.4 mW at its three corners (README), about
+3.5 mA at 1.8 V and below 4 mA at any supply from 1.6 V. The arms'
+supplies enter
 through the corners. One arm's VSS strap and the next arm's VDD strap
 both lie along a corner, and each is fed by a metal5 line 1.6 um wide
 (3.7 mA) that climbs through the channel between the two banks to its

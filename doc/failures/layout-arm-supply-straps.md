@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-Each ring_arm takes VDD and VSS on a metal2 strap 0.8 um wide beside its stage. The kit gives no current rule for its metals, and its maintainers' estimate for its aluminium allows 0.65 mA/um on metal2, so a strap carries 0.52 mA. The dco bench gives dco_core and bias_gen 6.3 to 6.4 mW at 1.8 V, about 3.5 mA, and an arm's stage and three tap buffers draw more than 0.52 mA of it if the four arms take most of it about evenly. The share of one arm has not been measured.
+Each ring_arm takes VDD and VSS on a metal2 strap 0.8 um wide beside its stage. The kit gives no current rule for its metals, and its maintainers' estimate for its aluminium allows 0.65 mA/um on metal2, so a strap carries 0.52 mA. The dco bench gives dco_core and bias_gen 6.3 to 6.4 mW, about 3.5 mA at 1.8 V, and an arm's stage and three tap buffers draw more than 0.52 mA of it if the four arms take most of it about evenly. The share of one arm has not been measured.
 
 ## 2. Cause
 
