@@ -199,9 +199,8 @@ metal2, 1.5 mA/um on metal3 and metal4, 2.3 mA/um on metal5) gives the
 rings 5.4 and 6.9 mA. The rings are sized for 5 mA. The dco bench gives
 dco_core and bias_gen 6.3 to 6.4 mW at its three corners (README), about
 3.5 mA at 1.8 V and below 4 mA at any supply from 1.6 V. The arms'
-supplies enter
-through the corners. One arm's VSS strap and the next arm's VDD strap
-both lie along a corner, and each is fed by a metal5 line 1.6 um wide
+supplies enter through the corners. One arm's VSS strap and the next
+arm's VDD strap both lie along a corner, and each is fed by a metal5 line 1.6 um wide
 (3.7 mA) that climbs through the channel between the two banks to its
 ring. The drivers' rails and the DAC array's VDD and VSS join the rings
 by their own stacks.
@@ -216,9 +215,9 @@ channel, drop in metal3 past the bank joins and the rings, and reach the
 DAC array's pins in metal4.
 
 The outputs of the used tap buffers leave each arm up its tap column,
-between the node lines and clear of the tap inputs. The top tap's run in
-metal2 0.77 um off the column's axis, the middle tap's in metal3 at
-0.35 um and the bottom tap's in metal4 at 0.325 um. Above the column each
+between the node lines and clear of the tap inputs. The top tap's outputs
+run in metal2 0.77 um off the column's axis, the middle tap's in metal3
+at 0.35 um and the bottom tap's in metal4 at 0.325 um. Above the column each
 pair turns to metal3 and runs straight out to the cell's edge. The pair
 that shared the column longest leaves outermost, 5.6 um apart (the bottom
 tap's on the north arm, the only pair on the others), then the middle
@@ -267,8 +266,8 @@ the benches' wire capacitors, which are not drawn, and is left out by
 netgen itself. layout/dco_core_setup.tcl sources the kit's setup and adds
 `ignore class "-circuit2 wires_dco"`, so that every instance of wires_dco
 is removed from the reference before the comparison. Without that line
-the same run fails on the unmatched wires_dco instance. netgen
-then flattens the cells of the reference, merges parallel devices on both
+the same run fails on the unmatched wires_dco instance. netgen then
+flattens the cells of the reference, merges parallel devices on both
 sides and matches every port by name. The 24 symmetries it resolves are
 those of the interchangeable tap buffers of a stage. `make layout` fails
 unless the result is a unique match.
