@@ -164,3 +164,46 @@ def test_abutment_row(tmp_path):
     (tmp_path / "dac_cell_row.merged.spice").write_text(merged + "X5 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n")
     line, good = report.report_row(tmp_path, "dac_cell_row")
     assert not good
+
+
+# -----------------------------------------------------------------------------
+# Assembled core
+# -----------------------------------------------------------------------------
+
+def core_pex(extra=""):
+    """Every net of dco_core at 1 fF to VSS, the ring nodes inside dco_ring_0."""
+    names = [f"tap{index}" for index in range(8)] + ["cka_p", "cka_n", "ckb_p", "ckb_n",
+                                                    "vbn", "vbd", "vfine", "vlatch"]
+    names += [f"dco_ring_0.{side}{stage}" for side in "pn" for stage in range(4)]
+    lines = [f"C{index} {name} VSS 1f" for index, name in enumerate(names)]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_core_loads_under_placed_names(tmp_path, capsys):
+    cell_files(tmp_path, "band_cell")
+    cell_files(tmp_path, "dco_core", pex=core_pex("Cp dco_ring_0.p0 dco_ring_0.n0 0.5f\nCt tap0 tap4 2f\n"))
+    assert report.main([str(tmp_path), "band_cell", "--top", "dco_core"]) == 0
+    out = capsys.readouterr().out
+    assert "dco_core     drc 0   lvs match" in out
+    assert "tap0 3.00 fF" in out
+    assert "tap4 3.00 fF" in out
+    assert "vlatch 1.00 fF" in out
+    assert "p0 1.50 fF (0.50 to n0)" in out
+    assert "n0 1.50 fF (0.50 to p0)" in out
+    assert "p1 1.00 fF (0.00 to n1)" in out
+
+
+@pytest.mark.parametrize("changes", [{"drc": "errors 3\n"}, {"lvs": LVS_MISMATCH}, {"lvs": LVS_PROPERTY}])
+def test_core_fault_fails(tmp_path, changes):
+    cell_files(tmp_path, "band_cell")
+    cell_files(tmp_path, "dco_core", pex=core_pex(), **changes)
+    assert report.main([str(tmp_path), "band_cell", "--top", "dco_core"]) != 0
+
+
+# A net that is missing, and a ring node that two placed parts would give
+@pytest.mark.parametrize("pex", [core_pex().replace("vfine", "vfin"), core_pex("C99 dco_ring_1.p2 VSS 1f\n")])
+def test_core_net_missing_or_ambiguous_fails(tmp_path, capsys, pex):
+    cell_files(tmp_path, "band_cell")
+    cell_files(tmp_path, "dco_core", pex=pex)
+    assert report.main([str(tmp_path), "band_cell", "--top", "dco_core"]) != 0
+    assert "not in the extracted netlist" in capsys.readouterr().err
