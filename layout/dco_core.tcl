@@ -1342,15 +1342,16 @@ pin vbn m3 [expr {$vbn_x - 0.15}] [expr {$top_edge - 0.5}] [expr {$vbn_x + 0.15}
 
 # vfine and vlatch leave the east arm's lines through the south-east
 # channel and drop in metal3 past the bank joins to the DAC array below
-set dac_x   54.0
-set dac_top -97.5
+set dac_x     54.0
+set dac_top   -97.5
+set west_edge -105.0
 set dac_y   [expr {$dac_top - 89.56}]
 place dac_array $dac_x $dac_y
 
 # net, point on the arm's line, down x, turn y, drop x, run y, pin x
 set escapes [list \
-    vfine  12.3  0.7 13.3 -37.3 33.0 -96.6 [expr {$dac_x + 32.1}] \
-    vlatch 13.05 1.5 14.1 -36.5 33.8 -95.8 [expr {$dac_x + 32.9}]]
+    vfine  12.3  0.7 13.3 -37.3 33.0 -95.6 [expr {$dac_x + 32.1}] \
+    vlatch 13.05 1.5 14.1 -36.5 33.8 -94.8 [expr {$dac_x + 32.9}]]
 foreach {net line_x line_y down turn drop run pin_x} $escapes {
     lassign [arm_point 1 $line_x $line_y] x0 y0
     via3_slim $x0 $y0
@@ -1365,10 +1366,14 @@ foreach {net line_x line_y down turn drop run pin_x} $escapes {
     label $net c m3
 }
 
-# DAC inputs and supplies
-foreach {net x} [list en [expr {$dac_x - 21.7}] vbd $dac_x] {
-    rect m4 [expr {$x - 0.25}] $dac_top [expr {$x + 0.25}] [expr {$dac_top + 0.3}]
-    pin $net m4 [expr {$x - 0.25}] $dac_top [expr {$x + 0.25}] [expr {$dac_top + 0.3}]
+# DAC inputs along its top edge, east to the edge in metal3 under the
+# vfine and vlatch drops
+set east_edge [expr {$dac_x + 52.835}]
+foreach {net x y} [list en [expr {$dac_x - 21.7}] [expr {$dac_top + 1.15}] vbd $dac_x [expr {$dac_top + 0.4}]] {
+    rect m4 [expr {$x - 0.25}] $dac_top [expr {$x + 0.25}] $y
+    via3 $x $y
+    rect m3 $x [expr {$y - 0.15}] $east_edge [expr {$y + 0.15}]
+    pin $net m3 [expr {$east_edge - 0.5}] [expr {$y - 0.15}] $east_edge [expr {$y + 0.15}]
 }
 set dac_bottom [expr {$dac_y - 69.8}]
 foreach {net x} {f0 2.2 f1 3.0 f2 5.4 f3 7.8 f4 12.7 f5 24.7 f6 48.7} {
@@ -1380,7 +1385,7 @@ set x [expr {$dac_x - 49.0}]
 rect m2 [expr {$x - 0.16}] $dac_top [expr {$x + 0.16}] [expr {$dac_top + 2.5}]
 stack24 $x [expr {$dac_top + 2.1}]
 rect m5 [expr {$x - 0.8}] [expr {$dac_top + 2.1}] [expr {$x + 0.8}] -$vdd_ring
-set x 20.0
+set x [expr {$dac_x + 46.0}]
 rect m1 [expr {$x - 0.4}] [expr {$dac_top - 1.24}] [expr {$x + 0.4}] [expr {$dac_top - 0.1}]
 via1 $x [expr {$dac_top - 0.45}]
 via2 $x [expr {$dac_top - 0.45}]
@@ -1397,7 +1402,6 @@ rect m4 [expr {$x - 0.6}] [expr {$dac_top - 0.7}] [expr {$x + 0.6}] -$vss_ring
 # stubs. Above the column each pair turns to metal3 and runs straight to
 # the edge of the core. The pair that ran longest together in the column
 # goes outermost, 5.6 um apart.
-set west_edge -105.0
 set edge_distance [list 105.0 105.0 0.0 [expr {-$west_edge}]]
 
 # arm, tap from the bottom, outp, outn
