@@ -17,7 +17,7 @@ dco_core. The oscillator's wire-load file, spice/wires_dco.spice, takes its
 ring values from dco_ring. bias_gen is not drawn, so vbn and vbd are ports
 of the core.
 
-Every figure below comes from `make layout` on commit 6e8deb1 unless its
+Every figure below comes from `make layout` on commit 8dbd041 unless its
 section names another run. The cml_stage is that of commit 73f57de (load
 1.6 kOhm, input pairs W 6, latches W 3, tails of 14 and 8 units).
 
@@ -212,7 +212,8 @@ at most 4.8 um in metal2 and metal3. vbn leaves the north arm's line in
 metal4 and climbs the north-west channel in metal3 to the top edge. vfine
 and vlatch leave the east arm's lines in metal4, cross to the south-east
 channel, drop in metal3 past the bank joins and the rings, and reach the
-DAC array's pins in metal4.
+DAC array's pins in metal4. The DAC array's other inputs at its top edge,
+en and vbd, run east to the cell's edge in metal3 below them.
 
 The outputs of the used tap buffers leave each arm up its tap column,
 between the node lines and clear of the tap inputs. The top tap's outputs
@@ -234,7 +235,7 @@ The ports of dco_core are labelled on its own metal as listed below.
 | tap1, tap5 | metal3 | east edge |
 | tap2, tap6 | metal3 | west edge, above the DAC array |
 | tap3, tap7 | metal3 | west edge |
-| en, vbd | metal4 | on the DAC array's pins at its top edge, inside the cell |
+| en, vbd | metal3 | east edge, above the DAC array |
 | f0 to f6 | metal4 | bottom edge, on the DAC array's pins |
 | VDD | metal5 | VDD ring |
 | VSS | metal4 | VSS ring |
@@ -365,9 +366,9 @@ the bias squares under the hops.
 | tap2, tap6 | 14.20, 14.30 | 2.4 |
 | tap3, tap7 | 5.66, 5.71 | 2.4 |
 | vbn | 162.43 | 5 |
-| vbd | 359.97 | 360 |
-| vfine | 70.00 | 28 |
-| vlatch | 70.19 | 29 |
+| vbd | 367.79 | 360 |
+| vfine | 71.23 | 28 |
+| vlatch | 71.60 | 29 |
 
 The ring nodes in dco_core are listed below beside those of dco_ring.
 
@@ -391,7 +392,8 @@ the 2.4 fF of the wire-load file. Their runs to the edges are about 37 um
 metal3, and the two outputs of a buffer run side by side for part of the
 way, so 15% to 33% of each figure is the coupling between them. vbn
 carries 34 fF in each arm (the rails of its three taps and its stage's
-sources) and its run to the top edge. vfine and vlatch carry the DAC
+sources) and its run to the top edge. vbd adds its 53 um run to the
+east edge to the DAC side's 360 fF. vfine and vlatch carry the DAC
 side's 23 fF and 24 fF, the centre squares and a run of about 150 um to
 the DAC array (doc/failures/layout-core-wire-loads.md).
 
@@ -545,12 +547,12 @@ The items below remain open on the drawn core.
 
 | Item | State |
 |---|---|
-| tap and bias loads | dco_core puts 5.7 to 14.3 fF on the taps, 162 fF on vbn and 70 fF on vfine and vlatch, against 2.4, 5, 28 and 29 fF in spice/wires_dco.spice; the file and the benches have not taken them (doc/failures/layout-core-wire-loads.md) |
+| tap and bias loads | dco_core puts 5.7 to 14.3 fF on the taps, 162 fF on vbn and 71 to 72 fF on vfine and vlatch, against 2.4, 5, 28 and 29 fF in spice/wires_dco.spice; the file and the benches have not taken them (doc/failures/layout-core-wire-loads.md) |
 | arm supply straps | metal2 0.8 um wide in ring_arm, 0.52 mA at the estimate of section 2.7, below an arm's share of the core's 3.5 mA (doc/failures/layout-arm-supply-straps.md) |
 | extracted core in simulation | no bench runs the extraction of dco_core; R5-2 of the design review asks for it in a configuration of kind analog |
-| en and vbd | labelled on the DAC array's pins inside the core, not brought to its edge; vbn and vbd wait for bias_gen |
+| bias inputs | vbn and vbd are ports of the core until bias_gen is drawn |
 | tap outputs | at three edges (north, east and west); a sampler row on one side would lengthen the east, west and south runs |
 
 The picture doc/plots/dco_core-layout.png shows dco_core, the ring above
 and the DAC array below to the east. It was made by `make layout-plot` on
-commit 6e8deb1.
+commit 8dbd041.

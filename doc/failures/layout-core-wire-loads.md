@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The extraction of dco_core (`make layout` on commit 6e8deb1) puts 5.66 to 14.30 fF of wiring on the twelve tap and clock outputs, 162.43 fF on vbn, 70.00 fF on vfine and 70.19 fF on vlatch. spice/wires_dco.spice, which every bench uses, holds 2.4 fF on each output, 5 fF on vbn, 28 fF on vfine and 29 fF on vlatch. The ring nodes of dco_core stay within 0.11 fF of the effective loads of dco_ring, which the file holds.
+The extraction of dco_core (`make layout` on commit 8dbd041) puts 5.66 to 14.30 fF of wiring on the twelve tap and clock outputs, 162.43 fF on vbn, 71.23 fF on vfine and 71.60 fF on vlatch. spice/wires_dco.spice, which every bench uses, holds 2.4 fF on each output, 5 fF on vbn, 28 fF on vfine and 29 fF on vlatch. The ring nodes of dco_core stay within 0.11 fF of the effective loads of dco_ring, which the file holds.
 
 ## 2. Cause
 
