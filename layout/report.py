@@ -237,18 +237,12 @@ def main(argv=None):
             line, good = report_cell(args.folder, cell)
             print(line)
             passed &= good
-        for cell in args.rows:
-            line, good = report_row(args.folder, cell)
-            print(line)
-            passed &= good
-        for cell in args.nets:
-            line, good = report_net(args.folder, cell)
-            print(line)
-            passed &= good
-        for cell in args.top:
-            line, good = report_top(args.folder, cell)
-            print(line)
-            passed &= good
+        for cells, report in ((args.rows, report_row), (args.nets, report_net),
+                              (args.top, report_top)):
+            for cell in cells:
+                line, good = report(args.folder, cell)
+                print(line)
+                passed &= good
     except ReportError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
