@@ -75,6 +75,7 @@ proc preset_run {band fine gain} {
 lassign [table_preset] band fine
 set gain [blocks::gain $table $band]
 set tries 0
+set runs {}
 while 1 {
     lassign [preset_run $band $fine $gain] codes frequencies
     lassign $codes low high centre
@@ -82,6 +83,7 @@ while 1 {
     set gain [expr {($f_high - $f_low) / ($high - $low)}]
     if {$gain <= 0} { bench::fail "fine code does not raise the frequency at band $band" }
     set needed [expr {$centre + ($target - $f_centre) / $gain}]
+    dict lappend runs $band [list $centre $needed $gain $f_centre]
 
     # Another band when the code lies in the outer quarters, towards the target
     incr tries
@@ -93,6 +95,16 @@ while 1 {
         break
     }
     set fine 64
+}
+
+# A band searched twice keeps the run centred nearest its needed code. At
+# ss_hot band 3 was left at fine 64 after a run at fine 100, and the code
+# extrapolated 32 codes out came 3.2 codes below the one the loop held.
+foreach run [dict get $runs $band] {
+    lassign $run run_centre run_needed
+    if {abs($run_needed - $run_centre) < abs($needed - $centre)} {
+        lassign $run centre needed gain f_centre
+    }
 }
 set fine [expr {round($needed)}]
 if {$fine < 0 || $fine > 127} { bench::fail "band $band needs fine code $fine" }

@@ -60,8 +60,8 @@ N 320 -100 350 -100 {lab=VDD}
 C {lab_pin.sym} 350 -100 0 1 {name=l23 sig_type=std_logic lab=VDD}
 T {same as M3} 240 -50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M1
-L=1.4
-W=2.8
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,10 +81,10 @@ N 20 180 80 180 {lab=VSS}
 C {lab_pin.sym} 80 180 0 1 {name=l31 sig_type=std_logic lab=VSS}
 N 20 150 50 150 {lab=VSS}
 C {lab_pin.sym} 50 150 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {20 uA, twice a vbn unit's area for 1.5 dB less flicker} -60 200 0 0 0.25 0.25 {}
+T {one vbn unit, 20 uA} -60 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2
-L=1.4
-W=2.8
+L=1
+W=2
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -105,9 +105,10 @@ The ring noise of the model bench is taken with the filter in place
 bypass on, and the noise from .noise with the filter closed, so that
 bias_gen's noise reaches the tails through the filter and the filter's own
 resistors count with bias_gen. The bias group is fitted behind a first-order
-low-pass (doc/failures/model-noise-fit-low-pass.md). With the filter wired,
-bias_gen's core pair (M1, M2) is W 2.8, L 1.4, twice the area at the same
-W/L (doc/failures/bias-larger-devices.md section 4).
+low-pass (doc/failures/model-noise-fit-low-pass.md). bias_gen's core pair (M1, M2) stays at W 2, L 1: the larger pair of the
+last column below rang on vbn after each staircase step long enough to stop
+the planted fault's run at ss_hot (doc/failures/bias-larger-devices.md
+section 5).
 
 The table compares the model bench at tt before the filter (CI run of
 5f0dbf3) with `signoff sim signoff/vintap.toml model --corner tt` on commit

@@ -75,3 +75,18 @@ decks that calibrate run bias_gen without the filter, where it now starts
 capacitors delay the ring's own start by 4 to 10 ns, which the block stage,
 run without the filter, does not see.
 
+
+## 5. Status
+
+The larger core pair was taken out again, and bias_gen is back at W 2, L 1.
+In the CI run of commit 19a756f the planted fault dac_unit_length stopped
+the model bench at ss_hot in the ring noise staircase ("source vfine:
+slopes of 2.563e+11 and 3.853e+11 Hz/A for the two signs"), so signoff
+counted no catch. The staircase's own waves show vbn ringing by about
+0.5 mV with a period near 100 ns after each of its steps with the larger
+core, which still moved the ring 40 ns after the step, inside the vfine
+windows that follow. The same patched model bench at ss_hot with the core
+at W 2, L 1 (`signoff sim` on a patched copy of the tree after 19a756f) ran
+through, with cold_start met there and the catch left to tt and ff_cold.
+The bias part of the jitter is then the filter's figure with the smaller
+core (doc/bias_filter.md section 5).
