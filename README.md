@@ -48,93 +48,84 @@ extraction needs.
 ## 2. Results
 
 Every transistor figure below comes from a schematic run: xschem netlists
-with the kit's junction-area formulas, and wire loads on the oscillator taken
-from the drawn leaf cells and a routing estimate of its floorplan (17.9 fF a
-ring node, 2.4 fF a tap, doc/layout.md). Unless a row says otherwise, the run
-is the bench of signoff/vintap.toml at each corner in one
-`signoff run signoff/vintap.toml` through .ci/run in a fresh clone of commit
-5f0dbf3 (started 17:22 on 2026-12-22, called "the CI run" below), which
-holds the ring and bank of ee623ce and judges the gear shift over the code
-fraction. Rows that are not met or have no figure are listed in
-signoff/pending with their reason.
+with the kit's junction-area formulas, and wire loads on the oscillator from
+the drawn layout (doc/layout.md section 6): the ring nodes and the DAC's bias
+lines as extracted from dco_ring and dac_array (22.6 to 23.7 fF a ring node
+with the coupling to its partner counted twice), and 2.4 fF a tap from the
+tap buffer and an estimate. Unless a row says otherwise, the run is the bench
+of signoff/vintap.toml at each corner in one `signoff run
+signoff/vintap.toml` through .ci/run in a fresh clone of commit 98e0793
+(started 00:02 on 2026-12-22, called "the CI run" below). It holds the bias
+filter between bias_gen and the DCO, the first-order sigma-delta on the fine
+code and the wire loads of the drawn ring. Rows that are not met or have no
+figure are listed in signoff/pending with their reason.
 
 The specification's rows with a figure are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| range_low (f_lowest_mhz) | at most 400 MHz | 238.85 | 184.30 | 324.63 | dco bench, band 63 at fine 0 |
-| range_high (f_highest_mhz) | at least 800 MHz | 1114.91 | 955.36 | 1307.65 | dco bench, band 0 at fine 127 |
-| band_overlap (smallest overlap_pct) | at least 10% | 66.8 | 46.1 | 107.50 | dco bench, 63 adjacent pairs |
-| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 49.611 to 50.838 | 49.436 to 50.717 | 49.441 to 50.845 | buffer bench |
-| bw_tracking (N = 4 to 8) | 1.5 to 2.5 MHz | 1.734 to 2.048 | 1.734 to 2.226 | 1.77 to 2.18 | model bench |
-| bw_acquisition | 3.75 to 6.25 MHz | 5.12 to 5.337 | 5.227 to 5.474 | 5.227 to 5.337 | model bench |
-| peaking_tracking | at most 1.5 dB | 0.85 | 0.86 | 0.84 | model bench |
-| peaking_acquisition | at most 3 dB | 2.03 | 2.04 | 2.02 | model bench |
-| gear_shift | at most 1 step | 0.61 | 0.61 | 0.99 | model bench |
+| range_low (f_lowest_mhz) | at most 400 MHz | 235.20 | 181.84 | 318.86 | dco bench, band 63 at fine 0 |
+| range_high (f_highest_mhz) | at least 800 MHz | 1051.66 | 903.91 | 1232.09 | dco bench, band 0 at fine 127 |
+| band_overlap (smallest overlap_pct) | at least 10% | 75.0 | 50.2 | 119.7 | dco bench, 63 adjacent pairs |
+| duty_cycle (duty_pct, 20 mismatch samples) | 46 to 54% | 49.641 to 50.840 | 49.447 to 50.776 | 49.470 to 50.840 | buffer bench |
+| bw_tracking (N = 4 to 8) | 1.5 to 2.5 MHz | 1.734 to 2.091 | 1.924 to 2.101 | 1.77 to 2.055 | model bench |
+| bw_acquisition | 3.75 to 6.25 MHz | 5.12 to 5.337 | 5.227 to 5.439 | 5.227 to 5.255 | model bench |
+| peaking_tracking | at most 1.5 dB | 0.84 | 0.84 | 0.86 | model bench |
+| peaking_acquisition | at most 3 dB | 2.02 | 2.03 | 2.02 | model bench |
+| gear_shift | at most 1 step | 0.33 | 0.38 | 0.36 | model bench |
 | cold_start | at most 8 us | 2.31 | 2.31 | 2.31 | model bench |
 | relock | at most 2 us | 1.81 | 1.81 | 1.81 | model bench |
-| jitter | at most 15 ps, tt | 22.83 (missed) | | | model bench |
-| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.2 | 0.333 | 0.378 | loop bench, settling run |
-| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -40.135 | -47.234 | -38.942 | loop bench, transistor run |
-| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 9.668 | | | loop bench, transistor run |
-| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 10.4 | 8.3 | 2.1 | loop bench, transistor run against the noiseless model |
-| logic_failures, logic_cases | 0, at least 8 | 0, 29 | | | logic bench (cocotb on Icarus around the model) |
+| jitter | at most 15 ps, tt | 11.09 | 11.11 (no row) | 11.39 (no row) | model bench |
+| lock_tt, lock_corners (wander_steps, last 20 cycles locked in tracking) | at most 2 steps | 0.202 | 0.232 | 0.241 | loop bench, settling run |
+| ref_spur (ref_spur_dbc, ten held cycles) | at most -35 dBc | -41.59 | -44.48 | -36.32 | loop bench, transistor run |
+| power (power_mw, analog top, ten held cycles) | at most 16 mW, tt | 9.672 | | | loop bench, transistor run |
+| model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 8.3 | 8.3 | 8.3 | loop bench, transistor run against the noiseless model |
+| logic_failures, logic_cases | 0, at least 8 | 0, 30 | | | logic bench (cocotb on Icarus around the model) |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
-
-The bandwidth and peaking figures are each the worse of the linearised loop
-and the quantised loop under reference modulation of 2 and 4 steps, over N =
-4 to 8. They are model figures from block measurements on the schematic.
-Random jitter and phase noise are estimates from simulated device noise:
 
 The bandwidth and peaking figures are each the worse of the linearised loop
 and the quantised loop under reference modulation of 2 and 4 steps, over N =
 4 to 8. They are model figures from block measurements on the schematic. The
 gear shift is the largest move over N = 4 to 8 and 20 fractions of the
 needed fine code (doc/failures/model-gear-shift-fraction.md section 4).
+
 Random jitter and phase noise are estimates from simulated device noise:
 ngspice devices are silent in transient, and the reference is taken as
 noiseless. The ring's noise is taken by source group (bench/ring_noise.tcl,
 doc/failures/ring-noise-time-scale.md). The bias lines and every tail and
 mirror source are slow against the cycle, so their transfer to frequency is
-measured by small steps of both signs in a running ring and their noise by
-.noise at the ring's DC point with the real load. Only the devices that
-switch with the cycle are weighted by the impulse sensitivity of charge
-kicks, taken with the lines held. A kit resistor at an inner node of the
-first stage checks one method against the other (row noise_method_db). The
-kick method used before read vbn's transfer 3.7 times too high, which gave
-45.94 ps in the CI run of 67c3254, and every off state of the band bank was
-judged on that error (doc/failures/dco-floating-plates.md section 5).
+measured by small steps of both signs in a running ring with the filter's
+bypass on, and their noise by .noise at the ring's DC point with the filter
+closed and its real load. Only the devices that switch with the cycle are
+weighted by the impulse sensitivity of charge kicks. A kit resistor at an
+inner node of the first stage checks one method against the other (row
+noise_method_db, 0.62 dB at tt). The bias group is fitted behind the
+filter's first-order corner (149 to 215 kHz, doc/bias_filter.md).
 
 The model bench of the CI run gives the jitter by source group below. Each
 group's part passes the linearised loop, so the parts add in power to the
-ring part, and the jitter row takes the time-domain run with the quantiser
-and the fine code's rounding over 20 positions of the needed code. The free
-ring's phase noise by group at tt is plotted in doc/plots/ring-noise-tt.png
-(model/plot_noise.py, from a tt corner file of `signoff sim` of the model
-bench on commit 7658df6).
+ring part, and the jitter row takes the time-domain run with the quantiser,
+the fine code's sigma-delta and its rounding over 20 positions of the needed
+code.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter_ps, worst over the code fraction (row jitter at tt) | 22.83 ps | 15.98 ps | 17.75 ps |
-| mean over the code fraction | 21.97 ps | 15.64 ps | 17.34 ps |
-| ring part, linearised loop | 29.49 ps | 20.9 ps | 24.45 ps |
-| from switching devices (kicks) | 10.67 ps | 9.73 ps | 11.27 ps |
-| from stage tails | 4.17 ps | 1.55 ps | 4.66 ps |
-| from DAC units, keep-alive sources and fine mirrors | 1.82 ps | 1.3 ps | 2.07 ps |
-| from bias_gen (vbn and vbd) | 27.11 ps | 18.38 ps | 21.09 ps |
-| quantiser, fine LSB | 9.49, 5.37 ps | 9.22, 8.13 ps | 8.75, 8.92 ps |
-| vbn transfer, staircase | 1.8003e+12 Hz/A | 1.1387e+12 Hz/A | 1.5531e+12 Hz/A |
-| noise_method_db | 0.33 | | |
+| jitter_ps, worst over the code fraction (row jitter at tt) | 11.09 ps | 11.11 ps | 11.39 ps |
+| mean over the code fraction | 10.85 ps | 10.82 ps | 10.94 ps |
+| ring part, linearised loop | 13.30 ps | 10.36 ps | 13.31 ps |
+| from switching devices (kicks) | 10.46 ps | 9.26 ps | 10.80 ps |
+| from stage tails | 1.93 ps | 1.35 ps | 2.14 ps |
+| from DAC units, keep-alive sources and fine mirrors | 1.79 ps | 1.29 ps | 2.10 ps |
+| from bias_gen and the bias filter | 7.78 ps | 4.25 ps | 7.17 ps |
+| quantiser, fine LSB | 9.75, 6.37 ps | 9.14, 7.57 ps | 8.70, 8.90 ps |
+| noiseless time-domain run | 11.65 ps | 11.87 ps | 12.44 ps |
 
-The bias_gen part dominates, because vbn modulates every tail of the ring. A
-low-pass on the bias (xschem/bias_filter.sch) is drawn but not wired
-(signoff/pending, bias_filter). The logic now carries a first-order
-sigma-delta on the fraction of the fine code (DITHER_BITS = 4), which the
-CI run above predates. `signoff sim` of the model bench at tt on commit
-761dd37 gives 19.77 ps and a gear shift of 0.45 steps with it. The model
-alone, on the corner files of the CI run of ee623ce, gave 15.56 ps at
-ss_hot and 16.85 ps at ff_cold with the gear shift at 0.34 and 0.35 steps
-(signoff/pending, fine_sigma_delta).
+The filter took the bias_gen part at tt from 27.11 ps (CI run of 5f0dbf3,
+no filter) to 7.78 ps, and the jitter row from 22.83 to 11.09 ps, which also
+meets the 13 ps stretch row. The time-domain figure is now set by the
+quantiser and the fine LSB, and the noiseless run alone gives 11.65 ps. The free ring's phase noise by group at tt is plotted in
+doc/plots/ring-noise-tt.png (model/plot_noise.py, from a tt corner file of
+the model bench of the CI run).
 
 The loop bench is the specification's two-run method (doc/loop_closure.md
 sections 5 and 6) and gives its figures in the CI run at every corner. A
@@ -142,108 +133,110 @@ settling run with a behavioural oscillator fitted to the preset run and the
 logic co-simulated starts 6 fine codes below the needed code and takes a
 FREF step of 1.5 UI four cycles into the loop. A transistor run starts in
 lock in the tracking gear, holds ten cycles and takes a FREF step of 1.5 UI.
-The power figure is the analog top's supply alone, because the logic draws
-no current in co-simulation. The logic's own figure of 2.121 mW at
-tt comes from the timing bench before the clock tree, and the routed figure
-is still open (signoff/pending, review_logic_power).
+The bias filter's bypass conducts for the first 10 cycles after the DCO
+starts and is open through the held cycles. The power figure is the analog
+top's supply alone, because the logic draws no current in co-simulation.
+The logic's own figure of 2.421 mW at tt comes from the timing bench before
+the clock tree, and the routed figure is still open (signoff/pending,
+review_logic_power).
 
 The waveforms of the CI run were read at every FREF edge. In the settling
-run at tt lock rises at the 85th FREF edge and the gear shifts at the 103rd,
-and from there to the end of the run, 58 edges, lock and the tracking gear
-stay asserted with the phase error at +-1/16 UI and the fine code at 50 to
-52. ss_hot gives lock at edge 88 and tracking for the last 55 edges (fine 31
-to 36), and ff_cold lock at edge 74 and tracking for the last 69 edges (fine
-45 to 48), both at +-1/16 UI. In the transistor runs the tracking gear is
-asserted from the 29th edge, the phase error reads +-1/16 UI or 0 over the
-held cycles at every corner, +25/16 UI (tt, ss_hot) or +23/16 UI (ff_cold)
-at the step, and falls by 2/16 UI a cycle after it. The lock bit, which
-needs 32 cycles within 3/16 UI, does not rise in the transistor runs.
+run lock rises at the 73rd FREF edge at tt (75th at ss_hot, 72nd at
+ff_cold) and the gear shifts at the 91st (93rd, 90th). From there to the end
+of the run, 69 edges at tt (67, 70), lock and the tracking gear stay
+asserted with the phase error at +-1/16 UI and the fine code at 84 to 87
+(87 to 91, 68 to 71), dithered by the sigma-delta. In the transistor runs
+the tracking gear is asserted from the 27th edge. The phase error reads
++1/16 UI over the held cycles at tt and ss_hot and +1 to +3/16 UI at
+ff_cold, and +25/16 UI (tt, ss_hot) or +27/16 UI (ff_cold) at the step. The
+lock bit, which needs 32 cycles within 3/16 UI, does not rise in the
+transistor runs.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| preset band, fine, gain | 8, 52, 0.587 MHz | 4, 34, 0.44 MHz | 14, 46, 0.672 MHz | preset run |
-| largest phase error before lock, lock after the step | 27/16 UI, 53 cycles | 25/16 UI, 56 cycles | 27/16 UI, 42 cycles | settling run |
-| cycles locked in tracking, mean fine code there | 58, 51.47 | 55, 33.56 | 69, 45.79 | settling run |
-| mean fine code over the held cycles | 53 | 35.1 | 47 | transistor run |
-| sampler code over the held cycles | 1 | 4 | 1 | transistor run |
-| power of the analog top, ten held cycles | 9.67 mW | 9.62 mW (no row) | 9.95 mW (no row) | transistor run |
-| block stage, preset run, transistor run | 1.9, 3.6, 10.3 min | 1.6, 3, 9.7 min | 1.8, 3.8, 10.2 min | loop bench in the CI run, one thread each beside the other benches |
+| preset band, fine, gain | 7, 86, 0.567 MHz | 3, 88, 0.440 MHz | 13, 69, 0.636 MHz | preset run |
+| largest phase error before lock, lock after the step | 27/16 UI, 43 cycles | 25/16 UI, 45 cycles | 27/16 UI, 42 cycles | settling run |
+| mean fine code over the held cycles, sampler code | 87.4, code 1 | 89.6, code 1 | 70.6, code 2 | transistor run |
+| power of the analog top, ten held cycles | 9.67 mW | 9.59 mW (no row) | 9.92 mW (no row) | transistor run |
+| preset run, transistor run | 3.4, 11.8 min | 3.7, 10.3 min | 4.0, 12.6 min | loop bench in the CI run, one thread each beside the other benches |
 
 The project's own rows are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| range_low_margin (f_lowest_mhz) | at most 360 MHz | 238.85 | 184.30 | 324.63 | dco bench |
-| range_high_margin (f_highest_mhz) | at least 880 MHz | 1114.91 | 955.36 | 1307.65 | dco bench |
+| range_low_margin (f_lowest_mhz) | at most 360 MHz | 234.57 | 180.69 | 320.97 | dco bench |
+| range_high_margin (f_highest_mhz) | at least 880 MHz | 1049.06 | 902.00 | 1242.32 | dco bench |
 | band_monotonic (band_order_errors) | 0 | 0 | 0 | 0 | dco bench |
-| drift_margin (drift_margin_pct) | at least 0% | -2.94 (missed) | -5.64 (missed) | -2.59 (missed) | drift bench |
-| band_history (history_lsb) | at most 2 LSB | 0.71 (band 0) | 0.79 (band 1) | 0.52 (band 61) | band history bench |
-| duty_mean (mean of duty_pct) | 49.5 to 50.5% | 50.34 | 50.08 | 50.13 | buffer bench, 20 samples |
-| duty_spread (mean minus and plus 3 sigma) | 46 to 54% | 49.41 to 51.26 | 49.17 to 50.99 | 48.88 to 51.38 | buffer bench, 20 samples |
-| counter_misses (count_misses) | 0 | 0 at 1118.00 MHz | 0 at 956.60 MHz | 0 at 1310.00 MHz | counter bench, band 0 at fine 127 |
-| counter_wrong_cycle (wrong_cycle_reads, six FREF cycles) | 0 | 0 at 312.40 MHz | 0 at 337.10 MHz | 0 at 375.80 MHz | counter bench, slowest band trial read at the next FREF rising edge |
+| bias_filter_settle (step_error_lsb) | at most 2 LSB | 0.551 | 0.610 | 0.660 | settle bench, full-scale band and fine steps with the filter closed |
+| drift_margin (drift_margin_pct) | at least 0% | -2.39 (missed) | -4.70 (missed) | -2.25 (missed) | drift bench |
+| band_history (history_lsb) | at most 2 LSB | 0.89 (band 35) | 0.67 (band 10) | 0.57 (band 0) | band history bench |
+| duty_mean (mean of duty_pct) | 49.5 to 50.5% | 50.34 | 50.10 | 50.12 | buffer bench, 20 samples |
+| duty_spread (mean minus and plus 3 sigma) | 46 to 54% | 49.39 to 51.29 | 49.19 to 51.00 | 48.92 to 51.31 | buffer bench, 20 samples |
+| counter_misses (count_misses) | 0 | 0 at 1055.4 MHz | 0 at 905.9 MHz | 0 at 1234.7 MHz | counter bench, band 0 at fine 127 |
+| counter_wrong_cycle (wrong_cycle_reads, six FREF cycles) | 0 | 0 at 306.1 MHz | 0 at 328.8 MHz | 0 at 368.5 MHz | counter bench, slowest band trial read at the next FREF rising edge |
 | arrival_jumps (whole_cycle_jumps, N = 4 to 8) | 0 | 0 | 0 | 0 | arrival bench, one period in 1/32 steps |
 | timing_setup_slack, timing_hold_slack | at least 0 ns | 0.158, 0.018 | | | timing bench, Yosys and OpenSTA at ss_100C_1v60 and ff_n40C_1v95, 5% derate, count and code valid 4.3 ns after the FREF rise, unplaced |
-| logic_power (logic_power_mw) | at most 4 mW | 2.121 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
+| logic_power (logic_power_mw) | at most 4 mW | 2.421 | | | timing bench, OpenSTA at tt_025C_1v80, locked-loop activity, before the clock tree |
 | loop_settle_error (settle_phase_peak) | at least 16/16 UI | 27 | 25 | 27 | loop bench, settling run |
-| loop_preset (preset_error_codes) | at most 2 codes | 1 | 1.1 | 1 | loop bench, transistor run |
-| loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 1 | loop bench, transistor run |
-| loop_held_wander (held_wander_steps) | at most 2 steps | 0.625 | 0.084 | 0.717 | loop bench, transistor run |
-| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.33 | | | model bench, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
+| loop_preset (preset_error_codes) | at most 2 codes | 1.4 | 1.6 | 1.6 | loop bench, transistor run |
+| loop_held_phase (held_phase_peak) | at most 3/16 UI | 1 | 1 | 3 | loop bench, transistor run |
+| loop_held_wander (held_wander_steps) | at most 2 steps | 0.335 | 0.111 | 1.003 | loop bench, transistor run |
+| noise_method_db (noise_method_db) | at most 2 dB, tt | 0.62 | | | model bench, a kit resistor at the first stage's latch tail by the staircase and by kicks on that node |
 
-The band bank switches every bit at the top plate through a PMOS whose
-width follows the bit's units, and grounds the units of an off bit through
-a small NMOS, so no bottom-plate wiring sits on the ring node
-(doc/failures/dco-top-plate-switches.md). The band history bench reads every
-band at fine 64, the code of band search, as the first band after a supply
-ramp, from the band one code lower and from the band one code higher after
-every bit has been on, and divides the spread of a band by its own fine gain
-from the same run (doc/failures/dco-band-history.md).
+The settle bench compares the frequency 50 ns after each step with the
+same window of a twin deck whose bypass stays on, which stands for the
+value five filter time constants later: the closed line sits within 0.1 uV
+of bias_gen's at every corner, and 6 us of running ring would cost about 45
+CPU-minutes a corner (doc/bias_filter.md section 4). The band bank switches
+every bit at the top plate and grounds the units of an off bit
+(doc/failures/dco-top-plate-switches.md). The band history bench reads
+every band at fine 64 as the first band after a supply ramp, from the band
+one code lower and from the band one code higher after every bit has been
+on, and divides the spread of a band by its own fine gain from the same run
+(doc/failures/dco-band-history.md).
 
 The figures that no row holds are listed below.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| band-0 step | 5.12% | 4.78% | 4.68% | dco bench |
-| coarse step, band 31 to 32 at fine 64 | 0.7% | 1.17% | 0.35% | dco bench |
-| fine range, smallest band | 8.28% | 6.64% | 9.62% | dco bench |
-| fine LSB near 800 MHz | 0.591 MHz | 0.475 MHz | 0.676 MHz | dco bench |
-| dco_core and bias_gen power | 6.317 mW | 6.426 mW | 6.339 mW | dco bench |
-| fixed-band drift, -40 to 125 C / supply | 5.6% / 4.03% | 9.99% / 6.56% | 5.85% / 2.78% | drift bench |
-| retiming edge in sampler code, N = 4 to 8 | 3.88 to 4.12 | 4.12 to 4.38 | 3.88 to 3.88 | arrival bench |
-| counter bits settled after the clock edge | 0.202 UI | 0.227 UI | 0.196 UI | counter bench |
-| count settled after the FREF rise at the slowest trial, latest seen / bound | 4.24 / 4.632 ns | 4.114 / 4.877 ns | 3.483 / 3.615 ns | counter bench |
-| counts not settled 1 ns before the FREF falling edge at that trial | 1 of 6 | 1 of 6 | 0 of 6 | counter bench |
-| sampler code settled after the FREF rise | 1.021 ns | 1.28 ns | 0.78 ns | counter bench |
-| bandwidth spread before / after normalisation | 58.3% / 3.6% | 62.8% / 6.1% | 55.8% / 3.6% | model bench |
-| bias start, DCO start, code delay | 20.41 / 7.13 / 1.814 ns | 24.45 / 10.28 / 2.059 ns | 17.18 / 4.94 / 1.643 ns | model bench |
-| logic cells, flip-flops, clock gates | 11595.00, 1294.00, 8 | | | timing bench |
+| band-0 step | 4.88% | 4.66% | 4.45% | dco bench |
+| coarse step, band 31 to 32 at fine 64 | 0.67% | 1.06% | 0.34% | dco bench |
+| fine range, smallest band | 8.33% | 6.67% | 9.70% | dco bench |
+| fine LSB near 800 MHz | 0.574 MHz | 0.448 MHz | 0.654 MHz | dco bench |
+| dco_core and bias_gen power | 6.318 mW | 6.424 mW | 6.338 mW | dco bench |
+| frequency step as the bias filter's bypass opens | -0.298 LSB | +0.020 LSB | -0.734 LSB | settle bench |
+| fixed-band drift, -40 to 125 C / supply | 5.37% / 3.90% | 5.92% / 6.38% | 5.86% / 2.69% | drift bench |
+| retiming edge in sampler code, N = 4 to 8 | 4.12 | 4.38 | 3.88 | arrival bench |
+| counter bits settled after the clock edge | 0.192 UI | 0.217 UI | 0.185 UI | counter bench |
+| count settled after the FREF rise at the slowest trial | 4.277 ns | 4.206 ns | 3.577 ns | counter bench |
+| sampler code settled after the FREF rise | 1.103 ns | 1.317 ns | 0.767 ns | counter bench |
+| bandwidth spread before / after normalisation | 58.6% / 3.4% | 63.4% / 5.0% | 55.6% / 2.7% | model bench |
+| bias start, DCO start, code delay | 20.32 / 5.37 / 2.056 ns | 24.28 / 6.93 / 2.380 ns | 17.12 / 3.47 / 1.875 ns | model bench |
+| logic cells, flip-flops, clock gates | 12,777, 1,308, 8 | | | timing bench |
 | arrival, two periods in 1/64 steps, N = 4 to 8 | no jump, edge at codes 4.06 to 4.44 | N = 4 only, no jump | N = 4 only, no jump | `make arrival-full`, an earlier run on the same detector netlists |
 
-The count reaches the logic one DCO period after the earliest retiming at
-most, so the bound above is that earliest retiming plus one period and the
-count registers, whatever DCO phases the six cycles happened to hold. Band
-trials read code and count at the FREF rising edge after their sample, and
-the loop at the falling edge (doc/failures/detector-count-arrival.md). The
-counter bench's slowest trials (band, fine and frequency per corner) come
-from band search run in the model on the corner files of the CI run of
-ee623ce.
+Band trials read code and count at the FREF rising edge after their sample,
+and the loop at the falling edge (doc/failures/detector-count-arrival.md).
+The counter bench's slowest trials (band, fine and frequency per corner)
+come from band search run in the model on the corner files of the model
+bench on commit a332ee2, with the loads of the drawn ring and bias_gen's
+larger core pair of that commit. The frequencies size the bench's time step
+and window, and band search was not run again on the CI run's corner files.
 
-The CI run took 2786 s (46.4 minutes) on 8 cores and 14,500 s (241.7
-minutes) of CPU time, user and system together: spec stage 1795 s, fault
-stage 904 s with all three faults caught. The CPU time of its ngspice
-processes, sampled every second, is listed below by bench, summed over the
-corners.
+The CI run took 2879 s (48.0 minutes) on 8 cores and 15,006 s (250.1
+minutes) of CPU time, user and system together: spec stage 1739 s, fault
+stage 1047 s with all three faults caught. The CPU time of its processes,
+sampled every second, is listed below by bench, summed over the corners.
 
-| Bench | loop | band_history | model | buffer | arrival | drift | dco | counter | dac_unit_length fault | dco_coarse_weight fault |
-|---|---|---|---|---|---|---|---|---|---|---|
-| CPU minutes | 46.1 | 35.7 | 26.3 | 24.8 | 20.7 | 10.9 | 14.6 | 8.9 | 20.7 | 14.1 |
+| Bench | loop | band_history | model | buffer | arrival | dco | settle | drift | counter | dac_unit_length fault | dco_coarse_weight fault |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| CPU minutes | 49.9 | 31.4 | 25.3 | 20.3 | 20.1 | 14.4 | 11.0 | 10.5 | 8.2 | 25.0 | 15.9 |
 
-The CI run of ee623ce, on the same decks apart from the gear shift's
-fractions, which add about 0.5 s of model time a corner, took 38.0 minutes
-and 187.9 CPU-minutes. The same deck takes widely different CPU time on this
-machine, and its cause has not been found, so the 200 CPU-minutes are missed
-in this run (signoff/pending, ci_time).
+The 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes are
+missed (signoff/pending, ci_time). The cuts of doc/failures/ci-cpu-time.md
+took about 12 CPU-minutes from the block benches, less than the settle
+bench adds, and the loop bench took 49.9 CPU-minutes against 46.1 in the CI
+run of 5f0dbf3 on a deck with the filter and the heavier ring.
 
 ## 3. Use
 
@@ -300,7 +293,7 @@ stage gave.
 | Fault | Slip | Caught by | Run |
 |---|---|---|---|
 | dco_coarse_weight | the coarse bit of the band bank written as 16 units instead of 32 | dco bench, row band_monotonic | caught in the CI run's fault stage |
-| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start at tt: the gain count passes GAIN_COUNT_MAX at N = 7 and 8, calibration ends in FAIL, and those cold starts stand at the model's whole span of 20 us | caught in the CI run's fault stage (cold_start 20 us at tt, 9 values from 2.31 to 20, 2 outside). In the CI run of 9d5e320 the patched ring at ss_hot ran 3.4% slower in the ring noise deck than in the band table, and the kick train ran a second time on the measured period (doc/failures/model-fault-no-value.md) |
+| dac_unit_length | the fine DAC unit drawn at L 1 instead of 4, about four times the fine gain | model bench, row cold_start at tt: the gain count passes GAIN_COUNT_MAX at N = 7 and 8, calibration ends in FAIL, and those cold starts stand at the model's whole span of 20 us | caught in the CI run's fault stage (cold_start 20 us at ff_cold and tt for N = 6 to 8, met at ss_hot). In the CI run of 19a756f, with bias_gen's larger core pair, the patched model bench stopped at ss_hot in the ring noise staircase and signoff counted no catch (doc/failures/bias-larger-devices.md section 5) |
 | logic_farther_band | band search keeps the farther band of the bracketing pair | logic bench, row logic_failures | caught in the CI run's fault stage |
 | dac_unit_width | the fine DAC unit drawn at W 0.84 instead of 0.42, twice the fine gain | not caught: `signoff sim` of the model bench at tt on a patched copy met every row (gear_shift 0.99 steps, bw_tracking 2.369 MHz, peaking_tracking 1.10 dB), because the loop measures the gain and normalises its coefficients | a listed miss in signoff/pending (fault_dac_unit_width), not a [[fault]] of signoff/vintap.toml |
 
