@@ -137,13 +137,11 @@ if {$mode eq "model"} {
 # Model
 # -----------------------------------------------------------------------------
 
-# Every line of the model must be a figure, so nothing it says is lost. One
-# thread, as every run of a bench: threaded BLAS took a third more CPU time
-# for the same figures.
+# Every line of the model must be a figure, so nothing it says is lost. It
+# runs on one thread, as bench/lib.tcl sets for every script.
 proc model {args} {
     global corner
-    if {[catch {exec env OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 \
-            python3 [bench::path model/run.py] --corner $corner {*}$args 2>@1} output]} {
+    if {[catch {exec python3 [bench::path model/run.py] --corner $corner {*}$args 2>@1} output]} {
         bench::fail "model: $output"
     }
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}

@@ -93,8 +93,7 @@ foreach row $rows {
 }
 set fastest [tcl::mathfunc::max {*}[bench::measure frequency $held_wave --column v(tap0) \
     --minus v(tap4) {*}$windows]]
-set step [expr {1.0 / $top_hz / $steps}]
-if {$fastest * $step * $steps > 1.0} {
+if {$fastest > $top_hz} {
     bench::fail "the ring runs at [format %.4g $fastest] Hz, beyond the time step"
 }
 
