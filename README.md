@@ -12,12 +12,15 @@ two-gear PI filter, normalised by the DCO gain that the logic measures, sets
 the fine code of a CML ring DCO with a MIM band bank and a current DAC. The
 logic calibrates the loop by itself: it searches the band by counting,
 measures the gain per fine LSB, divides the filter coefficients once, and then
-acquires, shifts gear and tracks.
+acquires, shifts gear and tracks. At slow transistors, 1.71 V and -40 °C the
+output and counter clock buffers stop toggling at the top of the range, so
+clk_out holds one level and the loop cannot lock there. This crossing fails
+and is not mended.
 
 The band bank has six bits where the specification names five. The sixth bit
 is the coarse range that band search treats as the top bit of the band, so
-that the ring covers 400 to 800 MHz at every corner with the margin that
-extraction needs.
+that the ring covers 400 to 800 MHz at each corner that the benches run, with
+the margin that extraction needs.
 
 ## 1. Block diagram
 
@@ -82,6 +85,17 @@ The specification's rows with a figure are listed below.
 | model_agreement (model_error_pct, 20 cycles from the step) | at most 20% | 8.3 | 8.3 | 8.3 | loop bench, transistor run against the noiseless model |
 | logic_failures, logic_cases | 0, at least 8 | 0, 30 | | | logic bench (cocotb on Icarus around the model) |
 | logic_reset (reset_unknown_bits) | 0 | 0 | | | logic bench (Icarus reset test) |
+
+The range and duty-cycle rows hold at tt, ss_hot and ff_cold, the three
+corners that every bench runs. At slow transistors, 1.71 V and -40 °C the
+output and counter clock buffers stop toggling at the top of the range, so
+clk_out holds one level and the loop cannot lock there. This crossing fails
+and is not mended (signoff/pending, crossings).
+
+The cold_start and relock rows are timed to the phase error staying within
+one sampler step (1/8 UI), the usual settling definition. The lock bit is
+asserted after 32 consecutive reference cycles within 3/16 UI, so it rises
+about 32 cycles (0.32 us) after those times.
 
 The bandwidth and peaking figures are each the worse of the linearised loop
 and the quantised loop under reference modulation of 2 and 4 steps, over N =
@@ -275,6 +289,43 @@ The Makefile holds the targets below.
 | `arrival-full` | arrival sweep of two periods in 1/64 steps at every corner |
 | `loop-behavioural` | loop with behavioural oscillator and detector |
 | `signoff` | `signoff run` on every configuration in signoff/ |
+
+The IP is the analog top (spice/vintap_analog.spice) and the logic
+(rtl/vintap_logic.sv), joined by the band, fine, enable and bypass codes and
+the detector's sampler code and count. Its ports are listed below.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.8 V |
+| fref | in | 1 | 100 MHz reference, 50% duty cycle, high for at least 4.85 ns |
+| rst_n | in | 1 | asynchronous reset, released inside on the second FREF falling edge after it rises |
+| reg_addr, reg_wdata, reg_we | in | 3, 8, 1 | register write, sampled on the FREF falling edge |
+| reg_rdata | out | 8 | register read, decoded from reg_addr without a clock |
+| clk_out | out | 1 | output clock, 150 fF |
+| lock, cal_fail | out | 1, 1 | lock, failed calibration |
+| phase_error, gear | out | 8, 1 | phase error in 1/16 UI, tracking gear |
+
+The high time of FREF is bounded because the logic takes the detector's code
+and count on the FREF falling edge. The timing bench leaves +0.158 ns of
+setup slack there at ss_100C_1v60 with a 5 ns high time, before placement
+and the clock tree.
+
+The register bus must be valid from 1 ns after a FREF rising edge and held
+through the falling edge that follows, and a written setting changes on the
+next falling edge. Writes are taken from the third FREF falling edge after
+rst_n rises. A write before it is dropped without a flag, and the register
+keeps its reset value. The registers are listed below.
+
+| Address | Register | Reset | Write | Read |
+|---|---|---|---|---|
+| 0 | control | 0 | bit 0 enable, bit 1 restart (a one-cycle pulse) | the same bits |
+| 1 | word | 8 | N in bits 3:0, taken for 4 to 8 and otherwise refused | N |
+| 2 | status | | | bit 0 lock, bit 1 cal_fail, bit 2 word refused, bit 3 tracking gear, bits 7:4 sequencer state |
+| 3 | band | 32 | preset band | band driven |
+| 4 | fine | 64 | preset fine code | fine code driven |
+| 5 | gain | 77 | preset gain count | gain count in use |
+| 6 | test | 0 | bit 0 preset start, bit 1 start in the tracking gear, bit 2 hold the acquisition gear, bit 3 ring on while disabled in a preset start | the same bits |
+| 7 | restarts | | | bits 7:6 loss-of-lock restarts, bits 5:0 bubbled sampler codes |
 
 ## 4. Sign-off
 
