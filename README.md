@@ -13,9 +13,10 @@ the fine code of a CML ring DCO with a MIM band bank and a current DAC. The
 logic calibrates the loop by itself: it searches the band by counting,
 measures the gain per fine LSB, divides the filter coefficients once, and then
 acquires, shifts gear and tracks. At slow transistors, 1.71 V and -40 °C the
-output and counter clock buffers stop toggling at the top of the range, so
-clk_out holds one level and the loop cannot lock there. This crossing fails
-and is not mended.
+output and counter clock buffers stop toggling for control words 6 to 8, so
+clk_out holds one level and the loop cannot lock at those words there. At
+N = 5 band search passes through a band where the counter clock has stopped,
+and that case has not been run. This crossing fails and is not mended.
 
 The band bank has six bits where the specification names five. The sixth bit
 is the coarse range that band search treats as the top bit of the band, so
@@ -88,9 +89,11 @@ The specification's rows with a figure are listed below.
 
 The range and duty-cycle rows hold at tt, ss_hot and ff_cold, the three
 corners that every bench runs. At slow transistors, 1.71 V and -40 °C the
-output and counter clock buffers stop toggling at the top of the range, so
-clk_out holds one level and the loop cannot lock there. This crossing fails
-and is not mended (signoff/pending, crossings).
+output and counter clock buffers stop toggling for control words 6 to 8, so
+clk_out holds one level and the loop cannot lock at those words there. At
+N = 5 band search passes through a band where the counter clock has stopped,
+and that case has not been run. This crossing fails and is not mended
+(signoff/pending, crossings).
 
 The cold_start and relock rows are timed to the phase error staying within
 one sampler step (1/8 UI), the usual settling definition. The lock bit is
